@@ -1,0 +1,153 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pam4rx.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
+         "clkbuf_cml", "cml2cmos", "deser8", "div_cmos", "bias", "decap"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# CORNERS
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner_header(name):
+    """Model and parameter lines for a corner, as signoff writes them for its own runs."""
+    corner = corner_table()[name]
+    mos = corner["process"]
+    lines = [f"* {name}"]
+    lines.append(f".lib {KIT}/models/cornerMOSlv.lib mos_{mos}")
+    lines.append(f".lib {KIT}/models/cornerMOShv.lib mos_{mos}")
+    lines.append(f".lib {KIT}/models/cornerRES.lib res_{corner.get('res', 'typ')}")
+    lines.append(f".lib {KIT}/models/cornerCAP.lib cap_{corner.get('cap', 'typ')}")
+    lines.append(f".lib {KIT}/models/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}")
+    lines.append(f".lib {KIT}/models/cornerDIO.lib dio_{mos}")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    """The header of this run: signoff's own when it runs us, else the development corner."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corner_header(os.environ.get("PAM4RX_CORNER", "typical"))
+
+
+def netlist(cells=CELLS):
+    """Cell subcircuits: signoff's netlist when it runs us, else the schematics in cells/."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells)
+
+
+# RUNNING
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {KIT}/osdi/{name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run", timeout_steps=None):
+    """Run one ngspice deck in its own folder and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failure = re.search(r"(?im)^.*(error|aborted|timestep too small|simulation interrupted).*$", log)
+    if result.returncode != 0 or failure:
+        line = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        raise SimulationError(f"{folder / name}.sp: {line}")
+    return log
+
+
+def measures(log):
+    """Values printed as 'name = number' by .meas or echo."""
+    values = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\b", log):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, as a dict of numpy arrays (complex for .ac)."""
+    data = Path(path).read_bytes()
+    names, count, points, is_complex = [], 0, 0, False
+    offset = 0
+    while True:
+        end = data.index(b"\n", offset)
+        line = data[offset:end].decode("latin-1")
+        offset = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            is_complex = "complex" in line.lower()
+        elif key == "no. variables":
+            count = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            for _ in range(count):
+                end = data.index(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                names.append(fields[1].lower())
+        elif key == "binary":
+            break
+    if not names or not points:
+        raise SimulationError(f"{path}: no vectors")
+    dtype = np.complex128 if is_complex else np.float64
+    values = np.frombuffer(data, dtype=dtype, count=points * count, offset=offset)
+    values = values.reshape(points, count)
+    return {name: values[:, i].copy() if is_complex else values[:, i].copy().real
+            for i, name in enumerate(names)}
+
+
+# DEVELOPMENT
+
+def main(argv):
+    """python3 -m model.spice DECK [--corner NAME] [--dir FOLDER]: one deck, one corner, own folder."""
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--cells", default=",".join(CELLS))
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    lines = deck.read_text().splitlines()
+    os.environ["PAM4RX_CORNER"] = args.corner
+    text = "\n".join([lines[0], header(), netlist(args.cells.split(",")), *lines[1:]]) + "\n"
+    folder = Path(args.dir or ROOT / "build" / "work" / deck.stem / args.corner)
+    log = run(text, folder, deck.stem)
+    print(log)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
