@@ -1,0 +1,179 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import lane, link, measure, sources, spice
+from model.spice import ROOT
+
+BIT_RATE = 32e9
+GRID = 0.25e-12
+
+# BUDGET OF THE BER ESTIMATE
+NOISE_RMS = 1.5e-3                  # input-referred, volts
+JITTER_RMS = 0.5e-12
+JITTER_PP = 5e-12
+RESIDUAL_OFFSET = 6e-3
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if path:
+        return Path(path)
+    return ROOT / "build" / "work" / "bench" / os.environ.get("PAM4RX_CORNER", "typical")
+
+
+# FRONT END
+
+def step_response(header, netlist, where, codes, level):
+    stop = lane.TX_DELAY + 7e-9
+    lines = lane.step_lines(codes, level)
+    control = ["save v(dp) v(dn) v(padp)", f"tran 0.5p {stop:.4g} 0 1p", "write step.raw v(dp) v(dn) v(padp)"]
+    run = where / f"step{level}"
+    spice.run(lane.deck(f"pam4rx step to level {level}", header, netlist, lines, control), run, "step")
+    vectors = spice.read_raw(run / "step.raw")
+    grid = np.arange(0.0, stop, GRID)
+    response = np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"])
+    return grid, response, float(vectors["v(padp)"][0])
+
+
+def front_end(header, netlist, where, codes):
+    """Pulse response at the slicer inputs and the CTLE's compression of the outer level.
+
+    The pulse is taken from the step to the inner level, scaled to the outer one, where the CTLE
+    is nearly linear. Compression is the settled outer level over three times the inner one.
+    """
+    grid, inner, pad_common_mode = step_response(header, netlist, where, codes, 1)
+    _, outer, _ = step_response(header, netlist, where, codes, 3)
+    shift = int(round(lane.UI / GRID))
+    pulse = 3 * (inner - np.concatenate((np.zeros(shift), inner[:-shift])))
+    settled = grid > grid[-1] - 1e-9
+    inner_level, outer_level = inner[settled].mean(), outer[settled].mean()
+    if not (inner_level > 0.02 and outer_level > inner_level):
+        raise measure.MeasurementError(f"front end: settled levels {inner_level:.4g} and {outer_level:.4g} V "
+                                       "do not rise with the transmitter")
+    return {"time": grid, "pulse": pulse, "h0": outer_level, "compression": outer_level / (3 * inner_level),
+            "pad_common_mode": pad_common_mode}
+
+
+# CLOCK PATH
+
+def clock_path(header, netlist, where, codes, stop=3e-9):
+    """Delay from the bench clock's rising zero crossing to the slicer clock's rising crossing."""
+    lines = lane.common_lines()
+    lines += lane.clock_lines(delay=0.0)
+    lines += ["vdatap dp 0 {vdd-0.35}", "vdatan dn 0 {vdd-0.35}"]
+    lines += lane.slicer_lines(codes)
+    lines += lane.divider_load_lines()
+    control = ["save v(sclkp) v(sclkn)", f"tran 0.5p {stop:.4g} 0 1p", "write clock.raw v(sclkp) v(sclkn)"]
+    run = where / "clock"
+    spice.run(lane.deck("pam4rx clock path", header, netlist, lines, control), run, "clock")
+    vectors = spice.read_raw(run / "clock.raw")
+    edges = measure.crossings(vectors["time"], vectors["v(sclkp)"] - vectors["v(sclkn)"], rising=True)
+    edges = edges[edges > stop / 2]
+    if edges.size < 3:
+        raise measure.MeasurementError("clock path: the slicer clock does not toggle")
+    source = np.round((edges - lane.CLOCK_FIRST) / lane.PERIOD) * lane.PERIOD + lane.CLOCK_FIRST
+    delays = edges - source
+    delays = np.where(delays < 0, delays + lane.PERIOD, delays)
+    return float(np.median(delays))
+
+
+# MODEL
+
+SLICER_CODES = [-63, -32, -16, -8, -4, -2, -1, 1, 2, 4, 8, 16, 32, 63]
+
+
+def slicer(header, netlist, where):
+    from model import slicer_measure
+    return slicer_measure.measure(header, netlist, where, SLICER_CODES)
+
+
+def dac_code(threshold, offset, step):
+    return int(max(-63, min(63, round((threshold - offset) / step))))
+
+
+def build(front, clock_delay, slicer_figures, symbols):
+    time, pulse = front["time"], front["pulse"]
+    sample_time = link.main_cursor_time(time, pulse, lane.UI)
+    h, pre = link.cursors(time, pulse, sample_time, lane.UI)
+    compression = (front["compression"], 1.0)
+    isi = float(np.sum(np.abs(np.delete(h, pre))))
+
+    # Peak distortion, outer eyes with the compressed outer level
+    h_main = h[pre]
+    outer_eye = (compression[0] - 1 / 3) * h_main - 2 * isi * compression[0]
+    middle_eye = 2 / 3 * h_main - 2 * isi * compression[0]
+    worst = [outer_eye, middle_eye, outer_eye]
+
+    # Same PRBS as the lane, by superposition
+    samples = link.sequence_samples(h, pre, symbols, compression)
+    compared = slice(lane.PREAMBLE, len(symbols))
+    prbs_eyes = measure.eye_heights(samples[compared], np.asarray(symbols)[compared])
+
+    # BER per eye edge from the worst-case eye
+    slope = float(np.sum(np.abs(np.gradient(pulse, time)[
+        np.clip(np.searchsorted(time, sample_time + lane.UI * np.arange(-pre, len(h) - pre)), 0, len(time) - 1)])))
+    ber = max(link.ber_estimate(eye, slope, NOISE_RMS, JITTER_RMS, JITTER_PP, RESIDUAL_OFFSET) for eye in worst)
+
+    # Codes and clock phase
+    step = slicer_figures["step_mv"] * 1e-3
+    offset = slicer_figures["offset_mv"] * 1e-3
+    low, middle, high = link.thresholds(h_main, compression)
+    codes = lane.Codes(ctle=lane.CTLE_CODE)
+    for phase in ("i", "q"):
+        for level, value in (("low", low), ("mid", middle), ("high", high)):
+            codes.slicer[(phase, level)] = dac_code(value, offset, step)
+    latency = sample_time - (lane.TX_DELAY + lane.UI / 2)
+    clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - clock_delay) % lane.PERIOD
+    return {
+        "h": h, "pre": pre, "latency": latency, "worst": worst, "prbs_eyes": prbs_eyes, "ber": ber,
+        "codes": codes, "clock_delay": clock_delay_setting, "thresholds": (low, middle, high),
+        "largest_code": max(abs(c) for c in codes.slicer.values()),
+        "pad_common_mode": front["pad_common_mode"],
+    }
+
+
+def run_model(header, netlist, where):
+    symbols = lane.lane_symbols()
+    front = front_end(header, netlist, where, lane.Codes(ctle=lane.CTLE_CODE))
+    report("h0_mv", front["h0"] * 1e3)
+    report("ctle_compression", front["compression"])
+    slicer_figures = slicer(header, netlist, where / "slicer")
+    for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "vbc_fwd_mv"):
+        report(f"slicer_{name}", slicer_figures[name])
+    clock_delay = clock_path(header, netlist, where, lane.Codes())
+    report("clock_path_ps", clock_delay * 1e12)
+
+    model = build(front, clock_delay, slicer_figures, symbols)
+    report("main_cursor_mv", model["h"][model["pre"]] * 1e3)
+    report("isi_sum_mv", float(np.sum(np.abs(np.delete(model["h"], model["pre"])))) * 1e3)
+    report("eye_worst_mv", min(model["worst"]) * 1e3)
+    report("eye_model_mv", min(model["prbs_eyes"]) * 1e3)
+    report("ber_log10", math.log10(max(model["ber"], 1e-300)))
+    report("largest_code", model["largest_code"])
+    report("clock_delay_ps", model["clock_delay"] * 1e12)
+    return model
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("model", "lane"):
+        print("usage: python3 -m model.bench model|lane", file=sys.stderr)
+        return 2
+    header, netlist, where = spice.header(), spice.netlist(), folder()
+    where.mkdir(parents=True, exist_ok=True)
+    model = run_model(header, netlist, where)
+    if argv[0] == "lane":
+        from model import compare
+        compare.run_lane(header, netlist, where, model)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,109 @@
+import numpy as np
+
+from model import lane, measure, sources, spice, wordmap
+from model.bench import report
+
+
+def bit_of(symbols, bit):
+    """MSB or LSB of each Gray-coded symbol."""
+    pairs = sources.gray_bits(symbols)
+    index = 0 if bit == "msb" else 1
+    return np.array(pairs[index::2])
+
+
+def rising_edges(vectors, clock, after):
+    t = vectors["time"]
+    edges = measure.crossings(t, vectors[f"v({clock}p)"] - vectors[f"v({clock}n)"], rising=True)
+    return edges[edges > after]
+
+
+def cmos_edges(vectors, net, after, rising=True):
+    t = vectors["time"]
+    v = vectors[f"v({net})"] - vectors["v(vss_die)"]
+    edges = measure.crossings(t, v, vectors["v(vdd_die)"].mean() / 2 - vectors["v(vss_die)"].mean(),
+                              rising=rising)
+    return edges[edges > after]
+
+
+def sampled(vectors, net, instants):
+    t = vectors["time"]
+    return measure.decisions(t, vectors[f"v({net}p)"], vectors[f"v({net}n)"], instants, net)
+
+
+# MAPPED COMPARE
+
+def compare(received, symbols, places, period, search):
+    """Bits received against the symbols sent, through a word map and one latency for all streams.
+
+    received maps each stream to its bits, one per sampling edge, and places maps each stream to
+    (offset, bit): the bit at edge n carries that bit of symbol period * n + offset + latency.
+    The latency is the one within search that gives the fewest errors over every stream at once.
+    """
+    best = None
+    for latency in search:
+        errors, count = 0, 0
+        for stream, bits in received.items():
+            offset, bit = places[stream]
+            index = period * np.arange(len(bits)) + offset + latency
+            keep = (index >= lane.PREAMBLE) & (index < len(symbols))
+            if not keep.any():
+                continue
+            expected = bit_of(symbols, bit)[index[keep]]
+            errors += measure.bit_errors(expected, np.asarray(bits)[keep])
+            count += int(keep.sum())
+        if count and (best is None or errors < best[0]):
+            best = (errors, count, latency)
+    if best is None:
+        raise measure.MeasurementError("compare: no received bit falls inside the compared symbols")
+    return best
+
+
+def run_lane(header, netlist, where, model):
+    symbols = lane.lane_symbols()
+    stop = lane.stop_time(symbols)
+    lines = lane.lane_lines(model["codes"], model["clock_delay"], symbols, model["pad_common_mode"])
+    vectors = lane.lane_vectors()
+    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.4g} 0 1p uic", "write lane.raw " + " ".join(vectors)]
+    run = where / "lane"
+    spice.run(lane.deck("pam4rx lane", header, netlist, lines, control), run, "lane")
+    result = analyse(spice.read_raw(run / "lane.raw"), symbols, model)
+    for name, value in result.items():
+        report(name, value)
+    return result
+
+
+def analyse(vectors, symbols, model):
+    start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
+    maps = wordmap.load()
+    result = {}
+
+    # Eight 4 GHz streams, sampled on the rising edges of their own demux clock
+    received4, places4 = {}, {}
+    for phase, bit in lane.STREAMS:
+        edges = rising_edges(vectors, lane.DEMUX4_CLOCK[phase], start)
+        for j in (0, 1):
+            name = lane.stream4(phase, bit, j)
+            received4[name] = sampled(vectors, name, edges)
+            places4[name] = maps.stream4[name]
+    errors4, count4, latency4 = compare(received4, symbols, places4, 4, range(-64, 400))
+
+    # Sixteen 2 GHz streams, sampled on the deserialiser's clock edge
+    edges = cmos_edges(vectors, "clk2g", start)
+    received2 = {name: sampled(vectors, name, edges) for name in lane.streams2()}
+    errors2, count2, latency2 = compare(received2, symbols, maps.stream2, 8, range(-64, 400))
+
+    # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
+    edges = cmos_edges(vectors, "clk250", start, rising=False)
+    vdd = vectors["v(vdd_die)"].mean()
+    received_branch = {f"w{bit}": (measure.sample(vectors["time"], vectors[f"v(w{bit})"], edges) > vdd / 2).astype(int)
+                       for bit in range(8)}
+    errors_b, count_b, latency_b = compare(received_branch, symbols, maps.branch, 64, range(-64, 400))
+
+    result["bit_errors"] = errors4 + errors2 + errors_b
+    result["symbols_compared"] = count4 // 2
+    result["stream2_bits_compared"] = count2
+    result["branch_bits_compared"] = count_b
+    result["latency4_symbols"] = latency4
+    result["latency2_symbols"] = latency2
+    result["latency_branch_symbols"] = latency_b
+    return result

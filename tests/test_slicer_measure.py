@@ -1,0 +1,229 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import slicer_measure as sm
+from model.slicer_measure import MeasureError
+
+
+# THRESHOLD FROM DECISIONS
+
+def test_clean_ramp_gives_midpoint_between_last_zero_and_first_one():
+    inputs = np.arange(-5, 6) * 1e-3
+    outcomes = (inputs > 1.2e-3).astype(float)
+    assert sm.step_threshold(inputs, outcomes) == pytest.approx(1.5e-3)
+
+
+def test_threshold_ignores_order_and_unresolved_samples():
+    inputs = np.array([4, -2, 0, 2, -4, 1, 3, -1, -3]) * 1e-3
+    outcomes = np.where(inputs > -0.5e-3, 1.0, 0.0)
+    outcomes[5] = np.nan
+    assert sm.step_threshold(inputs, outcomes) == pytest.approx(-0.5e-3)
+
+
+def test_threshold_survives_one_stray_decision():
+    inputs = np.arange(10) * 1e-3
+    outcomes = np.array([0, 0, 0, 1, 0, 1, 1, 1, 1, 1], float)
+    assert 2.5e-3 <= sm.step_threshold(inputs, outcomes) <= 4.5e-3
+
+
+def test_threshold_outside_ramp_fails():
+    inputs = np.arange(8) * 1e-3
+    with pytest.raises(MeasureError):
+        sm.step_threshold(inputs, np.zeros(8))
+    with pytest.raises(MeasureError):
+        sm.step_threshold(inputs, np.array([1, 0, 0, 0, 0, 0, 0, 0], float))
+
+
+def test_garbled_or_missing_decisions_fail():
+    inputs = np.arange(4) * 1e-3
+    with pytest.raises(MeasureError):
+        sm.step_threshold(inputs, [0, 0, 2, 1])
+    with pytest.raises(MeasureError):
+        sm.step_threshold(inputs, [0, 1])
+    with pytest.raises(MeasureError):
+        sm.step_threshold([0.0, np.nan, 2e-3, 3e-3], [0, 0, 1, 1])
+
+
+# STEP AND RANGE
+
+def test_step_fit_recovers_step_and_sign():
+    codes = [c for c in range(-63, 64) if c != 0]
+    thresholds = [1.0e-3 + 4.2e-3 * c for c in codes]
+    assert sm.step_fit(codes, thresholds) == pytest.approx(4.2e-3, rel=1e-9)
+    flipped = [1.0e-3 - 4.2e-3 * c for c in codes]
+    assert sm.step_fit(codes, flipped) == pytest.approx(-4.2e-3, rel=1e-9)
+
+
+def test_step_fit_averages_a_wobble():
+    codes = np.array([c for c in range(-63, 64) if c != 0])
+    wobble = 0.4e-3 * np.where(codes % 2 == 0, 1.0, -1.0)
+    assert sm.step_fit(codes, 4.0e-3 * codes + wobble) == pytest.approx(4.0e-3, abs=0.02e-3)
+
+
+def test_step_fit_refuses_too_little_or_bad_data():
+    with pytest.raises(MeasureError):
+        sm.step_fit([5, 5], [0.02, 0.021])
+    with pytest.raises(MeasureError):
+        sm.step_fit([1, 2, 3], [0.004, math.nan, 0.012])
+    with pytest.raises(MeasureError):
+        sm.step_fit([1, 2, 3], [0.004, 0.008])
+
+
+def test_range_is_the_smaller_reach_in_both_orders():
+    assert sm.dac_range(0.002, 0.267, -0.250) == pytest.approx(0.252)
+    assert sm.dac_range(0.002, 0.254, -0.263) == pytest.approx(0.252)
+
+
+def test_range_fails_when_a_sign_moves_the_wrong_way():
+    with pytest.raises(MeasureError):
+        sm.dac_range(0.0, -0.26, 0.26)
+    with pytest.raises(MeasureError):
+        sm.dac_range(0.0, 0.26, 0.01)
+
+
+# SEARCHES
+
+def test_paired_bisection_finds_both_thresholds():
+    def decide(a, b):
+        return (1 if a > 1.3e-3 else 0, 1 if b > -0.7e-3 else 0)
+
+    first, second = sm.paired_bisection(decide, 0.03, 14)
+    assert first == pytest.approx(1.3e-3, abs=0.01e-3)
+    assert second == pytest.approx(-0.7e-3, abs=0.01e-3)
+
+
+def test_paired_bisection_stops_on_an_unresolved_decision():
+    calls = []
+
+    def decide(a, b):
+        calls.append((a, b))
+        return (math.nan, 1 if b > 2e-3 else 0)
+
+    first, second = sm.paired_bisection(decide, 0.03, 12)
+    assert first == pytest.approx(calls[0][0]) and first != 0.0
+    assert second == pytest.approx(2e-3, abs=0.02e-3)
+
+
+def test_paired_bisection_fails_outside_the_span():
+    with pytest.raises(MeasureError):
+        sm.paired_bisection(lambda a, b: (1, 1 if b > 0 else 0), 0.01, 8)
+    with pytest.raises(MeasureError):
+        sm.paired_bisection(lambda a, b: (1, "x"), 0.01, 8)
+
+
+def test_first_passing_finds_the_edge():
+    assert sm.first_passing(lambda t: t >= 12.3, -20.0, 60.0, 16) == pytest.approx(12.3, abs=0.01)
+
+
+def test_first_passing_fails_when_everything_passes():
+    with pytest.raises(MeasureError):
+        sm.first_passing(lambda t: True, 0.0, 10.0, 6)
+
+
+# WAVEFORMS
+
+def test_crossings_in_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-1.0, 1.0, 3.0, -1.0])
+    assert sm.crossings(t, v, rising=True) == pytest.approx([0.5])
+    assert sm.crossings(t, v, rising=False) == pytest.approx([2.75])
+
+
+def test_decisions_read_after_each_edge():
+    period = sm.PERIOD
+    edges = np.array([1, 2, 3, 4]) * period
+    t = np.linspace(0, 6 * period, 6001)
+    bits = np.array([0, 1, 1, 0, 0, 0])
+    index = np.clip(((t - 0.1 * period) // period).astype(int), 0, 5)
+    output = np.where(bits[index] == 1, 0.3, -0.3)
+    blur = edges[2] + sm.SAMPLE_FRACTION * period
+    output[np.abs(t - blur) < 0.02 * period] = 0.01
+    got = sm.decisions(t, output, edges, 4)
+    assert list(got[:2]) == [1.0, 1.0]
+    assert math.isnan(got[2])
+    assert got[3] == 0.0
+    with pytest.raises(MeasureError):
+        sm.decisions(t, output, edges, 5)
+
+
+def test_supply_average_over_whole_periods():
+    period = sm.PERIOD
+    t = np.linspace(0, 8 * period, 8001)
+    current = 2.8e-3 + 0.5e-3 * np.sin(2 * np.pi * t / period)
+    clock = np.sin(2 * np.pi * (t - 0.25 * period) / period)
+    vectors = {"time": t, "i(vsupply)": current, "v(clkp)": clock, "v(clkn)": -clock}
+    assert sm.supply(vectors, 1, 5) == pytest.approx(2.8e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        sm.supply(vectors, 1, 20)
+
+
+# HEADROOM
+
+NETLIST = """
+.subckt slicer a b vbt vss
+xq1 c1 a e1 vss npn13G2 Nx=1
+xq2 c2 b e1 vss npn13G2 Nx=1 ; comment
+xt e1 vbt tail vss npn13G2 Nx=2
+xs c1 c2 vbt vss inner
+.ends slicer
+.subckt inner p n vbt vss
+xq3 p vbt ee vss npn13G2 Nx=1
+.ends inner
+"""
+
+
+def test_transistors_are_flattened_with_top_level_names():
+    found = sm.transistors(NETLIST, ports=["in_a", "in_b", "vbt", "0"])
+    assert ("xslicer.xq1", "xslicer.c1", "in_a", "xslicer.e1") in found
+    assert ("xslicer.xs.xq3", "xslicer.c1", "vbt", "xslicer.xs.ee") in found
+    assert len(found) == 4
+
+
+def test_headroom_picks_the_worst_in_both_orders():
+    t = np.linspace(0, 1, 5)
+    vectors = {
+        "time": t,
+        "v(b1)": np.full(5, 2.3), "v(c1)": np.array([2.2, 2.1, 2.2, 2.2, 2.2]),
+        "v(b2)": np.full(5, 2.3), "v(c2)": np.array([2.2, 2.2, 2.2, 2.05, 2.2]),
+        "v(vbt)": np.full(5, 0.9), "v(t1)": np.full(5, 0.5), "v(e1)": np.full(5, 0.1),
+        "v(t2)": np.full(5, 0.5), "v(e2)": np.array([0.1, 0.1, 0.2, 0.1, 0.1]),
+        "v(t3)": np.full(5, 0.2), "v(e3)": np.full(5, 0.6),
+    }
+    devices = [("one", "c1", "b1", "x"), ("two", "c2", "b2", "x"),
+               ("tail1", "t1", "vbt", "e1"), ("tail2", "t2", "vbt", "e2"), ("off", "t3", "vbt", "e3")]
+    for order in (devices, devices[::-1]):
+        (forward, which), (tail, tail_name) = sm.headroom(vectors, order)
+        assert forward == pytest.approx(0.25) and which == "two"
+        assert tail == pytest.approx(0.3) and tail_name == "tail2"
+
+
+def test_headroom_fails_on_a_missing_node():
+    vectors = {"time": np.zeros(2), "v(c)": np.zeros(2)}
+    with pytest.raises(MeasureError):
+        sm.headroom(vectors, [("q", "c", "gone", "e")])
+
+
+# CODES AND LEVELS
+
+def test_code_bits_sign_and_magnitude():
+    assert sm.code_bits(-5) == {"code0": 1, "code1": 0, "code2": 1, "code3": 0, "code4": 0, "code5": 0, "code6": 0}
+    assert sm.code_bits(63)["code6"] == 1 and all(sm.code_bits(63)[f"code{b}"] == 1 for b in range(6))
+    for bad in (64, -64, 2.5, "7"):
+        with pytest.raises(MeasureError):
+            sm.code_bits(bad)
+
+
+def test_levels_fail_on_missing_or_garbled_output(monkeypatch, tmp_path):
+    for log in ("rail = 2.5\ncmos = 1.2\n", "rail = 2.5\ncmos = 1.2\nvbe = banana\n", ""):
+        monkeypatch.setattr(sm.spice, "run", lambda deck, folder, name, text=log: text)
+        with pytest.raises(MeasureError):
+            sm.levels("* header", "", tmp_path)
+
+
+def test_levels_put_the_clock_one_vbe_below_the_data(monkeypatch, tmp_path):
+    monkeypatch.setattr(sm.spice, "run", lambda deck, folder, name: "rail = 2.5\ncmos = 1.2\nvbe = 0.84\n")
+    level = sm.levels("* header", "", tmp_path)
+    assert level["data"] == pytest.approx(2.15)
+    assert level["clock"] == pytest.approx(1.31)

@@ -1,0 +1,116 @@
+# Front end
+
+The front end cell holds everything at the pads except the T-coils: the pad capacitance, the clamps at the centre taps, the termination with its common-mode bias, and the CTLE with its trim dummy pair. The coils (cells/tcoil.sp) are placed outside it, from padp to xp to bp and from padn to xn to bn. The CTLE collectors drive the six slicer data inputs directly.
+
+| Port | Level | Function |
+|---|---|---|
+| padp, padn | 1.6 V common mode | pad, coil end a |
+| xp, xn | 1.6 V common mode | coil centre tap x, carries C_L |
+| bp, bn | 1.6 V common mode | coil end b, termination |
+| outp, outn | about 2.16 V common mode | CTLE output to the six slicer data inputs |
+| ctle2, ctle1, ctle0 | CMOS on vdd | peaking code, default 2 (ctle1 high) |
+| trim | CMOS on vdd | high for offset trim |
+| vbt | from cells/bias.sp | tail bias |
+| vcc, vdd, vss | 2.5 V, 1.2 V, 0 V | HBT rail, CMOS rail, ground |
+
+## Pad and centre tap
+
+The kit's bondpad model is empty, so each pad carries an estimated 25 fF (cparasitic) of our own. It sits at coil end a, where the coil does not absorb it.
+
+The centre tap carries C_L, which the coils are sized for at 250 fF. It is made up of a gate-grounded sg13_hv NMOS clamp (300 um) to vss, a gate-to-vcc sg13_hv PMOS clamp (123 um) to vcc, the CTLE input, 15 fF of estimated wire, and a 6.6 x 2 um inverted sg13_hv NMOS gate of about 60 fF. The clamp widths are what is left of the 250 fF budget. The gate is there because every junction at x grows at the slow corner and shrinks at the fast one, while an inverted gate does the opposite. Without it C_L spread by 10% over corners, as the failure note on the centre-tap spread records.
+
+## Termination and common mode
+
+Each side has an rppd of 48.1 ohm from b to the common node cm, which is R_T less the 2 x 0.945 ohm of the generated coil's halves. A divider of 1.8 kohm and 3.2 kohm from vcc (0.5 mA) sets cm, and with it the pad and the centre tap, at 1.59 V at typical. The divider tracks vcc, so cm is 1.49 V at the slow corner and 1.68 V at the fast one. A 2.4 pF cap_cmim on cm filters the divider's share of vcc noise above 60 MHz. The CTLE base current, about 11 uA at typical, pulls cm down by about 12 mV through the divider.
+
+## CTLE
+
+The CTLE is one npn13G2 pair (Nx=6) with its bases at x and 87.5 ohm rppd loads to vcc. Each emitter has its own tail of 4 mA, built from two Nx=8 devices on vbt with 50 ohm emitter resistors (eight of the bias cell's 400 ohm units in parallel), so the tails follow the bias cell's rule. The collectors sit 0.34 V below vcc, at 2.16 V at typical.
+
+The emitter network holds three branches in parallel:
+
+- A 192 ohm rppd across the emitters sets the DC gain against the loads (-2.3 dB at typical, -2.5 dB at the slow corner).
+- A 1.1 kohm rppd in series with 360 fF of cap_cmim adds a shelf of about 1.2 dB near 400 MHz against the skin-effect tail.
+- The peaking capacitors are a fixed 120 fF and three binary bits of 60, 120 and 240 fF under ctle0 to ctle2.
+
+Each bit is two cap_cmim plates, one from each emitter, with an sg13_hv NMOS switch between them. The switch sits where the differential signal is nearly zero, and 20 kohm rhigh bleeders hold its channel at vss, so its gate gets all of vdd. Even so the switches are resistive (about 7.8 kohm um at the slow corner), so the fixed capacitor carries the peaking at code 0 and the bits add to it. The failure note on the switch resistance has the history.
+
+The DC gain is a ratio of rppd resistors. The emitter resistance of the pair (about 11 ohm against 96 ohm) moves it by 0.4 dB from the fast to the slow corner.
+
+## Trim
+
+With trim high the tail current moves to a dummy pair (Nx=6, four Nx=8 tails for the full 8 mA) whose bases sit on cm and whose collectors share the loads. The slicer inputs are then equal and at the operating common mode, whatever the transmitter sends.
+
+- The tails are switched at their bases. A wide lv PMOS passes vbt to the main or the dummy tail bases, and a small lv NMOS holds the other bases at vss. A minimum inverter on vdd makes the opposite phase (net operate).
+- In trim an sg13_hv PMOS holds each main emitter at cm. Left floating, the emitters would charge to every new peak of the input and put that charge on the loads.
+- The main pair's collector-base capacitance still carries every input edge to the loads. A device with base and emitter shorted, from each centre tap to the other load (xqneutralp, xqneutraln), cancels it. Without them the first runs showed 13 mV spikes at every edge.
+
+The cell draws 8.2 mA from vcc at typical in both modes. The current follows the bias cell, from 5.8 mA at the cold corner to 9.7 mA at the fast one.
+
+## CTLE code
+
+Code 2 is the default. It gives 7 to 8 dB of peaking at 8 GHz over corners, which makes up the channel's 6 dB at 8 GHz with some room for the slicers' own bandwidth, and it is at least 1 dB above the specification's 6 dB at the slow corner. The lane's pulse response should confirm the choice.
+
+Peaking at 8 GHz over DC, pad to slicer input, in dB:
+
+| Code | typical | slow | fast | cold |
+|---|---|---|---|---|
+| 0 | 5.4 | 5.8 | 4.9 | 5.8 |
+| 1 | 6.6 | 6.7 | 6.0 | 7.0 |
+| 2 | 7.6 | 7.5 | 7.0 | 7.9 |
+| 3 | 8.4 | 8.2 | 7.9 | 8.7 |
+| 4 | 9.2 | 8.8 | 8.7 | 9.3 |
+| 5 | 9.8 | 9.2 | 9.4 | 9.8 |
+| 6 | 10.3 | 9.6 | 10.0 | 10.3 |
+| 7 | 10.8 | 10.0 | 10.6 | 10.7 |
+
+These come from .ac runs of the bench's front end with coils and six slicers, one run per code and corner. The code does not change the DC gain.
+
+## Bench
+
+benches/frontend.sp drives the front end with its two coils and six slicers from a 100 ohm differential port (50 ohm a side behind 10 nF). The slicers have their codes at 0 and a static clock with the masters tracking. A second copy of the front end has its pads wired straight to the centre taps and the terminations, and no coils. It carries no slicers, since with them its return loss changed by 0.002 dB.
+
+| Figure | How it is taken |
+|---|---|
+| rl_db | worst of 20 log10 of (Z - 100)/(Z + 100) from 0.1 to 8 GHz in 0.1 GHz steps, with Z the differential impedance at the pads |
+| rl_plain_db | the same for the copy without coils |
+| peaking_db | gain from pad to slicer input, both differential, at 8 GHz over its value at 1 MHz |
+| dc_gain_db | that gain at 1 MHz |
+| cl_ff | imaginary part of the admittance at x, from the coil's centre-tap current and the voltage at x, at 1 GHz |
+| h0_mv | settled slicer input for the outer level (0.4 V open circuit a side), after 1.3 ns |
+| trim_residual_mv | largest slicer input difference in trim, over the outer-level step and 32 Gray PRBS-7 symbols |
+| ctle_vbc_fwd_mv | largest collector-base voltage (positive is forward) of the main, neutralising and dummy devices in both transients |
+| cell_current_ma, out_cm_v, trim_out_cm_v | vcc current and slicer input common mode, in operation and in trim |
+
+The transients send the pattern straight into the pads, with 20 ps edges and no channel, which is a harder case than the lane. The steps drive the slicer inputs to 0.53 V differential at the cold corner.
+
+A run takes about 70 s at each corner on one thread, most of it in the two transients with the six slicers. ngspice prints "The temperature limiting function received NaN" once during the first operating point. A small tail bench shows it with some finger counts of the PMOS pass device and not with others, and both give the same tail current within 0.05%.
+
+## Results
+
+Schematic figures at the default code 2, from `python3 -m model.spice benches/frontend.sp --corner C --cells tcoil,frontend,slicer,bias`, with the tcoil and slicer cells as they stood in the tree at the time of the run.
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| rl_db | -29.6 | -21.6 | -26.2 | -22.8 |
+| rl_plain_db | -10.1 | -9.4 | -10.4 | -9.6 |
+| peaking_db | 7.59 | 7.54 | 7.01 | 7.90 |
+| dc_gain_db | -2.29 | -2.52 | -2.11 | -2.42 |
+| cl_ff | 248.9 | 257.3 | 243.1 | 252.9 |
+| h0_mv | 316 | 321 | 307 | 323 |
+| trim_residual_mv | 0.11 | 0.18 | 0.06 | 0.15 |
+| ctle_vbc_fwd_mv | -11 | 1 | -14 | -74 |
+| cell_current_ma | 8.24 | 7.37 | 9.73 | 5.77 |
+| out_cm_v | 2.163 | 2.043 | 2.263 | 2.122 |
+
+In trim the slicer input common mode equals the operating one to the millivolt at every corner. At the cold corner the tails keep 0.55 V across them at rest and 0.38 V at the largest signal.
+
+## Weak points
+
+- h0 is 307 to 323 mV for the ±400 mV outer level at a matched pad, well above the 200 to 250 mV that the slicer DAC is planned for. The specification's DC gain of -3 dB or better alone puts it at 283 mV or more. Both hold only if the channel loses about 2 dB at DC. The lane must check the outer thresholds against the DAC range.
+- The return loss at the slow corner is -21.6 dB at 8 GHz, 1.6 dB inside the stretch row. C_L is 257 fF there, and the termination with the coil's resistance is about 55 ohm.
+- C_L stays within 3% of 250 fF only with the inverted gate, and the wire at x, the pad capacitance and the output wire are estimates until the layout is extracted.
+- The switched bits lose effect at the slow corner, where the last code steps add only 0.3 to 0.4 dB at 8 GHz.
+- The default code has not been checked against the channel's pulse response.
+- The tail current follows the bias cell and falls to 5.8 mA at the cold corner. DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
+- The bench costs about 70 s a corner, which is more than the plan allowed for it.

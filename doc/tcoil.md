@@ -1,0 +1,93 @@
+# T-coil
+
+Each pad drives a bridged T-coil. The pad sits at end A, the clamps and the CTLE input (C_L) hang on the centre tap X, and the rppd termination sits at end B. With the sizing below the input stays at R_T whatever the frequency, so the capacitance at X is hidden from the line. The design follows "Broadband ESD Protection Circuits in CMOS Technology" (Galal and Razavi, ISSCC 2003), in its section on the T-coil network.
+
+| Port | Connects to |
+|---|---|
+| a | pad, after the pad capacitance |
+| x | centre tap, carrying C_L (clamps and CTLE input) |
+| b | termination to the common-mode node |
+| vss | substrate |
+
+## Sizing
+
+For maximally flat delay the paper gives
+
+- L1 = L2 = C_L R_T^2 / 3,
+- k = 1/2 between the two halves,
+- C_B = C_L / 12, less the interwinding capacitance of the spiral, which already sits between A and B.
+
+The whole spiral then has L_AB = 2 L1 (1 + k) = C_L R_T^2. Equal series resistance r in each half leaves the voltage at X unchanged when the termination is lowered to R_T - 2r, so the input is still R_T at DC.
+
+model/tcoil.py refuses an interwinding capacitance of C_L/12 or more (no bridge left), an r of R_T/2 or more (no termination left), and any input that is missing, not a number, not finite or not positive. r and the interwinding capacitance may be zero.
+
+## Spiral
+
+The spiral is a symmetric square spiral on TopMetal2 (3 um thick, 11 mohm/sq). Its outer diameter is solved from L_AB with the modified Wheeler formula of "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan et al.), L = 2.34 mu0 n^2 d_avg / (1 + 2.75 rho). The kit has no inductor model, so r, the interwinding capacitance and the substrate capacitance are hand estimates.
+
+- r is the sheet resistance over the winding's squares, plus 0.3 ohm for each of the two crossings (a TopMetal1 underpass with a 3 x 3 TopVia2 array at each end), split between the halves.
+- The interwinding capacitance is the sidewall capacitance of facing turns plus a fringe term of one permittivity per unit length, weighted by (1/n)^2 because adjacent turns differ by V_AB/n.
+- The substrate capacitance is the plate capacitance of the winding ring to the substrate, 11.2 um below, plus a fringe term on the outer edge.
+
+The spacing that actually gives k = 1/2 has to come from a field solver, which has not been run. The section model takes k = 1/2 as given.
+
+## Values
+
+These are the values of the committed cells/tcoil.sp.
+
+| Quantity | Value |
+|---|---|
+| C_L | 250 fF |
+| R_T | 50 ohm |
+| L1 = L2 | 208.3 pH |
+| k | 0.5 |
+| L_AB | 625 pH |
+| Interwinding capacitance | 3.94 fF |
+| C_B | 16.89 fF, cap_cmim 3.30 um x 3.30 um |
+| r, each half | 0.945 ohm (0.645 ohm of winding, 0.3 ohm of crossing) |
+| Termination, R_T - 2r | 48.11 ohm |
+| Substrate capacitance | 21.9 fF |
+| Turns, width, spacing | 3, 5 um, 2 um |
+| Outer and inner diameter | 67.9 um and 29.9 um |
+| Footprint | 67.9 um x 67.9 um |
+
+The front end must build its rppd termination to 48.11 ohm at typical, not 50 ohm.
+
+## Section model
+
+The cell is `.subckt tcoil a x b vss`. It splits the spiral into eight sections, four from A to X and four from X to B.
+
+- Each section is an inductance of 20.83 pH in series with r/4. All sections of one half are coupled at 0.5 and the sixteen pairs across the halves at 0.3125, so the halves sum to L1 and L2 with k = 1/2.
+- A resistance across each inductance stands in for skin effect. It is set from the section's share of L_AB (78 pH), so that the spiral's resistance rises by half at 10 GHz (1.90 ohm at 1 GHz, 2.83 ohm at 10 GHz, own solve).
+- The substrate capacitance is spread evenly over the nine nodes, with half shares at A and B.
+- Seven capacitors, each across two sections, carry the interwinding capacitance. With an even voltage along the spiral they store the energy of 3.94 fF between A and B.
+- C_B is a kit cap_cmim from A to B. Its size includes the edge term of the kit model. The rest of the model uses ideal L, K, R and C.
+
+## Results
+
+The tests (`python3 -m pytest -q tests/test_tcoil.py`) run the code's own modified nodal analysis and ngspice .ac on a kit-free variant of the netlist, with an ideal C_L at X and the termination at B. The lossless variant has no resistance and no substrate capacitance, since the sizing equations know nothing of the substrate. The coil-alone rows come from a working deck with the kit's cap_cmim, an ideal 250 fF at X and 48.11 ohm at B. That deck is not a committed bench, and the specification's return loss row is measured on the front end.
+
+| Check | Run | Result |
+|---|---|---|
+| Lossless, Zin against R_T, 0.1 to 20 GHz | own solve and ngspice .ac | 0.22% worst |
+| Lossless with the bridge doubled | own solve | 28% worst, so the check can fail |
+| r = 1.5 ohm each half, termination 47 ohm, Zin at DC | own solve and ngspice .op | 50.0 ohm |
+| Own solve against ngspice, lossy variant | .ac, 0.1 to 20 GHz | within 2e-6 |
+| Coil alone, worst return loss 0.1 to 8 GHz | ngspice, typical, slow, fast | -36.6, -37.0, -36.3 dB |
+| Coil alone with the dot patch | ngspice, typical | -12.4 dB |
+| Lossless with the substrate capacitance, Zin against R_T | own solve, 0.1 to 20 GHz | 6.7% worst, near 16 GHz |
+| Nominal cell, Zin against R_T | ngspice, typical, 0.2 to 20 GHz | 7.1% worst, at 20 GHz |
+
+The distributed substrate capacitance is the main departure from the ideal coil. It costs little below 8 GHz, but it is an estimate and it will move the return loss once the spiral is drawn.
+
+## Planted fault
+
+tests/faults/tcoil_dot.patch gives the sixteen couplings between the halves the wrong sign, which is the wrong dot on L2 (k = -1/2). L_AB falls to L1, the coil no longer cancels C_L, and the return loss of the coil alone degrades from -36.6 dB to -12.4 dB. The frontend bench is expected to catch it on the return loss row. The patch is a diff against the committed cell, so it must be made again whenever the cell is regenerated with other values, and a test checks that it still applies.
+
+## Regenerating
+
+```
+python3 -m model.tcoil --c-load 2.6e-13
+```
+
+The options are `--c-load`, `--r-term`, `--r-series`, `--c-interwinding`, `--turns`, `--width`, `--spacing` and `--output`, in SI units. Left out, r and the interwinding capacitance are estimated from the spiral. The command prints the design and records its options in the first line of the cell. Once C_L at X has been extracted from the front end layout, we rerun it with that value, commit the new cell and remake the patch.
