@@ -31,10 +31,13 @@ def folder():
 
 # FRONT END
 
+STEP_DELAY = 100e-12
+
+
 def step_response(header, netlist, where, codes, level):
-    stop = lane.TX_DELAY + 7e-9
-    lines = lane.step_lines(codes, level)
-    control = ["save v(dp) v(dn) v(padp)", f"tran 0.5p {stop:.4g} 0 1p", "write step.raw v(dp) v(dn) v(padp)"]
+    stop = STEP_DELAY + 6e-9
+    lines = lane.step_lines(codes, level, STEP_DELAY)
+    control = ["save v(dp) v(dn) v(padp)", f"tran 1p {stop:.4g} 0 2p", "write step.raw v(dp) v(dn) v(padp)"]
     run = where / f"step{level}"
     spice.run(lane.deck(f"pam4rx step to level {level}", header, netlist, lines, control), run, "step")
     vectors = spice.read_raw(run / "step.raw")
@@ -130,7 +133,7 @@ def build(front, clock_delay, slicer_figures, symbols):
     for phase in ("i", "q"):
         for level, value in (("low", low), ("mid", middle), ("high", high)):
             codes.slicer[(phase, level)] = dac_code(value, offset, step)
-    latency = sample_time - (lane.TX_DELAY + lane.UI / 2)
+    latency = sample_time - (STEP_DELAY + lane.UI / 2)
     clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - clock_delay) % lane.PERIOD
     return {
         "h": h, "pre": pre, "latency": latency, "worst": worst, "prbs_eyes": prbs_eyes, "ber": ber,

@@ -77,10 +77,16 @@ def analyse(vectors, symbols, model):
     maps = wordmap.load()
     result = {}
 
-    # Eight 4 GHz streams, sampled on the rising edges of their own demux clock
+    # Eight 4 GHz streams, each read on a rising edge of its own demux clock: the I streams on
+    # every edge of their clock after the start, the Q streams on the last edge of theirs
+    # before each of those, so that one index n covers both.
+    edges_i = rising_edges(vectors, lane.DEMUX4_CLOCK["i"], start)
+    edges_q = rising_edges(vectors, lane.DEMUX4_CLOCK["q"], 0.0)
+    edges_i = edges_i[edges_i > edges_q[0]]
+    paired = {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
     received4, places4 = {}, {}
     for phase, bit in lane.STREAMS:
-        edges = rising_edges(vectors, lane.DEMUX4_CLOCK[phase], start)
+        edges = paired[phase]
         for j in (0, 1):
             name = lane.stream4(phase, bit, j)
             received4[name] = sampled(vectors, name, edges)
@@ -99,6 +105,13 @@ def analyse(vectors, symbols, model):
                        for bit in range(8)}
     errors_b, count_b, latency_b = compare(received_branch, symbols, maps.branch, 64, range(-64, 400))
 
+    stop = vectors["time"][-1]
+    result.update(eye(vectors, symbols, model, start))
+    result.update(margins(vectors, start))
+    result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
+        vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")
+    result["energy_pj_per_bit"] = energy(vectors, start, stop)
+
     result["bit_errors"] = errors4 + errors2 + errors_b
     result["symbols_compared"] = count4 // 2
     result["stream2_bits_compared"] = count2
@@ -107,3 +120,62 @@ def analyse(vectors, symbols, model):
     result["latency2_symbols"] = latency2
     result["latency_branch_symbols"] = latency_b
     return result
+
+
+# EYE, MARGIN, ENERGY
+
+def eye(vectors, symbols, model, start):
+    """Eye heights at the slicer inputs, sampled at the slicer clock's crossings in the lane."""
+    t = vectors["time"]
+    clock = vectors["v(sclkp)"] - vectors["v(sclkn)"]
+    instants = np.sort(np.concatenate((measure.crossings(t, clock, rising=True),
+                                       measure.crossings(t, clock, rising=False))))
+    index = np.round((instants - lane.TX_DELAY - lane.UI / 2 - model["latency"]) / lane.UI).astype(int)
+    keep = (instants > start) & (index >= lane.PREAMBLE) & (index < len(symbols))
+    samples = measure.sample(t, vectors["v(dp)"] - vectors["v(dn)"], instants[keep], "slicer input")
+    heights = measure.eye_heights(samples, np.asarray(symbols)[index[keep]])
+    lane_eye = min(heights)
+    model_eye = min(model["prbs_eyes"])
+    if lane_eye <= 0:
+        raise measure.MeasurementError(f"eye: the lane's eye is closed ({lane_eye * 1e3:.1f} mV)")
+    return {
+        "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
+        "eye_min_mv": lane_eye * 1e3,
+        "eye_error_pct": abs(model_eye - lane_eye) / lane_eye * 100,
+    }
+
+
+def margins(vectors, start):
+    """Smallest distance from a demultiplexer's clock crossing to a transition of its data."""
+    t = vectors["time"]
+
+    def both(net):
+        signal = vectors[f"v({net}p)"] - vectors[f"v({net}n)"]
+        edges = np.sort(np.concatenate((measure.crossings(t, signal, rising=True),
+                                        measure.crossings(t, signal, rising=False))))
+        return edges[edges > start]
+
+    first = min(measure.sampling_margin(both(lane.DEMUX4_CLOCK[phase]), both(f"{phase}_{bit}"), 2 * lane.PERIOD)
+                for phase, bit in lane.STREAMS)
+    second = min(measure.sampling_margin(both("c2"), both(name), 4 * lane.PERIOD) for name in lane.streams4())
+    return {"demux_margin_ps": first * 1e12, "demux2_margin_ps": second * 1e12}
+
+
+def current(vectors, name, rail):
+    for key in (f"i(vi_{name}_{rail})", f"vi_{name}_{rail}#branch"):
+        if key in vectors:
+            return vectors[key]
+    raise measure.MeasurementError(f"energy: no current for block {name} on {rail}")
+
+
+def energy(vectors, start, stop):
+    """Energy per bit from each block's own supply current, the CMOS branch counted sixteen times."""
+    t = vectors["time"]
+    rails = {"vcc": vectors["v(vcc_die)"] - vectors["v(vss_die)"], "vdd": vectors["v(vdd_die)"] - vectors["v(vss_die)"]}
+    blocks = []
+    for name, rail, count in lane.SUPPLIES:
+        amps = measure.mean_current(t, current(vectors, name, rail), start, stop, name)
+        volts = measure.mean_current(t, rails[rail], start, stop, rail)
+        # A CMOS-level input of a CML cell draws only leakage, which can come out a few nA negative
+        blocks.append((f"{name} {rail}", count, volts, max(amps, 0.0) if abs(amps) < 1e-6 else amps))
+    return measure.energy_per_bit(blocks, 32e9)

@@ -14,8 +14,9 @@ SLICERS = [(phase, level) for phase in ("i", "q") for level in ("low", "mid", "h
 STREAMS = [(phase, bit) for phase in ("i", "q") for bit in ("msb", "lsb")]
 
 # BENCH CLOCK
-# The 8 GHz clock buffer takes the bench clock at the CML clock level.
-CLOCK_COMMON_MODE = "vdd-0.15-0.9"
+# DC coupled into the 8 GHz buffer at the CML clock level, the same at every corner, since the
+# source is off chip.
+CLOCK_COMMON_MODE = 1.45
 CLOCK_SWING = 0.8                   # open-circuit, differential peak to peak
 
 # Wire load of a 2 GHz demux output whose branch is not carried to 250 MHz: the deser8 input
@@ -113,15 +114,15 @@ def deck(title, header, netlist, lines, control):
 
 def static_slicer_clock():
     """A held slicer clock for benches that only need the slicers as a load."""
-    return ["vsclkp sclkp 0 {vdd-0.15-0.85-0.85+0.15}",
-            "vsclkn sclkn 0 {vdd-0.15-0.85-0.85-0.15}"]
+    return ["vsclkp sclkp 0 {vdd-1.2+0.15}",
+            "vsclkn sclkn 0 {vdd-1.2-0.15}"]
 
 
-def step_lines(codes, level):
+def step_lines(codes, level, delay):
     """Transmitter step to one level (3 or 1) through channel, pads and front end into the slicers."""
     swing = sources.SWING * level / 3
     lines = common_lines()
-    lines.append(sources.transmitter_pulse("tx", "txp", "txn", swing=swing, delay=TX_DELAY, step=True).rstrip())
+    lines.append(sources.transmitter_pulse("tx", "txp", "txn", swing=swing, delay=delay, step=True).rstrip())
     lines.append("xchannel txp txn padp padn channel")
     lines += front_end_lines(codes)
     lines += static_slicer_clock()
@@ -143,8 +144,8 @@ def clock_lines(delay):
 
 
 def divider_load_lines():
-    """The first divider on the bench clock, held in reset, as the clock deck's load."""
-    return ["xd4 ckp ckn vdd_die d4_ip d4_in d4_qp d4_qn vbt vcc_die vdd_die vss_die div2_cml units=2"]
+    """The first divider on the slicer clock, held in reset, as the clock deck's load."""
+    return ["xd4 sclkp sclkn vdd_die d4_ip d4_in d4_qp d4_qn vbt vcc_die vdd_die vss_die div2_cml units=2"]
 
 
 # LANE
@@ -196,7 +197,7 @@ def demux_lines():
     lines = ["* CML DIVIDERS AND CLOCK BUFFERS"]
     lines += supply("div", ("vcc", "vdd"))
     lines += supply("clk")
-    lines.append("xd4 ckp ckn rst d4_ip d4_in d4_qp d4_qn vbt vcc_div vdd_div vss_die div2_cml units=2")
+    lines.append("xd4 sclkp sclkn rst d4_ip d4_in d4_qp d4_qn vbt vcc_div vdd_div vss_die div2_cml units=2")
     lines.append("xcb4i d4_ip d4_in c4ip c4in vbt vcc_clk vss_die clkbuf_cml")
     lines.append("xcb4q d4_qp d4_qn c4qp c4qn vbt vcc_clk vss_die clkbuf_cml")
     lines.append(f"xd2 {DIVIDER2_INPUT}p {DIVIDER2_INPUT}n rst d2_ip d2_in d2_qp d2_qn vbt vcc_div vdd_div "

@@ -1,6 +1,6 @@
 # clkbuf_cml: 2 GHz clock short of swing at the slow corner
 
-The standard clkbuf_cml was first sized as a 1 mA switching stage with two 0.5 mA followers. In the clock-path bench at the slow corner its 2 GHz output, which carries eight demux_cml clock inputs, the cml2cmos input and 150 fF of wire on each line, reached only 270 mV differential peak. The 4 GHz outputs, with a lighter load, kept 330 mV.
+The standard clkbuf_cml was first sized as a 1 mA switching stage with two 0.5 mA followers. In the clock-path bench at the slow corner its 2 GHz output, which carried npn13G2 stand-ins for eight demux_cml clock inputs and the cml2cmos input plus 150 fF of wire on each line, reached only 270 mV differential peak. The 4 GHz outputs, with a lighter load, kept 330 mV.
 
 A follower discharges its line only with its tail current, so the falling edge of the 2 GHz line did not finish within half a period. We moved current from the stage to the followers (0.5 mA stage with 700 ohm loads, 0.75 mA followers), which keeps 2.0 mA in all. The 2 GHz output then reached 329 mV at the slow corner and 338 mV at typical.
 
