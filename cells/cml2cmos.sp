@@ -1,33 +1,34 @@
 .subckt cml2cmos inp inn out vbt vcc vdd vss clock=0
-* clock=0 takes CML data levels (vcc - 0.15 V), clock=1 the clock lines one Vbe lower
-
 * LEVEL SHIFT
-* The shift is the sink current times a resistor, so it tracks the bias cell and falls about 25% at
-* the cold corner. The receiver below decides at sp = sn, which makes that drift harmless.
+* A resistor divider from each follower sets sp near 0.58 of the emitter voltage, so the common mode
+* moves only 0.15 V over the corners and needs no current from vbt. Its DC gain of 0.58 rises to
+* about 0.95 for edges through the bypass capacitor. A long run of equal bits thus ends with a
+* smaller swing, never with a different sign.
+* clock=0 takes CML data levels (vcc - 0.15 V), clock=1 a clock line one Vbe lower.
 .if (clock == 0)
 xqfp vcc inp ep vss npn13G2 Nx=1 $ 0.14 mA needs only the smallest device
 xqfn vcc inn en vss npn13G2 Nx=1
-xrsp ep sp vss rppd w=0.5u l=9u $ 4.8 kohm, 0.66 V drop, sp near 0.9 V
-xrsn en sn vss rppd w=0.5u l=9u
-xcsp ep sp cap_cmim w=8u l=8u $ 96 fF, ten times the load on sp, passes the edges
-xcsn en sn cap_cmim w=8u l=8u
+xrsp ep sp vss rppd w=0.5u l=8.6u $ 4.6 kohm over 6.4 kohm, sp near 0.9 V
+xrsn en sn vss rppd w=0.5u l=8.6u
+xrbp sp vss vss rppd w=0.5u l=12u
+xrbn sn vss vss rppd w=0.5u l=12u
+xcsp ep sp cap_cmim w=12u l=12u $ 216 fF, twenty times the load on sp
+xcsn en sn cap_cmim w=12u l=12u
 xcw1 ep vss cparasitic c=3f
 xcw2 en vss cparasitic c=3f
 .else
-* The clock buffer's followers already did the first Vbe, and they also supply the sink current.
-xrsp inp sp vss rppd w=0.5u l=8u $ 4.3 kohm, 0.59 V drop, sp near 0.9 V
-xrsn inn sn vss rppd w=0.5u l=8u
-xcsp inp sp cap_cmim w=8u l=8u
-xcsn inn sn cap_cmim w=8u l=8u
+* The clock buffer's followers already did the first Vbe and feed the divider directly.
+xrsp inp sp vss rppd w=0.5u l=7.4u $ 4.0 kohm over 6.0 kohm, sp near 0.9 V
+xrsn inn sn vss rppd w=0.5u l=7.4u
+xrbp sp vss vss rppd w=0.5u l=11.3u
+xrbn sn vss vss rppd w=0.5u l=11.3u
+xcsp inp sp cap_cmim w=12u l=12u
+xcsn inn sn cap_cmim w=12u l=12u
 .endif
-xqsp sp vbt tp vss npn13G2 Nx=1 $ half a bias unit, so Nx=1 with 850 ohm
-xqsn sn vbt tn vss npn13G2 Nx=1
-xrtp tp vss vss rppd w=1u l=3u
-xrtn tn vss vss rppd w=1u l=3u
 
 * RECEIVER
 * Two NMOS pairs without a tail, each with a PMOS mirror. x rises when sp is above sn, y is its complement.
-xm1 dp sp vss vss sg13_lv_nmos w=1u l=0.13u $ 0.3 mA at the top of the swing at typical, 0.1 mA at cold
+xm1 dp sp vss vss sg13_lv_nmos w=1u l=0.13u $ 0.47 mA for the receiver at typical, 0.17 mA at cold
 xm2 x sn vss vss sg13_lv_nmos w=1u l=0.13u
 xm3 dp dp vdd vdd sg13_lv_pmos w=3u l=0.13u $ wide, so the mirror needs little swing and xm1 stays near saturation
 xm4 x dp vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -45,12 +46,12 @@ xm11 x y vss vss sg13_lv_nmos w=0.2u l=0.13u
 xm12 x y vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 
 * OUTPUT
-xm13 xb x vss vss sg13_lv_nmos w=0.6u l=0.13u $ fanout of 4 to the output stage
+xm13 xb x vss vss sg13_lv_nmos w=0.6u l=0.13u $ fanout of about 3 to the output stage
 xm14 xb x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 xm15 yb y vss vss sg13_lv_nmos w=0.6u l=0.13u $ dummy, gives y the load of x
 xm16 yb y vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xm17 out xb vss vss sg13_lv_nmos w=1.5u l=0.13u $ drives 30 fF in 40 ps
-xm18 out xb vdd vdd sg13_lv_pmos w=3.3u l=0.13u $ ratio trimmed for 50% duty cycle into 30 fF
+xm17 out xb vss vss sg13_lv_nmos w=1.5u l=0.13u $ sized for 30 fF of clock load
+xm18 out xb vdd vdd sg13_lv_pmos w=3.1u l=0.13u $ ratio trimmed for 50% duty cycle into 30 fF
 
 * WIRING
 xcw3 sp vss cparasitic c=3f

@@ -32,9 +32,9 @@ xcw2 s vss cparasitic c=0.5f
 
 .subckt div_cmos clk rst clk250 clk125 vdd vss
 * CLOCK AND RESET BUFFERS
-xc1n cb clk vss vss sg13_lv_nmos w=2u l=0.13u $ twelve flip-flops, the next stage and 8 fF of wire
+xc1n cb clk vss vss sg13_lv_nmos w=2u l=0.13u $ twelve flip-flops, the next stage and 5 fF of wire
 xc1p cb clk vdd vdd sg13_lv_pmos w=3u l=0.13u
-xc2n ca cb vss vss sg13_lv_nmos w=2.5u l=0.13u $ twelve flip-flops and 8 fF of wire
+xc2n ca cb vss vss sg13_lv_nmos w=2.5u l=0.13u $ twelve flip-flops and 5 fF of wire
 xc2p ca cb vdd vdd sg13_lv_pmos w=3.75u l=0.13u
 xr1n rb rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset is static, so small
 xr1p rb rst vdd vdd sg13_lv_pmos w=0.45u l=0.13u

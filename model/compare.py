@@ -93,8 +93,10 @@ def analyse(vectors, symbols, model):
             places4[name] = maps.stream4[name]
     errors4, count4, latency4 = compare(received4, symbols, places4, 4, range(-64, 400))
 
-    # Sixteen 2 GHz streams, sampled on the deserialiser's clock edge
-    edges = cmos_edges(vectors, "clk2g", start)
+    # Sixteen 2 GHz streams, read on the falling edge of clk2g. The deserialiser takes their CMOS
+    # copies on the rising edge, one converter delay later, so the falling edge lies where the CML
+    # outputs themselves are settled.
+    edges = cmos_edges(vectors, "clk2g", start, rising=False)
     received2 = {name: sampled(vectors, name, edges) for name in lane.streams2()}
     errors2, count2, latency2 = compare(received2, symbols, maps.stream2, 8, range(-64, 400))
 

@@ -27,16 +27,40 @@ Read on the rising edges of the 4 GHz demux clocks, as above. P = 4.
 
 ## 2 GHz streams
 
-Read on the rising edge of clk2g, the deserialiser's clock. P = 8.
+Read on the falling edge of clk2g. The deserialiser takes the CMOS copies of these streams on the rising edge of clk2g, one converter delay after the CML outputs change, so the falling edge is where the CML outputs themselves are settled. P = 8.
+
+The second divider toggles on the rising edges of the Q clock at 4 GHz, so one 2 GHz period covers two periods of the table above. Each 2 GHz demultiplexer splits one 4 GHz stream into its bits at the rising and falling edges of the 2 GHz clock. Stream names end in the two demultiplexer outputs passed, the 4 GHz one first.
 
 | Stream | Offset | Bit |
 |---|---|---|
-STREAM2
+| `s2_q_msb_00` | 0 | MSB |
+| `s2_q_lsb_00` | 0 | LSB |
+| `s2_i_msb_00` | 1 | MSB |
+| `s2_i_lsb_00` | 1 | LSB |
+| `s2_q_msb_10` | 2 | MSB |
+| `s2_q_lsb_10` | 2 | LSB |
+| `s2_i_msb_10` | 3 | MSB |
+| `s2_i_lsb_10` | 3 | LSB |
+| `s2_q_msb_01` | 4 | MSB |
+| `s2_q_lsb_01` | 4 | LSB |
+| `s2_i_msb_01` | 5 | MSB |
+| `s2_i_lsb_01` | 5 | LSB |
+| `s2_q_msb_11` | 6 | MSB |
+| `s2_q_lsb_11` | 6 | LSB |
+| `s2_i_msb_11` | 7 | MSB |
+| `s2_i_lsb_11` | 7 | LSB |
 
 ## Branch at 250 MHz
 
-The deser8 word of the branch carried in transistors, read on the falling edge of clk250. P = 64.
+The deser8 word of the branch carried in transistors (stream `s2_i_msb_00`), read on the falling edge of clk250, which lies halfway between two parallel loads. The deserialiser shifts on the rising edge of clk2g and loads on the rising edge of clk250, with q7 the newest bit and q0 the oldest, so the word holds every eighth symbol of that stream's phase. P = 64.
 
 | Word bit | Offset | Bit |
 |---|---|---|
-BRANCH
+| `w0` | 0 | MSB |
+| `w1` | 8 | MSB |
+| `w2` | 16 | MSB |
+| `w3` | 24 | MSB |
+| `w4` | 32 | MSB |
+| `w5` | 40 | MSB |
+| `w6` | 48 | MSB |
+| `w7` | 56 | MSB |
