@@ -1,7 +1,7 @@
 .subckt bias vcc vss vbt
 * REFERENCE STACK
 * The stack is fed from vcc through a resistor, not from the mirror, so the cell has no state
-* at zero current and needs no start-up circuit. Its supply dependence costs about 0.5 % of V_RE.
+* at zero current and needs no start-up circuit. Its supply dependence moves V_RE by about 0.6 %.
 xrstack vcc stack vss rppd w=1u l=100u                            ; about 40 uA settles the stack within the supply ramp
 xqstack_top stack stack middle vss npn13G2 Nx=2                   ; Nx=2 lowers the stack for xqctat's collector
 xqstack_bottom middle middle vss vss npn13G2 Nx=2

@@ -1,6 +1,6 @@
 # Bias reference
 
-The bias cell drives vbt, the base net of every CML tail in the lane. Each tail is an npn13G2 on vbt with an rppd emitter resistor of 0.1 V / I, so it copies the cell's unit: an Nx=1 device carrying 0.25 mA through 400 ohm. What the lane needs from the cell is the voltage on the unit's emitter resistor, V_RE, because every tail's emitter resistor sees the same voltage and the slicer's threshold step is proportional to it. We hold V_RE at 0.100 V within 2 % over the four corners and within 1.4 % over the supply range.
+The bias cell drives vbt, the base net of every CML tail in the lane. Each tail is an npn13G2 on vbt with an rppd emitter resistor of 0.1 V / I, so it copies the cell's unit, an Nx=1 device carrying 0.25 mA through 400 ohm. What the lane needs from the cell is the voltage on the unit's emitter resistor, V_RE, because every tail's emitter resistor sees the same voltage and the slicer's threshold step is proportional to it. We hold V_RE at 0.100 V within 2 % over the four corners, and vcc from 2.375 to 2.625 V moves it by ±1.5 % at most.
 
 The old cell fed the unit from vcc through a resistor, so V_RE followed vcc and two Vbe. It fell to 75 mV at the cold corner, which took the slicer step down to 3.3 mV.
 
@@ -18,9 +18,9 @@ and the resistor corner drops out. The ratio of the two parts was tuned with the
 - **Mirror.** Both collectors pull on the diode-connected xmmirror, and xmout copies its current 1:1 into the unit's collector. Both have 0.5 µm channels and 0.1 V of source degeneration.
 - **Unit and beta helper.** The Nx=4 follower sets vbt so that the unit takes exactly the mirror current. It also carries the base current of the lane's tails. xrbleed keeps 0.1 mA in it with no tails attached, and 4.7 pF of cap_cmim in series with about 20 ohm holds vbt at high frequency.
 
-There is no start-up circuit. The stack is fed from vcc through a resistor, the CTAT current follows from it, and the only loop in the reference (through xmptat_feed and the PTAT pair) has a gain well below one. The cell therefore has no state at zero current. The price is the stack's supply dependence, about half of the 1.4 % supply sensitivity.
+There is no start-up circuit. The stack is fed from vcc through a resistor, the CTAT current follows from it, and the only loop in the reference (through xmptat_feed and the PTAT pair) has a gain well below one. The cell therefore has no state at zero current. The price is the stack's supply dependence, which is about half of the cell's supply sensitivity.
 
-The degeneration is needed for convergence, not for matching. Without it the mirrors can push milliamps into the unit while ngspice steps gmin, and the operating point of the slicer benches failed at the slow corner (see the failure notes).
+The degeneration is there for convergence more than for matching. Without it the mirrors can push milliamps into the unit while ngspice steps gmin, and the operating point of the slicer benches failed at the slow corner (see the failure notes).
 
 | Port | Direction | Level |
 |---|---|---|
@@ -48,7 +48,7 @@ All figures are schematic, from decks run with `python3 -m model.spice` and the 
 
 The old cell moved from 85.9 to 113.8 mV over the same supply range at typical.
 
-The test tail's current follows its rppd corner, as it should. Its emitter voltage is 2 to 3 % above the unit's because its collector sits at vcc. At typical it is 98.1 mV with the collector at 0.5 V, 100.3 mV at 1.5 V and 103.1 mV at 2.5 V, from the Early effect and self-heating. The unit's own collector sits at 1.70 V.
+The test tail's current follows its rppd corner, as it should. Its emitter voltage is about 2 to 3 % above the unit's because its collector sits at vcc. At typical it is 98.1 mV with the collector at 0.5 V, 100.3 mV at 1.5 V and 103.1 mV at 2.5 V, from the Early effect and self-heating. The unit's own collector sits at 1.70 V.
 
 ## Start-up
 
@@ -79,11 +79,11 @@ With the new cell `python3 -m model.slicer_measure` (codes ±16, ±32 and ±63) 
 | range from code 0, mV | 267 | 273 | 261 | 259 |
 | least tail Vce, mV | 396 | 404 | 452 | 177 |
 
-The step now meets 4.0 mV at every corner, but only by 3 % at the cold and fast corners. Because vbt is 31 mV higher at the cold corner than before, the slicer's least tail Vce there fell from 204 to 177 mV.
+The step now meets 4.0 mV at every corner, but only by 3 to 4 % at the cold and fast corners. Because vbt is 31 mV higher at the cold corner than before, the slicer's least tail Vce there fell from 204 to 177 mV.
 
 ## Open points
 
-- Mismatch was not simulated. By estimate from the kit's 10 % area spread per HBT instance, the unit's Vbe moves V_RE by 2.6 % (1σ), as in the old cell, and the PTAT pair adds 2.4 %. Together with the resistors and mirrors that is about 3.7 % against about 2.8 % for the old cell, and it eats into the slicer's 3 % margin in the dac_range samples. Four instances on each side of the PTAT pair would halve that part, but that variant made the slicer's operating point fail at the slow corner.
+- Mismatch was not simulated. By estimate from the kit's 10 % area spread per HBT instance, the unit's Vbe moves V_RE by 2.6 % (1σ), as in the old cell, and the PTAT pair adds 2.4 %. Together with the resistors and mirrors that is about 3.7 % against about 2.8 % for the old cell, and it eats into the slicer's 3 % margin in the dac_range samples. Four instances on each side of the PTAT pair would halve that part, but that variant failed 2 of 24 perturbed slicer operating points at the slow corner.
 - xqctat runs with 0.43 V of forward bias on its collector-base junction at the cold corner (0.13 V at typical). Its beta stays at 680 there, so the junction carries no measurable current.
 - The first Newton iteration of a deck with this cell can report a NaN VBIC temperature. ngspice then solves it by gmin stepping.
-- The lane was not run with this cell. A 4 ns start-up run of the lane deck at typical showed the die rail itself swinging between 1.2 and 4.2 V after its 0.5 ns ramp.
+- The lane's PRBS run was not made with this cell. A 4 ns start-up run of the lane deck at typical showed the die rail itself ringing between 1.2 and 4.2 V after its 0.5 ns ramp, so it tells nothing about the bias cell.
