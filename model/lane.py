@@ -134,10 +134,19 @@ def step_lines(codes, level, delay):
 
 CLOCK_FIRST = 0.0
 
-def clock_lines(delay):
-    """Bench 8 GHz clock into the slicer clock buffer and the first divider."""
-    lines = [sources.clock("ck", "ckp", "ckn", delay=delay, swing=CLOCK_SWING,
-                           common_mode=CLOCK_COMMON_MODE).rstrip()]
+def clock_lines(delay, ramp=False):
+    """Bench 8 GHz clock into the slicer clock buffer and the first divider.
+
+    With ramp the clock's common mode rises with the rails, so the bench never drives the
+    buffer's bases above a rail that is still at zero.
+    """
+    if ramp:
+        text = sources.clock("ck", "ckp", "ckn", delay=delay, swing=CLOCK_SWING, common_mode="0")
+        lines = [text.replace(" 0 pulse(", " ck_common pulse(").rstrip(),
+                 f"vck_common ck_common 0 pwl(0 0 {POWER_UP:.4g} {CLOCK_COMMON_MODE})"]
+    else:
+        lines = [sources.clock("ck", "ckp", "ckn", delay=delay, swing=CLOCK_SWING,
+                               common_mode=CLOCK_COMMON_MODE).rstrip()]
     lines += supply("ck8")
     lines.append("xck8 ckp ckn sclkp sclkn vbt vcc_ck8 vss_die clkbuf_cml slicer=1")
     return lines
@@ -258,7 +267,7 @@ def lane_lines(codes, clock_delay, symbols, pad_common_mode):
     lines.append(sources.transmitter("tx", "txp", "txn", symbols, delay=TX_DELAY).rstrip())
     lines.append("xchannel txp txn padp padn channel")
     lines += front_end_lines(codes)
-    lines += clock_lines(clock_delay)
+    lines += clock_lines(clock_delay, ramp=True)
     lines += slicer_lines(codes)
     lines += xor_lines()
     lines += reset_lines()
