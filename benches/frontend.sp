@@ -112,7 +112,7 @@ foreach junction vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn
   end
 end
 let vbc_mv = vbc*1e3
-set vbc_normal = "$&vbc_mv"
+echo "ctle_vbc_fwd_mv = $&vbc_mv"
 let trim_high = v(vdd)[0]
 set trim_level = "$&trim_high"
 echo "cell_current_ma = $&cell_current"
@@ -123,7 +123,8 @@ alter vtrim dc = $trim_level
 tran 5p 3.4n
 let residual = vecmax(abs(v(outp)-v(outn)))*1e3
 let trim_cm = (v(outp)[0]+v(outn)[0])/2
-let vbc = $vbc_normal/1e3
+* Printed once for operation and once for trim
+let vbc = vecmax(v(xfrontend.cm)-v(outn))
 foreach junction vecmax(v(xfrontend.cm)-v(outn)) vecmax(v(xfrontend.cm)-v(outp)) vecmax(v(xp)-v(outn)) vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn))
   let next = $junction
   if next > vbc

@@ -1,11 +1,11 @@
-.subckt cml2cmos inp inn out vbt vcc vdd vss clock=0
+.subckt cml2cmos inp inn out vbt vcc vdd vss
 * LEVEL SHIFT
 * A resistor divider from each follower sets sp near 0.58 of the emitter voltage, so the common mode
 * moves only 0.15 V over the corners and needs no current from vbt. Its DC gain of 0.58 rises to
 * about 0.95 for edges through the bypass capacitor. A long run of equal bits thus ends with a
 * smaller swing, never with a different sign.
-* clock=0 takes CML data levels (vcc - 0.15 V), clock=1 a clock line one Vbe lower.
-.if (clock == 0)
+* This cell takes CML data levels (vcc - 0.15 V). cml2cmos_clock below takes a clock line one Vbe
+* lower and shares the receiver.
 xqfp vcc inp ep vss npn13G2 Nx=1 $ 0.14 mA needs only the smallest device
 xqfn vcc inn en vss npn13G2 Nx=1
 xrsp ep sp vss rppd w=0.5u l=8.6u $ 4.6 kohm over 6.4 kohm, sp near 0.9 V
@@ -16,7 +16,11 @@ xcsp ep sp cap_cmim w=12u l=12u $ 216 fF, twenty times the load on sp
 xcsn en sn cap_cmim w=12u l=12u
 xcw1 ep vss cparasitic c=3f
 xcw2 en vss cparasitic c=3f
-.else
+
+xreceiver sp sn out vdd vss cml2cmos_receiver
+.ends cml2cmos
+
+.subckt cml2cmos_clock inp inn out vbt vcc vdd vss
 * The clock buffer's followers already did the first Vbe and feed the divider directly.
 xrsp inp sp vss rppd w=0.5u l=7.4u $ 4.0 kohm over 6.0 kohm, sp near 0.9 V
 xrsn inn sn vss rppd w=0.5u l=7.4u
@@ -24,8 +28,11 @@ xrbp sp vss vss rppd w=0.5u l=11.3u
 xrbn sn vss vss rppd w=0.5u l=11.3u
 xcsp inp sp cap_cmim w=12u l=12u
 xcsn inn sn cap_cmim w=12u l=12u
-.endif
 
+xreceiver sp sn out vdd vss cml2cmos_receiver
+.ends cml2cmos_clock
+
+.subckt cml2cmos_receiver sp sn out vdd vss
 * RECEIVER
 * Two NMOS pairs without a tail, each with a PMOS mirror. x rises when sp is above sn, y is its complement.
 xm1 dp sp vss vss sg13_lv_nmos w=1u l=0.13u $ 0.47 mA for the receiver at typical, 0.17 mA at cold
@@ -59,4 +66,4 @@ xcw4 sn vss cparasitic c=3f
 xcw5 x vss cparasitic c=2f
 xcw6 y vss cparasitic c=2f
 xcw7 xb vss cparasitic c=2f
-.ends cml2cmos
+.ends cml2cmos_receiver

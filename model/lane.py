@@ -231,7 +231,7 @@ def demux_lines():
 def cmos_lines():
     lines = ["* CML TO CMOS"]
     lines += supply("c2c", ("vcc", "vdd"))
-    lines.append("xc2c_clock c2p c2n clk2g vbt vcc_c2c vdd_c2c vss_die cml2cmos clock=1")
+    lines.append("xc2c_clock c2p c2n clk2g vbt vcc_c2c vdd_c2c vss_die cml2cmos_clock")
     branch = stream2(*BRANCH)
     for name in streams2():
         lines.append(f"xc2c_{name} {name}p {name}n b_{name} vbt vcc_c2c vdd_c2c vss_die cml2cmos")
