@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - One 4 GHz phase for all four first-stage demultiplexers samples one stream set near its transitions.
      - high
      - Each div2_cml brings out both quadrature outputs. The I streams are demultiplexed on the phase that toggles on the 8 GHz fall and the Q streams on the one that toggles on the rise.
-     - The lane compares all eight 4 GHz streams and prints demux_margin_ps.
+     - The lane compare reads all eight 4 GHz streams and prints demux_margin_ps. The lane has not run to its compare yet (signoff/pending).
    * - DR3
      - A quantile search to exactly 25% or 50% stops inside a level of Gray PRBS-7.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - No bench checks the order of I and Q symbols in the word, so a wrong word map passes.
      - high
      - The lane samples all sixteen 2 GHz outputs on the deserialiser's clock edge and compares them through the word map of doc/word_map.md with one latency for all streams, so a wrong I and Q order fails.
-     - Lane compare, and tests/test_compare.py (a swapped map must fail).
+     - tests/test_compare.py (a swapped map must fail). The lane has not run to its compare yet (signoff/pending), so the map of doc/word_map.md is derived from the cells' edges and not yet confirmed in a lane run.
    * - R2
      - Coarse search cannot isolate an outer slicer by parking the other one inside the signal.
      - high
