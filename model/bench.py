@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane, link, measure, sources, spice
+from model import lane, link, measure, spice
 from model.spice import ROOT
 
 BIT_RATE = 32e9
