@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model import spice
+from model.measure import crossings
 
 # BENCH SETTINGS
 
@@ -169,18 +170,6 @@ def simulate(header, netlist, folder, name, level, inputs, codes, points=None):
 
 
 # DECISIONS
-
-def crossings(time, signal, rising=True):
-    """Times where signal crosses zero, found by linear interpolation."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("crossings: time and signal must be equal arrays")
-    before, after = signal[:-1], signal[1:]
-    mask = (before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0)
-    index = np.nonzero(mask)[0]
-    fraction = -before[index] / (after[index] - before[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def clock_edges(vectors):
     """Rising crossings of clkp over clkn at the slicer pins."""

@@ -124,13 +124,6 @@ def test_first_passing_fails_when_everything_passes():
 
 # WAVEFORMS
 
-def test_crossings_in_both_directions():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    v = np.array([-1.0, 1.0, 3.0, -1.0])
-    assert sm.crossings(t, v, rising=True) == pytest.approx([0.5])
-    assert sm.crossings(t, v, rising=False) == pytest.approx([2.75])
-
-
 def test_decisions_read_after_each_edge():
     period = sm.PERIOD
     edges = np.array([1, 2, 3, 4]) * period
