@@ -5,7 +5,10 @@ CONFIG = signoff/pam4rx.toml
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
+# pip installs into $(PYTHON), so it must be the python3 on PATH that the benches run.
 setup:
+	@[ "$$($(PYTHON) -c 'import sys; print(sys.prefix)')" = "$$(python3 -c 'import sys; print(sys.prefix)')" ] \
+	  || { echo "PYTHON=$(PYTHON) is not the python3 on PATH" >&2; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # GENERATED VIEWS

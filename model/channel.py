@@ -1,7 +1,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -24,7 +24,7 @@ FIT_BAND = (0.1e9, 20e9)
 SECTION_DELAY = 2.5e-12       # ladder cutoff near 130 GHz
 SKIN_CELLS = 4
 DIELECTRIC_BRANCHES = 4
-NEPER_DB = 20 / math.log(10)
+NEPER_DB = 8.685889638065035   # 20 / ln(10), typed in to keep libm out of the netlist
 
 
 @dataclass(frozen=True)
@@ -47,7 +47,7 @@ PARTS = (
 
 
 def total_delay(parts=PARTS):
-    return sum(part.delay for part in parts)
+    return math.fsum(part.delay for part in parts)
 
 
 def check_loss(loss_db):
@@ -86,6 +86,101 @@ def fit_branches(power, count, band=FIT_BAND):
     return tuple(corners), tuple(weights), float(error)
 
 
+def branch_error(branches, power, band=FIT_BAND):
+    """Worst relative error of (corner, weight) pairs against (f / LOSS_HZ) ** power over the band."""
+    freqs = np.geomspace(band[0], band[1], 160)
+    corners, weights = (np.array(values, dtype=float) for values in zip(*branches))
+    x = (freqs[:, None] / corners) ** 2
+    return float(np.abs((x / (1 + x)) @ weights / (freqs / LOSS_HZ) ** power - 1).max())
+
+
+# FITTED TABLE
+
+@dataclass(frozen=True)
+class Fit:
+    skin: tuple               # (corner Hz, weight) of each skin cell
+    dielectric: tuple         # (corner Hz, weight) of each dielectric branch
+    scale: float              # common factor on skin_db and dielectric_db
+
+
+# The netlist is written from these digits alone, because a fresh fit moves in its 7th digit
+# between numpy and scipy builds. After a change to the parts or the fits, paste the table
+# that python3 -m model.channel --fit prints.
+FITTED = Fit(
+    skin=(
+        (61169905.17, 0.1399515345),
+        (483133678.0, 0.1856044786),
+        (2512758573.0, 0.415919503),
+        (14578457390.0, 1.259885631),
+    ),
+    dielectric=(
+        (98347141.41, 0.0190382596),
+        (622320386.2, 0.08191628162),
+        (3213778628.0, 0.4230309693),
+        (20336127180.0, 3.936712996),
+    ),
+    scale=1.014566981,
+)
+FIT_DIGITS = 10
+FIT_TOLERANCE = 1e-5          # committed table against a fresh fit, relative
+
+
+def _rounded(number):
+    return float(f"{number:.{FIT_DIGITS}g}")
+
+
+def fit(loss_db=LOSS_DB, parts=PARTS):
+    """A fresh table: the branch fits, then the scale that puts the ladder's loss on target."""
+    loss_db = check_loss(loss_db)
+    fits = []
+    for power, count in ((0.5, SKIN_CELLS), (1.0, DIELECTRIC_BRANCHES)):
+        corners, weights, _ = fit_branches(power, count)
+        fits.append(tuple((_rounded(corner), _rounded(weight)) for corner, weight in zip(corners, weights)))
+    branches = Fit(*fits, scale=1.0)
+    return replace(branches, scale=_rounded(loss_scale(loss_db, branches, parts)))
+
+
+@lru_cache(maxsize=8)
+def loss_scale(loss_db=LOSS_DB, branches=FITTED, parts=PARTS):
+    """Common factor on the skin and dielectric terms that puts the ladder's loss on target."""
+    loss_db = check_loss(loss_db)
+
+    def miss(scale):
+        circuit = parse(_text(replace(branches, scale=scale), parts))
+        return -20 * math.log10(abs(_solve(circuit, [LOSS_HZ])[0][0])) - loss_db
+
+    # Keep the bracket narrow. Near five times the loss the dielectric branches of the short
+    # ladders outgrow the line capacitance and the netlist cannot be built.
+    try:
+        return brentq(miss, 0.3, 2.0, xtol=1e-12)
+    except ValueError:
+        raise ValueError(f"loss target {loss_db} dB is out of the ladder's reach") from None
+
+
+def table_difference(table, fresh):
+    """Largest relative difference between two tables, entry by entry."""
+    if len(table.skin) != len(fresh.skin) or len(table.dielectric) != len(fresh.dielectric):
+        raise ValueError("the tables have different numbers of branches")
+    pairs = [(table.scale, fresh.scale)]
+    for ours, theirs in zip(table.skin + table.dielectric, fresh.skin + fresh.dielectric):
+        pairs += zip(ours, theirs)
+    for ours, theirs in pairs:
+        if not (math.isfinite(ours) and math.isfinite(theirs) and ours > 0 and theirs > 0):
+            raise ValueError(f"table entry {ours!r} or {theirs!r} is not a positive number")
+    return max(abs(ours - theirs) / min(ours, theirs) for ours, theirs in pairs)
+
+
+def table_source(table):
+    """The table as it is written in this file."""
+    lines = ["FITTED = Fit("]
+    for label, branches in (("skin", table.skin), ("dielectric", table.dielectric)):
+        lines.append(f"    {label}=(")
+        lines += [f"        ({corner!r}, {weight!r})," for corner, weight in branches]
+        lines.append("    ),")
+    lines += [f"    scale={table.scale!r},", ")"]
+    return "\n".join(lines) + "\n"
+
+
 # NETLIST TEXT
 
 def _value(number):
@@ -96,7 +191,7 @@ def _sections(part):
     return max(1, math.ceil(part.ladder_delay / SECTION_DELAY - 1e-9))
 
 
-def _part_lines(part, scale, start, end):
+def _part_lines(part, table, start, end):
     """One coupled ladder of pi sections between boundary nodes start[side] and end[side]."""
     count = _sections(part)
     tau = part.ladder_delay / count
@@ -106,15 +201,16 @@ def _part_lines(part, scale, start, end):
     inductance = Z_ODD * tau / (1 - k)
     capacitance = tau / Z_ODD
     ground_share = (1 - k) / (1 + k)                      # equal odd and even velocities
-    series_ohms = part.skin_db / NEPER_DB * 2 * Z_ODD * scale / count
-    shunt_siemens = part.dielectric_db / NEPER_DB * 2 / Z_ODD * scale / count
-    skin_corners, skin_weights, _ = fit_branches(0.5, SKIN_CELLS)
-    loss_corners, loss_weights, _ = fit_branches(1.0, DIELECTRIC_BRANCHES)
+    series_ohms = part.skin_db / NEPER_DB * 2 * Z_ODD * table.scale / count
+    shunt_siemens = part.dielectric_db / NEPER_DB * 2 / Z_ODD * table.scale / count
+    skin_corners, skin_weights = zip(*table.skin)
+    loss_corners, loss_weights = zip(*table.dielectric)
 
     # The dielectric branches add capacitance below their corners, so the line
     # capacitance is trimmed to hold the odd-mode impedance at LOSS_HZ.
     branch_capacitances = [shunt_siemens * w / (2 * math.pi * fc) for fc, w in zip(loss_corners, loss_weights)]
-    dispersion = sum(c / (1 + (LOSS_HZ / fc) ** 2) for c, fc in zip(branch_capacitances, loss_corners))
+    dispersion = math.fsum(c / (1 + (LOSS_HZ / fc) * (LOSS_HZ / fc))
+                           for c, fc in zip(branch_capacitances, loss_corners))
     line_capacitance = capacitance - dispersion
     if line_capacitance <= 0:
         raise ValueError(f"{part.name}: dielectric loss too high for the section capacitance")
@@ -161,7 +257,7 @@ def _part_lines(part, scale, start, end):
     return lines
 
 
-def _text(scale, parts=PARTS, delay=True):
+def _text(table, parts=PARTS, delay=True):
     boundaries = [{"p": "inp", "n": "inn"}]
     for part in parts[1:]:
         boundaries.append({"p": f"{part.name}_p0", "n": f"{part.name}_n0"})
@@ -170,14 +266,14 @@ def _text(scale, parts=PARTS, delay=True):
     else:
         boundaries.append({"p": "outp", "n": "outn"})
 
-    lines = ["* Generated by model/channel.py. Regenerate with python3 -m model.channel --write.",
+    lines = ["* Generated by model/channel.py from its fitted table. Regenerate with python3 -m model.channel --write.",
              ".subckt channel inp inn outp outn"]
     for part, start, end in zip(parts, boundaries, boundaries[1:]):
         lines.append(f"* {part.title.upper()}")
-        lines += _part_lines(part, scale, start, end)
+        lines += _part_lines(part, table, start, end)
 
     if delay:
-        behind = total_delay(parts) - sum(part.ladder_delay for part in parts)
+        behind = total_delay(parts) - math.fsum(part.ladder_delay for part in parts)
         lines.append("* DELAY")
         for side in "pn":
             lines.append(f"tdelay_{side} ladder_{side} 0 out{side} 0 z0={_value(Z_ODD)} "
@@ -186,31 +282,14 @@ def _text(scale, parts=PARTS, delay=True):
     return "\n".join(lines) + "\n"
 
 
-@lru_cache(maxsize=8)
-def loss_scale(loss_db=LOSS_DB):
-    """Common factor on the skin and dielectric terms that puts the ladder's loss on target."""
-    loss_db = check_loss(loss_db)
-
-    def miss(scale):
-        circuit = parse(_text(scale))
-        return -20 * math.log10(abs(_solve(circuit, [LOSS_HZ])[0][0])) - loss_db
-
-    # Keep the bracket narrow. Near five times the loss the dielectric branches of the short
-    # ladders outgrow the line capacitance and the netlist cannot be built.
-    try:
-        return brentq(miss, 0.3, 2.0, xtol=1e-6)
-    except ValueError:
-        raise ValueError(f"loss target {loss_db} dB is out of the ladder's reach") from None
+def netlist_text(table=FITTED):
+    return _text(table)
 
 
-def netlist_text(loss_db=LOSS_DB):
-    return _text(loss_scale(check_loss(loss_db)))
-
-
-def write_netlist(path=NETLIST, loss_db=LOSS_DB):
+def write_netlist(path=NETLIST, table=FITTED):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist_text(loss_db))
+    path.write_text(netlist_text(table))
     return path
 
 
@@ -411,9 +490,9 @@ def sdd11(freqs, netlist=None):
     return _solve(_circuit(netlist), freqs)[1]
 
 
-def part_sdd21(part, freqs, loss_db=LOSS_DB):
+def part_sdd21(part, freqs, table=FITTED):
     """One part's ladder alone, delay removed, at the scale of the whole channel."""
-    circuit = parse(_text(loss_scale(check_loss(loss_db)), parts=(part,), delay=False))
+    circuit = parse(_text(table, parts=(part,), delay=False))
     return _solve(circuit, freqs)[0] * np.exp(2j * np.pi * np.asarray(freqs) * part.ladder_delay)
 
 
@@ -429,13 +508,13 @@ def wideband_debye(freqs):
     return np.log10((high + 1j * freqs) / (low + 1j * freqs))
 
 
-def target_sdd21(freqs, loss_db=LOSS_DB, parts=PARTS):
+def target_sdd21(freqs, table=FITTED, parts=PARTS):
     """The distributed lines that the ladder stands for, at their full delay.
 
     Conductor loss follows (1 + j) sqrt(f) and the dielectric is a wideband Debye
     (Djordjevic-Sarkar) medium, so the target is causal like the ladder.
     """
-    scale = loss_scale(check_loss(loss_db))
+    scale = table.scale
     freqs = np.asarray(freqs, dtype=float)
     omega = 2 * np.pi * freqs
     debye, reference = wideband_debye(freqs), wideband_debye(LOSS_HZ)
@@ -561,7 +640,7 @@ def report():
     phase = np.unwrap(np.angle(ladder / target))
     lead = -np.sum(phase * omega) / np.sum(omega ** 2)
     residual = phase + omega * lead
-    rows = [f"scale = {loss_scale():.4f}",
+    rows = [f"scale = {FITTED.scale:.4f}",
             f"loss_db = {-20 * math.log10(abs(sdd21([LOSS_HZ])[0])):.3f}",
             f"return_loss_db = {20 * np.log10(abs(sdd11(freqs))).max():.1f}",
             f"fit_error_db = {np.abs(ladder_db - target_db).max():.3f}",
@@ -569,10 +648,9 @@ def report():
             f"fit_phase_deg = {np.degrees(np.abs(residual)).max():.2f}",
             f"group_delay_ps = {group_delay() * 1e12:.1f}",
             f"nominal_delay_ps = {delay * 1e12:.1f}"]
-    for power, count in ((0.5, SKIN_CELLS), (1.0, DIELECTRIC_BRANCHES)):
-        corners, _, error = fit_branches(power, count)
-        rows.append(f"branch_fit_{power:g} = {error * 100:.2f} % corners "
-                    + " ".join(f"{c / 1e9:.3g}" for c in corners) + " GHz")
+    for power, branches in ((0.5, FITTED.skin), (1.0, FITTED.dielectric)):
+        rows.append(f"branch_fit_{power:g} = {branch_error(branches, power) * 100:.2f} % corners "
+                    + " ".join(f"{corner / 1e9:.3g}" for corner, _ in branches) + " GHz")
     for part in PARTS:
         alone = part_sdd21(part, [LOSS_HZ])[0]
         rows.append(f"{part.name}_loss_db = {-20 * math.log10(abs(alone)):.3f} "
@@ -618,7 +696,17 @@ def main(argv):
     parser.add_argument("--write", nargs="?", const=str(NETLIST), help="write the netlist")
     parser.add_argument("--plot", help="write the loss plot (PNG)")
     parser.add_argument("--report", action="store_true", help="print loss, fit and delay")
+    parser.add_argument("--fit", action="store_true", help="fit the table again and print it for this file")
     args = parser.parse_args(argv)
+    if args.fit:
+        fresh = fit()
+        print(table_source(fresh), end="")
+        try:
+            difference = f"{table_difference(FITTED, fresh):.2g}"
+        except ValueError as problem:
+            difference = str(problem)
+        print(f"largest difference from the committed table: {difference} "
+              f"(tolerance {FIT_TOLERANCE:g})", file=sys.stderr)
     if args.write:
         print(f"wrote {write_netlist(args.write)}")
     if args.plot:

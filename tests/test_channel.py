@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -39,11 +40,70 @@ def test_ladder_has_every_branch():
     assert kinds.count("l") == sections * 2 * (1 + channel.SKIN_CELLS)
 
 
+def test_netlist_needs_no_fit(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("the netlist writer ran a fit")
+
+    for name in ("fit", "fit_branches", "loss_scale", "brentq", "least_squares", "nnls"):
+        monkeypatch.setattr(channel, name, refuse)
+    assert channel.netlist_text() == channel.NETLIST.read_text()
+
+
+# FITTED TABLE
+
 def test_branch_fits_follow_their_laws():
-    for power, count in ((0.5, channel.SKIN_CELLS), (1.0, channel.DIELECTRIC_BRANCHES)):
-        corners, weights, error = channel.fit_branches(power, count)
-        assert error < 0.03
-        assert len(corners) == count and min(weights) > 0
+    for power, branches, count in ((0.5, channel.FITTED.skin, channel.SKIN_CELLS),
+                                   (1.0, channel.FITTED.dielectric, channel.DIELECTRIC_BRANCHES)):
+        assert channel.branch_error(branches, power) < 0.03
+        assert len(branches) == count and min(weight for _, weight in branches) > 0
+
+
+def test_branch_error_known_answers():
+    # A cell with its corner far below the band is flat, so it meets power 0 exactly at weight 1.
+    assert channel.branch_error([(1.0, 1.0)], 0.0) < 1e-12
+    assert channel.branch_error([(1.0, 2.0)], 0.0) == pytest.approx(1.0)
+    assert channel.branch_error([(1.0, 0.5)], 0.0) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        channel.branch_error([], 0.5)
+
+
+def test_committed_table_matches_a_fresh_fit():
+    assert channel.table_difference(channel.FITTED, channel.fit()) < channel.FIT_TOLERANCE
+
+
+def test_fit_prints_the_table_as_written():
+    fresh = channel.fit()
+    space = {"Fit": channel.Fit}
+    exec(channel.table_source(fresh), space)
+    assert space["FITTED"] == fresh
+    assert channel.table_source(channel.FITTED) in Path(channel.__file__).read_text()
+
+
+def test_stale_table_fails():
+    table = channel.FITTED
+
+    def moved(skin_corner, dielectric_weight):
+        skin = ((table.skin[0][0] * skin_corner, table.skin[0][1]),) + table.skin[1:]
+        dielectric = table.dielectric[:3] + ((table.dielectric[3][0], table.dielectric[3][1] * dielectric_weight),)
+        return dataclasses.replace(table, skin=skin, dielectric=dielectric)
+
+    for first, second in ((1.001, 1.003), (1.003, 1.001)):
+        for pair in ((table, moved(first, second)), (moved(first, second), table)):
+            assert channel.table_difference(*pair) == pytest.approx(0.003, rel=1e-6)
+    assert channel.table_difference(table, dataclasses.replace(table, scale=2 * table.scale)) == pytest.approx(1.0)
+
+    # A change to a part moves the scale of a fresh fit.
+    parts = (channel.PARTS[0], dataclasses.replace(channel.PARTS[1], skin_db=3.1), channel.PARTS[2])
+    assert channel.table_difference(table, channel.fit(parts=parts)) > 10 * channel.FIT_TOLERANCE
+
+
+@pytest.mark.parametrize("entry", [float("nan"), float("inf"), -1.0, 0.0])
+def test_garbled_table_fails(entry):
+    table = channel.FITTED
+    with pytest.raises(ValueError):
+        channel.table_difference(table, dataclasses.replace(table, scale=entry))
+    with pytest.raises(ValueError):
+        channel.table_difference(dataclasses.replace(table, skin=table.skin[:3]), table)
 
 
 # LOSS
@@ -130,7 +190,7 @@ def test_truncated_netlist_fails():
 @pytest.mark.parametrize("target", [float("nan"), float("inf"), -6.0, "6 dB", None, 13.0])
 def test_bad_loss_target_fails(target):
     with pytest.raises(ValueError):
-        channel.netlist_text(target)
+        channel.fit(target)
 
 
 def test_bad_pulse_fails():

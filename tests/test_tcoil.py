@@ -180,6 +180,21 @@ def test_committed_cell_is_current(tmp_path):
     assert committed == (tmp_path / "tcoil.sp").read_text()
 
 
+def test_committed_digits_hold_against_rounding():
+    # The cell is closed-form, so another numpy or libm can move a value by a few ulp and no more.
+    # A nudge ten thousand times larger must leave the text alone, and a visible one must not.
+    def text(nudge):
+        coil = tcoil.spiral(C_LOAD * nudge * (R_TERM * nudge) ** 2)
+        design = tcoil.size(C_LOAD * nudge, R_TERM * nudge, tcoil.series_resistance(coil),
+                            tcoil.interwinding_capacitance(coil))
+        return tcoil.netlist(design, tcoil.network(design))
+
+    committed = tcoil.CELL.read_text()
+    for nudge in (1 - 1e-12, 1 + 1e-12):
+        assert text(nudge) == committed
+    assert text(1 + 1e-4) != committed
+
+
 def test_dot_patch_applies_and_flips_the_halves(tmp_path):
     text = PATCH.read_text()
     assert text.startswith("# Deliberate test bug")
