@@ -5,10 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane, link, measure, spice
+from model import compare, lane, link, measure, sources, spice
 from model.spice import ROOT
 
-BIT_RATE = 32e9
 GRID = 0.25e-12
 
 # BUDGET OF THE BER ESTIMATE
@@ -32,16 +31,19 @@ def folder():
 # FRONT END
 
 STEP_DELAY = 100e-12
+STEP_STOP = STEP_DELAY + 6e-9
 
 
 def step_response(header, netlist, where, codes, level):
-    stop = STEP_DELAY + 6e-9
-    lines = lane.step_lines(codes, level, STEP_DELAY)
-    control = ["save v(dp) v(dn) v(padp)", f"tran 1p {stop:.4g} 0 2p", "write step.raw v(dp) v(dn) v(padp)"]
+    """Differential slicer input after a transmitter step to level (1 or 3) of 3, and the pad's common mode."""
+    values = {"ctle_code": codes.ctle, "stop": STEP_STOP}
+    generated = {"stimulus.sp": sources.pulse_sources("tx", swing=sources.SWING * level / 3, delay=STEP_DELAY,
+                                                      step=True),
+                 "settings.sp": lane.settings(values)}
     run = where / f"step{level}"
-    spice.run(lane.deck(f"pam4rx step to level {level}", header, netlist, lines, control), run, "step")
+    spice.run_deck("step", run, header, netlist, generated)
     vectors = spice.read_raw(run / "step.raw")
-    grid = np.arange(0.0, stop, GRID)
+    grid = np.arange(0.0, STEP_STOP, GRID)
     response = np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"])
     return grid, response, float(vectors["v(padp)"][0])
 
@@ -67,25 +69,21 @@ def front_end(header, netlist, where, codes):
 
 # CLOCK PATH
 
-def clock_path(header, netlist, where, codes, stop=3e-9):
-    """Delay from the bench clock's rising zero crossing to the slicer clock's rising crossing."""
-    lines = lane.common_lines()
-    lines += lane.clock_lines(delay=0.0)
-    lines += ["vdatap dp 0 {vdd-0.35}", "vdatan dn 0 {vdd-0.35}"]
-    lines += lane.slicer_lines(codes)
-    lines += lane.divider_load_lines()
-    control = ["save v(sclkp) v(sclkn)", f"tran 0.5p {stop:.4g} 0 1p", "write clock.raw v(sclkp) v(sclkn)"]
+CLOCK_STOP = 3e-9
+
+
+def clock_path(header, netlist, where):
+    """Delay from the bench clock's rising crossing to the slicer clock's rising crossing at the slicers."""
+    source = lane.clock_delay(0.0)
+    generated = {"settings.sp": lane.settings({"clock_delay": source, "stop": CLOCK_STOP})}
     run = where / "clock"
-    spice.run(lane.deck("pam4rx clock path", header, netlist, lines, control), run, "clock")
+    spice.run_deck("clock", run, header, netlist, generated)
     vectors = spice.read_raw(run / "clock.raw")
     edges = measure.crossings(vectors["time"], vectors["v(sclkp)"] - vectors["v(sclkn)"], rising=True)
-    edges = edges[edges > stop / 2]
+    edges = edges[edges > CLOCK_STOP / 2]
     if edges.size < 3:
         raise measure.MeasurementError("clock path: the slicer clock does not toggle")
-    source = np.round((edges - lane.CLOCK_FIRST) / lane.PERIOD) * lane.PERIOD + lane.CLOCK_FIRST
-    delays = edges - source
-    delays = np.where(delays < 0, delays + lane.PERIOD, delays)
-    return float(np.median(delays))
+    return float(np.median((edges - source) % lane.PERIOD))
 
 
 # MODEL
@@ -126,32 +124,35 @@ def build(front, clock_delay, slicer_figures, symbols):
     ber = max(link.ber_estimate(eye, slope, NOISE_RMS, JITTER_RMS, JITTER_PP, RESIDUAL_OFFSET) for eye in worst)
 
     # Codes and clock phase
+    # The slicer decides aperture after its clock crossing, so the crossing goes that much ahead
+    # of the best sampling instant.
     step = slicer_figures["step_mv"] * 1e-3
     offset = slicer_figures["offset_mv"] * 1e-3
+    aperture = slicer_figures["aperture_ps"] * 1e-12
     low, middle, high = link.thresholds(h_main, compression)
-    codes = lane.Codes(ctle=lane.CTLE_CODE)
+    codes = lane.Codes()
     for phase in ("i", "q"):
         for level, value in (("low", low), ("mid", middle), ("high", high)):
             codes.slicer[(phase, level)] = dac_code(value, offset, step)
     latency = sample_time - (STEP_DELAY + lane.UI / 2)
-    clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - clock_delay) % lane.PERIOD
+    clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - aperture - clock_delay) % lane.PERIOD
     return {
         "h": h, "pre": pre, "latency": latency, "worst": worst, "prbs_eyes": prbs_eyes, "ber": ber,
         "codes": codes, "clock_delay": clock_delay_setting, "thresholds": (low, middle, high),
-        "largest_code": max(abs(c) for c in codes.slicer.values()),
-        "pad_common_mode": front["pad_common_mode"],
+        "largest_code": max(abs(c) for c in codes.slicer.values()), "aperture": aperture,
+        "pad_common_mode": front["pad_common_mode"], "h0": front["h0"],
     }
 
 
 def run_model(header, netlist, where):
     symbols = lane.lane_symbols()
-    front = front_end(header, netlist, where, lane.Codes(ctle=lane.CTLE_CODE))
+    front = front_end(header, netlist, where, lane.Codes())
     report("h0_mv", front["h0"] * 1e3)
     report("ctle_compression", front["compression"])
     slicer_figures = slicer(header, netlist, where / "slicer")
-    for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "vbc_fwd_mv"):
+    for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "aperture_ps", "vbc_fwd_mv"):
         report(f"slicer_{name}", slicer_figures[name])
-    clock_delay = clock_path(header, netlist, where, lane.Codes())
+    clock_delay = clock_path(header, netlist, where)
     report("clock_path_ps", clock_delay * 1e12)
 
     model = build(front, clock_delay, slicer_figures, symbols)
@@ -165,6 +166,15 @@ def run_model(header, netlist, where):
     return model
 
 
+def run_lane(header, netlist, where, model, max_step=2e-12):
+    symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
+                                     model["pad_common_mode"], max_step)
+    result = compare.analyse(vectors, symbols, model)
+    for name, value in result.items():
+        report(name, value)
+    return result
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in ("model", "lane"):
         print("usage: python3 -m model.bench model|lane", file=sys.stderr)
@@ -173,8 +183,7 @@ def main(argv):
     where.mkdir(parents=True, exist_ok=True)
     model = run_model(header, netlist, where)
     if argv[0] == "lane":
-        from model import compare
-        compare.run_lane(header, netlist, where, model)
+        run_lane(header, netlist, where, model)
     return 0
 
 

@@ -1,7 +1,6 @@
 import numpy as np
 
-from model import lane, measure, sources, spice, wordmap
-from model.bench import report
+from model import lane, measure, sources, wordmap
 
 
 def bit_of(symbols, bit):
@@ -11,9 +10,12 @@ def bit_of(symbols, bit):
     return np.array(pairs[index::2])
 
 
+def differential(vectors, net):
+    return vectors[f"v({net}p)"] - vectors[f"v({net}n)"]
+
+
 def rising_edges(vectors, clock, after):
-    t = vectors["time"]
-    edges = measure.crossings(t, vectors[f"v({clock}p)"] - vectors[f"v({clock}n)"], rising=True)
+    edges = measure.crossings(vectors["time"], differential(vectors, clock), rising=True)
     return edges[edges > after]
 
 
@@ -32,50 +34,48 @@ def sampled(vectors, net, instants):
 
 # MAPPED COMPARE
 
-def compare(received, symbols, places, period, search):
+def compare(received, symbols, places, period, search, window, edges):
     """Bits received against the symbols sent, through a word map and one latency for all streams.
 
     received maps each stream to its bits, one per sampling edge, and places maps each stream to
     (offset, bit): the bit at edge n carries that bit of symbol period * n + offset + latency.
-    The latency is the one within search that gives the fewest errors over every stream at once.
+    An edge is whole when every stream's bit at it falls inside window (first, stop), and
+    exactly edges whole edges, the first ones, are compared. Only latencies that give that many
+    whole edges are searched, so the count compared is fixed, and among them the one with the
+    fewest errors is taken.
     """
+    first, stop = window
+    if not received or edges < 1 or not 0 <= first < stop <= len(symbols):
+        raise measure.MeasurementError("compare: no streams, no edges or a window outside the symbols")
+    length = {len(bits) for bits in received.values()}
+    if len(length) != 1:
+        raise measure.MeasurementError("compare: streams of unequal length")
+    length = length.pop()
+    offsets = np.array([places[stream][0] for stream in received])
+    expected = {stream: bit_of(symbols, places[stream][1]) for stream in received}
     best = None
     for latency in search:
-        errors, count = 0, 0
-        for stream, bits in received.items():
-            offset, bit = places[stream]
-            index = period * np.arange(len(bits)) + offset + latency
-            keep = (index >= lane.PREAMBLE) & (index < len(symbols))
-            if not keep.any():
-                continue
-            expected = bit_of(symbols, bit)[index[keep]]
-            errors += measure.bit_errors(expected, np.asarray(bits)[keep])
-            count += int(keep.sum())
-        if count and (best is None or errors < best[0]):
-            best = (errors, count, latency)
+        index = period * np.arange(length)[:, None] + offsets[None, :] + latency
+        whole = np.flatnonzero(np.all((index >= first) & (index < stop), axis=1))
+        if whole.size < edges:
+            continue
+        chosen = whole[:edges]
+        errors = 0
+        for column, (stream, bits) in enumerate(received.items()):
+            errors += measure.bit_errors(expected[stream][index[chosen, column]], np.asarray(bits)[chosen])
+        if best is None or errors < best[0]:
+            best = (errors, edges * len(received), latency)
     if best is None:
-        raise measure.MeasurementError("compare: no received bit falls inside the compared symbols")
+        raise measure.MeasurementError(f"compare: no latency gives {edges} whole sampling periods "
+                                       "inside the compared symbols")
     return best
 
 
-def run_lane(header, netlist, where, model):
-    symbols = lane.lane_symbols()
-    stop = lane.stop_time(symbols)
-    lines = lane.lane_lines(model["codes"], model["clock_delay"], symbols, model["pad_common_mode"])
-    vectors = lane.lane_vectors()
-    control = ["save " + " ".join(vectors), f"tran 0.5p {stop:.4g} 0 1p uic", "write lane.raw " + " ".join(vectors)]
-    run = where / "lane"
-    spice.run(lane.deck("pam4rx lane", header, netlist, lines, control), run, "lane")
-    result = analyse(spice.read_raw(run / "lane.raw"), symbols, model)
-    for name, value in result.items():
-        report(name, value)
-    return result
-
-
-def analyse(vectors, symbols, model):
-    start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
+def compare_lane(vectors, symbols, start):
+    """The three compares of the lane, each through its table of the word map."""
     maps = wordmap.load()
-    result = {}
+    window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
+    search = range(-64, len(symbols))
 
     # Eight 4 GHz streams, each read on a rising edge of its own demux clock: the I streams on
     # every edge of their clock after the start, the Q streams on the last edge of theirs
@@ -84,67 +84,67 @@ def analyse(vectors, symbols, model):
     edges_q = rising_edges(vectors, lane.DEMUX4_CLOCK["q"], 0.0)
     edges_i = edges_i[edges_i > edges_q[0]]
     paired = {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
-    received4, places4 = {}, {}
-    for phase, bit in lane.STREAMS:
-        edges = paired[phase]
-        for j in (0, 1):
-            name = lane.stream4(phase, bit, j)
-            received4[name] = sampled(vectors, name, edges)
-            places4[name] = maps.stream4[name]
-    errors4, count4, latency4 = compare(received4, symbols, places4, 4, range(-64, 400))
+    received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), paired[phase])
+                 for phase, bit in lane.STREAMS for j in (0, 1)}
+    result4 = compare(received4, symbols, maps.stream4, 4, search, window, lane.EDGES["stream4"])
 
     # Sixteen 2 GHz streams, read on the falling edge of clk2g. The deserialiser takes their CMOS
     # copies on the rising edge, one converter delay later, so the falling edge lies where the CML
     # outputs themselves are settled.
     edges = cmos_edges(vectors, "clk2g", start, rising=False)
     received2 = {name: sampled(vectors, name, edges) for name in lane.streams2()}
-    errors2, count2, latency2 = compare(received2, symbols, maps.stream2, 8, range(-64, 400))
+    result2 = compare(received2, symbols, maps.stream2, 8, search, window, lane.EDGES["stream2"])
 
     # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
     edges = cmos_edges(vectors, "clk250", start, rising=False)
     vdd = vectors["v(vdd_die)"].mean()
     received_branch = {f"w{bit}": (measure.sample(vectors["time"], vectors[f"v(w{bit})"], edges) > vdd / 2).astype(int)
                        for bit in range(8)}
-    errors_b, count_b, latency_b = compare(received_branch, symbols, maps.branch, 64, range(-64, 400))
+    result_branch = compare(received_branch, symbols, maps.branch, 64, search, window, lane.EDGES["branch"])
+    return result4, result2, result_branch
 
-    stop = vectors["time"][-1]
-    result.update(eye(vectors, symbols, model, start))
-    result.update(margins(vectors, start))
-    result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
-        vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")
-    result["energy_pj_per_bit"] = energy(vectors, start, stop)
 
-    result["bit_errors"] = errors4 + errors2 + errors_b
-    result["symbols_compared"] = count4 // 2
-    result["stream2_bits_compared"] = count2
-    result["branch_bits_compared"] = count_b
-    result["latency4_symbols"] = latency4
-    result["latency2_symbols"] = latency2
-    result["latency_branch_symbols"] = latency_b
-    return result
+# SIGNAL BEFORE THE COMPARE
+
+def signal_present(vectors, start, h0):
+    """Peak slicer input and the front end's mean current after start. Without both the lane
+    carries no signal, and no compare is made."""
+    t = vectors["time"]
+    window = t > start
+    swing = float(np.max(np.abs(differential(vectors, "d")[window])))
+    amps = measure.mean_current(t, current(vectors, "fe", "vcc"), start, t[-1], "front end")
+    if swing < lane.SWING_SHARE * h0 or amps < lane.FRONT_END_AMPS:
+        raise measure.MeasurementError(
+            f"lane: no signal at the slicers ({swing * 1e3:.1f} mV peak against h0 of {h0 * 1e3:.1f} mV, "
+            f"front end {amps * 1e3:.2f} mA)")
+    return swing, amps
 
 
 # EYE, MARGIN, ENERGY
 
-def eye(vectors, symbols, model, start):
-    """Eye heights at the slicer inputs, sampled at the slicer clock's crossings in the lane."""
+def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
+    """Eye heights at the slicer inputs, each sampled aperture + offset after a slicer clock crossing.
+
+    aperture is the slicer's own sampling instant after its clock crossing; latency places symbol
+    k at TX_DELAY + (k + 1/2) UI + latency at the slicer input.
+    """
     t = vectors["time"]
-    clock = vectors["v(sclkp)"] - vectors["v(sclkn)"]
+    clock = differential(vectors, "sclk")
     instants = np.sort(np.concatenate((measure.crossings(t, clock, rising=True),
-                                       measure.crossings(t, clock, rising=False))))
-    index = np.round((instants - lane.TX_DELAY - lane.UI / 2 - model["latency"]) / lane.UI).astype(int)
-    keep = (instants > start) & (index >= lane.PREAMBLE) & (index < len(symbols))
-    samples = measure.sample(t, vectors["v(dp)"] - vectors["v(dn)"], instants[keep], "slicer input")
-    heights = measure.eye_heights(samples, np.asarray(symbols)[index[keep]])
-    lane_eye = min(heights)
-    model_eye = min(model["prbs_eyes"])
-    if lane_eye <= 0:
-        raise measure.MeasurementError(f"eye: the lane's eye is closed ({lane_eye * 1e3:.1f} mV)")
-    return {
-        "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
-        "eye_min_mv": lane_eye * 1e3,
-        "eye_error_pct": abs(model_eye - lane_eye) / lane_eye * 100,
-    }
+                                       measure.crossings(t, clock, rising=False)))) + aperture + offset
+    instants = instants[(instants > start) & (instants < t[-1])]
+    index = np.round((instants - lane.TX_DELAY - lane.UI / 2 - latency) / lane.UI).astype(int)
+    keep = (index >= lane.PREAMBLE) & (index < len(symbols))
+    samples = measure.sample(t, differential(vectors, "d"), instants[keep], "slicer input")
+    return measure.eye_heights(samples, np.asarray(symbols)[index[keep]])
+
+
+def eye_scan(vectors, symbols, latency, start, aperture, span=30e-12, step=1e-12):
+    """Smallest eye against the sampling offset from the slicer's own instant: the best offset and its eye."""
+    offsets = np.arange(-span, span + step / 2, step)
+    smallest = [min(eye(vectors, symbols, latency, start, aperture, offset)) for offset in offsets]
+    best = int(np.argmax(smallest))
+    return float(offsets[best]), float(smallest[best])
 
 
 def margins(vectors, start):
@@ -152,7 +152,7 @@ def margins(vectors, start):
     t = vectors["time"]
 
     def both(net):
-        signal = vectors[f"v({net}p)"] - vectors[f"v({net}n)"]
+        signal = differential(vectors, net)
         edges = np.sort(np.concatenate((measure.crossings(t, signal, rising=True),
                                         measure.crossings(t, signal, rising=False))))
         return edges[edges > start]
@@ -170,14 +170,49 @@ def current(vectors, name, rail):
     raise measure.MeasurementError(f"energy: no current for block {name} on {rail}")
 
 
-def energy(vectors, start, stop):
-    """Energy per bit from each block's own supply current, the CMOS branch counted sixteen times."""
+def energy(vectors, start, stop, supplies):
+    """Energy per bit, each block's mean supply current times its count in the slice."""
     t = vectors["time"]
     rails = {"vcc": vectors["v(vcc_die)"] - vectors["v(vss_die)"], "vdd": vectors["v(vdd_die)"] - vectors["v(vss_die)"]}
     blocks = []
-    for name, rail, count in lane.SUPPLIES:
+    for name, rail, count in supplies:
         amps = measure.mean_current(t, current(vectors, name, rail), start, stop, name)
         volts = measure.mean_current(t, rails[rail], start, stop, rail)
         # A CMOS-level input of a CML cell draws only leakage, which can come out a few nA negative
         blocks.append((f"{name} {rail}", count, volts, max(amps, 0.0) if abs(amps) < 1e-6 else amps))
     return measure.energy_per_bit(blocks, 32e9)
+
+
+def analyse(vectors, symbols, model):
+    """Every figure of the lane run, the signal check first."""
+    start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
+    stop = vectors["time"][-1]
+    swing, amps = signal_present(vectors, start, model["h0"])
+    result = {"slicer_swing_mv": swing * 1e3, "frontend_ma": amps * 1e3}
+
+    (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b) = \
+        compare_lane(vectors, symbols, start)
+    heights = eye(vectors, symbols, model["latency"], start, model["aperture"])
+    best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
+    lane_eye = min(heights)
+    if lane_eye <= 0:
+        raise measure.MeasurementError(f"eye: the lane's eye is closed ({lane_eye * 1e3:.1f} mV)")
+    model_eye = min(model["prbs_eyes"])
+    result.update({
+        "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
+        "eye_min_mv": lane_eye * 1e3, "eye_error_pct": abs(model_eye - lane_eye) / lane_eye * 100,
+        "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
+    })
+    result.update(margins(vectors, start))
+    result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
+        vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")
+    result["energy_pj_per_bit"] = energy(vectors, start, stop, lane.supplies())
+    result.update({
+        "bit_errors": errors4 + errors2 + errors_b,
+        "bit_errors_4ghz": errors4, "bit_errors_2ghz": errors2, "bit_errors_branch": errors_b,
+        "symbols_compared": count4 // 2,
+        "stream2_bits_compared": count2,
+        "branch_bits_compared": count_b,
+        "latency4_symbols": latency4, "latency2_symbols": latency2, "latency_branch_symbols": latency_b,
+    })
+    return result

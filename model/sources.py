@@ -3,17 +3,7 @@ import math
 UNIT_INTERVAL = 62.5e-12
 EDGE = 20e-12
 SWING = 0.8                   # volts peak to peak differential at a matched load
-SOURCE_OHMS = 50.0
-COUPLING_FARADS = 10e-9       # 1 us with the 100 ohm loop, so a 30 ns run sees no droop
 GRAY = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
-
-# Package network, each value for one pin or one bond wire
-PIN_OHMS = 0.05               # lead or ball with its substrate trace
-PIN_HENRIES = 0.4e-9
-PIN_FARADS = 0.25e-12
-BOND_OHMS = 0.1               # about 0.5 mm of 25 um gold wire
-BOND_HENRIES = 0.5e-9
-WIRES = {"vcc": 6, "vdd": 2, "vss": 8}
 
 
 def _positive(label, value):
@@ -111,96 +101,19 @@ def pulse_pwl(ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12, step=Fals
     return _levels_pwl([3] if step else [3, 0], ui, swing, edge, delay)
 
 
-def _driver(name, outp, outn, times, volts):
+def _sources(name, times, volts):
     # Each side swings by the whole differential level open circuit, so a matched load sees that level
     lines = [f"* TRANSMITTER {name.upper()}"]
-    for side, out, sign in (("p", outp, 1), ("n", outn, -1)):
-        source, drive = f"{name}_source{side}", f"{name}_drive{side}"
-        lines.append(f"v{name}{side} {source} 0 {_pwl(times, [sign * v + 0.0 for v in volts])}")
-        lines.append(f"r{name}{side} {source} {drive} {SOURCE_OHMS:g}")
-        lines.append(f"c{name}{side} {drive} {out} {COUPLING_FARADS:g}")
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"v{name}{side} {name}_source{side} 0 {_pwl(times, [sign * v + 0.0 for v in volts])}")
     return "\n".join(lines) + "\n"
 
 
-def transmitter(name, outp, outn, symbols, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12):
-    """PAM4 transmitter, 50 ohm a side, AC coupled to outp and outn. The DC level of outp and
-    outn is set at the receiver."""
-    return _driver(name, outp, outn, *transmitter_pwl(symbols, ui, swing, edge, delay))
+def transmitter_sources(name, symbols, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12):
+    """Open-circuit sources of the PAM4 transmitter on nets NAME_sourcep and NAME_sourcen. The
+    deck adds the 50 ohm source resistance and the coupling capacitors."""
+    return _sources(name, *transmitter_pwl(symbols, ui, swing, edge, delay))
 
 
-def transmitter_pulse(name, outp, outn, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12,
-                      step=False):
-    return _driver(name, outp, outn, *pulse_pwl(ui, swing, edge, delay, step))
-
-
-# CLOCK
-
-def clock(name, outp, outn, freq=8e9, *, delay, swing, common_mode, edge=EDGE, source_ohms=SOURCE_OHMS):
-    """Differential clock through source_ohms a side. Swing is differential peak to peak, open
-    circuit. The differential output rises through zero at delay + k / freq; a delay shorter
-    than half an edge moves on by a period. common_mode is volts or a parameter expression
-    such as "vdd-0.3"."""
-    freq, swing = _positive("freq", freq), _positive("swing", swing)
-    edge, source_ohms = _positive("edge", edge), _positive("source_ohms", source_ohms)
-    if not isinstance(delay, (int, float)) or not math.isfinite(delay):
-        raise ValueError(f"delay must be a number, got {delay!r}")
-    period = 1 / freq
-    if edge >= period / 2:
-        raise ValueError("edge must be shorter than half a period")
-
-    first = delay % period
-    if first < edge / 2:
-        first += period
-
-    if isinstance(common_mode, str):
-        if not common_mode.strip() or any(c in common_mode for c in "{}"):
-            raise ValueError(f"common_mode expression is garbled: {common_mode!r}")
-        low, high = f"{{({common_mode})-{swing / 4:g}}}", f"{{({common_mode})+{swing / 4:g}}}"
-    else:
-        common_mode = _positive("common_mode", common_mode)
-        low, high = f"{common_mode - swing / 4:.6g}", f"{common_mode + swing / 4:.6g}"
-
-    timing = f"{_time(first - edge / 2)} {_time(edge)} {_time(edge)} {_time(period / 2 - edge)} {_time(period)}"
-    lines = [f"* CLOCK {name.upper()}"]
-    for side, out, start, end in (("p", outp, low, high), ("n", outn, high, low)):
-        source = f"{name}_source{side}"
-        lines.append(f"v{name}{side} {source} 0 pulse({start} {end} {timing})")
-        lines.append(f"r{name}{side} {source} {out} {source_ohms:g}")
-    return "\n".join(lines) + "\n"
-
-
-# RAILS
-
-def rails(vcc="vcc", vdd="vdd", vss="vss", wires=None, ground=True):
-    """VCC at {vdd} and VDD at {vcmos} from ideal board sources, each through its pins and
-    bond wires to a die net. The ground returns through its own pins and wires unless ground
-    is false, when vss is tied to node 0 by a zero-volt source. Returns the text and the die
-    nets (vcc, vdd, vss)."""
-    counts = dict(WIRES, **(wires or {}))
-    for key, count in counts.items():
-        if key not in WIRES or isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise ValueError(f"wire count for {key} must be a positive integer, got {count!r}")
-    names = {"vcc": vcc, "vdd": vdd, "vss": vss}
-    for net in names.values():
-        if not isinstance(net, str) or not net or " " in net or net == "0":
-            raise ValueError(f"die net name is garbled: {net!r}")
-
-    lines = ["* RAILS"]
-    for key, value in (("vcc", "{vdd}"), ("vdd", "{vcmos}"), ("vss", None)):
-        net, count = names[key], counts[key]
-        if key == "vss" and not ground:
-            lines.append(f"v{net} {net} 0 0")
-            continue
-        board = "0" if value is None else f"{net}_board"
-        if value is not None:
-            lines.append(f"v{net} {board} 0 {value}")
-
-        # Pins and wires in parallel, mutual inductance left out
-        pin, package, bond = f"{net}_pin", f"{net}_package", f"{net}_bond"
-        lines.append(f"r{net}_pin {board} {pin} {PIN_OHMS / count:.6g}")
-        lines.append(f"l{net}_pin {pin} {package} {PIN_HENRIES / count:.6g}")
-        if value is not None:
-            lines.append(f"c{net}_pin {package} 0 {PIN_FARADS * count:.6g}")
-        lines.append(f"r{net}_bond {package} {bond} {BOND_OHMS / count:.6g}")
-        lines.append(f"l{net}_bond {bond} {net} {BOND_HENRIES / count:.6g}")
-    return "\n".join(lines) + "\n", [vcc, vdd, vss]
+def pulse_sources(name, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12, step=False):
+    return _sources(name, *pulse_pwl(ui, swing, edge, delay, step))

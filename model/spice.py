@@ -86,6 +86,29 @@ def run(deck, folder, name="run", timeout_steps=None):
     return log
 
 
+def run_deck(bench, folder, header, netlist, generated):
+    """Run the plain deck benches/BENCH.sp in its own folder and return the log text.
+
+    The deck's .include lines name files that are written beside it: corner.spice (header),
+    cells.spice (netlist), each file of generated (a dict of name to text), and any other
+    file of benches/, which is copied.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = ROOT / "benches" / f"{bench}.sp"
+    text = source.read_text()
+    files = {"corner.spice": header, "cells.spice": netlist, **generated}
+    for name in re.findall(r"(?im)^\s*\.include\s+(\S+)", text):
+        if name in files:
+            continue
+        if "/" in name or not (ROOT / "benches" / name).is_file():
+            raise SimulationError(f"{source}: no file {name} for its .include")
+        files[name] = (ROOT / "benches" / name).read_text()
+    for name, content in files.items():
+        (folder / name).write_text(content)
+    return run(text, folder, bench)
+
+
 def measures(log):
     """Values printed as 'name = number' by .meas or echo."""
     values = {}

@@ -14,34 +14,72 @@ def received(symbols, places, period, latency, count):
     return streams
 
 
+WINDOW = (50, 50 + 132)
+EDGES = 64
+
+
 def test_mapped_compare_finds_the_latency_and_no_errors():
-    symbols = lane.lane_symbols()
+    symbols = lane.lane_symbols(400)
     streams = received(symbols, PLACES, 2, 40, 100)
-    errors, count, latency = compare.compare(streams, symbols, PLACES, 2, range(0, 80))
-    assert (errors, latency) == (0, 40)
-    assert count == sum(np.count_nonzero(2 * np.arange(100) + 40 + offset >= lane.PREAMBLE)
-                        for offset, _ in PLACES.values())
+    errors, count, latency = compare.compare(streams, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)
+    assert (errors, count, latency) == (0, EDGES * 4, 40)
 
 
 def test_mapped_compare_catches_swapped_places():
-    symbols = lane.lane_symbols()
+    symbols = lane.lane_symbols(400)
     streams = received(symbols, PLACES, 2, 40, 100)
     swapped = {"a_msb": PLACES["b_msb"], "a_lsb": PLACES["b_lsb"], "b_msb": PLACES["a_msb"], "b_lsb": PLACES["a_lsb"]}
-    errors, count, _ = compare.compare(streams, symbols, swapped, 2, range(0, 80))
+    errors, count, _ = compare.compare(streams, symbols, swapped, 2, range(-20, 80), WINDOW, EDGES)
     assert errors > count // 5
 
 
+def test_mapped_compare_catches_a_stream_one_symbol_late():
+    symbols = lane.lane_symbols(400)
+    streams = received(symbols, PLACES, 2, 40, 100)
+    streams["b_msb"] = received(symbols, PLACES, 2, 41, 100)["b_msb"]
+    errors, _, _ = compare.compare(streams, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)
+    assert errors > 10
+
+
 def test_mapped_compare_counts_a_flipped_bit():
-    symbols = lane.lane_symbols()
+    symbols = lane.lane_symbols(400)
     streams = received(symbols, PLACES, 2, 40, 100)
     streams["b_lsb"][50] ^= 1
-    assert compare.compare(streams, symbols, PLACES, 2, range(0, 80))[0] == 1
+    assert compare.compare(streams, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)[0] == 1
 
 
-def test_mapped_compare_refuses_nothing_in_range():
-    symbols = lane.lane_symbols()
+def test_mapped_compare_never_takes_a_latency_that_leaves_few_bits():
+    # The true latency gives 3 errors or more. At latency 170 only the first six edges fall inside
+    # the window, and they were made to agree there, so a compare that counted any overlap would
+    # report no error at all.
+    symbols = lane.lane_symbols(400)
+    streams = received(symbols, PLACES, 2, 40, 100)
+    for n in (20, 40, 60):
+        streams["a_msb"][n] ^= 1
+    early = received(symbols, PLACES, 2, 170, 6)
+    for name in streams:
+        streams[name][:6] = early[name]
+    errors, count, latency = compare.compare(streams, symbols, PLACES, 2, range(-20, 200), WINDOW, EDGES)
+    assert latency == 40 and count == EDGES * 4 and errors >= 3
+
+
+def test_mapped_compare_refuses_a_run_too_short_for_the_window():
+    symbols = lane.lane_symbols(400)
+    streams = received(symbols, PLACES, 2, 40, 40)
     with pytest.raises(measure.MeasurementError):
-        compare.compare({"a_msb": np.array([1, 0])}, symbols, PLACES, 2, range(1000, 1001))
+        compare.compare(streams, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)
+
+
+def test_mapped_compare_refuses_garbled_streams():
+    symbols = lane.lane_symbols(400)
+    streams = received(symbols, PLACES, 2, 40, 100)
+    streams["a_msb"] = streams["a_msb"][:-1]
+    with pytest.raises(measure.MeasurementError):
+        compare.compare(streams, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)
+    with pytest.raises(measure.MeasurementError):
+        compare.compare({}, symbols, PLACES, 2, range(-20, 80), WINDOW, EDGES)
+    with pytest.raises(measure.MeasurementError):
+        compare.compare(received(symbols, PLACES, 2, 40, 100), symbols, PLACES, 2, range(-20, 80), (16, 9999), EDGES)
 
 
 def test_gray_bits_of_symbols():
@@ -66,3 +104,35 @@ def test_word_map_refuses_garbled_rows():
         wordmap.parse(good.replace("MSB", "MID") + tail)
     with pytest.raises(wordmap.WordMapError):
         wordmap.parse(good)
+
+
+# BLOCK COUNTS
+
+def test_energy_counts_of_the_lane_deck():
+    counts = {(group, rail): count for group, rail, count in lane.supplies()}
+    assert counts[("c2c", "vcc")] == 4 and counts[("c2c", "vdd")] == 4
+    assert counts[("deser", "vdd")] == 16
+    assert counts[("slicers", "vcc")] == 1 and counts[("demux2", "vcc")] == 1 and counts[("trees", "vdd")] == 1
+    assert len(counts) == 19
+
+
+def test_energy_counts_refuse_a_garbled_deck():
+    deck = lane.DECK.read_text()
+    with pytest.raises(ValueError):
+        lane.supplies(deck.replace("xc2c_s2_q_msb_01 ", "* xc2c_s2_q_msb_01 "))
+    with pytest.raises(ValueError):
+        lane.supplies(deck.replace("xs_q_high ", "* xs_q_high "))
+    with pytest.raises(ValueError):
+        lane.supplies("* no ammeters\n")
+
+
+def test_settings_refuse_garbled_values():
+    assert lane.settings({"code_i_low": -40, "stop": 19.6e-9}) == ".param code_i_low=-40\n.param stop=1.96e-08\n"
+    with pytest.raises(ValueError):
+        lane.settings({"Code": 1})
+    with pytest.raises(ValueError):
+        lane.settings({"stop": float("nan")})
+    with pytest.raises(ValueError):
+        lane.code_settings(lane.Codes(slicer={("i", "low"): 64}))
+    with pytest.raises(ValueError):
+        lane.code_settings(lane.Codes(ctle=8))

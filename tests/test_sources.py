@@ -4,7 +4,7 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from model import sources, spice
+from model import lane, sources, spice
 
 WORK = spice.ROOT / "build" / "work" / "channel" / "tests" / "sources"
 UI = 62.5e-12
@@ -81,12 +81,14 @@ def test_transmitter_edges_are_20ps():
 
 
 def test_transmitter_into_matched_load():
-    text = sources.transmitter("tx", "padp", "padn", SYMBOLS, delay=100e-12)
+    text = sources.transmitter_sources("tx", SYMBOLS, delay=100e-12)
     centres = [100e-12 + (k + 0.5) * UI for k in range(len(SYMBOLS))]
     control = ["tran 0.5p 600p", "let pad = v(padp) - v(padn)"] + [f"meas tran level{k} find pad at={t:.6g}"
                                     for k, t in enumerate(centres)]
     control += ["meas tran common find v(padp) at=131.25p"]
-    lines = [text, "rloadp padp middle 50", "rloadn padn middle 50", "vmiddle middle 0 1.6"]
+    lines = [text, "rtxp tx_sourcep tx_drivep 50", "rtxn tx_sourcen tx_driven 50",
+             "ctxp tx_drivep padp 10n", "ctxn tx_driven padn 10n",
+             "rloadp padp middle 50", "rloadn padn middle 50", "vmiddle middle 0 1.6"]
     log, _ = simulate("transmitter", lines, control)
     values = spice.measures(log)
     assert [values[f"level{k}"] for k in range(len(SYMBOLS))] == pytest.approx(LEVELS, abs=1e-3)
@@ -103,45 +105,23 @@ def test_pulse_and_step():
 
 # CLOCK
 
-def test_clock_crossings_and_levels():
-    late = 0.3e-12
-    lines = [sources.clock("early", "ep", "en", delay=30e-12, swing=0.6, common_mode="vdd-0.35"),
-             sources.clock("late", "lp", "ln", delay=30e-12 + late, swing=0.6, common_mode=2.15),
-             "rep ep 0 1meg", "ren en 0 1meg", "rlp lp 0 1meg", "rln ln 0 1meg"]
-    control = ["tran 0.1p 400p 0 0.1p", "let early = v(ep) - v(en)", "let late = v(lp) - v(ln)",
-               "meas tran early1 when early=0 rise=1",
-               "meas tran early3 when early=0 rise=3",
-               "meas tran late1 when late=0 rise=1",
-               "meas tran high find early at=60p",
-               "meas tran low find early at=125p",
-               "meas tran common find v(ep) at=60p"]
-    log, _ = simulate("clock", lines, control)
-    values = spice.measures(log)
-    assert values["early1"] == pytest.approx(30e-12, abs=0.01e-12)
-    assert values["early3"] - values["early1"] == pytest.approx(250e-12, abs=0.01e-12)
-    assert values["late1"] - values["early1"] == pytest.approx(late, abs=0.01e-12)
-    assert values["high"] == pytest.approx(0.3, abs=1e-3)
-    assert values["low"] == pytest.approx(-0.3, abs=1e-3)
-    assert values["common"] == pytest.approx(2.15 + 0.15, abs=1e-3)
-
-
 def test_clock_delay_wraps_into_the_period():
-    early = sources.clock("clk", "cp", "cn", delay=5e-12, swing=0.6, common_mode=1.45)
-    late = sources.clock("clk", "cp", "cn", delay=140e-12, swing=0.6, common_mode=1.45)
-    assert "pulse(1.3 1.6 1.2e-10 2e-11 2e-11 4.25e-11 1.25e-10)" in early
-    assert "pulse(1.6 1.3 1.2e-10 2e-11 2e-11 4.25e-11 1.25e-10)" in early
-    assert "pulse(1.3 1.6 5e-12 2e-11 2e-11 4.25e-11 1.25e-10)" in late
+    assert lane.clock_delay(30e-12) == pytest.approx(30e-12)
+    assert lane.clock_delay(155e-12) == pytest.approx(30e-12)
+    assert lane.clock_delay(-95e-12) == pytest.approx(30e-12)
+    assert lane.clock_delay(5e-12) == pytest.approx(130e-12)
+    assert lane.clock_delay(10e-12) == pytest.approx(10e-12)
 
 
-# RAILS
+# PACKAGE
 
-def test_rails_drop_and_impedance():
-    text, nets = sources.rails()
-    assert nets == ["vcc", "vdd", "vss"]
-    assert "{vdd}" in text and "{vcmos}" in text
-    lines = [text, "rloadcc vcc vss 25", "rloaddd vdd vss 12"]
+PACKAGE = spice.ROOT / "benches" / "package.sp"
+
+
+def test_package_drop():
+    lines = [f".include {PACKAGE}", "xpackage vcc vdd vss package", "rloadcc vcc vss 25", "rloaddd vdd vss 12"]
     control = ["op", "let vccdie = v(vcc)", "let vssdie = v(vss)", "print vccdie vssdie"]
-    log, _ = simulate("rails", lines, control)
+    log, _ = simulate("package", lines, control)
     values = spice.measures(log)
 
     # Known answer: series resistance of each path, pins and wires in parallel
@@ -153,15 +133,26 @@ def test_rails_drop_and_impedance():
     assert values["vccdie"] == pytest.approx(2.5 - vcc_current * supply, abs=1e-5)
 
 
-def test_rails_inductance_at_100mhz():
-    text, _ = sources.rails(ground=False)
-    lines = [text, "iprobe 0 vcc dc 0 ac 1"]
+def test_package_inductance_at_100mhz():
+    lines = [f".include {PACKAGE}", "xpackage vcc vdd 0 package", "iprobe 0 vcc dc 0 ac 1"]
     control = ["ac lin 1 100meg 100meg", "let impedance = mag(v(vcc))", "print impedance"]
-    log, _ = simulate("rails_ac", lines, control)
+    log, _ = simulate("package_ac", lines, control)
     magnitude = spice.measures(log)["impedance"]
     omega = 2 * math.pi * 100e6
     expected = abs(complex((0.05 + 0.1) / 6, omega * (0.4e-9 + 0.5e-9) / 6))
     assert magnitude == pytest.approx(expected, rel=0.02)
+
+
+def test_package_ramps_from_zero():
+    lines = [f".include {PACKAGE}", "xpackage vcc vdd vss package power_up=0.5n",
+             "rloadcc vcc vss 25", "rloaddd vdd vss 12"]
+    control = ["tran 1p 3n", "meas tran start find v(vcc) at=0", "meas tran half find v(vdd) at=0.25n",
+               "meas tran settled find v(vcc) at=3n"]
+    log, _ = simulate("package_ramp", lines, control)
+    values = spice.measures(log)
+    assert values["start"] == pytest.approx(0, abs=1e-6)
+    assert values["half"] == pytest.approx(0.6, abs=0.1)
+    assert values["settled"] == pytest.approx(2.5, abs=0.02)
 
 
 # GARBLED INPUT
@@ -178,11 +169,7 @@ def test_rails_inductance_at_100mhz():
     lambda: sources.transmitter_pwl([3, 1], ui=float("nan")),
     lambda: sources.transmitter_pwl([3, 1], edge=70e-12),
     lambda: sources.transmitter_pwl([3, 1], delay=5e-12),
-    lambda: sources.clock("c", "p", "n", delay=0, swing=-0.6, common_mode=1.45),
-    lambda: sources.clock("c", "p", "n", delay=float("nan"), swing=0.6, common_mode=1.45),
-    lambda: sources.clock("c", "p", "n", delay=0, swing=0.6, common_mode="{vdd}"),
-    lambda: sources.rails(wires={"vcc": 0}),
-    lambda: sources.rails(wires={"vbb": 2}),
+    lambda: sources.transmitter_sources("tx", [3, 2]),
 ])
 def test_garbled_input_fails(call):
     with pytest.raises(ValueError):
