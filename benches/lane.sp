@@ -12,8 +12,8 @@ pam4rx lane
 
 .func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
 .param power_up=0.5n
-.param reset_release=0.8n
-.param word_reset_release=1.2n
+.param reset_release=2.5n
+.param word_reset_release=3.0n
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}

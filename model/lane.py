@@ -10,9 +10,10 @@ CLOCK_EDGE = 20e-12
 DECK = ROOT / "benches" / "lane.sp"
 
 # SYMBOLS AND TIMING
-# The rails ramp up in 0.5 ns and the dividers leave reset at 0.8 and 1.2 ns (benches/lane.sp).
-# Symbol 0 is centred on TX_DELAY + UI/2 at the transmitter and reaches the pads after the rails.
-TX_DELAY = 0.6e-9
+# The rails ramp up in 0.5 ns, the bias cell settles about 2.5 ns later, and the dividers leave
+# reset at 2.5 and 3.0 ns (benches/lane.sp). Symbol 0 is centred on TX_DELAY + UI/2 at the
+# transmitter, so the compared window starts once every tail draws its current.
+TX_DELAY = 3.0e-9
 PREAMBLE = 16                       # symbols before the compared window
 WINDOW = 264                        # compared window, long enough for whole sampling periods at any latency
 SYMBOLS = PREAMBLE + WINDOW
