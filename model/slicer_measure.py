@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from model import lane, spice
 from model.measure import crossings
 
 # BENCH SETTINGS
@@ -13,17 +13,13 @@ from model.measure import crossings
 PERIOD = 125e-12
 CLOCK_EDGE = 25e-12            # 0 to 100 %, at the source
 CLOCK_SWING = 0.3              # differential peak
-CLOCK_SOURCE_OHMS = 50.0
 DATA_HEADROOM = 0.35           # data common mode below the HBT rail
-DATA_SOURCE_OHMS = 200.0       # about one CTLE collector load
 DATA_STEP_PS = 20.0
 INPUT_DELAY = PERIOD / 4       # data moves midway to the other phase's sampling edge
 SAMPLE_FRACTION = 0.9          # decision is read this far into the held period
 RESOLVED = 0.05                # smallest output difference taken as a decision, V
-TIME_STEP = "2p"
 CODE_MAX = 63
 TAIL_ON = 0.6                  # Vbe above which a tail or DAC source conducts, V
-CODE_PINS = [f"code{bit}" for bit in range(7)]
 
 
 class MeasureError(RuntimeError):
@@ -65,7 +61,7 @@ def levels(header, netlist, folder):
 
 def code_bits(code):
     """Sign-magnitude pins for a threshold code, code6 set for a positive threshold."""
-    if not isinstance(code, (int, np.integer)) or abs(code) > CODE_MAX:
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > CODE_MAX:
         raise MeasureError(f"code {code!r} outside -{CODE_MAX}..{CODE_MAX}")
     magnitude = abs(int(code))
     bits = {f"code{bit}": (magnitude >> bit) & 1 for bit in range(6)}
@@ -79,7 +75,9 @@ def edge_time(k):
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{t * 1e12:.4f}p {v:.6f}" for t, v in points) + ")"
+    pairs = [f"{t:.9g} {v:.7g}" for t, v in points]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 def segments_to_points(values):
@@ -92,81 +90,51 @@ def segments_to_points(values):
     return points
 
 
-def bench(header, netlist, level, differential, codes, stop, name):
-    """Deck for one run: differential input as (time, V) points, codes[k] applied for the sample at edge k."""
-    data, clock, swing = level["data"], level["clock"], CLOCK_SWING / 2
-    positive = [(t, data + v / 2) for t, v in differential]
-    negative = [(t, data - v / 2) for t, v in differential]
-    lines = [f"slicer {name}", header, netlist]
-    lines += [
-        "vcc vcc 0 {vdd}",
-        "vdd vdd 0 {vcmos}",
-        "xbias vcc 0 vbt bias",
-        "vsupply vcc vcc_slicer 0",
-        f"vinp inp_source 0 {pwl(positive)}",
-        f"vinn inn_source 0 {pwl(negative)}",
-        f"rinp inp_source inp {DATA_SOURCE_OHMS}",
-        f"rinn inn_source inn {DATA_SOURCE_OHMS}",
+def stimulus(differential, code):
+    """stimulus.sp: the data sources around the common mode, and the code pins held at one code."""
+    times = [t for t, _ in differential]
+    values = [v for _, v in differential]
+    if len(differential) < 1 or times[0] != 0.0:
+        raise MeasureError("stimulus: the input must start at time 0")
+    if np.any(np.diff(times) <= 0) or not np.all(np.isfinite(times + values)):
+        raise MeasureError("stimulus: input times must rise and every point must be finite")
+    lines = [
+        f"vinp inp_source data_common {pwl([(t, v / 2) for t, v in differential])}",
+        f"vinn inn_source data_common {pwl([(t, -v / 2 + 0.0) for t, v in differential])}",
     ]
-
-    # CLOCK
-    delay = PERIOD
-    width = PERIOD / 2 - CLOCK_EDGE
-    low, high = clock - swing, clock + swing
-    lines += [
-        f"vclkp clkp_source 0 PULSE({low:.5f} {high:.5f} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.3f}p "
-        f"{CLOCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p {PERIOD * 1e12:.3f}p)",
-        f"vclkn clkn_source 0 PULSE({high:.5f} {low:.5f} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.3f}p "
-        f"{CLOCK_EDGE * 1e12:.3f}p {width * 1e12:.3f}p {PERIOD * 1e12:.3f}p)",
-        f"rclkp clkp_source clkp {CLOCK_SOURCE_OHMS}",
-        f"rclkn clkn_source clkn {CLOCK_SOURCE_OHMS}",
-    ]
-
-    # CODES
-    pins = {pin: [] for pin in CODE_PINS}
-    for code in codes:
-        for pin, bit in code_bits(code).items():
-            pins[pin].append(bit * level["vcmos"])
-    for pin, values in pins.items():
-        lines.append(f"v{pin} {pin} 0 {pwl(segments_to_points(values))}")
-
-    # SLICER AND ITS LOAD
-    # The XOR input is its follower at 0.25 mA plus 20 fF, and the wire is 30 fF.
-    lines += [
-        "xslicer inp inn clkp clkn code6 code5 code4 code3 code2 code1 code0 qp qn vbt vcc_slicer vdd 0 slicer",
-        "xqloadp vcc qp follow_p 0 npn13G2 Nx=1",
-        "xqloadn vcc qn follow_n 0 npn13G2 Nx=1",
-        "xqsinkp follow_p vbt sink_p 0 npn13G2 Nx=1",
-        "xqsinkn follow_n vbt sink_n 0 npn13G2 Nx=1",
-        "xrsinkp sink_p 0 0 rppd w=1u l=1.27u",
-        "xrsinkn sink_n 0 0 rppd w=1u l=1.27u",
-        "xcxorp qp 0 cparasitic c=20f",
-        "xcxorn qn 0 cparasitic c=20f",
-        "xcwirep qp 0 cparasitic c=30f",
-        "xcwiren qn 0 cparasitic c=30f",
-        ".control",
-        f"tran {TIME_STEP} {stop * 1e12:.3f}p 0 {TIME_STEP}",
-        "set filetype=binary",
-        f"write {name}.raw all",
-        ".endc",
-        ".end",
-    ]
+    for pin, bit in sorted(code_bits(code).items(), reverse=True):
+        lines.append(f"v{pin} {pin} 0 {'{vcmos}' if bit else 0}")
     return "\n".join(lines) + "\n"
 
 
-def simulate(header, netlist, folder, name, level, inputs, codes, points=None):
-    """Run one bench and return its vectors; the last sample is held to SAMPLE_FRACTION past its edge.
+def settings(level, stop):
+    """settings.sp: input levels, clock and stop time."""
+    return lane.settings({
+        "data_common": level["data"],
+        "clock_common": level["clock"],
+        "clock_swing": CLOCK_SWING,
+        "clock_period": PERIOD,
+        "clock_edge": CLOCK_EDGE,
+        "clock_delay": PERIOD,
+        "stop": stop,
+    })
 
-    inputs[k] is the differential input for the sample at edge k, unless explicit
-    (time, V) points are given, in which case inputs only sets the number of samples.
+
+def simulate(header, netlist, folder, name, level, inputs, code, points=None):
+    """Run benches/slicer.sp once at one code and return its vectors.
+
+    inputs[k] is the differential input for the sample at edge k, unless explicit (time, V)
+    points are given, in which case inputs only sets the number of samples. The run ends
+    SAMPLE_FRACTION past the last edge.
     """
-    if len(inputs) != len(codes) or len(inputs) < 2:
-        raise MeasureError(f"{name}: inputs and codes must be equal lists of two or more")
+    if len(inputs) < 2:
+        raise MeasureError(f"{name}: two or more samples are needed")
     stop = edge_time(len(inputs) - 1) + SAMPLE_FRACTION * PERIOD + 10e-12
     differential = points if points is not None else segments_to_points(list(inputs))
-    deck = bench(header, netlist, level, differential, codes, stop, name)
-    spice.run(deck, folder, name)
-    return spice.read_raw(Path(folder) / f"{name}.raw")
+    generated = {"stimulus.sp": stimulus(differential, code), "settings.sp": settings(level, stop)}
+    run = Path(folder) / name
+    spice.run_deck("slicer", run, header, netlist, generated)
+    return spice.read_raw(run / "slicer.raw")
 
 
 # DECISIONS
@@ -189,8 +157,8 @@ def decisions(time, output, edges, count):
     return result
 
 
-def run_decisions(header, netlist, folder, name, level, inputs, codes, points=None):
-    vectors = simulate(header, netlist, folder, name, level, inputs, codes, points)
+def run_decisions(header, netlist, folder, name, level, inputs, code, points=None):
+    vectors = simulate(header, netlist, folder, name, level, inputs, code, points)
     edges = clock_edges(vectors)
     return decisions(vectors["time"], vectors["v(qp)"] - vectors["v(qn)"], edges, len(inputs)), edges
 
@@ -260,24 +228,37 @@ def paired_bisection(decide_pair, span, count):
     return tuple(sum(pair) / 2 for pair in bounds)
 
 
-def first_passing(passes, low, high, count):
-    """Smallest value in [low, high] for which passes() holds, to (high - low) / 2**count."""
+def first_passing_pair(passes_pair, low, high, count):
+    """Two searches side by side, one run per step, each for the least value in [low, high] that passes.
+
+    passes_pair(value_a, value_b) returns the two outcomes of one run, each True or False.
+    Both results are good to (high - low) / 2**count.
+    """
     if not high > low or count < 1:
-        raise MeasureError("first_passing: need low < high and one or more steps")
-    seen = set()
+        raise MeasureError("first_passing_pair: need low < high and one or more steps")
+    bounds = [[low, high], [low, high]]
+    seen = [set(), set()]
     for _ in range(count):
-        middle = (low + high) / 2
-        outcome = passes(middle)
-        if outcome not in (True, False):
-            raise MeasureError(f"first_passing: outcome {outcome!r} is not True or False")
-        seen.add(outcome)
-        if outcome:
-            high = middle
-        else:
-            low = middle
-    if seen != {True, False}:
-        raise MeasureError("first_passing: the edge lies outside the search interval")
-    return (low + high) / 2
+        middle = [sum(pair) / 2 for pair in bounds]
+        outcome = passes_pair(*middle)
+        for search in range(2):
+            if not isinstance(outcome[search], (bool, np.bool_)):
+                raise MeasureError(f"first_passing_pair: outcome {outcome[search]!r} is not True or False")
+            seen[search].add(bool(outcome[search]))
+            bounds[search][1 if outcome[search] else 0] = middle[search]
+    if any(found != {True, False} for found in seen):
+        raise MeasureError("first_passing_pair: an edge lies outside the search interval")
+    return tuple(sum(pair) / 2 for pair in bounds)
+
+
+def window_centre(setup, hold):
+    """Sampling instant after the clock crossing, as the centre of the setup and hold window."""
+    for name, value in (("setup", setup), ("hold", hold)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"window_centre: {name} must be a finite number, got {value!r}")
+    if not setup + hold > 0:
+        raise MeasureError(f"window_centre: setup {setup * 1e12:.3g} ps and hold {hold * 1e12:.3g} ps leave no window")
+    return (hold - setup) / 2
 
 
 def step_fit(codes, thresholds):
@@ -304,7 +285,7 @@ def dac_range(threshold_zero, threshold_top, threshold_bottom):
 
 # RUNS
 
-def offset(header, netlist, folder, level, span=0.03, count=11, kick=0.1):
+def offset(header, netlist, folder, level, span=0.03, count=9, kick=0.1):
     """Threshold at code 0 from two bisections, one after a high and one after a low decision.
 
     Each run samples +kick, level_a, -kick, level_b. The offset is the mean of the two
@@ -314,7 +295,7 @@ def offset(header, netlist, folder, level, span=0.03, count=11, kick=0.1):
 
     def decide_pair(after_high, after_low):
         inputs = [0.0, kick, after_high, -kick, after_low]
-        outcome, _ = run_decisions(header, netlist, folder, f"offset{next(runs)}", level, inputs, [0] * 5)
+        outcome, _ = run_decisions(header, netlist, folder, f"offset{next(runs)}", level, inputs, 0)
         if outcome[1] != 1 or outcome[3] != 0:
             raise MeasureError(f"offset: a {kick * 1e3:.0f} mV input was not decided correctly")
         return outcome[2], outcome[4]
@@ -323,7 +304,7 @@ def offset(header, netlist, folder, level, span=0.03, count=11, kick=0.1):
     return (after_high + after_low) / 2, after_low - after_high
 
 
-def ramp_threshold(header, netlist, folder, level, code, centre, width, resolution, settle=2):
+def ramp_threshold(header, netlist, folder, level, code, centre, width, resolution, name, settle=2):
     """Threshold of one code by a rising ramp across centre +- width, in a run of its own.
 
     Each code gets its own run, which starts from the operating point at that code,
@@ -332,75 +313,101 @@ def ramp_threshold(header, netlist, folder, level, code, centre, width, resoluti
     steps = int(round(2 * width / resolution)) + 1
     ramp = centre - width + resolution * np.arange(steps)
     inputs = [ramp[0]] * (1 + settle) + list(ramp)
-    outcome, _ = run_decisions(header, netlist, folder, f"code{code:+d}", level, inputs, [code] * len(inputs))
+    outcome, _ = run_decisions(header, netlist, folder, name, level, inputs, code)
     return step_threshold(ramp, outcome[1 + settle:])
 
 
-def code_thresholds(header, netlist, folder, level, codes, resolution=0.001, width=0.006):
-    """Ramp thresholds for every code, centred from a coarse run of code 0 and the end codes."""
-    # The end codes move about 25 % over the corners with the present bias cell.
-    coarse = {code: ramp_threshold(header, netlist, folder, level, code, guess, width, 0.008)
-              for code, guess, width in ((0, 0.0, 0.04), (CODE_MAX, 0.265, 0.12), (-CODE_MAX, -0.265, 0.12))}
-    slope = (coarse[CODE_MAX] - coarse[-CODE_MAX]) / (2 * CODE_MAX)
-    found = {}
-    for code in sorted(set(codes) | {0, CODE_MAX, -CODE_MAX}):
-        centre = coarse[0] + slope * code
+def code_thresholds(header, netlist, folder, level, zero, codes=(), resolution=0.001, width=0.006):
+    """Ramp thresholds of the end codes and of codes, with zero as the threshold of code 0.
+
+    The top end takes a coarse ramp and then a fine one. The bottom end is tried first around
+    the mirror image of the top about code 0, and searched the same way only if that misses.
+    Every other code is centred on the line between the two ends.
+    """
+    def fine(code, centre, tag=""):
+        name = f"code{code:+d}{tag}"
         try:
-            found[code] = ramp_threshold(header, netlist, folder, level, code, centre, width, resolution)
+            return ramp_threshold(header, netlist, folder, level, code, centre, width, resolution, name)
         except MeasureError:
-            found[code] = ramp_threshold(header, netlist, folder, level, code, centre, 4 * width, resolution)
+            return ramp_threshold(header, netlist, folder, level, code, centre, 4 * width, resolution, name + "_wide")
+
+    def coarse_then_fine(code):
+        # The end codes moved about 25 % over the corners with an earlier bias cell.
+        guess = zero + math.copysign(0.265, code)
+        coarse = ramp_threshold(header, netlist, folder, level, code, guess, 0.12, 0.008, f"code{code:+d}_coarse")
+        return fine(code, coarse)
+
+    top = coarse_then_fine(CODE_MAX)
+    try:
+        bottom = ramp_threshold(header, netlist, folder, level, -CODE_MAX, 2 * zero - top, width, resolution,
+                                f"code{-CODE_MAX:+d}_mirror")
+    except MeasureError:
+        bottom = coarse_then_fine(-CODE_MAX)
+    found = {0: zero, CODE_MAX: top, -CODE_MAX: bottom}
+    slope = (top - bottom) / (2 * CODE_MAX)
+    for code in sorted(set(codes) - set(found)):
+        found[code] = fine(code, zero + slope * code)
     return found
 
 
 def step_points(changes):
     """PWL points for an input that holds each level until its change time, with DATA_STEP_PS edges."""
+    half = DATA_STEP_PS * 1e-12 / 2
     points = [(0.0, changes[0][1])]
     for time, value in changes[1:]:
-        half = DATA_STEP_PS * 1e-12 / 2
+        if time - half <= points[-1][0]:
+            raise MeasureError(f"step_points: change at {time * 1e12:.1f} ps overlaps the one before")
         points += [(time - half, points[-1][1]), (time + half, value)]
     return points
 
 
-def setup_time(header, netlist, folder, level, small=0.005, large=0.1, count=7):
-    """Least time before the sampling edge at which a step from -large to +small is still caught."""
+def data_crossing(time, differential, before, after, near):
+    """Time at which the pin input passes midway from level before to level after, nearest to near."""
+    found = crossings(time, differential, (before + after) / 2, rising=after > before, name="data at the pins")
+    found = found[np.abs(found - near) < PERIOD / 4]
+    if found.size == 0:
+        raise MeasureError(f"data_crossing: no step from {before * 1e3:.0f} to {after * 1e3:.0f} mV "
+                           f"within {PERIOD / 4 * 1e12:.0f} ps of {near * 1e12:.1f} ps")
+    return float(found[np.argmin(np.abs(found - near))])
+
+
+def sampling_window(header, netlist, folder, level, small=0.005, large=0.1, count=7):
+    """Setup and hold of a small input next to a large one, from the data crossing at the slicer
+    pins to the clock crossing at the slicer pins.
+
+    Each run carries a setup test sampled at edge 3 (a step from -large to +small, lead before
+    the edge) and a hold test sampled at edge 6 (+small from three quarters of a period before,
+    then a step to -large, lag after the edge). Edges 4 and 5 sample -large between them.
+    """
     runs = iter(range(count))
-    shift = []
+    setup_shift, hold_shift = [], []
 
-    def passes(lead):
-        change = edge_time(3) - lead
-        changes = [(0.0, 0.0), (edge_time(0) + INPUT_DELAY, -large), (change, small),
-                   (edge_time(3) + INPUT_DELAY, -large)]
-        outcome, edges = run_decisions(header, netlist, folder, f"setup{next(runs)}", level,
-                                       [0.0] * 5, [0] * 5, step_points(changes))
-        shift.append(edges[3] - edge_time(3))
-        return bool(outcome[3] == 1)
+    def passes_pair(lead, lag):
+        setup_change, hold_change = edge_time(3) - lead, edge_time(6) + lag
+        changes = [(0.0, 0.0), (edge_time(0) + INPUT_DELAY, -large), (setup_change, small),
+                   (edge_time(3) + INPUT_DELAY, -large), (edge_time(5) + INPUT_DELAY, small),
+                   (hold_change, -large)]
+        vectors = simulate(header, netlist, folder, f"window{next(runs)}", level, [0.0] * 7, 0,
+                           step_points(changes))
+        time, edges = vectors["time"], clock_edges(vectors)
+        outcome = decisions(time, vectors["v(qp)"] - vectors["v(qn)"], edges, 7)
+        if any(outcome[k] != 0 for k in (2, 4, 5)):
+            raise MeasureError(f"sampling_window: a {-large * 1e3:.0f} mV input was not decided correctly")
+        pins = vectors["v(inp)"] - vectors["v(inn)"]
+        setup_data = data_crossing(time, pins, -large, small, setup_change) - setup_change
+        hold_data = data_crossing(time, pins, small, -large, hold_change) - hold_change
+        setup_shift.append(edges[3] - edge_time(3) - setup_data)
+        hold_shift.append(hold_data - (edges[6] - edge_time(6)))
+        return bool(outcome[3] == 1), bool(outcome[6] == 1)
 
-    lead = first_passing(passes, -PERIOD / 8, PERIOD / 2, count)
-    return lead + float(np.mean(shift))
-
-
-def hold_time(header, netlist, folder, level, small=0.005, large=0.1, count=7):
-    """Least time after the sampling edge for which +small must stay before a step to -large."""
-    runs = iter(range(count))
-    shift = []
-
-    def passes(lag):
-        change = edge_time(3) + lag
-        changes = [(0.0, 0.0), (edge_time(0) + INPUT_DELAY, -large), (edge_time(2) + INPUT_DELAY, small),
-                   (change, -large)]
-        outcome, edges = run_decisions(header, netlist, folder, f"hold{next(runs)}", level,
-                                       [0.0] * 5, [0] * 5, step_points(changes))
-        shift.append(edges[3] - edge_time(3))
-        return bool(outcome[3] == 1)
-
-    lag = first_passing(passes, -PERIOD / 8, PERIOD / 2, count)
-    return lag - float(np.mean(shift))
+    lead, lag = first_passing_pair(passes_pair, -PERIOD / 8, PERIOD / 2, count)
+    return lead + float(np.mean(setup_shift)), lag + float(np.mean(hold_shift))
 
 
 def clock_to_q(header, netlist, folder, level, swing=0.1):
     """Delay from the rising clock crossing to the output crossing, alternating +-swing inputs."""
     inputs = [swing if k % 2 else -swing for k in range(8)]
-    vectors = simulate(header, netlist, folder, "clock_to_q", level, inputs, [0] * len(inputs))
+    vectors = simulate(header, netlist, folder, f"clock_to_q{swing * 1e3:.0f}mv", level, inputs, 0)
     time = vectors["time"]
     edges = clock_edges(vectors)
     output = vectors["v(qp)"] - vectors["v(qn)"]
@@ -504,15 +511,18 @@ def headroom(vectors, devices, bias="vbt"):
     return max(forward), min(tail)
 
 
-def largest_swing(header, netlist, folder, level, codes=(0, CODE_MAX, -CODE_MAX), swing=0.3):
-    """Worst forward bias, least tail Vce and mean supply over full-scale inputs, one run per code."""
+def largest_swing(header, netlist, folder, level, codes=(CODE_MAX, -CODE_MAX), swing=0.3):
+    """Worst forward bias, least tail Vce and mean supply over full-scale inputs, one run per code.
+
+    Code 0 is left out because the input pair at an end code is always the worst.
+    """
     ports = ["inp", "inn", "clkp", "clkn", *[f"code{b}" for b in range(6, -1, -1)],
              "qp", "qn", "vbt", "vcc_slicer", "vdd", "0"]
     devices = transistors(netlist, ports=ports)
     forward, tail, currents = [], [], []
     for code in codes:
         inputs = [0.0] + [swing, -swing] * 3
-        vectors = simulate(header, netlist, folder, f"swing{code:+d}", level, inputs, [code] * len(inputs))
+        vectors = simulate(header, netlist, folder, f"swing{code:+d}", level, inputs, code)
         window = vectors["time"] >= edge_time(1)
         trimmed = {key: value[window] for key, value in vectors.items()}
         worst_forward, least_tail = headroom(trimmed, devices)
@@ -525,24 +535,35 @@ def largest_swing(header, netlist, folder, level, codes=(0, CODE_MAX, -CODE_MAX)
 # ALL FIGURES
 
 def measure(header, netlist, folder, codes=None):
-    """Figures of one slicer at the corner of header: offset, DAC step and range, delay, headroom, supply."""
+    """Figures of one slicer at the corner of header: offset, DAC step and range, delay, sampling
+    instant, headroom and supply.
+
+    The step is fitted over the end codes and any further codes given.
+    """
     folder = Path(folder)
+    for code in codes or ():
+        code_bits(code)
+    extra = sorted(set(codes or ()) - {0})
+
     level = levels(header, netlist, folder)
     offset_volts, hysteresis = offset(header, netlist, folder, level)
-    if codes is None:
-        codes = [c for c in range(-CODE_MAX, CODE_MAX + 1) if c != 0]
-    found = code_thresholds(header, netlist, folder, level, codes)
-    fitted = [c for c in codes if c != 0]
-    step = step_fit(fitted, [found[c] for c in fitted])
+    found = code_thresholds(header, netlist, folder, level, offset_volts, extra)
+    fitted = [code for code in sorted(found) if code != 0]
+    step = step_fit(fitted, [found[code] for code in fitted])
     reach = dac_range(found[0], found[CODE_MAX], found[-CODE_MAX])
     delay = clock_to_q(header, netlist, folder, level)
+    setup, hold = sampling_window(header, netlist, folder, level)
     (forward, forward_device), (tail, tail_device), current = largest_swing(header, netlist, folder, level)
+
     return {
         "offset_mv": offset_volts * 1e3,
         "step_mv": step * 1e3,
         "range_mv": reach * 1e3,
         "clk_to_q_ps": delay * 1e12,
+        "aperture_ps": window_centre(setup, hold) * 1e12,
         "vbc_fwd_mv": forward * 1e3,
+        "setup_ps": setup * 1e12,
+        "hold_ps": hold * 1e12,
         "supply_ma": current * 1e3,
         "hysteresis_mv": hysteresis * 1e3,
         "tail_vce_mv": tail * 1e3,
@@ -556,18 +577,21 @@ def main(argv):
     parser = argparse.ArgumentParser(description="slicer figures at one corner")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--codes", default="all", help="all, or a comma list of codes")
-    parser.add_argument("--aperture", action="store_true", help="also setup, hold and a 4 mV clock-to-output delay")
+    parser.add_argument("--codes", default="all", help="all, none, or a comma list of codes for the step fit")
+    parser.add_argument("--small-input", action="store_true", help="also the clock-to-output delay of a 4 mV input")
     args = parser.parse_args(argv)
     header = spice.corner_header(args.corner)
     netlist = spice.netlist(["bias", "slicer"])
     folder = Path(args.dir or spice.ROOT / "build" / "work" / "slicer" / args.corner)
-    codes = None if args.codes == "all" else [int(c) for c in args.codes.split(",")]
+    if args.codes == "all":
+        codes = [c for c in range(-CODE_MAX, CODE_MAX + 1) if c != 0]
+    elif args.codes == "none":
+        codes = None
+    else:
+        codes = [int(c) for c in args.codes.split(",")]
     figures = measure(header, netlist, folder, codes)
-    if args.aperture:
+    if args.small_input:
         level = levels(header, netlist, folder)
-        figures["setup_ps"] = setup_time(header, netlist, folder, level) * 1e12
-        figures["hold_ps"] = hold_time(header, netlist, folder, level) * 1e12
         figures["clk_to_q_4mv_ps"] = clock_to_q(header, netlist, folder, level, swing=0.004) * 1e12
     for key, value in figures.items():
         if isinstance(value, float):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -113,13 +114,136 @@ def test_paired_bisection_fails_outside_the_span():
         sm.paired_bisection(lambda a, b: (1, "x"), 0.01, 8)
 
 
-def test_first_passing_finds_the_edge():
-    assert sm.first_passing(lambda t: t >= 12.3, -20.0, 60.0, 16) == pytest.approx(12.3, abs=0.01)
+def test_first_passing_pair_finds_both_edges():
+    first, second = sm.first_passing_pair(lambda a, b: (a >= 12.3, b >= -4.1), -20.0, 60.0, 16)
+    assert first == pytest.approx(12.3, abs=0.01)
+    assert second == pytest.approx(-4.1, abs=0.01)
 
 
-def test_first_passing_fails_when_everything_passes():
+def test_first_passing_pair_fails_when_one_search_always_passes():
     with pytest.raises(MeasureError):
-        sm.first_passing(lambda t: True, 0.0, 10.0, 6)
+        sm.first_passing_pair(lambda a, b: (a >= 3.0, True), 0.0, 10.0, 6)
+    with pytest.raises(MeasureError):
+        sm.first_passing_pair(lambda a, b: (False, b >= 3.0), 0.0, 10.0, 6)
+
+
+def test_first_passing_pair_refuses_a_garbled_outcome():
+    with pytest.raises(MeasureError):
+        sm.first_passing_pair(lambda a, b: (1, b >= 3.0), 0.0, 10.0, 6)
+    with pytest.raises(MeasureError):
+        sm.first_passing_pair(lambda a, b: (a >= 3.0, math.nan), 0.0, 10.0, 6)
+
+
+# SAMPLING INSTANT
+
+def test_window_centre_in_both_orders():
+    assert sm.window_centre(21e-12, 9e-12) == pytest.approx(-6e-12)
+    assert sm.window_centre(9e-12, 21e-12) == pytest.approx(6e-12)
+    assert sm.window_centre(-3e-12, 17e-12) == pytest.approx(10e-12)
+
+
+def test_window_centre_refuses_garbled_or_empty_windows():
+    for setup, hold in ((math.nan, 9e-12), (21e-12, None), ("21p", 9e-12), (True, 9e-12),
+                        (21e-12, math.inf), (12e-12, -12e-12), (5e-12, -9e-12)):
+        with pytest.raises(MeasureError):
+            sm.window_centre(setup, hold)
+
+
+def test_data_crossing_takes_the_nearest_step_in_its_direction():
+    t = np.linspace(0, 400e-12, 4001)
+    v = np.where((t > 100e-12) & (t < 250e-12), 0.005, -0.1)
+    assert sm.data_crossing(t, v, -0.1, 0.005, 90e-12) == pytest.approx(100e-12, abs=0.2e-12)
+    assert sm.data_crossing(t, v, 0.005, -0.1, 240e-12) == pytest.approx(250e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        sm.data_crossing(t, v, 0.005, -0.1, 90e-12)
+    with pytest.raises(MeasureError):
+        sm.data_crossing(t, np.full_like(t, -0.1), -0.1, 0.005, 100e-12)
+
+
+def test_step_points_refuse_overlapping_changes():
+    points = sm.step_points([(0.0, 0.0), (100e-12, -0.1), (200e-12, 0.005)])
+    expected = [(0.0, 0.0), (90e-12, 0.0), (110e-12, -0.1), (190e-12, -0.1), (210e-12, 0.005)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-18)
+    with pytest.raises(MeasureError):
+        sm.step_points([(0.0, 0.0), (100e-12, -0.1), (115e-12, 0.005)])
+
+
+def ideal_sampler(instant, before, after, clock_shift=3e-12, data_delay=2e-12, pins_move=True):
+    """Stand-in for simulate(): a slicer that decides 1 only if its pin input stays above -47.5 mV
+    from before ahead of its sampling instant until after it."""
+    def simulate(header, netlist, folder, name, level, inputs, code, points):
+        stop = sm.edge_time(len(inputs) - 1) + sm.SAMPLE_FRACTION * sm.PERIOD + 10e-12
+        t = np.arange(0.0, stop, 0.05e-12)
+        times, values = zip(*points)
+        source = np.interp(t, times, values)
+        pins = np.interp(t - data_delay, times, values) if pins_move else source
+        edges = sm.edge_time(np.arange(len(inputs))) + clock_shift
+        clock = np.where(t < edges[0] - sm.PERIOD / 4, -1.0, np.sin(2 * np.pi * (t - edges[0]) / sm.PERIOD))
+        output = np.full_like(t, -0.3)
+        for edge in edges:
+            start, end = edge + instant - before, edge + instant + after
+            window = (t >= start) & (t <= end)
+            decided = 0.3 if np.all(pins[window] > -0.0475) else -0.3
+            output[t > edge + 20e-12] = decided
+        return {"time": t, "v(clkp)": clock / 2, "v(clkn)": -clock / 2, "v(qp)": output / 2,
+                "v(qn)": -output / 2, "v(inp)": pins / 2, "v(inn)": -pins / 2}
+    return simulate
+
+
+@pytest.mark.parametrize("instant", [4e-12, -4e-12])
+def test_sampling_window_refers_to_the_pins_in_both_orders(monkeypatch, tmp_path, instant):
+    monkeypatch.setattr(sm, "simulate", ideal_sampler(instant, 10e-12, 12e-12))
+    setup, hold = sm.sampling_window("", "", tmp_path, {}, count=12)
+    assert setup == pytest.approx(10e-12 - instant, abs=0.1e-12)
+    assert hold == pytest.approx(12e-12 + instant, abs=0.1e-12)
+    assert sm.window_centre(setup, hold) == pytest.approx(instant + 1e-12, abs=0.1e-12)
+
+
+def test_sampling_window_fails_without_a_data_step_at_the_pins(monkeypatch, tmp_path):
+    sampler = ideal_sampler(0.0, 10e-12, 10e-12, pins_move=False)
+
+    def simulate(*args):
+        vectors = sampler(*args)
+        vectors["v(inp)"] = np.full_like(vectors["time"], -0.05)
+        vectors["v(inn)"] = np.zeros_like(vectors["time"])
+        return vectors
+
+    monkeypatch.setattr(sm, "simulate", simulate)
+    with pytest.raises(MeasureError):
+        sm.sampling_window("", "", tmp_path, {}, count=4)
+
+
+# END CODES
+
+def fake_ramps(monkeypatch, thresholds):
+    calls = []
+
+    def ramp_threshold(header, netlist, folder, level, code, centre, width, resolution, name, settle=2):
+        calls.append(name)
+        if abs(thresholds(code) - centre) >= width:
+            raise MeasureError("outside the ramp")
+        return round((thresholds(code) - centre) / resolution) * resolution + centre
+
+    monkeypatch.setattr(sm, "ramp_threshold", ramp_threshold)
+    return calls
+
+
+def test_bottom_end_taken_from_the_mirror_of_the_top(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, lambda code: 0.4e-3 + 4.2e-3 * code + (1e-3 if code < 0 else 0.0))
+    found = sm.code_thresholds("", "", tmp_path, {}, 0.4e-3, [-8, 16])
+    assert calls == ["code+63_coarse", "code+63", "code-63_mirror", "code-8", "code+16"]
+    assert found[63] == pytest.approx(265.0e-3, abs=0.6e-3)
+    assert found[-63] == pytest.approx(-263.2e-3, abs=0.6e-3)
+    assert found[-8] == pytest.approx(-32.2e-3, abs=0.6e-3)
+    assert found[0] == 0.4e-3
+
+
+def test_bottom_end_searched_again_when_the_dac_is_lopsided(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, lambda code: 4.2e-3 * code * (0.9 if code < 0 else 1.0))
+    found = sm.code_thresholds("", "", tmp_path, {}, 0.0, [])
+    assert calls == ["code+63_coarse", "code+63", "code-63_mirror", "code-63_coarse", "code-63"]
+    assert found[-63] == pytest.approx(-238.1e-3, abs=0.6e-3)
+    assert sm.dac_range(found[0], found[63], found[-63]) == pytest.approx(238.1e-3, abs=0.6e-3)
 
 
 # WAVEFORMS
@@ -220,3 +344,60 @@ def test_levels_put_the_clock_one_vbe_below_the_data(monkeypatch, tmp_path):
     level = sm.levels("* header", "", tmp_path)
     assert level["data"] == pytest.approx(2.15)
     assert level["clock"] == pytest.approx(1.31)
+
+
+# DECK, STIMULUS AND SETTINGS
+
+LEVEL = {"vcc": 2.5, "vcmos": 1.2, "vbe": 0.84, "data": 2.15, "clock": 1.31}
+
+
+def test_stimulus_splits_the_input_and_holds_the_code():
+    text = sm.stimulus([(0.0, 0.0), (100e-12, 0.0), (120e-12, 0.2)], -5)
+    lines = text.splitlines()
+    assert lines[0] == "vinp inp_source data_common pwl(0 0 1e-10 0 1.2e-10 0.1)"
+    assert lines[1] == "vinn inn_source data_common pwl(0 0 1e-10 0 1.2e-10 -0.1)"
+    pins = {line.split()[1]: line.split()[3] for line in lines[2:]}
+    assert pins == {"code6": "0", "code5": "0", "code4": "0", "code3": "0", "code2": "{vcmos}",
+                    "code1": "0", "code0": "{vcmos}"}
+    assert sm.stimulus([(0.0, 0.0), (1e-10, 0.1)], 63).count("{vcmos}") == 7
+
+
+def test_stimulus_refuses_garbled_input():
+    for points in ([], [(5e-12, 0.0), (1e-10, 0.1)], [(0.0, 0.0), (1e-10, 0.1), (1e-10, 0.2)],
+                   [(0.0, 0.0), (1e-10, math.nan)]):
+        with pytest.raises(MeasureError):
+            sm.stimulus(points, 0)
+    with pytest.raises(MeasureError):
+        sm.stimulus([(0.0, 0.0), (1e-10, 0.1)], 64)
+
+
+def test_deck_uses_exactly_the_settings_written():
+    deck = (sm.spice.ROOT / "benches" / "slicer.sp").read_text()
+    written = {line.split()[1].split("=")[0] for line in sm.settings(LEVEL, 1e-9).splitlines()}
+    used = set()
+    for expression in re.findall(r"\{([^}]*)\}", deck):
+        used |= set(re.findall(r"[a-z_][a-z0-9_]*", expression))
+    assert used - written == {"vdd", "vcmos"}
+    assert written <= used
+    for include in ("corner.spice", "cells.spice", "stimulus.sp", "settings.sp"):
+        assert f".include {include}" in deck
+
+
+def test_settings_carry_the_levels():
+    text = sm.settings(LEVEL, 1.2e-9)
+    assert ".param data_common=2.15" in text
+    assert ".param clock_common=1.31" in text
+    assert ".param clock_swing=0.3" in text
+    assert ".param stop=1.2e-09" in text
+    with pytest.raises(ValueError):
+        sm.settings({**LEVEL, "clock": math.nan}, 1.2e-9)
+
+
+def test_measure_refuses_a_garbled_code_before_any_run(monkeypatch, tmp_path):
+    def no_run(*args):
+        raise AssertionError("a run was started")
+
+    monkeypatch.setattr(sm, "levels", no_run)
+    for codes in ([5, 64], [5, "7"], [2.5]):
+        with pytest.raises(MeasureError):
+            sm.measure("", "", tmp_path, codes)
