@@ -66,11 +66,30 @@ Mismatch has not been run on the slicer. The estimate below scales each source b
 | master loads | rppd 2 × 1.2 um | 1.4 | 1.2 mV |
 | total | | | 6.4 mV, so about 19 mV at 3σ |
 
-This is about twice the 10 mV (3σ) that the plan assumed. With it the outer threshold of 240 mV plus 19 mV of offset still lies within the measured 270 mV reach at typical, but not within the 209 mV that the cold corner shows with the present bias cell. Halving the estimate would take about four times as many master devices, and three a side already slowed the input stage too much.
+This is about twice the 10 mV (3σ) that the plan assumed. With it the outer threshold of 240 mV plus 19 mV of offset still lies within the measured 270 mV reach at typical, but not within the 258 mV that the cold corner shows with the present bias cell. Halving the estimate would take about four times as many master devices, and three a side already slowed the input stage too much.
+
+## Testbench
+
+benches/slicer.sp is a plain deck with one slicer and its bias cell. The clock comes through 50 ohm a side with 25 ps edges (0 to 100 %) at 300 mV differential peak. The data source is 200 ohm a side, about one CTLE load. Each output carries an npn follower at about 0.3 mA, 20 fF for the rest of the XOR input and 30 fF of wire. The data common mode is vcc − 0.35 V and the clock common mode one Vbe (of an Nx=1 device at 0.5 mA) lower, which gives 2.15 V and 1.31 V at typical and 2.03 V and 1.10 V at the cold corner.
+
+model/slicer_measure.py writes two files beside the deck for every run. stimulus.sp holds the differential data waveform around the common mode and the seven code pins, which stay at one code for the whole run. settings.sp holds the common modes, the clock swing and timing, and the stop time. Every run starts from the operating point at its code, in a folder of its own. `measure()` makes the following runs at one corner:
+
+| Runs | Count | What they give |
+|---|---|---|
+| levels | 1 | rails and one Vbe, operating point only |
+| offset | 9 | two bisections at code 0, after a high and after a low decision, to 0.12 mV |
+| code +63 | 2 | a ramp of 8 mV steps over ±120 mV, then one of 1 mV steps over ±6 mV |
+| code −63 | 1 | a ramp of 1 mV steps around the mirror image of code +63 about the offset, and the two ramps of code +63 only if that misses |
+| further codes | 1 each | a ramp of 1 mV steps around the line between the end codes |
+| clock to output | 1 | ±100 mV inputs in turn, mean over five edges |
+| sampling window | 7 | setup and hold searched side by side, one test of each in every run |
+| full-scale inputs | 2 | ±300 mV at codes ±63 for the forward bias, tail Vce and supply |
+
+The offset bisection gives the threshold at code 0. The step is the least-squares slope over codes ±63 and any further codes that the caller lists. Without further codes `measure()` makes 23 runs, which took 59 CPU seconds at typical and 62 at the cold corner. The model stage of the lane bench lists 14 codes, which makes 35 runs and 107 and 112 CPU seconds. With those 14 codes the step differs from the slope between the end codes by less than 0.1 %. Code 0 has no full-scale run, because the worst forward bias is on the input pair at an end code (242 mV at typical, against 216 mV at code 0).
 
 ## Measured figures
 
-These are schematic figures from `python3 -m model.slicer_measure --corner NAME --aperture`, one run a corner, with no mismatch. The bench drives the clock through 50 ohm a side with 25 ps edges (0 to 100 %) at 300 mV differential peak. The data common mode is vcc − 0.35 V and the clock common mode one Vbe (of an Nx=1 device at 0.5 mA) lower, which gives 2.15 V and 1.31 V at typical and 2.03 V and 1.10 V at the cold corner. The data source is 200 ohm a side, about one CTLE load. Each output carries an npn follower at 0.25 mA, 20 fF for the rest of the XOR input and 30 fF of wire. The bias cell supplies vbt.
+These are schematic figures from the earlier version of the measurement script (`--aperture` option), with the bias cell that doc/bias.md replaced, one run a corner, with no mismatch.
 
 | Figure | typical | slow | fast | cold |
 |---|---|---|---|---|
@@ -93,10 +112,47 @@ The worst forward bias is always on the input pair, during a full-scale step at 
 
 A 4 mV input is resolved within the clock half period at every corner. At the slow corner its output crossing comes 59.7 ps after the clock edge, against 62.5 ps for the half period. The usable sampling window for a small signal next to a large one is setup plus hold, 30 ps at typical and 48 ps at the slow corner.
 
+## Sampling instant
+
+The lane places the slicer's own sampling instant, not its clock crossing, on the eye centre. `measure()` returns that instant as aperture_ps, counted from the rising crossing of clkp over clkn at the slicer pins. It is the centre of the window in which a 5 mV input next to a −100 mV one must be stable, (hold − setup) / 2. A negative figure means that the slicer samples before its clock crossing.
+
+Setup and hold are taken between the 50 % crossing of the data and the clock crossing, both at the slicer pins. Each run carries one setup test (a step from −100 to +5 mV, sampled at edge 3) and one hold test (+5 mV, then a step to −100 mV, sampled at edge 6). Two samples of −100 mV between them clear the slicer's state. Behind its 200 ohm source the data at the pins lags by 3.6 ps, and a window referred to the source would put the centre 3.6 ps earlier (−6.2 ps at typical).
+
+These are schematic figures from `python3 -m model.slicer_measure --corner NAME --small-input` on benches/slicer.sp, with all 126 non-zero codes in the step fit, at commit 330f6e9.
+
+| Figure | typical | cold |
+|---|---|---|
+| offset at code 0, mV | 0.02 | 0.02 |
+| threshold step, mV | 4.25 | 4.11 |
+| range from code 0, smaller sign, mV | 267 | 258 |
+| clock to output, ±100 mV input, ps | 29.2 | 33.7 |
+| clock to output, ±4 mV input, ps | 39.9 | 43.8 |
+| setup, ps | 17.5 | 19.7 |
+| hold, ps | 12.4 | 12.0 |
+| sampling instant (aperture_ps), ps | −2.6 | −3.9 |
+| worst collector-base forward bias, mV | 242 | 242 |
+| least Vce of a conducting tail, mV | 396 | 177 |
+| supply from vcc, mA | 2.90 | 2.60 |
+
+We ran the sampling window alone with other search settings to see how far the figure moves:
+
+| Search | typical, ps | cold, ps |
+|---|---|---|
+| 7 steps, 5 mV after 100 mV (as measured) | −2.6 | −3.9 |
+| 5 steps | −2.9 | −3.9 |
+| 9 steps | −2.6 | −3.7 |
+| 11 steps | −2.6 | not run |
+| 2 mV small input | −1.3 | −2.4 |
+| 10 mV small input | −2.9 | −3.9 |
+| 50 mV large input | −3.5 | −4.8 |
+| 200 mV large input | −0.7 | −1.4 |
+
+The number of steps moves the figure by 0.3 ps at most, about half the 0.6 ps resolution of seven steps. The input sizes move it more, because the hold time grows with the large step that follows the small input (9.3 ps after 50 mV and 15.4 ps after 200 mV at typical). Over every setting we tried the slicer samples between 0.7 and 4.8 ps before its clock crossing.
+
 ## Open points
 
-- The step at the cold corner is 3.3 mV and the range 209 mV, below the 4.0 mV and 252 mV that the specification needs. Both follow the bias cell's emitter voltage, which is 25 % low at that corner.
-- The clocked tails of the master and slave have 0.20 to 0.22 V of Vce at the cold corner, short of the 0.3 V rule. With the clock one Vbe below the data, the clock-pair emitters sit near 0.3 V there.
+- With the present bias cell the step at the cold corner is 4.11 mV and the range 258 mV, only 3 % and 2 % above the 4.0 mV and 252 mV that the specification needs.
+- The master's clocked tail has 0.18 V of Vce at the cold corner with the present bias cell, short of the 0.3 V rule. With the clock one Vbe below the data, the clock-pair emitters sit near 0.3 V there.
 - The untrimmed offset estimate is 19 mV at 3σ, not 10 mV.
-- The input pair reaches 0.19 V of forward bias at the cold corner for about 20 ps at full-scale steps with the DAC at an end code. This is just within the 0.2 V rule and 0.24 V at typical.
+- With the present bias cell the input pair reaches 0.24 V of forward bias at typical and at the cold corner, for about 20 ps at each full-scale step with the DAC at an end code. This is beyond the 0.2 V rule.
 - At the fast corner the slicer draws 3.4 mA, mostly because the present bias cell gives 17 % more tail current there.
