@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import compare, lane, link, measure, sources, spice
+from model import compare, lane, link, measure, slicer_measure, sources, spice
 from model.spice import ROOT
 
 GRID = 0.25e-12
@@ -88,12 +88,8 @@ def clock_path(header, netlist, where):
 
 # MODEL
 
-SLICER_CODES = [-63, -32, -16, -8, -4, -2, -1, 1, 2, 4, 8, 16, 32, 63]
-
-
 def slicer(header, netlist, where):
-    from model import slicer_measure
-    return slicer_measure.measure(header, netlist, where, SLICER_CODES)
+    return slicer_measure.measure(header, netlist, where)
 
 
 def dac_code(threshold, offset, step):

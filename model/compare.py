@@ -71,11 +71,16 @@ def compare(received, symbols, places, period, search, window, edges):
     return best
 
 
+def latencies(received, period, symbols):
+    """Every latency at which the last received edge still falls inside the symbols sent."""
+    length = max(len(bits) for bits in received.values())
+    return range(-period * length, len(symbols))
+
+
 def compare_lane(vectors, symbols, start):
     """The three compares of the lane, each through its table of the word map."""
     maps = wordmap.load()
     window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
-    search = range(-64, len(symbols))
 
     # Eight 4 GHz streams, each read on a rising edge of its own demux clock: the I streams on
     # every edge of their clock after the start, the Q streams on the last edge of theirs
@@ -86,21 +91,22 @@ def compare_lane(vectors, symbols, start):
     paired = {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
     received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), paired[phase])
                  for phase, bit in lane.STREAMS for j in (0, 1)}
-    result4 = compare(received4, symbols, maps.stream4, 4, search, window, lane.EDGES["stream4"])
+    result4 = compare(received4, symbols, maps.stream4, 4, latencies(received4, 4, symbols), window, lane.EDGES["stream4"])
 
     # Sixteen 2 GHz streams, read on the falling edge of clk2g. The deserialiser takes their CMOS
     # copies on the rising edge, one converter delay later, so the falling edge lies where the CML
     # outputs themselves are settled.
     edges = cmos_edges(vectors, "clk2g", start, rising=False)
     received2 = {name: sampled(vectors, name, edges) for name in lane.streams2()}
-    result2 = compare(received2, symbols, maps.stream2, 8, search, window, lane.EDGES["stream2"])
+    result2 = compare(received2, symbols, maps.stream2, 8, latencies(received2, 8, symbols), window, lane.EDGES["stream2"])
 
     # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
     edges = cmos_edges(vectors, "clk250", start, rising=False)
     vdd = vectors["v(vdd_die)"].mean()
     received_branch = {f"w{bit}": (measure.sample(vectors["time"], vectors[f"v(w{bit})"], edges) > vdd / 2).astype(int)
                        for bit in range(8)}
-    result_branch = compare(received_branch, symbols, maps.branch, 64, search, window, lane.EDGES["branch"])
+    result_branch = compare(received_branch, symbols, maps.branch, 64, latencies(received_branch, 64, symbols), window,
+                            lane.EDGES["branch"])
     return result4, result2, result_branch
 
 

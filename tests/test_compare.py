@@ -136,3 +136,17 @@ def test_settings_refuse_garbled_values():
         lane.code_settings(lane.Codes(slicer={("i", "low"): 64}))
     with pytest.raises(ValueError):
         lane.code_settings(lane.Codes(ctle=8))
+
+
+def test_latencies_reach_back_over_every_received_edge():
+    # Words read from the start of the run carry symbols from before the window, so the branch's
+    # true latency is negative, beyond one word.
+    symbols = lane.lane_symbols(400)
+    places = {f"w{j}": (8 * j, "msb") for j in range(8)}
+    streams = received(symbols, places, 64, 44, 5)
+    streams = {name: np.concatenate(([1, 1], bits)) for name, bits in streams.items()}
+    search = compare.latencies(streams, 64, symbols)
+    assert -84 in search
+    errors, count, latency = compare.compare(streams, symbols, places, 64, search, (16, 16 + 264), 3)
+    # Gray PRBS-7 repeats every 127 symbols, so the latency is known up to that period
+    assert (errors, count, (latency + 84) % 127) == (0, 24, 0)

@@ -1,34 +1,58 @@
 # Lane bench
 
-One script, model/bench.py, serves two command benches. As bench model it measures the blocks at the corner and builds the link model. As bench lane it then runs the whole transistor lane and compares the bits.
+One script, model/bench.py, serves two command benches. As bench model it measures the blocks at the corner and builds the link model. As bench lane it then runs the whole transistor lane and compares the bits. Every run is a plain ngspice deck in benches/, which the script copies into a run folder of its own together with the corner's models, the cells, and the two files it writes: stimulus.sp (the transmitter's sources) and settings.sp (.param lines for the codes, the clock delay, the pad's common mode and the stop time). A designer can rerun any of them there with `ngspice DECK`.
 
-## Block measurements
-
-| Run | What it gives |
+| Deck | What it gives |
 |---|---|
-| step to the inner and outer level | transmitter, channel, both pads with their T-coils, the front end and six slicers as load; the pulse response at the slicer inputs (from the inner step, scaled by three), h0 and the CTLE compression |
-| slicer (model/slicer_measure.py) | offset at code 0, DAC step and range, clock to output, worst collector-base forward bias |
-| clock path | bench clock through the 8 GHz buffer into the six slicer clock pairs and the first divider; the delay to the slicer clock crossing |
+| benches/step.sp | a transmitter step to the inner and to the outer level through the channel, both pads with their T-coils, the front end and six slicers as load; the pulse response at the slicer inputs (from the inner step, scaled by three), h0, the CTLE compression and the pad's common mode |
+| benches/slicer.sp | one slicer (model/slicer_measure.py): offset at code 0, DAC step and range, clock to output, sampling instant, worst collector-base forward bias |
+| benches/clock.sp | the bench clock through the 8 GHz buffer onto the slicer clock line, with the six slicers, the running first divider with its buffers and the route as load; the delay to the slicer clock crossing |
+| benches/lane.sp | the whole lane |
 
-From these the model takes the cursors at the best sampling instant, the worst-case eyes by peak distortion, the eye of the lane's own PRBS-7 sequence by superposition, and a BER estimate. The estimate assumes 1.5 mV rms input-referred noise, 0.5 ps rms random and 5 ps peak-to-peak deterministic jitter, and 6 mV of residual offset.
+The rails of every deck come through the package network of benches/package.sp (six pins and bond wires on vcc, two on vdd, eight on vss) to the decap cell on die.
 
 ## Codes and clock phase
 
-There is no training logic yet, so the lane takes its codes from the model. The thresholds sit midway between the levels of the measured pulse response (with the outer level compressed as measured), less the measured slicer offset, in steps of the measured DAC step. The CTLE code is 2. The bench clock's delay puts the slicer clock's rising crossing on the best sampling instant of the even symbols, from the pulse response's latency and the measured clock path delay, as a CDR would.
+There is no training logic yet, so the lane takes its codes from the model. The thresholds sit midway between the levels of the measured pulse response (with the outer level compressed as measured), less the measured slicer offset, in steps of the measured DAC step. The CTLE code is 2. The clock phase puts the slicer's own sampling instant (its clock crossing plus the measured aperture) on the best sampling instant of the even symbols, from the pulse response's latency and the measured clock path delay, as a CDR would.
 
 ## Lane run
 
-The lane powers up from zero (doc/failures/lane-operating-point.md) and the transmitter sends 320 Gray-coded PRBS-7 symbols from 1.5 ns. The first 32 symbols are a preamble. Every block is a transistor cell: tcoil and frontend, the 8 GHz buffer, six slicers, four XORs, the two CML dividers with their three buffers, four demultiplexers at 4 GHz and eight at 2 GHz, seventeen CML-to-CMOS converters, one deser8 on the branch and the CMOS word-clock divider. The fifteen 2 GHz outputs that are not carried to 250 MHz each drive their own converter, whose output carries a 5 fF estimate of a deser8 input. Each block group draws its supply through its own ammeter from the die rails, which come through the package network with the decap cell on die.
+The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 0.5 ns and the bias cell brings every tail up about 2.5 ns later. The CML dividers leave reset at 2.5 ns and the CMOS word divider at 3.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 3.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
 
-The compare reads the eight 4 GHz streams, the sixteen 2 GHz streams and the branch word through the word map in doc/word_map.md, with one latency for each table. It prints:
+Every block is a transistor cell, as in the slice, except where the table says otherwise.
+
+| Part | In the lane |
+|---|---|
+| transmitter, channel, pads, T-coils, front end | both sides |
+| 8 GHz clock buffer, six slicers, four XORs | all |
+| CML dividers and their three clock buffers | all |
+| demultiplexers at 4 GHz and at 2 GHz | all twelve, with real data |
+| CML-to-CMOS converters | the clock converter, and the four on the outputs of xm2_i_msb_0 and xm2_q_msb_0 |
+| deser8 | the branch on s2_i_msb_00 in full; the other three converters each drive the first two inverters of a deser8 data input |
+| CMOS clock trees, div_cmos | both trees and the divider, in full |
+| clock inputs of the other fifteen deser8 | the first two inverters of the shift clock and of the word clock, fifteen times by width |
+
+Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 fF on each divider output, 50 fF on each 4 GHz line, 150 fF on each 2 GHz line and 150 fF on each CMOS clock. Each block group draws its supply through its own ammeter from the die rails.
+
+## Compare
+
+Before any compare the bench checks that the lane carries a signal: the peak slicer input after the preamble must reach half of h0, and the front end must draw at least 6 mA. Otherwise it stops with an error.
+
+The compare reads the eight 4 GHz streams, the sixteen 2 GHz streams and the branch word through the word map in doc/word_map.md, with one latency for each table. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits). Only latencies that give that many whole edges are searched, and the one with the fewest errors is taken.
 
 | Figure | Meaning |
 |---|---|
-| bit_errors | errors over all three compares |
+| slicer_swing_mv, frontend_ma | peak slicer input and the front end's current after the preamble |
+| bit_errors | errors over the three compares (also printed per table) |
 | symbols_compared | symbols compared on the 4 GHz streams |
 | branch_bits_compared | bits compared at 250 MHz |
-| eye_min_mv | smallest of the three eye heights at the slicer inputs, at the slicer clock's crossings |
+| eye_min_mv | smallest of the three eye heights at the slicer inputs, at the slicer's sampling instant |
+| eye_best_offset_ps, eye_best_mv | the offset from that instant at which the smallest eye is largest, and that eye |
 | eye_error_pct | the model's PRBS-7 eye against the lane's, on the smallest eye |
-| bounce_mvpp | vcc less vss on the die side of the package, peak to peak, from the preamble's end |
-| energy_pj_per_bit | sum over blocks of rail voltage times mean current, the deser8 counted sixteen times, over 32 Gb/s |
+| bounce_mvpp | vcc less vss on the die side of the package, peak to peak, over the compared window |
+| energy_pj_per_bit | sum over blocks of rail voltage, mean current and count in the slice, over 32 Gb/s |
 | demux_margin_ps, demux2_margin_ps | smallest time from a demultiplexer clock crossing to a transition of its data |
+
+## Energy counts
+
+Each ammeter's current is multiplied by the count of its cells in the slice over their count in the lane deck (model/lane.py, supplies(), with a test). The four data converters stand for sixteen and the branch deser8 for sixteen. The clock inputs of the other fifteen deser8 and the three deser8 data inputs draw from the rail directly, since the branch deser8 already counts them.
