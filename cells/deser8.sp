@@ -45,7 +45,8 @@ xa2n fa fb vss vss sg13_lv_nmos w=2u l=0.13u $ eight flip-flops and 6 fF of wire
 xa2p fa fb vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * DATA DELAY
-* Six small inverters match the shift clock buffer, so d is sampled near the middle of its eye.
+* Twelve small inverters. Six match the shift clock buffer and six more the clkbuf_cmos tree in front
+* of clk2g, less the demultiplexer's clock to output, so d is sampled near the middle of its eye.
 xd1n d1 d vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd1p d1 d vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -58,9 +59,21 @@ xd5n d5 d4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd5p d5 d4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xd6n d6 d5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd6p d6 d5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd7n d7 d6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd7p d7 d6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd8n d8 d7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd8p d8 d7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd9n d9 d8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd9p d9 d8 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd10n d10 d9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd10p d10 d9 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd11n d11 d10 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd11p d11 d10 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd12n d12 d11 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd12p d12 d11 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 * SHIFT REGISTER
-xs0 d6 fa fb s0 vdd vss deser8_flop
+xs0 d12 fa fb s0 vdd vss deser8_flop
 xs1 s0 fa fb s1 vdd vss deser8_flop
 xs2 s1 fa fb s2 vdd vss deser8_flop
 xs3 s2 fa fb s3 vdd vss deser8_flop
@@ -91,5 +104,5 @@ xcw1 fa vss cparasitic c=6f
 xcw2 fb vss cparasitic c=6f
 xcw3 wa vss cparasitic c=6f
 xcw4 wb vss cparasitic c=6f
-xcw5 d6 vss cparasitic c=1f
+xcw5 d12 vss cparasitic c=1f
 .ends deser8
