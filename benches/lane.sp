@@ -165,7 +165,7 @@ vi_trees_vdd vdd_die vdd_trees 0
 vi_wordclock_vdd vdd_die vdd_wordclock 0
 xc2c_clock c2p c2n clk2g_converter vbt vcc_clockc2c vdd_clockc2c vss_die cml2cmos_clock
 xtree2g clk2g_converter clk2g vdd_trees vss_die clkbuf_cmos
-xwordclock clk2g rstw clk250_divider clk125 vdd_wordclock vss_die div_cmos
+xwordclock clk2g_converter rstw clk250_divider clk125 vdd_wordclock vss_die div_cmos
 xtree250 clk250_divider clk250 vdd_trees vss_die clkbuf_cmos
 xwclk2g clk2g vss_die cparasitic c=150f $ route to sixteen deser8
 xwclk250 clk250 vss_die cparasitic c=150f

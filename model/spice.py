@@ -12,7 +12,7 @@ LIMITS = ROOT / "signoff" / "pam4rx.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
-         "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "deser8", "div_cmos", "bias", "decap"]
+         "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "clkbuf_cmos", "deser8", "div_cmos", "bias", "decap"]
 
 
 class SimulationError(RuntimeError):
