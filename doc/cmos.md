@@ -1,6 +1,6 @@
 # CMOS end of the lane
 
-The lane leaves current-mode logic at 2 GHz. Sixteen cml2cmos cells turn the 2 Gb/s demultiplexer outputs into 1.2 V CMOS, and a seventeenth does the same for the 2 GHz clock. Each data stream goes into its own deser8, which shifts it in at 2 Gb/s and loads eight bits in parallel at 250 MHz. One div_cmos makes the 250 MHz word clock and the 125 MHz logic clock from the CMOS 2 GHz clock. The decap cell holds the MIM decoupling for both rails.
+The lane leaves current-mode logic at 2 GHz. Sixteen cml2cmos cells turn the 2 Gb/s demultiplexer outputs into 1.2 V CMOS, and a seventeenth (cml2cmos_clock) does the same for the 2 GHz clock. Each data stream goes into its own deser8, which shifts it in at 2 Gb/s and loads eight bits in parallel at 250 MHz. One div_cmos makes the 250 MHz word clock and the 125 MHz logic clock from the converter's 2 GHz clock. Two clkbuf_cmos trees carry the 2 GHz clock (clk2g) and the word clock (clk250) to the sixteen deser8. The decap cell holds the MIM decoupling for both rails.
 
 All devices are kit devices. The CMOS logic uses sg13_lv devices at l = 0.13 um, and the converter input uses npn13G2 on the vcc rail. Estimated wire loads (cparasitic) sit on the main internal nets.
 
@@ -21,6 +21,8 @@ The shifted common mode still follows vcc and Vbe, from 0.80 V at the cold corne
 | first inverter and dummy | 0.6u / 0.9u | fanout of about 3 to the output stage |
 | output inverter | 1.5u / 3.1u | sized for 30 fF, PMOS trimmed for 50% duty cycle |
 
+The clock converter's output drives div_cmos, the input of the clk2g tree and about 10 fF of wire, close to the 30 fF it was sized for.
+
 | Port | Direction | Level |
 |---|---|---|
 | inp, inn | in | CML, vcc - 0.15 V common mode (clock=0) or the clock level one Vbe lower (clock=1) |
@@ -39,12 +41,14 @@ deser8 is a shift register of eight static flip-flops clocked by clk2g and an ou
 Bit order and edges:
 
 - d is sampled on every rising edge of clk2g into s0, and the bits move on toward s7.
-- q7..q0 load on the rising edge of clk250 and change 140 to 310 ps after it.
+- q7..q0 load on the rising edge of clk250 and change just after it.
 - q7 is the newest bit, sampled on the last clk2g rising edge before that clk250 edge. q0 is the oldest of the eight.
 
 If bit k of a 2 Gb/s stream is the one sampled on clk2g rising edge k, a word loaded after edge n holds q0..q7 = bits n-7..n.
 
-The parallel load must fall between two shifts. clk250 follows a clk2g rising edge by the divider's delay, 220 to 470 ps over the corners, and the word clock then passes a two-stage buffer in deser8. The shift clock buffer has four stages, so the load point lands 175 to 390 ps after a shift edge, near the middle of the cycle. Six small inverters delay d by the same amount as the shift clock buffer, so d is still sampled near the middle of its eye. The first stage of the shift clock buffer is small (0.5u / 0.75u), so clk2g sees about 2 fF.
+The parallel load must fall between two shifts. Both clocks reach deser8 through a clkbuf_cmos tree, and div_cmos takes its clock before the clk2g tree, so the two tree delays cancel in the load point. clk250 follows a clk2g rising edge by the divider's delay, and the word clock then passes a two-stage buffer in deser8 while the shift clock passes four stages. The load point therefore lands near the middle of the shift cycle at every corner. The first stage of the shift clock buffer is small (0.5u / 0.75u), so clk2g sees about 2 fF per deser8.
+
+Twelve small inverters (0.3u / 0.45u) delay d. Six match the shift clock buffer and six match the clk2g tree, less the demultiplexer's clock to output (38 to 61 ps), so d is sampled near the middle of its eye at every corner. Note that deser8 relies on the tree. Without the clk2g tree in front of it, it would sample close to the data edge at the slow corner.
 
 | Port | Direction | Level |
 |---|---|---|
@@ -60,11 +64,34 @@ div_cmos holds two Johnson rings of its own flip-flop (div_cmos_flop) on the sam
 
 While rst is high both rings hold zeros, and clk250 and clk125 are high. After rst falls, clk250 rises for the first time on the eighth clk rising edge and clk125 on the sixteenth. From then on every second rising edge of clk250 coincides with a rising edge of clk125. The first word after reset holds bits from before the release, and the logic sees the word boundary only as a shift in time.
 
+div_cmos takes its clock at the clock converter's output, before the clk2g tree. Clocked from the tree's output, the word clock would pass both trees and the shift clock only one, and the load would race the shift at the slow corner (doc/failures/div_cmos-after-tree.md). clk250 leaves div_cmos through its own clkbuf_cmos. clk125 goes to the logic alone.
+
 | Port | Direction | Level |
 |---|---|---|
-| clk | in | CMOS 2 GHz clock |
+| clk | in | CMOS 2 GHz clock, from cml2cmos_clock |
 | rst | in | CMOS, 1 = reset, asynchronous |
 | clk250, clk125 | out | CMOS, rising edges aligned |
+| vdd, vss | supply | 1.2 V, 0 V |
+
+## Clock trees
+
+clkbuf_cmos is a chain of four inverters with a taper of about 2, and the same cell serves both clocks. Every stage has its PMOS twice as wide as its NMOS, so the difference between rise and fall delay of one stage is taken back by the next, and the duty cycle passes through nearly unchanged. Out follows in. Two stages could not reach the rails at the slow corner, because the small input stage then drives the output stage at a fanout near 6 (doc/failures/clkbuf_cmos-two-stages.md).
+
+Each tree drives 150 fF of route and the clock inputs of sixteen deser8. On clk2g these are the 0.5u / 0.75u inverters of the shift clock buffers, about 190 fF in all with the route. On clk250 they are the 1.5u / 2.25u inverters of the word clock buffers, about 260 fF in all. The input of the tree is about 5 fF, so either a converter output stage or div_cmos's output inverter can drive it.
+
+| Stage | NMOS | PMOS | Why |
+|---|---|---|---|
+| 1 | 1u | 2u | about 5 fF on the converter or divider output |
+| 2 | 2u | 4u, ng=2 | taper of 2 |
+| 3 | 4.5u, ng=2 | 9u, ng=4 | taper of 2.2 |
+| 4 | 10u, ng=4 | 20u, ng=8 | 150 fF of route and sixteen clock inputs, up to 260 fF |
+
+Wire loads of 2 to 4 fF sit on the internal nets and 3 fF on the output.
+
+| Port | Direction | Level |
+|---|---|---|
+| in | in | CMOS clock on vdd |
+| out | out | the same clock, in phase |
 | vdd, vss | supply | 1.2 V, 0 V |
 
 ## Decoupling
@@ -80,42 +107,88 @@ On vcc, 200 pF holds the rail within 25 mV for a charge step of 5 pC, which is 1
 
 ## Simulation
 
-The figures are schematic figures from ngspice transients with the corner's kit models, cells/bias.sp providing vbt where a bench needs it, and one thread. The benches are still scratch decks and are not yet in benches/.
+The figures are schematic figures from ngspice transients with the corner's kit models, cells/bias.sp providing vbt, and one thread.
 
-- System run. 80 bits of PRBS-7 at 2 Gb/s go from a PWL source between vcc and vcc - 0.3 V, with 20 ps edges behind 50 ohm a side, into a cml2cmos (clock=0) and on to deser8. A 2 GHz pulse source at the same levels rises at the middle of each bit and goes into a second cml2cmos (clock=0). Its output clocks deser8 and div_cmos, and div_cmos clocks the deser8 output register. rst is held high for the first 2.1 ns through 50 ohm. Wire loads are 10 fF on d, 15 fF on clk2g, 15 fF on clk250, and 15 fF plus an inverter like deser8's word clock input on clk125. Each q has 3 fF. Every word after the first is compared with the bits that deser8 sampled, which are read from d at each clk2g rising edge. Those bits are also checked against the source bits.
-- Converter run. One cml2cmos (clock=0) gets a 2 GHz clock at 300 mV or 230 mV single-ended from the same kind of source and drives 30 fF or 150 fF.
-- Clock-level run. A 2 GHz source at data level drives a pair of bench followers (Nx=1, 0.75 mA tails on vbt) on 150 fF lines, as the clock buffer does, and one cml2cmos (clock=1) with 30 fF behind it.
+### CMOS end bench
 
-The last column of the system run repeats the cold corner with 230 mV from both sources, the swing that the CML stages give at the cold corner.
+benches/cmos_end.sp is a plain deck, run at each corner with
 
-### System run
+```
+python3 -m model.spice benches/cmos_end.sp --corner slow --cells bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos --dir build/work/cmos_end/slow
+```
+
+- The clock is a 2 GHz pulse pair at the level of clkbuf_cml (slicer=0), 1.44 V common mode and 340 mV differential peak, with 20 ps edges behind 50 ohm a side. It drives cml2cmos_clock.
+- The data is PRBS-7 at 2 Gb/s at the level of a demultiplexer output, vcc - 0.15 V common mode and 300 mV differential peak, with 20 ps edges behind 50 ohm a side. It changes 50 ps after each falling clock crossing, as a demux_cml output on the same clock does (38 to 61 ps over the corners). It drives cml2cmos and, through 10 fF, the d input of one whole deser8.
+- The clock converter's output clocks div_cmos and the clk2g tree through 10 fF. clk250 goes through 5 fF to the second tree. clk125 carries 15 fF and an inverter like a deser8 word clock input, standing for the logic.
+- Each tree drives a route of four sections of 22 ohm (Rparasitic) and 37.5 fF (cparasitic), about 1 mm of 1 um Metal3 at the 88 mohm/sq of the kit's extraction rules. The three near taps each carry the clock input stages of four deser8, and the far end those of three more and the whole deser8. A clock input stage is the first inverter of deser8's shift clock path and of its word clock path, each loaded by the next inverter, with the sizes of cells/deser8.sp scaled by w and ng.
+- div_cmos leaves reset at 3 ns, through 100 ohm, once the clock runs.
+- The rails are ideal, because the bench checks drive and timing, and each block draws through its own ammeter.
+
+The deck prints the following, each as `name = number`.
+
+- Both clocks at the farthest deser8, cycle by cycle from 12 to 62 ns: the lowest high level, the highest low level, the duty cycle and the period. The count of cycles is 100 for clk2g and 12 for clk250 when no edge is missing. The tree delay runs from vdd/2 at the tree input to vdd/2 at the far end.
+- The converter delays, from the zero crossing at the input pins to vdd/2 at the output.
+- Inside deser8: the least time from the last change of d at the first flip-flop (after the data delay) to a shift clock edge and from that edge to the next change, the time from a shift clock edge to the change of s0, the load point (the word clock's rise at the output register less the last rise of the shift clock) and its margins after s0 has settled and before s0 next changes.
+- Sixteen words from the first load after reset, each read at the next falling edge of clk250 at the far end and held against the bits sent. Word n must carry bits 8n + L to 8n + L + 7 in q0..q7, with one latency L, searched over 15 values that all keep the 128 bits inside the sequence. The deck also prints the mismatches at the next best latency and with q0..q7 reversed, which show that a one-bit slip or a swapped order would be seen.
+- The mean current of each block over twelve word clock periods.
+
+A missing edge makes a measurement fail, and the run then stops with an error. The measurements were checked once on ideal sources with known delays, levels, words and currents, with the unequal values in both orders and with a clock held at mid-rail, which stopped the run. That check is not yet in tests/.
+
+### Results
+
+Schematic figures from benches/cmos_end.sp at commit 2b690f8. The bench took about 9 CPU minutes a corner and 29 at the cold corner.
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| clk2g at the farthest deser8, low and high level (V) | -0.02, 1.23 | -0.01, 1.14 | -0.02, 1.29 | -0.02, 1.17 |
+| clk2g duty cycle at the farthest deser8, at the tree input (%) | 50.7, 51.2 | 48.5, 49.6 | 51.0, 51.2 | 49.5, 50.4 |
+| clk2g period, shortest and longest (ps) | 500.0, 500.1 | 499.9, 500.1 | 500.0, 500.0 | 499.9, 500.1 |
+| clk2g tree delay, rise and fall (ps) | 193, 190 | 274, 269 | 138, 137 | 264, 259 |
+| clk250 at the farthest deser8, low and high level (V) | -0.02, 1.23 | -0.02, 1.16 | -0.02, 1.29 | -0.02, 1.17 |
+| clk250 duty cycle at the farthest deser8, at the tree input (%) | 49.9, 50.0 | 49.6, 49.9 | 50.0, 50.1 | 49.7, 50.0 |
+| clk250 period, shortest and longest (ps) | 3998.6, 4001.4 | 3997.6, 4002.4 | 3998.8, 4001.2 | 3997.7, 4002.3 |
+| clk250 tree delay, rise and fall (ps) | 202, 197 | 291, 280 | 145, 142 | 278, 268 |
+| cycles counted, clk2g and clk250 | 100, 12 | 100, 12 | 100, 12 | 100, 12 |
+| clock converter delay (ps) | 168 to 174 | 229 to 231 | 126 to 131 | 220 to 222 |
+| data converter delay, 59 edges (ps) | 148 to 168 | 215 to 247 | 107 to 120 | 215 to 252 |
+| d at the first flip-flop, last change to shift edge and shift edge to next change, least (ps) | 243, 231 | 239, 221 | 238, 247 | 215, 245 |
+| shift clock edge to s0 (ps) | 62 to 85 | 92 to 124 | 42 to 61 | 96 to 122 |
+| load point after the shift clock edge (ps) | 235 to 237 | 346 to 349 | 164 to 166 | 337 to 340 |
+| load margin after s0 has settled, before s0 next changes (ps) | 149, 325 | 222, 243 | 104, 375 | 215, 255 |
+| words compared, mismatches | 16, 0 | 16, 0 | 16, 0 | 16, 0 |
+| latency (bits), mismatches at the next best latency, with q0..q7 reversed | 6, 64, 45 | 6, 64, 45 | 6, 64, 45 | 6, 64, 45 |
+| q7 sent to the word read at the falling edge of clk250 (ns) | 2.85 | 3.12 | 2.67 | 3.09 |
+| clk2g tree current (uA) | 797 | 762 | 816 | 774 |
+| clk250 tree current (uA) | 121 | 116 | 125 | 117 |
+| clock converter current from vdd (uA) | 518 | 416 | 650 | 381 |
+| data converter current from vdd (uA) | 475 | 328 | 745 | 200 |
+| deser8 current (uA) | 279 | 262 | 296 | 262 |
+| div_cmos current (uA) | 196 | 183 | 209 | 184 |
+
+Both clocks swing rail to rail at the farthest deser8 at every corner. No edge is missing, every period is within 2.5 ps of its nominal value, and each tree moves the duty cycle by 1.1% at most. The load margins are less the setup or hold time of the output flip-flop.
+
+At typical the clk2g tree uses 0.96 mW and the clk250 tree 0.14 mW, against 1.3 mW each in the plan. deser8 uses 0.33 mW, div_cmos 0.24 mW, the data converter 0.57 mW and the clock converter 0.62 mW from vdd.
+
+### Word timing
+
+At every corner the words carry the bits sent in the order of the branch table in doc/word_map.md, with q0 the oldest and every bit one 2 GHz period after the one before. A word read at a falling edge of clk250 at the far end holds in q7 the bit that left the demultiplexer 2.67 ns (fast) to 3.12 ns (slow) before the read, and in q0 the bit seven 2 GHz periods older. q7 thus lags the read by about six 2 GHz periods.
+
+### First cut, without the trees
+
+The first cut was run in a scratch deck with the six-inverter data delay in deser8 and no trees. 80 bits of PRBS-7 from the same kind of source went through a cml2cmos to deser8, and a 2 GHz clock rising at the middle of each bit went through a second cml2cmos (clock=0) to deser8 and div_cmos, with 15 fF on clk2g and on clk250. The table keeps the figures that the bench above does not measure again. The cold corner was also run with 230 mV from both sources, the swing that the CML stages give at that corner.
 
 | Figure | typical | slow | fast | cold | cold, 230 mV |
 |---|---|---|---|---|---|
 | words compared, mismatches | 8, 0 | 8, 0 | 8, 0 | 8, 0 | 8, 0 |
-| clk2g duty cycle (%) | 50.5 to 50.6 | 48.3 to 49.0 | 50.4 | 50.8 to 51.4 | 48.5 to 49.3 |
-| clock converter delay, rise and fall (ps) | 181, 184 | 253, 245 | 132, 134 | 254, 258 | 275, 268 |
-| data converter delay, all edges (ps) | 147 to 169 | 212 to 247 | 107 to 120 | 212 to 254 | 230 to 273 |
-| d at the sampling flip-flop, last change to clock edge and clock edge to next change (ps) | 262, 211 | 253, 204 | 261, 223 | 249, 204 | 249, 198 |
 | clk2g rise to clk250 rise (ps) | 314 to 316 | 463 to 467 | 220 to 221 | 447 to 449 | 455 to 459 |
-| load point after the shift clock edge (ps) | 255 | 387 | 175 | 374 | 381 |
-| shift clock edge to s0 (ps) | 62 to 85 | 91 to 124 | 42 to 61 | 92 to 122 | 93 to 121 |
 | clk250 rise to q change (ps) | 198 to 210 | 295 to 312 | 137 to 147 | 293 to 306 | 294 to 307 |
 | clk125 rise less clk250 rise (ps) | 0.2 | 0.4 | 0.2 | -0.3 | -0.3 |
 | clk250 and clk125 duty cycle (%) | 50.0, 50.0 | 49.7, 49.8 | 50.1, 50.0 | 49.9, 49.9 | 49.7, 49.8 |
 | converter current from vcc, each (uA) | 288 | 250 | 339 | 235 | 241 |
-| data converter current from vdd (uA) | 474 | 326 | 745 | 197 | 226 |
-| clock converter current from vdd (uA) | 596 | 439 | 863 | 321 | 341 |
-| deser8 current (uA) | 261 | 244 | 277 | 244 | 244 |
-| div_cmos current (uA) | 199 | 186 | 212 | 187 | 187 |
-
-The load point must come after the shift has reached s0 and before the next one does. It lies 114 ps (fast) to 263 ps (slow) after the latest change of s0 and 204 ps (slow) to 367 ps (fast) before the earliest next one, less the setup or hold time of the output flip-flop.
-
-The data converter delay moves by up to 40 ps with the pattern, because the divider's lower DC gain leaves a smaller swing after a run of equal bits. The sampling point inside deser8 keeps at least 198 ps to either data edge.
-
-At typical the data converter uses 1.29 mW, the clock converter 1.44 mW, deser8 0.31 mW against its 1.0 mW budget and div_cmos 0.24 mW against its 0.5 mW. The vcc current of 0.29 mA a converter is a little above the 0.25 mA of the plan, and the CMOS current of the converters was not in the plan. Sixteen data branches with one clock converter and one divider come to 27.3 mW, against 27.6 mW in the plan for the same blocks.
 
 ### Converter alone
+
+These are scratch runs as well. One cml2cmos (clock=0) gets a 2 GHz clock at 300 mV or 230 mV single-ended from the same kind of source and drives 30 fF or 150 fF. For the clock=1 rows, a 2 GHz source at data level drives a pair of bench followers (Nx=1, 0.75 mA tails on vbt) on 150 fF lines, as the clock buffer does, and one cml2cmos (clock=1) with 30 fF behind it.
 
 | Figure | typical | slow | fast | cold |
 |---|---|---|---|---|
@@ -133,5 +206,6 @@ With 230 mV at the slow corner the duty cycle is 44.1%, outside the 45 to 55% li
 
 ## Limits and open points
 
-- The converter is sized for one deser8 clock input, div_cmos and wire. Sixteen deser8 clock inputs and their wire come to about 150 fF, where the duty cycle falls to 34% at the slow corner. clk250 has the same fan-out. A buffer tree for both clocks is not designed here.
-- Not run: mismatch, supply noise and bounce, the lane, and sweeps of the data phase against the clock. The system run checks 64 bits a corner.
+- The clock and data sources sit at the same level at every corner. On the chip the 2 GHz clock line moves from 1.27 V (cold) to 1.54 V (fast) with 308 to 336 mV differential peak (doc/clock.md), and the demultiplexer's clock to output moves from 38 to 61 ps where the bench uses 50 ps. Neither has been swept.
+- The route is an estimate. The trees have not been placed against the row of deser8.
+- Not run: mismatch, supply noise and bounce, and sweeps of the data phase against the clock. The bench checks 128 bits a corner.
