@@ -82,3 +82,103 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - medium
      - The gearbox captures on the falling edge of clk250, and the flow constrains its inputs with the deser8 output delays measured at the corners.
      - Not built yet: the rule stands in signoff/pending (gearbox-capture). The lane reads the branch on the falling edge of clk250.
+
+Review of the design at commit 8a33f70
+--------------------------------------
+
+The design at commit 8a33f70 was read as a designer reads a lane and run where a figure was in doubt. The table keeps each finding (L1 to L12) and the review of the plan's changes that followed (P1 to P5). The rows marked for the corners belong to the part that closes every corner and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On a new machine the generated channel netlist came out with 278268.6 ohm where the committed one had 278268.5, so the committed-view test and signoff's rebuilt check failed.
+     - high
+     - The fitted element table is a literal in model/channel.py and the writer only formats it. requirements.txt is pinned, and .ci/run installs it into a fresh virtual environment.
+     - tests/test_channel.py (the committed table against a fresh fit, and a stale table failing); .ci/run on a clean clone with an empty HOME.
+   * - L2
+     - cml2cmos_clock, a second subcircuit in cells/cml2cmos.sp, was dropped from signoff's netlist, so every lane run stopped at its first line.
+     - high
+     - cml2cmos, cml2cmos_clock and cml2cmos_receiver are listed cells, each in a file of its own (doc/failures/lane-clock-converter-netlist.md).
+     - The lane bench at typical reaches its compare (README, results).
+   * - L3
+     - The lane bench ran past signoff's 60 minutes at typical.
+     - high
+     - The lane is one plain deck of 22 ns (data from 3.0 ns, once the bias has settled) at a 2 ps step cap, and the model stage makes fewer slicer runs.
+     - The README records the CPU time of the model stage and of the lane deck, and the 2 ps cap against a 1 ps run of the same deck.
+   * - L4
+     - clk2g and clk250 each drove one deser8 in the lane. With the other fifteen clock inputs at the slow corner clk2g swung only 0.08 to 0.99 V and div_cmos skipped edges.
+     - high
+     - clkbuf_cmos, a four-stage tree for each clock, sized for sixteen deser8 and 150 fF of route. The lane carries the other fifteen deser8 clock inputs and the route.
+     - benches/cmos_end.sp at four corners (doc/cmos.md); the lane at typical. The lane at slow belongs to the corners.
+   * - L5
+     - At the cold corner the slicer's clocked tails and the first divider's keep 0.24 V of Vce, and their clock pairs reach 0.63 V of forward bias.
+     - medium
+     - Belongs to the corners.
+     - Not covered yet.
+   * - L6
+     - Latches driven at their own output level are forward biased by their swing (div2_cml 0.35 to 0.42 V, demux_cml 0.33 to 0.35 V, the xor_cml quad 0.30 to 0.32 V).
+     - medium
+     - Belongs to the corners.
+     - Not covered yet.
+   * - L7
+     - The CML clock lines carried no route capacitance in the lane.
+     - medium
+     - benches/lane.sp puts 100 fF a line on the slicer clock, 20 fF on each divider output, 50 fF on each 4 GHz line, 150 fF on each 2 GHz line and 150 fF on each CMOS clock.
+     - The lane prints demux_margin_ps and demux2_margin_ps.
+   * - L8
+     - The BER estimate takes the worst-case slope over every cursor for its random jitter, so the fast corner reads far worse than the slow one with similar eyes.
+     - medium
+     - Belongs to the model's agreement with the transistors at every corner.
+     - Not covered yet.
+   * - L9
+     - Under uic the coupling capacitors started at 0 V, so the lane carried no signal.
+     - high
+     - Both sides of each coupling capacitor get an initial voltage (doc/failures/lane-coupling-capacitor-start.md).
+     - The lane prints slicer_swing_mv and frontend_ma and makes no compare without them.
+   * - L10
+     - The compare took the latency with the fewest errors whatever the count compared, so a latency with 10 bits of overlap beat the true one.
+     - high
+     - A sampling edge counts only when every stream's bit at it falls inside the compared window, each table compares a fixed number of whole edges, and only latencies that give that many are searched.
+     - tests/test_compare.py: a stream one symbol late must fail, and a latency with six matching edges must not be taken over the true one.
+   * - L11
+     - The lane's eyes at the slicer clock crossing were about half the model's, and the LSB streams carried 12 errors in 576 bits.
+     - high
+     - The clock path is measured with the lane's loads (benches/clock.sp: route, running divider and its buffers) and the slicer's own sampling instant (aperture_ps, from its setup and hold at the pins) moves the clock phase. The lane samples its eye at that instant and prints the offset at which its smallest eye is largest.
+     - The lane at typical: eye_min_mv, eye_best_offset_ps and eye_error_pct (README, results).
+   * - L12
+     - The branch word at 250 MHz disagreed with its own clean 2 GHz stream.
+     - high
+     - The deser8 words equal the bits shifted in. The branch compare searched too few latencies: words read from the start of the run carry symbols from before the window, so the true latency is negative by more than a word. Every latency the received words allow is now searched.
+     - tests/test_compare.py (a latency beyond one word back); the lane at typical compares 24 branch bits.
+   * - P1
+     - A lane bench of 30 CPU minutes a corner could not be reached from the measured rates.
+     - high
+     - At most 45 CPU minutes a corner, the model stage at most 8.
+     - The README records the CPU time of both, naming the run.
+   * - P2
+     - The CI sum missed 120 minutes on 2 cores.
+     - high
+     - CI is planned for 8 cores, with one lane bench as the longest path.
+     - The README records the CI wall time on this machine.
+   * - P3
+     - One 2 GHz edge can give the I and Q stream sets at most 94 ps each.
+     - high
+     - A second 2 GHz divider for the Q set; belongs to the corners.
+     - Not covered yet. The lane prints demux2_margin_ps at typical.
+   * - P4
+     - A lane with two 2 GHz demultiplexers left the 2 GHz clock buffer driving two clock inputs of eight.
+     - medium
+     - The lane carries all eight 2 GHz demultiplexers with their real data, and each of the four converters on xm2_i_msb_0 and xm2_q_msb_0 drives a deser8 data input.
+     - Reading benches/lane.sp.
+   * - P5
+     - The energy sum multiplied only the CMOS branch, so a reduced lane read low.
+     - medium
+     - Each ammeter's current is multiplied by its cells' count in the slice over their count in the deck, and the CMOS clock trees are in the sum.
+     - tests/test_compare.py (the counts of the lane deck, and garbled decks failing).

@@ -31,39 +31,50 @@ def folder():
 # FRONT END
 
 STEP_DELAY = 100e-12
-STEP_STOP = STEP_DELAY + 6e-9
+STEP_STOP = STEP_DELAY + 4e-9
 
 
-def step_response(header, netlist, where, codes, level):
-    """Differential slicer input after a transmitter step to level (1 or 3) of 3, and the pad's common mode."""
-    values = {"ctle_code": codes.ctle, "stop": STEP_STOP}
-    generated = {"stimulus.sp": sources.pulse_sources("tx", swing=sources.SWING * level / 3, delay=STEP_DELAY,
-                                                      step=True),
-                 "settings.sp": lane.settings(values)}
-    run = where / f"step{level}"
-    spice.run_deck("step", run, header, netlist, generated)
+PATTERN_SYMBOLS = 160               # a whole period of Gray PRBS-7 and the pulse's span
+
+
+def transmitter_run(header, netlist, where, name, codes, stimulus, stop):
+    """Differential slicer input and the pad's common mode, on the grid, for one transmitter stimulus."""
+    values = {"ctle_code": codes.ctle, "stop": stop}
+    run = where / name
+    spice.run_deck("step", run, header, netlist, {"stimulus.sp": stimulus, "settings.sp": lane.settings(values)})
     vectors = spice.read_raw(run / "step.raw")
-    grid = np.arange(0.0, STEP_STOP, GRID)
-    response = np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"])
-    return grid, response, float(vectors["v(padp)"][0])
+    grid = np.arange(0.0, stop, GRID)
+    return grid, np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"]), float(vectors["v(padp)"][0])
 
 
 def front_end(header, netlist, where, codes):
-    """Pulse response at the slicer inputs and the CTLE's compression of the outer level.
+    """Pulse response at the slicer inputs, the CTLE's compression of the outer level and h0.
 
-    The pulse is taken from the step to the inner level, scaled to the outer one, where the CTLE
-    is nearly linear. Compression is the settled outer level over three times the inner one.
+    Steps to the inner and outer level give the settled levels, and so the compression. The pulse
+    is fitted to the response to a stretch of the lane's own Gray PRBS-7, so it carries the
+    CTLE's large transitions as the lane does. From a small step alone the pulse's tail came out
+    about 20 mV low, which put the model's sampling instant 4 ps early.
     """
-    grid, inner, pad_common_mode = step_response(header, netlist, where, codes, 1)
-    _, outer, _ = step_response(header, netlist, where, codes, 3)
-    shift = int(round(lane.UI / GRID))
-    pulse = 3 * (inner - np.concatenate((np.zeros(shift), inner[:-shift])))
-    settled = grid > grid[-1] - 1e-9
-    inner_level, outer_level = inner[settled].mean(), outer[settled].mean()
+    levels = []
+    for level in (1, 3):
+        stimulus = sources.pulse_sources("tx", swing=sources.SWING * level / 3, delay=STEP_DELAY, step=True)
+        grid, response, pad_common_mode = transmitter_run(header, netlist, where, f"step{level}", codes,
+                                                          stimulus, STEP_STOP)
+        levels.append(response[grid > grid[-1] - 1e-9].mean())
+    inner_level, outer_level = levels
     if not (inner_level > 0.02 and outer_level > inner_level):
         raise measure.MeasurementError(f"front end: settled levels {inner_level:.4g} and {outer_level:.4g} V "
                                        "do not rise with the transmitter")
-    return {"time": grid, "pulse": pulse, "h0": outer_level, "compression": outer_level / (3 * inner_level),
+    compression = outer_level / (3 * inner_level)
+
+    symbols = lane.lane_symbols(PATTERN_SYMBOLS)
+    stop = STEP_DELAY + (PATTERN_SYMBOLS + 4) * lane.UI
+    stimulus = sources.transmitter_sources("tx", symbols, delay=STEP_DELAY)
+    grid, response, _ = transmitter_run(header, netlist, where, "pattern", codes, stimulus, stop)
+    fitted = link.fitted_pulse(grid, response, symbols, STEP_DELAY, lane.UI, (compression, 1.0))
+    time = np.arange(0.0, STEP_STOP, GRID)
+    pulse = np.interp(time, grid, fitted, right=0.0)
+    return {"time": time, "pulse": pulse, "h0": outer_level, "compression": compression,
             "pad_common_mode": pad_common_mode}
 
 
@@ -98,7 +109,7 @@ def dac_code(threshold, offset, step):
 
 def build(front, clock_delay, slicer_figures, symbols):
     time, pulse = front["time"], front["pulse"]
-    sample_time = link.main_cursor_time(time, pulse, lane.UI)
+    sample_time = link.main_cursor_time(time, pulse, lane.UI, JITTER_PP)
     h, pre = link.cursors(time, pulse, sample_time, lane.UI)
     compression = (front["compression"], 1.0)
     isi = float(np.sum(np.abs(np.delete(h, pre))))

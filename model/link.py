@@ -21,20 +21,78 @@ def cursors(pulse_t, pulse_v, sample_time, ui, pre=2, post=12):
     return np.interp(instants, pulse_t, pulse_v), pre
 
 
-def main_cursor_time(pulse_t, pulse_v, ui):
-    """The sampling instant that maximises the main cursor less the ISI, on a 1 ps grid."""
+def main_cursor_time(pulse_t, pulse_v, ui, jitter=0.0):
+    """The sampling instant that maximises the main cursor less the ISI, on a 1 ps grid.
+
+    With jitter (peak to peak) the instant maximises the smallest such eye over a window of that
+    width around it. The best eye of a strongly peaked pulse sits on a cusp, where the first
+    post-cursor crosses zero and the eye falls away steeply on the early side, so the window
+    moves the instant to the gentler side.
+    """
     pulse_t = np.asarray(pulse_t, dtype=float)
     peak = pulse_t[np.argmax(pulse_v)]
-    best, best_time = -np.inf, peak
-    for offset in np.arange(-0.5 * ui, 0.5 * ui, 1e-12):
+    half = int(round(jitter / 2 / 1e-12))
+    offsets = np.arange(-0.5 * ui - half * 1e-12, 0.5 * ui + (half + 0.5) * 1e-12, 1e-12)
+    openings = np.full(offsets.size, -np.inf)
+    for i, offset in enumerate(offsets):
         try:
             h, pre = cursors(pulse_t, pulse_v, peak + offset, ui)
         except ModelError:
             continue
-        opening = worst_eye(h, pre)
-        if opening > best:
-            best, best_time = opening, peak + offset
-    return best_time
+        openings[i] = worst_eye(h, pre)
+    if half:
+        windows = np.lib.stride_tricks.sliding_window_view(openings, 2 * half + 1)
+        openings = np.concatenate((np.full(half, -np.inf), windows.min(axis=1), np.full(half, -np.inf)))
+    if not np.isfinite(openings).any():
+        raise ModelError("main_cursor_time: the pulse is too short for its cursors")
+    return float(peak + offsets[int(np.argmax(openings))])
+
+
+def fitted_pulse(time, response, symbols, start, ui, compression=(1.0, 1.0), span=(-2, 20)):
+    """Pulse response that best explains a response to a symbol sequence, by least squares.
+
+    Symbol k starts at start + k ui and weighs as in sequence_samples. The pulse p(tau), for tau
+    from span[0] to span[1] unit intervals after a symbol's start, is solved at every sub-UI
+    phase of the time grid at once: sample n of a phase is the sum over j of the weight of
+    symbol n - j times p at that phase plus j unit intervals. The large transitions of a real
+    sequence are in it, where a small step leaves them out. Returns p on the grid of time,
+    zero outside the span.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    symbols = np.asarray(symbols)
+    if time.shape != response.shape or time.size < 4 or not np.all(np.isfinite(response)):
+        raise ModelError("fitted_pulse: response missing or garbled")
+    if not np.isin(symbols, (-3, -1, 1, 3)).all() or symbols.size < 4 * (span[1] - span[0]):
+        raise ModelError("fitted_pulse: too few symbols, or not PAM4 levels")
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step) or abs(ui / step - round(ui / step)) > 1e-6:
+        raise ModelError("fitted_pulse: the time grid must be uniform and divide the unit interval")
+    outer, inner = compression
+    weight = np.where(np.abs(symbols) == 3, outer, inner) * symbols / 3.0
+    per_ui = int(round(ui / step))
+    offsets = np.arange(span[0], span[1])
+    first = int(np.ceil((start - time[0]) / step))
+
+    # ROWS: one a unit interval, while the response lasts
+    count = (time.size - first) // per_ui
+    if count < 2 * offsets.size:
+        raise ModelError("fitted_pulse: the response is too short for the sequence")
+    rows = np.arange(count)
+    index = rows[:, None] - offsets[None, :]
+    inside = (index >= 0) & (index < symbols.size)
+    matrix = np.where(inside, weight[np.clip(index, 0, symbols.size - 1)], 0.0)
+    matrix = np.hstack((matrix, np.ones((count, 1))))
+    samples = response[first + rows[:, None] * per_ui + np.arange(per_ui)[None, :]]
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+
+    # BACK ONTO THE GRID
+    pulse = np.zeros_like(time)
+    for column, offset in enumerate(offsets):
+        where = first + offset * per_ui + np.arange(per_ui)
+        keep = (where >= 0) & (where < time.size)
+        pulse[where[keep]] = solution[column][keep]
+    return pulse
 
 
 # PEAK DISTORTION
