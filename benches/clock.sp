@@ -53,7 +53,7 @@ xwc4qn c4qn vss_die cparasitic c=50f
 .csparam stop={stop}
 .control
 save v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn)
-tran 0.5p $&stop 0 1p
+tran 0.5p $&stop 0 2p
 write clock.raw v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn)
 .endc
 .end

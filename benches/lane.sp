@@ -11,9 +11,9 @@ pam4rx lane
 .include settings.sp
 
 .func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
-.param power_up=0.5n
-.param reset_release=2.5n
-.param word_reset_release=3.0n
+.param power_up=1.5n
+.param reset_release=4.5n
+.param word_reset_release=5.0n
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}

@@ -110,7 +110,7 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
    * - L3
      - The lane bench ran past signoff's 60 minutes at typical.
      - high
-     - The lane is one plain deck of 22 ns (data from 3.0 ns, once the bias has settled) at a 2 ps step cap, and the model stage makes fewer slicer runs.
+     - The lane is one plain deck of 24 ns (data from 5.0 ns, once the bias and the rail have settled) at a 2 ps step cap, and the model stage makes fewer and shorter runs. A lane bench takes 27 to 33 CPU minutes a corner, the model stage about 7.
      - The README records the CPU time of the model stage and of the lane deck, and the 2 ps cap against a 1 ps run of the same deck.
    * - L4
      - clk2g and clk250 each drove one deser8 in the lane. With the other fifteen clock inputs at the slow corner clk2g swung only 0.08 to 0.99 V and div_cmos skipped edges.

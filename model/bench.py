@@ -31,9 +31,7 @@ def folder():
 # FRONT END
 
 STEP_DELAY = 100e-12
-STEP_STOP = STEP_DELAY + 4e-9
-
-
+STEP_STOP = STEP_DELAY + 2.5e-9     # the ratio of the settled levels holds to 0.02% from 1.5 ns
 PATTERN_SYMBOLS = 160               # a whole period of Gray PRBS-7 and the pulse's span
 
 
@@ -52,8 +50,7 @@ def front_end(header, netlist, where, codes):
 
     Steps to the inner and outer level give the settled levels, and so the compression. The pulse
     is fitted to the response to a stretch of the lane's own Gray PRBS-7, so it carries the
-    CTLE's large transitions as the lane does. From a small step alone the pulse's tail came out
-    about 20 mV low, which put the model's sampling instant 4 ps early.
+    CTLE's large transitions as the lane does (doc/failures/lane-clock-phase-early.md).
     """
     levels = []
     for level in (1, 3):
@@ -80,7 +77,7 @@ def front_end(header, netlist, where, codes):
 
 # CLOCK PATH
 
-CLOCK_STOP = 3e-9
+CLOCK_STOP = 2e-9
 
 
 def clock_path(header, netlist, where):

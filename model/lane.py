@@ -10,10 +10,11 @@ CLOCK_EDGE = 20e-12
 DECK = ROOT / "benches" / "lane.sp"
 
 # SYMBOLS AND TIMING
-# The rails ramp up in 0.5 ns, the bias cell settles about 2.5 ns later, and the dividers leave
-# reset at 2.5 and 3.0 ns (benches/lane.sp). Symbol 0 is centred on TX_DELAY + UI/2 at the
-# transmitter, so the compared window starts once every tail draws its current.
-TX_DELAY = 3.0e-9
+# The rails ramp up in 1.5 ns, and the bias cell and the rail settle within about 4 ns more
+# (slowest at the fast corner). The dividers leave reset at 4.5 and 5.0 ns (benches/lane.sp).
+# Symbol 0 is centred on TX_DELAY + UI/2 at the transmitter, so the compared window starts once
+# every tail draws its steady current.
+TX_DELAY = 5.0e-9
 PREAMBLE = 16                       # symbols before the compared window
 WINDOW = 264                        # compared window, long enough for whole sampling periods at any latency
 SYMBOLS = PREAMBLE + WINDOW

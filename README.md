@@ -12,7 +12,21 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the signoff run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet.
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The lane figures come from development runs of the lane bench (`PAM4RX_CORNER=NAME python3 -m model.bench lane`, the same script and decks that signoff runs) on commit 4114bc4 with the lane timing of the commit after it, one corner a run; the front-end figures from the signoff run of commit 2ffa72c, whose front end is unchanged.
+
+| Figure | typical | slow | fast | cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gray PRBS-7 bit errors, all three compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
+| Bits compared on the sixteen 2 GHz streams | 512 | 512 | 512 | 512 | | schematic, lane |
+| Bits compared at 250 MHz on the branch | 24 | 24 | 24 | 24 | at least 24 | schematic, lane |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 148 mV | 137 mV | 171 mV | 124 mV | 50 mV at slow | schematic, lane |
+| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +4 ps | 176 mV, -1 ps | 142 mV, +6 ps | | schematic, lane |
+| Model's eye of the lane's PRBS-7 sequence | 162 mV | 147 mV | 163 mV | 154 mV | | model |
+| Model against lane, smallest eye | 9.4% | 7.6% | 4.7% | 24.1% | 20% | model and schematic |
+| Rail bounce, vcc on die | 6.5 mVpp | 5.9 mVpp | 6.9 mVpp | 6.0 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.03 pJ | 5.06 pJ | 7.20 pJ | 4.98 pJ | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 4 GHz / 2 GHz | 43 / 64 ps | 35 / 44 ps | 48 / 79 ps | 39 / 53 ps | | schematic, lane |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -21,21 +35,13 @@ Every figure names the signoff run that made it and says whether it comes from t
 | Return loss at the pad, 0.1 to 8 GHz, worst corner (slow) | -21.6 dB | -15 dB (stretch -20 dB) | schematic, same run |
 | Return loss with no T-coil, worst corner | -9.4 dB | for comparison | schematic, same run |
 | C_L at the centre tap, four corners | 243 to 257 fF | 250 fF within 5% | schematic, same run |
-| Slicer input in trim with PRBS applied | 0.06 to 0.18 mV | | schematic, same run |
-| Slicer DAC step, four corners | 4.12 to 4.33 mV | at least 4.0 mV | schematic, nominal, same run |
-| Slicer DAC range from code 0, four corners | 259 to 273 mV | at least 252 mV | schematic, nominal, same run |
-| Worst-case eye by peak distortion, four corners | 155 to 178 mV | | model, same run |
-| Eye of the lane's PRBS-7 sequence, four corners | 164 to 183 mV | 50 mV (lane, slow) | model, same run |
-| BER estimate, slow | 1e-13.2 | 1e-12 (stretch) | model, same run |
-| PRBS-7 bit errors, symbols compared, eye, bounce, energy | not measured | | the lane deck stops at once, see below |
+| Slicer DAC step and range from code 0, typical | 4.25 mV, 267 mV | at least 252 mV | schematic, nominal, model stage of the typical run above |
 
-The transistor lane has not yet run to its compare. In the signoff run of commit 2ffa72c every lane run stopped at its first line, because signoff's netlist keeps only the subcircuits that a listed cell uses and so drops cml2cmos_clock, the clock variant kept in cells/cml2cmos.sp. The clock converter must become a listed cell of its own. Every lane row stands in signoff/pending with that reason.
+The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
-The table of every row, as the same run printed it, is in the signoff report (build/signoff/pam4rx/spec/table.md after a run).
+The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. A short run proves no low error rate. A rate from the model is an estimate with the noise and jitter that it assumes (1.5 mV rms, 0.5 ps rms and 5 ps peak to peak, 6 mV of offset), and its jitter term is still a first cut that moves more between corners than the eyes do.
 
-The lane deck carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp (doc/lane.md). Its compare reads all eight 4 GHz streams and all sixteen 2 GHz streams through the word map in doc/word_map.md, and one branch carried through cml2cmos and deser8 to 250 MHz. Each run prints the count of symbols compared. A short run proves no low error rate, and a rate from the model is an estimate with the noise and jitter that it assumes. The BER estimate still moves more between corners than the eyes do (1e-6.7 at the fast corner against 1e-13.2 at slow, with similar eyes), because its jitter term takes the pulse response's slope at every cursor; it is a first cut.
-
-Until the training logic exists, the codes in the lane come from the model: the thresholds from the measured pulse response at the slicer inputs, the trims from the measured slicer offset, and the clock phase from the model's eye centre and the measured clock path delay, as a CDR would set it.
+Until the training logic exists, the codes in the lane come from the model: the thresholds from the pulse response at the slicer inputs, fitted to a PRBS run of the front end, the trims from the measured slicer offset, and the clock phase from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2.
 
 Not simulated: ESD events, noise in transient (ngspice's devices are silent there), and clock recovery (there is no CDR in this release).
 
@@ -55,12 +61,16 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; tcoil.sp is generated by model/tcoil.py |
-| benches/ | the frontend deck, and the channel model generated by model/channel.py |
-| model/ | the T-coil sizing code, channel, bench sources, link model, measurements and the lane bench |
+| benches/ | plain ngspice decks: the front end, the lane, its step, slicer and clock runs, the CMOS end; the package network, and the channel model generated by model/channel.py |
+| model/ | the T-coil sizing code, channel, bench sources, link model, measurements and the script of the model and lane benches |
 | tests/ | pytest, with tests/cases/ for inputs we wrote and tests/faults/ for planted faults |
 | doc/ | notes per block, the word map, the design review table and design failures |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 ## Run time
 
-The CI run of commit 2ffa72c took about 13 minutes of wall time on 8 cores (signoff's spec check 630 s, the T-coil fault 96 s), because the lane stopped at once. The model bench takes about 10 minutes a corner. No lane has run to completion yet, so the CPU seconds per simulated bit are not measured on the whole lane. A development run of the lane without its CMOS end covered 4.5 ns (about 144 bits) in 290 CPU seconds, about 2 CPU seconds a bit, so a whole corner of 23.5 ns should take about 25 to 30 CPU minutes.
+One lane bench at one corner took 27 to 33 CPU minutes on this machine in the runs above (typical 26.7, slow 27.6, fast 33.3, cold 31.3), of which the model stage is about 7. The lane deck is 24 ns at a 2 ps step cap, 768 bit times of 31.25 ps, and took about 19 CPU minutes at typical, 1.5 CPU seconds a simulated bit time. Every ngspice run uses one thread.
+
+The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. The 1 ps run took about 32 CPU minutes against 23.
+
+CI runs the benches of all four corners at once on 8 cores, so its wall time is set by one lane bench. The last whole CI run recorded here is that of commit 2ffa72c, 13 minutes, when the lane still stopped at its first line.

@@ -17,7 +17,7 @@ There is no training logic yet, so the lane takes its codes from the model. The 
 
 ## Lane run
 
-The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 0.5 ns and the bias cell brings every tail up about 2.5 ns later. The CML dividers leave reset at 2.5 ns and the CMOS word divider at 3.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 3.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
+The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 1.5 ns, the bias cell brings every tail up, and the rail settles within about 4 ns more (doc/failures/lane-power-up-settling.md). The CML dividers leave reset at 4.5 ns and the CMOS word divider at 5.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 5.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. The run stops 1.5 ns after the last symbol, 24 ns in all. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
 
 Every block is a transistor cell, as in the slice, except where the table says otherwise.
 
