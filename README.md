@@ -12,7 +12,7 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The lane figures come from development runs of the lane bench (`PAM4RX_CORNER=NAME python3 -m model.bench lane`, the same script and decks that signoff runs) on commit 4114bc4 with the lane timing of the commit after it, one corner a run; the front-end figures from the signoff run of commit 2ffa72c, whose front end is unchanged.
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit dd4dc6e (`signoff run signoff/pam4rx.toml`, every bench at every corner).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -22,20 +22,17 @@ Every figure names the run that made it and says whether it comes from the schem
 | Bits compared at 250 MHz on the branch | 24 | 24 | 24 | 24 | at least 24 | schematic, lane |
 | Smallest eye at the slicer inputs, at the slicer's sampling instant | 148 mV | 137 mV | 171 mV | 124 mV | 50 mV at slow | schematic, lane |
 | Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +4 ps | 176 mV, -1 ps | 142 mV, +6 ps | | schematic, lane |
-| Model's eye of the lane's PRBS-7 sequence | 162 mV | 147 mV | 163 mV | 154 mV | | model |
-| Model against lane, smallest eye | 9.4% | 7.6% | 4.7% | 24.1% | 20% | model and schematic |
+| Model's eye of the lane's PRBS-7 sequence | 162 mV | 148 mV | 163 mV | 154 mV | | model |
+| Model against lane, smallest eye | 9.4% | 7.7% | 4.7% | 23.7% | 20% | model and schematic |
+| BER estimate, worst eye, log10 | -9.0 | -11.1 | -7.5 | -7.0 | -12 at slow (stretch) | model |
 | Rail bounce, vcc on die | 6.5 mVpp | 5.9 mVpp | 6.9 mVpp | 6.0 mVpp | 25 mVpp | schematic, lane |
 | Energy a bit, block by block | 6.03 pJ | 5.06 pJ | 7.20 pJ | 4.98 pJ | 7.5 pJ at typical | schematic, lane |
 | Demultiplexer margin at 4 GHz / 2 GHz | 43 / 64 ps | 35 / 44 ps | 48 / 79 ps | 39 / 53 ps | | schematic, lane |
-
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| CTLE peaking at 8 GHz over DC, slow | 7.51 dB | at least 6 dB | schematic, signoff run of commit 2ffa72c |
-| CTLE DC gain, slow | -2.54 dB | at least -3 dB | schematic, same run |
-| Return loss at the pad, 0.1 to 8 GHz, worst corner (slow) | -21.6 dB | -15 dB (stretch -20 dB) | schematic, same run |
-| Return loss with no T-coil, worst corner | -9.4 dB | for comparison | schematic, same run |
-| C_L at the centre tap, four corners | 243 to 257 fF | 250 fF within 5% | schematic, same run |
-| Slicer DAC step and range from code 0, typical | 4.25 mV, 267 mV | at least 252 mV | schematic, nominal, model stage of the typical run above |
+| Slicer DAC step and range from code 0, nominal | 4.25 / 267 mV | 4.34 / 274 mV | 4.16 / 261 mV | 4.11 / 258 mV | range at least 252 mV | schematic, model stage |
+| Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
+| Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
+| C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
+| CTLE peaking at 8 GHz over DC, and DC gain | 7.59 dB, -2.29 dB | 7.51 dB, -2.54 dB | 6.99 dB, -2.15 dB | 8.12 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -69,8 +66,6 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-One lane bench at one corner took 27 to 33 CPU minutes on this machine in the runs above (typical 26.7, slow 27.6, fast 33.3, cold 31.3), of which the model stage is about 7. The lane deck is 24 ns at a 2 ps step cap, 768 bit times of 31.25 ps, and took about 19 CPU minutes at typical, 1.5 CPU seconds a simulated bit time. Every ngspice run uses one thread.
+In the CI run of commit dd4dc6e on this machine (8 cores), .ci/run took 38 minutes, of which `signoff run` took 2254 s. It ended SIGNOFF OPEN: lock, rebuilt and faults passed, and every row of spec that failed stands in signoff/pending. signoff ran the corners side by side, so one lane bench was the longest path. A lane bench took 28.6 (typical), 29.6 (slow), 36.0 (fast) and 34.0 (cold) minutes of one core, of which the model stage was 5.4 to 7.2. The lane deck is 24 ns at a 2 ps step cap, 768 bit times of 31.25 ps, and took 22.9 CPU minutes at typical, 1.8 CPU seconds a simulated bit time. Every ngspice run uses one thread.
 
-The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. The 1 ps run took about 32 CPU minutes against 23.
-
-CI runs the benches of all four corners at once on 8 cores, so its wall time is set by one lane bench. The last whole CI run recorded here is that of commit 2ffa72c, 13 minutes, when the lane still stopped at its first line.
+The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
