@@ -58,16 +58,14 @@ The pulse response cursors, relative to the main cursor at 356 ps, are 0.016 one
 
 ## Bench sources
 
-`model/sources.py` holds plain functions that return netlist text or PWL data for the lane bench.
+`model/sources.py` holds plain functions that return PWL data or the transmitter's sources for the decks in benches/.
 
 | Function | Returns |
 |---|---|
 | `prbs7(count, seed=0x7F)` | PRBS-7 bits |
 | `gray_symbols(bits)`, `gray_bits(symbols)` | PAM4 levels from bit pairs, and back |
 | `transmitter_pwl(symbols, ...)`, `pulse_pwl(..., step=False)` | times and differential volts at a matched load |
-| `transmitter(name, outp, outn, symbols, ...)`, `transmitter_pulse(...)` | transmitter netlist text |
-| `clock(name, outp, outn, freq=8e9, delay=..., swing=..., common_mode=...)` | clock netlist text |
-| `rails(vcc, vdd, vss, wires=None, ground=True)` | package network text and the die nets |
+| `transmitter_sources(name, symbols, ...)`, `pulse_sources(name, ...)` | the two PWL sources, on nets NAME_sourcep and NAME_sourcen |
 
 The PRBS-7 generator uses x^7 + x^6 + 1, so b[n] = b[n-7] xor b[n-6]. The first seven bits are the seed, MSB first, so the checker can seed itself from any seven received bits. From the default seed the sequence starts 1111111 0000001.
 
@@ -80,11 +78,11 @@ Bits are paired MSB first and Gray coded as below, in units of the inner level. 
 | 1 1 | +1 | +133 |
 | 1 0 | +3 | +400 |
 
-The transmitter has one PWL source a side with 50 ohm in series, coupled through 100 nF to outp and outn. Each side swings by the differential level open circuit, so a matched 100 ohm load sees 800 mVppd. The DC level of outp and outn is set at the receiver. The 100 nF gives 10 us with the 100 ohm loop, so the small DC imbalance of the pattern causes no droop over a lane run. The output is zero before `delay` (100 ps by default), and symbol k is centred on delay + (k + 1/2) UI. Each edge is a 20 ps linear ramp centred on the symbol boundary (16 ps from 10% to 90%). The pulse variant sends one symbol at +3 in a field of zeros, or a step to +3, with the same edges.
+The script writes the sources into each run's stimulus.sp, and the deck adds 50 ohm a side in series and a 10 nF coupling capacitor to each pad. Each side swings by the differential level open circuit, so a matched 100 ohm load sees 800 mVppd. The DC level at the pads is set at the receiver. The 10 nF gives 1 us with the 100 ohm loop, so the small DC imbalance of the pattern causes no droop over a lane run. The output is zero before `delay` (100 ps by default), and symbol k is centred on delay + (k + 1/2) UI. Each edge is a 20 ps linear ramp centred on the symbol boundary (16 ps from 10% to 90%). The pulse variant sends one symbol at +3 in a field of zeros, or a step to +3, with the same edges.
 
-The clock is a PULSE source a side through `source_ohms` (50 ohm by default) with 20 ps edges. Its swing is differential peak to peak, open circuit, and its common mode is either a number or a parameter expression such as `vdd-0.35`. The differential output rises through zero at delay + k / freq, and the delay is written with ten significant digits, which resolves far below 1 ps. A delay shorter than half an edge moves on by one period.
+The 8 GHz bench clock is a PULSE source a side in the lane and clock decks, through 50 ohm with 20 ps edges, 800 mV differential peak to peak open circuit at a common mode of 1.45 V. Its first rising crossing is the clock_delay parameter, which `lane.clock_delay()` moves by whole periods so that it leaves room for half an edge.
 
-The rails come from ideal board sources, VCC at `{vdd}` and VDD at `{vcmos}`. Each rail runs through its pins and bond wires in parallel to its die net, with the pin capacitance at the package side of the wires. The ground returns through its own pins and wires unless `ground=False`, in which case vss is tied to node 0 by a zero-volt source. The on-die decoupling is the decap cell and is not part of this network. Mutual inductance between wires is left out.
+The rails come from benches/package.sp, the subcircuit package with ideal board sources, VCC at `{vdd}` and VDD at `{vcmos}`. Each rail runs through its pins and bond wires in parallel to its die net, with the pin capacitance at the package side of the wires. The ground returns through its own pins and wires. With power_up above zero both board sources ramp from 0 V in that time. The on-die decoupling is the decap cell and is not part of this network. Mutual inductance between wires is left out.
 
 | Element | Value, each |
 |---|---|
@@ -92,4 +90,4 @@ The rails come from ideal board sources, VCC at `{vdd}` and VDD at `{vcmos}`. Ea
 | bond wire (about 0.5 mm of 25 um gold) | 0.1 ohm, 0.5 nH |
 | pins and wires on VCC, VDD, VSS | 6, 2, 8 |
 
-`tests/test_sources.py` checks the first 14 bits for two seeds, the period of 127 and the recurrence, and the Gray map both ways. It also checks the level counts 31, 32, 32 and 32, the PWL levels at mid-symbol and its 20 ps edges. In ngspice it checks the levels at a matched load (within 1 mV), the clock crossings (a 0.3 ps step in delay moves the crossing by 0.3 ps), and the DC drop and 100 MHz impedance of the rails. Each garbled input raises an error.
+`tests/test_sources.py` checks the first 14 bits for two seeds, the period of 127 and the recurrence, and the Gray map both ways. It also checks the level counts 31, 32, 32 and 32, the PWL levels at mid-symbol and its 20 ps edges. In ngspice it checks the levels at a matched load through the coupling capacitors (within 1 mV), and the DC drop, the 100 MHz impedance and the ramp of the package. Each garbled input raises an error.
