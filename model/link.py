@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -135,23 +136,88 @@ def q_function(x):
     return 0.5 * math.erfc(x / math.sqrt(2.0))
 
 
-def ber_estimate(eye_height, slope, noise_rms, jitter_rms, jitter_pp, offset):
-    """BER of one eye edge from its height, Gaussian noise and jitter, and a fixed offset.
+class EyeRates(NamedTuple):
+    lower: float
+    middle: float
+    upper: float
 
-    The deterministic jitter and offset close the eye directly; random jitter turns into
-    voltage through the slope of the pulse response at the sampling instant.
+    @property
+    def worst(self):
+        return max(self)
+
+
+def eye_openings(h, pre, compression=(1.0, 1.0)):
+    """Worst-case height of the lower, middle and upper eye by peak distortion.
+
+    compression scales the outer and inner levels. Every ISI cursor moves a sample by up to its
+    size times the largest level, from both edges of each eye.
     """
-    margin = eye_height / 2.0 - offset - slope * jitter_pp / 2.0
-    sigma = math.hypot(noise_rms, slope * jitter_rms)
-    if sigma <= 0:
-        raise ModelError("the noise budget must be positive")
-    if margin <= 0:
-        return 0.5
-    return q_function(margin / sigma)
-
-
-def thresholds(h0, compression=(1.0, 1.0)):
-    """Slicer thresholds midway between the settled levels."""
+    h = np.asarray(h, dtype=float)
     outer, inner = compression
-    top, middle = h0 * outer, h0 * inner / 3.0
-    return (-(top + middle) / 2.0, 0.0, (top + middle) / 2.0)
+    isi = max(outer, inner / 3.0) * np.sum(np.abs(np.delete(h, pre)))
+    outer_eye = (outer - inner / 3.0) * h[pre] - 2.0 * isi
+    middle_eye = 2.0 / 3.0 * inner * h[pre] - 2.0 * isi
+    return np.array([outer_eye, middle_eye, outer_eye])
+
+
+def checked_pulse(pulse_t, pulse_v, sample_time, ui):
+    pulse_t = np.asarray(pulse_t, dtype=float)
+    pulse_v = np.asarray(pulse_v, dtype=float)
+    cursors(pulse_t, pulse_v, sample_time, ui)
+    if not np.all(np.diff(pulse_t) > 0):
+        raise ModelError("pulse response time does not rise")
+    return pulse_t, pulse_v
+
+
+def window_openings(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), points=41):
+    """Smallest height of each eye over the deterministic jitter window around the sampling instant."""
+    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
+    jitter_pp = float(np.asarray(jitter_pp, dtype=float))
+    if not (np.isfinite(jitter_pp) and jitter_pp >= 0):
+        raise ModelError("deterministic jitter must be finite and not negative")
+    openings = []
+    for instant in sample_time + np.linspace(-jitter_pp / 2.0, jitter_pp / 2.0, points):
+        h, pre = cursors(pulse_t, pulse_v, instant, ui)
+        openings.append(eye_openings(h, pre, compression))
+    return np.min(openings, axis=0)
+
+
+def slope_rms(pulse_t, pulse_v, sample_time, ui, compression=(1.0, 1.0)):
+    """Rms slope of the slicer input at the sampling instant over random PAM4 symbols.
+
+    The slope is the sum over k of a(n - k) p'(t_s + k ui). With independent, equiprobable levels
+    its rms is sqrt(E[a^2] sum p'^2), where E[a^2] is taken over the compressed levels.
+    """
+    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
+    slopes, _ = cursors(pulse_t, np.gradient(pulse_v, pulse_t), sample_time, ui)
+    outer, inner = compression
+    mean_square = (outer ** 2 + (inner / 3.0) ** 2) / 2.0
+    return float(np.sqrt(mean_square * np.sum(slopes ** 2)))
+
+
+def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset):
+    """BER of the lower, middle and upper eye from their worst-case heights and the random budget.
+
+    The offset closes both edges of an eye by its full size, and noise and random jitter (through
+    the rms slope) add as Gaussian. A sample on either edge crosses it with Q(margin / sigma).
+    Each edge is weighted by the share of the eye's two neighbouring symbols that sit on it, one
+    half each for equiprobable levels, and both edges have the same margin, so the rate is
+    Q(margin / sigma) and a closed eye reads 0.5. The rate is per symbol next to the eye. Gray
+    coding flips one bit of two for such an error, so the rate per bit is up to a factor of 2
+    lower, which we keep as margin.
+    """
+    eyes = np.asarray(eyes, dtype=float)
+    budget = np.array([slope, noise_rms, jitter_rms, offset], dtype=float)
+    if eyes.shape != (3,) or not np.all(np.isfinite(eyes)):
+        raise ModelError("ber_estimate: three finite eye heights are needed")
+    if not np.all(np.isfinite(budget)) or np.any(budget < 0):
+        raise ModelError("ber_estimate: slope and budget must be finite and not negative")
+    sigma = math.hypot(noise_rms, jitter_rms * slope)
+    if sigma <= 0:
+        raise ModelError("ber_estimate: the noise budget must be positive")
+    rates = []
+    for eye in eyes:
+        margin = eye / 2.0 - offset
+        rates.append(0.5 if margin <= 0 else q_function(margin / sigma))
+    return EyeRates(*rates)
+

@@ -275,12 +275,16 @@ def step_fit(codes, thresholds):
 
 
 def dac_range(threshold_zero, threshold_top, threshold_bottom):
-    """Smaller reach of the two signs from code 0; a sign that moves the wrong way fails."""
+    """Smaller reach of the two signs from code 0, in magnitude, for a DAC running either way round.
+
+    The two end codes must move the threshold in opposite directions from code 0, or the DAC
+    is not monotonic and the range fails.
+    """
     up = threshold_top - threshold_zero
     down = threshold_zero - threshold_bottom
-    if not (up > 0 and down > 0):
-        raise MeasureError(f"dac_range: end thresholds on the wrong side of code 0 ({up:.4g}, {down:.4g} V)")
-    return min(up, down)
+    if not ((up > 0 and down > 0) or (up < 0 and down < 0)):
+        raise MeasureError(f"dac_range: end thresholds on the same side of code 0 ({up:.4g}, {down:.4g} V)")
+    return min(abs(up), abs(down))
 
 
 # RUNS
@@ -320,9 +324,11 @@ def ramp_threshold(header, netlist, folder, level, code, centre, width, resoluti
 def code_thresholds(header, netlist, folder, level, zero, codes=(), resolution=0.001, width=0.006):
     """Ramp thresholds of the end codes and of codes, with zero as the threshold of code 0.
 
-    The top end takes a coarse ramp and then a fine one. The bottom end is tried first around
-    the mirror image of the top about code 0, and searched the same way only if that misses.
-    Every other code is centred on the line between the two ends.
+    The top end takes a coarse ramp and then a fine one. The coarse ramp is placed on the side
+    that the sign of the code should move the threshold to, and on the other side only if that
+    misses. The bottom end is tried first around the mirror image of the top about code 0, and
+    searched the same way only if that misses. Every other code is centred on the line between
+    the two ends.
     """
     def fine(code, centre, tag=""):
         name = f"code{code:+d}{tag}"
@@ -333,9 +339,18 @@ def code_thresholds(header, netlist, folder, level, zero, codes=(), resolution=0
 
     def coarse_then_fine(code):
         # The end codes moved about 25 % over the corners with an earlier bias cell.
-        guess = zero + math.copysign(0.265, code)
-        coarse = ramp_threshold(header, netlist, folder, level, code, guess, 0.12, 0.008, f"code{code:+d}_coarse")
-        return fine(code, coarse)
+        # A reversed DAC is measured rather than refused, so the model bench can go on with a
+        # negative step.
+        expected = zero + math.copysign(0.265, code)
+        for guess, tag in ((expected, ""), (2 * zero - expected, "_reversed")):
+            try:
+                coarse = ramp_threshold(header, netlist, folder, level, code, guess, 0.12, 0.008,
+                                        f"code{code:+d}_coarse{tag}")
+            except MeasureError:
+                continue
+            return fine(code, coarse)
+        raise MeasureError(f"code_thresholds: code {code:+d} has no threshold within 120 mV of "
+                           f"{(expected - zero) * 1e3:+.0f} mV from code 0 on either side")
 
     top = coarse_then_fine(CODE_MAX)
     try:

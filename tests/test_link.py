@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -33,18 +35,148 @@ def test_cursors_from_a_known_pulse():
 
 
 def test_ber_falls_with_margin_and_refuses_zero_noise():
-    small = link.ber_estimate(0.05, 1e9, 1.5e-3, 0.5e-12, 5e-12, 6e-3)
-    large = link.ber_estimate(0.10, 1e9, 1.5e-3, 0.5e-12, 5e-12, 6e-3)
-    assert large < small < 1e-3
-    assert link.ber_estimate(0.01, 1e9, 1.5e-3, 0.5e-12, 5e-12, 6e-3) == 0.5
+    small = link.ber_estimate([0.05, 0.05, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3)
+    large = link.ber_estimate([0.10, 0.10, 0.10], 1e9, 1.5e-3, 0.5e-12, 6e-3)
+    assert large.worst < small.worst < 1e-3
+    assert link.ber_estimate([0.01, 0.05, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3).lower == 0.5
     with pytest.raises(link.ModelError):
-        link.ber_estimate(0.05, 0.0, 0.0, 0.0, 0.0, 0.0)
+        link.ber_estimate([0.05, 0.05, 0.05], 0.0, 0.0, 0.0, 0.0)
 
 
-def test_thresholds_midway_between_levels():
-    low, middle, high = link.thresholds(0.3)
-    assert (low, middle, high) == pytest.approx((-0.2, 0.0, 0.2))
-    assert link.thresholds(0.3, (0.9, 1.0))[2] == pytest.approx((0.27 + 0.1) / 2)
+def test_ber_refuses_garbled_eyes_and_budget():
+    for eyes in ([0.05, 0.05], [0.05, np.nan, 0.05], None):
+        with pytest.raises(link.ModelError):
+            link.ber_estimate(eyes, 1e9, 1.5e-3, 0.5e-12, 6e-3)
+    for budget in ((np.nan, 1.5e-3, 0.5e-12, 6e-3), (1e9, -1.5e-3, 0.5e-12, 6e-3), (1e9, 1.5e-3, None, 6e-3)):
+        with pytest.raises(link.ModelError):
+            link.ber_estimate([0.05, 0.05, 0.05], *budget)
+
+
+def test_eye_openings_with_compressed_levels():
+    h = np.array([0.01, 0.30, 0.05, -0.02])
+    assert link.eye_openings(h, 1) == pytest.approx([2 / 3 * 0.30 - 2 * 0.08] * 3)
+    outer, middle = (0.9 - 1 / 3) * 0.30 - 2 * 0.9 * 0.08, 2 / 3 * 0.30 - 2 * 0.9 * 0.08
+    assert link.eye_openings(h, 1, (0.9, 1.0)) == pytest.approx([outer, middle, outer])
+    outer, middle = (1.2 - 1 / 3) * 0.30 - 2 * 1.2 * 0.08, 2 / 3 * 0.30 - 2 * 1.2 * 0.08
+    assert link.eye_openings(h, 1, (1.2, 1.0)) == pytest.approx([outer, middle, outer])
+
+
+def test_worst_rate_in_both_orders():
+    assert link.EyeRates(1e-9, 1e-12, 1e-15).worst == 1e-9
+    assert link.EyeRates(1e-15, 1e-12, 1e-9).worst == 1e-9
+    assert link.EyeRates(1e-15, 1e-9, 1e-12).worst == 1e-9
+
+
+# PULSES WITH KNOWN SLOPES
+
+UI = 62.5e-12
+SAMPLE = 300e-12
+TIME = np.arange(0, 1.5e-9, 0.25e-12)
+BUDGET = {"noise_rms": 1.5e-3, "jitter_rms": 0.5e-12, "offset": 6e-3}
+JITTER_PP = 5e-12
+
+
+def piecewise_pulse(values, slopes):
+    """Linear for 5 ps either side of each cursor instant, with the given value and slope there."""
+    knots_t, knots_v = [0.0], [0.0]
+    for k in range(-2, 13):
+        centre = SAMPLE + k * UI
+        value, slope = values.get(k, 0.0), slopes.get(k, 0.0)
+        knots_t += [centre - 5e-12, centre + 5e-12]
+        knots_v += [value - 5e-12 * slope, value + 5e-12 * slope]
+    knots_t.append(TIME[-1])
+    knots_v.append(0.0)
+    return np.interp(TIME, knots_t, knots_v)
+
+
+def estimate(pulse, compression=(1.0, 1.0), sample=SAMPLE):
+    eyes = link.window_openings(TIME, pulse, sample, UI, JITTER_PP, compression)
+    slope = link.slope_rms(TIME, pulse, sample, UI, compression)
+    return link.ber_estimate(eyes, slope, **BUDGET)
+
+
+def q_by_hand(eye, slope):
+    sigma = np.hypot(1.5e-3, 0.5e-12 * slope)
+    return 0.5 * math.erfc((eye / 2 - 6e-3) / sigma / math.sqrt(2))
+
+
+def test_ber_of_one_cursor_on_a_falling_edge():
+    # main cursor 50 mV, falling at 2.5 mV/ps, no other cursor: the window's worst instant is
+    # the late one, and the eye there is 2/3 of the main cursor
+    main, fall = 0.05, -2.5e9
+    pulse = piecewise_pulse({0: main}, {0: fall})
+    eyes = link.window_openings(TIME, pulse, SAMPLE, UI, JITTER_PP)
+    assert eyes == pytest.approx(np.full(3, 2 / 3 * (main + fall * JITTER_PP / 2)), rel=1e-9)
+    assert link.window_openings(TIME, pulse, SAMPLE, UI, 0.0) == pytest.approx(np.full(3, 2 / 3 * main), rel=1e-9)
+    assert link.slope_rms(TIME, pulse, SAMPLE, UI) == pytest.approx(math.sqrt(5 / 9) * 2.5e9, rel=1e-9)
+    expected = q_by_hand(2 / 3 * (main + fall * JITTER_PP / 2), math.sqrt(5 / 9) * 2.5e9)
+    assert 1e-8 < expected < 1e-5
+    assert estimate(pulse) == pytest.approx([expected] * 3, rel=1e-9)
+
+    # outer levels at 0.9: the outer eyes and the mean square level follow
+    rates = estimate(pulse, (0.9, 1.0))
+    slope = math.sqrt((0.81 + 1 / 9) / 2) * 2.5e9
+    assert rates.lower == pytest.approx(q_by_hand((0.9 - 1 / 3) * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
+    assert rates.middle == pytest.approx(q_by_hand(2 / 3 * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
+    assert rates.upper == rates.lower
+
+
+def test_worst_eye_follows_the_compression():
+    pulse = piecewise_pulse({0: 0.05}, {0: -2.5e9})
+    compressed = estimate(pulse, (0.8, 1.0))
+    assert compressed.lower > compressed.middle
+    assert compressed.worst == compressed.lower
+    expanded = estimate(pulse, (1.2, 1.0))
+    assert expanded.middle > expanded.lower
+    assert expanded.worst == expanded.middle
+
+
+def test_more_isi_never_lowers_the_ber():
+    # The main pulse is narrow, so the post-cursor of either sign starts from nothing. A wider
+    # one has a post-cursor of its own, which a small negative bump would cancel.
+    pulse = 0.05 * np.exp(-((TIME - SAMPLE) / 20e-12) ** 2)
+    for sign in (1, -1):
+        rates = []
+        for size in np.linspace(0.0, 0.006, 13):
+            bump = sign * size * np.exp(-((TIME - SAMPLE - UI) / 20e-12) ** 2)
+            rates.append(estimate(pulse + bump))
+        rates = np.array(rates)
+        assert np.all(np.diff(rates, axis=0) >= 0)
+        assert np.all(rates[-1] > 1e3 * rates[0])
+
+
+def test_sharper_pulse_with_the_same_eye_is_not_worse_for_its_slope_sum():
+    # slow: the main cursor sits on an edge of 2.5 mV/ps. fast: a flat top and four ringing
+    # post-cursors that cross zero at a third of that slope, with the main cursor raised so
+    # that the eye over the jitter window is the same
+    main, fall = 0.06, -2.5e9
+    slow = piecewise_pulse({0: main}, {0: fall})
+    ringing = {k: (-1) ** k * fall / 3 for k in range(1, 5)}
+    fast = piecewise_pulse({0: main - 1.5 * fall * JITTER_PP}, ringing)
+    slow_eyes = link.window_openings(TIME, slow, SAMPLE, UI, JITTER_PP)
+    fast_eyes = link.window_openings(TIME, fast, SAMPLE, UI, JITTER_PP)
+    assert fast_eyes == pytest.approx(slow_eyes, rel=1e-9)
+
+    derivative = np.gradient(fast, TIME), np.gradient(slow, TIME)
+    instants = SAMPLE + UI * np.arange(-2, 13)
+    assert np.sum(np.abs(np.interp(instants, TIME, derivative[0]))) > np.sum(np.abs(np.interp(instants, TIME, derivative[1])))
+    assert estimate(fast).worst < estimate(slow).worst
+
+
+def test_ber_refuses_missing_or_garbled_pulses():
+    pulse = piecewise_pulse({0: 0.05}, {0: -2.5e9})
+    garbled = pulse.copy()
+    garbled[1200] = np.nan
+    shuffled = TIME.copy()
+    shuffled[[1000, 1001]] = shuffled[[1001, 1000]]
+    for time, values in ((TIME, None), (TIME, pulse[:-1]), (TIME, garbled), (TIME[:3], pulse[:3]),
+                         (TIME[:2000], pulse[:2000]), (TIME[::-1], pulse), (shuffled, pulse)):
+        with pytest.raises(link.ModelError):
+            link.window_openings(time, values, SAMPLE, UI, JITTER_PP)
+        with pytest.raises(link.ModelError):
+            link.slope_rms(time, values, SAMPLE, UI)
+    with pytest.raises(link.ModelError):
+        link.window_openings(TIME, pulse, SAMPLE, UI, np.nan)
 
 
 def test_fitted_pulse_recovers_a_known_pulse():

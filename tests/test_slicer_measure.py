@@ -77,11 +77,17 @@ def test_range_is_the_smaller_reach_in_both_orders():
     assert sm.dac_range(0.002, 0.254, -0.263) == pytest.approx(0.252)
 
 
-def test_range_fails_when_a_sign_moves_the_wrong_way():
+def test_range_of_a_reversed_dac_is_positive_in_both_orders():
+    assert sm.dac_range(0.002, -0.250, 0.267) == pytest.approx(0.252)
+    assert sm.dac_range(0.002, -0.263, 0.254) == pytest.approx(0.252)
+
+
+def test_range_fails_when_both_ends_sit_on_one_side():
+    for top, bottom in ((0.26, 0.01), (0.01, 0.26), (-0.26, -0.01), (-0.01, -0.26), (0.26, 0.0)):
+        with pytest.raises(MeasureError):
+            sm.dac_range(0.0, top, bottom)
     with pytest.raises(MeasureError):
-        sm.dac_range(0.0, -0.26, 0.26)
-    with pytest.raises(MeasureError):
-        sm.dac_range(0.0, 0.26, 0.01)
+        sm.dac_range(0.0, math.nan, -0.26)
 
 
 # SEARCHES
@@ -244,6 +250,34 @@ def test_bottom_end_searched_again_when_the_dac_is_lopsided(monkeypatch, tmp_pat
     assert calls == ["code+63_coarse", "code+63", "code-63_mirror", "code-63_coarse", "code-63"]
     assert found[-63] == pytest.approx(-238.1e-3, abs=0.6e-3)
     assert sm.dac_range(found[0], found[63], found[-63]) == pytest.approx(238.1e-3, abs=0.6e-3)
+
+
+def test_reversed_dac_gives_a_negative_step_and_a_positive_range(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, lambda code: 0.4e-3 - 4.2e-3 * code + (1e-3 if code > 0 else 0.0))
+    found = sm.code_thresholds("", "", tmp_path, {}, 0.4e-3, [-8, 16])
+    assert calls == ["code+63_coarse", "code+63_coarse_reversed", "code+63", "code-63_mirror", "code-8", "code+16"]
+    assert found[63] == pytest.approx(-263.2e-3, abs=0.6e-3)
+    assert found[-63] == pytest.approx(265.0e-3, abs=0.6e-3)
+    assert found[16] == pytest.approx(-65.8e-3, abs=0.6e-3)
+    fitted = [code for code in sorted(found) if code != 0]
+    assert sm.step_fit(fitted, [found[code] for code in fitted]) == pytest.approx(-4.2e-3, abs=0.02e-3)
+    assert sm.dac_range(found[0], found[63], found[-63]) == pytest.approx(263.6e-3, abs=0.6e-3)
+
+
+def test_ends_on_one_side_of_code_0_fail(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, lambda code: 4.2e-3 * abs(code))
+    found = sm.code_thresholds("", "", tmp_path, {}, 0.0, [])
+    assert calls == ["code+63_coarse", "code+63", "code-63_mirror", "code-63_coarse", "code-63_coarse_reversed",
+                     "code-63"]
+    assert found[-63] == pytest.approx(found[63], abs=0.6e-3)
+    with pytest.raises(MeasureError):
+        sm.dac_range(found[0], found[63], found[-63])
+
+
+def test_an_end_code_that_hardly_moves_fails(monkeypatch, tmp_path):
+    fake_ramps(monkeypatch, lambda code: 0.3e-3 * code)
+    with pytest.raises(MeasureError, match="either side"):
+        sm.code_thresholds("", "", tmp_path, {}, 0.0, [])
 
 
 # WAVEFORMS

@@ -1,0 +1,36 @@
+# Link model BER estimate
+
+The model bench (model/bench.py, with the functions in model/link.py) fits the pulse response at the slicer inputs, picks the sampling instant and estimates a bit error rate for each of the three PAM4 eyes. The estimate combines a deterministic closure of each eye with a Gaussian random part, both drawn from a fixed budget of noise, jitter and offset.
+
+## Budget
+
+| Term | Value | Acts as |
+|---|---|---|
+| noise, input-referred | 1.5 mV rms | random |
+| random jitter | 0.5 ps rms | random, through the slope |
+| deterministic jitter | 5 ps peak to peak | deterministic, through the pulse |
+| residual offset | 6 mV | deterministic, on each edge |
+
+## Method
+
+The deterministic part is peak distortion. For each eye we take the main cursor times the gap between the eye's two levels and subtract twice the sum of the ISI cursors' magnitudes, each times the largest level. The outer levels carry the CTLE compression measured at the corner. The deterministic jitter is applied as a window of ±2.5 ps around the sampling instant: the cursors and the eye heights are recomputed at 41 instants across it, and each eye keeps its smallest height. The margin of an eye is half that height less the residual offset.
+
+The random part adds the noise and the random jitter in quadrature. The jitter becomes voltage through the slope of the slicer input at the sampling instant. That slope is the sum over k of a(n − k) p'(t_s + k UI), so over independent, equiprobable symbols its rms is the square root of E[a²] times the sum of p'(t_s + k UI)², with E[a²] taken over the four levels (±1 and ±1/3 of the outer level, the outer ones compressed). We use the rms because the random jitter is independent of the data. A worst-case sum of the slopes' magnitudes treats every cursor as aligned at once, and it lets a sharp pulse with the same eye read far worse than a smooth one.
+
+Each eye's rate is Q(margin / sigma) for a sample on either edge. Each edge is weighted by the share of the eye's two neighbouring symbols that sit on it, a half each, so an eye whose margin is zero or less reads 0.5. The worst of the three eyes is the row's figure.
+
+| Figure | Meaning |
+|---|---|
+| ber_lower_log10 | estimate for the eye between the two lower levels, log10 |
+| ber_middle_log10 | estimate for the middle eye, log10 |
+| ber_upper_log10 | estimate for the eye between the two upper levels, log10 |
+| ber_log10 | the worst of the three, log10 |
+
+## Limits of the estimate
+
+A rate from the model is an estimate, not a measurement. It holds only as far as the budget above and the fitted pulse do, and the lane run compares far too few symbols to confirm a low rate.
+
+- The rate is per symbol next to the eye. With Gray coding such an error flips one bit of two, so the rate per bit can be up to a factor of 2 lower. We keep that as margin.
+- The model is linear and compresses both outer levels alike, so the lower and upper eyes always read the same.
+- The offset is taken at its full size on both edges of every eye, which is pessimistic for a trimmed slicer.
+- The rms slope includes the main cursor's own slope. At a well-chosen sampling instant that term is small.
