@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import compare, lane, link, measure, slicer_measure, sources, spice
+from model import compare, lane, link, measure, slicer_measure, sources, spice, training
 from model.spice import ROOT
 
 GRID = 0.25e-12
@@ -100,51 +101,35 @@ def slicer(header, netlist, where):
     return slicer_measure.measure(header, netlist, where)
 
 
-def dac_code(threshold, offset, step):
-    return int(max(-63, min(63, round((threshold - offset) / step))))
-
-
 def build(front, clock_delay, slicer_figures, symbols):
     time, pulse = front["time"], front["pulse"]
     sample_time = link.main_cursor_time(time, pulse, lane.UI, JITTER_PP)
     h, pre = link.cursors(time, pulse, sample_time, lane.UI)
     compression = (front["compression"], 1.0)
-    isi = float(np.sum(np.abs(np.delete(h, pre))))
 
     # Peak distortion, outer eyes with the compressed outer level
-    h_main = h[pre]
-    outer_eye = (compression[0] - 1 / 3) * h_main - 2 * isi * compression[0]
-    middle_eye = 2 / 3 * h_main - 2 * isi * compression[0]
-    worst = [outer_eye, middle_eye, outer_eye]
+    worst = list(link.eye_openings(h, pre, compression))
 
     # Same PRBS as the lane, by superposition
     samples = link.sequence_samples(h, pre, symbols, compression)
     compared = slice(lane.PREAMBLE, len(symbols))
     prbs_eyes = measure.eye_heights(samples[compared], np.asarray(symbols)[compared])
 
-    # BER per eye edge from the worst-case eye
-    slope = float(np.sum(np.abs(np.gradient(pulse, time)[
-        np.clip(np.searchsorted(time, sample_time + lane.UI * np.arange(-pre, len(h) - pre)), 0, len(time) - 1)])))
-    ber = max(link.ber_estimate(eye, slope, NOISE_RMS, JITTER_RMS, JITTER_PP, RESIDUAL_OFFSET) for eye in worst)
+    # BER per eye over the jitter window
+    slope = link.slope_rms(time, pulse, sample_time, lane.UI, compression)
+    ber = link.ber_estimate(link.window_openings(time, pulse, sample_time, lane.UI, JITTER_PP, compression),
+                            slope, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET)
 
-    # Codes and clock phase
+    # Clock phase
     # The slicer decides aperture after its clock crossing, so the crossing goes that much ahead
     # of the best sampling instant.
-    step = slicer_figures["step_mv"] * 1e-3
-    offset = slicer_figures["offset_mv"] * 1e-3
     aperture = slicer_figures["aperture_ps"] * 1e-12
-    low, middle, high = link.thresholds(h_main, compression)
-    codes = lane.Codes()
-    for phase in ("i", "q"):
-        for level, value in (("low", low), ("mid", middle), ("high", high)):
-            codes.slicer[(phase, level)] = dac_code(value, offset, step)
     latency = sample_time - (STEP_DELAY + lane.UI / 2)
     clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - aperture - clock_delay) % lane.PERIOD
     return {
         "h": h, "pre": pre, "latency": latency, "worst": worst, "prbs_eyes": prbs_eyes, "ber": ber,
-        "codes": codes, "clock_delay": clock_delay_setting, "thresholds": (low, middle, high),
-        "largest_code": max(abs(c) for c in codes.slicer.values()), "aperture": aperture,
-        "pad_common_mode": front["pad_common_mode"], "h0": front["h0"],
+        "clock_delay": clock_delay_setting, "aperture": aperture,
+        "pad_common_mode": front["pad_common_mode"], "h0": front["h0"], "compression": front["compression"],
     }
 
 
@@ -164,10 +149,48 @@ def run_model(header, netlist, where):
     report("isi_sum_mv", float(np.sum(np.abs(np.delete(model["h"], model["pre"])))) * 1e3)
     report("eye_worst_mv", min(model["worst"]) * 1e3)
     report("eye_model_mv", min(model["prbs_eyes"]) * 1e3)
-    report("ber_log10", math.log10(max(model["ber"], 1e-300)))
-    report("largest_code", model["largest_code"])
+    for eye, rate in model["ber"]._asdict().items():
+        report(f"ber_{eye}_log10", math.log10(max(rate, 1e-300)))
+    report("ber_log10", math.log10(max(model["ber"].worst, 1e-300)))
     report("clock_delay_ps", model["clock_delay"] * 1e12)
+    summary = model_summary(model, slicer_figures)
+    (where / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    model["codes"] = train(summary, where)
     return model
+
+
+# TRAINING
+
+# A run that does not reach done goes on to this length, which is above the specification's
+# 20,000 word clocks, and prints it as the training time.
+TRAIN_LIMIT = 24000
+
+
+def train(summary, where):
+    """Codes that the training logic finds on this corner's model, with every slicer at the
+    corner's measured offset."""
+    result = training.train(summary, where / "logic", offsets=[summary["offset"]] * len(training.SLICERS),
+                            max_word_clocks=TRAIN_LIMIT)
+    (where / "training.json").write_text(json.dumps(result, indent=1) + "\n")
+    report("train_word_clocks", result["train_word_clocks"])
+    report("train_done", int(bool(result["done"])))
+    for flag in ("trim", "coarse", "lock", "centring"):
+        report(f"train_flag_{flag}", int(flag in result["flags"]))
+    codes = lane.Codes()
+    for name, value in zip(training.SLICERS, result["codes"]):
+        phase, level = name.split("_")
+        codes.slicer[(phase, level)] = int(value)
+        report(f"code_{name}", value)
+    report("largest_code", max(abs(value) for value in codes.slicer.values()))
+    return codes
+
+
+def model_summary(model, slicer_figures):
+    """The figures that the logic's model takes from this corner, as plain numbers."""
+    return {"cursors": [float(value) for value in model["h"]], "pre": int(model["pre"]),
+            "compression": [float(model["compression"]), 1.0], "h0": float(model["h0"]),
+            "step": slicer_figures["step_mv"] * 1e-3, "offset": slicer_figures["offset_mv"] * 1e-3}
 
 
 def run_lane(header, netlist, where, model, max_step=2e-12):

@@ -1,0 +1,261 @@
+import json
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import training
+from model.spice import ROOT
+
+CASES = ROOT / "tests" / "cases"
+TRAIN_LIMIT = 20000                 # word clocks, the specification's
+AFTER_DONE = 64
+RESET_WORD_CLOCKS = 2000
+FREEZE = {"coarse_word_clocks": 600, "shift": 10e-3, "hold": 2000}
+BEYOND_TRIM = 0.3                   # volts on i_high
+EYE_SCALE = 1.3
+EDGE_DOUBT = 2                      # codes either side of a DAC end code
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    return Path(path) if path else ROOT / "build" / "work" / "logic"
+
+
+def seeded_offsets(seed, spread=40e-3):
+    return np.random.default_rng(seed).uniform(-spread, spread, len(training.SLICERS)).tolist()
+
+
+# CHECKS
+
+def centring_flag(summary, offsets):
+    """Whether centring must flag an eye edge beyond the DAC: True, False, or None within
+    EDGE_DOUBT codes of the end code, where noise decides."""
+    furthest = max(max(-lower, upper) for lower, upper in training.edge_codes(summary, offsets))
+    if furthest > training.CODE_LIMIT + EDGE_DOUBT:
+        return True
+    if furthest < training.CODE_LIMIT - EDGE_DOUBT:
+        return False
+    return None
+
+
+def training_failures(result, summary, form):
+    """Reasons why a training run that should succeed did not, or why its result cannot be judged.
+
+    The centring flag is expected exactly where the model puts an eye edge beyond the DAC, and
+    each threshold is held to the part of its eye that the DAC reaches.
+    """
+    try:
+        reasons = []
+        offsets = result["offsets"]
+        if result["done"] != 1:
+            reasons.append(f"done low, stage {result['stage']}")
+        flags = result["flags"]
+        expected = centring_flag(summary, offsets)
+        if [flag for flag in flags if flag != "centring"]:
+            reasons.append(f"flags {','.join(flags)}")
+        elif expected is not None and ("centring" in flags) != expected:
+            reasons.append("centring flag " + ("missing, an eye edge lies beyond the DAC" if expected
+                                               else "raised, every eye edge lies inside the DAC"))
+        if result["locked"] != 1:
+            reasons.append("not locked")
+        if result["form"] != form:
+            reasons.append(f"form {result['form']} found, {form} fed")
+        if result["register_codes"] != result["codes"]:
+            reasons.append(f"code registers {result['register_codes']} differ from the ports {result['codes']}")
+        if result["errors"] is None or result["errors"] != 0:
+            reasons.append(f"{result['errors']} errors in {result['after_done']} word clocks after done")
+        if not 0 < result["train_word_clocks"] <= TRAIN_LIMIT:
+            reasons.append(f"training took {result['train_word_clocks']} word clocks")
+        eyes = training.reachable_eyes(summary, offsets)
+        if len(result["thresholds"]) != len(eyes):
+            reasons.append("thresholds missing")
+        for name, eye, value in zip(training.SLICERS, eyes, result["thresholds"]):
+            margin = training.eye_margin(eye, value)
+            if margin < training.EYE_MARGIN:
+                reasons.append(f"{name} threshold {value * 1e3:.1f} mV has {margin:.2f} of its eye "
+                               f"({eye[0] * 1e3:.1f} to {eye[1] * 1e3:.1f} mV)")
+        return reasons
+    except (KeyError, TypeError, ValueError) as error:
+        return [f"result garbled ({type(error).__name__}: {error})"]
+
+
+def stopped_failures(result, flag):
+    """Reasons why a run that should stop on one flag did not."""
+    try:
+        reasons = []
+        if result["flags"] != [flag]:
+            reasons.append(f"flags {result['flags']}, expected {flag}")
+        if result["done"] != 0:
+            reasons.append("done high")
+        if result["stage"] != "failed":
+            reasons.append(f"stage {result['stage']}")
+        return reasons
+    except (KeyError, TypeError) as error:
+        return [f"result garbled ({type(error).__name__}: {error})"]
+
+
+def freeze_failures(result):
+    frozen = result.get("freeze")
+    if not frozen:
+        return ["freeze never set (coarse not reached)"]
+    reasons = []
+    if frozen["moves"]:
+        reasons.append(f"codes moved {frozen['moves']} times while frozen")
+    if frozen["stage"] != 2 or frozen["stage_after"] != 2:
+        reasons.append(f"stage {frozen['stage']} to {frozen['stage_after']} while frozen")
+    return reasons
+
+
+def ctle_failures(result):
+    rows = result.get("rows") or []
+    if len(rows) != 9:
+        return [f"{len(rows)} rows, 9 expected"]
+    reasons = []
+    if rows[0]["control"] != 2 << 1 or rows[0]["port"] != 2:
+        reasons.append(f"reset value control {rows[0]['control']}, port {rows[0]['port']}")
+    for row in rows[1:]:
+        if row["control"] != row["written"] << 1 or row["port"] != row["written"]:
+            reasons.append(f"code {row['written']}: control {row['control']}, port {row['port']}")
+    return reasons
+
+
+def reset_failures(result, word_clocks):
+    reasons = []
+    if result["word_clocks"] < word_clocks or result["edges_checked"] < 4 * word_clocks:
+        reasons.append(f"{result['edges_checked']} edges over {result['word_clocks']} word clocks checked")
+    if result["unknown_count"]:
+        first = result["unknown"][0]
+        reasons.append(f"{result['unknown_count']} unknown output values, first {first['port']} = {first['value']} "
+                       f"at word clock {first['word_clock']}")
+    return reasons
+
+
+# CASES
+
+def case_summary(name):
+    return training.load_summary(CASES / f"logic_{name}.json")
+
+
+def run_training(name, work, summary, seed, form, **options):
+    offsets = seeded_offsets(seed)
+    result = training.train(summary, work, offsets, form, seed=seed, after_done=AFTER_DONE, name=name, **options)
+    return result, training_failures(result, summary, form)
+
+
+def typical(work):
+    return run_training("typical", work, case_summary("typical"), 11, 0)[1]
+
+
+def slow(work):
+    return run_training("slow", work, case_summary("slow"), 12, 1)[1]
+
+
+def form2(work):
+    return run_training("form2", work, case_summary("typical"), 13, 2)[1]
+
+
+def form3(work):
+    return run_training("form3", work, case_summary("typical"), 14, 3)[1]
+
+
+def trim_range(work):
+    offsets = seeded_offsets(15)
+    offsets[2] = BEYOND_TRIM
+    result = training.train(case_summary("typical"), work, offsets, 0, seed=15, name="trim_range")
+    reasons = stopped_failures(result, "trim")
+    if result["locked"]:
+        reasons.append("locked high")
+    return reasons
+
+
+def freeze(work):
+    result, reasons = run_training("freeze", work, case_summary("typical"), 16, 0, freeze=FREEZE)
+    return freeze_failures(result) + reasons
+
+
+def ctle_code(work):
+    parameters = training.link_parameters(case_summary("typical"), seeded_offsets(17), 0, 17)
+    return ctle_failures(training.simulate("ctle_register", parameters, work, "ctle_code"))
+
+
+def reset(work):
+    parameters = training.link_parameters(case_summary("typical"), seeded_offsets(18), 0, 18)
+    parameters["word_clocks"] = RESET_WORD_CLOCKS
+    return reset_failures(training.simulate("reset_outputs", parameters, work, "reset"), RESET_WORD_CLOCKS)
+
+
+def dac_range(work):
+    summary = training.scaled(case_summary("typical"), EYE_SCALE)
+    if not centring_flag(summary, seeded_offsets(19)):
+        return ["every eye edge of the scaled pulse lies inside the DAC"]
+    return run_training("dac_range", work, summary, 19, 0)[1]
+
+
+@dataclass
+class Case:
+    name: str
+    checks: str
+    run: object
+
+
+CASE_LIST = [
+    Case("typical", "typical pulse, form 0: done, thresholds inside their eyes, no errors", typical),
+    Case("slow", "slow pulse, form 1: as typical", slow),
+    Case("form2", "typical pulse, form 2: as typical, form found", form2),
+    Case("form3", "typical pulse, form 3: as typical, form found", form3),
+    Case("trim_range", "i_high offset 300 mV: trim flag, done and locked low", trim_range),
+    Case("freeze", "freeze in coarse, offsets moved by 10 mV: no code moves, then trains", freeze),
+    Case("ctle_code", "each CTLE code through CONTROL to the port", ctle_code),
+    Case("reset", "no unknown output bit at any clock edge for 2000 word clocks", reset),
+    Case("dac_range", "pulse scaled by 1.3: centring flag, done, thresholds inside the DAC's reach", dac_range),
+]
+
+
+# BENCH
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def summary_lines(failures, cases):
+    return [f"failures = {failures}", f"cases = {cases}"]
+
+
+def main(argv):
+    names = [case.name for case in CASE_LIST]
+    unknown = sorted(set(argv) - set(names))
+    if unknown:
+        print(f"usage: python3 -m model.logic_bench [case ...], no case {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    work = folder()
+    work.mkdir(parents=True, exist_ok=True)
+    failures = crashes = 0
+    record = {}
+    for case in CASE_LIST:
+        if argv and case.name not in argv:
+            continue
+        start, wall = cpu_seconds(), time.monotonic()
+        try:
+            reasons = case.run(work / "sim")
+        except (training.SimulationError, training.SummaryError, OSError) as error:
+            reasons = [f"could not run: {error}"]
+            crashes += 1
+        failures += bool(reasons)
+        print(f"case {case.name}: " + ("FAIL " + "; ".join(reasons) if reasons else "pass"), flush=True)
+        record[case.name] = {"reasons": reasons, "cpu_seconds": round(cpu_seconds() - start, 1),
+                             "wall_seconds": round(time.monotonic() - wall, 1)}
+    (work / "bench.json").write_text(json.dumps(record, indent=1) + "\n")
+    for line in summary_lines(failures, len(record)):
+        print(line)
+    return 1 if crashes else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

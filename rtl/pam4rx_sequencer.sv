@@ -1,0 +1,515 @@
+// Threshold training sequencer: trim, coarse search, PRBS lock and centring of the six slicers.
+`default_nettype none
+
+module pam4rx_sequencer #(
+    parameter int WINDOW           = 16,    // word clocks counted per step
+    parameter int SETTLE           = 8,     // word clocks after a code change
+    parameter int TRY_WORDS        = 16,    // words per form without lock
+    parameter int TRIM_TIMEOUT     = 3000,
+    parameter int COARSE_TIMEOUT   = 5000,
+    parameter int LOCK_TIMEOUT     = 600,
+    parameter int CENTRING_TIMEOUT = 5000,
+    parameter int COUNT_DELAY      = 6,     // logic delay from a code to its first counted word
+    parameter int ERROR_DELAY      = 8      // the same for counted errors
+) (
+    input  wire logic             clk,
+    input  wire logic             reset,
+    input  wire logic             freeze,
+    input  wire logic [63:0]      i_msb,
+    input  wire logic [63:0]      i_lsb,
+    input  wire logic [63:0]      q_msb,
+    input  wire logic [63:0]      q_lsb,
+    input  wire logic [255:0]     error_bits,
+    input  wire logic             locked,
+    input  wire logic             code_write,
+    input  wire logic [2:0]       code_write_index,
+    input  wire logic [6:0]       code_write_value,
+    output logic                  hunt,
+    output logic      [1:0]       form,
+    output logic      [3:0]       stage,
+    output logic      [3:0]       flags,    // centring, lock, coarse, trim
+    output logic      [5:0][6:0]  codes     // two's complement, in slicer order
+);
+
+    // STAGES AND STEPS
+    localparam logic [3:0] START = 4'd0, TRIM = 4'd1, COARSE = 4'd2, LOCK = 4'd3, CENTRING = 4'd4,
+                           DONE = 4'd5, FAILED = 4'd6;
+    localparam logic [2:0] PLAN = 3'd0, APPLY = 3'd1, SETTLING = 3'd2, COUNTING = 3'd3, DECIDE = 3'd4;
+    localparam logic [1:0] LOW = 2'd0, MID = 2'd1, HIGH = 2'd2;
+
+    localparam int TRIM_FLAG = 0, COARSE_FLAG = 1, LOCK_FLAG = 2, CENTRING_FLAG = 3;
+
+    // COUNT LIMITS
+    localparam int SYMBOLS     = 64 * WINDOW;
+    localparam int SUM_BITS    = $clog2(SYMBOLS + 1);
+    localparam int HALF        = SYMBOLS / 2;
+    localparam int MID_TOP     = 52 * SYMBOLS / 100;
+    localparam int MID_BOTTOM  = (48 * SYMBOLS + 99) / 100;
+    localparam int HIGH_TOP    = 27 * SYMBOLS / 100;
+    localparam int HIGH_BOTTOM = (23 * SYMBOLS + 99) / 100;
+    localparam int LOW_TOP     = 77 * SYMBOLS / 100;
+    localparam int LOW_BOTTOM  = (73 * SYMBOLS + 99) / 100;
+
+    // COUNTER WIDTHS
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    localparam int STEP_BITS  = $clog2(larger(SETTLE + larger(COUNT_DELAY, ERROR_DELAY), larger(WINDOW, TRY_WORDS)) + 1);
+    localparam int TIMER_BITS = $clog2(larger(larger(TRIM_TIMEOUT, COARSE_TIMEOUT), larger(LOCK_TIMEOUT, CENTRING_TIMEOUT)) + 1);
+
+    // STATE
+    logic [2:0]            step;
+    logic [2:0]            position;        // place in the stage order, or the form in lock
+    logic [2:0]            slicer;
+    logic [1:0]            part;
+    logic [STEP_BITS-1:0]  step_count;
+    logic [SUM_BITS-1:0]   sum;
+    logic [6:0]            probe;
+    logic signed [7:0]     low_code;        // bisection bounds, -64 and +64 stand outside the range
+    logic signed [7:0]     high_code;
+    logic [SUM_BITS-1:0]   low_count;
+    logic [SUM_BITS-1:0]   high_count;
+    logic signed [7:0]     first_code;
+    logic signed [7:0]     upper_code;
+    logic [6:0]            centre;
+    logic [5:0][6:0]       trim_codes;
+    logic [TIMER_BITS-1:0] timer;
+    logic [3:0]            timer_stage;
+
+    // SLICER UNDER SEARCH
+    // Slicers are numbered i_low, i_mid, i_high, q_low, q_mid, q_high. The slicer is kept in a
+    // register beside position, to keep the order decode out of the decision paths.
+    function automatic logic [2:0] search_order(input logic trim_order, input logic [2:0] place);
+        case (place)
+            3'd0:    return 3'd1;
+            3'd1:    return 3'd4;
+            3'd2:    return trim_order ? 3'd0 : 3'd2;
+            3'd3:    return trim_order ? 3'd2 : 3'd5;
+            3'd4:    return trim_order ? 3'd3 : 3'd0;
+            default: return trim_order ? 3'd5 : 3'd3;
+        endcase
+    endfunction
+
+    wire       phase_q = slicer >= 3'd3;
+    wire [1:0] role    = phase_q ? 2'(slicer - 3'd3) : 2'(slicer);
+
+    // COUNT SELECT
+    // The kind of count is registered to keep the stage decode out of the popcount path. It
+    // changes with the slicer, many clocks ahead of the window.
+    localparam logic [2:0] COUNT_NONE = 3'd0, COUNT_MSB = 3'd1, COUNT_LSB = 3'd2, COUNT_LSB_ZEROS = 3'd3,
+                           COUNT_HIGH = 3'd4, COUNT_LOW = 3'd5, COUNT_MSB_ERRORS = 3'd6, COUNT_LSB_ERRORS = 3'd7;
+
+    logic [2:0] kind;
+
+    always_comb
+        case (stage)
+            TRIM:
+                case (role)
+                    MID:     kind = COUNT_MSB;
+                    LOW:     kind = COUNT_LSB;          // high slicer parked at +63
+                    default: kind = COUNT_LSB_ZEROS;    // low slicer parked at -63
+                endcase
+            COARSE:
+                case (role)
+                    MID:     kind = COUNT_MSB;
+                    LOW:     kind = COUNT_LOW;
+                    default: kind = COUNT_HIGH;
+                endcase
+            CENTRING:
+                kind = (role == MID) ? COUNT_MSB_ERRORS : COUNT_LSB_ERRORS;
+            default:
+                kind = COUNT_NONE;
+        endcase
+
+    logic [2:0] count_kind;
+    logic       count_q;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            count_kind <= COUNT_NONE;
+            count_q    <= 1'b0;
+        end else begin
+            count_kind <= kind;
+            count_q    <= phase_q;
+        end
+
+    wire [63:0] msb = count_q ? q_msb : i_msb;
+    wire [63:0] lsb = count_q ? q_lsb : i_lsb;
+
+    logic [63:0] error_msb;
+    logic [63:0] error_lsb;
+
+    always_comb
+        for (int k = 0; k < 64; k++) begin
+            error_msb[k] = count_q ? error_bits[4 * k]     : error_bits[4 * k + 2];
+            error_lsb[k] = count_q ? error_bits[4 * k + 1] : error_bits[4 * k + 3];
+        end
+
+    logic [63:0] selected;
+
+    always_comb
+        case (count_kind)
+            COUNT_MSB:        selected = msb;
+            COUNT_LSB:        selected = lsb;
+            COUNT_LSB_ZEROS:  selected = ~lsb;
+            COUNT_HIGH:       selected = msb & ~lsb;    // symbols at +3
+            COUNT_LOW:        selected = msb | lsb;     // every symbol not at -3
+            COUNT_MSB_ERRORS: selected = error_msb;
+            COUNT_LSB_ERRORS: selected = error_lsb;
+            default:          selected = '0;
+        endcase
+
+    // COUNT PIPELINE
+    // Adder tree, to keep the popcount shallow
+    function automatic logic [3:0] ones8(input logic [7:0] bits);
+        logic [1:0] pair [4];
+        logic [2:0] quad [2];
+        for (int k = 0; k < 4; k++)
+            pair[k] = 2'(bits[2 * k]) + 2'(bits[2 * k + 1]);
+        for (int k = 0; k < 2; k++)
+            quad[k] = 3'(pair[2 * k]) + 3'(pair[2 * k + 1]);
+        return 4'(quad[0]) + 4'(quad[1]);
+    endfunction
+
+    logic [63:0]     selected_word;
+    logic [7:0][3:0] group_count;
+    logic [6:0]      word_count;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            selected_word <= '0;
+            group_count   <= '0;
+            word_count    <= '0;
+        end else begin
+            selected_word <= selected;
+            for (int g = 0; g < 8; g++)
+                group_count[g] <= ones8(selected_word[8 * g +: 8]);
+            word_count <= 7'(group_count[0]) + 7'(group_count[1]) + 7'(group_count[2]) + 7'(group_count[3])
+                        + 7'(group_count[4]) + 7'(group_count[5]) + 7'(group_count[6]) + 7'(group_count[7]);
+        end
+
+    // STEP LENGTHS
+    wire [STEP_BITS-1:0] settle_length = (stage == LOCK || stage == CENTRING)
+                                       ? STEP_BITS'(SETTLE + ERROR_DELAY) : STEP_BITS'(SETTLE + COUNT_DELAY);
+    wire [STEP_BITS-1:0] window_length = (stage == LOCK) ? STEP_BITS'(TRY_WORDS) : STEP_BITS'(WINDOW);
+
+    wire final_settle = (stage == CENTRING) && (part == 2'd3);
+
+    // BISECTION
+    wire signed [8:0] span      = high_code - low_code;
+    wire signed [8:0] bound_sum = low_code + high_code;
+    wire [6:0]        midpoint  = bound_sum[7:1];
+
+    wire signed [7:0] last_code   = high_code - 8'sd1;
+    wire signed [8:0] coarse_sum  = first_code + last_code;
+    wire signed [7:0] lower_code  = (low_code == -8'sd64) ? -8'sd63 : low_code;
+    wire signed [8:0] centred_sum = lower_code + upper_code;
+
+    // Keep the code whose count lies closer to half, the lower one on a tie.
+    wire [6:0] trimmed = (SUM_BITS'(HALF) - high_count < low_count - SUM_BITS'(HALF)) ? high_code[6:0] : low_code[6:0];
+
+    wire [2:0] partner = (role == LOW) ? slicer + 3'd2 : slicer - 3'd2;
+
+    logic coarse_below;
+
+    always_comb
+        case (role)
+            MID:     coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(MID_TOP))  : (sum < SUM_BITS'(MID_BOTTOM));
+            LOW:     coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(LOW_TOP))  : (sum < SUM_BITS'(LOW_BOTTOM));
+            default: coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
+        endcase
+
+    // TIME-OUTS
+    // The timer restarts one clock after a stage change, so it only counts once it follows
+    // the present stage.
+    logic timer_limit;
+
+    always_comb
+        case (stage)
+            TRIM:     timer_limit = timer >= TIMER_BITS'(TRIM_TIMEOUT);
+            COARSE:   timer_limit = timer >= TIMER_BITS'(COARSE_TIMEOUT);
+            LOCK:     timer_limit = timer >= TIMER_BITS'(LOCK_TIMEOUT);
+            CENTRING: timer_limit = timer >= TIMER_BITS'(CENTRING_TIMEOUT);
+            default:  timer_limit = 1'b0;
+        endcase
+
+    wire timed_out = timer_limit && (timer_stage == stage);
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            timer       <= '0;
+            timer_stage <= START;
+        end else if (!freeze) begin
+            if (stage != timer_stage) begin
+                timer       <= '0;
+                timer_stage <= stage;
+            end else if (stage != DONE && stage != FAILED && !timer_limit) begin
+                timer <= timer + 1'b1;
+            end
+        end
+
+    assign hunt = (stage == LOCK) && (step == COUNTING) && !freeze;
+
+    // SEQUENCE
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            stage      <= START;
+            flags      <= '0;
+            codes      <= '0;
+            form       <= '0;
+            step       <= PLAN;
+            position   <= '0;
+            slicer     <= '0;
+            part       <= '0;
+            step_count <= '0;
+            sum        <= '0;
+            probe      <= '0;
+            low_code   <= '0;
+            high_code  <= '0;
+            low_count  <= '0;
+            high_count <= '0;
+            first_code <= '0;
+            upper_code <= '0;
+            centre     <= '0;
+            trim_codes <= '0;
+        end else if (freeze) begin
+            // A stalled window restarts from its code, settling included.
+            if (step == SETTLING || step == COUNTING)
+                step <= APPLY;
+            if (code_write)
+                codes[code_write_index] <= code_write_value;
+        end else if (timed_out) begin
+            stage                <= FAILED;
+            flags[stage - 4'd1]  <= 1'b1;
+        end else begin
+            case (step)
+
+                // NEXT MEASUREMENT
+                PLAN:
+                    case (stage)
+                        START: begin
+                            stage    <= TRIM;
+                            position <= '0;
+                            slicer   <= search_order(1'b1, 3'd0);
+                            part     <= '0;
+                        end
+
+                        TRIM:
+                            if (part == 2'd0) begin
+                                probe <= -7'sd63;
+                                step  <= APPLY;
+                            end else if (part == 2'd1) begin
+                                probe <= 7'sd63;
+                                step  <= APPLY;
+                            end else if (span > 9'sd1) begin
+                                probe <= midpoint;
+                                step  <= APPLY;
+                            end else begin
+                                trim_codes[slicer] <= trimmed;
+                                codes[slicer]      <= trimmed;
+                                if (role != MID)
+                                    codes[partner] <= trim_codes[partner];
+                                part <= '0;
+                                if (position == 3'd5) begin
+                                    stage     <= COARSE;
+                                    position  <= '0;
+                                    slicer    <= search_order(1'b0, 3'd0);
+                                    low_code  <= -8'sd64;
+                                    high_code <= 8'sd64;
+                                end else begin
+                                    position <= position + 1'b1;
+                                    slicer   <= search_order(1'b1, position + 1'b1);
+                                end
+                            end
+
+                        // An outer level can lie beyond the DAC range, so a search that runs
+                        // to an end code takes that end code as its first or last code. Only an
+                        // empty band raises the coarse flag.
+                        COARSE:
+                            if (span > 9'sd1) begin
+                                probe <= midpoint;
+                                step  <= APPLY;
+                            end else if (part == 2'd0) begin
+                                if (high_code == 8'sd64) begin
+                                    stage              <= FAILED;
+                                    flags[COARSE_FLAG] <= 1'b1;
+                                end else begin
+                                    first_code <= high_code;
+                                    part       <= 2'd1;
+                                    low_code   <= -8'sd64;
+                                    high_code  <= 8'sd64;
+                                end
+                            end else if (last_code < first_code) begin
+                                stage              <= FAILED;
+                                flags[COARSE_FLAG] <= 1'b1;
+                            end else begin
+                                codes[slicer] <= coarse_sum[7:1];
+                                part          <= '0;
+                                low_code      <= -8'sd64;
+                                high_code     <= 8'sd64;
+                                if (position == 3'd5) begin
+                                    stage    <= LOCK;
+                                    position <= '0;
+                                end else begin
+                                    position <= position + 1'b1;
+                                    slicer   <= search_order(1'b0, position + 1'b1);
+                                end
+                            end
+
+                        LOCK:
+                            step <= APPLY;
+
+                        CENTRING:
+                            if (part == 2'd0) begin
+                                centre    <= codes[slicer];
+                                low_code  <= $signed(codes[slicer]);
+                                high_code <= 8'sd64;
+                                part      <= 2'd1;
+                            end else if (span > 9'sd1) begin
+                                probe <= midpoint;
+                                step  <= APPLY;
+                            end else if (part == 2'd1) begin
+                                // An end code with no error stands in for the edge. The flag
+                                // is a warning and training goes on to done.
+                                upper_code <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+                                if (high_code == 8'sd64)
+                                    flags[CENTRING_FLAG] <= 1'b1;
+                                low_code  <= -8'sd64;
+                                high_code <= $signed(centre);
+                                part      <= 2'd2;
+                            end else begin
+                                codes[slicer] <= centred_sum[7:1];
+                                if (low_code == -8'sd64)
+                                    flags[CENTRING_FLAG] <= 1'b1;
+                                if (position == 3'd5) begin
+                                    part <= 2'd3;
+                                    step <= APPLY;
+                                end else begin
+                                    part     <= '0;
+                                    position <= position + 1'b1;
+                                    slicer   <= search_order(1'b0, position + 1'b1);
+                                end
+                            end
+
+                        default: ;
+                    endcase
+
+                // SET CODES
+                APPLY: begin
+                    if (stage == LOCK) begin
+                        form <= position[1:0];
+                    end else if (!final_settle) begin
+                        codes[slicer] <= probe;
+                        if (stage == TRIM && role == LOW)
+                            codes[partner] <= 7'sd63;
+                        if (stage == TRIM && role == HIGH)
+                            codes[partner] <= -7'sd63;
+                    end
+                    step_count <= '0;
+                    sum        <= '0;
+                    step       <= SETTLING;
+                end
+
+                // WAIT FOR NEW WORDS
+                // The final codes of centring settle before done, so no error of the last
+                // search reaches the error counter after done.
+                SETTLING:
+                    if (step_count == settle_length - 1'b1) begin
+                        step_count <= '0;
+                        if (final_settle) begin
+                            stage <= DONE;
+                            step  <= PLAN;
+                        end else begin
+                            step <= COUNTING;
+                        end
+                    end else begin
+                        step_count <= step_count + 1'b1;
+                    end
+
+                // WINDOW
+                COUNTING: begin
+                    sum <= sum + SUM_BITS'(word_count);
+                    if (step_count == window_length - 1'b1 || (stage == LOCK && locked))
+                        step <= DECIDE;
+                    else
+                        step_count <= step_count + 1'b1;
+                end
+
+                // RESULT
+                DECIDE: begin
+                    step <= PLAN;
+                    case (stage)
+                        TRIM:
+                            if (part == 2'd0) begin
+                                if (sum > SUM_BITS'(HALF)) begin
+                                    low_count <= sum;
+                                    part      <= 2'd1;
+                                end else begin
+                                    stage            <= FAILED;
+                                    flags[TRIM_FLAG] <= 1'b1;
+                                end
+                            end else if (part == 2'd1) begin
+                                if (sum < SUM_BITS'(HALF)) begin
+                                    high_count <= sum;
+                                    low_code   <= -8'sd63;
+                                    high_code  <= 8'sd63;
+                                    part       <= 2'd2;
+                                end else begin
+                                    stage            <= FAILED;
+                                    flags[TRIM_FLAG] <= 1'b1;
+                                end
+                            end else if (sum > SUM_BITS'(HALF)) begin
+                                low_code  <= $signed(probe);
+                                low_count <= sum;
+                            end else begin
+                                high_code  <= $signed(probe);
+                                high_count <= sum;
+                            end
+
+                        COARSE:
+                            if (coarse_below)
+                                high_code <= $signed(probe);
+                            else
+                                low_code <= $signed(probe);
+
+                        LOCK:
+                            if (locked) begin
+                                stage    <= CENTRING;
+                                position <= '0;
+                                slicer   <= search_order(1'b0, 3'd0);
+                                part     <= '0;
+                            end else if (position == 3'd3) begin
+                                stage            <= FAILED;
+                                flags[LOCK_FLAG] <= 1'b1;
+                            end else begin
+                                position <= position + 1'b1;
+                            end
+
+                        CENTRING:
+                            if (part == 2'd1) begin
+                                // upper edge, lowest code with errors
+                                if (sum != '0)
+                                    high_code <= $signed(probe);
+                                else
+                                    low_code <= $signed(probe);
+                            end else begin
+                                // lower edge, highest code with errors
+                                if (sum != '0)
+                                    low_code <= $signed(probe);
+                                else
+                                    high_code <= $signed(probe);
+                            end
+
+                        default: ;
+                    endcase
+                end
+
+                default:
+                    step <= PLAN;
+            endcase
+        end
+
+endmodule
+
+`default_nettype wire

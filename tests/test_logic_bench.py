@@ -1,0 +1,169 @@
+import re
+
+import pytest
+
+from model import logic_bench, training
+from model.spice import ROOT
+
+WORK = ROOT / "build" / "work" / "logic" / "tests"
+NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range"}
+
+
+def summary():
+    return {"cursors": [0.02, 0.25, 0.03], "pre": 1, "compression": [0.95, 1.0], "h0": 0.25, "step": 4.2e-3,
+            "offset": 0.0}
+
+
+def good_result():
+    eyes = training.slicer_eyes(summary())
+    return {"done": 1, "flags": [], "locked": 1, "form": 2, "stage": "done", "codes": [-40, 0, 40, -40, 1, 40],
+            "register_codes": [-40, 0, 40, -40, 1, 40], "errors": 0, "after_done": 64, "train_word_clocks": 5500,
+            "thresholds": [(lower + upper) / 2 for lower, upper in eyes], "offsets": [0.0] * 6}
+
+
+# CASE LIST AND OUTPUT
+
+def test_case_list_holds_every_case():
+    names = [case.name for case in logic_bench.CASE_LIST]
+    assert len(names) >= 9 and len(set(names)) == len(names)
+    assert NAMES <= set(names)
+
+
+def test_summary_lines_are_name_equals_number():
+    lines = logic_bench.summary_lines(2, 9)
+    assert lines == ["failures = 2", "cases = 9"]
+    assert all(re.fullmatch(r"[a-z_]+ = \d+", line) for line in lines)
+
+
+def fake_cases(monkeypatch, tmp_path, outcomes):
+    def run(outcome):
+        def case(work):
+            if isinstance(outcome, Exception):
+                raise outcome
+            return outcome
+        return case
+    cases = [logic_bench.Case(name, "", run(outcome)) for name, outcome in outcomes]
+    monkeypatch.setattr(logic_bench, "CASE_LIST", cases)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_bench_prints_each_case_and_exits_zero_on_failures(monkeypatch, tmp_path, capsys):
+    fake_cases(monkeypatch, tmp_path, [("good", []), ("bad", ["done low"])])
+    assert logic_bench.main([]) == 0
+    assert capsys.readouterr().out.splitlines() == ["case good: pass", "case bad: FAIL done low",
+                                                    "failures = 1", "cases = 2"]
+
+
+def test_bench_that_cannot_run_exits_non_zero(monkeypatch, tmp_path, capsys):
+    fake_cases(monkeypatch, tmp_path, [("good", []), ("broken", training.SimulationError("vvp is not on PATH"))])
+    assert logic_bench.main([]) != 0
+    output = capsys.readouterr().out
+    assert "case broken: FAIL could not run: vvp is not on PATH" in output
+    assert "failures = 1" in output
+    assert logic_bench.main(["nocase"]) != 0
+
+
+# CHECKS
+
+def test_good_training_passes_and_each_fault_fails():
+    assert logic_bench.training_failures(good_result(), summary(), 2) == []
+    faults = [{"done": 0}, {"flags": ["lock"]}, {"locked": 0}, {"form": 0}, {"errors": 1}, {"errors": None},
+              {"train_word_clocks": 24000}, {"register_codes": [-40, 0, 40, -40, 0, 40]}]
+    for fault in faults:
+        assert logic_bench.training_failures({**good_result(), **fault}, summary(), 2), fault
+
+
+def test_threshold_near_an_eye_edge_fails():
+    result = good_result()
+    lower, upper = training.slicer_eyes(summary())[2]
+    for value in (lower + 0.2 * (upper - lower), upper - 0.2 * (upper - lower)):
+        result["thresholds"][2] = value
+        assert any("i_high" in reason for reason in logic_bench.training_failures(result, summary(), 2))
+    result["thresholds"][2] = lower + 0.3 * (upper - lower)
+    assert logic_bench.training_failures(result, summary(), 2) == []
+
+
+def test_centring_flag_expected_where_an_edge_passes_the_dac():
+    large = {**summary(), "cursors": [0.02, 0.36, 0.03]}
+    offsets = [0.0] * 6
+    assert logic_bench.centring_flag(summary(), offsets) is False
+    assert logic_bench.centring_flag(large, offsets) is True
+    assert logic_bench.centring_flag(large, [-0.05, 0.0, 0.05] * 2) is False
+    result = {**good_result(), "thresholds": [(lower + upper) / 2 for lower, upper
+                                              in training.reachable_eyes(large, offsets)]}
+    assert any("centring" in reason for reason in logic_bench.training_failures(result, large, 2))
+    assert logic_bench.training_failures({**result, "flags": ["centring"]}, large, 2) == []
+    assert logic_bench.training_failures({**good_result(), "flags": ["centring"]}, summary(), 2)
+
+
+def test_garbled_result_fails():
+    result = good_result()
+    del result["thresholds"]
+    assert "garbled" in logic_bench.training_failures(result, summary(), 2)[0]
+    assert logic_bench.training_failures({**good_result(), "thresholds": [0.0]}, summary(), 2)
+    assert "garbled" in logic_bench.stopped_failures({}, "trim")[0]
+
+
+def test_stop_on_the_expected_flag_only():
+    stopped = {"flags": ["trim"], "done": 0, "stage": "failed"}
+    assert logic_bench.stopped_failures(stopped, "trim") == []
+    assert logic_bench.stopped_failures(stopped, "centring")
+    assert logic_bench.stopped_failures({**stopped, "flags": ["centring"]}, "trim")
+    assert logic_bench.stopped_failures({**stopped, "done": 1}, "trim")
+
+
+def test_freeze_ctle_and_reset_checks():
+    held = {"moves": 0, "stage": 2, "stage_after": 2}
+    assert logic_bench.freeze_failures({"freeze": held}) == []
+    assert logic_bench.freeze_failures({"freeze": {**held, "moves": 1}})
+    assert logic_bench.freeze_failures({"freeze": None})
+
+    rows = [{"written": None, "control": 4, "port": 2}] + [
+        {"written": code, "control": code << 1, "port": code} for code in range(8)]
+    assert logic_bench.ctle_failures({"rows": rows}) == []
+    rows[3], rows[4] = {**rows[3], "port": 3}, {**rows[4], "port": 2}
+    assert len(logic_bench.ctle_failures({"rows": rows})) == 2
+    assert logic_bench.ctle_failures({"rows": rows[:8]})
+
+    clean = {"word_clocks": 2000, "edges_checked": 8001, "unknown_count": 0, "unknown": []}
+    assert logic_bench.reset_failures(clean, 2000) == []
+    assert logic_bench.reset_failures({**clean, "edges_checked": 100}, 2000)
+    unknown = {**clean, "unknown_count": 1, "unknown": [{"port": "locked", "value": "z", "word_clock": 1}]}
+    assert "locked" in logic_bench.reset_failures(unknown, 2000)[0]
+
+
+# SIMULATION
+
+def reset_parameters(word_clocks):
+    parameters = training.link_parameters(summary(), None, 0, 1)
+    parameters["word_clocks"] = word_clocks
+    return parameters
+
+
+def test_reset_case_fails_on_an_undriven_output():
+    rtl = [ROOT / "tests" / "cases" / "logic_unknown_output.sv"]
+    result = training.simulate("reset_outputs", reset_parameters(50), WORK / "unknown_output", "reset", rtl)
+    reasons = logic_bench.reset_failures(result, 50)
+    assert reasons and "locked" in reasons[0]
+    assert result["unknown_count"] == result["edges_checked"]
+
+
+def test_undriven_output_in_training_raises():
+    rtl = [ROOT / "tests" / "cases" / "logic_unknown_output.sv"]
+    with pytest.raises(training.SimulationError, match="locked is [zZ]"):
+        training.train(summary(), WORK / "unknown_output", max_word_clocks=40, name="train", rtl=rtl)
+
+
+def test_missing_simulator_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(training.SimulationError, match="iverilog"):
+        training.build(tmp_path / "sim")
+
+
+def test_unfinished_training_reports_its_simulated_length(monkeypatch):
+    monkeypatch.setattr(training, "simulate", lambda *arguments: {"done": 0, "train_word_clocks": 900})
+    assert training.train(summary(), WORK, max_word_clocks=24000)["train_word_clocks"] == 24000
+
+
+def test_reset_case_on_the_rtl():
+    assert logic_bench.reset(WORK / "rtl") == []

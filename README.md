@@ -38,7 +38,7 @@ The table of every row, as a signoff run prints it, is in its report (build/sign
 
 The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. A short run proves no low error rate. A rate from the model is an estimate with the noise and jitter that it assumes (1.5 mV rms, 0.5 ps rms and 5 ps peak to peak, 6 mV of offset), and its jitter term is still a first cut that moves more between corners than the eyes do.
 
-Until the training logic exists, the codes in the lane come from the model: the thresholds from the pulse response at the slicer inputs, fitted to a PRBS run of the front end, the trims from the measured slicer offset, and the clock phase from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2.
+The lane runs on the codes that the training logic (rtl/, doc/logic.md) finds when the model stage trains it in Icarus on the same corner's link model. The clock phase comes from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2.
 
 Not simulated: ESD events, noise in transient (ngspice's devices are silent there), and clock recovery (there is no CDR in this release).
 

@@ -13,7 +13,7 @@ The rails of every deck come through the package network of benches/package.sp (
 
 ## Codes and clock phase
 
-There is no training logic yet, so the lane takes its codes from the model. The thresholds sit midway between the levels of the measured pulse response (with the outer level compressed as measured), less the measured slicer offset, in steps of the measured DAC step. The CTLE code is 2. The clock phase puts the slicer's own sampling instant (its clock crossing plus the measured aperture) on the best sampling instant of the even symbols, from the pulse response's latency and the measured clock path delay, as a CDR would.
+The lane runs on the codes that the training logic finds. After the block runs, the model stage trains the RTL of rtl/ in Icarus on that corner's link model (doc/logic.md): the cursors of the measured pulse response, the measured CTLE compression, the measured DAC step and every slicer at the measured slicer offset, with the model's noise and the deserialiser's latency. The six codes that the logic holds when it reaches done go into the lane's settings.sp, and the model bench prints them with the training time (train_word_clocks). The CTLE code is 2, the reset value of its register. The clock phase puts the slicer's own sampling instant (its clock crossing plus the measured aperture) on the best sampling instant of the even symbols, from the pulse response's latency and the measured clock path delay, as a CDR would.
 
 ## Lane run
 

@@ -1,0 +1,216 @@
+# Training logic
+
+The training logic sets the thresholds of the six slicers from the received words alone. It runs on clk125 with 256-bit words of 128 symbols. It first trims each slicer's offset with the front end's inputs shorted, then finds a coarse threshold from the share of symbols above each slicer, locks a PRBS-7 checker on the decoded stream and finally centres each threshold between its two error edges. The RTL is synthesisable SystemVerilog, one module a file:
+
+| File | Module | Contents |
+|---|---|---|
+| rtl/pam4rx_logic.sv | pam4rx_logic | top, output registers, sign-and-magnitude conversion |
+| rtl/pam4rx_gearbox.sv | pam4rx_gearbox | 128-bit words at 250 MHz to 256-bit words at 125 MHz |
+| rtl/pam4rx_word_decoder.sv | pam4rx_word_decoder | word map and form decode |
+| rtl/pam4rx_prbs_checker.sv | pam4rx_prbs_checker | PRBS-7 lock, reference and error count |
+| rtl/pam4rx_sequencer.sv | pam4rx_sequencer | training stages and their counts |
+| rtl/pam4rx_registers.sv | pam4rx_registers | register port |
+
+Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 8574 generic cells with no latch.
+
+## Clocks and gearbox
+
+The sixteen deser8 outputs make up rx_word, 128 bits at 250 MHz. The deserialisers load on the rising edge of clk250, so the gearbox samples rx_word on the falling edge, half a period later, where their outputs have settled. clk125 rises with every other rising edge of clk250.
+
+The gearbox keeps the last two words in a two-word shift register on the falling edge of clk250, and each clk125 rising edge takes both as one 256-bit word. The older word holds symbols 0 to 63 (bits 127:0) and the newer one symbols 64 to 127. The two words are always consecutive and in time order, whichever clk250 edge reset is released on, so the pairing needs no reset alignment. Both words reach the clk125 register in half a clk250 period.
+
+Reset reaches the falling-edge flops through two synchroniser stages on the same edge, which gives their recovery path a whole clk250 period instead of the half period left after a release next to a clk125 edge. Everything after the gearbox runs on clk125.
+
+## Word decode
+
+The decoder turns the raw 256-bit word into the decoded bit stream of one word-map form. The map itself is in doc/word_map.md. Bit rx_word[8s + m] is word bit w_m of stream s, with the streams numbered in the order of its "2 GHz streams" table. Raw symbol t of a 256-bit word therefore sits at bit m = (t mod 64) / 8 of stream 4 slot + 2 phase + bit, where the offset t mod 8 gives the slot (offset / 2) and the phase (odd offsets are I), and bit is 0 for the MSB and 1 for the LSB.
+
+The I and Q stream sets are timed by their own 4 GHz phases and 2 GHz dividers, so the Q set can sit 0, 4, 8 or 12 symbols later than the I set at the deserialiser. Form f (0 to 3) stands for a Q set 4f symbols late:
+
+- I symbols (odd t) are taken as they are in every form.
+- Q symbol t (even t) is taken from raw position t - 4f. Where that is negative it comes from raw position t - 4f + 128 of the previous word, so the decoder keeps the last six Q symbols (raw 116 to 126) of each word.
+
+In the decoded vector, bit 2t is the MSB and bit 2t + 1 the LSB of symbol t, and a higher index is later in time. Form 0 is the map of the lane as written. The Gray code is MSB, LSB = 00 for -3, 01 for -1, 11 for +1 and 10 for +3, with the MSB from the mid slicer and the LSB the XOR of the low and high slicers.
+
+The sequencer's counts do not depend on the form, because the MSB and LSB of a symbol move together. They use the raw symbols of each phase, 64 MSB and 64 LSB bits per phase and word.
+
+## PRBS-7 checker
+
+The checker works on the decoded stream with x^7 + x^6 + 1 (b[k] = b[k-7] XOR b[k-6], as model/sources.py generates it). It has two modes:
+
+- Hunting. Every bit is checked against the bits 7 and 6 before it, across the word boundary. A word is clean when no bit fails and it holds at least one 1, because the all-zero stream passes the recurrence. LOCK_WORDS = 4 consecutive clean words, while the sequencer asks for lock, raise `locked` and load the reference from the last seven bits of the fourth word.
+- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
+
+The errors of each word are counted in three registered stages (sixteen groups of 16 bits, four sums of four groups, one total), and the register block adds them to ERRORS.
+
+## Sequencer
+
+Every search is made of steps. A step sets the codes, waits, and then sums one count over WINDOW = 16 word clocks, which is 1024 symbols of the phase. The wait is SETTLE = 8 word clocks plus the logic's own delay from a code register to the counter, 6 clocks for counts and 8 for errors. A new code reaches the slicers one clock after it is set, the first 256-bit word sampled wholly with it is paired two clocks later, and the count pipeline adds three more (five for errors, through the decoder and checker registers). SETTLE is therefore left whole for the DAC and the deserialiser latency. With one clock to plan and one to decide, a count step takes 33 word clocks and an error step 35.
+
+| Code | Stage | What it does | Window | Time-out | Flag |
+|---|---|---|---|---|---|
+| 0 | start | leaves reset | | | |
+| 1 | trim | trim asserted, each slicer to the code where it reads half ones | 16 | 3000 | trim |
+| 2 | coarse | each slicer midway in its count band | 16 | 5000 | coarse |
+| 3 | lock | PRBS-7 lock on forms 0, 1, 2, 3 in turn | 16 words a form | 600 | lock |
+| 4 | centring | each slicer midway between its error edges | 16 | 5000 | centring |
+| 5 | done | training finished | | | |
+| 6 | failed | training stopped by a flag | | | |
+
+Windows and time-outs are in word clocks. Each stage has its own timer, which starts with the stage and holds while freeze is set. A stage past its time-out raises its own flag and stops training in stage 6. Slicers are numbered i_low, i_mid, i_high, q_low, q_mid, q_high (0 to 5). Only the slicer under search is counted, with one 64-bit popcount whose input is chosen by phase and kind:
+
+| Kind | Bit counted per symbol | Used in |
+|---|---|---|
+| MSB ones | MSB | trim and coarse of a mid slicer |
+| LSB ones | LSB | trim of a low slicer |
+| LSB zeros | NOT LSB | trim of a high slicer |
+| symbols at +3 | MSB AND NOT LSB | coarse of a high slicer |
+| symbols not at -3 | MSB OR LSB | coarse of a low slicer |
+| MSB errors | MSB error bit | centring of a mid slicer |
+| LSB errors | LSB error bit | centring of a low or high slicer |
+
+### Trim
+
+The order is i_mid, q_mid, i_low, i_high, q_low, q_high, with `trim` asserted for the whole stage. Because the LSB is an XOR, the other slicer of the XOR is parked at the far end of its range. A low slicer is searched with the high slicer of its phase at +63, so the LSB is the low slicer's output. A high slicer is searched with the low slicer at -63, so the LSB is its inverse. Parked slicers return to their trim code afterwards, or to 0 if not yet trimmed.
+
+- Both end codes are measured first. At -63 the slicer must read more than half ones (above 512) and at +63 fewer than half. If not, its offset is beyond the trim range, the trim flag rises and training stops.
+- A bisection then finds the adjacent pair (c, c + 1) with more than 512 ones at c and at most 512 at c + 1, in up to 7 steps. The code whose count is closer to 512 is kept, the lower one on a tie.
+
+The trim code is the slicer's offset code. A slicer not yet searched in coarse sits at it.
+
+### Coarse
+
+The order is i_mid, q_mid, i_high, q_high, i_low, q_low, with nothing parked. Gray PRBS-7 puts 31, 32, 32 and 32 of every 127 symbols on the four levels, so an exact quantile target would stop inside a level. Each slicer is therefore searched for the codes at which its count lies in a band around the quantile. The count a(c) falls with the code:
+
+| Slicer | Count | Band | Limits in a window |
+|---|---|---|---|
+| mid | MSB ones | 48 to 52% | 492 to 532 |
+| high | symbols at +3 | 23 to 27% | 236 to 276 |
+| low | symbols not at -3 | 73 to 77% | 748 to 788 |
+
+The limits are floor(top x 1024) and ceil(bottom x 1024). Two bisections of seven steps each run between bounds at -64 and +64, just outside the range:
+
+- first is the lowest code with a(c) at or below the band top,
+- last is the lowest code with a(c) below the band bottom, less one.
+
+The code is set to floor((first + last) / 2). An outer level can lie beyond the DAC range, so a bisection that runs to an end code without finding its code takes that end code (first = -63, or last = +63) with no flag. The coarse flag rises only when the band is empty, that is when no code reads at or below the top or when last < first, and training then stops.
+
+### Lock
+
+For each form f = 0, 1, 2, 3 in turn, the form is set and the sequencer waits 16 clocks before it asks the checker for lock for up to TRY_WORDS = 16 words. On lock the form is kept and centring starts. If no form locks, the lock flag rises and training stops.
+
+### Centring
+
+The order is as in coarse. From the slicer's coarse code c0, one bisection finds the upper edge, the lowest code in c0 to +63 with any error in a window, and a second one the lower edge, the highest code in -63 to c0 with any error. Only the errors of the slicer's own bits are counted (MSB errors of its phase for a mid slicer, LSB errors for low and high), so a neighbour near its own edge does not move the result. The code is set to floor((lower + upper) / 2) before the next slicer.
+
+If +63 (or -63) shows no error, that end code is taken as the edge and the centring flag rises. The flag is a warning that the threshold sits midway between an error edge and the DAC end, and training goes on to done. Only a centring time-out stops training, with the centring flag set and done low.
+
+After the last slicer the codes settle for 16 clocks before done, so no error from the last search reaches ERRORS.
+
+### Done and freeze
+
+In stage 5 `done` is high, ERRORS is cleared and counts from there, and TRAIN_CLOCKS stops.
+
+Freeze (CONTROL[0]) stalls the sequencer where it is. While it is set no code, state, counter or time-out of the sequencer moves, and the code registers can be written. ERRORS and TRAIN_CLOCKS keep counting and the checker's reference keeps running. A window stopped by freeze restarts with its full settling when freeze is cleared, and the code of the slicer under search is set again, so a code written during a search only holds until then. In lock the try of the present form starts again. After done, written codes stay.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk250 | in | 1 | word clock of the deserialisers |
+| clk125 | in | 1 | logic clock, rising edges aligned with clk250 rising edges |
+| reset | in | 1 | asynchronous, active high |
+| rx_word | in | 128 | deserialiser word |
+| reg_address | in | 4 | register address, synchronous to clk125 |
+| reg_write | in | 1 | write strobe |
+| reg_write_data | in | 16 | write data |
+| reg_read_data | out | 16 | the register at reg_address on the previous rising edge |
+| trim | out | 1 | front end in trim (inputs shorted) |
+| ctle_code | out | 3 | CTLE code from CONTROL |
+| code_i_low, code_i_mid, code_i_high, code_q_low, code_q_mid, code_q_high | out | 7 each | slicer codes in sign and magnitude |
+| done | out | 1 | training finished (stage 5) |
+| locked | out | 1 | PRBS-7 checker locked |
+
+Inside the logic and in the registers the codes are two's complement, -63 to +63. The conversion to sign and magnitude is placed in the top because the slicer DAC takes its code in that form. Bit 6 is high for a positive code (a threshold above the offset) and low for zero or a negative code, and bits 5:0 hold the magnitude. The code ports and trim come from registers on clk125.
+
+## Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CONTROL | rw | [0] freeze, [3:1] ctle code (reset value 2) |
+| 1 | STATUS | ro | [0] done, [1] trim flag, [2] coarse flag, [3] lock flag, [4] centring flag, [5] locked, [7:6] form, [11:8] stage |
+| 2 to 7 | CODE_I_LOW, CODE_I_MID, CODE_I_HIGH, CODE_Q_LOW, CODE_Q_MID, CODE_Q_HIGH | ro, writable while freeze is set | [6:0] code, two's complement, sign-extended on read |
+| 8 | ERRORS | ro | PRBS-7 bit errors since done rose, or since lock while not done, saturating at 65535 |
+| 9 | TRAIN_CLOCKS | ro | clk125 cycles from reset release to done, saturating at 65535 |
+
+Other addresses read 0, and writes to read-only registers are ignored. A code written as -64 is stored as -63, which is the end of the DAC range. TRAIN_CLOCKS counts while training runs and holds its value when training stops in stage 6.
+
+## Training time
+
+Counted from the algorithm, with the defaults above, 33 word clocks a count step and 35 an error step. The centring range holds for coarse codes between -45 and +45.
+
+| Stage | Steps | Word clocks |
+|---|---|---|
+| trim | 6 slicers of 2 end steps and 6 or 7 bisection steps | 1,590 to 1,788 |
+| coarse | 6 slicers of 14 steps | 2,784 |
+| lock | 1 try of 35 clocks for each form that fails, then lock in about 25 | 25 to 130 |
+| centring | 6 slicers of 10 to 13 steps, final settling | 2,135 to 2,765 |
+| sum | | 6,534 to 7,467 |
+
+This is about a third of the specification's limit of 20,000 word clocks. Each time-out is 1.7 to 1.8 times the longest length of its stage (trim 1,788, coarse 2,784, centring 2,765), and lock stays far below 600 even when all four forms fail (140).
+
+## Bench
+
+The logic bench closes the training loop around a model of the link. The RTL runs in Icarus under cocotb (model/logic_cocotb.py), and at every clk250 word the model turns the six codes and trim that the logic drives into the next rx_word. `python3 -m model.logic_bench` runs the cases below, prints one line per case and then `failures` and `cases`. It exits non-zero only when a case could not run (no simulator, a failed build or a crashed simulation).
+
+### Link model
+
+model/training.py builds the link from a corner summary of the model bench (the cursors, the CTLE compression, h0, and the slicer's DAC step and offset):
+
+- The transmitter sends Gray PRBS-7 from seed 0x7F. The noise-free slicer input is the superposition of the cursors (link.sequence_samples), which repeats every 127 symbols.
+- Every sample gets Gaussian noise of 1.5 mV rms from a seeded generator, shared by the three slicers of its phase. In trim the input is zero and only the noise remains.
+- A slicer reads 1 when its sample is above offset + code × step. The step is taken with its measured sign. Each slicer has its own offset. The corner runs give all six the corner's measured slicer offset, and the bench's cases draw them from a uniform ±40 mV spread with a fixed seed per case.
+- Symbol p of a word goes to the I slicers when p is odd and to the Q slicers when p is even. The words are packed by the map of doc/word_map.md in the form under test, with the Q symbols 4f later.
+- A word is decided by the codes and trim that the logic drove three clk250 words earlier (LATENCY_WORDS = 3).
+
+The eye of each slicer is taken from the noise-free samples. It runs from the largest sample of the level below to the smallest sample of the level above, over the symbols of its phase, and is then cut to the thresholds that the DAC reaches (offset ± 63 × |step|). A trained threshold must lie at least a quarter of that eye's height from each edge. At both corners h0 is about 300 mV, against 268 mV of DAC reach, so the far edge of every outer eye lies beyond the DAC. Centring then takes the end code as the edge and raises its flag as a warning, and training still ends in done. The bench therefore expects the centring flag exactly where the model puts an eye edge more than 2 codes beyond ±63, and no flag where every edge is more than 2 codes inside. Nearer the end code noise decides, and either is accepted.
+
+### Testbench
+
+clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is driven just after each clk250 rising edge, so it is stable at the falling edge where the gearbox captures it. Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A run stops at done, at stage 6 or after 24,000 word clocks. Without done the training time is given as the simulated length, which is above the specification's limit of 20,000 word clocks.
+
+### Cases
+
+The typical and slow summaries are tests/cases/logic_typical.json and logic_slow.json, copied from `python3 -m model.bench model` at each corner (schematic). A training case passes when done is high, no flag but the expected centring warning is set, the checker is locked on the form that was fed, the code registers agree with the ports, the training time is within 20,000 word clocks, and ERRORS reads 0 over the 64 word clocks after done.
+
+| Case | What it checks | Margin |
+|---|---|---|
+| typical | typical pulse, form 0, trains as above | a quarter of each eye from either edge |
+| slow | slow pulse, form 1, trains as above | as typical |
+| form2 | typical pulse, form 2, trains and finds form 2 | as typical |
+| form3 | typical pulse, form 3, trains and finds form 3 | as typical |
+| trim_range | i_high offset 300 mV, beyond the trim range | trim flag only, done and locked low, stage 6 |
+| freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 2000 word clocks | no code moves and the stage stays coarse, then trains as typical |
+| ctle_code | CONTROL reads 4 after reset, and each CTLE code written reads back and reaches ctle_code | exact |
+| reset | every bit of every output is 0 or 1 at every clk250 edge (so at every clk125 edge) for 2000 word clocks from the release | no X or Z |
+| dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, trains as typical |
+
+tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail.
+
+### Results
+
+The last run of `python3 -m model.logic_bench`, on the RTL now in rtl/, passed all nine cases (`failures = 0`, `cases = 9`). The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+
+| Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
+|---|---|---|---|---|---|
+| typical | pass | 7,117 | centring | 0.49 | 42 |
+| slow | pass | 7,082 | centring | 0.48 | 40 |
+| form2 | pass | 7,117 | centring | 0.48 | 41 |
+| form3 | pass | 7,117 | centring | 0.47 | 47 |
+| trim_range | pass | stopped at 928 | trim | | 6 |
+| freeze | pass | 8,989 with 2,000 frozen | centring | 0.47 | 50 |
+| ctle_code | pass | | | | 2 |
+| reset | pass | 2,000 checked, 8,001 edges | | | 9 |
+| dac_range | pass | 6,977 | centring | 0.48 | 46 |
+
+The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
