@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/pam4rx.toml
 
-.PHONY: all setup generate test lane plots signoff sweep clean
+.PHONY: all setup generate test lane logic plots signoff sweep clean
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
@@ -27,6 +27,9 @@ generate: all
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
+
+logic: setup
+	$(PYTHON) -m model.logic_bench
 
 lane: setup all
 	signoff sim $(CONFIG) lane --corner typical

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A quantile search to exactly 25% or 50% stops inside a level of Gray PRBS-7.
      - high
      - The search takes the first and last codes with 23 to 27% (48 to 52%) beyond the slicer and sets the threshold midway.
-     - The level shares of Gray PRBS-7 (31, 32, 32, 32 of 127) are a unit test (tests/test_sources.py). The search belongs to the logic, which is not built yet.
+     - The level shares of Gray PRBS-7 (31, 32, 32, 32 of 127) are a unit test (tests/test_sources.py). The logic bench (python3 -m model.logic_bench, doc/logic.md) trains the RTL on the typical and slow models and holds every final code, coarse search included, to a quarter of its eye from either edge, with PRBS-7 lock and no error after done.
    * - DR4
      - 63 codes of 4.0 mV give exactly the 252 mV range minimum.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Centring near the outer eye's upper edge runs off the DAC.
      - medium
      - Untrimmed offset held to 10 mV, h0 held to 200 to 250 mV, and an end code with no error counts as an edge.
-     - The model bench prints largest_code per corner. h0 is 309 mV at typical, above the plan's 250 mV, because the DC gain row sets a floor; the thresholds still fit the DAC. The centring flag belongs to the logic, not built yet.
+     - h0 is about 300 mV at every corner, above the plan's 250 mV, because the DC gain row sets a floor, so the far edge of each outer eye lies beyond the DAC's reach. Coarse search and centring take the DAC end code as that edge, and centring raises its flag as a warning while training goes on to done (doc/logic.md). The logic bench's cases check the flag wherever the model puts an edge beyond the DAC, and its dac_range case scales the pulse by 1.3. The model bench prints largest_code and the flags at every corner.
    * - DR8
      - One peaking zero leaves too much ISI for a 40 mV eye budget.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Coarse search cannot isolate an outer slicer by parking the other one inside the signal.
      - high
      - The centre threshold is set first. The upper slicer then counts MSB=1 with LSB=0 and the lower one MSB=0 with LSB=0, and neither is parked.
-     - Not built yet: the rule stands in signoff/pending (coarse-search-order) for the logic.
+     - The sequencer sets both centre thresholds first and then counts symbols at +3 (MSB=1, LSB=0) for a high slicer and symbols not at -3 for a low slicer, with nothing parked (rtl/pam4rx_sequencer.sv, doc/logic.md). The logic bench's training cases hold each coarse-then-centred code inside its eye.
    * - R3
      - Return-loss and CTLE rows can pass on the schematic while the requirement is on the extracted front end.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Deserialiser and gearbox use the same 250 MHz edge with no agreed timing.
      - medium
      - The gearbox captures on the falling edge of clk250, and the flow constrains its inputs with the deser8 output delays measured at the corners.
-     - Not built yet: the rule stands in signoff/pending (gearbox-capture). The lane reads the branch on the falling edge of clk250.
+     - The gearbox keeps the last two words captured on the falling edge of clk250 and pairs them on clk125, so the pair is in time order whenever reset is released (rtl/pam4rx_gearbox.sv). The logic bench drives each word just after a rising edge of clk250 and trains with all four word-map forms. The flow's input constraints are not built yet and stand in signoff/pending (gearbox-capture).
 
 Review of the design at commit 8a33f70
 --------------------------------------

@@ -171,7 +171,7 @@ def train(summary, where):
     """Codes that the training logic finds on this corner's model, with every slicer at the
     corner's measured offset."""
     result = training.train(summary, where / "logic", offsets=[summary["offset"]] * len(training.SLICERS),
-                            max_word_clocks=TRAIN_LIMIT)
+                            max_word_clocks=TRAIN_LIMIT, run_out=True)
     (where / "training.json").write_text(json.dumps(result, indent=1) + "\n")
     report("train_word_clocks", result["train_word_clocks"])
     report("train_done", int(bool(result["done"])))

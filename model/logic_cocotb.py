@@ -6,6 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.types import LogicArray
 
 from model import training
 
@@ -13,11 +14,19 @@ CODE_PORTS = tuple(f"code_{name}" for name in training.SLICERS)
 OUTPUTS = ("reg_read_data", "trim", "ctle_code", *CODE_PORTS, "done", "locked")
 RESET_WORD_CLOCKS = 4
 
+# The deserialisers load on the rising edge of clk250, so rx_word is unknown from 0.5 ns before
+# each rising edge to 1 ns after it, and settled around the falling edge where the gearbox takes it.
+UNSETTLED_BEFORE = 0.5
+UNSETTLED_AFTER = 1.0
+
 # REGISTERS
 CONTROL, STATUS, CODE_FIRST, ERRORS, TRAIN_CLOCKS = 0, 1, 2, 8, 9
 STAGES = ("start", "trim", "coarse", "lock", "centring", "done", "failed")
 FLAGS = ("trim", "coarse", "lock", "centring")
 COARSE, FAILED = 2, 6
+
+
+UNSETTLED = LogicArray("X" * 128)
 
 
 class BenchError(RuntimeError):
@@ -99,10 +108,11 @@ class Harness:
             if half == 0 and self.released:
                 self.word_clock += 1
             self.check_outputs()
-            self.dut.rx_word.value = self.link.word(self.codes, self.trim)
+            word = self.link.word(self.codes, self.trim)
+            await Timer(UNSETTLED_AFTER, unit="ns")
+            self.dut.rx_word.value = word
             if half and release:
                 # Reset goes low 1 ns after the clk125 falling edge, clear of every clock edge
-                await Timer(1, unit="ns")
                 self.dut.reset.value = 0
                 self.released = True
                 self.checking = check_outputs
@@ -113,6 +123,8 @@ class Harness:
             self.sample_outputs()
             if half == 0:
                 self.serve_registers()
+            await Timer(2 - UNSETTLED_BEFORE, unit="ns")
+            self.dut.rx_word.value = UNSETTLED
 
     def value(self, name, handle):
         value = handle.value
@@ -182,7 +194,7 @@ class Harness:
     def stage(self):
         return self.status["stage"] if self.status else 0
 
-    async def train(self, max_word_clocks, freeze=None):
+    async def train(self, max_word_clocks, freeze=None, run_out=False):
         trace = [[0, 0, *self.codes]]
         coarse_clocks = 0
         frozen = None
@@ -190,7 +202,7 @@ class Harness:
             await self.cycle()
             if self.codes != trace[-1][2:]:
                 trace.append([self.word_clock, self.stage(), *self.codes])
-            if self.done or self.stage() == FAILED:
+            if self.done or (self.stage() == FAILED and not run_out):
                 break
             if freeze is not None and frozen is None and self.stage() == COARSE:
                 coarse_clocks += 1
@@ -252,7 +264,7 @@ async def run(dut, body):
 
 async def train_case(harness, settings):
     await harness.start()
-    trace, frozen = await harness.train(settings["max_word_clocks"], settings.get("freeze"))
+    trace, frozen = await harness.train(settings["max_word_clocks"], settings.get("freeze"), settings.get("run_out", False))
     bench_word_clocks = harness.word_clock
     errors = None
     if harness.done:

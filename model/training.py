@@ -394,18 +394,20 @@ def link_parameters(summary, offsets=None, form=0, seed=1):
 
 
 def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, after_done=64, name="train",
-          freeze=None, rtl=None):
+          freeze=None, rtl=None, run_out=False):
     """Train the RTL on the link model until done, a flag or max_word_clocks (clk125 cycles).
 
-    Without done, train_word_clocks is max_word_clocks, the simulated length. freeze, if given,
+    With run_out, a run stopped by a flag goes on to max_word_clocks. Without done,
+    train_word_clocks is the simulated length, max_word_clocks with run_out. freeze, if given,
     is a mapping of coarse_word_clocks (into coarse), shift (volts added to every offset) and
     hold (word clocks held frozen).
     """
     parameters = link_parameters(summary, offsets, form, seed)
-    parameters.update({"max_word_clocks": int(max_word_clocks), "after_done": int(after_done)})
+    parameters.update({"max_word_clocks": int(max_word_clocks), "after_done": int(after_done),
+                       "run_out": bool(run_out)})
     if freeze is not None:
         parameters["freeze"] = dict(freeze)
     results = simulate("training_run", parameters, folder, name, rtl)
     if not results["done"]:
-        results["train_word_clocks"] = int(max_word_clocks)
+        results["train_word_clocks"] = int(results["bench_word_clocks"])
     return results

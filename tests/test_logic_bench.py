@@ -161,8 +161,17 @@ def test_missing_simulator_raises(monkeypatch, tmp_path):
 
 
 def test_unfinished_training_reports_its_simulated_length(monkeypatch):
-    monkeypatch.setattr(training, "simulate", lambda *arguments: {"done": 0, "train_word_clocks": 900})
-    assert training.train(summary(), WORK, max_word_clocks=24000)["train_word_clocks"] == 24000
+    seen = {}
+
+    def simulate(test, parameters, *arguments):
+        seen.update(parameters)
+        length = parameters["max_word_clocks"] if parameters["run_out"] else 928
+        return {"done": 0, "train_word_clocks": 900, "bench_word_clocks": length}
+
+    monkeypatch.setattr(training, "simulate", simulate)
+    assert training.train(summary(), WORK, max_word_clocks=24000)["train_word_clocks"] == 928
+    assert training.train(summary(), WORK, max_word_clocks=24000, run_out=True)["train_word_clocks"] == 24000
+    assert seen["run_out"] is True
 
 
 def test_reset_case_on_the_rtl():

@@ -1,0 +1,52 @@
+import pytest
+
+from model import bench, plots, training
+
+
+def fake_train(result):
+    def train(summary, folder, offsets=None, **options):
+        train.offsets = offsets
+        return result
+    return train
+
+
+def test_trained_codes_reach_the_lane_by_slicer(monkeypatch, tmp_path, capsys):
+    codes = [-47, -1, 47, -45, 2, 44]
+    result = {"train_word_clocks": 7047, "done": 1, "flags": ["centring"], "codes": codes, "trace": []}
+    train = fake_train(result)
+    monkeypatch.setattr(training, "train", train)
+    found = bench.train({"offset": 0.5e-3}, tmp_path)
+    assert found.slicer == {("i", "low"): -47, ("i", "mid"): -1, ("i", "high"): 47,
+                            ("q", "low"): -45, ("q", "mid"): 2, ("q", "high"): 44}
+    assert train.offsets == [0.5e-3] * 6
+    printed = capsys.readouterr().out
+    assert "train_word_clocks = 7047" in printed
+    assert "train_flag_centring = 1" in printed and "train_flag_trim = 0" in printed
+    assert "largest_code = 47" in printed
+    assert (tmp_path / "training.json").exists()
+
+
+def test_unfinished_training_prints_its_length(monkeypatch, tmp_path, capsys):
+    result = {"train_word_clocks": bench.TRAIN_LIMIT, "done": 0, "flags": ["trim"], "codes": [0, 0, 63, 0, 0, 0],
+              "trace": []}
+    monkeypatch.setattr(training, "train", fake_train(result))
+    bench.train({"offset": 0.0}, tmp_path)
+    printed = capsys.readouterr().out
+    assert f"train_word_clocks = {bench.TRAIN_LIMIT}" in printed
+    assert bench.TRAIN_LIMIT > 20000
+    assert "train_done = 0" in printed and "train_flag_trim = 1" in printed
+
+
+def test_training_result_without_codes_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(training, "train", fake_train({"train_word_clocks": 100, "done": 1, "flags": []}))
+    with pytest.raises(KeyError):
+        bench.train({"offset": 0.0}, tmp_path)
+
+
+def test_training_plot_needs_a_whole_trace(tmp_path):
+    good = {"train_word_clocks": 100, "trace": [[0, 1, 0, 0, 0, 0, 0, 0], [50, 2, 1, 2, 3, 4, 5, 6]]}
+    plots.training(good, tmp_path / "trace.png")
+    assert (tmp_path / "trace.png").stat().st_size > 1000
+    for trace in ([], [[0, 1, 0, 0, 0]], [[0, 1, 0, 0, 0, 0, 0, 0]]):
+        with pytest.raises(ValueError):
+            plots.training({"train_word_clocks": 100, "trace": trace}, tmp_path / "bad.png")

@@ -177,7 +177,7 @@ The eye of each slicer is taken from the noise-free samples. It runs from the la
 
 ### Testbench
 
-clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is driven just after each clk250 rising edge, so it is stable at the falling edge where the gearbox captures it. Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A run stops at done, at stage 6 or after 24,000 word clocks. Without done the training time is given as the simulated length, which is above the specification's limit of 20,000 word clocks.
+clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is unknown (X) from 0.5 ns before each clk250 rising edge to 1 ns after it, where the deserialisers' outputs change, and holds the next word otherwise, so it is settled only around the falling edge where the gearbox captures it. A gearbox that sampled on the rising edge takes X, and its typical case fails with the trim flag (a run on a copy with that change). Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A case stops at done, at stage 6 or after 24,000 word clocks. The model bench's run at each corner goes on past stage 6 to 24,000 word clocks, so where training does not finish the training time it prints is the simulated length, which is above the specification's limit of 20,000 word clocks.
 
 ### Cases
 

@@ -1,6 +1,6 @@
 # Word map
 
-The map below ties every received bit to the symbol it carries. The lane's compare reads these tables (model/wordmap.py), and the training logic will use the same map, so a wrong order of I and Q symbols fails the lane.
+The map below ties every received bit to the symbol it carries. The lane's compare reads these tables (model/wordmap.py), and the training logic decodes its words by the same map (doc/logic.md), so a wrong order of I and Q symbols fails the lane.
 
 The 4 GHz table follows from the divider's reset state and the demultiplexer's edges alone. The 2 GHz and branch tables also rest on the block delays measured at typical (the 4 GHz clocks about 38 ps after the slicer clock, the 2 GHz clock about 121 ps after it, and 181 ps through the clock converter). The lane runs at all four corners recorded in the README compared all three tables through this map with no error: 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and 24 bits of the branch at each corner.
 
@@ -11,6 +11,19 @@ In each table a row gives the symbol offset and the bit: at sampling edge n the 
 ## How the order arises
 
 The first divider leaves reset with qi rising on a rising edge of the slicer clock and qq rising on the next falling edge, so qq lags qi by one 8 GHz half period. The I demultiplexers take the clock buffered from qq and the Q demultiplexers the one from qi. A demux_cml sends the bit present at its clock's rising edge to q0 and the bit at the next falling edge to q1, and both outputs change after that falling edge. At a rising edge of the I clock the I demultiplexers therefore show the I symbols of the two previous 8 GHz cycles, while the Q demultiplexers, read on the last rising edge of the Q clock before it, show the Q symbols one 8 GHz cycle earlier. The word therefore runs Q, I, Q, I and not I, Q, I, Q.
+
+## Forms of the map
+
+The tables below are form 0, the form of the lane. The I and Q stream sets are timed by different 4 GHz phases, and the divider start phases are not tied to the data, so the logic does not assume form 0. It tries four forms in its PRBS-7 lock and keeps the one that locks. In form f the I streams keep the offsets of the 2 GHz table, and every Q stream carries the symbol 4f later than its offset says (0, 4, 8 or 12 symbols). A Q bit whose symbol lies past the end of the word carries a symbol of the next word.
+
+| Form | Q set against the I set |
+|---|---|
+| 0 | as in the tables |
+| 1 | 4 symbols later |
+| 2 | 8 symbols later |
+| 3 | 12 symbols later |
+
+The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at all four corners have been form 0.
 
 ## 4 GHz streams
 
