@@ -16,6 +16,7 @@ NOISE_RMS = 1.5e-3                  # input-referred, volts
 JITTER_RMS = 0.5e-12
 JITTER_PP = 5e-12
 RESIDUAL_OFFSET = 6e-3
+SUPPLY_NOISE = 3e-3                 # peak at the slicer input, from at most 7 mVpp of rail bounce
 
 
 def report(name, value):
@@ -118,7 +119,7 @@ def build(front, clock_delay, slicer_figures, symbols):
     # BER per eye over the jitter window
     slope = link.slope_rms(time, pulse, sample_time, lane.UI, compression)
     ber = link.ber_estimate(link.window_openings(time, pulse, sample_time, lane.UI, JITTER_PP, compression),
-                            slope, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET)
+                            slope, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET, SUPPLY_NOISE)
 
     # Clock phase
     # The slicer decides aperture after its clock crossing, so the crossing goes that much ahead

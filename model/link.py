@@ -195,10 +195,11 @@ def slope_rms(pulse_t, pulse_v, sample_time, ui, compression=(1.0, 1.0)):
     return float(np.sqrt(mean_square * np.sum(slopes ** 2)))
 
 
-def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset):
+def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply=0.0):
     """BER of the lower, middle and upper eye from their worst-case heights and the random budget.
 
-    The offset closes both edges of an eye by its full size, and noise and random jitter (through
+    The offset and the supply noise (its peak at the slicer input) close both edges of an eye by
+    their full size, and noise and random jitter (through
     the rms slope) add as Gaussian. A sample on either edge crosses it with Q(margin / sigma).
     Each edge is weighted by the share of the eye's two neighbouring symbols that sit on it, one
     half each for equiprobable levels, and both edges have the same margin, so the rate is
@@ -207,7 +208,7 @@ def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset):
     lower, which we keep as margin.
     """
     eyes = np.asarray(eyes, dtype=float)
-    budget = np.array([slope, noise_rms, jitter_rms, offset], dtype=float)
+    budget = np.array([slope, noise_rms, jitter_rms, offset, supply], dtype=float)
     if eyes.shape != (3,) or not np.all(np.isfinite(eyes)):
         raise ModelError("ber_estimate: three finite eye heights are needed")
     if not np.all(np.isfinite(budget)) or np.any(budget < 0):
@@ -217,7 +218,7 @@ def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset):
         raise ModelError("ber_estimate: the noise budget must be positive")
     rates = []
     for eye in eyes:
-        margin = eye / 2.0 - offset
+        margin = eye / 2.0 - offset - supply
         rates.append(0.5 if margin <= 0 else q_function(margin / sigma))
     return EyeRates(*rates)
 

@@ -50,3 +50,13 @@ def test_training_plot_needs_a_whole_trace(tmp_path):
     for trace in ([], [[0, 1, 0, 0, 0]], [[0, 1, 0, 0, 0, 0, 0, 0]]):
         with pytest.raises(ValueError):
             plots.training({"train_word_clocks": 100, "trace": trace}, tmp_path / "bad.png")
+
+
+def test_logic_code_ports_follow_the_slicer_pins():
+    # The bench reads the RTL's sign-and-magnitude ports by the rule that the slicer bench drives
+    # the cell's pins with, and checks them against the code registers in every training case.
+    from model import logic_cocotb, slicer_measure
+    for code in range(-63, 64):
+        bits = slicer_measure.code_bits(code)
+        port = sum(bits[f"code{bit}"] << bit for bit in range(7))
+        assert logic_cocotb.from_sign_magnitude(port) == code

@@ -234,3 +234,12 @@ def test_main_cursor_time_keeps_a_symmetric_peak():
     assert link.main_cursor_time(t, pulse, ui, jitter=6e-12) == pytest.approx(600e-12, abs=0.5e-12)
     with pytest.raises(link.ModelError):
         link.main_cursor_time(t[:100], pulse[:100], ui)
+
+
+def test_supply_noise_closes_each_edge_like_offset():
+    base = link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3)
+    supplied = link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 3e-3, supply=3e-3)
+    assert supplied == pytest.approx(base, rel=1e-12)
+    assert link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=3e-3).worst > base.worst
+    with pytest.raises(link.ModelError):
+        link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=-1e-3)

@@ -36,9 +36,11 @@ Every figure names the run that made it and says whether it comes from the schem
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
-The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. A short run proves no low error rate. A rate from the model is an estimate with the noise and jitter that it assumes (1.5 mV rms, 0.5 ps rms and 5 ps peak to peak, 6 mV of offset), and its jitter term is still a first cut that moves more between corners than the eyes do.
+The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (1.5 mV rms of noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 6 mV of offset at the slicer input, doc/model.md).
 
-The lane runs on the codes that the training logic (rtl/, doc/logic.md) finds when the model stage trains it in Icarus on the same corner's link model. The clock phase comes from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2.
+The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in nine cases that include an offset beyond the trim range, the freeze bit, the CTLE code register and a reset test that fails on any unknown output. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2, the reset value of its register.
+
+The far edge of each outer eye lies beyond the threshold DAC's reach at every corner, because h0 is about 300 mV where the DAC reaches about 265 mV (doc/failures/logic-outer-eye-beyond-dac.md). Training takes the DAC end code as that edge and raises the centring flag as a warning, so the outer thresholds sit about 18 mV below their eyes' centres at typical in the model (200 against 218 mV, 65 mV above the eye's lower edge).
 
 Not simulated: ESD events, noise in transient (ngspice's devices are silent there), and clock recovery (there is no CDR in this release).
 

@@ -10,10 +10,13 @@ The model bench (model/bench.py, with the functions in model/link.py) fits the p
 | random jitter | 0.5 ps rms | random, through the slope |
 | deterministic jitter | 5 ps peak to peak | deterministic, through the pulse |
 | residual offset | 6 mV | deterministic, on each edge |
+| supply noise at the slicer input | 3 mV peak | deterministic, on each edge |
+
+The supply term is an allowance, not a simulation. The lane's rail bounce on the die was at most 6.9 mVpp at any corner in the CI run of commit dd4dc6e, and the data path is differential, so we allow about half of that at the slicer inputs.
 
 ## Method
 
-The deterministic part is peak distortion. For each eye we take the main cursor times the gap between the eye's two levels and subtract twice the sum of the ISI cursors' magnitudes, each times the largest level. The outer levels carry the CTLE compression measured at the corner. The deterministic jitter is applied as a window of ±2.5 ps around the sampling instant: the cursors and the eye heights are recomputed at 41 instants across it, and each eye keeps its smallest height. The margin of an eye is half that height less the residual offset.
+The deterministic part is peak distortion. For each eye we take the main cursor times the gap between the eye's two levels and subtract twice the sum of the ISI cursors' magnitudes, each times the largest level. The outer levels carry the CTLE compression measured at the corner. The deterministic jitter is applied as a window of ±2.5 ps around the sampling instant: the cursors and the eye heights are recomputed at 41 instants across it, and each eye keeps its smallest height. The margin of an eye is half that height less the residual offset and the supply noise.
 
 The random part adds the noise and the random jitter in quadrature. The jitter becomes voltage through the slope of the slicer input at the sampling instant. That slope is the sum over k of a(n − k) p'(t_s + k UI), so over independent, equiprobable symbols its rms is the square root of E[a²] times the sum of p'(t_s + k UI)², with E[a²] taken over the four levels (±1 and ±1/3 of the outer level, the outer ones compressed). We use the rms because the random jitter is independent of the data. A worst-case sum of the slopes' magnitudes treats every cursor as aligned at once, and it lets a sharp pulse with the same eye read far worse than a smooth one.
 
