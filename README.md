@@ -12,22 +12,24 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit dd4dc6e (`signoff run signoff/pam4rx.toml`, every bench at every corner).
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit 496435c (`signoff run signoff/pam4rx.toml`, every bench at every corner). The lane ran on the codes that the RTL found on each corner's model, and the logic bench passed all nine of its cases (`failures = 0`, `cases = 9`).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gray PRBS-7 bit errors, all three compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
-| Bits compared on the sixteen 2 GHz streams | 512 | 512 | 512 | 512 | | schematic, lane |
+| Bits compared on the sixteen 2 GHz streams | 512 | 512 | 512 | 512 |  | schematic, lane |
 | Bits compared at 250 MHz on the branch | 24 | 24 | 24 | 24 | at least 24 | schematic, lane |
 | Smallest eye at the slicer inputs, at the slicer's sampling instant | 148 mV | 137 mV | 171 mV | 124 mV | 50 mV at slow | schematic, lane |
-| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +4 ps | 176 mV, -1 ps | 142 mV, +6 ps | | schematic, lane |
-| Model's eye of the lane's PRBS-7 sequence | 162 mV | 148 mV | 163 mV | 154 mV | | model |
-| Model against lane, smallest eye | 9.4% | 7.7% | 4.7% | 23.7% | 20% | model and schematic |
-| BER estimate, worst eye, log10 | -9.0 | -11.1 | -7.5 | -7.0 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.5 mVpp | 5.9 mVpp | 6.9 mVpp | 6.0 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.03 pJ | 5.06 pJ | 7.20 pJ | 4.98 pJ | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 4 GHz / 2 GHz | 43 / 64 ps | 35 / 44 ps | 48 / 79 ps | 39 / 53 ps | | schematic, lane |
+| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +4 ps | 176 mV, -1 ps | 142 mV, +6 ps |  | schematic, lane |
+| Model's eye of the lane's PRBS-7 sequence | 162 mV | 148 mV | 163 mV | 154 mV |  | model |
+| Model against lane, smallest eye | 9.4% | 7.8% | 4.7% | 24.1% | 20% | model and schematic |
+| Training on the link model by the RTL, to done | 7,047 word clocks | 6,942 word clocks | 6,917 word clocks | 6,942 word clocks | 20,000 word clocks | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -47, -1, +47 | -49, -1, +49 | -46, +0, +46 | -51, +0, +51 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | -47.6 | -59.0 | -53.8 | -51.2 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.4 mVpp | 5.9 mVpp | 6.8 mVpp | 6.0 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.02 pJ | 5.06 pJ | 7.20 pJ | 4.98 pJ | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 4 GHz / 2 GHz | 43 / 64 ps | 35 / 44 ps | 48 / 79 ps | 39 / 53 ps |  | schematic, lane |
 | Slicer DAC step and range from code 0, nominal | 4.25 / 267 mV | 4.34 / 274 mV | 4.16 / 261 mV | 4.11 / 258 mV | range at least 252 mV | schematic, model stage |
 | Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
 | Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
@@ -70,6 +72,6 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-In the CI run of commit dd4dc6e on this machine (8 cores), .ci/run took 38 minutes, of which `signoff run` took 2254 s. It ended SIGNOFF OPEN: lock, rebuilt and faults passed, and every row of spec that failed stands in signoff/pending. signoff ran the corners side by side, so one lane bench was the longest path. A lane bench took 28.6 (typical), 29.6 (slow), 36.0 (fast) and 34.0 (cold) minutes of one core, of which the model stage was 5.4 to 7.2. The lane deck is 24 ns at a 2 ps step cap, 768 bit times of 31.25 ps, and took 22.9 CPU minutes at typical, 1.8 CPU seconds a simulated bit time. Every ngspice run uses one thread.
+In the CI run of commit 496435c on this machine (8 cores), pytest passed 235 tests and `signoff run` ended its spec check after 4763 s with every failing row in signoff/pending. The lane benches took 57 to 80 minutes of wall time each, of which the model stage with its training run took 14 to 17. Identical slicer runs took about 1.8 times the CPU time recorded in doc/slicer.md, and the same lane deck that took 22.9 CPU minutes at typical in the CI run of dd4dc6e took about 42 here, so this machine ran much slower than on the day of that run. The time-outs of the lane and model benches were raised to 90 and 40 minutes for that reason. The logic bench took 5.5 minutes. Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.

@@ -113,6 +113,19 @@ In stage 5 `done` is high, ERRORS is cleared and counts from there, and TRAIN_CL
 
 Freeze (CONTROL[0]) stalls the sequencer where it is. While it is set no code, state, counter or time-out of the sequencer moves, and the code registers can be written. ERRORS and TRAIN_CLOCKS keep counting and the checker's reference keeps running. A window stopped by freeze restarts with its full settling when freeze is cleared, and the code of the slicer under search is set again, so a code written during a search only holds until then. In lock the try of the present form starts again. After done, written codes stay.
 
+## Training at the corners
+
+The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
+
+| Corner | Word clocks to done | Low, mid, high codes (I and Q) | Flags |
+|---|---|---|---|
+| typical | 7,047 | -47, -1, 47 | centring |
+| slow | 6,942 | -49, -1, 49 | centring |
+| fast | 6,917 | -46, 0, 46 | centring |
+| cold | 6,942 | -51, 0, 51 (q: -51, -1, 50) | centring |
+
+These figures come from the model. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md at every corner. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, which trained to the same codes in the same 7,047 word clocks.
+
 ## Ports
 
 | Port | Dir | Width | Meaning |
