@@ -212,7 +212,7 @@ tests/test_training.py holds the known answers of the model, and tests/test_logi
 
 ### Results
 
-The last run of `python3 -m model.logic_bench`, on the RTL now in rtl/, passed all nine cases (`failures = 0`, `cases = 9`). The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+The logic bench in the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`) passed all nine cases (`failures = 0`, `cases = 9`), with the training clocks and flags of the table below. The CPU times in the table come from an earlier development run of the same cases. The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
 |---|---|---|---|---|---|
