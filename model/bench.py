@@ -176,7 +176,7 @@ def train(summary, where):
     (where / "training.json").write_text(json.dumps(result, indent=1) + "\n")
     report("train_word_clocks", result["train_word_clocks"])
     report("train_done", int(bool(result["done"])))
-    for flag in ("trim", "coarse", "lock", "centring"):
+    for flag in training.FLAGS:
         report(f"train_flag_{flag}", int(flag in result["flags"]))
     codes = lane.Codes()
     for name, value in zip(training.SLICERS, result["codes"]):

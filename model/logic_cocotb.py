@@ -21,8 +21,8 @@ UNSETTLED_AFTER = 1.0
 
 # REGISTERS
 CONTROL, STATUS, CODE_FIRST, ERRORS, TRAIN_CLOCKS = 0, 1, 2, 8, 9
-STAGES = ("start", "trim", "coarse", "lock", "centring", "done", "failed")
-FLAGS = ("trim", "coarse", "lock", "centring")
+STAGES = training.STAGES
+FLAGS = training.FLAGS
 COARSE, FAILED = 2, 6
 
 
@@ -264,7 +264,8 @@ async def run(dut, body):
 
 async def train_case(harness, settings):
     await harness.start()
-    trace, frozen = await harness.train(settings["max_word_clocks"], settings.get("freeze"), settings.get("run_out", False))
+    trace, frozen = await harness.train(settings["max_word_clocks"], settings.get("freeze"),
+                                        settings["run_out"])
     bench_word_clocks = harness.word_clock
     errors = None
     if harness.done:

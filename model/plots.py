@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model import lane, measure, spice
+from model.training import SLICERS, STAGES
 
 
 def eye(run, output):
@@ -37,8 +38,6 @@ def eye(run, output):
     plt.close(figure)
 
 
-STAGES = {1: "trim", 2: "coarse", 3: "lock", 4: "centring", 5: "done", 6: "failed"}
-SLICER_NAMES = ["i low", "i mid", "i high", "q low", "q mid", "q high"]
 
 
 def training(results, output):
@@ -49,15 +48,16 @@ def training(results, output):
     end = max(float(results["train_word_clocks"]), trace[-1, 0])
     clocks = np.append(trace[:, 0], end)
     figure, axes = plt.subplots(figsize=(7, 4.4), dpi=100)
-    for column, name in enumerate(SLICER_NAMES):
-        axes.step(clocks, np.append(trace[:, 2 + column], trace[-1, 2 + column]), where="post", lw=1.0, label=name)
+    for column, name in enumerate(SLICERS):
+        axes.step(clocks, np.append(trace[:, 2 + column], trace[-1, 2 + column]), where="post", lw=1.0,
+                  label=name.replace("_", " "))
 
     # Stage bands
     starts = np.flatnonzero(np.diff(trace[:, 1], prepend=-1))
     for index, first in enumerate(starts):
         stage = int(trace[first, 1])
         last = clocks[starts[index + 1]] if index + 1 < starts.size else end
-        if stage in STAGES and stage != 5:
+        if 0 < stage < len(STAGES) and STAGES[stage] != "done":
             axes.axvspan(clocks[first], last, color=f"C{stage % 10}", alpha=0.06, lw=0)
             axes.text((clocks[first] + last) / 2, 66, STAGES[stage], ha="center", va="bottom", fontsize=8)
     axes.set_ylim(-70, 75)

@@ -19,6 +19,8 @@ WORD_SYMBOLS = 64                   # symbols of one 128-bit deser word
 CODE_LIMIT = 63
 EYE_MARGIN = 0.25                   # of the eye height, from the threshold to either edge
 SLICERS = ("i_low", "i_mid", "i_high", "q_low", "q_mid", "q_high")
+STAGES = ("start", "trim", "coarse", "lock", "centring", "done", "failed")   # STATUS[11:8]
+FLAGS = ("trim", "coarse", "lock", "centring")                                # STATUS[4:1]
 FORMS = (0, 1, 2, 3)
 
 
