@@ -52,8 +52,9 @@ xwc4qn c4qn vss_die cparasitic c=50f
 
 .csparam stop={stop}
 .control
-save v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn)
+* Every node is kept, since the headroom of the slicer xs1 and the divider xd4 is read from
+* their internal nodes.
 tran 0.5p $&stop 0 2p
-write clock.raw v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn)
+write clock.raw all
 .endc
 .end

@@ -9,6 +9,7 @@ pam4rx lane
 .include package.sp
 .include stimulus.sp
 .include settings.sp
+.include saves.sp
 
 .func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
 .param power_up=1.5n
@@ -91,28 +92,40 @@ rrstw rstw_source rstw 100
 * CML DIVIDERS AND CLOCK BUFFERS
 * The I demultiplexers take the 4 GHz phase that toggles on the 8 GHz fall (qq) and the Q ones
 * the phase that toggles on the rise (qi), so each samples its data midway.
+* Each stream set has a 2 GHz divider of its own. The I set's toggles on the rising edge of c4i
+* and the Q set's on the falling edge of c4q (its inputs crossed). Each edge then comes about one
+* divider and buffer delay after its set's 4 GHz bits change, which puts it midway in them. On
+* the set's own 4 GHz clock it would land 60 ps early. Both leave reset together.
 vi_div_vcc vcc_die vcc_div 0
 vi_div_vdd vdd_die vdd_div 0
 vi_clk_vcc vcc_die vcc_clk 0
 xd4 sclkp sclkn rst d4_ip d4_in d4_qp d4_qn vbt vcc_div vdd_div vss_die div2_cml units=2
 xcb4i d4_ip d4_in c4ip c4in vbt vcc_clk vss_die clkbuf_cml
 xcb4q d4_qp d4_qn c4qp c4qn vbt vcc_clk vss_die clkbuf_cml
-xd2 c4ip c4in rst d2_ip d2_in d2_qp d2_qn vbt vcc_div vdd_div vss_die div2_cml units=1
-xcb2 d2_ip d2_in c2p c2n vbt vcc_clk vss_die clkbuf_cml
+xd2i c4ip c4in rst d2i_ip d2i_in d2i_qp d2i_qn vbt vcc_div vdd_div vss_die div2_cml units=1
+xcb2i d2i_ip d2i_in c2ip c2in vbt vcc_clk vss_die clkbuf_cml
+xd2q c4qn c4qp rst d2q_ip d2q_in d2q_qp d2q_qn vbt vcc_div vdd_div vss_die div2_cml units=1
+xcb2q d2q_ip d2q_in c2qp c2qn vbt vcc_clk vss_die clkbuf_cml
 xwd4ip d4_ip vss_die cparasitic c=20f $ divider outputs to their buffers
 xwd4in d4_in vss_die cparasitic c=20f
 xwd4qp d4_qp vss_die cparasitic c=20f
 xwd4qn d4_qn vss_die cparasitic c=20f
-xwd2ip d2_ip vss_die cparasitic c=20f
-xwd2in d2_in vss_die cparasitic c=20f
-xwd2qp d2_qp vss_die cparasitic c=20f
-xwd2qn d2_qn vss_die cparasitic c=20f
-xwc4ip c4ip vss_die cparasitic c=50f $ 4 GHz lines to two demultiplexers each
+xwd2iip d2i_ip vss_die cparasitic c=20f
+xwd2iin d2i_in vss_die cparasitic c=20f
+xwd2iqp d2i_qp vss_die cparasitic c=20f
+xwd2iqn d2i_qn vss_die cparasitic c=20f
+xwd2qip d2q_ip vss_die cparasitic c=20f
+xwd2qin d2q_in vss_die cparasitic c=20f
+xwd2qqp d2q_qp vss_die cparasitic c=20f
+xwd2qqn d2q_qn vss_die cparasitic c=20f
+xwc4ip c4ip vss_die cparasitic c=50f $ 4 GHz lines to two demultiplexers and a divider each
 xwc4in c4in vss_die cparasitic c=50f
 xwc4qp c4qp vss_die cparasitic c=50f
 xwc4qn c4qn vss_die cparasitic c=50f
-xwc2p c2p vss_die cparasitic c=150f $ 2 GHz line to eight demultiplexers and the clock converter
-xwc2n c2n vss_die cparasitic c=150f
+xwc2ip c2ip vss_die cparasitic c=90f $ 2 GHz I line to four demultiplexers and the clock converter
+xwc2in c2in vss_die cparasitic c=90f
+xwc2qp c2qp vss_die cparasitic c=80f $ 2 GHz Q line to four demultiplexers
+xwc2qn c2qn vss_die cparasitic c=80f
 
 * DEMULTIPLEXERS AT 4 GHZ
 vi_demux4_vcc vcc_die vcc_demux4 0
@@ -123,14 +136,14 @@ xm4_q_lsb q_lsbp q_lsbn c4ip c4in s4_q_lsb_0p s4_q_lsb_0n s4_q_lsb_1p s4_q_lsb_1
 
 * DEMULTIPLEXERS AT 2 GHZ
 vi_demux2_vcc vcc_die vcc_demux2 0
-xm2_i_msb_0 s4_i_msb_0p s4_i_msb_0n c2p c2n s2_i_msb_00p s2_i_msb_00n s2_i_msb_01p s2_i_msb_01n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_i_msb_1 s4_i_msb_1p s4_i_msb_1n c2p c2n s2_i_msb_10p s2_i_msb_10n s2_i_msb_11p s2_i_msb_11n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_i_lsb_0 s4_i_lsb_0p s4_i_lsb_0n c2p c2n s2_i_lsb_00p s2_i_lsb_00n s2_i_lsb_01p s2_i_lsb_01n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_i_lsb_1 s4_i_lsb_1p s4_i_lsb_1n c2p c2n s2_i_lsb_10p s2_i_lsb_10n s2_i_lsb_11p s2_i_lsb_11n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_q_msb_0 s4_q_msb_0p s4_q_msb_0n c2p c2n s2_q_msb_00p s2_q_msb_00n s2_q_msb_01p s2_q_msb_01n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_q_msb_1 s4_q_msb_1p s4_q_msb_1n c2p c2n s2_q_msb_10p s2_q_msb_10n s2_q_msb_11p s2_q_msb_11n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_q_lsb_0 s4_q_lsb_0p s4_q_lsb_0n c2p c2n s2_q_lsb_00p s2_q_lsb_00n s2_q_lsb_01p s2_q_lsb_01n vbt vcc_demux2 vss_die demux_cml units=1
-xm2_q_lsb_1 s4_q_lsb_1p s4_q_lsb_1n c2p c2n s2_q_lsb_10p s2_q_lsb_10n s2_q_lsb_11p s2_q_lsb_11n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_i_msb_0 s4_i_msb_0p s4_i_msb_0n c2ip c2in s2_i_msb_00p s2_i_msb_00n s2_i_msb_01p s2_i_msb_01n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_i_msb_1 s4_i_msb_1p s4_i_msb_1n c2ip c2in s2_i_msb_10p s2_i_msb_10n s2_i_msb_11p s2_i_msb_11n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_i_lsb_0 s4_i_lsb_0p s4_i_lsb_0n c2ip c2in s2_i_lsb_00p s2_i_lsb_00n s2_i_lsb_01p s2_i_lsb_01n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_i_lsb_1 s4_i_lsb_1p s4_i_lsb_1n c2ip c2in s2_i_lsb_10p s2_i_lsb_10n s2_i_lsb_11p s2_i_lsb_11n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_q_msb_0 s4_q_msb_0p s4_q_msb_0n c2qp c2qn s2_q_msb_00p s2_q_msb_00n s2_q_msb_01p s2_q_msb_01n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_q_msb_1 s4_q_msb_1p s4_q_msb_1n c2qp c2qn s2_q_msb_10p s2_q_msb_10n s2_q_msb_11p s2_q_msb_11n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_q_lsb_0 s4_q_lsb_0p s4_q_lsb_0n c2qp c2qn s2_q_lsb_00p s2_q_lsb_00n s2_q_lsb_01p s2_q_lsb_01n vbt vcc_demux2 vss_die demux_cml units=1
+xm2_q_lsb_1 s4_q_lsb_1p s4_q_lsb_1n c2qp c2qn s2_q_lsb_10p s2_q_lsb_10n s2_q_lsb_11p s2_q_lsb_11n vbt vcc_demux2 vss_die demux_cml units=1
 
 * CML TO CMOS
 * Converters on the four outputs of xm2_i_msb_0 and xm2_q_msb_0. s2_i_msb_00 goes on to the
@@ -163,7 +176,7 @@ vi_clockc2c_vcc vcc_die vcc_clockc2c 0
 vi_clockc2c_vdd vdd_die vdd_clockc2c 0
 vi_trees_vdd vdd_die vdd_trees 0
 vi_wordclock_vdd vdd_die vdd_wordclock 0
-xc2c_clock c2p c2n clk2g_converter vbt vcc_clockc2c vdd_clockc2c vss_die cml2cmos_clock
+xc2c_clock c2ip c2in clk2g_converter vbt vcc_clockc2c vdd_clockc2c vss_die cml2cmos_clock
 xtree2g clk2g_converter clk2g vdd_trees vss_die clkbuf_cmos
 xwordclock clk2g_converter rstw clk250_divider clk125 vdd_wordclock vss_die div_cmos
 xtree250 clk250_divider clk250 vdd_trees vss_die clkbuf_cmos
@@ -202,7 +215,7 @@ v0 c0 vss {vcmos * bit(code, 1)}
 .csparam stop={stop}
 .csparam max_step={max_step}
 .control
-save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2p) v(c2n)
+save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2ip) v(c2in) v(c2qp) v(c2qn)
 + v(clk2g) v(clk250) v(vcc_die) v(vdd_die) v(vss_die)
 + v(i_msbp) v(i_msbn) v(i_lsbp) v(i_lsbn) v(q_msbp) v(q_msbn) v(q_lsbp) v(q_lsbn)
 + v(s4_i_msb_0p) v(s4_i_msb_0n) v(s4_i_msb_1p) v(s4_i_msb_1n) v(s4_i_lsb_0p) v(s4_i_lsb_0n) v(s4_i_lsb_1p) v(s4_i_lsb_1n)
@@ -211,7 +224,7 @@ save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2p
 + v(s2_i_lsb_00p) v(s2_i_lsb_00n) v(s2_i_lsb_01p) v(s2_i_lsb_01n) v(s2_i_lsb_10p) v(s2_i_lsb_10n) v(s2_i_lsb_11p) v(s2_i_lsb_11n)
 + v(s2_q_msb_00p) v(s2_q_msb_00n) v(s2_q_msb_01p) v(s2_q_msb_01n) v(s2_q_msb_10p) v(s2_q_msb_10n) v(s2_q_msb_11p) v(s2_q_msb_11n)
 + v(s2_q_lsb_00p) v(s2_q_lsb_00n) v(s2_q_lsb_01p) v(s2_q_lsb_01n) v(s2_q_lsb_10p) v(s2_q_lsb_10n) v(s2_q_lsb_11p) v(s2_q_lsb_11n)
-+ v(b_s2_i_msb_00) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(b_s2_i_msb_00) v(b_s2_q_msb_00) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + i(vi_fe_vcc) i(vi_fe_vdd) i(vi_bias_vcc) i(vi_ck8_vcc) i(vi_slicers_vcc) i(vi_slicers_vdd) i(vi_xor_vcc)
 + i(vi_div_vcc) i(vi_div_vdd) i(vi_clk_vcc) i(vi_demux4_vcc) i(vi_demux2_vcc) i(vi_c2c_vcc) i(vi_c2c_vdd)
 + i(vi_clockc2c_vcc) i(vi_clockc2c_vdd) i(vi_trees_vdd) i(vi_wordclock_vdd) i(vi_deser_vdd)

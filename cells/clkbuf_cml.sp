@@ -8,10 +8,12 @@ xq3 tail vbt stage vss npn13G2 Nx={slicer == 1 ? 4 : 2}              $ 1 mA or 0
 xr3 stage vss vss rppd w={slicer == 1 ? 4u : 2u} l=1.3u                $ 0.1 V at the tail current
 
 * LOADS
-* The shared resistor drops the collectors by 140 mV (slicer) or 30 mV, which sets the output common mode.
+* The shared resistor drops the collectors by 50 mV (slicer) or 30 mV, which sets the output common mode.
+* The slicer variant sits about 50 mV below one Vbe under the data, which keeps the clocked tails
+* of the slicers and the first divider out of saturation at the cold corner.
 xr1 top cp vss rppd w=2u l={slicer == 1 ? 2.81u : 5.12u}                $ 400 or 700 ohm for 400 or 350 mV swing
 xr2 top cn vss rppd w=2u l={slicer == 1 ? 2.81u : 5.12u}
-xr4 vcc top vss rppd w=8u l={slicer == 1 ? 4.04u : 1.58u}               $ 140 or 60 ohm
+xr4 vcc top vss rppd w=8u l={slicer == 1 ? 1.26u : 1.58u}               $ 50 or 60 ohm
 
 * FOLLOWERS
 xq5 vcc cp outp vss npn13G2 Nx={slicer == 1 ? 2 : 1}                   $ Nx=2 keeps the 2.5 mA follower clear of high injection on the rising edge

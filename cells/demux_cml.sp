@@ -19,8 +19,8 @@ xretime1 master1p master1n clkn clkp q1p q1n vbt vcc vss demux_cml_latch units={
 * Transparent while clkp is above clkn.
 
 * LOADS
-xrlp vcc qp vss rppd w={units*1e-6} l=4.4u $ 1200 ohm / units, 300 mV at the tail current
-xrln vcc qn vss rppd w={units*1e-6} l=4.4u $ 1200 ohm / units, 300 mV at the tail current
+xrlp vcc qp vss rppd w={units*1e-6} l=2.35u $ 680 ohm / units, 170 mV, so no pair is forward biased by more than 0.2 V
+xrln vcc qn vss rppd w={units*1e-6} l=2.35u $ 680 ohm / units, 170 mV, so no pair is forward biased by more than 0.2 V
 
 * TRACK AND HOLD PAIRS
 xqdp qn dp track vss npn13G2 Nx=1 $ smallest device, below peak-fT density at 0.5 mA

@@ -10,10 +10,10 @@ xqa3 ap an ahold vss npn13G2 Nx=1
 xqa4 an ap ahold vss npn13G2 Nx=1
 xqa5 atrack clkp atail vss npn13G2 Nx=1
 xqa6 ahold clkn atail vss npn13G2 Nx=1
-* The loads go straight to vcc, so the outputs sit about 50 mV above the usual 1.45 V clock level.
+* The loads go straight to vcc, so the outputs sit above the usual 1.45 V clock level.
 * The clock buffers they drive need that headroom for their tails at the cold corner.
-xra1 vcc ap vss rppd w={units * 1u} l=5.5u                             $ 1500 ohm per unit, 350 mV swing
-xra2 vcc an vss rppd w={units * 1u} l=5.5u
+xra1 vcc ap vss rppd w={units * 1u} l=2.64u                            $ 750 ohm per unit, 185 mV swing, so no pair is forward biased by more than 0.2 V
+xra2 vcc an vss rppd w={units * 1u} l=2.64u
 
 * LATCH B, TRANSPARENT WHILE CLK IS LOW
 xqb1 bp an btrack vss npn13G2 Nx=1
@@ -22,8 +22,8 @@ xqb3 bp bn bhold vss npn13G2 Nx=1
 xqb4 bn bp bhold vss npn13G2 Nx=1
 xqb5 btrack clkn btail vss npn13G2 Nx=1
 xqb6 bhold clkp btail vss npn13G2 Nx=1
-xrb1 vcc bp vss rppd w={units * 1u} l=5.5u
-xrb2 vcc bn vss rppd w={units * 1u} l=5.5u
+xrb1 vcc bp vss rppd w={units * 1u} l=2.64u
+xrb2 vcc bn vss rppd w={units * 1u} l=2.64u
 
 * TAILS AND RESET
 * In reset the tail base is grounded and the same current is pulled from the p collector instead.

@@ -1,8 +1,8 @@
 .subckt xor_cml ap an bp bn yp yn vbt vcc vss
 
 * LOADS
-xrlp vcc yp vss rppd w=3u l=4.4u $ 400 ohm gives 300 mV at the 0.75 mA tail
-xrln vcc yn vss rppd w=3u l=4.4u $ 400 ohm gives 300 mV at the 0.75 mA tail
+xrlp vcc yp vss rppd w=3u l=2.6u $ 250 ohm gives 185 mV at the 0.75 mA tail, which holds the quad within 0.2 V of forward bias
+xrln vcc yn vss rppd w=3u l=2.6u $ 250 ohm gives 185 mV at the 0.75 mA tail, which holds the quad within 0.2 V of forward bias
 
 * UPPER QUAD ON B
 * For the matched MSB buffer, tie bp to vbt and bn to vcc. b is then a constant 0, so y = a

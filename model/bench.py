@@ -82,8 +82,18 @@ def front_end(header, netlist, where, codes):
 CLOCK_STOP = 2e-9
 
 
+# Instances of benches/clock.sp whose headroom is read, with their ports and tail bases
+CLOCKED = {
+    "slicer": ("slicer", "xs1", ["dp", "dn", "sclkp", "sclkn"] + ["vss_die"] * 7
+               + ["t1p", "t1n", "vbt", "vcc_die", "vdd_die", "vss_die"], {"vbt"}),
+    "divider": ("div2_cml", "xd4", ["sclkp", "sclkn", "rst", "d4_ip", "d4_in", "d4_qp", "d4_qn",
+                                    "vbt", "vcc_die", "vdd_die", "vss_die"], {"xd4.abase", "xd4.bbase"}),
+}
+
+
 def clock_path(header, netlist, where):
-    """Delay from the bench clock's rising crossing to the slicer clock's rising crossing at the slicers."""
+    """Delay from the bench clock's rising crossing to the slicer clock's rising crossing at the
+    slicers, and the headroom of the slicer and the first divider on that clock."""
     source = lane.clock_delay(0.0)
     generated = {"settings.sp": lane.settings({"clock_delay": source, "stop": CLOCK_STOP})}
     run = where / "clock"
@@ -93,7 +103,17 @@ def clock_path(header, netlist, where):
     edges = edges[edges > CLOCK_STOP / 2]
     if edges.size < 3:
         raise measure.MeasurementError("clock path: the slicer clock does not toggle")
-    return float(np.median((edges - source) % lane.PERIOD))
+    figures = {"delay": float(np.median((edges - source) % lane.PERIOD))}
+
+    # Headroom once the divider runs
+    window = vectors["time"] > CLOCK_STOP / 2
+    settled = {key: value[window] for key, value in vectors.items()}
+    for block, (cell, instance, ports, tails) in CLOCKED.items():
+        devices = slicer_measure.transistors(netlist, cell, instance, ports)
+        (forward, _), (tail, _) = slicer_measure.headroom(settled, devices, bias=tails)
+        figures[f"{block}_vbc_fwd"] = forward
+        figures[f"{block}_tail_vce"] = tail
+    return figures
 
 
 # MODEL
@@ -140,10 +160,14 @@ def run_model(header, netlist, where):
     report("h0_mv", front["h0"] * 1e3)
     report("ctle_compression", front["compression"])
     slicer_figures = slicer(header, netlist, where / "slicer")
-    for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "aperture_ps", "vbc_fwd_mv"):
+    for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "aperture_ps", "vbc_fwd_mv", "tail_vce_mv"):
         report(f"slicer_{name}", slicer_figures[name])
-    clock_delay = clock_path(header, netlist, where)
+    clock = clock_path(header, netlist, where)
+    clock_delay = clock["delay"]
     report("clock_path_ps", clock_delay * 1e12)
+    for block in CLOCKED:
+        report(f"clock_{block}_vbc_fwd_mv", clock[f"{block}_vbc_fwd"] * 1e3)
+        report(f"clock_{block}_tail_vce_mv", clock[f"{block}_tail_vce"] * 1e3)
 
     model = build(front, clock_delay, slicer_figures, symbols)
     report("main_cursor_mv", model["h"][model["pre"]] * 1e3)
@@ -156,6 +180,11 @@ def run_model(header, netlist, where):
     report("clock_delay_ps", model["clock_delay"] * 1e12)
     summary = model_summary(model, slicer_figures)
     (where / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # Pulse for the bathtub, from time zero on the grid
+    pulse = {"step": GRID, "sample_time": model["latency"] + STEP_DELAY + lane.UI / 2,
+             "compression": [float(front["compression"]), 1.0], "pulse": [float(value) for value in front["pulse"]]}
+    (where / "pulse.json").write_text(json.dumps(pulse) + "\n")
 
     model["codes"] = train(summary, where)
     return model
@@ -197,7 +226,7 @@ def model_summary(model, slicer_figures):
 def run_lane(header, netlist, where, model, max_step=2e-12):
     symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
                                      model["pad_common_mode"], max_step)
-    result = compare.analyse(vectors, symbols, model)
+    result = compare.analyse(vectors, symbols, model, lane.headroom_devices(netlist))
     for name, value in result.items():
         report(name, value)
     return result

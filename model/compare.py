@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import lane, measure, sources, wordmap
+from model import lane, measure, slicer_measure, sources, wordmap
 
 
 def bit_of(symbols, bit):
@@ -154,7 +154,9 @@ def eye_scan(vectors, symbols, latency, start, aperture, span=30e-12, step=1e-12
 
 
 def margins(vectors, start):
-    """Smallest distance from a demultiplexer's clock crossing to a transition of its data."""
+    """Smallest distance from a demultiplexer's clock crossing to a transition of its data, for
+    each stream set at 4 GHz and 2 GHz, and from the shift clock's rising edge to a transition of
+    each set's deserialiser input."""
     t = vectors["time"]
 
     def both(net):
@@ -163,10 +165,36 @@ def margins(vectors, start):
                                         measure.crossings(t, signal, rising=False))))
         return edges[edges > start]
 
-    first = min(measure.sampling_margin(both(lane.DEMUX4_CLOCK[phase]), both(f"{phase}_{bit}"), 2 * lane.PERIOD)
-                for phase, bit in lane.STREAMS)
-    second = min(measure.sampling_margin(both("c2"), both(name), 4 * lane.PERIOD) for name in lane.streams4())
-    return {"demux_margin_ps": first * 1e12, "demux2_margin_ps": second * 1e12}
+    def cmos_both(net):
+        return np.sort(np.concatenate((cmos_edges(vectors, net, start, rising=True),
+                                       cmos_edges(vectors, net, start, rising=False))))
+
+    result = {}
+    shift = cmos_edges(vectors, "clk2g", start, rising=True)
+    for phase in ("i", "q"):
+        result[f"demux_margin_{phase}_ps"] = 1e12 * min(
+            measure.sampling_margin(both(lane.DEMUX4_CLOCK[phase]), both(f"{phase}_{bit}"), 2 * lane.PERIOD)
+            for bit in ("msb", "lsb"))
+        result[f"demux2_margin_{phase}_ps"] = 1e12 * min(
+            measure.sampling_margin(both(lane.DEMUX2_CLOCK[phase]), both(lane.stream4(phase, bit, j)), 4 * lane.PERIOD)
+            for bit in ("msb", "lsb") for j in (0, 1))
+        result[f"deser_margin_{phase}_ps"] = 1e12 * measure.sampling_margin(
+            shift, cmos_both(lane.DESER_INPUT[phase]), 8 * lane.PERIOD)
+    for name in ("demux_margin", "demux2_margin", "deser_margin"):
+        result[f"{name}_ps"] = min(result[f"{name}_i_ps"], result[f"{name}_q_ps"])
+    return result
+
+
+def headroom(vectors, start, devices):
+    """Worst collector-base forward bias and least tail Vce of each block after start, in mV."""
+    window = vectors["time"] > start
+    settled = {key: value[window] for key, value in vectors.items()}
+    result = {}
+    for block, found in devices.items():
+        (forward, _), (tail, _) = slicer_measure.headroom(settled, found, bias=lane.HEADROOM[block][1])
+        result[f"vbc_fwd_{block}_mv"] = forward * 1e3
+        result[f"tail_vce_{block}_mv"] = tail * 1e3
+    return result
 
 
 def current(vectors, name, rail):
@@ -177,19 +205,22 @@ def current(vectors, name, rail):
 
 
 def energy(vectors, start, stop, supplies):
-    """Energy per bit, each block's mean supply current times its count in the slice."""
+    """Energy per bit of the slice, each block's mean supply current times its count in the slice,
+    and the share of each ammeter's group in pJ/bit."""
     t = vectors["time"]
     rails = {"vcc": vectors["v(vcc_die)"] - vectors["v(vss_die)"], "vdd": vectors["v(vdd_die)"] - vectors["v(vss_die)"]}
-    blocks = []
+    blocks, shares = [], {}
     for name, rail, count in supplies:
         amps = measure.mean_current(t, current(vectors, name, rail), start, stop, name)
         volts = measure.mean_current(t, rails[rail], start, stop, rail)
         # A CMOS-level input of a CML cell draws only leakage, which can come out a few nA negative
-        blocks.append((f"{name} {rail}", count, volts, max(amps, 0.0) if abs(amps) < 1e-6 else amps))
-    return measure.energy_per_bit(blocks, 32e9)
+        amps = max(amps, 0.0) if abs(amps) < 1e-6 else amps
+        blocks.append((f"{name} {rail}", count, volts, amps))
+        shares[f"energy_{name}_{rail}_pj"] = measure.energy_per_bit([blocks[-1]], 32e9)
+    return measure.energy_per_bit(blocks, 32e9), shares
 
 
-def analyse(vectors, symbols, model):
+def analyse(vectors, symbols, model, devices):
     """Every figure of the lane run, the signal check first."""
     start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
     stop = vectors["time"][-1]
@@ -212,7 +243,9 @@ def analyse(vectors, symbols, model):
     result.update(margins(vectors, start))
     result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
         vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")
-    result["energy_pj_per_bit"] = energy(vectors, start, stop, lane.supplies())
+    result["energy_pj_per_bit"], shares = energy(vectors, start, stop, lane.supplies())
+    result.update(shares)
+    result.update(headroom(vectors, start, devices))
     result.update({
         "bit_errors": errors4 + errors2 + errors_b,
         "bit_errors_4ghz": errors4, "bit_errors_2ghz": errors2, "bit_errors_branch": errors_b,

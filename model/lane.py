@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
-from model import sources, spice
+from model import slicer_measure, sources, spice
 from model.spice import ROOT
 
 UI = sources.UNIT_INTERVAL
@@ -28,6 +28,24 @@ SLICERS = [(phase, level) for phase in ("i", "q") for level in ("low", "mid", "h
 STREAMS = [(phase, bit) for phase in ("i", "q") for bit in ("msb", "lsb")]
 BRANCH = ("i", "msb", 0, 0)         # the 2 GHz output carried to 250 MHz
 DEMUX4_CLOCK = {"i": "c4q", "q": "c4i"}
+DEMUX2_CLOCK = {"i": "c2i", "q": "c2q"}
+DESER_INPUT = {"i": "b_s2_i_msb_00", "q": "b_s2_q_msb_00"}
+
+# HEADROOM
+# One instance of each CML block of the deck, and the bases of its tails. The deck saves the
+# internal nodes of these instances (saves.sp) and the lane prints each one's worst
+# collector-base forward bias and least tail Vce.
+HEADROOM = {
+    "clock8": ("xck8", {"vbt"}),
+    "slicer": ("xs_i_high", {"vbt"}),
+    "xor": ("xx_i_lsb", {"vbt"}),
+    "divider4": ("xd4", {"xd4.abase", "xd4.bbase"}),
+    "divider2": ("xd2q", {"xd2q.abase", "xd2q.bbase"}),
+    "clock4": ("xcb4q", {"vbt"}),
+    "clock2": ("xcb2q", {"vbt"}),
+    "demux4": ("xm4_i_lsb", {"vbt"}),
+    "demux2": ("xm2_q_lsb_0", {"vbt"}),
+}
 
 # Least slicer input swing, as a share of h0, and front-end current before a compare is made
 SWING_SHARE = 0.5
@@ -36,7 +54,7 @@ FRONT_END_AMPS = 6e-3
 # COUNTS IN THE SLICE
 # The energy sum multiplies each block's measured current by its count in the slice over its
 # count in benches/lane.sp.
-SLICE = {"frontend": 1, "bias": 1, "clkbuf_cml": 4, "slicer": 6, "xor_cml": 4, "div2_cml": 2,
+SLICE = {"frontend": 1, "bias": 1, "clkbuf_cml": 5, "slicer": 6, "xor_cml": 4, "div2_cml": 3,
          "demux_cml": 12, "cml2cmos": 16, "cml2cmos_clock": 1, "clkbuf_cmos": 2, "div_cmos": 1,
          "deser8": 16}
 
@@ -107,13 +125,32 @@ def code_settings(codes):
     return values
 
 
+def headroom_devices(netlist, text=None):
+    """npn13G2 devices of each block in HEADROOM, with the lane deck's node names."""
+    text = DECK.read_text() if text is None else text
+    placed = {name: (nodes, cell) for name, nodes, cell in instances(text)}
+    devices = {}
+    for block, (instance, _) in HEADROOM.items():
+        if instance not in placed:
+            raise ValueError(f"lane deck: no instance {instance} for the headroom of {block}")
+        nodes, cell = placed[instance]
+        devices[block] = slicer_measure.transistors(netlist, cell, instance, nodes)
+    return devices
+
+
+def saves(devices):
+    """.save lines for every node that the headroom reads."""
+    nodes = sorted({node for found in devices.values() for _, *pins in found for node in pins if node not in ("0", "gnd")})
+    return "".join(f".save v({node})\n" for node in nodes)
+
+
 def run_lane(header, netlist, folder, codes, delay, pad_common_mode, max_step=2e-12):
     symbols = lane_symbols()
     values = code_settings(codes)
     values.update(clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
                   stop=stop_time(symbols), max_step=max_step)
     generated = {"stimulus.sp": sources.transmitter_sources("tx", symbols, delay=TX_DELAY),
-                 "settings.sp": settings(values)}
+                 "settings.sp": settings(values), "saves.sp": saves(headroom_devices(netlist))}
     spice.run_deck("lane", folder, header, netlist, generated)
     return symbols, spice.read_raw(folder / "lane.raw")
 

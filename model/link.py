@@ -222,3 +222,53 @@ def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply=0.0):
         rates.append(0.5 if margin <= 0 else q_function(margin / sigma))
     return EyeRates(*rates)
 
+
+
+def bathtub(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
+            compression=(1.0, 1.0), reach=None, step=0.5e-12):
+    """BER of each eye against the sampling phase from sample_time, as the model's estimate is made there.
+
+    The phases run in steps of step over at least reach either side (half a unit interval by
+    default) and include zero. Returns the phases and one row of lower, middle and upper rates
+    for each.
+    """
+    reach = ui / 2.0 if reach is None else reach
+    if not np.isfinite(sample_time):
+        raise ModelError("bathtub: the sampling instant must be finite")
+    if not (np.isfinite(step) and step > 0 and np.isfinite(reach) and reach > 0):
+        raise ModelError("bathtub: the step and the reach must be finite and positive")
+    count = int(math.ceil(reach / step - 1e-9))
+    phases = step * np.arange(-count, count + 1)
+    rates = []
+    for phase in phases:
+        instant = sample_time + phase
+        eyes = window_openings(pulse_t, pulse_v, instant, ui, jitter_pp, compression)
+        slope = slope_rms(pulse_t, pulse_v, instant, ui, compression)
+        rates.append(ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply))
+    return phases, np.array(rates)
+
+
+def open_span(phases, rates, limit=1e-12):
+    """First and last phase of the run around zero where the worst eye's rate is below limit.
+
+    Returns None when the worst eye is not below limit at zero. A run that reaches either end of
+    the phases has no measured edge there, and is refused.
+    """
+    phases = np.asarray(phases, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if phases.ndim != 1 or rates.shape != (phases.size, 3) or not np.all(np.isfinite(rates)):
+        raise ModelError("open_span: one row of three finite rates is needed for each phase")
+    if not np.all(np.diff(phases) > 0) or np.count_nonzero(phases == 0.0) != 1:
+        raise ModelError("open_span: the phases must rise and hold zero once")
+    below = rates.max(axis=1) < limit
+    centre = int(np.flatnonzero(phases == 0.0)[0])
+    if not below[centre]:
+        return None
+    first, last = centre, centre
+    while first > 0 and below[first - 1]:
+        first -= 1
+    while last < phases.size - 1 and below[last + 1]:
+        last += 1
+    if first == 0 or last == phases.size - 1:
+        raise ModelError("open_span: the open run reaches the end of the phases")
+    return float(phases[first]), float(phases[last])

@@ -1,4 +1,7 @@
+import argparse
+import io
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -7,12 +10,25 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
-from model import lane, measure, spice
+from model import bench, lane, link, measure, spice
 from model.training import SLICERS, STAGES
 
 
-def eye(run, output):
+EYES = ("lower", "middle", "upper")
+
+
+def save(figure, output):
+    # The eye's many translucent traces make a PNG of nearly 200 kB, so the image is cut to a
+    # palette of 64 colours, which looks the same at 100 dpi.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, format="PNG", optimize=True)
+
+
+def eye(run, output, corner="typical"):
     """Slicer input of the lane folded on the slicer clock's rising edges, two symbols wide."""
     vectors = spice.read_raw(Path(run) / "lane" / "lane.raw")
     t = vectors["time"]
@@ -31,16 +47,59 @@ def eye(run, output):
     axes.axvline(lane.UI * 1e12, color="k", lw=0.8, ls=":")
     axes.set_xlabel("time from the slicer clock's rising crossing (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(f"Lane at the slicer inputs, {edges.size} I samples (schematic)")
+    axes.set_title(f"Lane at the slicer inputs at {corner}, {edges.size} I samples (schematic)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, output)
 
 
+# BATHTUB
+
+def load_pulse(path):
+    """Time, pulse, sampling instant and compression from the pulse.json of a model stage."""
+    try:
+        kept = json.loads(Path(path).read_text())
+        step = float(kept["step"])
+        pulse = np.asarray(kept["pulse"], dtype=float)
+        sample_time = float(kept["sample_time"])
+        compression = tuple(float(value) for value in kept["compression"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise link.ModelError(f"bathtub: {path} is missing or garbled ({error})") from error
+    if not (math.isfinite(step) and step > 0) or pulse.ndim != 1 or len(compression) != 2:
+        raise link.ModelError(f"bathtub: {path} holds no usable pulse")
+    return step * np.arange(pulse.size), pulse, sample_time, compression
 
 
-def training(results, output):
+def bathtub(run, output, corner="typical", step=0.5e-12):
+    """BER of each eye against the sampling phase, with the model stage's own budget."""
+    time, pulse, sample_time, compression = load_pulse(Path(run) / "pulse.json")
+    phases, rates = link.bathtub(time, pulse, sample_time, lane.UI, bench.JITTER_PP, bench.NOISE_RMS,
+                                 bench.JITTER_RMS, bench.RESIDUAL_OFFSET, bench.SUPPLY_NOISE, compression,
+                                 step=step)
+    logs = np.log10(np.maximum(rates, 1e-300))
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for column, (name, width, style) in enumerate(zip(EYES, (2.4, 1.2, 1.2), ("-", "-", "--"))):
+        axes.plot(phases * 1e12, logs[:, column], lw=width, ls=style, label=f"{name} eye")
+    axes.axhline(-12, color="k", lw=0.8, ls=":", label="BER 1e-12")
+    axes.axvline(0, color="k", lw=0.8)
+    axes.set_ylim(max(min(-15.0, 5 * math.floor(logs.min() / 5) - 5), -300), 1)
+    axes.set_xlim(phases[0] * 1e12, phases[-1] * 1e12)
+    axes.set_xlabel("sampling phase from the model's instant (ps)")
+    axes.set_ylabel("BER estimate, log10")
+    centre = logs[np.flatnonzero(phases == 0.0)[0]].max()
+    span = link.open_span(phases, rates)
+    below = "not below 1e-12 at the instant" if span is None else \
+        f"below 1e-12 from {span[0] * 1e12:.1f} to {span[1] * 1e12:.1f} ps"
+    axes.text(0.02, 0.04, f"worst eye at the instant: 1e{centre:.1f}\n{below}", transform=axes.transAxes, fontsize=8)
+    axes.set_title(f"Bathtub at {corner}, from the pulse response (model)")
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, output)
+    return phases, rates
+
+
+def training(results, output, corner="typical"):
     """The six codes and the stage against word clocks, from a training run's results."""
     trace = np.asarray(results["trace"], dtype=float)
     if trace.ndim != 2 or trace.shape[1] != 8 or trace.shape[0] < 2:
@@ -64,7 +123,7 @@ def training(results, output):
     axes.set_xlim(0, end)
     axes.set_xlabel("word clocks at 125 MHz")
     axes.set_ylabel("threshold DAC code")
-    axes.set_title(f"Training on the link model at typical, done at {int(results['train_word_clocks'])} word clocks (model)")
+    axes.set_title(f"Training on the link model at {corner}, done at {int(results['train_word_clocks'])} word clocks (model)")
     axes.legend(ncol=6, fontsize=8, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -73,12 +132,24 @@ def training(results, output):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m model.plots RUN_FOLDER OUTPUT_FOLDER", file=sys.stderr)
-        return 2
-    run, output = Path(argv[0]), Path(argv[1])
-    eye(run, output / "eye_typical.png")
-    training(json.loads((run / "training.json").read_text()), output / "training_typical.png")
+    parser = argparse.ArgumentParser(prog="python3 -m model.plots")
+    parser.add_argument("run", type=Path, help="the bench's run folder")
+    parser.add_argument("output", type=Path, help="folder for the PNG files")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--plots", default="eye,training", help="any of eye, training and bathtub, by commas")
+    arguments = parser.parse_args(argv)
+    chosen = arguments.plots.split(",")
+    unknown = set(chosen) - {"eye", "training", "bathtub"}
+    if unknown:
+        parser.error(f"unknown plots: {', '.join(sorted(unknown))}")
+
+    run, output, corner = arguments.run, arguments.output, arguments.corner
+    if "eye" in chosen:
+        eye(run, output / f"eye_{corner}.png", corner)
+    if "training" in chosen:
+        training(json.loads((run / "training.json").read_text()), output / f"training_{corner}.png", corner)
+    if "bathtub" in chosen:
+        bathtub(run, output / f"bathtub_{corner}.png", corner)
     return 0
 
 

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ PERIOD = 125e-12
 CLOCK_EDGE = 25e-12            # 0 to 100 %, at the source
 CLOCK_SWING = 0.3              # differential peak
 DATA_HEADROOM = 0.35           # data common mode below the HBT rail
+CLOCK_LIFT = 0.12              # slicer clock above one Vbe below the data, as the 8 GHz buffer sets it
 DATA_STEP_PS = 20.0
 INPUT_DELAY = PERIOD / 4       # data moves midway to the other phase's sampling edge
 SAMPLE_FRACTION = 0.9          # decision is read this far into the held period
@@ -29,7 +31,12 @@ class MeasureError(RuntimeError):
 # LEVELS
 
 def levels(header, netlist, folder):
-    """Rails of the corner and the slicer input levels: data at vcc less 0.35 V, clock one Vbe lower."""
+    """Rails of the corner and the slicer input levels: data at vcc less 0.35 V, clock one Vbe
+    lower and lifted by CLOCK_LIFT.
+
+    The lift is the mean of the slicer clock lines in benches/clock.sp less that Vbe level, 0.11 to
+    0.13 V at the typical, cold and fast corners.
+    """
     deck = "\n".join([
         "slicer levels",
         header,
@@ -54,7 +61,7 @@ def levels(header, netlist, folder):
     if not (2.0 < rail < 3.0 and 1.0 < cmos < 1.4 and 0.6 < vbe < 1.1):
         raise MeasureError(f"levels: implausible rails or Vbe ({rail}, {cmos}, {vbe})")
     data = rail - DATA_HEADROOM
-    return {"vcc": rail, "vcmos": cmos, "vbe": vbe, "data": data, "clock": data - vbe}
+    return {"vcc": rail, "vcmos": cmos, "vbe": vbe, "data": data, "clock": data - vbe + CLOCK_LIFT}
 
 
 # STIMULUS
@@ -454,7 +461,7 @@ def transistors(netlist, cell="slicer", instance="xslicer", ports=None):
     """npn13G2 devices of a cell, flattened, as (name, collector, base, emitter) of raw node names."""
     subcircuits, current = {}, None
     for raw in netlist.splitlines():
-        line = raw.split(";")[0].strip()
+        line = re.sub(r"\{[^}]*\}", "0", raw.split(";")[0].split(" $")[0]).strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()
@@ -509,12 +516,14 @@ def voltage(vectors, node):
 def headroom(vectors, devices, bias="vbt"):
     """Worst collector-base forward bias of the switching devices and least Vce of the tails, V.
 
-    A tail counts only while it conducts, since a DAC source switched off lets its emitter float.
+    Tails are the devices whose base is bias (a node or a set of nodes). A tail counts only while
+    it conducts, since a DAC source switched off lets its emitter float.
     """
+    tails = {bias} if isinstance(bias, str) else set(bias)
     forward, tail = [], []
     for name, collector, base, emitter in devices:
         vc = voltage(vectors, collector)
-        if base == bias:
+        if base in tails:
             vbe = voltage(vectors, base) - voltage(vectors, emitter)
             on = vbe > TAIL_ON
             if np.any(on):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import compare, lane, measure, wordmap
+from model import compare, lane, measure, spice, wordmap
 
 PLACES = {"a_msb": (0, "msb"), "a_lsb": (0, "lsb"), "b_msb": (1, "msb"), "b_lsb": (1, "lsb")}
 
@@ -150,3 +150,89 @@ def test_latencies_reach_back_over_every_received_edge():
     errors, count, latency = compare.compare(streams, symbols, places, 64, search, (16, 16 + 264), 3)
     # Gray PRBS-7 repeats every 127 symbols, so the latency is known up to that period
     assert (errors, count, (latency + 84) % 127) == (0, 24, 0)
+
+
+# HEADROOM AND ENERGY SHARES
+
+def test_headroom_devices_carry_the_lane_deck_nodes():
+    devices = lane.headroom_devices(spice.netlist())
+    assert set(devices) == set(lane.HEADROOM)
+    # The Q set's 2 GHz divider takes the 4 GHz Q clock crossed, so it toggles on its falling edge
+    bases = {base for name, _, base, _ in devices["divider2"] if name in ("xd2q.xqa5", "xd2q.xqa6")}
+    assert bases == {"c4qn", "c4qp"}
+    assert ("xd2q.xqa5", "xd2q.atrack", "c4qn", "xd2q.atail") in devices["divider2"]
+    assert any(base == "vbt" for _, _, base, _ in devices["demux2"])
+    lines = lane.saves(devices).splitlines()
+    assert ".save v(xd2q.ap)" in lines and ".save v(c4qn)" in lines and ".save v(0)" not in lines
+
+
+def test_headroom_devices_refuse_a_deck_without_the_instance():
+    deck = lane.DECK.read_text().replace("xd2q ", "* xd2q ")
+    with pytest.raises(ValueError):
+        lane.headroom_devices(spice.netlist(), deck)
+
+
+def test_energy_shares_add_up_to_the_total():
+    t = np.linspace(0.0, 1e-9, 11)
+    vectors = {"time": t, "v(vcc_die)": np.full(11, 2.5), "v(vdd_die)": np.full(11, 1.2),
+               "v(vss_die)": np.zeros(11), "i(vi_a_vcc)": np.full(11, 4e-3), "i(vi_b_vdd)": np.full(11, 1e-3)}
+    total, shares = compare.energy(vectors, 0.0, 1e-9, [("a", "vcc", 2), ("b", "vdd", 3)])
+    assert shares["energy_a_vcc_pj"] == pytest.approx(2 * 2.5 * 4e-3 / 32e9 * 1e12)
+    assert shares["energy_b_vdd_pj"] == pytest.approx(3 * 1.2 * 1e-3 / 32e9 * 1e12)
+    assert total == pytest.approx(sum(shares.values()))
+    with pytest.raises(measure.MeasurementError):
+        compare.energy(vectors, 0.0, 1e-9, [("c", "vcc", 1)])
+
+
+def _square(t, period, phase):
+    """+1 and -1 in turn, switching at phase + k period / 2."""
+    return np.where(np.floor((t - phase) / (period / 2)) % 2 == 0, 1.0, -1.0)
+
+
+def _margin_vectors(i_shift, q_shift):
+    """Clocks and data whose 2 GHz sampling margin is 125 ps less the shift, per stream set."""
+    t = np.arange(0.0, 12e-9, 0.25e-12)
+    vectors = {"time": t, "v(vdd_die)": np.full(t.size, 1.2), "v(vss_die)": np.zeros(t.size)}
+
+    def differential(net, signal):
+        vectors[f"v({net}p)"] = 0.2 * signal
+        vectors[f"v({net}n)"] = -0.2 * signal
+
+    # 4 GHz demux: data every 125 ps, 30 ps off the clock edges for I, 40 ps for Q
+    differential("c4q", _square(t, 250e-12, 0.0))
+    differential("c4i", _square(t, 250e-12, 62.5e-12))
+    for bit in ("msb", "lsb"):
+        differential(f"i_{bit}", _square(t, 250e-12, 30e-12))
+        differential(f"q_{bit}", _square(t, 250e-12, 62.5e-12 + 40e-12))
+    # 2 GHz demux: data every 250 ps, clock edges at 125 ps less the shift from them
+    differential("c2i", _square(t, 500e-12, 0.0))
+    differential("c2q", _square(t, 500e-12, 0.0))
+    for phase, shift in (("i", i_shift), ("q", q_shift)):
+        for bit in ("msb", "lsb"):
+            for j in (0, 1):
+                differential(lane.stream4(phase, bit, j), _square(t, 500e-12, 125e-12 + shift))
+    # Deserialiser inputs every 500 ps, 100 ps (I) and 200 ps (Q) from the shift clock's rise
+    vectors["v(clk2g)"] = 0.6 + 0.6 * _square(t, 500e-12, 0.0)
+    vectors["v(b_s2_i_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 100e-12)
+    vectors["v(b_s2_q_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 300e-12)
+    return vectors
+
+
+def test_margins_per_stream_set_in_both_orders():
+    for i_shift, q_shift in ((25e-12, 75e-12), (75e-12, 25e-12)):
+        result = compare.margins(_margin_vectors(i_shift, q_shift), 2e-9)
+        assert result["demux2_margin_i_ps"] == pytest.approx(125 - i_shift * 1e12, abs=0.5)
+        assert result["demux2_margin_q_ps"] == pytest.approx(125 - q_shift * 1e12, abs=0.5)
+        assert result["demux2_margin_ps"] == pytest.approx(50, abs=0.5)
+        assert result["demux_margin_i_ps"] == pytest.approx(30, abs=0.5)
+        assert result["demux_margin_q_ps"] == pytest.approx(40, abs=0.5)
+        assert result["demux_margin_ps"] == pytest.approx(30, abs=0.5)
+        assert result["deser_margin_i_ps"] == pytest.approx(100, abs=0.5)
+        assert result["deser_margin_q_ps"] == pytest.approx(200, abs=0.5)
+
+
+def test_margins_fail_without_a_clock():
+    vectors = _margin_vectors(0.0, 0.0)
+    del vectors["v(c2qp)"]
+    with pytest.raises(KeyError):
+        compare.margins(vectors, 2e-9)

@@ -243,3 +243,100 @@ def test_supply_noise_closes_each_edge_like_offset():
     assert link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=3e-3).worst > base.worst
     with pytest.raises(link.ModelError):
         link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=-1e-3)
+
+
+# BATHTUB
+
+def rectangle(early, late, height=0.054):
+    """Flat pulse from early to late around the sampling instant, nothing elsewhere."""
+    return np.where((TIME >= SAMPLE + early) & (TIME < SAMPLE + late), height, 0.0)
+
+
+def test_bathtub_of_a_rectangle_has_a_flat_floor_and_closed_sides():
+    # 54 mV gives a margin of 18 - 9 mV against 1.5 mV of noise, six sigma, on a pulse with no
+    # slope at any cursor. The pulse starts 8 ps late, so the floor is not centred.
+    pulse = rectangle(-UI / 2 + 8e-12, UI / 2)
+    phases, rates = link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
+    assert phases[0] <= -UI / 2 and phases[-1] >= UI / 2
+    assert np.count_nonzero(phases == 0.0) == 1
+    assert np.allclose(np.diff(phases), 0.5e-12)
+    assert rates.shape == (phases.size, 3)
+
+    floor = 0.5 * math.erfc(6.0 / math.sqrt(2))
+    early, late = -UI / 2 + 8e-12 + JITTER_PP / 2, UI / 2 - JITTER_PP / 2
+    inside = (phases > early + 0.5e-12) & (phases < late - 0.5e-12)
+    outside = (phases < early - 0.5e-12) | (phases > late + 0.5e-12)
+    assert inside.sum() > 40 and outside.sum() > 8
+    assert rates[inside] == pytest.approx(np.full((inside.sum(), 3), floor), rel=1e-9)
+    assert np.all(rates[outside] == 0.5)
+
+    # the same pulse 8 ps early moves the floor by 8 ps the other way
+    _, moved = link.bathtub(TIME, rectangle(-UI / 2, UI / 2 - 8e-12), SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
+    inside = (phases > early - 7.5e-12) & (phases < late - 8.5e-12)
+    outside = (phases < early - 8.5e-12) | (phases > late - 7.5e-12)
+    assert moved[inside] == pytest.approx(np.full((inside.sum(), 3), floor), rel=1e-9)
+    assert np.all(moved[outside] == 0.5)
+
+
+def test_bathtub_at_zero_is_the_model_estimate():
+    pulse = piecewise_pulse({0: 0.08, 1: 0.004, -1: -0.002}, {0: -2.5e9, 1: 1e9})
+    phases, rates = link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, compression=(0.9, 1.0), step=1e-12, **BUDGET)
+    centre = rates[phases == 0.0][0]
+    assert centre == pytest.approx(estimate(pulse, (0.9, 1.0)), rel=1e-12)
+    assert 1e-9 < centre[0] == centre[2] < 1e-4
+    assert centre[1] < centre[0]
+    for phase in (-8e-12, 2e-12):
+        assert rates[phases == phase][0] == pytest.approx(estimate(pulse, (0.9, 1.0), SAMPLE + phase), rel=1e-12)
+
+    # the pulse falls after the instant, so a later phase reads worse and an earlier one better
+    assert rates[phases == 2e-12][0][0] > centre[0] > rates[phases == -2e-12][0][0]
+
+
+def test_bathtub_refuses_missing_or_garbled_input():
+    pulse = rectangle(-UI / 2, UI / 2)
+    garbled = pulse.copy()
+    garbled[1200] = np.nan
+    for time, values in ((TIME, None), (TIME, pulse[:-1]), (TIME, garbled), (TIME[::-1], pulse)):
+        with pytest.raises(link.ModelError):
+            link.bathtub(time, values, SAMPLE, UI, JITTER_PP, **BUDGET)
+    for settings in ({"step": 0.0}, {"step": np.nan}, {"reach": -UI}, {"reach": 4 * UI}):
+        with pytest.raises(link.ModelError):
+            link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, **settings, **BUDGET)
+    for sample, jitter in ((np.nan, JITTER_PP), (SAMPLE, -1e-12), (SAMPLE, None)):
+        with pytest.raises(link.ModelError):
+            link.bathtub(TIME, pulse, sample, UI, jitter, **BUDGET)
+    with pytest.raises(link.ModelError):
+        link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, 1.5e-3, None, 6e-3)
+
+
+def test_open_span_around_zero_in_both_orders():
+    phases = np.arange(-6, 7) * 1e-12
+    worst = np.full(phases.size, 0.5)
+    worst[(phases >= -2e-12) & (phases <= 3e-12)] = 1e-20
+    worst[phases == 5e-12] = 1e-20
+    rates = np.column_stack((worst, worst / 10, worst))
+    assert link.open_span(phases, rates) == pytest.approx((-2e-12, 3e-12))
+    assert link.open_span(-phases[::-1], rates[::-1]) == pytest.approx((-3e-12, 2e-12))
+
+    # the worst of the three eyes decides, wherever it is
+    middle = rates.copy()
+    middle[phases == 3e-12, 1] = 1e-12
+    assert link.open_span(phases, middle) == pytest.approx((-2e-12, 2e-12))
+    closed = rates.copy()
+    closed[phases == 0.0, 2] = 1e-3
+    assert link.open_span(phases, closed) is None
+
+
+def test_open_span_refuses_garbled_or_short_scans():
+    phases = np.arange(-3, 4) * 1e-12
+    rates = np.full((phases.size, 3), 1e-20)
+    rates[[0, -1]] = 0.5
+    assert link.open_span(phases, rates) == pytest.approx((-2e-12, 2e-12))
+    garbled = rates.copy()
+    garbled[2, 1] = np.nan
+    for bad_phases, bad_rates in ((phases, garbled), (phases, rates[:, :2]), (phases[:-1], rates),
+                                  (phases + 0.5e-12, rates), (phases[::-1], rates), (phases, None)):
+        with pytest.raises(link.ModelError):
+            link.open_span(bad_phases, bad_rates)
+    with pytest.raises(link.ModelError):
+        link.open_span(phases, np.full((phases.size, 3), 1e-20))

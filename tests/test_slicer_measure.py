@@ -350,6 +350,18 @@ def test_headroom_picks_the_worst_in_both_orders():
         assert tail == pytest.approx(0.3) and tail_name == "tail2"
 
 
+def test_headroom_takes_a_set_of_tail_bases():
+    t = np.linspace(0, 1, 3)
+    vectors = {"time": t, "v(b)": np.full(3, 2.0), "v(c)": np.full(3, 1.8),
+               "v(base)": np.full(3, 0.9), "v(t)": np.array([0.4, 0.3, 0.4]), "v(e)": np.full(3, 0.1)}
+    devices = [("pair", "c", "b", "x"), ("tail", "t", "base", "e")]
+    (forward, _), (tail, name) = sm.headroom(vectors, devices, bias={"vbt", "base"})
+    assert forward == pytest.approx(0.2)
+    assert tail == pytest.approx(0.2) and name == "tail"
+    with pytest.raises(MeasureError):
+        sm.headroom(vectors, devices)
+
+
 def test_headroom_fails_on_a_missing_node():
     vectors = {"time": np.zeros(2), "v(c)": np.zeros(2)}
     with pytest.raises(MeasureError):
@@ -373,11 +385,11 @@ def test_levels_fail_on_missing_or_garbled_output(monkeypatch, tmp_path):
             sm.levels("* header", "", tmp_path)
 
 
-def test_levels_put_the_clock_one_vbe_below_the_data(monkeypatch, tmp_path):
+def test_levels_put_the_clock_one_vbe_below_the_data_and_lift_it(monkeypatch, tmp_path):
     monkeypatch.setattr(sm.spice, "run", lambda deck, folder, name: "rail = 2.5\ncmos = 1.2\nvbe = 0.84\n")
     level = sm.levels("* header", "", tmp_path)
     assert level["data"] == pytest.approx(2.15)
-    assert level["clock"] == pytest.approx(1.31)
+    assert level["clock"] == pytest.approx(1.31 + 0.12)
 
 
 # DECK, STIMULUS AND SETTINGS

@@ -1,17 +1,18 @@
 # CML clock path
 
-The bench's 8 GHz clock enters one clkbuf_cml (slicer=1), which drives the clock pairs of the six slicers at the slicer clock level and the first div2_cml (units=2). The two latch outputs of that divider are 4 GHz clocks in quadrature. Each goes through its own clkbuf_cml (slicer=0) to two demux_cml clock inputs, and the qi phase also clocks the second div2_cml (units=1). The qi output of the second divider goes through one more clkbuf_cml (slicer=0) to the eight 2 GHz demux_cml and the cml2cmos that starts the CMOS clock. Its qq output is not used.
+The bench's 8 GHz clock enters one clkbuf_cml (slicer=1), which drives the clock pairs of the six slicers at the slicer clock level and the first div2_cml (units=2). The two latch outputs of that divider are 4 GHz clocks in quadrature, qi (net c4i after its buffer) and qq (c4q). Each goes through its own clkbuf_cml (slicer=0) to two demux_cml clock inputs and one 2 GHz divider. Each stream set has a 2 GHz div2_cml (units=1) of its own, and each drives its set's four 2 GHz demux_cml through one more clkbuf_cml (slicer=0). The I set's divider also drives the cml2cmos that starts the CMOS clock. The qq outputs of the 2 GHz dividers are not used.
 
 | Net | Driven by | Load | Level at typical |
 |---|---|---|---|
 | 8 GHz bench clock | bench, 50 ohm a side | clkbuf_cml slicer=1 | 1.45 V, 400 mV differential peak |
-| slicer clock | clkbuf_cml slicer=1 | 6 slicers (12 bases a line), div2_cml units=2, 100 fF a line | 1.30 V |
-| 4 GHz qi, qq | div2_cml units=2 | one clkbuf_cml each | 1.50 V |
-| 4 GHz I and Q clocks | clkbuf_cml slicer=0 | 2 demux_cml each, div2_cml units=1 on I, 50 fF a line | 1.44 V |
-| 2 GHz qi | div2_cml units=1 | clkbuf_cml | 1.50 V |
-| 2 GHz clock | clkbuf_cml slicer=0 | 8 demux_cml, cml2cmos, 150 fF a line | 1.44 V |
+| slicer clock | clkbuf_cml slicer=1 | 6 slicers (12 bases a line), div2_cml units=2, 100 fF a line | 1.42 V |
+| 4 GHz qi, qq | div2_cml units=2 | one clkbuf_cml each | 1.60 V |
+| c4i, c4q | clkbuf_cml slicer=0 | 2 demux_cml and one div2_cml units=1 each, 50 fF a line | 1.44 V |
+| 2 GHz qi of each set | div2_cml units=1 | clkbuf_cml | 1.59 V |
+| c2i | clkbuf_cml slicer=0 | 4 demux_cml (I set), cml2cmos, 90 fF a line | 1.44 V |
+| c2q | clkbuf_cml slicer=0 | 4 demux_cml (Q set), 80 fF a line | 1.44 V |
 
-Levels are the midpoint between the high and low level of each wire. Every clock here is at least 300 mV differential peak at every corner.
+Levels are the midpoint between the high and low level of each wire. Every clock here is at least 300 mV differential peak at every corner, except the divider outputs, which carry about 180 mV (see Latch swing and forward bias).
 
 ## Bench clock
 
@@ -24,19 +25,19 @@ The lane bench drives inp and inn of the 8 GHz buffer DC coupled, through 50 ohm
 | Port | Direction | Level |
 |---|---|---|
 | inp, inn | in | CML clock level, about 1.45 V, at least 300 mV differential peak |
-| outp, outn (slicer=1) | out | about 1.30 V, 375 mV differential peak |
+| outp, outn (slicer=1) | out | about 1.42 V, 375 mV differential peak |
 | outp, outn (slicer=0) | out | about 1.44 V, 340 mV differential peak |
 | vbt | in | tail bias from bias |
 | vcc, vss | supply | 2.5 V, 0 V |
 
-The cell is one switching pair with resistor loads, a head resistor shared by both loads, and an emitter follower on each output. The head resistor sets the output common mode. In the slicer variant it takes 140 mV, which puts the output one Vbe below the CTLE common mode.
+The cell is one switching pair with resistor loads, a head resistor shared by both loads, and an emitter follower on each output. The head resistor sets the output common mode. In the slicer variant it takes 50 mV, which puts the output about 0.12 V above one Vbe below the CTLE common mode.
 
 | Part | slicer=1 | slicer=0 | Why |
 |---|---|---|---|
 | switching pair | Nx=1 | Nx=1 | least load on the driver |
 | stage tail | 1 mA (Nx=4, 102 ohm) | 0.5 mA (Nx=2, 204 ohm) | |
 | loads | 400 ohm | 700 ohm | 400 mV and 350 mV collector swing |
-| head | 140 ohm | 60 ohm | output common mode |
+| head | 50 ohm | 60 ohm | output common mode |
 | followers | Nx=2, 2.5 mA each | Nx=1, 0.75 mA each | falling edge into the line |
 | total | 6.0 mA | 2.0 mA | |
 
@@ -50,7 +51,7 @@ A follower pulls its line down only with its tail current, so most of the curren
 |---|---|---|
 | clkp, clkn | in | CML clock level or the slicer clock level |
 | rst | in | CMOS on vdd, 1 = reset |
-| qip, qin | out | about 1.50 V, 350 mV differential peak |
+| qip, qin | out | about 1.60 V, 185 mV differential peak |
 | qqp, qqn | out | as qi |
 | vbt | in | tail bias from bias |
 | vcc, vdd, vss | supply | 2.5 V, 1.2 V, 0 V |
@@ -59,24 +60,30 @@ Two CML latches form a loop. Latch A is transparent while clkp is above clkn and
 
 | Output | Latch | Toggles on | Delay from the clock crossing, typical |
 |---|---|---|---|
-| qi | A | rising edge of the input clock | 25.3 ps (units=2), 37.7 ps (units=1) |
-| qq | B | falling edge of the input clock | 25.4 ps (units=2) |
+| qi | A | rising edge of the input clock | 17.4 ps (units=2), 25.1 ps (units=1) |
+| qq | B | falling edge of the input clock | 17.4 ps (units=2) |
 
 qq therefore lags qi by one input half period, a quarter of the output period. The 4 GHz demux_cml of the I streams takes the clock buffered from qq, which toggles on the 8 GHz fall, and the one of the Q streams the clock from qi.
 
 | Part | units=2 (8 GHz in) | units=1 (4 GHz in) | Why |
 |---|---|---|---|
 | latch tail | 0.5 mA (Nx=2, 200 ohm) | 0.25 mA (Nx=1, 400 ohm) | one bias unit a unit |
-| latch loads | 750 ohm | 1500 ohm | 350 mV swing, so the outputs keep 300 mV with margin |
+| latch loads | 376 ohm | 752 ohm | 185 mV swing keeps every latch pair within 0.2 V of forward bias, and the clock buffers restore it to more than 300 mV |
 | switching devices | Nx=1 | Nx=1 | fastest at these currents |
 | followers | 4 x 0.25 mA | 4 x 0.25 mA | each drives one clock buffer input |
 | total | 2.0 mA | 1.5 mA | |
 
-The latch loads go straight to vcc, without the usual head resistor. The outputs then sit about 50 mV above the nominal 1.45 V clock level. We keep that because the clock buffers behind the dividers need it for their tails at the cold corner (see below).
+The latch loads go straight to vcc, without the usual head resistor. The outputs then sit about 150 mV above the nominal 1.45 V clock level. We keep that because the clock buffers behind the dividers need it for their tails at the cold corner (see below).
+
+### Two dividers at 2 GHz
+
+The I streams' 4 GHz demultiplexers run on c4q and change their outputs just after its falling edge, and the Q streams' run on c4i. A 2 GHz demultiplexer samples best midway between those changes. The I set's 2 GHz divider therefore toggles on the rising edge of c4i and the Q set's on the falling edge of c4q (its clock inputs crossed in the lane deck). The divider and its buffer take about 65 ps at typical, so each 2 GHz edge falls about 15 ps past the middle of its set's 4 GHz bits (110 ps of margin in a lane run at typical). A divider on its own set's 4 GHz clock would put its edge 60 ps later, with about 64 ps of margin. A single divider for both sets, as in the first cut, gave the Q set 44 ps at slow (lane run of 496435c).
+
+Both 2 GHz dividers take the same rst. The relation between their phases depends on where the release falls in the 4 GHz period, which gives two forms of the word map (doc/word_map.md). The lane prints demux2_margin_i_ps and demux2_margin_q_ps, the least distance from a 2 GHz clock edge to a change of that set's 4 GHz data.
 
 ### Reset
 
-Each latch has a second npn, the force device, whose collector is on the p collector of the latch and whose emitter shares the tail's emitter resistor. With rst=1 the tail base is grounded and the force base is at vbt, so the latch current flows into the p load. Both latches then hold q=0 (qip about 380 mV below qin at typical) at their normal levels, with or without a clock, and the buffers behind them hold their outputs low. The operating point is never the balanced one.
+Each latch has a second npn, the force device, whose collector is on the p collector of the latch and whose emitter shares the tail's emitter resistor. With rst=1 the tail base is grounded and the force base is at vbt, so the latch current flows into the p load. Both latches then hold q=0 (qip about 210 mV below qin at typical) at their normal levels, with or without a clock, and the buffers behind them hold their outputs low. The operating point is never the balanced one.
 
 When rst falls, the tail base goes to vbt at once. The force base follows rstb, which rises slowly through a weak inverter pull-up (0.5/0.5 um), so the force lets go 0.2 to 0.4 ns later. Because the two devices share the emitter node, the current moves from the force to the tail without a gap. The first edge after release is always qi rising, at the first rising clock edge after the force lets go. If the force lets go while the clock is high, qi rises at that moment. qq rises on the next falling edge. The release is not synchronous to the clock, so the division phase depends on when rst falls. The logic's choice among four word maps covers this.
 
@@ -102,7 +109,7 @@ The loads take vbt from bias cells of their own, so the bias cell of the clock c
 
 ## Results
 
-Schematic figures from run chain_real at each corner.
+Schematic figures from run chain_real at each corner, with the first latch loads (1500/units ohm, about 350 mV of swing). Latch swing and forward bias below gives the present loads.
 
 | Figure | typical | slow | cold | fast |
 |---|---|---|---|---|
@@ -140,7 +147,7 @@ Reset was checked at every corner in the 8 GHz testbench (run release) with rst 
 
 ### Highest input frequency
 
-The dividers were driven alone from a 50 ohm source with a sine of 300 mV differential peak, the least that a clock net may carry, at the slow corner (run fmax). The common mode was the one the driving buffer gives at that corner. Each output drives a clkbuf_cml (slicer=0) through 20 fF. A divider passes when its output edges over the last 32 input cycles are evenly spaced at one input period.
+With the first latch loads, the dividers were driven alone from a 50 ohm source with a sine of 300 mV differential peak, the least that a clock net may carry, at the slow corner (run fmax). The common mode was the one the driving buffer gives at that corner. Each output drives a clkbuf_cml (slicer=0) through 20 fF. A divider passes when its output edges over the last 32 input cycles are evenly spaced at one input period.
 
 | Divider | Input common mode | Divides up to | Fails at | Output swing |
 |---|---|---|---|---|
@@ -149,11 +156,52 @@ The dividers were driven alone from a 50 ohm source with a sine of 300 mV differ
 
 The 8 GHz divider thus has 2.75 times margin in frequency at the slow corner. Its outputs fall below 300 mV somewhat above 8 GHz, well before it stops dividing.
 
+### Latch swing and forward bias
+
+A divider latch takes its inputs at the level of its own outputs, and its loads go to vcc. A conducting device then has its base at vcc and its collector one swing lower, so its collector-base forward bias is the latch swing. With the first loads (1500/units ohm) that was 0.34 to 0.37 V. The loads were cut to 752/units ohm with the tails kept (doc/failures/latch-forward-bias.md).
+
+The figures below are schematic figures, before and after the cut, from the scratch deck `python3 build/work/fwd/fwd.py div2 VARIANT CORNER` (before takes the divider as committed ahead of the cut, after the present one, and every other cell as committed). The deck is the clock path of the lane. The bench clock drives clkbuf_cml slicer=1, which drives six slicers on held data and div2_cml units=2 through 100 fF a line. Each divider output has 20 fF and a clkbuf_cml (slicer=0). The 4 GHz lines carry 50 fF and the clock pairs and tails of two demux_cml each, and the I line also drives div2_cml units=1. Its qi output goes through one more clkbuf_cml onto 150 fF, the clock pairs of eight demux_cml and cml2cmos_clock. The stand-in demux loads are the clock pairs and tails alone, with their collectors on vcc. rst is released at 0.5 ns, and the running figures are taken from 2.0 to 3.5 ns. Each cell is given as before / after.
+
+div2_cml units=2, on the 8 GHz slicer clock:
+
+| Figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| worst collector-base forward bias, running (V) | 0.360 / 0.190 | 0.343 / 0.176 | 0.354 / 0.187 | 0.368 / 0.192 |
+| the same, including reset release (V) | 0.414 / 0.254 | 0.412 / 0.258 | 0.395 / 0.229 | 0.420 / 0.254 |
+| output swing, differential peak (mV) | 354 / 184 | 333 / 169 | 348 / 182 | 358 / 185 |
+| output midpoint (V) | 1.51 / 1.60 | 1.46 / 1.54 | 1.35 / 1.43 | 1.60 / 1.68 |
+| slicer clock rise to qi (ps) | 25.3 / 17.4 | 33.4 / 23.8 | 29.4 / 19.9 | 19.7 / 13.2 |
+| least tail Vce (V) | 0.449 / 0.448 | 0.444 / 0.443 | 0.238 / 0.237 | 0.517 / 0.518 |
+| worst tail forward bias (V) | 0.366 / 0.367 | 0.299 / 0.300 | 0.624 / 0.625 | 0.336 / 0.335 |
+| cell current (mA) | 1.93 / 1.93 | 1.71 / 1.71 | 1.73 / 1.74 | 2.16 / 2.15 |
+
+div2_cml units=1, on the 4 GHz I clock:
+
+| Figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| worst collector-base forward bias, running (V) | 0.345 / 0.180 | 0.332 / 0.169 | 0.337 / 0.178 | 0.350 / 0.183 |
+| the same, including reset release (V) | 0.386 / 0.232 | 0.409 / 0.235 | 0.397 / 0.220 | 0.401 / 0.232 |
+| output swing, differential peak (mV) | 344 / 178 | 330 / 166 | 336 / 175 | 348 / 183 |
+| 4 GHz I clock rise to qi (ps) | 37.6 / 25.1 | 49.6 / 34.1 | 42.9 / 28.3 | 29.3 / 19.0 |
+| least tail Vce (V) | 0.602 / 0.591 | 0.607 / 0.592 | 0.386 / 0.376 | 0.663 / 0.654 |
+| cell current (mA) | 1.45 / 1.45 | 1.29 / 1.30 | 1.31 / 1.31 | 1.62 / 1.62 |
+
+The clock buffers behind the dividers:
+
+| Figure | typical | slow | cold | fast |
+|---|---|---|---|---|
+| 4 GHz I clock, differential peak (mV) | 346 / 340 | 346 / 328 | 342 / 335 | 342 / 340 |
+| 2 GHz clock, differential peak (mV) | 337 / 334 | 326 / 317 | 327 / 328 | 337 / 335 |
+| least clkbuf_cml tail Vce (V) | 0.581 / 0.680 | 0.605 / 0.698 | 0.366 / 0.462 | 0.634 / 0.728 |
+
+The running forward bias of the latch devices is now 0.169 to 0.192 V at every corner. For a few tens of ps after reset is released, while the force and the tail hand over, it still reaches 0.22 to 0.26 V. The buffers restore at least 317 mV from the smaller swing, and because the divider outputs now sit about 80 mV higher their tails gain about 0.1 V. Both dividers are 10 to 15 ps faster at slow, and their currents are unchanged. The tail forward bias of units=2 at the cold corner (0.62 V) is set by the slicer clock level and did not move.
+
 ## Open points
 
-- At the cold corner the slicer clock midpoint is 1.15 V. The first divider's tail then has 0.23 V and the slicer tails 0.23 V, below the 0.3 V rule. The divider still divides with normal swing and delay. The slicer decisions were not checked in this testbench. The slicer clock sits one Vbe below the CTLE output by design, so this is a limit of the stack at 2.375 V and -20 C rather than of the buffer.
-- The divider outputs sit 50 mV above the usual clock level so that the buffers behind them keep 0.36 to 0.38 V on their tails at the cold corner. An earlier version with the outputs 80 mV lower left them 0.24 to 0.26 V at nominal tail current.
-- Divider latch transistors reach 0.35 to 0.37 V of base-collector forward bias in operation, more than the 0.2 V held elsewhere in the lane. A smaller latch swing would take the outputs below 300 mV.
+- At the cold corner the slicer clock midpoint was 1.15 V with a 140 ohm head in the 8 GHz buffer, which left the first divider's tail and the slicer tails 0.23 V of Vce. The head is now 50 ohm, and benches/clock.sp gives 0.32 V on both at cold with the old latch loads (317 mV on the slicer, 322 mV on the divider, against 232 and 237 mV before). The model bench prints these as clock_slicer_tail_vce_mv and clock_divider_tail_vce_mv at every corner.
+- The divider outputs sit about 150 mV above the usual clock level so that the buffers behind them keep their tails out of saturation at the cold corner (0.46 V in the run above). An earlier version with the outputs 80 mV below the first sizes left them 0.24 to 0.26 V at nominal tail current.
+- Divider latches reach 0.22 to 0.26 V of forward bias for a few tens of ps at the release of reset.
+- The highest input frequency and the reset cases were run with the first latch loads and have not been rerun.
 - The crossing of each buffered clock lies up to 80 mV above its midpoint, because the falling edge is slower.
 - cml2cmos is still a stand-in pair in the testbench.
 - The figures move with the bias cell. They should be run again once it is settled.

@@ -14,16 +14,23 @@ The first divider leaves reset with qi rising on a rising edge of the slicer clo
 
 ## Forms of the map
 
-The tables below are form 0, the form of the lane. The I and Q stream sets are timed by different 4 GHz phases, and the divider start phases are not tied to the data, so the logic does not assume form 0. It tries four forms in its PRBS-7 lock and keeps the one that locks. In form f the I streams keep the offsets of the 2 GHz table, and every Q stream carries the symbol 4f later than its offset says (0, 4, 8 or 12 symbols). A Q bit whose symbol lies past the end of the word carries a symbol of the next word.
+The tables below are form 0, the form of the lane. Each stream set has its own 2 GHz divider (doc/clock.md). The I set's toggles on the rising edges of c4i and the Q set's on the falling edges of c4q, and both leave reset together. The relation between the two 2 GHz clocks then depends on where the release falls in the 4 GHz period:
 
-| Form | Q set against the I set |
-|---|---|
-| 0 | as in the tables |
-| 1 | 4 symbols later |
-| 2 | 8 symbols later |
-| 3 | 12 symbols later |
+- Release between a rising edge of c4i and the next falling edge of c4q (187.5 ps of the 250 ps period). The Q divider toggles first and leads the I divider by 62.5 ps. This is form 0, and the lane's release at 4.5 ns falls here (c2q leads c2i by 63 ps at typical).
+- Release in the remaining 62.5 ps. The Q divider toggles 187.5 ps after the I divider, so its clock is inverted against form 0. Each Q demultiplexer at 2 GHz then takes the next 4 GHz bit, and the Q set carries the symbol 4 later than its offset says. This is form 1.
 
-The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at all four corners have been form 0.
+The logic does not assume a form. It tries four forms in its PRBS-7 lock and keeps the one that locks. In form f the I streams keep the offsets of the 2 GHz table, and every Q stream carries the symbol 4f later than its offset says (0, 4, 8 or 12 symbols). A Q bit whose symbol lies past the end of the word carries a symbol of the next word.
+
+| Form | Q set against the I set | Arises from |
+|---|---|---|
+| 0 | as in the tables | the Q divider toggling first |
+| 1 | 4 symbols later | the I divider toggling first |
+| 2 | 8 symbols later | not from the dividers, kept in the search |
+| 3 | 12 symbols later | not from the dividers, kept in the search |
+
+In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. In a lane run at typical (the lane deck stopped at 10.5 ns) the CMOS copies of the Q set changed about 30 ps after a rising edge of clk2g at the deser8 pins and those of the I set about 89 ps after one. Form 1 would move the Q set to about 280 ps. deser8 delays its data about one tree delay more than its clock (doc/cmos.md), so we estimate that the Q transitions would then reach the flip-flops within tens of ps of the next shift edge. Form 1 has not been simulated. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
+
+The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at every corner are form 0.
 
 ## 4 GHz streams
 
@@ -44,7 +51,7 @@ Read on the rising edges of the 4 GHz demux clocks, as above. P = 4.
 
 Read on the falling edge of clk2g. The deserialiser takes the CMOS copies of these streams on the rising edge of clk2g, one converter delay after the CML outputs change, so the falling edge is where the CML outputs themselves are settled. P = 8.
 
-The second divider toggles on the rising edges of the Q clock at 4 GHz, so one 2 GHz period covers two periods of the table above. Each 2 GHz demultiplexer splits one 4 GHz stream into its bits at the rising and falling edges of the 2 GHz clock. Stream names end in the two demultiplexer outputs passed, the 4 GHz one first.
+The 2 GHz dividers toggle on the rising edges of c4i (I set) and the falling edges of c4q (Q set), so one 2 GHz period covers two periods of the table above. Each 2 GHz demultiplexer splits one 4 GHz stream into its bits at the rising and falling edges of the 2 GHz clock. Stream names end in the two demultiplexer outputs passed, the 4 GHz one first.
 
 | Stream | Offset | Bit |
 |---|---|---|
