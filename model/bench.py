@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -223,9 +224,18 @@ def model_summary(model, slicer_figures):
             "step": slicer_figures["step_mv"] * 1e-3, "offset": slicer_figures["offset_mv"] * 1e-3}
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_lane(header, netlist, where, model, max_step=2e-12):
+    start = child_cpu_seconds()
     symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
                                      model["pad_common_mode"], max_step)
+    seconds = child_cpu_seconds() - start
+    report("lane_cpu_s", seconds)
+    report("lane_cpu_s_per_bit", seconds / (2 * len(symbols)))
     result = compare.analyse(vectors, symbols, model, lane.headroom_devices(netlist))
     for name, value in result.items():
         report(name, value)
@@ -239,6 +249,7 @@ def main(argv):
     header, netlist, where = spice.header(), spice.netlist(), folder()
     where.mkdir(parents=True, exist_ok=True)
     model = run_model(header, netlist, where)
+    report("model_cpu_s", child_cpu_seconds())
     if argv[0] == "lane":
         run_lane(header, netlist, where, model)
     return 0
