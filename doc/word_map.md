@@ -28,7 +28,7 @@ The logic does not assume a form. It tries four forms in its PRBS-7 lock and kee
 | 2 | 8 symbols later | not from the dividers, kept in the search |
 | 3 | 12 symbols later | not from the dividers, kept in the search |
 
-In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. In a lane run at typical (the lane deck stopped at 10.5 ns) the CMOS copies of the Q set changed about 30 ps after a rising edge of clk2g at the deser8 pins and those of the I set about 89 ps after one. Form 1 would move the Q set to about 280 ps. deser8 delays its data about one tree delay more than its clock (doc/cmos.md), so we estimate that the Q transitions would then reach the flip-flops within tens of ps of the next shift edge. Form 1 has not been simulated. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
+In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. In a lane run at typical (the lane deck stopped at 10.5 ns) the CMOS copies of the Q set changed about 30 ps after a rising edge of clk2g at the deser8 pins and those of the I set about 89 ps after one. Form 1 would move the Q set to about 280 ps. deser8 delays its data about one tree delay more than its clock, and the I set's transitions stay at least 215 ps from every shift edge at its flip-flops (doc/cmos.md). From those figures we estimate that in form 1 the Q transitions would reach the flip-flops only 60 to 90 ps ahead of the next shift edge at typical. Form 1 has not been simulated. Delaying the shift clock against the data inside deser8 by about 75 ps would give the I set and both forms of the Q set at least about 125 ps at typical. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
 
 The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at every corner are form 0.
 
