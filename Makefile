@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/pam4rx.toml
 
-.PHONY: all setup generate test lane logic plots signoff sweep clean
+.PHONY: all setup generate test lane logic plots signoff sweep crossed clean
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
@@ -43,6 +43,30 @@ sweep: setup all
 	for corner in typical slow fast cold; do \
 	  signoff sim $(CONFIG) lane --corner $$corner | tee build/sweep-$$corner.log; \
 	done
+
+# CROSSED CORNERS
+# The crossings of corners/crossed.toml, which CI does not run. A failed run does not stop the
+# others, and the target fails at the end.
+CROSSED = corners/crossed.toml
+CROSSINGS = fast_hot_low slow_transistors_fast_passives fast_transistors_slow_passives
+CMOS_END_CELLS = bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos
+
+crossed: setup all
+	mkdir -p build/crossed
+	{ echo "commit $$(git rev-parse --short HEAD)"; echo "git status --short cells/:"; git status --short cells/; } > build/crossed/tree.txt
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in frontend model; do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner \
+	      > build/crossed/$$bench-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/$$bench-$$corner.log"; }; \
+	  done; \
+	  echo "cmos_end at $$corner"; \
+	  $(PYTHON) -m model.spice benches/cmos_end.sp --corner $$corner --cells $(CMOS_END_CELLS) \
+	    --dir build/work/crossed/cmos_end/$$corner \
+	    > build/crossed/cmos_end-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/cmos_end-$$corner.log"; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

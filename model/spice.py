@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pam4rx.limits.toml"
+CROSSED = ROOT / "corners" / "crossed.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
@@ -22,8 +23,13 @@ class SimulationError(RuntimeError):
 # CORNERS
 
 def corner_table():
-    with open(LIMITS, "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+    """The locked corners, then the crossings of corners/crossed.toml, which CI does not run."""
+    table = {}
+    for path in (LIMITS, CROSSED):
+        with open(path, "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                table.setdefault(corner["name"], corner)
+    return table
 
 
 def corner_header(name):
