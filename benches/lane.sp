@@ -224,7 +224,7 @@ save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2i
 + v(s2_i_lsb_00p) v(s2_i_lsb_00n) v(s2_i_lsb_01p) v(s2_i_lsb_01n) v(s2_i_lsb_10p) v(s2_i_lsb_10n) v(s2_i_lsb_11p) v(s2_i_lsb_11n)
 + v(s2_q_msb_00p) v(s2_q_msb_00n) v(s2_q_msb_01p) v(s2_q_msb_01n) v(s2_q_msb_10p) v(s2_q_msb_10n) v(s2_q_msb_11p) v(s2_q_msb_11n)
 + v(s2_q_lsb_00p) v(s2_q_lsb_00n) v(s2_q_lsb_01p) v(s2_q_lsb_01n) v(s2_q_lsb_10p) v(s2_q_lsb_10n) v(s2_q_lsb_11p) v(s2_q_lsb_11n)
-+ v(b_s2_i_msb_00) v(b_s2_q_msb_00) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(b_s2_i_msb_00) v(b_s2_q_msb_00) v(xdeser.d12) v(xdeser.fa) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + i(vi_fe_vcc) i(vi_fe_vdd) i(vi_bias_vcc) i(vi_ck8_vcc) i(vi_slicers_vcc) i(vi_slicers_vdd) i(vi_xor_vcc)
 + i(vi_div_vcc) i(vi_div_vdd) i(vi_clk_vcc) i(vi_demux4_vcc) i(vi_demux2_vcc) i(vi_c2c_vcc) i(vi_c2c_vdd)
 + i(vi_clockc2c_vcc) i(vi_clockc2c_vdd) i(vi_trees_vdd) i(vi_wordclock_vdd) i(vi_deser_vdd)

@@ -77,27 +77,33 @@ def latencies(received, period, symbols):
     return range(-period * length, len(symbols))
 
 
+def paired_edges(vectors, clocks, start):
+    """Rising edges of the I set's clock after start, and for each the last rising edge of the Q
+    set's clock before it, so that one index n covers both sets."""
+    edges_i = rising_edges(vectors, clocks["i"], start)
+    edges_q = rising_edges(vectors, clocks["q"], 0.0)
+    if edges_i.size == 0 or edges_q.size == 0:
+        raise measure.MeasurementError(f"compare: no edges on {clocks['i']} or {clocks['q']}")
+    edges_i = edges_i[edges_i > edges_q[0]]
+    return {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
+
+
 def compare_lane(vectors, symbols, start):
     """The three compares of the lane, each through its table of the word map."""
     maps = wordmap.load()
     window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
 
-    # Eight 4 GHz streams, each read on a rising edge of its own demux clock: the I streams on
-    # every edge of their clock after the start, the Q streams on the last edge of theirs
-    # before each of those, so that one index n covers both.
-    edges_i = rising_edges(vectors, lane.DEMUX4_CLOCK["i"], start)
-    edges_q = rising_edges(vectors, lane.DEMUX4_CLOCK["q"], 0.0)
-    edges_i = edges_i[edges_i > edges_q[0]]
-    paired = {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
+    # Eight 4 GHz streams, each read on a rising edge of its own demux clock
+    paired = paired_edges(vectors, lane.DEMUX4_CLOCK, start)
     received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), paired[phase])
                  for phase, bit in lane.STREAMS for j in (0, 1)}
     result4 = compare(received4, symbols, maps.stream4, 4, latencies(received4, 4, symbols), window, lane.EDGES["stream4"])
 
-    # Sixteen 2 GHz streams, read on the falling edge of clk2g. The deserialiser takes their CMOS
-    # copies on the rising edge, one converter delay later, so the falling edge lies where the CML
-    # outputs themselves are settled.
-    edges = cmos_edges(vectors, "clk2g", start, rising=False)
-    received2 = {name: sampled(vectors, name, edges) for name in lane.streams2()}
+    # Sixteen 2 GHz streams, each read on a rising edge of its own set's 2 GHz clock, midway
+    # between the changes that follow its falling edges
+    paired = paired_edges(vectors, lane.DEMUX2_CLOCK, start)
+    received2 = {lane.stream2(phase, bit, j, k): sampled(vectors, lane.stream2(phase, bit, j, k), paired[phase])
+                 for phase, bit in lane.STREAMS for j in (0, 1) for k in (0, 1)}
     result2 = compare(received2, symbols, maps.stream2, 8, latencies(received2, 8, symbols), window, lane.EDGES["stream2"])
 
     # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
@@ -165,12 +171,7 @@ def margins(vectors, start):
                                         measure.crossings(t, signal, rising=False))))
         return edges[edges > start]
 
-    def cmos_both(net):
-        return np.sort(np.concatenate((cmos_edges(vectors, net, start, rising=True),
-                                       cmos_edges(vectors, net, start, rising=False))))
-
-    result = {}
-    shift = cmos_edges(vectors, "clk2g", start, rising=True)
+    result = deser_margins(vectors, start)
     for phase in ("i", "q"):
         result[f"demux_margin_{phase}_ps"] = 1e12 * min(
             measure.sampling_margin(both(lane.DEMUX4_CLOCK[phase]), both(f"{phase}_{bit}"), 2 * lane.PERIOD)
@@ -178,11 +179,36 @@ def margins(vectors, start):
         result[f"demux2_margin_{phase}_ps"] = 1e12 * min(
             measure.sampling_margin(both(lane.DEMUX2_CLOCK[phase]), both(lane.stream4(phase, bit, j)), 4 * lane.PERIOD)
             for bit in ("msb", "lsb") for j in (0, 1))
-        result[f"deser_margin_{phase}_ps"] = 1e12 * measure.sampling_margin(
-            shift, cmos_both(lane.DESER_INPUT[phase]), 8 * lane.PERIOD)
     for name in ("demux_margin", "demux2_margin", "deser_margin"):
         result[f"{name}_ps"] = min(result[f"{name}_i_ps"], result[f"{name}_q_ps"])
     return result
+
+
+def deser_margins(vectors, start):
+    """Smallest distance from a shift edge to a data transition at the first flip-flop of deser8.
+
+    The branch's deser8 gives the I set's figure from its own nodes. The Q set's converter output
+    drives no whole deser8, so its transitions are moved by the branch's median delay from the
+    converter output to that flip-flop, through the same data delay chain. In form 1 of the word
+    map the Q set's outputs change 250 ps later, which gives the form 1 figure.
+    """
+    def cmos_both(net):
+        return np.sort(np.concatenate((cmos_edges(vectors, net, start, rising=True),
+                                       cmos_edges(vectors, net, start, rising=False))))
+
+    shift = cmos_edges(vectors, lane.DESER_CLOCK, start, rising=True)
+    captured = cmos_both(lane.DESER_DATA)
+    branch = cmos_both(lane.DESER_INPUT["i"])
+    if captured.size < 2 or branch.size < 2:
+        raise measure.MeasurementError("deser8 margin: the branch's data does not toggle")
+    after = np.searchsorted(captured, branch)
+    inside = after < captured.size
+    delay = float(np.median(captured[after[inside]] - branch[inside]))
+    q_set = cmos_both(lane.DESER_INPUT["q"]) + delay
+    return {"deser_margin_i_ps": 1e12 * measure.sampling_margin(shift, captured, 8 * lane.PERIOD),
+            "deser_margin_q_ps": 1e12 * measure.sampling_margin(shift, q_set, 8 * lane.PERIOD),
+            "deser_margin_q_form1_ps": 1e12 * measure.sampling_margin(shift, q_set + 2 * lane.PERIOD, 8 * lane.PERIOD),
+            "deser_delay_ps": delay * 1e12}
 
 
 def headroom(vectors, start, devices):

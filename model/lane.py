@@ -30,6 +30,8 @@ BRANCH = ("i", "msb", 0, 0)         # the 2 GHz output carried to 250 MHz
 DEMUX4_CLOCK = {"i": "c4q", "q": "c4i"}
 DEMUX2_CLOCK = {"i": "c2i", "q": "c2q"}
 DESER_INPUT = {"i": "b_s2_i_msb_00", "q": "b_s2_q_msb_00"}
+DESER_DATA = "xdeser.d12"           # data at the branch deser8's first flip-flop
+DESER_CLOCK = "xdeser.fa"           # its shift clock there
 
 # HEADROOM
 # One instance of each CML block of the deck, and the bases of its tails. The deck saves the

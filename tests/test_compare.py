@@ -211,10 +211,12 @@ def _margin_vectors(i_shift, q_shift):
         for bit in ("msb", "lsb"):
             for j in (0, 1):
                 differential(lane.stream4(phase, bit, j), _square(t, 500e-12, 125e-12 + shift))
-    # Deserialiser inputs every 500 ps, 100 ps (I) and 200 ps (Q) from the shift clock's rise
-    vectors["v(clk2g)"] = 0.6 + 0.6 * _square(t, 500e-12, 0.0)
-    vectors["v(b_s2_i_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 100e-12)
-    vectors["v(b_s2_q_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 300e-12)
+    # Deserialiser inputs every 500 ps and 150 ps of data delay to the first flip-flop, which puts
+    # the I set 100 ps and the Q set 200 ps from the shift clock's rise there
+    vectors["v(xdeser.fa)"] = 0.6 + 0.6 * _square(t, 500e-12, 0.0)
+    vectors["v(b_s2_i_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, -50e-12)
+    vectors["v(xdeser.d12)"] = 0.6 + 0.6 * _square(t, 1000e-12, 100e-12)
+    vectors["v(b_s2_q_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 150e-12)
     return vectors
 
 
@@ -229,6 +231,15 @@ def test_margins_per_stream_set_in_both_orders():
         assert result["demux_margin_ps"] == pytest.approx(30, abs=0.5)
         assert result["deser_margin_i_ps"] == pytest.approx(100, abs=0.5)
         assert result["deser_margin_q_ps"] == pytest.approx(200, abs=0.5)
+        assert result["deser_delay_ps"] == pytest.approx(150, abs=0.5)
+        assert result["deser_margin_q_form1_ps"] == pytest.approx(50, abs=0.5)
+
+
+def test_deser_margin_fails_on_a_still_branch():
+    vectors = _margin_vectors(0.0, 0.0)
+    vectors["v(xdeser.d12)"] = np.zeros(vectors["time"].size)
+    with pytest.raises(measure.MeasurementError):
+        compare.margins(vectors, 2e-9)
 
 
 def test_margins_fail_without_a_clock():
@@ -236,3 +247,4 @@ def test_margins_fail_without_a_clock():
     del vectors["v(c2qp)"]
     with pytest.raises(KeyError):
         compare.margins(vectors, 2e-9)
+

@@ -28,7 +28,7 @@ The logic does not assume a form. It tries four forms in its PRBS-7 lock and kee
 | 2 | 8 symbols later | not from the dividers, kept in the search |
 | 3 | 12 symbols later | not from the dividers, kept in the search |
 
-In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. In a lane run at typical (the lane deck stopped at 10.5 ns) the CMOS copies of the Q set changed about 30 ps after a rising edge of clk2g at the deser8 pins and those of the I set about 89 ps after one. Form 1 would move the Q set to about 280 ps. deser8 delays its data about one tree delay more than its clock, and the I set's transitions stay at least 215 ps from every shift edge at its flip-flops (doc/cmos.md). From those figures we estimate that in form 1 the Q transitions would reach the flip-flops only 60 to 90 ps ahead of the next shift edge at typical. Form 1 has not been simulated. Delaying the shift clock against the data inside deser8 by about 75 ps would give the I set and both forms of the Q set at least about 125 ps at typical. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
+In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. The lane prints the distance from a shift edge to a data transition at the first flip-flop of deser8 for the branch (deser_margin_i_ps), for the Q set through the same data delay (deser_margin_q_ps) and for the Q set moved by 250 ps (deser_margin_q_form1_ps). In a lane run at typical (the lane deck stopped at 11 ns) they were 223, 199 and 33 ps. Form 1 therefore leaves the Q set too little margin at the deserialiser, and it has not been simulated. Delaying the shift clock against the data inside deser8 by about 75 ps would give the I set and both forms of the Q set at least about 125 ps at typical. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
 
 The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at every corner are form 0.
 
@@ -49,7 +49,7 @@ Read on the rising edges of the 4 GHz demux clocks, as above. P = 4.
 
 ## 2 GHz streams
 
-Read on the falling edge of clk2g. The deserialiser takes the CMOS copies of these streams on the rising edge of clk2g, one converter delay after the CML outputs change, so the falling edge is where the CML outputs themselves are settled. P = 8.
+Read on the rising edges of each set's own 2 GHz clock, as the 4 GHz streams are: the I streams on every rising edge of c2i, the Q streams on the last rising edge of c2q before each of those. A 2 GHz demultiplexer's outputs change just after the falling edge of its clock, so the rising edge lies midway between changes. The deserialisers take the CMOS copies of these streams on the rising edge of clk2g at their first flip-flop, where the data arrives through a delay chain that puts it near the middle of the shift period (doc/cmos.md). The lane prints that distance for the branch (deser_margin_i_ps) and, through the same delay, for the Q set's converter output (deser_margin_q_ps). P = 8.
 
 The 2 GHz dividers toggle on the rising edges of c4i (I set) and the falling edges of c4q (Q set), so one 2 GHz period covers two periods of the table above. Each 2 GHz demultiplexer splits one 4 GHz stream into its bits at the rising and falling edges of the 2 GHz clock. Stream names end in the two demultiplexer outputs passed, the 4 GHz one first.
 
