@@ -11,7 +11,7 @@ xqinpc stage_n inp emitter_p vss npn13G2 Nx=1
 xqinna stage_p inn emitter_n vss npn13G2 Nx=1
 xqinnb stage_p inn emitter_n vss npn13G2 Nx=1
 xqinnc stage_p inn emitter_n vss npn13G2 Nx=1
-xrdegen emitter_p emitter_n vss rppd w=4u l=8.41u       ; 564 ohm, with the 16 uA LSB it sets the 4.3 mV step
+xrdegen emitter_p emitter_n vss rppd w=4u l=9.3u        ; 620 ohm, with the 16 uA LSB it sets the 4.7 mV step
 xrshiftin vcc stage_top vss rppd w=6u l=1.58u           ; 80 ohm, drops 0.08 V at 1 mA
 xrloadinp stage_top stage_p vss rppd w=4u l=3.58u       ; 250 ohm for 0.25 V at 1 mA, 14 um2 for matching
 xrloadinn stage_top stage_n vss rppd w=4u l=3.58u

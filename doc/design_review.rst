@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Emitter followers between CTLE and slicers left the slicer clock pair forward biased at every corner.
      - high
      - The CTLE collectors (about 2.15 V) drive the slicer data pairs directly, and the clock reaches the slicers one Vbe lower through the followers of the 8 GHz clock buffer.
-     - The frontend bench prints ctle_vbc_fwd_mv and the model bench prints slicer_vbc_fwd_mv at every corner. The cold corner leaves 0.2 V across the clocked tails of the slicer and the first divider, below the 0.3 V rule; this is open and recorded in doc/slicer.md and doc/clock.md.
+     - The frontend bench prints ctle_vbc_fwd_mv and the model bench prints slicer_vbc_fwd_mv, clock_slicer_tail_vce_mv and clock_divider_tail_vce_mv at every corner. The lane prints vbc_fwd and tail_vce for one instance of every CML block at every corner, and carries the PRBS with no error at the cold corner (row prbs). See L5 for the tails at cold.
    * - DR2
      - One 4 GHz phase for all four first-stage demultiplexers samples one stream set near its transitions.
      - high
      - Each div2_cml brings out both quadrature outputs. The I streams are demultiplexed on the phase that toggles on the 8 GHz fall and the Q streams on the one that toggles on the rise.
-     - The lane compare reads all eight 4 GHz streams and prints demux_margin_ps. The lane has not run to its compare yet (signoff/pending).
+     - The lane compares all eight 4 GHz streams at every corner (rows prbs_typical and prbs) and prints demux_margin_i_ps and demux_margin_q_ps, 42 to 53 ps at the four corners in the lane runs of 2e1a693.
    * - DR3
      - A quantile search to exactly 25% or 50% stops inside a level of Gray PRBS-7.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - 63 codes of 4.0 mV give exactly the 252 mV range minimum.
      - high
      - Step at least 4.0 mV in every sample and corner, about 4.2 mV at typical.
-     - The model bench prints slicer_step_mv and slicer_range_mv per corner (4.30 mV and 271 mV at typical). The latch bench with mismatch samples is not built yet.
+     - The latch bench (benches/latch.sp) runs the trim search and measures the offset after trim, the range of each sign from code 0 and the step in 16 fixed-seed mismatch samples at each corner (rows latch_offset, dac_range and dac_step). The range spread with the bias cell's mismatch, so the step was raised to about 4.7 mV (doc/failures/latch-dac-range-spread.md).
    * - DR5
      - If the model seeds its own slicer offsets, the trim codes are wrong for the lane's transistors.
      - medium
      - The model takes each slicer's offset from the transistor slicer at the same corner.
-     - The model bench measures the offset with model/slicer_measure.py, and a missing or garbled slicer measurement fails (tests/test_slicer_measure.py).
+     - The model bench measures the offset with model/slicer_measure.py, and a missing or garbled slicer measurement fails (tests/test_slicer_measure.py). The lane runs on the codes that the RTL found on each corner's model and carries the PRBS with no error at every corner (rows prbs and model_agreement).
    * - DR6
      - A switch across the CTLE outputs cannot short them in trim.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - One peaking zero leaves too much ISI for a 40 mV eye budget.
      - medium
      - A low-frequency shelf near 400 MHz in the same emitter network.
-     - The model bench prints isi_sum_mv, eye_worst_mv (peak distortion) and eye_model_mv (the lane's PRBS-7). Rows eye_slow and model_agreement.
+     - The model bench prints isi_sum_mv, eye_worst_mv (peak distortion) and eye_model_mv (the lane's PRBS-7) at every corner. Row eye_slow is met (136 mV at slow in the lane run of 2e1a693). Row model_agreement is met at typical, slow and fast and missed at cold, where the lane's self-heating still settles through the compare (doc/failures/lane-thermal-transient.md, signoff/pending).
    * - DR9
      - With 40 fF at the pad and C_L 10% high, return loss at the slow corner is only about -18 dB.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - No bench checks the order of I and Q symbols in the word, so a wrong word map passes.
      - high
      - The lane samples all sixteen 2 GHz outputs on the deserialiser's clock edge and compares them through the word map of doc/word_map.md with one latency for all streams, so a wrong I and Q order fails.
-     - tests/test_compare.py (a swapped map must fail). The lane has not run to its compare yet (signoff/pending), so the map of doc/word_map.md is derived from the cells' edges and not yet confirmed in a lane run.
+     - tests/test_compare.py (a swapped map must fail). The lane at every corner compares all three tables through the map of doc/word_map.md with no error.
    * - R2
      - Coarse search cannot isolate an outer slicer by parking the other one inside the signal.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 Review of the design at commit 8a33f70
 --------------------------------------
 
-The design at commit 8a33f70 was read as a designer reads a lane and run where a figure was in doubt. The table keeps each finding (L1 to L12) and the review of the plan's changes that followed (P1 to P5). The rows marked for the corners belong to the part that closes every corner and are not covered yet.
+The design at commit 8a33f70 was read as a designer reads a lane and run where a figure was in doubt. The table keeps each finding (L1 to L12) and the review of the plan's changes that followed (P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +116,17 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
      - clk2g and clk250 each drove one deser8 in the lane. With the other fifteen clock inputs at the slow corner clk2g swung only 0.08 to 0.99 V and div_cmos skipped edges.
      - high
      - clkbuf_cmos, a four-stage tree for each clock, sized for sixteen deser8 and 150 fF of route. The lane carries the other fifteen deser8 clock inputs and the route.
-     - benches/cmos_end.sp at four corners (doc/cmos.md); the lane at typical. The lane at slow belongs to the corners.
+     - benches/cmos_end.sp at four corners (doc/cmos.md); the lane at every corner compares 24 branch bits with no error (row branch_bits).
    * - L5
      - At the cold corner the slicer's clocked tails and the first divider's keep 0.24 V of Vce, and their clock pairs reach 0.63 V of forward bias.
      - medium
-     - Belongs to the corners.
-     - Not covered yet.
+     - The head resistor of the 8 GHz buffer (clkbuf_cml slicer=1) is 50 ohm instead of 140, which raises the slicer clock by about 90 mV. The slicer bench's clock moved with it (CLOCK_LIFT in model/slicer_measure.py).
+     - The model bench prints clock_slicer_tail_vce_mv and clock_divider_tail_vce_mv from benches/clock.sp at every corner: 317 and 322 mV at cold, 523 to 603 mV elsewhere (lane runs of 2e1a693). The lane at cold carries the PRBS with no error.
    * - L6
      - Latches driven at their own output level are forward biased by their swing (div2_cml 0.35 to 0.42 V, demux_cml 0.33 to 0.35 V, the xor_cml quad 0.30 to 0.32 V).
      - medium
-     - Belongs to the corners.
-     - Not covered yet.
+     - Latch loads cut to about 185 mV (div2_cml, xor_cml) and 170 mV (demux_cml) of swing with the tails kept (doc/failures/latch-forward-bias.md).
+     - The lane prints vbc_fwd for one instance of each block at every corner: 0.17 to 0.20 V for the dividers, demultiplexers and XOR in the lane runs of 2e1a693. The slicer's input pair still reaches 0.27 to 0.30 V for about 20 ps at a full-scale step (doc/slicer.md).
    * - L7
      - The CML clock lines carried no route capacitance in the lane.
      - medium
@@ -135,8 +135,8 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
    * - L8
      - The BER estimate takes the worst-case slope over every cursor for its random jitter, so the fast corner reads far worse than the slow one with similar eyes.
      - medium
-     - Belongs to the model's agreement with the transistors at every corner.
-     - Not covered yet.
+     - The rms slope over the symbol statistics for random jitter and peak distortion over the jitter window for the deterministic part, with an estimate per eye (doc/model.md).
+     - tests/test_link.py (a one-cursor known answer, more ISI never giving a lower rate); the model prints ber_low, ber_mid and ber_upper at every corner, and doc/bathtub_slow.png.
    * - L9
      - Under uic the coupling capacitors started at 0 V, so the lane carried no signal.
      - high
@@ -170,8 +170,8 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
    * - P3
      - One 2 GHz edge can give the I and Q stream sets at most 94 ps each.
      - high
-     - A second 2 GHz divider for the Q set; belongs to the corners.
-     - Not covered yet. The lane prints demux2_margin_ps at typical.
+     - Each stream set has a 2 GHz divider of its own: the I set's on the rising edge of c4i, the Q set's on the falling edge of c4q, both from one reset (doc/clock.md). On its own set's 4 GHz clock a divider would land 60 ps late. The two starts give forms 0 and 1 of the word map, both in the logic's lock search.
+     - The lane prints demux2_margin_i_ps and demux2_margin_q_ps at every corner: 91 to 114 ps in the lane runs of 2e1a693. Form 1 leaves the Q set's data 33 ps from a shift edge at the deser8 flip-flops (deser_margin_q_form1_ps at typical), which stands in signoff/pending (q-set-release).
    * - P4
      - A lane with two 2 GHz demultiplexers left the 2 GHz clock buffer driving two clock inputs of eight.
      - medium

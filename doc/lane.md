@@ -25,20 +25,20 @@ Every block is a transistor cell, as in the slice, except where the table says o
 |---|---|
 | transmitter, channel, pads, T-coils, front end | both sides |
 | 8 GHz clock buffer, six slicers, four XORs | all |
-| CML dividers and their three clock buffers | all |
+| CML dividers and their clock buffers | all: the first divider, a 2 GHz divider for each stream set and five buffers |
 | demultiplexers at 4 GHz and at 2 GHz | all twelve, with real data |
 | CML-to-CMOS converters | the clock converter, and the four on the outputs of xm2_i_msb_0 and xm2_q_msb_0 |
 | deser8 | the branch on s2_i_msb_00 in full; the other three converters each drive the first two inverters of a deser8 data input |
 | CMOS clock trees, div_cmos | both trees and the divider, in full |
 | clock inputs of the other fifteen deser8 | the first two inverters of the shift clock and of the word clock, fifteen times by width |
 
-Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 fF on each divider output, 50 fF on each 4 GHz line, 150 fF on each 2 GHz line and 150 fF on each CMOS clock. Each block group draws its supply through its own ammeter from the die rails.
+Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 fF on each divider output, 50 fF on each 4 GHz line, 90 fF on each line of the I set's 2 GHz clock (four demultiplexers and the clock converter), 80 fF on each line of the Q set's and 150 fF on each CMOS clock. Each block group draws its supply through its own ammeter from the die rails.
 
 ## Compare
 
 Before any compare the bench checks that the lane carries a signal: the peak slicer input after the preamble must reach half of h0, and the front end must draw at least 6 mA. Otherwise it stops with an error.
 
-The compare reads the eight 4 GHz streams, the sixteen 2 GHz streams and the branch word through the word map in doc/word_map.md, with one latency for each table. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits). Only latencies that give that many whole edges are searched, and the one with the fewest errors is taken.
+The compare reads the eight 4 GHz streams on their demultiplexer clocks, the sixteen 2 GHz streams on the rising edges of their own set's 2 GHz clock, and the branch word through the word map in doc/word_map.md, with one latency for each table. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits). Only latencies that give that many whole edges are searched, and the one with the fewest errors is taken.
 
 | Figure | Meaning |
 |---|---|
@@ -51,7 +51,11 @@ The compare reads the eight 4 GHz streams, the sixteen 2 GHz streams and the bra
 | eye_error_pct | the model's PRBS-7 eye against the lane's, on the smallest eye |
 | bounce_mvpp | vcc less vss on the die side of the package, peak to peak, over the compared window |
 | energy_pj_per_bit | sum over blocks of rail voltage, mean current and count in the slice, over 32 Gb/s |
-| demux_margin_ps, demux2_margin_ps | smallest time from a demultiplexer clock crossing to a transition of its data |
+| demux_margin_ps, demux2_margin_ps | smallest time from a demultiplexer clock crossing to a transition of its data, and the same per stream set (demux_margin_i_ps, demux2_margin_q_ps and so on) |
+| deser_margin_i_ps, deser_margin_q_ps, deser_margin_q_form1_ps | smallest time from a shift edge to a data transition at the first flip-flop of deser8: the branch's own, the Q set's converter output through the same data delay, and that Q set moved by 250 ps as in form 1 of the word map |
+| vbc_fwd_BLOCK_mv, tail_vce_BLOCK_mv | worst collector-base forward bias of the switching devices and least Vce of the tails, over the compared window, for one instance of each CML block (model/lane.py, HEADROOM) |
+| energy_GROUP_RAIL_pj | each ammeter's share of the energy a bit, with its count in the slice |
+| lane_cpu_s, lane_cpu_s_per_bit | CPU time of the lane deck, and that over the 560 bits sent |
 
 ## Energy counts
 
