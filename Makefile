@@ -50,6 +50,7 @@ sweep: setup all
 CROSSED = corners/crossed.toml
 CROSSINGS = fast_hot_low slow_transistors_fast_passives fast_transistors_slow_passives
 CMOS_END_CELLS = bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos
+LATCH_SAMPLES = 16
 
 crossed: setup all
 	mkdir -p build/crossed
@@ -61,6 +62,9 @@ crossed: setup all
 	    signoff sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner \
 	      > build/crossed/$$bench-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/$$bench-$$corner.log"; }; \
 	  done; \
+	  echo "latch at $$corner"; \
+	  signoff sim $(CROSSED) latch --corner $$corner --samples $(LATCH_SAMPLES) -j 1 --out build/crossed/latch-$$corner \
+	    > build/crossed/latch-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/latch-$$corner.log"; }; \
 	  echo "cmos_end at $$corner"; \
 	  $(PYTHON) -m model.spice benches/cmos_end.sp --corner $$corner --cells $(CMOS_END_CELLS) \
 	    --dir build/work/crossed/cmos_end/$$corner \

@@ -35,7 +35,8 @@ def eye(run, output, corner="typical"):
     signal = (vectors["v(dp)"] - vectors["v(dn)"]) * 1e3
     start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
     edges = measure.crossings(t, vectors["v(sclkp)"] - vectors["v(sclkn)"], rising=True)
-    edges = edges[(edges > start) & (edges < t[-1] - 2 * lane.UI)]
+    # The transmitter idles through the run's tail, so those edges are left out
+    edges = edges[(edges > start) & (edges < t[-1] - lane.TAIL)]
     if edges.size < 8:
         raise measure.MeasurementError("eye plot: too few slicer clock edges")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)

@@ -12,7 +12,7 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit 496435c (`signoff run signoff/pam4rx.toml`, every bench at every corner). The lane ran on the codes that the RTL found on each corner's model, and the logic bench passed all nine of its cases (`failures = 0`, `cases = 9`).
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit acf2372 (`signoff run signoff/pam4rx.toml`, every bench at every corner). The lane ran on the codes that the RTL found on each corner's model, and the logic bench passed all nine of its cases (`failures = 0`, `cases = 9`).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -20,21 +20,32 @@ Every figure names the run that made it and says whether it comes from the schem
 | Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
 | Bits compared on the sixteen 2 GHz streams | 512 | 512 | 512 | 512 |  | schematic, lane |
 | Bits compared at 250 MHz on the branch | 24 | 24 | 24 | 24 | at least 24 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 148 mV | 137 mV | 171 mV | 124 mV | 50 mV at slow | schematic, lane |
-| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +4 ps | 176 mV, -1 ps | 142 mV, +6 ps |  | schematic, lane |
-| Model's eye of the lane's PRBS-7 sequence | 162 mV | 148 mV | 163 mV | 154 mV |  | model |
-| Model against lane, smallest eye | 9.4% | 7.8% | 4.7% | 24.1% | 20% | model and schematic |
-| Training on the link model by the RTL, to done | 7,047 word clocks | 6,942 word clocks | 6,917 word clocks | 6,942 word clocks | 20,000 word clocks | model, RTL in Icarus |
-| Low, mid and high codes found (I phase) | -47, -1, +47 | -49, -1, +49 | -46, +0, +46 | -51, +0, +51 |  | model, RTL in Icarus |
-| BER estimate, worst eye, log10 | -47.6 | -59.0 | -53.8 | -51.2 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.4 mVpp | 5.9 mVpp | 6.8 mVpp | 6.0 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.02 pJ | 5.06 pJ | 7.20 pJ | 4.98 pJ | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 4 GHz / 2 GHz | 43 / 64 ps | 35 / 44 ps | 48 / 79 ps | 39 / 53 ps |  | schematic, lane |
-| Slicer DAC step and range from code 0, nominal | 4.25 / 267 mV | 4.34 / 274 mV | 4.16 / 261 mV | 4.11 / 258 mV | range at least 252 mV | schematic, model stage |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 144 mV | 140 mV | 173 mV | 125 mV | 50 mV at slow | schematic, lane |
+| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +3 ps | 175 mV, -1 ps | 140 mV, +6 ps |  | schematic, lane |
+| Model's eye of the lane's PRBS-7 sequence | 161 mV | 148 mV | 164 mV | 152 mV |  | model |
+| Model against lane, smallest eye | 11.9% | 6.2% | 5.3% | 21.4% | 20% | model and schematic |
+| Training on the link model by the RTL, to done | 7,082 word clocks | 7,082 word clocks | 6,917 word clocks | 6,942 word clocks | 20,000 word clocks | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -46, 0, +46 | -48, 0, +47 | -45, 0, +44 | -49, -1, +49 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | -40.4 | -63.3 | -53.0 | -47.0 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.8 mVpp | 5.0 mVpp | 6.4 mVpp | 5.4 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.38 pJ | 5.35 pJ | 7.63 pJ | 5.26 pJ | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 4 GHz, I / Q set | 50 / 50 ps | 42 / 42 ps | 53 / 53 ps | 47 / 47 ps |  | schematic, lane |
+| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | schematic, lane |
+| deser8 first flip-flop, I / Q set, form 0 | 196 / 191 ps | 122 / 201 ps | 224 / 186 ps | 169 / 200 ps |  | schematic, lane |
+| deser8 first flip-flop, Q set in form 1 | 19 ps | 6 ps | 46 ps | 2 ps |  | schematic, lane (open, signoff/pending) |
+| Worst collector-base forward bias, dividers, demultiplexers, XOR | 0.19 V | 0.19 V | 0.20 V | 0.19 V | 0.2 V (plan) | schematic, lane |
+| The same, slicer (input pair at a full-scale step) | 0.27 V | 0.28 V | 0.24 V | 0.30 V | 0.2 V (plan) | schematic, lane |
+| Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
+| Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.3 mV | 2.5 mV | 3.0 mV | at most 6 mV | schematic, latch |
+| DAC range from code 0, smaller sign, least of 16 samples | 268 mV | 271 mV | 269 mV | 264 mV | at least 252 mV | schematic, latch |
+| DAC step over 16 samples | 4.31 to 4.82 mV | 4.37 to 4.98 mV | 4.31 to 4.70 mV | 4.20 to 4.68 mV |  | schematic, latch |
+| Offset before trim, 1 sigma over 16 samples | 8.6 mV | 16.0 mV | 6.2 mV | 7.3 mV |  | schematic, latch |
 | Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
 | Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
 | C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
-| CTLE peaking at 8 GHz over DC, and DC gain | 7.59 dB, -2.29 dB | 7.51 dB, -2.54 dB | 6.99 dB, -2.15 dB | 8.12 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
+| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.05 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
+
+The model's agreement with the lane misses its 20% at cold. The lane starts every HBT at ambient under uic and their self-heating still settles through the compare, while the model is fitted to a front end at its steady temperature (doc/failures/lane-thermal-transient.md). The row stands in signoff/pending with its attempts. The fast corner's energy (7.63 pJ) lies above 7.5 pJ, which the specification states at typical only.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -42,7 +53,9 @@ The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRB
 
 The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in nine cases that include an offset beyond the trim range, the freeze bit, the CTLE code register and a reset test that fails on any unknown output. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2, the reset value of its register.
 
-The far edge of each outer eye lies beyond the threshold DAC's reach at every corner, because h0 is about 300 mV where the DAC reaches about 265 mV (doc/failures/logic-outer-eye-beyond-dac.md). Training takes the DAC end code as that edge and raises the centring flag as a warning, so the outer thresholds sit about 18 mV below their eyes' centres at typical in the model (200 against 218 mV, 65 mV above the eye's lower edge).
+The threshold DAC steps about 4.7 mV a code and reaches 285 to 301 mV from code 0 at the four corners (nominal, model stage), against an outer level h0 of 291 to 314 mV. The far edge of the outer eyes therefore still lies beyond the DAC's reach at typical, slow and cold (doc/failures/logic-outer-eye-beyond-dac.md). There training takes the DAC end code as that edge and raises the centring flag as a warning. At fast the edge lies within reach and the flag stays low.
+
+The slicer's latch bench (benches/latch.sp, doc/slicer.md) runs the trim search that the logic runs on one slicer with the kit's mismatch, 16 fixed-seed samples at each corner. Each stream set has a 2 GHz divider of its own (doc/clock.md), so both sets keep more than 90 ps of margin at 2 GHz at every corner. The two dividers leave reset together, and one of the two start phases (form 1 of doc/word_map.md) leaves the Q set too little margin at the deserialiser, which stands in signoff/pending. The crossed corners (slow process at -20 C, fast process hot at low supply, and transistors against passives) are recorded in doc/corners.md and are run by `make crossed`, outside CI.
 
 Not simulated: ESD events, noise in transient (ngspice's devices are silent there), and clock recovery (there is no CDR in this release).
 

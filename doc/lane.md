@@ -60,3 +60,25 @@ The compare reads the eight 4 GHz streams on their demultiplexer clocks, the six
 ## Energy counts
 
 Each ammeter's current is multiplied by the count of its cells in the slice over their count in the lane deck (model/lane.py, supplies(), with a test). The four data converters stand for sixteen and the branch deser8 for sixteen. The clock inputs of the other fifteen deser8 and the three deser8 data inputs draw from the rail directly, since the branch deser8 already counts them.
+
+## Energy by block
+
+Energy a bit at typical, each block group from its own ammeter times its count in the slice, from the lane bench in the CI run of commit acf2372 (schematic). The groups add up to the row energy, 6.38 pJ/bit against the specification's 7.5 pJ/bit.
+
+| Block group | pJ/bit |
+|---|---|
+| front end (CTLE with its dummy pair and clamps) | 0.645 |
+| bias cell | 0.066 |
+| 8 GHz clock buffer | 0.464 |
+| six slicers | 1.366 |
+| four XORs | 0.356 |
+| three CML dividers | 0.380 |
+| four clock buffers at 4 and 2 GHz | 0.641 |
+| four demultiplexers at 4 GHz | 0.755 |
+| eight demultiplexers at 2 GHz | 0.755 |
+| sixteen CML-to-CMOS converters | 0.731 |
+| clock converter | 0.019 |
+| two CMOS clock trees | 0.034 |
+| div_cmos | 0.007 |
+| sixteen deser8 | 0.161 |
+| total | 6.378 |

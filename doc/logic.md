@@ -115,16 +115,16 @@ Freeze (CONTROL[0]) stalls the sequencer where it is. While it is set no code, s
 
 ## Training at the corners
 
-The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
+The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit acf2372 (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
 
 | Corner | Word clocks to done | Low, mid, high codes (I and Q) | Flags |
 |---|---|---|---|
-| typical | 7,047 | -47, -1, 47 | centring |
-| slow | 6,942 | -49, -1, 49 | centring |
-| fast | 6,917 | -46, 0, 46 | centring |
-| cold | 6,942 | -51, 0, 51 (q: -51, -1, 50) | centring |
+| typical | 7,082 | -46, 0, 46 | centring |
+| slow | 7,082 | -48, 0, 47 (q: -48, -1, 47) | centring |
+| fast | 6,917 | -45, 0, 44 | none |
+| cold | 6,942 | -49, -1, 49 | centring |
 
-These figures come from the model. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md at every corner. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, which trained to the same codes in the same 7,047 word clocks.
+These figures come from the model, with the DAC step of about 4.7 mV. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md. At fast the far edge of the outer eyes now lies within the DAC's reach. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, with the earlier DAC step of about 4.25 mV (7,047 word clocks, codes -47, -1 and 47).
 
 ## Ports
 

@@ -37,11 +37,11 @@ The model stage writes its pulse response at the slicer inputs (on the 0.25 ps g
 python3 -m model.plots build/signoff/pam4rx.sim.model/spec/model/slow doc --corner slow --plots bathtub
 ```
 
-doc/bathtub_slow.png comes from the model, fitted to the schematic in the run of `signoff sim signoff/pam4rx.toml model --corner slow` on commit 3e6ba4f. That run had one uncommitted cell change, in which the shared load resistor of the slicer variant of cells/clkbuf_cml.sp was cut from 140 to 50 ohm. It read ber_log10 = -59.0.
+doc/bathtub_slow.png comes from the model, fitted to the schematic, in the model stage of the lane bench at slow in the CI run of commit acf2372 (`signoff run signoff/pam4rx.toml`, drawn from that run's pulse.json). It read ber_log10 = -63.3 at the model's instant, and the worst eye stays below 1e-12 from 3.0 ps early to 11.5 ps late.
 
-The curve is not symmetric. The instant is placed for the largest peak-distortion eye, which lies where the first post-cursor crosses zero. Early of it the pulse still rises at about 5 mV/ps, so the random jitter adds about 2.5 mV rms and the worst eye stays below 1e-12 only to 2.5 ps early. Late of it the pulse flattens toward its peak (1.2 mV/ps at 15 ps), and the worst eye stays below 1e-12 out to 20.5 ps late.
+The curve is not symmetric. The instant is placed for the largest peak-distortion eye, which lies where the first post-cursor crosses zero. Early of it the pulse still rises at about 5 mV/ps, so the random jitter adds about 2.5 mV rms and the worst eye stays below 1e-12 only to about 3 ps early. Late of it the pulse flattens toward its peak (1.2 mV/ps at 15 ps), and the worst eye stays below 1e-12 out to 20.5 ps late.
 
-The spike 12 ps late is an artefact of the fitted pulse. Each unit interval of it is fitted as its own unknowns, with nothing that joins it to the next, so the pulse steps by up to about 4.5 mV where two intervals meet. At that phase every cursor falls next to such a step, and the numerical derivative reads an rms slope of 15 mV/ps instead of about 1.5 mV/ps. The plot's own reading of the open span (from -2.5 to 11.5 ps) stops at the spike. The ragged floor below 1e-60 has a milder cause. The simulator's time points are mostly 2 ps apart and the response is linear between them, so the rms slope moves in steps of that length.
+The spike 12 ps late is an artefact of the fitted pulse. Each unit interval of it is fitted as its own unknowns, with nothing that joins it to the next, so the pulse steps by up to about 4.5 mV where two intervals meet. At that phase every cursor falls next to such a step, and the numerical derivative reads an rms slope of 15 mV/ps instead of about 1.5 mV/ps. The plot's own reading of the open span (to 11.5 ps late) stops at the spike. The ragged floor below 1e-60 has a milder cause. The simulator's time points are mostly 2 ps apart and the response is linear between them, so the rms slope moves in steps of that length.
 
 ## Limits of the estimate
 

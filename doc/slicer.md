@@ -156,3 +156,22 @@ The number of steps moves the figure by 0.3 ps at most, about half the 0.6 ps re
 - The untrimmed offset estimate is 19 mV at 3σ, not 10 mV.
 - With the present bias cell the input pair reaches 0.24 V of forward bias at typical and at the cold corner, for about 20 ps at each full-scale step with the DAC at an end code. This is beyond the 0.2 V rule.
 - At the fast corner the slicer draws 3.4 mA, mostly because the present bias cell gives 17 % more tail current there.
+
+## Latch bench
+
+benches/latch.sp is the deck bench `latch` for the rows latch_offset, dac_range and dac_step. One slicer sits behind the CTLE's output impedance (200 ohm a side at vcc less 0.35 V), its clock comes from the lane's 8 GHz buffer (clkbuf_cml slicer=1) driven as in the lane, with the route and the clock pairs of the other five slicers and the first divider as load, and its outputs drive the XOR input. The .control block runs the trim search that the logic runs: with the inputs shorted it bisects the 7-bit code for the point where the slicer reads half ones. It then finds the threshold at the trimmed code (the offset after trim), at code 0 and at codes +63 and -63, each by a search on the input level after decisions of both signs, and prints offset_mv, range_mv (the smaller reach of the two signs from code 0) and step_mv (the span over 126 codes). signoff runs it in 16 fixed-seed mismatch samples at each corner, and a sample keeps its mismatch across alterparam and reset.
+
+Schematic figures from the CI run of commit acf2372 (`signoff run signoff/pam4rx.toml`), 16 samples a corner:
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| offset after trim, worst (mV) | 2.0 | 2.3 | 2.5 | 3.0 |
+| range from code 0, smaller sign, least (mV) | 268.1 | 271.1 | 269.4 | 264.4 |
+| step (mV) | 4.31 to 4.82 | 4.37 to 4.98 | 4.31 to 4.70 | 4.20 to 4.68 |
+| offset before trim, 1 sigma (mV) | 8.6 | 16.0 | 6.2 | 7.3 |
+| offset before trim, extremes (mV) | -15.0, +9.0 | -29.0, +23.3 | -12.0, +6.5 | -11.5, +12.5 |
+| trim code | -2 to +3 | -5 to +6 | -2 to +3 | -2 to +3 |
+
+A sample took about 45 CPU seconds. The offset before trim is larger than the estimate above at slow (16 mV, 1 sigma). The trim covers it, because the range from code 0 is at least 264 mV in every sample against an outer threshold near 240 mV. The first runs with the 564 ohm degeneration resistor missed the 252 mV range in six samples (doc/failures/latch-dac-range-spread.md).
+
+At the crossed corners (doc/corners.md) the bench met its rows at fast_transistors_slow_passives, but at fast_hot_low four samples found no operating point at code +63, and at slow_transistors_fast_passives one sample with -32.7 mV of offset before trim sent the trim search the wrong way. Both are faults of the bench's search and start, listed in signoff/pending (latch-bench-crossings).
