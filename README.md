@@ -85,6 +85,14 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-In the CI run of commit 496435c on this machine (8 cores), .ci/run took 104 minutes, of which `signoff run` took 6179 s. pytest passed 235 tests. signoff ended SIGNOFF OPEN: lock, rebuilt and faults passed (the T-coil, slicer DAC sign and PRBS tap faults each failed their row, 1415 s), and every row of spec that failed stands in signoff/pending. This is inside CI's 120 minutes but far over its 30-minute aim. The lane benches took 66 (typical) to 79 (fast) minutes of wall time each, of which the model stage with its training run took 16 to 21, so the fast corner came within 11 minutes of its time-out. Identical slicer runs took about 1.8 times the CPU time recorded in doc/slicer.md, and the same lane deck that took 22.9 CPU minutes at typical in the CI run of dd4dc6e took about 42 here, so this machine ran much slower than on the day of that run. The time-outs of the lane and model benches were raised to 90 and 40 minutes for that reason. The logic bench took 5.5 minutes. Every ngspice run uses one thread.
+In the CI run of commit acf2372 on this machine (8 cores, a clean clone with an empty HOME), .ci/run took 115 minutes, of which `signoff run` took 6765 s. pytest passed 251 tests. signoff ended SIGNOFF OPEN: lock, rebuilt and faults passed (the T-coil, slicer DAC sign and PRBS tap faults each failed their row, 2022 s), and every row of spec that failed stands in signoff/pending (spec 4742 s). This is inside CI's 120 minutes with little to spare, and far over its 30-minute aim. Other simulations ran on the machine during the faults check, which ran its four model benches two at a time and took about ten minutes longer than in the run of 496435c.
+
+| Lane bench, CI run of acf2372 | typical | slow | fast | cold |
+|---|---|---|---|---|
+| lane deck CPU time (s) | 2968 | 2810 | 3563 | 3387 |
+| CPU seconds a bit sent (560 bits) | 5.3 | 5.0 | 6.4 | 6.0 |
+| model stage CPU time, training included (s) | 741 | 984 | 672 | 767 |
+
+Each lane bench (model stage and lane deck) took about 65 to 80 minutes of wall time against its 90-minute time-out. The latch bench's 64 samples took about 45 CPU seconds each. Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
