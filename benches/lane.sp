@@ -95,17 +95,21 @@ rrstw rstw_source rstw 100
 * Each stream set has a 2 GHz divider of its own. The I set's toggles on the rising edge of c4i
 * and the Q set's on the falling edge of c4q (its inputs crossed). Each edge then comes about one
 * divider and buffer delay after its set's 4 GHz bits change, which puts it midway in them. On
-* the set's own 4 GHz clock it would land 60 ps early. Both leave reset together.
+* the set's own 4 GHz clock it would land 60 ps early. The first divider leaves reset after both
+* of them, so c4q is static low when they let go and the map takes form 0 at any release phase.
+* The delay cell is on vdd_die, outside the ammeters, because it draws only leakage once released.
 vi_div_vcc vcc_die vcc_div 0
 vi_div_vdd vdd_die vdd_div 0
 vi_clk_vcc vcc_die vcc_clk 0
-xd4 sclkp sclkn rst d4_ip d4_in d4_qp d4_qn vbt vcc_div vdd_div vss_die div2_cml units=2
+xrst_d4 rst rst_d4 vdd_die vss_die reset_delay
+xd4 sclkp sclkn rst_d4 d4_ip d4_in d4_qp d4_qn vbt vcc_div vdd_div vss_die div2_cml units=2
 xcb4i d4_ip d4_in c4ip c4in vbt vcc_clk vss_die clkbuf_cml
 xcb4q d4_qp d4_qn c4qp c4qn vbt vcc_clk vss_die clkbuf_cml
 xd2i c4ip c4in rst d2i_ip d2i_in d2i_qp d2i_qn vbt vcc_div vdd_div vss_die div2_cml units=1
 xcb2i d2i_ip d2i_in c2ip c2in vbt vcc_clk vss_die clkbuf_cml
 xd2q c4qn c4qp rst d2q_ip d2q_in d2q_qp d2q_qn vbt vcc_div vdd_div vss_die div2_cml units=1
 xcb2q d2q_ip d2q_in c2qp c2qn vbt vcc_clk vss_die clkbuf_cml
+xwrst_d4 rst_d4 vss_die cparasitic c=5f $ delay cell beside the first divider
 xwd4ip d4_ip vss_die cparasitic c=20f $ divider outputs to their buffers
 xwd4in d4_in vss_die cparasitic c=20f
 xwd4qp d4_qp vss_die cparasitic c=20f

@@ -13,7 +13,7 @@ CROSSED = ROOT / "corners" / "crossed.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
-         "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "clkbuf_cmos", "deser8", "div_cmos", "bias", "decap"]
+         "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "clkbuf_cmos", "deser8", "div_cmos", "bias", "decap", "reset_delay"]
 
 
 class SimulationError(RuntimeError):
@@ -103,16 +103,22 @@ def run_deck(bench, folder, header, netlist, generated):
     folder.mkdir(parents=True, exist_ok=True)
     source = ROOT / "benches" / f"{bench}.sp"
     text = source.read_text()
-    files = {"corner.spice": header, "cells.spice": netlist, **generated}
+    files = included(source, text, {"corner.spice": header, "cells.spice": netlist, **generated})
+    for name, content in files.items():
+        (folder / name).write_text(content)
+    return run(text, folder, bench)
+
+
+def included(source, text, files):
+    """files, and each other file of benches/ that the deck's .include lines name."""
+    files = dict(files)
     for name in re.findall(r"(?im)^\s*\.include\s+(\S+)", text):
         if name in files:
             continue
         if "/" in name or not (ROOT / "benches" / name).is_file():
             raise SimulationError(f"{source}: no file {name} for its .include")
         files[name] = (ROOT / "benches" / name).read_text()
-    for name, content in files.items():
-        (folder / name).write_text(content)
-    return run(text, folder, bench)
+    return files
 
 
 def measures(log):
@@ -174,6 +180,9 @@ def main(argv):
     os.environ["PAM4RX_CORNER"] = args.corner
     text = "\n".join([lines[0], header(), netlist(args.cells.split(",")), *lines[1:]]) + "\n"
     folder = Path(args.dir or ROOT / "build" / "work" / deck.stem / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, content in included(deck, "\n".join(lines), {}).items():
+        (folder / name).write_text(content)
     log = run(text, folder, deck.stem)
     print(log)
 
