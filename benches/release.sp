@@ -60,16 +60,17 @@ xwc2in c2in vss_die cparasitic c=90f
 xwc2qp c2qp vss_die cparasitic c=80f
 xwc2qn c2qn vss_die cparasitic c=80f
 
-* The operating point at slow stops with a NaN in an HBT's temperature limit on its first
-* iteration unless vbt starts near its level.
-.nodeset v(vbt)=0.85
+* The shunt lets the operating point converge. Without it the first iteration met a NaN in an
+* HBT's temperature limit at slow, and with the resets swapped at typical as well.
+.options rshunt=1e9
 
 .csparam first_release={first_release}
 .csparam phase_step={phase_step}
 .csparam half={vcmos / 2}
 .control
 * FORMS AND MARGINS AT EACH RELEASE PHASE
-* A divider leaves reset when its rstb crosses half the rail, which lets its force bases fall.
+* A divider counts as free once the force base of its latch A is 0.1 V below the tail base, where
+* the tail carries about 95% of the current.
 let form_max = -1
 let delay_min = 1
 let margin_i_min = 1
@@ -87,20 +88,37 @@ while phase < 8
   let c2i = v(c2ip) - v(c2in)
   let c2q = v(c2qp) - v(c2qn)
   let d2q = v(d2q_ip) - v(d2q_in)
+  let force_i = v(xd2i.abase) - v(xd2i.aforce)
+  let force_q = v(xd2q.abase) - v(xd2q.aforce)
+  let force_4 = v(xd4.abase) - v(xd4.aforce)
 
   * RELEASES
+  * Each measured time starts at 0 in this run's plot, so one that finds nothing stays 0 and fails
+  * the checks below instead of keeping the value of an earlier phase.
+  let rst_fall = 0
+  let free_i = 0
+  let free_q = 0
+  let free_4 = 0
+  let held_4 = 0
+  let first_c4i = 0
+  let first_c4q = 0
+  let toggle_q = 0
+  let first_c2i = 0
+  let edge_i = 0
+  let edge_q = 0
   meas tran rst_fall when v(rst)=$&half fall=1 > /dev/null
-  meas tran free_i when v(xd2i.rstb)=$&half rise=1 > /dev/null
-  meas tran free_q when v(xd2q.rstb)=$&half rise=1 > /dev/null
-  meas tran free_4 when v(xd4.rstb)=$&half rise=1 > /dev/null
+  meas tran free_i when force_i=0.1 rise=1 > /dev/null
+  meas tran free_q when force_q=0.1 rise=1 > /dev/null
+  meas tran free_4 when force_4=0.1 rise=1 > /dev/null
+  meas tran held_4 when v(rst_d4)=$&half fall=1 > /dev/null
   let delay = free_4 - free_i
   if free_q > free_i
     let delay = free_4 - free_q
   end
 
   * CLOCKS WHILE THE FIRST DIVIDER IS HELD
-  meas tran hold_c4i max c4i from=$&rst_fall to=$&free_4 > /dev/null
-  meas tran hold_c4q max c4q from=$&rst_fall to=$&free_4 > /dev/null
+  meas tran hold_c4i max c4i from=$&rst_fall to=$&held_4 > /dev/null
+  meas tran hold_c4q max c4q from=$&rst_fall to=$&held_4 > /dev/null
   let hold = hold_c4i
   if hold_c4q > hold
     let hold = hold_c4q
@@ -133,6 +151,15 @@ while phase < 8
   end
   if abs(lead + 187.5e-12) < 31.25e-12
     let form = 1
+  end
+
+  * CHECKS
+  let found = (rst_fall gt 0) and (free_i gt rst_fall) and (free_q gt rst_fall) and (free_4 gt rst_fall)
+  let found = found and (held_4 gt rst_fall) and (first_c4i gt rst_fall) and (first_c4q gt rst_fall)
+  let found = found and (toggle_q gt rst_fall) and (first_c2i gt rst_fall) and (edge_i gt late) and (edge_q gt before)
+  if found = 0
+    echo "release: a measure found nothing at phase $&phase"
+    let form = 9
   end
 
   * PRINTS
