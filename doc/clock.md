@@ -1,6 +1,6 @@
 # CML clock path
 
-The bench's 8 GHz clock enters one clkbuf_cml (slicer=1), which drives the clock pairs of the six slicers at the slicer clock level and the first div2_cml (units=2). The two latch outputs of that divider are 4 GHz clocks in quadrature, qi (net c4i after its buffer) and qq (c4q). Each goes through its own clkbuf_cml (slicer=0) to two demux_cml clock inputs and one 2 GHz divider. Each stream set has a 2 GHz div2_cml (units=1) of its own, and each drives its set's four 2 GHz demux_cml through one more clkbuf_cml (slicer=0). The I set's divider also drives the cml2cmos that starts the CMOS clock. The qq outputs of the 2 GHz dividers are not used.
+The bench's 8 GHz clock enters one clkbuf_cml (slicer=1), which drives the clock pairs of the six slicers at the slicer clock level and the first div2_cml (units=2). The two latch outputs of that divider are 4 GHz clocks in quadrature, qi (net c4i after its buffer) and qq (c4q). Each goes through its own clkbuf_cml (slicer=0) to two demux_cml clock inputs and one 2 GHz divider. Each stream set has a 2 GHz div2_cml (units=1) of its own, and each drives its set's four 2 GHz demux_cml through one more clkbuf_cml (slicer=0). The I set's divider also drives the cml2cmos that starts the CMOS clock. The qq outputs of the 2 GHz dividers are not used. The 2 GHz dividers take the slice's reset, and the first divider takes it through reset_delay, so that it leaves reset last.
 
 | Net | Driven by | Load | Level at typical |
 |---|---|---|---|
@@ -79,13 +79,13 @@ The latch loads go straight to vcc, without the usual head resistor. The outputs
 
 The I streams' 4 GHz demultiplexers run on c4q and change their outputs just after its falling edge, and the Q streams' run on c4i. A 2 GHz demultiplexer samples best midway between those changes. The I set's 2 GHz divider therefore toggles on the rising edge of c4i and the Q set's on the falling edge of c4q (its clock inputs crossed in the lane deck). The divider and its buffer take about 65 ps at typical, so each 2 GHz edge falls about 15 ps past the middle of its set's 4 GHz bits (110 ps of margin in a lane run at typical). A divider on its own set's 4 GHz clock would put its edge 60 ps later, with about 64 ps of margin. A single divider for both sets, as in the first cut, gave the Q set 44 ps at slow (lane run of 496435c).
 
-Both 2 GHz dividers take the same rst. The relation between their phases depends on where the release falls in the 4 GHz period, which gives two forms of the word map (doc/word_map.md). The lane prints demux2_margin_i_ps and demux2_margin_q_ps, the least distance from a 2 GHz clock edge to a change of that set's 4 GHz data.
+Both 2 GHz dividers leave reset before the first divider (Release order below), which ties their phases to each other in form 0 of the word map (doc/word_map.md). The lane prints demux2_margin_i_ps and demux2_margin_q_ps, the least distance from a 2 GHz clock edge to a change of that set's 4 GHz data.
 
 ### Reset
 
 Each latch has a second npn, the force device, whose collector is on the p collector of the latch and whose emitter shares the tail's emitter resistor. With rst=1 the tail base is grounded and the force base is at vbt, so the latch current flows into the p load. Both latches then hold q=0 (qip about 210 mV below qin at typical) at their normal levels, with or without a clock, and the buffers behind them hold their outputs low. The operating point is never the balanced one.
 
-When rst falls, the tail base goes to vbt at once. The force base follows rstb, which rises slowly through a weak inverter pull-up (0.5/0.5 um), so the force lets go 0.2 to 0.4 ns later. Because the two devices share the emitter node, the current moves from the force to the tail without a gap. The first edge after release is always qi rising, at the first rising clock edge after the force lets go. If the force lets go while the clock is high, qi rises at that moment. qq rises on the next falling edge. The release is not synchronous to the clock, so the division phase depends on when rst falls. The logic's choice among four word maps covers this.
+When rst falls, the tail base goes to vbt at once. The force base follows rstb, which rises slowly through a weak inverter pull-up (0.5/0.5 um), so the force lets go 0.2 to 0.4 ns later. Because the two devices share the emitter node, the current moves from the force to the tail without a gap. The first edge after release is always qi rising, at the first rising clock edge after the force lets go. If the force lets go while the clock is high, qi rises at that moment. qq rises on the next falling edge. The release is not synchronous to the clock, so the first divider's phase against the 8 GHz clock depends on when its reset falls.
 
 | rst falls at | First edge | Next | Shortest qi interval |
 |---|---|---|---|
@@ -95,6 +95,34 @@ When rst falls, the tail base goes to vbt at once. The force base follows rstb, 
 | 0.619 ns | qi rise, 0.931 ns | qq rise, 0.987 ns | 116 ps |
 
 These are the typical corner in the 8 GHz testbench (run release), with rst driven through 200 ohm with a 50 ps ramp. A normal qi interval is 125 ps.
+
+### Release order
+
+The 2 GHz dividers take rst, and the first divider takes rst_d4 from reset_delay, which follows rst up at once and falls some hundreds of ps after it. While the first divider is held, its qi and qq stay low, so c4i and c4q are static low. The Q set's divider, whose clock inputs are crossed, then sees a high clock with latch A transparent, and it takes its first state (qi rising) as soon as its force lets go. The I set's divider sees a low clock and waits for the first rising edge of c4i, which can only come after the first divider lets go. c2q therefore leads c2i by 62.5 ps at any release phase, which is form 0 of the word map.
+
+Two margins decide the form. The I divider must be free before the first c4i rise, or it toggles one 4 GHz period late. The Q divider must have toggled before the first c4q rise, where its latch B opens, or it takes its first state on the first c4q fall. Both margins are the delay of reset_delay plus the first divider's time to its first edges. With one reset for all three dividers, as in the first cut, the I divider's margin was only the first divider's time to c4i (doc/failures/div2-release-race.md).
+
+## reset_delay
+
+`.subckt reset_delay rst rst_delayed vdd vss`
+
+| Port | Direction | Level |
+|---|---|---|
+| rst | in | CMOS on vdd, 1 = reset |
+| rst_delayed | out | CMOS on vdd, rises with rst and falls a delay after it |
+| vdd, vss | supply | 1.2 V, 0 V |
+
+An inverter charges a MIM capacitor through an rppd resistor, and two more inverters square up the ramp. A NAND of the inverted rst and the squared ramp gives the output, so rst asserts it through two gates and only the release waits for the ramp. The RC moves by about 20% over the corners, less than a starved inverter would, and the gates behind it set most of the spread.
+
+| Part | nmos / pmos, or value | Why |
+|---|---|---|
+| charging inverter | 1 / 4 um | its pull-up adds about 1 kohm to the resistor |
+| resistor | rppd 0.5 x 5 um, 2.7 kohm | |
+| capacitor | cap_cmim 7 x 7 um, 75 fF | |
+| ramp inverter | 0.5 / 0.75 um | switches near half the rail |
+| output NAND | 5 / 3 um, nmos stacked | six reset gates of a div2_cml and 5 fF of route |
+
+A reset shorter than about 1 ns leaves the capacitor partly charged and gives a shorter delay. The cell draws only leakage when static, so the lane deck feeds it from vdd_die, outside the block ammeters.
 
 ## Testbench
 
@@ -144,6 +172,25 @@ The worst forward bias is always on a latch transistor of a divider, whose base 
 Each cell stays within its budget (6.0, 2.0, 2.0 and 1.5 mA) at typical, and the clock path draws 15.4 mA (38.5 mW) in all.
 
 Reset was checked at every corner in the 8 GHz testbench (run release) with rst falling at four points across one clock period. In all 16 cases the held state was qi=0 and qq=0, and the first edge was qi rising, then qq rising on the next falling clock edge. The first qi edge came 0.22 to 0.51 ns after rst fell. The shortest first qi interval was 70 ps (fast corner, rst falling late in a clock period), longer than the 42 ps half period at which the second divider still divides at the slow corner. At the cold corner these runs found no operating point with the bias cell of the time until a 1 GOhm shunt was put on every node (`.options rshunt=1e9`).
+
+### Reset release
+
+Schematic figures from benches/release.sp at commit 6c85de7, one run a corner (`signoff sim signoff/pam4rx.toml release --corner C -j 1`). The deck holds the lane's clock path from the bench clock to c2i and c2q with the route loads of benches/lane.sp, and leaves out the slicer and demultiplexer clock inputs. It starts from the operating point with rst high and releases rst at eight points 15.6 ps apart across one 8 GHz period. A divider counts as free once the force base of its latch A is 0.1 V below its tail base.
+
+| Figure, over the eight release phases | typical | slow | cold | fast |
+|---|---|---|---|---|
+| form of the word map at each phase (release_form_max) | 0 | 0 | 0 | 0 |
+| c2q ahead of c2i (ps) | 64.8 | 65.2 | 65.2 | 64.6 |
+| later 2 GHz divider free to first divider free, least (release_delay_min_ps) | 489 | 670 | 677 | 359 |
+| I divider free to the first c4i rise, least (release_margin_i_min_ps) | 510 | 697 | 694 | 375 |
+| Q divider's first toggle to the first c4q rise, least (release_margin_q_min_ps) | 532 | 727 | 724 | 396 |
+| c4i and c4q while the first divider's reset is high, highest differential level (mV) | -289 | -301 | -285 | -278 |
+| rst falling to the first c2i rise, longest (ps) | 898 | 1,225 | 1,162 | 673 |
+| CPU time of the run (s) | 234 | 189 | 187 | 168 |
+
+The fast corner gives the shortest delay, 359 ps against the 200 ps that the order needs. c4i and c4q stay static low while the first divider's reset is high, as the order assumes, and in a one-phase run at typical with every measure printed the Q divider toggled 1 ps after it was free.
+
+Copies of the deck with a line or three changed were run at typical as checks of the deck, the first cut in doc/failures/div2-release-race.md. With the resets swapped (the first divider on rst, the 2 GHz dividers on rst_d4) the delay and both margins came out near -450 ps at every phase, while the form stayed 0 at that delay. With the inputs of c2q's buffer swapped, which inverts c2q as form 1 does, the deck printed form 1 at the two phases run (c2q 184 ps behind c2i).
 
 ### Highest input frequency
 
@@ -202,6 +249,7 @@ The running forward bias of the latch devices is now 0.169 to 0.192 V at every c
 - The divider outputs sit about 150 mV above the usual clock level so that the buffers behind them keep their tails out of saturation at the cold corner (0.46 V in the run above). An earlier version with the outputs 80 mV below the first sizes left them 0.24 to 0.26 V at nominal tail current.
 - Divider latches reach 0.22 to 0.26 V of forward bias for a few tens of ps at the release of reset.
 - The highest input frequency and the reset cases were run with the first latch loads and have not been rerun.
+- The lane deck has not been run with reset_delay. With rst at 4.5 ns there, c2i now starts up to 0.67 ns (fast) to 1.23 ns (slow) after it (table above), which moves the first 2 GHz edge against the word divider's reset (rstw, 5.0 ns).
 - The crossing of each buffered clock lies up to 80 mV above its midpoint, because the falling edge is slower.
 - cml2cmos is still a stand-in pair in the testbench.
 - The figures move with the bias cell. They should be run again once it is settled.

@@ -14,21 +14,18 @@ The first divider leaves reset with qi rising on a rising edge of the slicer clo
 
 ## Forms of the map
 
-The tables below are form 0, the form of the lane. Each stream set has its own 2 GHz divider (doc/clock.md). The I set's toggles on the rising edges of c4i and the Q set's on the falling edges of c4q, and both leave reset together. The relation between the two 2 GHz clocks then depends on where the release falls in the 4 GHz period:
-
-- Release between a rising edge of c4i and the next falling edge of c4q (187.5 ps of the 250 ps period). The Q divider toggles first and leads the I divider by 62.5 ps. This is form 0, and the lane's release at 4.5 ns falls here (c2q leads c2i by 63 ps at typical).
-- Release in the remaining 62.5 ps. The Q divider toggles 187.5 ps after the I divider, so its clock is inverted against form 0. Each Q demultiplexer at 2 GHz then takes the next 4 GHz bit, and the Q set carries the symbol 4 later than its offset says. This is form 1.
+The tables below are form 0, the form of the lane. Each stream set has its own 2 GHz divider (doc/clock.md). The I set's toggles on the rising edges of c4i and the Q set's on the falling edges of c4q. Both leave reset some hundreds of ps before the first divider, which makes c4i and c4q (doc/clock.md). While the first divider is held, c4q is static low, so the Q divider's clock is high and it takes its first state as soon as it is free. The I divider's clock is low, so it waits for the first rising edge of c4i. c2q then leads c2i by 62.5 ps whatever the phase of the release, which is form 0. benches/release.sp checks this at eight release phases over one 8 GHz period at every corner.
 
 The logic does not assume a form. It tries four forms in its PRBS-7 lock and keeps the one that locks. In form f the I streams keep the offsets of the 2 GHz table, and every Q stream carries the symbol 4f later than its offset says (0, 4, 8 or 12 symbols). A Q bit whose symbol lies past the end of the word carries a symbol of the next word.
 
 | Form | Q set against the I set | Arises from |
 |---|---|---|
-| 0 | as in the tables | the Q divider toggling first |
-| 1 | 4 symbols later | the I divider toggling first |
+| 0 | as in the tables | the release order of the dividers |
+| 1 | 4 symbols later | not from the dividers, kept in the search |
 | 2 | 8 symbols later | not from the dividers, kept in the search |
 | 3 | 12 symbols later | not from the dividers, kept in the search |
 
-In form 1 the Q set's outputs also change 250 ps later against the deserialisers' shift clock, which comes from the I set's 2 GHz clock. The lane prints the distance from a shift edge to a data transition at the first flip-flop of deser8 for the branch (deser_margin_i_ps), for the Q set through the same data delay (deser_margin_q_ps) and for the Q set moved by 250 ps (deser_margin_q_form1_ps). In a lane run at typical (the lane deck stopped at 11 ns) they were 223, 199 and 33 ps. Form 1 therefore leaves the Q set too little margin at the deserialiser, and it has not been simulated. Delaying the shift clock against the data inside deser8 by about 75 ps would give the I set and both forms of the Q set at least about 125 ps at typical. That start is listed in signoff/pending (q-set-release) until the Q divider's release is tied to the I divider's phase.
+deser8 takes its data with the timing of form 0. In the lane runs of acf2372 (README) the I and Q sets kept at least 122 ps from a shift edge at its first flip-flop. No fixed shift of that timing could give two forms 100 ps each, since the Q set's margins in forms 0 and 1 summed to only 202 to 232 ps in those runs.
 
 The logic bench feeds the RTL each of the four forms (doc/logic.md). The lane runs at every corner are form 0.
 
