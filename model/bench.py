@@ -3,7 +3,11 @@ import math
 import os
 import resource
 import sys
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from functools import partial
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -31,11 +35,61 @@ def folder():
     return ROOT / "build" / "work" / "bench" / os.environ.get("PAM4RX_CORNER", "typical")
 
 
+# RUNS SIDE BY SIDE
+
+def workers(tasks):
+    """Pool size: one worker a task and at most one a core, unless PAM4RX_WORKERS sets it."""
+    setting = os.environ.get("PAM4RX_WORKERS", "")
+    if not setting:
+        return max(1, min(tasks, os.cpu_count() or 1))
+    if not setting.isdigit() or int(setting) < 1:
+        raise ValueError(f"PAM4RX_WORKERS must be a positive whole number, got {setting!r}")
+    return int(setting)
+
+
+class Dropped(Exception):
+    pass
+
+
+def side_by_side(tasks):
+    """Result of each task by name. A task runs one deck, or one chain of decks, at a time.
+
+    The tasks start in the order given, one a worker. After a failure no further task starts,
+    and the first failure in that order is raised once the running ones are done, so no ngspice
+    is left behind.
+    """
+    failed = threading.Event()
+
+    def guarded(task):
+        if failed.is_set():
+            raise Dropped()
+        try:
+            return task()
+        except BaseException:
+            failed.set()
+            raise
+
+    pool = ThreadPoolExecutor(max_workers=workers(len(tasks)))
+    futures = {name: pool.submit(guarded, task) for name, task in tasks.items()}
+    wait(futures.values(), return_when=FIRST_EXCEPTION)
+    pool.shutdown(wait=True, cancel_futures=True)
+    for name, future in futures.items():
+        if future.cancelled() or isinstance(future.exception(), Dropped):
+            continue
+        if future.exception() is not None:
+            error = future.exception()
+            error.add_note(f"model stage: run {name}")
+            raise error
+    return {name: future.result() for name, future in futures.items()}
+
+
 # FRONT END
 
 STEP_DELAY = 100e-12
 STEP_STOP = STEP_DELAY + 2.5e-9     # the ratio of the settled levels holds to 0.02% from 1.5 ns
-PATTERN_SYMBOLS = 160               # a whole period of Gray PRBS-7 and the pulse's span
+FIT_RUNS = 3
+FIT_SYMBOLS = 56                    # symbols a run
+FIT_TAIL = 8                        # unit intervals of the held last level that end each run
 
 
 def transmitter_run(header, netlist, where, name, codes, stimulus, stop):
@@ -48,18 +102,32 @@ def transmitter_run(header, netlist, where, name, codes, stimulus, stop):
     return grid, np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"]), float(vectors["v(padp)"][0])
 
 
-def front_end(header, netlist, where, codes):
-    """Pulse response at the slicer inputs, the CTLE's compression of the outer level and h0.
+def front_end_runs(header, netlist, where, codes):
+    """The front end's transmitter runs by name, the fit runs first: steps to the inner and outer
+    level, and the runs of the pulse fit."""
+    runs = {}
+    stop = STEP_DELAY + (FIT_SYMBOLS + FIT_TAIL) * lane.UI
+    for run, symbols in enumerate(sources.fit_sequences(FIT_RUNS, FIT_SYMBOLS)):
+        stimulus = sources.transmitter_sources("tx", symbols, delay=STEP_DELAY)
+        runs[f"fit{run}"] = partial(transmitter_run, header, netlist, where, f"fit{run}", codes, stimulus, stop)
+    for level in (1, 3):
+        stimulus = sources.pulse_sources("tx", swing=sources.SWING * level / 3, delay=STEP_DELAY, step=True)
+        runs[f"step{level}"] = partial(transmitter_run, header, netlist, where, f"step{level}", codes, stimulus,
+                                       STEP_STOP)
+    return runs
 
-    Steps to the inner and outer level give the settled levels, and so the compression. The pulse
-    is fitted to the response to a stretch of the lane's own Gray PRBS-7, so it carries the
-    CTLE's large transitions as the lane does (doc/failures/lane-clock-phase-early.md).
+
+def front_end(results):
+    """Pulse response at the slicer inputs, the CTLE's compression of the outer level and h0, from
+    the front end's runs.
+
+    The settled levels of the two steps give the compression. The pulse is fitted to the runs of
+    Gray PRBS-9, which carry the CTLE's large transitions as the lane does
+    (doc/failures/lane-clock-phase-early.md) but not the lane's own sequence.
     """
     levels = []
     for level in (1, 3):
-        stimulus = sources.pulse_sources("tx", swing=sources.SWING * level / 3, delay=STEP_DELAY, step=True)
-        grid, response, pad_common_mode = transmitter_run(header, netlist, where, f"step{level}", codes,
-                                                          stimulus, STEP_STOP)
+        grid, response, pad_common_mode = results[f"step{level}"]
         levels.append(response[grid > grid[-1] - 1e-9].mean())
     inner_level, outer_level = levels
     if not (inner_level > 0.02 and outer_level > inner_level):
@@ -67,14 +135,16 @@ def front_end(header, netlist, where, codes):
                                        "do not rise with the transmitter")
     compression = outer_level / (3 * inner_level)
 
-    symbols = lane.lane_symbols(PATTERN_SYMBOLS)
-    stop = STEP_DELAY + (PATTERN_SYMBOLS + 4) * lane.UI
-    stimulus = sources.transmitter_sources("tx", symbols, delay=STEP_DELAY)
-    grid, response, _ = transmitter_run(header, netlist, where, "pattern", codes, stimulus, stop)
-    fitted = link.fitted_pulse(grid, response, symbols, STEP_DELAY, lane.UI, (compression, 1.0))
-    time = np.arange(0.0, STEP_STOP, GRID)
-    pulse = np.interp(time, grid, fitted, right=0.0)
-    return {"time": time, "pulse": pulse, "h0": outer_level, "compression": compression,
+    runs = [results[f"fit{run}"] for run in range(FIT_RUNS)]
+    grid = runs[0][0]
+    if any(other.shape != grid.shape for other, _, _ in runs):
+        raise measure.MeasurementError("front end: the fit runs are not on one grid")
+    sequences = sources.fit_sequences(FIT_RUNS, FIT_SYMBOLS)
+    fitted = link.fitted_pulse(grid, [response for _, response, _ in runs], sequences, STEP_DELAY, lane.UI,
+                               (compression, 1.0))
+    time_grid = np.arange(0.0, STEP_STOP, GRID)
+    pulse = np.interp(time_grid, grid, fitted, right=0.0)
+    return {"time": time_grid, "pulse": pulse, "h0": outer_level, "compression": compression,
             "pad_common_mode": pad_common_mode}
 
 
@@ -117,11 +187,67 @@ def clock_path(header, netlist, where):
     return figures
 
 
+# SLICER
+
+def slicer_runs(header, netlist, where):
+    """The slicer measurement's chains of runs by name, after its levels, which every chain needs.
+
+    Each chain is what slicer_measure.measure runs one after another. Only the offset and the
+    end codes depend on each other, since the end codes are searched from code 0's threshold.
+    """
+    level = slicer_measure.levels(header, netlist, where)
+
+    def codes():
+        offset, hysteresis = slicer_measure.offset(header, netlist, where, level)
+        return offset, hysteresis, slicer_measure.code_thresholds(header, netlist, where, level, offset)
+
+    runs = {"slicer_codes": codes,
+            "slicer_window": partial(slicer_measure.sampling_window, header, netlist, where, level)}
+    for code in (slicer_measure.CODE_MAX, -slicer_measure.CODE_MAX):
+        runs[f"slicer_swing{code:+d}"] = partial(slicer_measure.largest_swing, header, netlist, where, level, (code,))
+    runs["slicer_delay"] = partial(slicer_measure.clock_to_q, header, netlist, where, level)
+    return runs
+
+
+def slicer(results):
+    """Figures of one slicer, as slicer_measure.measure gives them with no further codes, from its runs."""
+    top = slicer_measure.CODE_MAX
+    offset, hysteresis, found = results["slicer_codes"]
+    fitted = [code for code in sorted(found) if code != 0]
+    step = slicer_measure.step_fit(fitted, [found[code] for code in fitted])
+    reach = slicer_measure.dac_range(found[0], found[top], found[-top])
+    setup, hold = results["slicer_window"]
+    swings = [results[f"slicer_swing{code:+d}"] for code in (top, -top)]
+    forward, forward_device = max(swing[0] for swing in swings)
+    tail, tail_device = min(swing[1] for swing in swings)
+    current = max(swing[2] for swing in swings)
+    return {
+        "offset_mv": offset * 1e3,
+        "step_mv": step * 1e3,
+        "range_mv": reach * 1e3,
+        "clk_to_q_ps": results["slicer_delay"] * 1e12,
+        "aperture_ps": slicer_measure.window_centre(setup, hold) * 1e12,
+        "vbc_fwd_mv": forward * 1e3,
+        "setup_ps": setup * 1e12,
+        "hold_ps": hold * 1e12,
+        "supply_ma": current * 1e3,
+        "hysteresis_mv": hysteresis * 1e3,
+        "tail_vce_mv": tail * 1e3,
+        "thresholds_mv": {code: value * 1e3 for code, value in sorted(found.items())},
+        "worst_forward_device": forward_device,
+        "worst_tail_device": tail_device,
+    }
+
+
+def stage_runs(header, netlist, where):
+    """Every deck of the model stage, side by side, the longest first."""
+    slicer_chains = slicer_runs(header, netlist, where / "slicer")
+    runs = {**front_end_runs(header, netlist, where, lane.Codes()),
+            "clock": partial(clock_path, header, netlist, where), **slicer_chains}
+    return side_by_side(runs)
+
+
 # MODEL
-
-def slicer(header, netlist, where):
-    return slicer_measure.measure(header, netlist, where)
-
 
 def build(front, clock_delay, slicer_figures, symbols):
     time, pulse = front["time"], front["pulse"]
@@ -131,16 +257,16 @@ def build(front, clock_delay, slicer_figures, symbols):
 
     # Peak distortion, outer eyes with the compressed outer level
     worst = list(link.eye_openings(h, pre, compression))
+    window = list(link.window_openings(time, pulse, sample_time, lane.UI, JITTER_PP, compression))
 
     # Same PRBS as the lane, by superposition
     samples = link.sequence_samples(h, pre, symbols, compression)
     compared = slice(lane.PREAMBLE, len(symbols))
     prbs_eyes = measure.eye_heights(samples[compared], np.asarray(symbols)[compared])
 
-    # BER per eye over the jitter window
-    slope = link.slope_rms(time, pulse, sample_time, lane.UI, compression)
-    ber = link.ber_estimate(link.window_openings(time, pulse, sample_time, lane.UI, JITTER_PP, compression),
-                            slope, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET, SUPPLY_NOISE)
+    # BER per eye, worst instant of the jitter window
+    ber = link.window_ber(time, pulse, sample_time, lane.UI, JITTER_PP, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET,
+                          SUPPLY_NOISE, compression)
 
     # Clock phase
     # The slicer decides aperture after its clock crossing, so the crossing goes that much ahead
@@ -149,21 +275,24 @@ def build(front, clock_delay, slicer_figures, symbols):
     latency = sample_time - (STEP_DELAY + lane.UI / 2)
     clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - aperture - clock_delay) % lane.PERIOD
     return {
-        "h": h, "pre": pre, "latency": latency, "worst": worst, "prbs_eyes": prbs_eyes, "ber": ber,
-        "clock_delay": clock_delay_setting, "aperture": aperture,
+        "h": h, "pre": pre, "latency": latency, "worst": worst, "window": window, "prbs_eyes": prbs_eyes,
+        "ber": ber, "clock_delay": clock_delay_setting, "aperture": aperture,
+        "time": time, "pulse": pulse, "sample_time": sample_time,
         "pad_common_mode": front["pad_common_mode"], "h0": front["h0"], "compression": front["compression"],
     }
 
 
 def run_model(header, netlist, where):
+    started = monotonic()
     symbols = lane.lane_symbols()
-    front = front_end(header, netlist, where, lane.Codes())
+    results = stage_runs(header, netlist, where)
+    front = front_end(results)
     report("h0_mv", front["h0"] * 1e3)
     report("ctle_compression", front["compression"])
-    slicer_figures = slicer(header, netlist, where / "slicer")
+    slicer_figures = slicer(results)
     for name in ("offset_mv", "step_mv", "range_mv", "clk_to_q_ps", "aperture_ps", "vbc_fwd_mv", "tail_vce_mv"):
         report(f"slicer_{name}", slicer_figures[name])
-    clock = clock_path(header, netlist, where)
+    clock = results["clock"]
     clock_delay = clock["delay"]
     report("clock_path_ps", clock_delay * 1e12)
     for block in CLOCKED:
@@ -171,9 +300,11 @@ def run_model(header, netlist, where):
         report(f"clock_{block}_tail_vce_mv", clock[f"{block}_tail_vce"] * 1e3)
 
     model = build(front, clock_delay, slicer_figures, symbols)
+    report("sample_time_ps", model["sample_time"] * 1e12)
     report("main_cursor_mv", model["h"][model["pre"]] * 1e3)
     report("isi_sum_mv", float(np.sum(np.abs(np.delete(model["h"], model["pre"])))) * 1e3)
     report("eye_worst_mv", min(model["worst"]) * 1e3)
+    report("eye_window_mv", min(model["window"]) * 1e3)
     report("eye_model_mv", min(model["prbs_eyes"]) * 1e3)
     for eye, rate in model["ber"]._asdict().items():
         report(f"ber_{eye}_log10", math.log10(max(rate, 1e-300)))
@@ -183,11 +314,12 @@ def run_model(header, netlist, where):
     (where / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # Pulse for the bathtub, from time zero on the grid
-    pulse = {"step": GRID, "sample_time": model["latency"] + STEP_DELAY + lane.UI / 2,
+    pulse = {"step": GRID, "sample_time": model["sample_time"],
              "compression": [float(front["compression"]), 1.0], "pulse": [float(value) for value in front["pulse"]]}
     (where / "pulse.json").write_text(json.dumps(pulse) + "\n")
 
     model["codes"] = train(summary, where)
+    report("model_wall_s", monotonic() - started)
     return model
 
 

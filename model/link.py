@@ -23,7 +23,7 @@ def cursors(pulse_t, pulse_v, sample_time, ui, pre=2, post=12):
 
 
 def main_cursor_time(pulse_t, pulse_v, ui, jitter=0.0):
-    """The sampling instant that maximises the main cursor less the ISI, on a 1 ps grid.
+    """The instant of the pulse's own grid that maximises the main cursor less the ISI.
 
     With jitter (peak to peak) the instant maximises the smallest such eye over a window of that
     width around it. The best eye of a strongly peaked pulse sits on a cusp, where the first
@@ -31,13 +31,22 @@ def main_cursor_time(pulse_t, pulse_v, ui, jitter=0.0):
     moves the instant to the gentler side.
     """
     pulse_t = np.asarray(pulse_t, dtype=float)
-    peak = pulse_t[np.argmax(pulse_v)]
-    half = int(round(jitter / 2 / 1e-12))
-    offsets = np.arange(-0.5 * ui - half * 1e-12, 0.5 * ui + (half + 0.5) * 1e-12, 1e-12)
-    openings = np.full(offsets.size, -np.inf)
-    for i, offset in enumerate(offsets):
+    pulse_v = np.asarray(pulse_v, dtype=float)
+    if pulse_t.shape != pulse_v.shape or pulse_t.size < 4 or not np.all(np.isfinite(pulse_v)):
+        raise ModelError("main_cursor_time: pulse response missing or garbled")
+    step = pulse_t[1] - pulse_t[0]
+    if not (step > 0 and np.allclose(np.diff(pulse_t), step)):
+        raise ModelError("main_cursor_time: the time grid must be uniform")
+    peak = int(np.argmax(pulse_v))
+    half = int(round(jitter / 2 / step))
+    reach = int(math.ceil(ui / 2 / step))
+    indices = np.arange(peak - reach - half, peak + reach + half + 1)
+    openings = np.full(indices.size, -np.inf)
+    for i, index in enumerate(indices):
+        if not 0 <= index < pulse_t.size:
+            continue
         try:
-            h, pre = cursors(pulse_t, pulse_v, peak + offset, ui)
+            h, pre = cursors(pulse_t, pulse_v, pulse_t[index], ui)
         except ModelError:
             continue
         openings[i] = worst_eye(h, pre)
@@ -46,46 +55,62 @@ def main_cursor_time(pulse_t, pulse_v, ui, jitter=0.0):
         openings = np.concatenate((np.full(half, -np.inf), windows.min(axis=1), np.full(half, -np.inf)))
     if not np.isfinite(openings).any():
         raise ModelError("main_cursor_time: the pulse is too short for its cursors")
-    return float(peak + offsets[int(np.argmax(openings))])
+    return float(pulse_t[indices[int(np.argmax(openings))]])
 
 
-def fitted_pulse(time, response, symbols, start, ui, compression=(1.0, 1.0), span=(-2, 20)):
-    """Pulse response that best explains a response to a symbol sequence, by least squares.
+def fitted_pulse(time, responses, sequences, start, ui, compression=(1.0, 1.0), span=(-2, 20)):
+    """Pulse response that best explains the responses to one or more symbol sequences, by least squares.
 
-    Symbol k starts at start + k ui and weighs as in sequence_samples. The pulse p(tau), for tau
-    from span[0] to span[1] unit intervals after a symbol's start, is solved at every sub-UI
-    phase of the time grid at once: sample n of a phase is the sum over j of the weight of
-    symbol n - j times p at that phase plus j unit intervals. The large transitions of a real
-    sequence are in it, where a small step leaves them out. Returns p on the grid of time,
-    zero outside the span.
+    responses holds one run a row, each on the grid of time, and sequences the symbols of each
+    run. Symbol k of a run starts at start + k ui and weighs as in sequence_samples. The
+    transmitter sends zero before the first symbol and holds the last one after the end, so
+    every symbol after the end weighs as the last. The pulse p(tau), for tau from span[0] to
+    span[1] unit intervals after a symbol's start, is solved at every sub-UI phase of the grid
+    at once: sample n of a phase is the sum over j of the weight of symbol n - j times p at that
+    phase plus j unit intervals, plus one offset common to every run. The rows of all runs go
+    into one fit. Returns p on the grid of time, zero outside the span.
     """
     time = np.asarray(time, dtype=float)
-    response = np.asarray(response, dtype=float)
-    symbols = np.asarray(symbols)
-    if time.shape != response.shape or time.size < 4 or not np.all(np.isfinite(response)):
-        raise ModelError("fitted_pulse: response missing or garbled")
-    if not np.isin(symbols, (-3, -1, 1, 3)).all() or symbols.size < 4 * (span[1] - span[0]):
-        raise ModelError("fitted_pulse: too few symbols, or not PAM4 levels")
+    try:
+        responses = np.asarray(responses, dtype=float)
+        sequences = [np.asarray(symbols) for symbols in sequences]
+    except (TypeError, ValueError):
+        raise ModelError("fitted_pulse: responses or sequences missing or garbled") from None
+    if (responses.ndim != 2 or time.ndim != 1 or responses.shape[1] != time.size or time.size < 4
+            or not np.all(np.isfinite(responses))):
+        raise ModelError("fitted_pulse: responses missing or garbled")
+    if len(sequences) != responses.shape[0]:
+        raise ModelError(f"fitted_pulse: {responses.shape[0]} responses for {len(sequences)} sequences")
+    width = span[1] - span[0]
+    for symbols in sequences:
+        if symbols.ndim != 1 or symbols.size == 0 or not np.isin(symbols, (-3, -1, 1, 3)).all():
+            raise ModelError("fitted_pulse: a sequence is empty or not PAM4 levels")
+    if sum(symbols.size for symbols in sequences) < 4 * width:
+        raise ModelError("fitted_pulse: too few symbols for the span")
     step = time[1] - time[0]
     if not np.allclose(np.diff(time), step) or abs(ui / step - round(ui / step)) > 1e-6:
         raise ModelError("fitted_pulse: the time grid must be uniform and divide the unit interval")
     outer, inner = compression
-    weight = np.where(np.abs(symbols) == 3, outer, inner) * symbols / 3.0
     per_ui = int(round(ui / step))
     offsets = np.arange(span[0], span[1])
     first = int(np.ceil((start - time[0]) / step))
+    if not 0 <= first < time.size:
+        raise ModelError("fitted_pulse: the first symbol starts outside the time grid")
 
-    # ROWS: one a unit interval, while the response lasts
+    # ROWS: one a unit interval of each run, while the response lasts
     count = (time.size - first) // per_ui
-    if count < 2 * offsets.size:
-        raise ModelError("fitted_pulse: the response is too short for the sequence")
+    if count * len(sequences) < 2 * offsets.size:
+        raise ModelError("fitted_pulse: the responses are too short for the sequences")
     rows = np.arange(count)
-    index = rows[:, None] - offsets[None, :]
-    inside = (index >= 0) & (index < symbols.size)
-    matrix = np.where(inside, weight[np.clip(index, 0, symbols.size - 1)], 0.0)
-    matrix = np.hstack((matrix, np.ones((count, 1))))
-    samples = response[first + rows[:, None] * per_ui + np.arange(per_ui)[None, :]]
-    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+    matrices, samples = [], []
+    for response, symbols in zip(responses, sequences):
+        weight = np.where(np.abs(symbols) == 3, outer, inner) * symbols / 3.0
+        index = rows[:, None] - offsets[None, :]
+        matrices.append(np.where(index < 0, 0.0, weight[np.minimum(index, symbols.size - 1)]))
+        samples.append(response[first + rows[:, None] * per_ui + np.arange(per_ui)[None, :]])
+    matrix = np.vstack(matrices)
+    matrix = np.hstack((matrix, np.ones((matrix.shape[0], 1))))
+    solution, *_ = np.linalg.lstsq(matrix, np.vstack(samples), rcond=None)
 
     # BACK ONTO THE GRID
     pulse = np.zeros_like(time)
@@ -169,17 +194,47 @@ def checked_pulse(pulse_t, pulse_v, sample_time, ui):
     return pulse_t, pulse_v
 
 
-def window_openings(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), points=41):
-    """Smallest height of each eye over the deterministic jitter window around the sampling instant."""
-    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
+WINDOW_STEP = 0.125e-12             # half the pulse grid
+
+
+def window_instants(sample_time, jitter_pp, step=WINDOW_STEP):
+    """Instants from sample_time - jitter_pp / 2 to sample_time + jitter_pp / 2, both ends included,
+    at most step apart."""
     jitter_pp = float(np.asarray(jitter_pp, dtype=float))
     if not (np.isfinite(jitter_pp) and jitter_pp >= 0):
         raise ModelError("deterministic jitter must be finite and not negative")
-    openings = []
-    for instant in sample_time + np.linspace(-jitter_pp / 2.0, jitter_pp / 2.0, points):
+    if not (np.isfinite(step) and step > 0):
+        raise ModelError("the window step must be finite and positive")
+    intervals = int(math.ceil(jitter_pp / step - 1e-9))
+    return sample_time + np.linspace(-jitter_pp / 2.0, jitter_pp / 2.0, intervals + 1)
+
+
+def window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), step=WINDOW_STEP):
+    """Peak-distortion height of each eye and rms slope at every instant of the jitter window.
+
+    Returns the instants, one row of lower, middle and upper eye for each, and the slopes.
+    """
+    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
+    instants = window_instants(sample_time, jitter_pp, step)
+    derivative = np.gradient(pulse_v, pulse_t)
+    eyes, slopes = [], []
+    for instant in instants:
         h, pre = cursors(pulse_t, pulse_v, instant, ui)
-        openings.append(eye_openings(h, pre, compression))
-    return np.min(openings, axis=0)
+        eyes.append(eye_openings(h, pre, compression))
+        slopes.append(rms_slope(cursors(pulse_t, derivative, instant, ui)[0], compression))
+    return instants, np.array(eyes), np.array(slopes)
+
+
+def window_openings(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), step=WINDOW_STEP):
+    """Smallest height of each eye over the deterministic jitter window around the sampling instant."""
+    _, eyes, _ = window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression, step)
+    return eyes.min(axis=0)
+
+
+def rms_slope(slopes, compression=(1.0, 1.0)):
+    outer, inner = compression
+    mean_square = (outer ** 2 + (inner / 3.0) ** 2) / 2.0
+    return float(np.sqrt(mean_square * np.sum(np.asarray(slopes, dtype=float) ** 2)))
 
 
 def slope_rms(pulse_t, pulse_v, sample_time, ui, compression=(1.0, 1.0)):
@@ -190,22 +245,20 @@ def slope_rms(pulse_t, pulse_v, sample_time, ui, compression=(1.0, 1.0)):
     """
     pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
     slopes, _ = cursors(pulse_t, np.gradient(pulse_v, pulse_t), sample_time, ui)
-    outer, inner = compression
-    mean_square = (outer ** 2 + (inner / 3.0) ** 2) / 2.0
-    return float(np.sqrt(mean_square * np.sum(slopes ** 2)))
+    return rms_slope(slopes, compression)
 
 
 def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply=0.0):
-    """BER of the lower, middle and upper eye from their worst-case heights and the random budget.
+    """BER of the lower, middle and upper eye at one instant, from their heights there and the random budget.
 
     The offset and the supply noise (its peak at the slicer input) close both edges of an eye by
-    their full size, and noise and random jitter (through
-    the rms slope) add as Gaussian. A sample on either edge crosses it with Q(margin / sigma).
-    Each edge is weighted by the share of the eye's two neighbouring symbols that sit on it, one
-    half each for equiprobable levels, and both edges have the same margin, so the rate is
-    Q(margin / sigma) and a closed eye reads 0.5. The rate is per symbol next to the eye. Gray
-    coding flips one bit of two for such an error, so the rate per bit is up to a factor of 2
-    lower, which we keep as margin.
+    their full size, and noise and random jitter (through the rms slope at that instant) add as
+    Gaussian. A sample on either edge crosses it with Q(margin / sigma). Each edge is weighted
+    by the share of the eye's two neighbouring symbols that sit on it, one half each for
+    equiprobable levels, and both edges have the same margin, so the rate is Q(margin / sigma)
+    and a closed eye reads 0.5. The rate is per symbol next to the eye. Gray coding flips one
+    bit of two for such an error, so the rate per bit is up to a factor of 2 lower, which we
+    keep as margin.
     """
     eyes = np.asarray(eyes, dtype=float)
     budget = np.array([slope, noise_rms, jitter_rms, offset, supply], dtype=float)
@@ -223,6 +276,19 @@ def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply=0.0):
     return EyeRates(*rates)
 
 
+def window_ber(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
+               compression=(1.0, 1.0), step=WINDOW_STEP):
+    """BER of each eye by dual-Dirac over the deterministic jitter window, the worst instant taken.
+
+    The deterministic jitter puts the sampling instant anywhere in the window. At each instant
+    the eye comes from peak distortion there and the random jitter acts through the rms slope
+    there, so a steep edge of the window is charged with its own slope. Each eye keeps the
+    highest rate over the window.
+    """
+    _, eyes, slopes = window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression, step)
+    rates = [ber_estimate(row, slope, noise_rms, jitter_rms, offset, supply) for row, slope in zip(eyes, slopes)]
+    return EyeRates(*np.max(rates, axis=0))
+
 
 def bathtub(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
             compression=(1.0, 1.0), reach=None, step=0.5e-12):
@@ -239,12 +305,8 @@ def bathtub(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms,
         raise ModelError("bathtub: the step and the reach must be finite and positive")
     count = int(math.ceil(reach / step - 1e-9))
     phases = step * np.arange(-count, count + 1)
-    rates = []
-    for phase in phases:
-        instant = sample_time + phase
-        eyes = window_openings(pulse_t, pulse_v, instant, ui, jitter_pp, compression)
-        slope = slope_rms(pulse_t, pulse_v, instant, ui, compression)
-        rates.append(ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply))
+    rates = [window_ber(pulse_t, pulse_v, sample_time + phase, ui, jitter_pp, noise_rms, jitter_rms, offset,
+                        supply, compression) for phase in phases]
     return phases, np.array(rates)
 
 

@@ -24,16 +24,29 @@ def _pwl(times, volts):
 
 # PRBS AND GRAY CODE
 
-def prbs7(count, seed=0x7F):
-    """PRBS-7 (x^7 + x^6 + 1) bits. The first seven bits are the seed, MSB first."""
+TAPS = {7: 6, 9: 5, 11: 9, 15: 14}     # x^order + x^tap + 1
+
+
+def prbs(order, count, seed=None):
+    """PRBS bits of the polynomial x^order + x^tap + 1. The first order bits are the seed, MSB
+    first, all ones by default."""
+    if order not in TAPS:
+        raise ValueError(f"no PRBS of order {order!r}, only {sorted(TAPS)}")
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:
         raise ValueError(f"count must be a non-negative integer, got {count!r}")
-    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 128:
-        raise ValueError(f"seed must be an integer from 1 to 127, got {seed!r}")
-    bits = [(seed >> (6 - i)) & 1 for i in range(7)]
+    seed = (1 << order) - 1 if seed is None else seed
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 1 << order:
+        raise ValueError(f"seed must be an integer from 1 to {(1 << order) - 1}, got {seed!r}")
+    tap = TAPS[order]
+    bits = [(seed >> (order - 1 - i)) & 1 for i in range(order)]
     while len(bits) < count:
-        bits.append(bits[-7] ^ bits[-6])
+        bits.append(bits[-order] ^ bits[-tap])
     return bits[:count]
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS-7 (x^7 + x^6 + 1) bits. The first seven bits are the seed, MSB first."""
+    return prbs(7, count, seed)
 
 
 def gray_symbols(bits):
@@ -58,6 +71,19 @@ def gray_bits(symbols):
             raise ValueError(f"a PAM4 level must be -3, -1, 1 or 3, got {symbol!r}")
         bits += inverse[symbol]
     return bits
+
+
+def fit_sequences(runs, count, order=9):
+    """Consecutive stretches of count symbols of Gray PRBS-9, one for each run of the pulse fit.
+
+    The lane sends Gray PRBS-7, whose whole period its compared window covers, so the fit takes
+    another polynomial to stay out of sample.
+    """
+    for label, value in (("runs", runs), ("count", count)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"{label} must be a positive integer, got {value!r}")
+    symbols = gray_symbols(prbs(order, 2 * runs * count))
+    return [symbols[run * count:(run + 1) * count] for run in range(runs)]
 
 
 # TRANSMITTER

@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from model import link
+from model import bench, link, sources
 
 
 def test_worst_eye_known_answer():
@@ -90,9 +91,7 @@ def piecewise_pulse(values, slopes):
 
 
 def estimate(pulse, compression=(1.0, 1.0), sample=SAMPLE):
-    eyes = link.window_openings(TIME, pulse, sample, UI, JITTER_PP, compression)
-    slope = link.slope_rms(TIME, pulse, sample, UI, compression)
-    return link.ber_estimate(eyes, slope, **BUDGET)
+    return link.window_ber(TIME, pulse, sample, UI, JITTER_PP, compression=compression, **BUDGET)
 
 
 def q_by_hand(eye, slope):
@@ -119,6 +118,66 @@ def test_ber_of_one_cursor_on_a_falling_edge():
     assert rates.lower == pytest.approx(q_by_hand((0.9 - 1 / 3) * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
     assert rates.middle == pytest.approx(q_by_hand(2 / 3 * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
     assert rates.upper == rates.lower
+
+
+def capped_parabola(curvature, late=None):
+    """Main cursor only: 60 mV at the sampling instant, falling as curvature (t - SAMPLE)^2 before it
+    and after it too, or linearly at late volts a second after it."""
+    offset = TIME - SAMPLE
+    pulse = 0.06 - curvature * offset ** 2
+    if late is not None:
+        pulse = np.where(offset > 0, 0.06 - late * offset, pulse)
+    return np.maximum(pulse, 0.0) * (np.abs(offset) < 20e-12)
+
+
+def mirrored(pulse):
+    """The pulse reversed in time about the sampling instant."""
+    return np.interp(2 * SAMPLE - TIME, TIME, pulse)
+
+
+def test_ber_takes_each_instant_with_its_own_slope():
+    # Flat at the centre, 4 mV/ps at either edge of the window, where the eye is 2/3 of 55 mV
+    curvature = 4e9 / (2 * JITTER_PP / 2)
+    pulse = capped_parabola(curvature)
+    edge = 2 / 3 * (0.06 - curvature * (JITTER_PP / 2) ** 2)
+    expected = q_by_hand(edge, math.sqrt(5 / 9) * 4e9)
+    assert 1e-9 < expected < 1e-8
+    assert estimate(pulse) == pytest.approx([expected] * 3, rel=1e-6)
+
+    # the slope at the centre with the eye at the edge reads seven decades better
+    centre_slope = link.slope_rms(TIME, pulse, SAMPLE, UI)
+    assert centre_slope == pytest.approx(0.0, abs=1e3)
+    assert q_by_hand(edge, centre_slope) < 1e-7 * expected
+
+
+def test_ber_worst_instant_in_both_orders():
+    # Early edge: 55 mV at 4 mV/ps. Late edge: 54 mV at 2.4 mV/ps. The steeper edge is worse
+    # although its eye is larger.
+    curvature = 4e9 / JITTER_PP
+    early = q_by_hand(2 / 3 * 0.055, math.sqrt(5 / 9) * 4e9)
+    late = q_by_hand(2 / 3 * 0.054, math.sqrt(5 / 9) * 2.4e9)
+    assert early > 100 * late
+    pulse = capped_parabola(curvature, late=2.4e9)
+    assert estimate(pulse) == pytest.approx([early] * 3, rel=1e-6)
+    assert estimate(mirrored(pulse)) == pytest.approx([early] * 3, rel=1e-6)
+
+    # with the late edge steeper, it is the worst
+    steep = capped_parabola(curvature / 10, late=6e9)
+    expected = q_by_hand(2 / 3 * (0.06 - 6e9 * JITTER_PP / 2), math.sqrt(5 / 9) * 6e9)
+    assert estimate(steep) == pytest.approx([expected] * 3, rel=1e-6)
+    assert estimate(mirrored(steep)) == pytest.approx([expected] * 3, rel=1e-6)
+
+
+def test_window_instants_cover_the_window():
+    instants = link.window_instants(SAMPLE, JITTER_PP)
+    assert instants[0] == pytest.approx(SAMPLE - JITTER_PP / 2, abs=1e-18)
+    assert instants[-1] == pytest.approx(SAMPLE + JITTER_PP / 2, abs=1e-18)
+    assert np.max(np.diff(instants)) <= link.WINDOW_STEP * (1 + 1e-9)
+    assert link.window_instants(SAMPLE, 0.0) == pytest.approx([SAMPLE])
+    for jitter, step in ((np.nan, link.WINDOW_STEP), (-1e-12, link.WINDOW_STEP), (JITTER_PP, 0.0),
+                         (JITTER_PP, np.nan)):
+        with pytest.raises(link.ModelError):
+            link.window_instants(SAMPLE, jitter, step)
 
 
 def test_worst_eye_follows_the_compression():
@@ -175,38 +234,112 @@ def test_ber_refuses_missing_or_garbled_pulses():
             link.window_openings(time, values, SAMPLE, UI, JITTER_PP)
         with pytest.raises(link.ModelError):
             link.slope_rms(time, values, SAMPLE, UI)
+        with pytest.raises(link.ModelError):
+            link.window_ber(time, values, SAMPLE, UI, JITTER_PP, **BUDGET)
     with pytest.raises(link.ModelError):
         link.window_openings(TIME, pulse, SAMPLE, UI, np.nan)
+    for budget in ({**BUDGET, "noise_rms": np.nan}, {**BUDGET, "offset": -1e-3}, {**BUDGET, "jitter_rms": None}):
+        with pytest.raises(link.ModelError):
+            link.window_ber(TIME, pulse, SAMPLE, UI, JITTER_PP, **budget)
+
+
+def held_response(time, pulse, symbols, start, ui, compression=(1.0, 1.0)):
+    """Response to symbols from start, zero before them and the last one held to the end of time."""
+    step = time[1] - time[0]
+    per_ui = int(round(ui / step))
+    first = int(round((start - time[0]) / step))
+    response = np.zeros(time.size)
+    for k in range(int(np.ceil((time.size - first) / per_ui))):
+        level = symbols[min(k, len(symbols) - 1)]
+        weight = (compression[0] if abs(level) == 3 else compression[1]) * level / 3
+        place = first + k * per_ui
+        response[place:] += weight * pulse[:time.size - place]
+    return response
 
 
 def test_fitted_pulse_recovers_a_known_pulse():
     ui, step = 62.5e-12, 0.25e-12
-    time = np.arange(0, 12e-9, step)
+    time = np.arange(0, 10e-9, step)
     symbols = np.array([3, -1, 1, -3, 3, 3, -1, 1, 1, -3, -1, 3, -3, 1, -1, 3] * 8)
     start = 100e-12
-    tau = time - start
-    pulse = np.where((tau > 0) & (tau < 1e-9), np.exp(-((tau - 200e-12) / 40e-12) ** 2)
-                     - 0.2 * np.exp(-((tau - 290e-12) / 40e-12) ** 2), 0.0)
-    weight = np.where(np.abs(symbols) == 3, 0.9, 1.0) * symbols / 3
-    response = sum(w * np.interp(time - k * ui, time, pulse, left=0, right=0) for k, w in enumerate(weight))
-    fitted = link.fitted_pulse(time, response, symbols, start, ui, compression=(0.9, 1.0))
-    assert np.max(np.abs(fitted - pulse)) < 1e-3
+    pulse = np.exp(-((time - 200e-12) / 40e-12) ** 2) - 0.2 * np.exp(-((time - 290e-12) / 40e-12) ** 2)
+    pulse[time >= 1e-9] = 0.0
+    response = held_response(time, pulse, symbols, start, ui, (0.9, 1.0))
+    expected = np.interp(time - start, time, pulse, left=0.0)
+    fitted = link.fitted_pulse(time, [response], [symbols], start, ui, compression=(0.9, 1.0))
+    assert np.max(np.abs(fitted - expected)) < 1e-3
     # a swapped sign of the sequence gives the pulse upside down
-    flipped = link.fitted_pulse(time, -response, symbols, start, ui, compression=(0.9, 1.0))
-    assert np.max(np.abs(flipped + pulse)) < 1e-3
+    flipped = link.fitted_pulse(time, [-response], [symbols], start, ui, compression=(0.9, 1.0))
+    assert np.max(np.abs(flipped + expected)) < 1e-3
     # a response delayed by one unit interval moves the pulse by one unit interval
-    late = link.fitted_pulse(time, np.interp(time - ui, time, response, left=0), symbols, start, ui, compression=(0.9, 1.0))
-    assert abs(time[np.argmax(late)] - time[np.argmax(pulse)] - ui) < 1e-12
+    late = np.interp(time - ui, time, response, left=0)
+    late = link.fitted_pulse(time, [late], [symbols], start, ui, compression=(0.9, 1.0))
+    assert abs(time[np.argmax(late)] - time[np.argmax(expected)] - ui) < 1e-12
+
+
+def test_fitted_pulse_stacks_runs_of_different_sequences():
+    ui, step = 62.5e-12, 0.25e-12
+    time = np.arange(0, 3.6e-9, step)
+    pulse = np.where(time < 1e-9, 0.2 * np.exp(-((time - 250e-12) / 30e-12) ** 2), 0.0)
+    runs = [np.array([3, -1, 1, -3, 3, 3, -1, 1, 1, -3, -1, 3, -3, 1, -1, 3] * 3),
+            np.array([-3, -3, 1, 3, -1, 1, 3, -3, 1, 1, -1, -1, 3, -1, -3, 3] * 3)]
+    responses = [held_response(time, pulse, symbols, 100e-12, ui) for symbols in runs]
+    fitted = link.fitted_pulse(time, responses, runs, 100e-12, ui)
+    assert np.max(np.abs(fitted - np.interp(time - 100e-12, time, pulse, left=0.0))) < 1e-4
+
+    # each run keeps its own sequence: swapped, the fit no longer explains them
+    swapped = link.fitted_pulse(time, responses, runs[::-1], 100e-12, ui)
+    assert np.max(np.abs(swapped - fitted)) > 0.02
 
 
 def test_fitted_pulse_refuses_garbled_input():
     time = np.arange(0, 2e-9, 0.25e-12)
+    for responses, sequences in (([np.zeros(time.size - 1)], [[3] * 100]), ([np.zeros(time.size)], [[3, 2] * 50]),
+                                 ([np.zeros(time.size)], [[3, -3] * 10]), ([np.zeros(time.size)] * 2, [[3, -3] * 50]),
+                                 ([np.full(time.size, np.nan)], [[3, -3] * 50]), (None, [[3, -3] * 50]),
+                                 ([np.zeros(time.size)], [[]]), ([np.zeros(time.size), np.zeros(10)], [[3] * 50] * 2)):
+        with pytest.raises(link.ModelError):
+            link.fitted_pulse(time, responses, sequences, 0.0, 62.5e-12)
     with pytest.raises(link.ModelError):
-        link.fitted_pulse(time, np.zeros(time.size - 1), [3] * 100, 0.0, 62.5e-12)
-    with pytest.raises(link.ModelError):
-        link.fitted_pulse(time, np.zeros(time.size), [3, 2] * 50, 0.0, 62.5e-12)
-    with pytest.raises(link.ModelError):
-        link.fitted_pulse(time, np.zeros(time.size), [3, -3] * 50, 0.0, 62.5e-12)
+        link.fitted_pulse(time, [np.zeros(time.size)], [[3, -3] * 50], 3e-9, 62.5e-12)
+
+
+# KNOWN IMPULSE THROUGH THE TRANSMITTER
+
+def matched_load(text, grid):
+    """Differential level at a matched load, on grid, from the PWL of sources.transmitter_sources."""
+    joined = re.sub(r"\n\+\s*", " ", text)
+    numbers = [float(word) for word in re.search(r"(?m)^vtxp \S+ \S+ pwl\(([^)]*)\)", joined).group(1).split()]
+    # Each side swings by the whole level open circuit, so the matched load sees the p side's level
+    return np.interp(grid, numbers[0::2], numbers[1::2])
+
+
+def convolved(signal, impulse, step):
+    size = 2 * signal.size
+    return np.fft.irfft(np.fft.rfft(signal, size) * np.fft.rfft(impulse, size), size)[:signal.size] * step
+
+
+def test_fit_recovers_a_known_impulse_through_the_transmitter():
+    # Runs as the model stage makes them: the fit sequences from STEP_DELAY, zero before them,
+    # the last level held through FIT_TAIL unit intervals
+    ui, step = sources.UNIT_INTERVAL, bench.GRID
+    grid = np.arange(0.0, bench.STEP_DELAY + (bench.FIT_SYMBOLS + bench.FIT_TAIL) * ui, step)
+    delayed = np.maximum(grid - 50e-12, 0.0)
+    shape = lambda t, tau: t / tau ** 2 * np.exp(-t / tau)
+    impulse = (shape(delayed, 22e-12) - 0.25 * shape(np.maximum(delayed - 90e-12, 0.0), 22e-12)
+               + 0.15 * np.where(delayed > 0, np.exp(-delayed / 120e-12) / 120e-12, 0.0))
+    sequences = sources.fit_sequences(bench.FIT_RUNS, bench.FIT_SYMBOLS)
+    responses = [convolved(matched_load(sources.transmitter_sources("tx", symbols, delay=bench.STEP_DELAY), grid),
+                           impulse, step) + 3e-3 for symbols in sequences]
+
+    # One symbol at the top level, weight 1
+    one = np.interp(grid, *sources.pulse_pwl(delay=bench.STEP_DELAY))
+    known = convolved(one, impulse, step)
+    assert 0.2 < known.max() < 0.4 and known.min() < -0.01
+    assert responses[0][-1] == pytest.approx(3e-3 + 0.4 * sequences[0][-1] / 3 * 0.9, abs=2e-3)
+
+    fitted = link.fitted_pulse(grid, responses, sequences, bench.STEP_DELAY, ui)
+    assert np.max(np.abs(fitted - known)) < 1e-3
 
 
 def test_main_cursor_time_moves_off_a_cusp_with_jitter():

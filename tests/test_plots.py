@@ -18,9 +18,9 @@ def fake_front(*arguments):
 
 
 def model_stage(monkeypatch, where):
+    monkeypatch.setattr(bench, "stage_runs", lambda *arguments: {"clock": CLOCK})
     monkeypatch.setattr(bench, "front_end", fake_front)
     monkeypatch.setattr(bench, "slicer", lambda *arguments: SLICER)
-    monkeypatch.setattr(bench, "clock_path", lambda *arguments: CLOCK)
     monkeypatch.setattr(bench, "train", lambda summary, folder: lane.Codes())
     return bench.run_model(None, None, where)
 

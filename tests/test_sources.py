@@ -38,6 +38,37 @@ def test_prbs7_recurrence():
     assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 200))
 
 
+def test_prbs9_first_bits_and_period():
+    assert sources.prbs(9, 20) == [1] * 9 + [0] * 5 + [1] * 4 + [0, 1]
+    bits = sources.prbs(9, 511 * 2)
+    assert bits[:511] == bits[511:]
+    assert len({tuple(bits[i:i + 9]) for i in range(511)}) == 511
+    assert sum(bits[:511]) == 256
+    assert all(bits[n] == bits[n - 9] ^ bits[n - 5] for n in range(9, 1022))
+
+
+# FIT SEQUENCE
+
+def test_fit_sequences_are_stretches_of_gray_prbs9():
+    runs = sources.fit_sequences(3, 56)
+    assert [len(symbols) for symbols in runs] == [56] * 3
+    assert sum(runs, []) == sources.gray_symbols(sources.prbs(9, 2 * 3 * 56))
+    for symbols in runs:
+        assert min(Counter(symbols)[level] for level in (-3, -1, 1, 3)) >= 56 // 8
+    assert runs[0] != runs[1] != runs[2]
+
+
+def test_fit_sequences_share_no_stretch_with_the_lane():
+    # Out of sample: no eight symbols in a row of the fit are sent in the lane
+    width = 8
+    sent = lane.lane_symbols()
+    stretches = {tuple(sent[i:i + width]) for i in range(len(sent) - width + 1)}
+    for symbols in sources.fit_sequences(3, 56):
+        assert not any(tuple(symbols[i:i + width]) in stretches for i in range(len(symbols) - width + 1))
+    # the same check finds the lane's own sequence
+    assert tuple(sent[40:40 + width]) in stretches
+
+
 # GRAY CODE
 
 def test_gray_map():
@@ -162,6 +193,10 @@ def test_package_ramps_from_zero():
     lambda: sources.prbs7(10, seed=128),
     lambda: sources.prbs7(-1),
     lambda: sources.prbs7(2.5),
+    lambda: sources.prbs(8, 10),
+    lambda: sources.prbs(9, 10, seed=512),
+    lambda: sources.fit_sequences(0, 56),
+    lambda: sources.fit_sequences(3, 2.5),
     lambda: sources.gray_symbols([0, 1, 1]),
     lambda: sources.gray_symbols([0, 2]),
     lambda: sources.gray_bits([3, 2]),
