@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import lane, measure, slicer_measure, sources, wordmap
+from model import lane, link, measure, slicer_measure, sources, wordmap
 
 
 def bit_of(symbols, bit):
@@ -25,6 +25,17 @@ def cmos_edges(vectors, net, after, rising=True):
     edges = measure.crossings(t, v, vectors["v(vdd_die)"].mean() / 2 - vectors["v(vss_die)"].mean(),
                               rising=rising)
     return edges[edges > after]
+
+
+def cml_both(vectors, net, after):
+    t, v = vectors["time"], differential(vectors, net)
+    edges = np.sort(np.concatenate((measure.crossings(t, v, rising=True), measure.crossings(t, v, rising=False))))
+    return edges[edges > after]
+
+
+def cmos_both(vectors, net, after):
+    return np.sort(np.concatenate((cmos_edges(vectors, net, after, rising=True),
+                                   cmos_edges(vectors, net, after, rising=False))))
 
 
 def sampled(vectors, net, instants):
@@ -88,32 +99,202 @@ def paired_edges(vectors, clocks, start):
     return {"i": edges_i, "q": np.array([edges_q[edges_q < edge].max() for edge in edges_i])}
 
 
-def compare_lane(vectors, symbols, start):
-    """The three compares of the lane, each through its table of the word map."""
-    maps = wordmap.load()
+# LATENCY TIE
+# The 4 GHz table alone searches its latency. The 2 GHz and branch latencies follow from it edge
+# by edge, so a table cannot pass on a wrong stream that happens to match at another latency.
+
+TIE_SHARE = 0.375                   # largest distance to the nearest edge, as a share of its period
+PERIOD4 = 2 * lane.PERIOD
+PERIOD2 = 4 * lane.PERIOD
+
+
+def nearest(edges, instants, period, what):
+    """Index of the edge nearest each instant, and the distance from it.
+
+    The nearest edge is the right one up to half a period away. Beyond 3/8 of a period the tie is
+    refused, and so is an instant outside the edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if edges.size < 2 or instants.size == 0:
+        raise measure.MeasurementError(f"{what}: no edges to tie to")
+    after = np.clip(np.searchsorted(edges, instants), 1, edges.size - 1)
+    before = after - 1
+    index = np.where(instants - edges[before] <= edges[after] - instants, before, after)
+    distance = instants - edges[index]
+    worst = float(np.max(np.abs(distance)))
+    if worst > TIE_SHARE * period:
+        raise measure.MeasurementError(f"{what}: an instant lies {worst * 1e12:.1f} ps from the nearest edge, "
+                                       f"beyond {TIE_SHARE * period * 1e12:.1f} ps")
+    return index, distance
+
+
+def last_before(edges, instants, what):
+    edges = np.asarray(edges, dtype=float)
+    position = np.searchsorted(edges, instants) - 1
+    if np.any(position < 0):
+        raise measure.MeasurementError(f"{what}: no edge before an instant")
+    return edges[position]
+
+
+def follow_delay(sources, targets, what):
+    """Median delay from an event to the next transition that it causes: for each target
+    transition, the last source event before it. Each stage of a chain is timed alone, so its
+    delay stays well below the shortest time between its events."""
+    sources = np.sort(np.asarray(sources, dtype=float))
+    targets = np.sort(np.asarray(targets, dtype=float))
+    if sources.size < 2 or targets.size < 2:
+        raise measure.MeasurementError(f"{what}: too few transitions to time")
+    targets = targets[targets > sources[0]]
+    if targets.size < 2:
+        raise measure.MeasurementError(f"{what}: too few transitions to time")
+    return float(np.median(targets - sources[np.searchsorted(sources, targets) - 1]))
+
+
+def tie_stream2(vectors, edges4, first4, edges2, first2, maps, latency4):
+    """Latency of the 2 GHz table that follows from the 4 GHz one, and the largest distance from a
+    2 GHz capture to the 4 GHz read edge that it is tied to.
+
+    A 2 GHz demultiplexer hands the bit at its clock's rising edge to q0 and the bit at the next
+    falling edge to q1, and both show at the following rising edge, where they are read. Each
+    capture lies a divider and buffer delay after an edge of the other set's 4 GHz clock, a little
+    after a read edge of its own set's 4 GHz stream, and takes the bit read there. Edge lists run
+    from the start of the run and are counted from the first read edge after the compare's start
+    (first4, first2).
+    """
+    implied = {}
+    worst = 0.0
+    for phase, bit in lane.STREAMS:
+        clock = differential(vectors, lane.DEMUX2_CLOCK[phase])
+        read = edges2[phase][first2:]
+        for k, rising in ((0, True), (1, False)):
+            captures = last_before(measure.crossings(vectors["time"], clock, rising=rising), read - PERIOD2 / 4,
+                                   f"2 GHz tie on {lane.DEMUX2_CLOCK[phase]}")
+            n, distance = nearest(edges4[phase], captures, PERIOD4, f"2 GHz tie of the {phase.upper()} set")
+            worst = max(worst, float(np.max(np.abs(distance))))
+            for j in (0, 1):
+                name2, name4 = lane.stream2(phase, bit, j, k), lane.stream4(phase, bit, j)
+                if name2 not in maps.stream2 or name4 not in maps.stream4:
+                    raise measure.MeasurementError(f"2 GHz tie: no row for {name2} or {name4}")
+                symbol = 4 * (n - first4) + maps.stream4[name4][0] + latency4
+                latency = symbol - 8 * np.arange(read.size) - maps.stream2[name2][0]
+                implied[name2] = set(latency.tolist())
+    return agreed(implied, "2 GHz"), worst
+
+
+def tie_branch(vectors, edges2, first2, maps, latency2, source, start):
+    """Words of the branch that the 2 GHz latency reaches, and the branch latency that follows,
+    with the largest distance from a shift edge, timed back to the 2 GHz clock, to its read edge.
+
+    A shift edge of deser8 takes the bit at its first flip-flop, which is the 2 GHz bit of the
+    source delayed through the demultiplexer's clock to output, the converter and the data delay
+    chain. Each delay is timed in the run from the transitions that it causes, so the shift edge
+    moved back by their sum falls near the middle of the 2 GHz bit, beside the read edge of that
+    bit. A word read on a falling edge of clk250 holds the bits of the eight shift edges before
+    the rising edge that loaded it (q7 the newest). Between that rising edge and the first change
+    of the word's outputs no shift edge may fall, or the load is in doubt.
+    """
+    name = lane.stream2(*source)
+    if name not in maps.stream2:
+        raise measure.MeasurementError(f"branch tie: no row for {name}")
+    phase = source[0]
+    read2 = edges2[phase]
+
+    # DATA DELAY
+    falling = measure.crossings(vectors["time"], differential(vectors, lane.DEMUX2_CLOCK[phase]), rising=False)
+    changes = cml_both(vectors, name, 0.0)
+    converted = cmos_both(vectors, lane.DESER_INPUT["i"], 0.0)
+    captured = cmos_both(vectors, lane.DESER_DATA, 0.0)
+    delay = (follow_delay(falling, changes[changes > start], f"branch tie: {name}")
+             + follow_delay(changes, converted[converted > start], f"branch tie: {lane.DESER_INPUT['i']}")
+             + follow_delay(converted, captured[captured > start], f"branch tie: {lane.DESER_DATA}"))
+    shifts = cmos_edges(vectors, lane.DESER_CLOCK, 0.0, rising=True)
+
+    # LOADS
+    reads = cmos_edges(vectors, "clk250", start, rising=False)
+    if reads.size == 0:
+        raise measure.MeasurementError("branch tie: clk250 does not toggle")
+    loads = last_before(cmos_edges(vectors, "clk250", 0.0, rising=True), reads, "branch tie: clk250")
+    outputs = np.sort(np.concatenate([cmos_both(vectors, f"w{position}", 0.0) for position in range(8)]))
+    after = np.searchsorted(outputs, loads)
+    inside = after < outputs.size
+    change = outputs[after[inside]] - loads[inside]
+    change = change[change < 16 * lane.PERIOD]
+    if change.size == 0:
+        raise measure.MeasurementError("branch tie: the word outputs never change after a load")
+    settle = float(np.median(change))
+
+    # WORDS
+    implied = {f"w{position}": set() for position in range(8)}
+    first, worst = None, 0.0
+    for word, load in enumerate(loads):
+        if np.any((shifts > load) & (shifts < load + settle)):
+            raise measure.MeasurementError(f"branch tie: a shift edge falls within {settle * 1e12:.0f} ps "
+                                           f"after the load at {load * 1e9:.3f} ns")
+        last = int(np.searchsorted(shifts, load)) - 1
+        instants = shifts[max(last - 7, 0):last + 1] - delay
+        if instants.size < 8 or instants[0] < read2[0] - PERIOD2 / 2:
+            if first is None:
+                continue
+            raise measure.MeasurementError(f"branch tie: the word read at {reads[word] * 1e9:.3f} ns "
+                                           "holds bits from before the 2 GHz clock")
+        first = word if first is None else first
+        m, distance = nearest(read2, instants, PERIOD2, "branch tie")
+        worst = max(worst, float(np.max(np.abs(distance))))
+        for position in range(8):
+            row = f"w{position}"
+            if row not in maps.branch:
+                raise measure.MeasurementError(f"branch tie: no row for {row}")
+            symbol = 8 * (m[position] - first2) + maps.stream2[name][0] + latency2
+            implied[row].add(int(symbol - 64 * (word - first) - maps.branch[row][0]))
+    if first is None:
+        raise measure.MeasurementError("branch tie: no word holds 2 GHz bits")
+    return first, agreed(implied, "branch"), worst
+
+
+def agreed(implied, table):
+    values = set().union(*implied.values())
+    if len(values) != 1:
+        spread = ", ".join(f"{row} {sorted(found)}" for row, found in implied.items())
+        raise measure.MeasurementError(f"{table} tie: the table's rows give unequal latencies ({spread})")
+    return values.pop()
+
+
+def edge_lists(vectors, clocks, start):
+    """Paired edges from the start of the run, and the index of the first one after start."""
+    paired = paired_edges(vectors, clocks, 0.0)
+    return paired, int(np.searchsorted(paired["i"], start, side="right"))
+
+
+def compare_lane(vectors, symbols, start, maps=None, source=lane.BRANCH):
+    """The three compares of the lane, each through its table of the word map, and the largest
+    distance of each tie in ps. Only the 4 GHz latency is searched."""
+    maps = wordmap.load() if maps is None else maps
     window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
 
     # Eight 4 GHz streams, each read on a rising edge of its own demux clock
-    paired = paired_edges(vectors, lane.DEMUX4_CLOCK, start)
-    received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), paired[phase])
+    edges4, first4 = edge_lists(vectors, lane.DEMUX4_CLOCK, start)
+    received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), edges4[phase][first4:])
                  for phase, bit in lane.STREAMS for j in (0, 1)}
     result4 = compare(received4, symbols, maps.stream4, 4, latencies(received4, 4, symbols), window, lane.EDGES["stream4"])
 
     # Sixteen 2 GHz streams, each read on a rising edge of its own set's 2 GHz clock, midway
     # between the changes that follow its falling edges
-    paired = paired_edges(vectors, lane.DEMUX2_CLOCK, start)
-    received2 = {lane.stream2(phase, bit, j, k): sampled(vectors, lane.stream2(phase, bit, j, k), paired[phase])
+    edges2, first2 = edge_lists(vectors, lane.DEMUX2_CLOCK, start)
+    received2 = {lane.stream2(phase, bit, j, k): sampled(vectors, lane.stream2(phase, bit, j, k), edges2[phase][first2:])
                  for phase, bit in lane.STREAMS for j in (0, 1) for k in (0, 1)}
-    result2 = compare(received2, symbols, maps.stream2, 8, latencies(received2, 8, symbols), window, lane.EDGES["stream2"])
+    latency2, skew2 = tie_stream2(vectors, edges4, first4, edges2, first2, maps, result4[2])
+    result2 = compare(received2, symbols, maps.stream2, 8, [latency2], window, lane.EDGES["stream2"])
 
     # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
-    edges = cmos_edges(vectors, "clk250", start, rising=False)
+    first, latency_branch, skew_branch = tie_branch(vectors, edges2, first2, maps, latency2, source, start)
+    edges = cmos_edges(vectors, "clk250", start, rising=False)[first:]
     vdd = vectors["v(vdd_die)"].mean()
     received_branch = {f"w{bit}": (measure.sample(vectors["time"], vectors[f"v(w{bit})"], edges) > vdd / 2).astype(int)
                        for bit in range(8)}
-    result_branch = compare(received_branch, symbols, maps.branch, 64, latencies(received_branch, 64, symbols), window,
-                            lane.EDGES["branch"])
-    return result4, result2, result_branch
+    result_branch = compare(received_branch, symbols, maps.branch, 64, [latency_branch], window, lane.EDGES["branch"])
+    ties = {"tie2_skew_ps": skew2 * 1e12, "tie_branch_skew_ps": skew_branch * 1e12}
+    return result4, result2, result_branch, ties
 
 
 # SIGNAL BEFORE THE COMPARE
@@ -134,8 +315,9 @@ def signal_present(vectors, start, h0):
 
 # EYE, MARGIN, ENERGY
 
-def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
-    """Eye heights at the slicer inputs, each sampled aperture + offset after a slicer clock crossing.
+def sampling_instants(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
+    """The slicers' sampling instants after start, each aperture + offset after a slicer clock
+    crossing, and the symbol that each one takes.
 
     aperture is the slicer's own sampling instant after its clock crossing; latency places symbol
     k at TX_DELAY + (k + 1/2) UI + latency at the slicer input.
@@ -147,8 +329,16 @@ def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
     instants = instants[(instants > start) & (instants < t[-1])]
     index = np.round((instants - lane.TX_DELAY - lane.UI / 2 - latency) / lane.UI).astype(int)
     keep = (index >= lane.PREAMBLE) & (index < len(symbols))
-    samples = measure.sample(t, differential(vectors, "d"), instants[keep], "slicer input")
-    return measure.eye_heights(samples, np.asarray(symbols)[index[keep]])
+    if not keep.any():
+        raise measure.MeasurementError("eye: no sampling instant inside the compared symbols")
+    return instants[keep], index[keep]
+
+
+def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
+    """Eye heights at the slicer inputs at the slicers' sampling instants."""
+    instants, index = sampling_instants(vectors, symbols, latency, start, aperture, offset)
+    samples = measure.sample(vectors["time"], differential(vectors, "d"), instants, "slicer input")
+    return measure.eye_heights(samples, np.asarray(symbols)[index])
 
 
 def eye_scan(vectors, symbols, latency, start, aperture, span=30e-12, step=1e-12):
@@ -159,25 +349,55 @@ def eye_scan(vectors, symbols, latency, start, aperture, span=30e-12, step=1e-12
     return float(offsets[best]), float(smallest[best])
 
 
+def model_eyes(model, symbols, instants, index):
+    """The model's three eyes with each symbol sampled at the lane's instant for it, and the lane's
+    instants less the model's best one, on the transmitter's symbol timing (mean, seconds).
+
+    The pulse's own symbol starts latency + UI/2 before its sample_time, as symbol k starts at
+    TX_DELAY + k UI in the lane.
+    """
+    missing = [key for key in ("time", "pulse", "sample_time", "latency", "compression") if key not in model]
+    if missing:
+        raise measure.MeasurementError(f"model eye: the model has no {', '.join(missing)}")
+    symbols = np.asarray(symbols)
+    best = model["latency"] + lane.UI / 2
+    pulse_start = model["sample_time"] - best
+    phases = np.asarray(instants) - lane.TX_DELAY - np.asarray(index) * lane.UI
+    compression = (float(model["compression"]), 1.0)
+    samples = []
+    for k, phase in zip(index, phases):
+        h, pre = link.cursors(model["time"], model["pulse"], pulse_start + phase, lane.UI)
+        samples.append(link.sequence_samples(h, pre, symbols, compression)[k])
+    return measure.eye_heights(samples, symbols[index]), float(np.mean(phases)) - best
+
+
+def eye_errors(model, lane_eyes):
+    """Model against lane in percent of the lane's eye: on the smallest eye, and the worst of the
+    three eye by eye."""
+    model = np.asarray(model, dtype=float)
+    lane_eyes = np.asarray(lane_eyes, dtype=float)
+    if model.shape != (3,) or lane_eyes.shape != (3,) or not np.all(np.isfinite(model) & np.isfinite(lane_eyes)):
+        raise measure.MeasurementError("eye error: three finite eyes of each are needed")
+    if lane_eyes.min() <= 0:
+        raise measure.MeasurementError(f"eye: the lane's eye is closed ({lane_eyes.min() * 1e3:.1f} mV)")
+    smallest = abs(model.min() - lane_eyes.min()) / lane_eyes.min() * 100
+    worst = float(np.max(np.abs(model - lane_eyes) / lane_eyes)) * 100
+    return float(smallest), worst
+
+
 def margins(vectors, start):
     """Smallest distance from a demultiplexer's clock crossing to a transition of its data, for
     each stream set at 4 GHz and 2 GHz, and from the shift clock's rising edge to a transition of
     each set's deserialiser input."""
-    t = vectors["time"]
-
-    def both(net):
-        signal = differential(vectors, net)
-        edges = np.sort(np.concatenate((measure.crossings(t, signal, rising=True),
-                                        measure.crossings(t, signal, rising=False))))
-        return edges[edges > start]
-
     result = deser_margins(vectors, start)
     for phase in ("i", "q"):
         result[f"demux_margin_{phase}_ps"] = 1e12 * min(
-            measure.sampling_margin(both(lane.DEMUX4_CLOCK[phase]), both(f"{phase}_{bit}"), 2 * lane.PERIOD)
+            measure.sampling_margin(cml_both(vectors, lane.DEMUX4_CLOCK[phase], start),
+                                    cml_both(vectors, f"{phase}_{bit}", start), 2 * lane.PERIOD)
             for bit in ("msb", "lsb"))
         result[f"demux2_margin_{phase}_ps"] = 1e12 * min(
-            measure.sampling_margin(both(lane.DEMUX2_CLOCK[phase]), both(lane.stream4(phase, bit, j)), 4 * lane.PERIOD)
+            measure.sampling_margin(cml_both(vectors, lane.DEMUX2_CLOCK[phase], start),
+                                    cml_both(vectors, lane.stream4(phase, bit, j), start), 4 * lane.PERIOD)
             for bit in ("msb", "lsb") for j in (0, 1))
     for name in ("demux_margin", "demux2_margin", "deser_margin"):
         result[f"{name}_ps"] = min(result[f"{name}_i_ps"], result[f"{name}_q_ps"])
@@ -189,25 +409,19 @@ def deser_margins(vectors, start):
 
     The branch's deser8 gives the I set's figure from its own nodes. The Q set's converter output
     drives no whole deser8, so its transitions are moved by the branch's median delay from the
-    converter output to that flip-flop, through the same data delay chain. In form 1 of the word
-    map the Q set's outputs change 250 ps later, which gives the form 1 figure.
+    converter output to that flip-flop, through the same data delay chain.
     """
-    def cmos_both(net):
-        return np.sort(np.concatenate((cmos_edges(vectors, net, start, rising=True),
-                                       cmos_edges(vectors, net, start, rising=False))))
-
     shift = cmos_edges(vectors, lane.DESER_CLOCK, start, rising=True)
-    captured = cmos_both(lane.DESER_DATA)
-    branch = cmos_both(lane.DESER_INPUT["i"])
+    captured = cmos_both(vectors, lane.DESER_DATA, start)
+    branch = cmos_both(vectors, lane.DESER_INPUT["i"], start)
     if captured.size < 2 or branch.size < 2:
         raise measure.MeasurementError("deser8 margin: the branch's data does not toggle")
     after = np.searchsorted(captured, branch)
     inside = after < captured.size
     delay = float(np.median(captured[after[inside]] - branch[inside]))
-    q_set = cmos_both(lane.DESER_INPUT["q"]) + delay
+    q_set = cmos_both(vectors, lane.DESER_INPUT["q"], start) + delay
     return {"deser_margin_i_ps": 1e12 * measure.sampling_margin(shift, captured, 8 * lane.PERIOD),
             "deser_margin_q_ps": 1e12 * measure.sampling_margin(shift, q_set, 8 * lane.PERIOD),
-            "deser_margin_q_form1_ps": 1e12 * measure.sampling_margin(shift, q_set + 2 * lane.PERIOD, 8 * lane.PERIOD),
             "deser_delay_ps": delay * 1e12}
 
 
@@ -253,17 +467,19 @@ def analyse(vectors, symbols, model, devices):
     swing, amps = signal_present(vectors, start, model["h0"])
     result = {"slicer_swing_mv": swing * 1e3, "frontend_ma": amps * 1e3}
 
-    (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b) = \
+    (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b), ties = \
         compare_lane(vectors, symbols, start)
+    instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
     heights = eye(vectors, symbols, model["latency"], start, model["aperture"])
+    predicted, phase_error = model_eyes(model, symbols, instants, index)
+    error, worst = eye_errors(predicted, heights)
     best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
-    lane_eye = min(heights)
-    if lane_eye <= 0:
-        raise measure.MeasurementError(f"eye: the lane's eye is closed ({lane_eye * 1e3:.1f} mV)")
-    model_eye = min(model["prbs_eyes"])
     result.update({
         "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
-        "eye_min_mv": lane_eye * 1e3, "eye_error_pct": abs(model_eye - lane_eye) / lane_eye * 100,
+        "eye_min_mv": min(heights) * 1e3,
+        "model_eye_low_mv": predicted[0] * 1e3, "model_eye_mid_mv": predicted[1] * 1e3,
+        "model_eye_high_mv": predicted[2] * 1e3,
+        "eye_error_pct": error, "eye_error_worst_pct": worst, "phase_error_ps": phase_error * 1e12,
         "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
     })
     result.update(margins(vectors, start))
@@ -280,4 +496,5 @@ def analyse(vectors, symbols, model, devices):
         "branch_bits_compared": count_b,
         "latency4_symbols": latency4, "latency2_symbols": latency2, "latency_branch_symbols": latency_b,
     })
+    result.update(ties)
     return result

@@ -189,7 +189,7 @@ def _square(t, period, phase):
     return np.where(np.floor((t - phase) / (period / 2)) % 2 == 0, 1.0, -1.0)
 
 
-def _margin_vectors(i_shift, q_shift):
+def _margin_vectors(i_shift, q_shift, q_deser=150e-12):
     """Clocks and data whose 2 GHz sampling margin is 125 ps less the shift, per stream set."""
     t = np.arange(0.0, 12e-9, 0.25e-12)
     vectors = {"time": t, "v(vdd_die)": np.full(t.size, 1.2), "v(vss_die)": np.zeros(t.size)}
@@ -212,11 +212,11 @@ def _margin_vectors(i_shift, q_shift):
             for j in (0, 1):
                 differential(lane.stream4(phase, bit, j), _square(t, 500e-12, 125e-12 + shift))
     # Deserialiser inputs every 500 ps and 150 ps of data delay to the first flip-flop, which puts
-    # the I set 100 ps and the Q set 200 ps from the shift clock's rise there
+    # the I set 100 ps and the Q set (by default) 200 ps from the shift clock's rise there
     vectors["v(xdeser.fa)"] = 0.6 + 0.6 * _square(t, 500e-12, 0.0)
     vectors["v(b_s2_i_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, -50e-12)
     vectors["v(xdeser.d12)"] = 0.6 + 0.6 * _square(t, 1000e-12, 100e-12)
-    vectors["v(b_s2_q_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, 150e-12)
+    vectors["v(b_s2_q_msb_00)"] = 0.6 + 0.6 * _square(t, 1000e-12, q_deser)
     return vectors
 
 
@@ -232,7 +232,16 @@ def test_margins_per_stream_set_in_both_orders():
         assert result["deser_margin_i_ps"] == pytest.approx(100, abs=0.5)
         assert result["deser_margin_q_ps"] == pytest.approx(200, abs=0.5)
         assert result["deser_delay_ps"] == pytest.approx(150, abs=0.5)
-        assert result["deser_margin_q_form1_ps"] == pytest.approx(50, abs=0.5)
+        assert result["deser_margin_ps"] == pytest.approx(100, abs=0.5)
+        assert "deser_margin_q_form1_ps" not in result
+
+
+def test_deser_margin_is_the_least_of_both_sets_in_either_order():
+    # The Q set's input 90 ps before the shift edge, 60 ps from it after the data delay
+    result = compare.margins(_margin_vectors(0.0, 0.0, q_deser=-90e-12), 2e-9)
+    assert result["deser_margin_i_ps"] == pytest.approx(100, abs=0.5)
+    assert result["deser_margin_q_ps"] == pytest.approx(60, abs=0.5)
+    assert result["deser_margin_ps"] == pytest.approx(60, abs=0.5)
 
 
 def test_deser_margin_fails_on_a_still_branch():

@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from model import compare, lane, measure
+
+LATENCY = 200e-12
+START = lane.TX_DELAY + lane.PREAMBLE * lane.UI
+LEVELS = {-3: -0.30, -1: -0.12, 1: 0.10, 3: 0.33}   # eyes of 180, 220 and 230 mV
+
+
+def centres(count):
+    return lane.TX_DELAY + (np.arange(count) + 0.5) * lane.UI + LATENCY
+
+
+def slicer_vectors(symbols, waveform, crossing_rise, crossing_fall):
+    """Slicer input and a slicer clock whose rising crossings lie crossing_rise after the centres
+    of the even symbols and whose falling crossings lie crossing_fall after the odd ones."""
+    t = np.arange(0.0, lane.stop_time(symbols), 0.25e-12)
+    centre = centres(len(symbols))
+    rises = centre[0::2] + crossing_rise
+    falls = centre[1::2] + crossing_fall
+    edges = np.sort(np.concatenate((rises, falls)))
+    high = np.isin(edges, rises)
+    clock = np.interp(t, np.ravel(np.column_stack((edges - 2e-12, edges + 2e-12))),
+                      np.ravel(np.column_stack((np.where(high, -0.2, 0.2), np.where(high, 0.2, -0.2)))))
+    d = waveform(t, centre)
+    return {"time": t, "v(sclkp)": 2.0 + clock / 2, "v(sclkn)": 2.0 - clock / 2,
+            "v(dp)": 2.2 + d / 2, "v(dn)": 2.2 - d / 2}
+
+
+def flat_top(symbols):
+    """Each level held within 20 ps of its symbol's centre, with straight edges between."""
+    values = np.array([LEVELS[s] for s in symbols])
+
+    def waveform(t, centre):
+        points = np.ravel(np.column_stack((centre - 20e-12, centre + 20e-12)))
+        return np.interp(t, points, np.repeat(values, 2))
+    return waveform
+
+
+def test_eye_at_the_slicer_instant_after_its_clock_crossing():
+    # The clock crosses 20 ps before each centre and the slicer decides 15 ps after it, so it
+    # samples 5 ps early, on the flat top. Sampling 15 ps before the crossing lands on the edges,
+    # and an index rounded down takes the symbol before.
+    symbols = lane.lane_symbols()
+    vectors = slicer_vectors(symbols, flat_top(symbols), -20e-12, -20e-12)
+    assert compare.eye(vectors, symbols, LATENCY, START, aperture=15e-12) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
+
+
+def test_eye_index_rounds_to_the_nearest_symbol_on_either_side():
+    symbols = lane.lane_symbols()
+    for early, late in ((-8e-12, 8e-12), (8e-12, -8e-12)):
+        vectors = slicer_vectors(symbols, flat_top(symbols), early, late)
+        instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START)
+        assert np.all(np.abs(instants - centres(len(symbols))[index]) < 9e-12)
+        assert compare.eye(vectors, symbols, LATENCY, START) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
+
+
+def test_eye_refuses_a_clock_that_never_crosses():
+    symbols = lane.lane_symbols()
+    vectors = slicer_vectors(symbols, flat_top(symbols), 0.0, 0.0)
+    vectors["v(sclkp)"] = vectors["v(sclkn)"] + 0.1
+    with pytest.raises(measure.MeasurementError):
+        compare.eye(vectors, symbols, LATENCY, START)
+
+
+# MODEL AGAINST LANE
+
+PULSE_START = 100e-12
+GAIN = 1.1                           # the model's pulse against the lane's
+COMPRESSION = 0.9
+
+
+def amplitudes(symbols):
+    symbols = np.asarray(symbols)
+    return np.where(np.abs(symbols) == 3, COMPRESSION, 1.0) * symbols / 3.0
+
+
+def triangle_model(gain=GAIN, height=0.3):
+    """A model whose pulse is a triangle one UI either side of its best instant, height * gain high."""
+    time = np.arange(0.0, 2.5e-9, 0.25e-12)
+    sample_time = PULSE_START + lane.UI / 2 + LATENCY
+    pulse = gain * height * np.clip(1 - np.abs(time - sample_time) / lane.UI, 0.0, None)
+    return {"time": time, "pulse": pulse, "sample_time": sample_time, "latency": LATENCY,
+            "compression": COMPRESSION, "aperture": 6e-12}
+
+
+def triangle_lane(symbols, height=0.3):
+    """The lane's slicer input as the same triangles: straight lines between the symbol centres,
+    and zero from one UI after the last."""
+    values = np.append(height * amplitudes(symbols), 0.0)
+    return lambda t, centre: np.interp(t, np.append(centre, centre[-1] + lane.UI), values)
+
+
+def test_model_eyes_at_the_lane_instant_known_answer():
+    # The lane samples 7 ps late on the rising crossings and 3 ps late on the falling ones; the
+    # model sees the same triangles 10% higher, so each eye is 10% higher at those instants.
+    symbols = lane.lane_symbols()
+    model = triangle_model()
+    vectors = slicer_vectors(symbols, triangle_lane(symbols), 7e-12 - 6e-12, 3e-12 - 6e-12)
+    instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START, model["aperture"])
+    lane_eyes = compare.eye(vectors, symbols, LATENCY, START, model["aperture"])
+    assert np.count_nonzero(index % 2) * 2 == index.size
+    predicted, phase_error = compare.model_eyes(model, symbols, instants, index)
+    assert phase_error == pytest.approx(5e-12, abs=0.05e-12)
+    assert predicted == pytest.approx([GAIN * eye for eye in lane_eyes], rel=1e-4)
+
+    # Both eyes against the sum of triangles worked by hand, each set at its own phase
+    phases = np.where(index % 2 == 0, 7e-12, 3e-12)
+    share = phases / lane.UI
+    weight = np.append(amplitudes(symbols), 0.0)
+    by_hand = 0.3 * (weight[index] * (1 - share) + weight[index + 1] * share)
+    assert lane_eyes == pytest.approx(measure.eye_heights(by_hand, np.asarray(symbols)[index]), abs=1e-5)
+
+
+def test_model_eyes_use_the_outer_level_compression():
+    symbols = lane.lane_symbols()
+    model = triangle_model(gain=1.0)
+    vectors = slicer_vectors(symbols, triangle_lane(symbols), -6e-12, -6e-12)
+    instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START, model["aperture"])
+    predicted, phase_error = compare.model_eyes(model, symbols, instants, index)
+    # At the centres the eyes are 0.3 (0.9 - 1/3), 0.3 * 2/3 and 0.3 (0.9 - 1/3)
+    assert predicted == pytest.approx([0.3 * (COMPRESSION - 1 / 3), 0.2, 0.3 * (COMPRESSION - 1 / 3)], abs=1e-6)
+    assert phase_error == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_model_eyes_refuse_a_model_without_its_pulse():
+    symbols = lane.lane_symbols()
+    model = triangle_model()
+    del model["pulse"]
+    with pytest.raises(measure.MeasurementError):
+        compare.model_eyes(model, symbols, [START + 1e-9], [40])
+
+
+def test_eye_errors_over_the_lane_eye():
+    # Model 10% above the lane on every eye: 10%, not 10/1.1 = 9.09%
+    error, worst = compare.eye_errors([0.165, 0.22, 0.198], [0.15, 0.2, 0.18])
+    assert error == pytest.approx(10.0) and worst == pytest.approx(10.0)
+
+
+def test_eye_errors_worst_eye_in_either_order():
+    lane_eyes = [0.15, 0.20, 0.18]
+    for model, worst_eye in (([0.15, 0.25, 0.18], 25.0), ([0.12, 0.20, 0.18], 20.0), ([0.15, 0.20, 0.135], 25.0)):
+        error, worst = compare.eye_errors(model, lane_eyes)
+        assert worst == pytest.approx(worst_eye)
+    # Smallest against smallest, which need not be the same eye
+    assert compare.eye_errors([0.16, 0.14, 0.18], lane_eyes)[0] == pytest.approx(100 * 0.01 / 0.15)
+
+
+def test_eye_errors_refuse_a_closed_or_garbled_eye():
+    with pytest.raises(measure.MeasurementError):
+        compare.eye_errors([0.1, 0.1, 0.1], [0.1, -0.01, 0.1])
+    with pytest.raises(measure.MeasurementError):
+        compare.eye_errors([0.1, np.nan, 0.1], [0.1, 0.1, 0.1])
+    with pytest.raises(measure.MeasurementError):
+        compare.eye_errors([0.1, 0.1], [0.1, 0.1, 0.1])

@@ -38,21 +38,42 @@ Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 f
 
 Before any compare the bench checks that the lane carries a signal: the peak slicer input after the preamble must reach half of h0, and the front end must draw at least 6 mA. Otherwise it stops with an error.
 
-The compare reads the eight 4 GHz streams on their demultiplexer clocks, the sixteen 2 GHz streams on the rising edges of their own set's 2 GHz clock, and the branch word through the word map in doc/word_map.md, with one latency for each table. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits). Only latencies that give that many whole edges are searched, and the one with the fewest errors is taken.
+The compare reads the eight 4 GHz streams on their demultiplexer clocks, the sixteen 2 GHz streams on the rising edges of their own set's 2 GHz clock, and the branch word on the falling edges of clk250, each through its table of the word map in doc/word_map.md. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits).
+
+### Latencies
+
+Only the 4 GHz table searches its latency. Among the latencies that give 64 whole edges it takes the one with the fewest errors. The 2 GHz latency follows from it, and the branch latency from the 2 GHz one, edge by edge through the pipeline. A free search would pass a branch table on the wrong stream, because the LSB of Gray PRBS-7 is its MSB 64 symbols later and the Q set's s2_q_msb_00 carries the symbol just before the one on s2_i_msb_00.
+
+The tie rests on three facts of the circuit:
+
+- A 2 GHz demultiplexer takes the bit at its clock's rising edge to q0 and the bit at the falling edge to q1. Each 2 GHz clock edge comes a divider and buffer delay after an edge of the other set's 4 GHz clock, which puts it a little after a read edge of its own set's 4 GHz streams. Each capture edge is tied to the nearest of those read edges and takes the symbol that the 4 GHz table gives there.
+- A shift edge of the branch deser8 takes the bit at its first flip-flop. The delays from the 2 GHz clock's falling edge to a change of s2_i_msb_00, through the converter and through the data delay chain are each timed in the run, from the transitions that each one causes. The shift edge moved back by their sum falls near the middle of a 2 GHz bit, and it is tied to the nearest read edge of that stream.
+- A word read on a falling edge of clk250 holds the bits of the eight shift edges before the clk250 rising edge that loaded it, with q7 the newest.
+
+Each row of a table then gives a latency, and all rows must give the same one, or the compare is refused. The nearest edge is the right one up to half a period away, and the compare refuses a tie beyond 3/8 of a period (94 ps at 4 GHz, 188 ps at 2 GHz). It also refuses a load with a shift edge between the clk250 rise and the first change of the word outputs. The distance of each tie is printed. For the 2 GHz tie it is the divider and buffer delay less a quarter of the 4 GHz period, and for the branch it is about 250 ps less the deserialiser's margin at its first flip-flop. Every delay that changes over the corners by more than that is timed in the run.
+
+### Eyes and the model
+
+The lane's eyes are measured at the slicers' own sampling instants, which are the slicer clock crossings after the preamble plus the slicer's aperture. Each instant takes the symbol nearest to it at the latency of the model's pulse response. The model's three eyes are taken at the same instants over the same symbols. For each symbol the model's pulse is sampled at the lane's instant for it, counted from the start of that symbol at the transmitter, and the sequence sent is summed with the CTLE's compression of the outer level. The model's agreement is then judged eye by eye, and the phase between the two instants is a figure of its own.
 
 | Figure | Meaning |
 |---|---|
 | slicer_swing_mv, frontend_ma | peak slicer input and the front end's current after the preamble |
 | bit_errors | errors over the three compares (also printed per table) |
 | symbols_compared | symbols compared on the 4 GHz streams |
-| branch_bits_compared | bits compared at 250 MHz |
-| eye_min_mv | smallest of the three eye heights at the slicer inputs, at the slicer's sampling instant |
-| eye_best_offset_ps, eye_best_mv | the offset from that instant at which the smallest eye is largest, and that eye |
-| eye_error_pct | the model's PRBS-7 eye against the lane's, on the smallest eye |
+| stream2_bits_compared, branch_bits_compared | bits compared at 2 GHz and at 250 MHz |
+| latency4_symbols, latency2_symbols, latency_branch_symbols | the latency of each table, the first searched and the others tied to it |
+| tie2_skew_ps, tie_branch_skew_ps | largest distance from a 2 GHz capture edge to its 4 GHz read edge, and from a shift edge moved back by the data delay to its 2 GHz read edge |
+| eye_low_mv, eye_mid_mv, eye_high_mv, eye_min_mv | the lane's three eye heights at the slicer inputs at the slicers' sampling instants, and the smallest |
+| model_eye_low_mv, model_eye_mid_mv, model_eye_high_mv | the model's eyes at the same instants over the same symbols |
+| eye_error_pct | the model's smallest eye less the lane's, in percent of the lane's smallest eye |
+| eye_error_worst_pct | the largest of the three differences eye by eye, each in percent of the lane's eye |
+| phase_error_ps | the lane's sampling instants less the model's best instant, both from the start of the symbol at the transmitter, averaged over the compared symbols (positive when the lane samples later) |
+| eye_best_offset_ps, eye_best_mv | the offset from the lane's instant at which the smallest eye is largest, and that eye |
 | bounce_mvpp | vcc less vss on the die side of the package, peak to peak, over the compared window |
 | energy_pj_per_bit | sum over blocks of rail voltage, mean current and count in the slice, over 32 Gb/s |
 | demux_margin_ps, demux2_margin_ps | smallest time from a demultiplexer clock crossing to a transition of its data, and the same per stream set (demux_margin_i_ps, demux2_margin_q_ps and so on) |
-| deser_margin_i_ps, deser_margin_q_ps, deser_margin_q_form1_ps | smallest time from a shift edge to a data transition at the first flip-flop of deser8: the branch's own, the Q set's converter output through the same data delay, and that Q set moved by 250 ps as in form 1 of the word map |
+| deser_margin_i_ps, deser_margin_q_ps, deser_margin_ps | smallest time from a shift edge to a data transition at the first flip-flop of deser8, for the branch's own data and for the Q set's converter output through the same data delay, and the smaller of the two |
 | vbc_fwd_BLOCK_mv, tail_vce_BLOCK_mv | worst collector-base forward bias of the switching devices and least Vce of the tails, over the compared window, for one instance of each CML block (model/lane.py, HEADROOM) |
 | energy_GROUP_RAIL_pj | each ammeter's share of the energy a bit, with its count in the slice |
 | lane_cpu_s, lane_cpu_s_per_bit | CPU time of the lane deck, and that over the 560 bits sent |
