@@ -196,6 +196,18 @@ def test_tie_follows_slower_blocks(symbols):
     assert ties["tie_branch_skew_ps"] == pytest.approx(10, abs=1.0)
 
 
+def test_tie_follows_faster_blocks(symbols):
+    # A fast corner: the 2 GHz edges now come before the 4 GHz read edges, and the shift edge
+    # moved back lands after its 2 GHz read edge
+    fast = synthetic_lane(symbols, Timing(slicer=120e-12, clock4=28e-12, demux4=30e-12, divider2=40e-12,
+                                          demux2=35e-12, converter=70e-12, chain=140e-12, shift=260e-12,
+                                          word=150e-12, load=60e-12))
+    *results, ties = compare.compare_lane(fast, symbols, START)
+    assert [result[:2] for result in results] == [(0, 512), (0, 512), (0, 24)]
+    assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 40, abs=1.0)
+    assert ties["tie_branch_skew_ps"] == pytest.approx(15, abs=1.0)
+
+
 def test_swapped_2ghz_rows_are_refused(symbols, vectors):
     maps = wordmap.load()
     table = dict(maps.stream2)
