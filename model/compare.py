@@ -157,8 +157,8 @@ def tie_stream2(vectors, edges4, first4, edges2, first2, maps, latency4):
 
     A 2 GHz demultiplexer hands the bit at its clock's rising edge to q0 and the bit at the next
     falling edge to q1, and both show at the following rising edge, where they are read. Each
-    capture lies a divider and buffer delay after an edge of the other set's 4 GHz clock, a little
-    after a read edge of its own set's 4 GHz stream, and takes the bit read there. Edge lists run
+    capture lies a divider and buffer delay after an edge of the other set's 4 GHz clock, close to
+    a read edge of its own set's 4 GHz stream, and takes the bit read there. Edge lists run
     from the start of the run and are counted from the first read edge after the compare's start
     (first4, first2).
     """

@@ -158,6 +158,19 @@ def test_true_map_passes_every_table(symbols, vectors):
     assert ties["tie_branch_skew_ps"] < 10
 
 
+def test_delays_of_the_lane_run_give_its_latencies(symbols):
+    # Delays typed in from the lane run of commit d97611b at typical, whose compare gave latencies
+    # of 9, 5 and -18 symbols. The data reaches deser8's first flip-flop 543 ps after the 2 GHz
+    # clock edge, more than a 2 GHz period.
+    timing = Timing(slicer=197.9e-12, decision=26.8e-12, clock4=36.3e-12, demux4=11.0e-12, divider2=49.6e-12,
+                    demux2=16.7e-12, converter=192.9e-12, chain=333.5e-12, shift=526.0e-12, word=93.5e-12,
+                    load=170.0e-12)
+    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START)
+    assert results == [(0, 512, 9), (0, 512, 5), (0, 24, -18)]
+    assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
+    assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
+
+
 def test_wrong_branch_maps_pass_a_free_latency_search(symbols):
     # What the tie guards against. Gray PRBS-7's LSB is its MSB 64 symbols later, and a branch fed
     # from the Q set is the same stream one symbol earlier, so a search absorbs either.

@@ -46,15 +46,19 @@ Only the 4 GHz table searches its latency. Among the latencies that give 64 whol
 
 The tie rests on three facts of the circuit:
 
-- A 2 GHz demultiplexer takes the bit at its clock's rising edge to q0 and the bit at the falling edge to q1. Each 2 GHz clock edge comes a divider and buffer delay after an edge of the other set's 4 GHz clock, which puts it a little after a read edge of its own set's 4 GHz streams. Each capture edge is tied to the nearest of those read edges and takes the symbol that the 4 GHz table gives there.
+- A 2 GHz demultiplexer takes the bit at its clock's rising edge to q0 and the bit at the falling edge to q1. Each 2 GHz clock edge comes a divider and buffer delay after an edge of the other set's 4 GHz clock, which puts it close to a read edge of its own set's 4 GHz streams. Each capture edge is tied to the nearest of those read edges and takes the symbol that the 4 GHz table gives there.
 - A shift edge of the branch deser8 takes the bit at its first flip-flop. The delays from the 2 GHz clock's falling edge to a change of s2_i_msb_00, through the converter and through the data delay chain are each timed in the run, from the transitions that each one causes. The shift edge moved back by their sum falls near the middle of a 2 GHz bit, and it is tied to the nearest read edge of that stream.
 - A word read on a falling edge of clk250 holds the bits of the eight shift edges before the clk250 rising edge that loaded it, with q7 the newest.
 
-Each row of a table then gives a latency, and all rows must give the same one, or the compare is refused. The nearest edge is the right one up to half a period away, and the compare refuses a tie beyond 3/8 of a period (94 ps at 4 GHz, 188 ps at 2 GHz). It also refuses a load with a shift edge between the clk250 rise and the first change of the word outputs. The distance of each tie is printed. For the 2 GHz tie it is the divider and buffer delay less a quarter of the 4 GHz period, and for the branch it is about 250 ps less the deserialiser's margin at its first flip-flop. Every delay that changes over the corners by more than that is timed in the run.
+Each row of a table then gives a latency, and all rows must give the same one, or the compare is refused. The nearest edge is the right one up to half a period away, and the compare refuses a tie beyond 3/8 of a period (94 ps at 4 GHz, 188 ps at 2 GHz). It also refuses a load with a shift edge between the clk250 rise and the first change of the word outputs. The distance of each tie is printed. For the 2 GHz tie it is the divider and buffer delay against a quarter of the 4 GHz period, which would have to move by about 80 ps to reach the limit. For the branch it grows as the deserialiser's margin at its first flip-flop shrinks. The data delay is timed stage by stage, because in all it can exceed a 2 GHz period. In the lane run of commit d97611b at typical (schematic) the data reached the first flip-flop 543 ps after the 2 GHz clock edge (17, 193 and 334 ps through the demultiplexer, the converter and the delay chain).
+
+We ran the compare on the raw file of that run. The true map gave no error in any table, at latencies of 9, 5 and -18 symbols, with ties of 13.6 ps at 2 GHz and 36.6 ps for the branch. A branch table on the LSB gave 12 errors in 24 bits, and a branch tied to s2_q_msb_00 was refused (a shift edge, moved back by the delays timed against that stream, lay 466 ps from the nearest read edge). tests/test_lane_tie.py builds a synthetic lane from the delays of that run and gets the same latencies.
 
 ### Eyes and the model
 
 The lane's eyes are measured at the slicers' own sampling instants, which are the slicer clock crossings after the preamble plus the slicer's aperture. Each instant takes the symbol nearest to it at the latency of the model's pulse response. The model's three eyes are taken at the same instants over the same symbols. For each symbol the model's pulse is sampled at the lane's instant for it, counted from the start of that symbol at the transmitter, and the sequence sent is summed with the CTLE's compression of the outer level. The model's agreement is then judged eye by eye, and the phase between the two instants is a figure of its own.
+
+On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's at the lane's instants, from the pulse that run wrote (pulse.json), were 159.6, 166.1 and 163.6 mV. That gives an eye_error_pct of 11.1% (11.9% against the model's eye at its own best instant, as printed by that run), an eye_error_worst_pct of 11.1% on the lower eye and a phase_error_ps of -0.15 ps.
 
 | Figure | Meaning |
 |---|---|
