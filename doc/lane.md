@@ -70,7 +70,7 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | tie2_skew_ps, tie_branch_skew_ps | largest distance from a 2 GHz capture edge to its 4 GHz read edge, and from a shift edge moved back by the data delay to its 2 GHz read edge |
 | eye_low_mv, eye_mid_mv, eye_high_mv, eye_min_mv | the lane's three eye heights at the slicer inputs at the slicers' sampling instants, and the smallest |
 | model_eye_low_mv, model_eye_mid_mv, model_eye_high_mv | the model's eyes at the same instants over the same symbols |
-| eye_error_pct | the model's smallest eye less the lane's, in percent of the lane's smallest eye |
+| eye_error_pct | the difference between the model's smallest eye and the lane's, in percent of the lane's smallest eye |
 | eye_error_worst_pct | the largest of the three differences eye by eye, each in percent of the lane's eye |
 | phase_error_ps | the lane's sampling instants less the model's best instant, both from the start of the symbol at the transmitter, averaged over the compared symbols (positive when the lane samples later) |
 | eye_best_offset_ps, eye_best_mv | the offset from the lane's instant at which the smallest eye is largest, and that eye |
