@@ -2,7 +2,12 @@ pam4rx lane
 
 * The lane deck runs in a folder of its own, where model/lane.py writes the corner, the cells,
 * the transmitter's symbols and the settings next to it. The run uses uic: every rail ramps up
-* from zero, as on the chip, because the operating point of the whole lane does not converge.
+* from zero, because the operating point of the whole lane does not converge.
+* The deck runs twice. With start_run=1 the clock, the transmitter and the resets are held at
+* their first levels and the rails ramp up, then the run goes on with long steps until every
+* device has reached its steady temperature, and writes the node voltages to start.ic. The lane
+* run itself then holds every HBT's thermal node at its value from start.ic (thermal.sp) until
+* thermal_release, so the compare runs at the temperatures of the chip in operation.
 .include corner.spice
 .include cells.spice
 .include channel.sp
@@ -10,11 +15,14 @@ pam4rx lane
 .include stimulus.sp
 .include settings.sp
 .include saves.sp
+.include thermal.sp
 
 .func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
 .param power_up=1.5n
+.param thermal_release=4.5n
 .param reset_release=4.5n
 .param word_reset_release=5.0n
+.param held=1
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}
@@ -48,8 +56,8 @@ xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_fe vdd_fe vss_
 * 8 GHz, 800 mV differential peak to peak open circuit, 50 ohm a side. Its common mode ramps
 * with the rails, so the buffer's bases never sit above a rail that is still at zero.
 vck_common ck_common 0 pwl(0 0 {power_up} 1.45)
-vckp ck_sourcep ck_common pulse(-0.2 0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
-vckn ck_sourcen ck_common pulse(0.2 -0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
+vckp ck_sourcep ck_common pulse(-0.2 {start_run ? -0.2 : 0.2} {clock_delay - 10p} 20p 20p 42.5p 125p)
+vckn ck_sourcen ck_common pulse(0.2 {start_run ? 0.2 : -0.2} {clock_delay - 10p} 20p 20p 42.5p 125p)
 rckp ck_sourcep ckp 50
 rckn ck_sourcen ckn 50
 vi_ck8_vcc vcc_die vcc_ck8 0
@@ -84,9 +92,9 @@ xx_q_lsb t_q_lowp t_q_lown t_q_highp t_q_highn q_lsbp q_lsbn vbt vcc_xor vss_die
 xx_q_msb t_q_midp t_q_midn vbt vcc_xor q_msbp q_msbn vbt vcc_xor vss_die xor_cml
 
 * RESETS
-vrst rst_source vss_die pwl(0 {vcmos} {reset_release} {vcmos} {reset_release + 20p} 0)
+vrst rst_source vss_die pwl(0 {vcmos} {start_run ? held : reset_release} {vcmos} {(start_run ? held : reset_release) + 20p} 0)
 rrst rst_source rst 100
-vrstw rstw_source vss_die pwl(0 {vcmos} {word_reset_release} {vcmos} {word_reset_release + 20p} 0)
+vrstw rstw_source vss_die pwl(0 {vcmos} {start_run ? held : word_reset_release} {vcmos} {(start_run ? held : word_reset_release) + 20p} 0)
 rrstw rstw_source rstw 100
 
 * CML DIVIDERS AND CLOCK BUFFERS
@@ -218,7 +226,18 @@ v0 c0 vss {vcmos * bit(code, 1)}
 
 .csparam stop={stop}
 .csparam max_step={max_step}
+.csparam start_run={start_run}
+
+* The start run takes long steps once the rails have settled, since by then only the thermal
+* nodes move.
 .control
+if start_run > 0
+  save v(vbt) v(vcc_die) v(vdd_die) v(vss_die) i(vi_fe_vcc) v(xfe.xqp.t) v(xbias.xqunit.t)
+  tran 10p $&stop 0 2n uic
+  wrnodev start.ic
+  write start.raw
+  quit
+end
 save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2ip) v(c2in) v(c2qp) v(c2qn)
 + v(clk2g) v(clk250) v(vcc_die) v(vdd_die) v(vss_die)
 + v(i_msbp) v(i_msbn) v(i_lsbp) v(i_lsbn) v(q_msbp) v(q_msbn) v(q_lsbp) v(q_lsbn)

@@ -21,6 +21,15 @@ SYMBOLS = PREAMBLE + WINDOW
 TAIL = 1.5e-9                       # the last symbols through to the branch word
 CTLE_CODE = 2
 
+# The start run ramps the rails and then takes steps of up to START_STEP, for about six thermal
+# time constants of the HBTs (about 13 ns). The lane then holds each thermal node at its target
+# through a conductance of THERMAL_GAIN watts a kelvin, which is about 1 ps against the device's
+# own thermal capacitance.
+START_STOP = 80e-9
+START_STEP = 2e-9
+THERMAL_GAIN = 1.0
+THERMAL_RISE_LIMIT = 200.0
+
 # Whole sampling periods compared in each table, fixed by the deck, not by the latency
 EDGES = {"stream4": 64, "stream2": 32, "branch": 3}
 
@@ -146,13 +155,59 @@ def saves(devices):
     return "".join(f".save v({node})\n" for node in nodes)
 
 
-def run_lane(header, netlist, folder, codes, delay, pad_common_mode, max_step=2e-12):
+# WARM START
+
+def run_start(header, netlist, folder, codes, delay, pad_common_mode):
+    """Steady temperature of every HBT's thermal node, from the lane deck's start run: rails up,
+    clock, transmitter and resets held at their first levels, long enough for the devices to heat."""
+    values = code_settings(codes)
+    values.update(start_run=1, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
+                  stop=START_STOP, max_step=START_STEP)
+    generated = {"stimulus.sp": sources.static_sources("tx"), "settings.sp": settings(values),
+                 "saves.sp": "", "thermal.sp": ""}
+    spice.run_deck("lane", folder, header, netlist, generated)
+    return thermal_targets((folder / "start.ic").read_text())
+
+
+def thermal_targets(text):
+    """Thermal node voltages (kelvin above ambient) of a node file written by ngspice's wrnodev."""
+    targets = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise ValueError(f"start run: node file line {number} is garbled: {line!r}")
+        node, value = match.group(1), float(match.group(2))
+        if node.endswith(".t"):
+            if not 0 <= value < THERMAL_RISE_LIMIT:
+                raise ValueError(f"start run: thermal node {node} at {value} K")
+            targets[node] = value
+    if not targets:
+        raise ValueError("start run: no thermal node in the node file")
+    return targets
+
+
+def thermal_clamps(targets):
+    """Behavioural sources that hold each thermal node at its target until thermal_release."""
+    lines = []
+    for index, (node, value) in enumerate(sorted(targets.items())):
+        if not re.fullmatch(r"[a-z0-9_.]+\.t", node):
+            raise ValueError(f"thermal node name {node!r} is garbled")
+        lines.append(f"bwarm{index} 0 {node} i = {THERMAL_GAIN:g} * ({value:.6g} - v({node})) * (time < {{thermal_release}})")
+    return "\n".join(lines) + "\n"
+
+
+# LANE RUN
+
+def run_lane(header, netlist, folder, codes, delay, pad_common_mode, targets, max_step=2e-12):
     symbols = lane_symbols()
     values = code_settings(codes)
-    values.update(clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
+    values.update(start_run=0, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
                   stop=stop_time(symbols), max_step=max_step)
     generated = {"stimulus.sp": sources.transmitter_sources("tx", symbols, delay=TX_DELAY),
-                 "settings.sp": settings(values), "saves.sp": saves(headroom_devices(netlist))}
+                 "settings.sp": settings(values), "saves.sp": saves(headroom_devices(netlist)),
+                 "thermal.sp": thermal_clamps(targets)}
     spice.run_deck("lane", folder, header, netlist, generated)
     return symbols, spice.read_raw(folder / "lane.raw")
 
