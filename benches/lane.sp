@@ -3,11 +3,11 @@ pam4rx lane
 * The lane deck runs in a folder of its own, where model/lane.py writes the corner, the cells,
 * the transmitter's symbols and the settings next to it. The run uses uic: every rail ramps up
 * from zero, because the operating point of the whole lane does not converge.
-* The deck runs twice. With start_run=1 the clock, the transmitter and the resets are held at
-* their first levels and the rails ramp up, then the run goes on with long steps until every
-* device has reached its steady temperature, and writes the node voltages to start.ic. The lane
-* run itself then holds every HBT's thermal node at its value from start.ic (thermal.sp) until
-* thermal_release, so the compare runs at the temperatures of the chip in operation.
+* The deck runs twice. With start_run=1 the resets are held, the clock stops after 3 ns, the
+* rails ramp up and every HBT heats towards its steady temperature, which model/lane.py
+* extrapolates from the thermal nodes saved in start.raw. The lane run itself then holds every
+* thermal node at that temperature (thermal.sp) until thermal_release, so the compare runs at the
+* temperatures of the chip in operation.
 .include corner.spice
 .include cells.spice
 .include channel.sp
@@ -23,6 +23,7 @@ pam4rx lane
 .param reset_release=4.5n
 .param word_reset_release=5.0n
 .param held=1
+.param start_cycles=24
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}
@@ -34,13 +35,17 @@ xbias vcc_bias vss_die vbt bias
 * The sources are in stimulus.sp. Both sides of each coupling capacitor start where the chip
 * holds them, since a capacitor with one side left at 0 V under uic pulls the pad down for a
 * microsecond.
+* The start run leaves out the transmitter and the channel, which carry no current at DC: the
+* channel's delay line would hold its steps below 7 ps for the whole run.
+.if (start_run == 0)
 rtxp tx_sourcep tx_drivep 50
 rtxn tx_sourcen tx_driven 50
 ctxp tx_drivep txp 10n
 ctxn tx_driven txn 10n
 .ic v(tx_drivep)=0 v(tx_driven)=0 v(txp)={pad_common_mode} v(txn)={pad_common_mode}
-.ic v(padp)={pad_common_mode} v(padn)={pad_common_mode}
 xchannel txp txn padp padn channel
+.endif
+.ic v(padp)={pad_common_mode} v(padn)={pad_common_mode}
 
 * FRONT END
 vi_fe_vcc vcc_die vcc_fe 0
@@ -56,8 +61,15 @@ xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_fe vdd_fe vss_
 * 8 GHz, 800 mV differential peak to peak open circuit, 50 ohm a side. Its common mode ramps
 * with the rails, so the buffer's bases never sit above a rail that is still at zero.
 vck_common ck_common 0 pwl(0 0 {power_up} 1.45)
-vckp ck_sourcep ck_common pulse(-0.2 {start_run ? -0.2 : 0.2} {clock_delay - 10p} 20p 20p 42.5p 125p)
-vckn ck_sourcen ck_common pulse(0.2 {start_run ? 0.2 : -0.2} {clock_delay - 10p} 20p 20p 42.5p 125p)
+* The start run stops the clock after the rails have come up: held from the start, the fast
+* corner's start run stopped with a time step too small in a converter at 1.7 ns.
+.if (start_run == 0)
+vckp ck_sourcep ck_common pulse(-0.2 0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
+vckn ck_sourcen ck_common pulse(0.2 -0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
+.else
+vckp ck_sourcep ck_common pulse(-0.2 0.2 {clock_delay - 10p} 20p 20p 42.5p 125p {start_cycles})
+vckn ck_sourcen ck_common pulse(0.2 -0.2 {clock_delay - 10p} 20p 20p 42.5p 125p {start_cycles})
+.endif
 rckp ck_sourcep ckp 50
 rckn ck_sourcen ckn 50
 vi_ck8_vcc vcc_die vcc_ck8 0
@@ -228,13 +240,9 @@ v0 c0 vss {vcmos * bit(code, 1)}
 .csparam max_step={max_step}
 .csparam start_run={start_run}
 
-* The start run takes long steps once the rails have settled, since by then only the thermal
-* nodes move.
 .control
 if start_run > 0
-  save v(vbt) v(vcc_die) v(vdd_die) v(vss_die) i(vi_fe_vcc) v(xfe.xqp.t) v(xbias.xqunit.t)
-  tran 10p $&stop 0 2n uic
-  wrnodev start.ic
+  tran 10p $&stop 0 $&max_step uic
   write start.raw
   quit
 end

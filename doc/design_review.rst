@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Centring near the outer eye's upper edge runs off the DAC.
      - medium
      - Untrimmed offset held to 10 mV, h0 held to 200 to 250 mV, and an end code with no error counts as an edge.
-     - h0 is about 300 mV at every corner, above the plan's 250 mV, because the DC gain row sets a floor, so the far edge of each outer eye lies beyond the DAC's reach. Coarse search and centring take the DAC end code as that edge, and centring raises its flag as a warning while training goes on to done (doc/logic.md). The logic bench's cases check the flag wherever the model puts an edge beyond the DAC, and its dac_range case scales the pulse by 1.3. The model bench prints largest_code and the flags at every corner.
+     - h0 is about 300 mV at every corner, above the plan's 250 mV, because the DC gain row sets a floor, so the far edge of each outer eye lies beyond the DAC's reach. Coarse search and centring take the DAC end code as that edge, and centring raises its flag as a warning while training goes on to done (doc/logic.md). The logic bench's cases check the flag wherever the model puts an edge beyond the DAC, and its dac_range case scales the pulse by 1.3. The model bench prints largest_code and the flags at every corner. The latch bench measures the untrimmed offset at 16.0 mV (1 sigma over 16 samples) at slow, against the plan's 10 mV at 3 sigma, so that hold is not met. The trim range still covers it (DAC range at least 264 mV from code 0 at every corner in the CI run of acf2372).
    * - DR8
      - One peaking zero leaves too much ISI for a 40 mV eye budget.
      - medium
      - A low-frequency shelf near 400 MHz in the same emitter network.
-     - The model bench prints isi_sum_mv, eye_worst_mv (peak distortion) and eye_model_mv (the lane's PRBS-7) at every corner. Row eye_slow is met (136 mV at slow in the lane run of 2e1a693). Row model_agreement is met at typical, slow and fast and missed at cold, where the lane's self-heating still settles through the compare (doc/failures/lane-thermal-transient.md, signoff/pending).
+     - The model bench prints isi_sum_mv, eye_worst_mv (peak distortion) and eye_model_mv (the lane's PRBS-7) at every corner. Row eye_slow is met (136 mV at slow in the lane run of 2e1a693). Row model_agreement is judged eye by eye at the lane's own sampling instant (M10) on a model fitted out of sample (M6), with the lane at its steady temperature (M2).
    * - DR9
      - With 40 fF at the pad and C_L 10% high, return loss at the slow corner is only about -18 dB.
      - medium
@@ -110,7 +110,7 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
    * - L3
      - The lane bench ran past signoff's 60 minutes at typical.
      - high
-     - The lane is one plain deck of 24 ns (data from 5.0 ns, once the bias and the rail have settled) at a 2 ps step cap, and the model stage makes fewer and shorter runs. A lane bench takes 27 to 33 CPU minutes a corner, the model stage about 7.
+     - The lane is one plain deck of 24 ns (data from 5.0 ns, once the bias and the rail have settled) at a 2 ps step cap, and the model stage makes fewer and shorter runs. The lane deck cost 2810 to 3563 CPU s a corner in the CI run of acf2372 (47 to 59 CPU minutes) and 3469 CPU s at typical in a run of d97611b on a loaded machine, against the plan's 45 CPU minutes, and the model stage took 672 to 984 CPU s in that CI run. The budget is not met, and M1 carries it on.
      - The README records the CPU time of the model stage and of the lane deck, and the 2 ps cap against a 1 ps run of the same deck.
    * - L4
      - clk2g and clk250 each drove one deser8 in the lane. With the other fifteen clock inputs at the slow corner clk2g swung only 0.08 to 0.99 V and div_cmos skipped edges.
@@ -161,7 +161,7 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
      - A lane bench of 30 CPU minutes a corner could not be reached from the measured rates.
      - high
      - At most 45 CPU minutes a corner, the model stage at most 8.
-     - The README records the CPU time of both, naming the run.
+     - The README records the CPU time of both, naming the run. The figures under L3 do not meet this budget, and M1 carries it on.
    * - P2
      - The CI sum missed 120 minutes on 2 cores.
      - high
@@ -171,7 +171,7 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
      - One 2 GHz edge can give the I and Q stream sets at most 94 ps each.
      - high
      - Each stream set has a 2 GHz divider of its own: the I set's on the rising edge of c4i, the Q set's on the falling edge of c4q, both from one reset (doc/clock.md). On its own set's 4 GHz clock a divider would land 60 ps late. The two starts give forms 0 and 1 of the word map, both in the logic's lock search.
-     - The lane prints demux2_margin_i_ps and demux2_margin_q_ps at every corner: 91 to 114 ps in the lane runs of 2e1a693. Form 1 leaves the Q set's data 33 ps from a shift edge at the deser8 flip-flops (deser_margin_q_form1_ps at typical), which stands in signoff/pending (q-set-release).
+     - The lane prints demux2_margin_i_ps and demux2_margin_q_ps at every corner: 91 to 114 ps in the lane runs of 2e1a693. The release order of M3 gives form 0 at every release phase, so form 1 no longer arises.
    * - P4
      - A lane with two 2 GHz demultiplexers left the 2 GHz clock buffer driving two clock inputs of eight.
      - medium
@@ -182,3 +182,119 @@ The design at commit 8a33f70 was read as a designer reads a lane and run where a
      - medium
      - Each ammeter's current is multiplied by its cells' count in the slice over their count in the deck, and the CMOS clock trees are in the sum.
      - tests/test_compare.py (the counts of the lane deck, and garbled decks failing).
+
+Review of the design at commit d97611b
+--------------------------------------
+
+The design at commit d97611b was read as a designer reads it and run in short decks, the lane's cost was measured on a clean clone, and the plan's changes that followed (Q1 to Q3) were worked through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CI took 115 minutes on acf2372 and 119 on d97611b against the 120 allowed, before the layout, its configuration, the layout fault and the flow are added.
+     - high
+     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands.
+     - The README records the CI wall time and each bench's CPU time, naming the run.
+   * - M2
+     - The lane powered up from zero under uic, so every HBT warmed through the compare while the chip runs at its steady temperature, and model_agreement missed at cold (21.4%) for that reason alone.
+     - high
+     - The lane deck runs first as a start run (start_run=1) with the resets held, the clock stopped after 3 ns and no transmitter or channel. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from three 1 ns windows at 6, 10 and 14 ns, and the lane run holds each thermal node there through a 1 W/K behavioural source until 4.5 ns (doc/failures/lane-thermal-transient.md, doc/lane.md).
+     - Row model_agreement at every corner and tests/test_lane_start.py. The lane prints start_cpu_s, thermal_nodes and thermal_rise_max_k.
+   * - M3
+     - The word-map form was decided by a race of two weak pull-ups rather than by where reset fell, and form 1 left the Q set's deser8 only 2 ps (cold) to 46 ps (fast).
+     - high
+     - A reset delay cell (cells/reset_delay.sp) releases the first divider 359 ps (fast) to 677 ps (cold) after the 2 GHz dividers, so c4q is static low when they let go and the map takes form 0 at any release phase. The deser8 data timing stays that of form 0.
+     - benches/release.sp releases reset at 8 phases of the 8 GHz clock, and the project's own row release_form holds the worst form to 0 at every corner (form 0 at all 8 phases at the four corners, release deck at commit 6c85de7). The project's own row deser_margin holds the lane's form-0 deser8 margin to at least 100 ps at every corner.
+   * - M4
+     - Where the far edge of an outer eye lies beyond the DAC, centring sets the outer threshold from the DAC end, so a slicer with -29 mV of untrimmed offset at slow lands about 33 mV below the eye centre.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M5
+     - The latch bench's trim search went the wrong way at -32.7 mV of offset and found no operating point at code +63 in 4 of 16 samples at fast_hot_low.
+     - medium
+     - The trim search measures the decision at code 0 and searches on its side. A final threshold outside its window (16 mV either side) moves the window up to three times and otherwise voids the sample. DAC sources with both switches off start from a nodeset. The bench takes a forced_offset parameter, run by make latch-forced.
+     - make latch-forced at typical, where +40 mV trims to 0.0 and 1.0 mV and -40 mV to 3.5 and 4.0 mV (samples 1 and 2). Rows latch_offset and dac_range at four corners. At the crossed corners every sample gives figures, and latch_offset is missed in one sample at slow_transistors_fast_passives (8.3 mV), which stands in signoff/pending (latch-bench-crossings) with its analysis in doc/slicer.md.
+   * - M6
+     - The pulse fit treated the symbols after the pattern as zero though the transmitter holds its last level, so model_agreement at typical (11.9%) was met only through that artefact.
+     - high
+     - The pulse is fitted to three runs of 56 Gray PRBS-9 symbols, each ending with 8 unit intervals of the held last level, in one least-squares fit, so the lane's PRBS-7 is out of sample. At typical the ISI sum fell from 38.9 to 26.9 mV and the model's PRBS eye rose from 161 to 172.5 mV.
+     - A known impulse through the project's transmitter PWL is recovered within 2 uV, where the old fit misses by 17.7 mV (doc/failures/model-fit-zero-after-pattern.md).
+   * - M7
+     - The BER estimate took the random-jitter slope at the centre instant and the deterministic worst case at the window edge, so it moved about 5 decades for 0.25 ps of sampling instant at typical.
+     - medium
+     - Dual-Dirac at 41 instants 0.125 ps apart over the jitter window, each with its own eye and slope, with the worst instant taken (link.window_ber, also used in the bathtub).
+     - tests/test_link.py (a pulse whose slope differs between the centre and the window edge, and more ISI never giving a lower BER). doc/bathtub_slow.png is redrawn.
+   * - M8
+     - The branch compare passed a wrong stream, because Gray PRBS-7's LSB is its MSB 64 symbols later and nothing tied the branch latency to the 2 GHz one.
+     - high
+     - Only the 4 GHz table searches its latency. The 2 GHz latency follows from it through each 2 GHz capture edge's nearest 4 GHz read edge, and the branch latency from the 2 GHz one through deser8's shift edges and the data delay timed in the run. A tie more than 3/8 of a period off refuses the compare.
+     - tests/test_lane_tie.py. On the typical lane run of d97611b the true map gives 0 errors in every table, a branch map on the LSB gives 12 errors in 24 and a branch fed from s2_q_msb_00 is refused.
+   * - M9
+     - Five slips made one at a time in the measurement code passed all 65 of its tests.
+     - high
+     - Known-answer tests on synthetic vectors for each slip.
+     - Each of the five slips, made alone in a copy, fails a test:
+
+       * aperture sign in the eye (test_eye_at_the_slicer_instant_after_its_clock_crossing)
+       * aperture sign in the clock phase (test_clock_phase_puts_the_slicer_decision_on_the_symbol_centre)
+       * eye error over the model's eye (test_eye_errors_over_the_lane_eye)
+       * compression inverted (test_front_end_compression_and_pulse_from_known_runs)
+       * floor for round (test_eye_index_rounds_to_the_nearest_symbol_on_either_side)
+   * - M10
+     - eye_error_pct compared the model's eye at its own best instant, from a pulse fitted to the PRBS-7 it then predicts, with the lane's eye at the lane's clock phase.
+     - medium
+     - The model's three eyes are taken at the lane's own sampling instants. eye_error_pct stays on the smallest eye over the lane's eye, and eye_error_worst_pct and phase_error_ps are printed beside it. On the typical lane run of d97611b these read 11.1%, 11.1% and -0.15 ps.
+     - Row model_agreement at every corner and tests/test_lane_eye.py.
+   * - M11
+     - No stage of the sequencer ever reaches its time-out in the logic bench, so a flipped time-out compare, a wrong flag index and a timer that runs during freeze each passed.
+     - high
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M12
+     - Every logic bench case expects the centring flag, so a flag that is always raised passes.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M13
+     - The reset test checks outputs only after release with the clocks running through reset, so removing the reset of the output registers passed.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M14
+     - Reset reaches 1,329 clk125 flip-flops with no synchroniser and clears CONTROL, so the CTLE code and the freeze bit are lost whenever the host retrains.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M15
+     - The logic meets 125 MHz at slow by only 0.056 ns after repair_timing, on placement parasitics alone.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.
+   * - M16
+     - The notes lagged the design, with doc/slicer.md on the 564 ohm cell, the logic bench's cases on the 4.25 mV step of an older slicer and rows L3, P1 and DR7 calling fixed what the figures contradict.
+     - low
+     - doc/slicer.md describes the 620 ohm cell. The logic bench's cases (tests/cases/logic_typical.json, tests/cases/logic_slow.json) were regenerated from model runs at typical and slow, their generated_by field names the runs, and the logic bench passed all nine cases on them. Rows L3, P1 and DR7 now state the measured figures.
+     - Reading.
+   * - Q1
+     - Moving deser8's data earlier cannot give both forms 100 ps, because the Q set's two margins sum to only 202 to 232 ps.
+     - high
+     - The release order alone fixes the form, and deser8 keeps its data timing for form 0.
+     - As M3.
+   * - Q2
+     - The lane's share of the CI budget assumed the operating-point start, which had failed in every stepping method.
+     - medium
+     - Nodesets on the latches and converters, full .ic clamps and a start from every node were tried and failed (doc/failures/lane-operating-point.md). The lane keeps its power-up under uic.
+     - The README records the CI wall time against the budget.
+   * - Q3
+     - The outer-threshold rule took the middle eye's height in the centre slicer's codes, so with the spread of the DAC step over 16 samples a threshold set on another slicer lands 9 mV off centre at typical and 10.5 mV at slow.
+     - medium
+     - Goes with the logic's OpenROAD flow, which is not built yet.
+     - Stands with the flow in signoff/pending.

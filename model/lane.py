@@ -1,6 +1,8 @@
 import re
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from model import slicer_measure, sources, spice
 from model.spice import ROOT
 
@@ -21,12 +23,17 @@ SYMBOLS = PREAMBLE + WINDOW
 TAIL = 1.5e-9                       # the last symbols through to the branch word
 CTLE_CODE = 2
 
-# The start run ramps the rails and then takes steps of up to START_STEP, for about six thermal
-# time constants of the HBTs (about 13 ns). The lane then holds each thermal node at its target
-# through a conductance of THERMAL_GAIN watts a kelvin, which is about 1 ps against the device's
-# own thermal capacitance.
-START_STOP = 80e-9
-START_STEP = 2e-9
+# The start run ramps the rails, which settle within about 4 ns, and then runs on while the HBTs
+# heat with a time constant of about 14 ns. The steady rise of each thermal node is extrapolated
+# from its means over three windows. The lane then holds each thermal node at that rise through
+# a conductance of THERMAL_GAIN watts a kelvin, about 1 ps against the device's own thermal
+# capacitance.
+START_STOP = 14.5e-9
+START_STEP = 20e-12
+START_SAMPLES = (6e-9, 10e-9, 14e-9)
+START_WINDOW = 1e-9
+START_SETTLED = 1e-3                # kelvin between the last two windows
+START_RATIO_LIMIT = 0.9
 THERMAL_GAIN = 1.0
 THERMAL_RISE_LIMIT = 200.0
 
@@ -159,33 +166,58 @@ def saves(devices):
 
 def run_start(header, netlist, folder, codes, delay, pad_common_mode):
     """Steady temperature of every HBT's thermal node, from the lane deck's start run: rails up,
-    clock, transmitter and resets held at their first levels, long enough for the devices to heat."""
+    clock and resets held at their first levels, no transmitter or channel."""
+    nodes = thermal_nodes(netlist)
     values = code_settings(codes)
     values.update(start_run=1, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
                   stop=START_STOP, max_step=START_STEP)
     generated = {"stimulus.sp": sources.static_sources("tx"), "settings.sp": settings(values),
-                 "saves.sp": "", "thermal.sp": ""}
+                 "saves.sp": "".join(f".save v({node})\n" for node in nodes), "thermal.sp": ""}
     spice.run_deck("lane", folder, header, netlist, generated)
-    return thermal_targets((folder / "start.ic").read_text())
+    vectors = spice.read_raw(folder / "start.raw")
+    return {node: steady_temperature(vectors["time"], vectors[f"v({node})"], node) for node in nodes}
 
 
-def thermal_targets(text):
-    """Thermal node voltages (kelvin above ambient) of a node file written by ngspice's wrnodev."""
-    targets = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith("*"):
+def thermal_nodes(netlist, text=None):
+    """Thermal node of every npn13G2 in the lane deck, by its flattened name."""
+    nodes = []
+    for name, ports, cell in instances(DECK.read_text() if text is None else text):
+        if cell.startswith("sg13_") or cell in ("cparasitic", "code_word", "package", "channel"):
             continue
-        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", line.strip())
-        if not match:
-            raise ValueError(f"start run: node file line {number} is garbled: {line!r}")
-        node, value = match.group(1), float(match.group(2))
-        if node.endswith(".t"):
-            if not 0 <= value < THERMAL_RISE_LIMIT:
-                raise ValueError(f"start run: thermal node {node} at {value} K")
-            targets[node] = value
-    if not targets:
-        raise ValueError("start run: no thermal node in the node file")
-    return targets
+        try:
+            found = slicer_measure.transistors(netlist, cell, name, ports)
+        except slicer_measure.MeasureError:
+            continue
+        nodes += [f"{device}.t" for device, *_ in found]
+    if not nodes:
+        raise ValueError("lane deck: no npn13G2 found for the start run")
+    return nodes
+
+
+def steady_temperature(time, rise, node="thermal node"):
+    """Steady rise of a thermal node that settles as one exponential, from its means over three
+    equally spaced windows of START_SAMPLES (the Aitken extrapolation of the three)."""
+    time = np.asarray(time, dtype=float)
+    rise = np.asarray(rise, dtype=float)
+    if time.shape != rise.shape or time.size < 2 or not np.all(np.isfinite(rise)):
+        raise ValueError(f"start run: {node} missing or garbled")
+    means = []
+    for instant in START_SAMPLES:
+        window = np.abs(time - instant) <= START_WINDOW / 2
+        if not window.any():
+            raise ValueError(f"start run: no point of {node} near {instant * 1e9:g} ns")
+        means.append(float(rise[window].mean()))
+    first, second, third = means
+    if abs(third - second) < START_SETTLED:
+        return third
+    ratio = (third - second) / (second - first) if second != first else 1.0
+    if not 0 < ratio < START_RATIO_LIMIT:
+        raise ValueError(f"start run: {node} does not settle as one exponential "
+                         f"({first:.4g}, {second:.4g}, {third:.4g} K)")
+    value = third + (third - second) * ratio / (1 - ratio)
+    if not 0 <= value < THERMAL_RISE_LIMIT:
+        raise ValueError(f"start run: {node} extrapolates to {value:.4g} K")
+    return value
 
 
 def thermal_clamps(targets):

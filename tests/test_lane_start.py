@@ -1,34 +1,73 @@
+import numpy as np
 import pytest
 
 from model import lane, sources
 
-NODE_FILE = """* Intermediate Transient Solution
-* Circuit: pam4rx lane
-* Recorded at simulation time: 8e-08
-.ic v(vcc_die) = 2.49931
-.ic v(xfe.xqp.t) = 11.2034
-.ic v(xbias.xqunit.t) = 0.781
-.ic v(xdecap.xrc.dt) = 0
-.ic v(xs_i_low.master_p) = 2.41
+TAU = 14e-9
+
+
+def heating(final, start=0.0, tau=TAU, ripple=0.0):
+    time = np.arange(0.0, lane.START_STOP, 5e-12)
+    rise = final + (start - final) * np.exp(-time / tau) + ripple * np.sin(2 * np.pi * 8e9 * time)
+    return time, rise
+
+
+@pytest.mark.parametrize("final, tau", [(11.2, 14e-9), (31.8, 12e-9), (0.8, 16e-9)])
+def test_steady_temperature_of_one_exponential(final, tau):
+    time, rise = heating(final, tau=tau)
+    assert lane.steady_temperature(time, rise) == pytest.approx(final, rel=1e-3)
+
+
+def test_steady_temperature_from_above_and_with_clock_ripple():
+    time, rise = heating(5.0, start=12.0)
+    assert lane.steady_temperature(time, rise) == pytest.approx(5.0, rel=1e-3)
+    time, rise = heating(20.0, ripple=0.3)
+    assert lane.steady_temperature(time, rise) == pytest.approx(20.0, rel=2e-3)
+
+
+def test_steady_temperature_of_a_settled_node_is_its_last_mean():
+    time = np.arange(0.0, lane.START_STOP, 5e-12)
+    assert lane.steady_temperature(time, np.full(time.size, 3.25)) == pytest.approx(3.25)
+
+
+def test_steady_temperature_is_not_the_last_value_nor_twice_the_rise():
+    time, rise = heating(20.0)
+    value = lane.steady_temperature(time, rise)
+    assert abs(value - rise[-1]) > 5.0
+    assert value < 25.0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "growing", "unequal"])
+def test_steady_temperature_refuses_a_garbled_or_unsettled_node(case):
+    time, rise = heating(10.0)
+    if case == "short":
+        time, rise = time[time < 8e-9], rise[time < 8e-9]
+    elif case == "nan":
+        rise[100] = np.nan
+    elif case == "growing":
+        rise = time * 1e9
+    else:
+        rise = rise[:-1]
+    with pytest.raises(ValueError):
+        lane.steady_temperature(time, rise)
+
+
+def test_thermal_nodes_cover_every_hbt_of_the_deck():
+    netlist = """.subckt pair a b vss
+xq1 a b e vss npn13G2 Nx=1
+xq2 b a e vss npn13G2 Nx=2
+xm1 e b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pair
+.subckt block a vss
+xinner a n vss pair
+xq3 vss a n vss npn13G2 Nx=1
+.ends block
 """
-
-
-def test_thermal_targets_keep_only_thermal_nodes():
-    assert lane.thermal_targets(NODE_FILE) == {"xfe.xqp.t": 11.2034, "xbias.xqunit.t": 0.781}
-
-
-@pytest.mark.parametrize("line", [".ic v(xfe.xqp.t) 11.2", ".ic v(xfe.xqp.t) = eleven", ".nodeset v(a.t) = 1",
-                                  ".ic v(xfe.xqp.t) = -3", ".ic v(xfe.xqp.t) = 400"])
-def test_thermal_targets_refuse_a_garbled_or_impossible_line(line):
+    deck = "x1 p q 0 pair\nx2 p 0 block\nxw1 p 0 cparasitic c=1f\n"
+    assert lane.thermal_nodes(netlist, deck) == ["x1.xq1.t", "x1.xq2.t", "x2.xinner.xq1.t", "x2.xinner.xq2.t",
+                                                 "x2.xq3.t"]
     with pytest.raises(ValueError):
-        lane.thermal_targets(NODE_FILE + line + "\n")
-
-
-def test_thermal_targets_refuse_a_file_without_thermal_nodes():
-    with pytest.raises(ValueError):
-        lane.thermal_targets(".ic v(vcc_die) = 2.5\n")
-    with pytest.raises(ValueError):
-        lane.thermal_targets("")
+        lane.thermal_nodes(netlist, "xw1 p 0 cparasitic c=1f\n")
 
 
 def test_thermal_clamps_pull_each_node_towards_its_own_target():
