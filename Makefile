@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/pam4rx.toml
 
-.PHONY: all setup generate test lane logic plots signoff sweep crossed clean
+.PHONY: all setup generate test lane logic plots signoff sweep crossed latch-forced clean
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
@@ -69,6 +69,22 @@ crossed: setup all
 	  $(PYTHON) -m model.spice benches/cmos_end.sp --corner $$corner --cells $(CMOS_END_CELLS) \
 	    --dir build/work/crossed/cmos_end/$$corner \
 	    > build/crossed/cmos_end-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/cmos_end-$$corner.log"; }; \
+	done; \
+	exit $$status
+
+# FORCED OFFSETS
+# The latch bench at typical with the slicer's offset moved by +40 mV and by -40 mV. Both runs
+# are made, and the target fails at the end if either does.
+FORCED_OFFSETS = 0.04 -0.04
+
+latch-forced: setup all
+	mkdir -p build/latch-forced
+	@status=0; \
+	for offset in $(FORCED_OFFSETS); do \
+	  echo "latch at typical, forced_offset=$$offset"; \
+	  signoff sim $(CONFIG) latch --corner typical --samples 2 --at forced_offset=$$offset -j 2 \
+	    --out build/latch-forced/$$offset > build/latch-forced/$$offset.log 2>&1 \
+	    || { status=1; echo "  failed: build/latch-forced/$$offset.log"; }; \
 	done; \
 	exit $$status
 

@@ -5,6 +5,7 @@ pam4rx slicer latch with mismatch and trim
 * source switched off in mid-run takes about a nanosecond to die away.
 
 .param run_number=0
+.param forced_offset=0
 .param code=0
 .param centre=0
 .param kick_centre=0
@@ -76,6 +77,48 @@ v2 code2 0 {vcmos * bit(code, 4)}
 v1 code1 0 {vcmos * bit(code, 2)}
 v0 code0 0 {vcmos * bit(code, 1)}
 
+* DAC START
+* Every DAC source that its switches leave off starts the operating point at float_level, the
+* others at their running levels. Such an emitter floats on the leakage of the off switches, and
+* left to gmin stepping the operating point at code +63 failed in 4 of 16 samples at fast_hot_low.
+.param float_level=0.45
+.func positive_bit(weight) {bit(code, weight) * (code > 0)}
+.func negative_bit(weight) {bit(code, weight) * (code < 0)}
+.func source_x(weight, running) {positive_bit(weight) ? float_level : running}
+.func source_y(weight, running) {negative_bit(weight) ? running : float_level}
+.func source_z(weight, running) {negative_bit(weight) ? float_level : running}
+.func source_w(weight, running) {positive_bit(weight) ? running : float_level}
+.nodeset v(xslicer.xbit0.emitter_x)={source_x(1, 0.15)} v(xslicer.xbit0.bottom_x)={source_x(1, 0.02)}
++ v(xslicer.xbit0.emitter_y)={source_y(1, 0.15)} v(xslicer.xbit0.bottom_y)={source_y(1, 0.02)}
++ v(xslicer.xbit0.emitter_z)={source_z(1, 0.15)} v(xslicer.xbit0.bottom_z)={source_z(1, 0.02)}
++ v(xslicer.xbit0.emitter_w)={source_w(1, 0.15)} v(xslicer.xbit0.bottom_w)={source_w(1, 0.02)}
++ v(xslicer.xbit0.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit0.moved_p)={code > 0 ? 0 : float_level}
+.nodeset v(xslicer.xbit1.emitter_x)={source_x(2, 0.15)} v(xslicer.xbit1.bottom_x)={source_x(2, 0.02)}
++ v(xslicer.xbit1.emitter_y)={source_y(2, 0.15)} v(xslicer.xbit1.bottom_y)={source_y(2, 0.02)}
++ v(xslicer.xbit1.emitter_z)={source_z(2, 0.15)} v(xslicer.xbit1.bottom_z)={source_z(2, 0.02)}
++ v(xslicer.xbit1.emitter_w)={source_w(2, 0.15)} v(xslicer.xbit1.bottom_w)={source_w(2, 0.02)}
++ v(xslicer.xbit1.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit1.moved_p)={code > 0 ? 0 : float_level}
+.nodeset v(xslicer.xbit2.emitter_x)={source_x(4, 0.15)} v(xslicer.xbit2.bottom_x)={source_x(4, 0.02)}
++ v(xslicer.xbit2.emitter_y)={source_y(4, 0.15)} v(xslicer.xbit2.bottom_y)={source_y(4, 0.02)}
++ v(xslicer.xbit2.emitter_z)={source_z(4, 0.15)} v(xslicer.xbit2.bottom_z)={source_z(4, 0.02)}
++ v(xslicer.xbit2.emitter_w)={source_w(4, 0.15)} v(xslicer.xbit2.bottom_w)={source_w(4, 0.02)}
++ v(xslicer.xbit2.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit2.moved_p)={code > 0 ? 0 : float_level}
+.nodeset v(xslicer.xbit3.emitter_x)={source_x(8, 0.15)} v(xslicer.xbit3.bottom_x)={source_x(8, 0.02)}
++ v(xslicer.xbit3.emitter_y)={source_y(8, 0.15)} v(xslicer.xbit3.bottom_y)={source_y(8, 0.02)}
++ v(xslicer.xbit3.emitter_z)={source_z(8, 0.15)} v(xslicer.xbit3.bottom_z)={source_z(8, 0.02)}
++ v(xslicer.xbit3.emitter_w)={source_w(8, 0.15)} v(xslicer.xbit3.bottom_w)={source_w(8, 0.02)}
++ v(xslicer.xbit3.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit3.moved_p)={code > 0 ? 0 : float_level}
+.nodeset v(xslicer.xbit4.emitter_x)={source_x(16, 0.15)} v(xslicer.xbit4.bottom_x)={source_x(16, 0.02)}
++ v(xslicer.xbit4.emitter_y)={source_y(16, 0.15)} v(xslicer.xbit4.bottom_y)={source_y(16, 0.02)}
++ v(xslicer.xbit4.emitter_z)={source_z(16, 0.15)} v(xslicer.xbit4.bottom_z)={source_z(16, 0.02)}
++ v(xslicer.xbit4.emitter_w)={source_w(16, 0.15)} v(xslicer.xbit4.bottom_w)={source_w(16, 0.02)}
++ v(xslicer.xbit4.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit4.moved_p)={code > 0 ? 0 : float_level}
+.nodeset v(xslicer.xbit5.emitter_x)={source_x(32, 0.15)} v(xslicer.xbit5.bottom_x)={source_x(32, 0.02)}
++ v(xslicer.xbit5.emitter_y)={source_y(32, 0.15)} v(xslicer.xbit5.bottom_y)={source_y(32, 0.02)}
++ v(xslicer.xbit5.emitter_z)={source_z(32, 0.15)} v(xslicer.xbit5.bottom_z)={source_z(32, 0.02)}
++ v(xslicer.xbit5.emitter_w)={source_w(32, 0.15)} v(xslicer.xbit5.bottom_w)={source_w(32, 0.02)}
++ v(xslicer.xbit5.moved_n)={code > 0 ? float_level : 0} v(xslicer.xbit5.moved_p)={code > 0 ? 0 : float_level}
+
 * INPUT SEQUENCE
 * The input starts at centre, so that the operating point and the devices' self-heating are
 * those of an input held near the threshold. It then samples +kick at edge 0 and -kick at edge 2,
@@ -110,7 +153,8 @@ vdata data_common 0 {vdd - 0.35}
 binp inp_source data_common v = v(stimulus) / 2
 binn inn_source data_common v = -v(stimulus) / 2
 rinp inp_source inp 200 $ about one CTLE collector load
-rinn inn_source inn 200
+rinn inn_offset inn 200
+vforced inn_offset inn_source {forced_offset} $ adds to the slicer's own offset
 
 * SLICER
 xslicer inp inn sclkp sclkn code6 code5 code4 code3 code2 code1 code0 qp qn vbt vcc vdd 0 slicer
@@ -149,7 +193,6 @@ let low_threshold = 0
 let high_threshold = 0
 let zero_threshold = 0
 let zero_hysteresis = 0
-let zero_ones = 0
 let top_threshold = 0
 let bottom_threshold = 0
 let run_code = 0
@@ -159,7 +202,6 @@ let run_span = 0
 let run_history = 0
 let run_steps = 0
 let run_precise = 0
-let run_needed = 0
 let run_ones = 0
 let run_saturated = 0
 let run_threshold = 0
@@ -180,11 +222,9 @@ let step = 0
 let sample = 0
 let read = 0
 let decision = 0
-let ones = 0
 let known = 0
-let found = 0
 
-while (stage < 5) & (runs < 24)
+while (stage < 5) & (runs < 32)
 
   * NEXT RUN
   let run_code = 0
@@ -194,7 +234,6 @@ while (stage < 5) & (runs < 24)
   let run_history = 0
   let run_steps = 6
   let run_precise = 1
-  let run_needed = 1
   if stage = 0
     let run_centre = 1.5 * run_span * shift
   end
@@ -212,20 +251,18 @@ while (stage < 5) & (runs < 24)
   end
   if stage = 3
     let run_code = floor((low + high) / 2)
-    let run_span = 0.008
+    let run_span = 0.016
     let run_steps = 1
     let run_precise = 0
     if high - low <= 3
-      let run_steps = 4
+      let run_steps = 5
       let run_precise = 1
-    end
-    if run_code = 0
-      let run_needed = 0
     end
   end
   if stage = 4
-    let run_span = 0.008
-    let run_steps = 4
+    let run_span = 0.016
+    let run_centre = 1.5 * run_span * shift
+    let run_steps = 5
     if low_known = 0
       let run_code = low
     else
@@ -244,109 +281,107 @@ while (stage < 5) & (runs < 24)
   end
   let run_ones = 1
   let run_saturated = 0
-  if run_needed
-    let runs = runs + 1
-    alterparam run_number = $&runs
-    alterparam code = $&run_code
-    alterparam centre = $&run_centre
-    alterparam kick_centre = $&run_kick_centre
-    alterparam span = $&run_span
-    alterparam history = $&run_history
-    reset
-    let stop = first_edge + edges * period
-    save v(qp) v(qn) v(stimulus) v(sclkp) v(sclkn) v(run_number)
-    * A 5 ps cap stopped one run in 64 with a time step too small in the bias cell.
-    tran 2p $&stop 0 4p
-    let tries = tries + 1
-    let last_time = time[length(time) - 1]
-    let seen_run = v(run_number)[0]
-    if (last_time < stop - 1e-12) | (abs(seen_run - runs) > 0.1)
-      echo "latch: run $&runs at code $&run_code did not complete"
-      let broken = 1
-    end
+  let runs = runs + 1
+  alterparam run_number = $&runs
+  alterparam code = $&run_code
+  alterparam centre = $&run_centre
+  alterparam kick_centre = $&run_kick_centre
+  alterparam span = $&run_span
+  alterparam history = $&run_history
+  reset
+  let stop = first_edge + edges * period
+  save v(qp) v(qn) v(stimulus) v(sclkp) v(sclkn) v(run_number)
+  * A 5 ps cap stopped one run in 64 with a time step too small in the bias cell.
+  tran 2p $&stop 0 4p
+  let tries = tries + 1
+  let last_time = time[length(time) - 1]
+  let seen_run = v(run_number)[0]
+  if (last_time < stop - 1e-12) | (abs(seen_run - runs) > 0.1)
+    echo "latch: run $&runs at code $&run_code did not complete"
+    let broken = 1
+  end
 
-    * The data changes midway between the nominal edges, so the slicer's own edge must stay near them.
-    meas tran edge_seen when v(sclkp)=v(sclkn) rise=2 > /dev/null
-    if abs(edge_seen - first_edge - period) > 25e-12
-      echo "latch: slicer clock edge at $&edge_seen s, too far from the input sequence"
-      let broken = 1
-    end
+  * The data changes midway between the nominal edges, so the slicer's own edge must stay near them.
+  meas tran edge_seen when v(sclkp)=v(sclkn) rise=2 > /dev/null
+  if abs(edge_seen - first_edge - period) > 25e-12
+    echo "latch: slicer clock edge at $&edge_seen s, too far from the input sequence"
+    let broken = 1
+  end
 
-    * SEARCH RESULTS
-    * Each search keeps the highest level read as 0 and the lowest read as 1. An output still
-    * unresolved at the read time sits on the threshold.
-    let searches = 1
-    if run_history = 0
-      let searches = 2
+  * SEARCH RESULTS
+  * Each search keeps the highest level read as 0 and the lowest read as 1. An output still
+  * unresolved at the read time sits on the threshold.
+  let searches = 1
+  if run_history = 0
+    let searches = 2
+  end
+  let search = 0
+  while search < searches
+    let first_test = 1 + 2 * search
+    let stride = 4
+    if run_history > 0
+      let stride = 2
     end
-    let search = 0
-    while search < searches
-      let first_test = 1 + 2 * search
-      let stride = 4
-      if run_history > 0
-        let stride = 2
+    let below = -1
+    let above = 1
+    let step = 0
+    while step < run_steps
+      let sample = first_edge + (first_test + stride * step) * period
+      meas tran level find v(stimulus) at=$&sample > /dev/null
+      let read = sample + 0.9 * period
+      meas tran high_side find v(qp) at=$&read > /dev/null
+      meas tran low_side find v(qn) at=$&read > /dev/null
+      let decision = high_side - low_side
+      let read = read - period
+      let kick_sign = 1 - 2 * search
+      if (run_history > 0) & (floor(step / 2) * 2 < step)
+        let kick_sign = -1
       end
-      let below = -1
-      let above = 1
-      let step = 0
-      while step < run_steps
-        let sample = first_edge + (first_test + stride * step) * period
-        meas tran level find v(stimulus) at=$&sample > /dev/null
-        let read = sample + 0.9 * period
-        meas tran high_side find v(qp) at=$&read > /dev/null
-        meas tran low_side find v(qn) at=$&read > /dev/null
-        let decision = high_side - low_side
-        let read = read - period
-        let kick_sign = 1 - 2 * search
-        if (run_history > 0) & (floor(step / 2) * 2 < step)
-          let kick_sign = -1
+      meas tran high_side find v(qp) at=$&read > /dev/null
+      meas tran low_side find v(qn) at=$&read > /dev/null
+      if kick_sign * (high_side - low_side) < resolved
+        echo "latch: the kick before step $&step was not decided (code $&run_code)"
+        let broken = 1
+      end
+      if decision > resolved
+        if level < above
+          let above = level
         end
-        meas tran high_side find v(qp) at=$&read > /dev/null
-        meas tran low_side find v(qn) at=$&read > /dev/null
-        if kick_sign * (high_side - low_side) < resolved
-          echo "latch: the kick before step $&step was not decided (code $&run_code)"
-          let broken = 1
-        end
-        if decision > resolved
-          if level < above
-            let above = level
+      else
+        if decision < -resolved
+          if level > below
+            let below = level
           end
         else
-          if decision < -resolved
-            if level > below
-              let below = level
-            end
-          else
-            let below = level
-            let above = level
-          end
+          let below = level
+          let above = level
         end
-        if (step = 0) & (decision <= resolved)
-          let run_ones = 0
-        end
-        let step = step + 1
       end
-      if below < -0.9
-        let run_saturated = -1
-        let below = above
+      if (step = 0) & (decision <= resolved)
+        let run_ones = 0
       end
-      if above > 0.9
-        let run_saturated = 1
-        let above = below
-      end
-      if search = 0
-        let threshold_a = (below + above) / 2
-      else
-        let threshold_b = (below + above) / 2
-      end
-      let search = search + 1
+      let step = step + 1
     end
-    let run_threshold = threshold_a
-    if searches = 2
-      let run_threshold = (threshold_a + threshold_b) / 2
+    if below < -0.9
+      let run_saturated = -1
+      let below = above
     end
-    echo "latch: run $&runs code $&run_code threshold $&run_threshold V after high $&threshold_a after low $&threshold_b ones at zero $&run_ones saturated $&run_saturated"
+    if above > 0.9
+      let run_saturated = 1
+      let above = below
+    end
+    if search = 0
+      let threshold_a = (below + above) / 2
+    else
+      let threshold_b = (below + above) / 2
+    end
+    let search = search + 1
   end
+  let run_threshold = threshold_a
+  if searches = 2
+    let run_threshold = (threshold_a + threshold_b) / 2
+  end
+  echo "latch: run $&runs code $&run_code threshold $&run_threshold V after high $&threshold_a after low $&threshold_b ones at zero $&run_ones saturated $&run_saturated"
   if broken
     let stage = 5
   end
@@ -356,10 +391,6 @@ while (stage < 5) & (runs < 24)
     if run_saturated = 0
       let zero_threshold = run_threshold
       let zero_hysteresis = threshold_b - threshold_a
-      let zero_ones = run_ones
-      if shift <> 0
-        let zero_ones = run_threshold < 0
-      end
       let tries = 0
       let shift = 0
       let stage = 1
@@ -393,37 +424,40 @@ while (stage < 5) & (runs < 24)
     end
   else
   if stage = 3
-    let ones = run_ones
+    * The first probe is code 0, which sets the side of the search. A precise run whose
+    * threshold lies outside its window keeps only its decision.
     let known = run_precise
-    let found = run_threshold
-    if run_needed = 0
-      let ones = zero_ones
-      let known = 1
-      let found = zero_threshold
+    if run_saturated <> 0
+      let known = 0
     end
-    if ones
+    if run_ones
       let low = run_code
       let low_known = known
-      let low_threshold = found
+      let low_threshold = run_threshold
     else
       let high = run_code
       let high_known = known
-      let high_threshold = found
+      let high_threshold = run_threshold
     end
     if high - low <= 1
+      let tries = 0
+      let shift = 0
       let stage = 4
     end
   else
   if stage = 4
-    if run_saturated
-      echo "latch: code $&run_code lies more than 8 mV from zero next to the trim point"
-    end
-    if low_known = 0
-      let low_known = 1
-      let low_threshold = run_threshold
+    if run_saturated = 0
+      if low_known = 0
+        let low_known = 1
+        let low_threshold = run_threshold
+      else
+        let high_known = 1
+        let high_threshold = run_threshold
+      end
+      let tries = 0
+      let shift = 0
     else
-      let high_known = 1
-      let high_threshold = run_threshold
+      let shift = shift + run_saturated
     end
   end
   end
@@ -435,7 +469,7 @@ while (stage < 5) & (runs < 24)
       let stage = 5
     end
   end
-  if (stage < 3) & (tries > 2)
+  if ((stage < 3) | (stage = 4)) & (tries > 2)
     echo "latch: no threshold within three search windows at stage $&stage"
     let broken = 1
     let stage = 5
