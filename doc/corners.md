@@ -31,22 +31,24 @@ None of the cells of benches/cmos_end.sp (bias, cml2cmos, cml2cmos_clock, cml2cm
 
 The locked corners' figures for the front end, model and latch benches come from the signoff run of CI on a clean clone of acf2372, read from its run folders once those benches had finished (copies in build/crossed2/locked-acf2372/). They are therefore on the same commit as the crossings.
 
+The latch bench was run again at commit 358ee61, whose bench searches from a probe at code 0 and starts the floating DAC nodes from nodesets (doc/failures/latch-trim-search-direction.md, doc/failures/latch-dac-floating-start.md). No cell changed since acf2372. These runs were made in the working tree with only documents changed, three samples at a time, on a machine that other runs shared. The bench ran at typical and slow on the same commit. The fast and cold columns of the latch table are still those of the CI run of acf2372, with the earlier bench.
+
 ## Results
 
 Every figure is a schematic figure from ngspice with the corner's kit models, except where the row says model. Nothing is extracted.
 
-The latch bench failed at fast_hot_low. In 4 of its 16 mismatch samples the operating point of the run at code +63 did not converge, so those samples have no figures, and `signoff sim` printed latch_offset, dac_range and dac_step as not measured there (exit status 1). The slicer did not stop working in any run that started. The bench's own transient never began in the failed runs, so there is no waveform. In each of them run.log shows dynamic gmin stepping, true gmin stepping and source stepping failing in turn, then "Transient op failed, timestep too small" with the last node voltages of the bias cell and the clock buffer at nan (build/crossed2/latch-fast_hot_low/spec/latch/fast_hot_low_sample_N/run.log, samples 1, 6, 11 and 13). The same samples converged at code 0 just before, in the same session. Every failed sample had a positive threshold at code 0 (1.2 to 14.9 mV), but so did some that completed.
+At acf2372 the latch bench failed at two crossings, both through faults of the bench. At fast_hot_low the operating point at code +63 did not converge in samples 1, 6, 11 and 13 (doc/failures/latch-dac-floating-start.md). At slow_transistors_fast_passives sample 10, with -32.7 mV before trim, was trimmed towards negative codes and read 7.0 mV at the edge of its window (doc/failures/latch-trim-search-direction.md).
 
-The latch bench also missed latch_offset at slow_transistors_fast_passives. Sample 10 reports 7.0 mV after trim, against 6 mV. Its threshold at code 0 is -32.7 mV, beyond the first search window, so the code-0 run was repeated with a shifted window. A positive code would have raised the threshold to zero, but the bisection then went through codes -32, -16, -8, -4, -2 and -1, all below the window, and the trim ended on code -1. The 7.0 mV is the edge of the window at code -1, so the true offset there is larger (about 37 mV by the step). This sample is the only one of all the runs whose code-0 run needed a shifted window, and the cause lies in the bench's search and not in the slicer, whose range (267.5 mV in that sample) covers the offset.
+At 358ee61 every sample of the three crossings gives figures, and sample 10 at slow_transistors_fast_passives trims to code 7 and 0.3 mV. dac_range is met in every sample. latch_offset is met at fast_hot_low and fast_transistors_slow_passives, and missed at slow_transistors_fast_passives by sample 2, which reads -8.8 and +8.3 mV at codes 1 and 2 and keeps code 2 (8.3 mV against 6 mV). That gap of 3.9 steps comes from the state in which the operating point leaves the master latch (doc/slicer.md, open points). Run alone from two other starts, the same sample gave 2.1 and 4.4 mV.
 
-`signoff sim` judged every row that these benches feed at the crossings as well, although the specification states most of them at the locked corners only. Apart from these two, the rows were met in every sample that has figures and at every crossing: return_loss, ctle_peaking, ctle_dc_gain, train_clocks, latch_offset and dac_range (binding), and return_loss_stretch and ber_slow (stretch). dac_step has no limit. The latch bench at slow_transistors_fast_passives stopped during sample 14, after 19.5 minutes, without printing its verdict, and its log is empty. Neither the run's folders nor ngspice's log of that sample show why. Its column covers the 13 samples that had finished.
+`signoff sim` judged every row that these benches feed at the crossings as well, although the specification states most of them at the locked corners only. Apart from the latch bench, the rows were met at every crossing: return_loss, ctle_peaking, ctle_dc_gain and train_clocks (binding), and return_loss_stretch and ber_slow (stretch). dac_step has no limit.
 
 Four results have less margin than any locked corner:
 
 - At slow_transistors_fast_passives the CTLE peaking is 6.21 dB, 0.21 dB above the 6 dB of ctle_peaking, which the specification states at the slow corner. The least locked corner is fast with 7.05 dB.
 - At fast_transistors_slow_passives the BER estimate for the worst eye is 1e-20.5, where the locked corners give 1e-40.4 (typical) or lower. The sum of residual ISI is 57.8 mV, as at cold (57.9 mV). The stretch row ber_slow (1e-12), which the specification states at the slow corner, is still met.
-- Apart from sample 10 at slow_transistors_fast_passives, the largest offset after trim is 4.5 mV at fast_hot_low and 4.0 mV at fast_transistors_slow_passives, against 3.0 mV at cold and 6 mV in latch_offset. In both samples (sample 9 at each crossing) the two codes around zero lie about two steps apart, codes 3 and 4 at -5.5 and +4.5 mV at fast_hot_low, codes 1 and 2 at -5.0 and +4.0 mV at fast_transistors_slow_passives, so neither code trims to within half a step. Both gaps are at a carry into a higher bit.
-- The least DAC range in any sample is 262.5 mV at fast_hot_low, against 264.4 mV at cold and the 252 mV of dac_range.
+- The largest offset after trim is 8.3 mV at slow_transistors_fast_passives (above), 4.0 mV at fast_hot_low and 3.0 mV at fast_transistors_slow_passives, against 4.0 mV at typical with the same bench and 6 mV in latch_offset.
+- The least DAC range in any sample is 262.5 mV at fast_hot_low, against 264.4 mV at cold (acf2372) and the 252 mV of dac_range.
 
 ### Front end
 
@@ -93,20 +95,22 @@ The divider's hold pair transistor xd4.xqb4 now has 185 to 188 mV of forward bia
 
 ### Latch with mismatch
 
-benches/latch.sp through `signoff sim` with 16 fixed-seed mismatch samples (doc/slicer.md). Each sample runs the trim search on one slicer and reports the offset left after trim, the smaller of the two DAC ranges from code 0, the step, the untrimmed offset and the difference between the thresholds after a low and after a high decision.
+benches/latch.sp through `signoff sim` with 16 fixed-seed mismatch samples (doc/slicer.md). Each sample runs the trim search on one slicer and reports the offset left after trim, the smaller of the two DAC ranges from code 0, the step, the untrimmed offset and the difference between the thresholds after a low and after a high kick. The fast and cold columns come from the CI run of acf2372 and the earlier bench, every other column from 358ee61.
 
-| Figure | typical | slow | fast | cold | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
+| Figure | typical | slow | fast (acf2372) | cold (acf2372) | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Samples with figures, of 16 | 16 | 16 | 16 | 16 | 12 | 13 | 16 | 16 |
-| Offset after trim, largest magnitude (mV) | 2.00 | 2.29 | 2.50 | 3.00 | 4.50 | 7.00 | 4.00 | at most 6 |
-| DAC range from code 0, smaller sign, least (mV) | 268.1 | 271.1 | 269.4 | 264.4 | 262.5 | 264.2 | 266.9 | at least 252 |
-| DAC range, greatest (mV) | 303.1 | 309.5 | 293.1 | 293.1 | 305.6 | 301.8 | 295.6 |  |
-| DAC step (mV) | 4.31 to 4.82 | 4.37 to 4.98 | 4.31 to 4.70 | 4.20 to 4.68 | 4.26 to 4.93 | 4.29 to 4.91 | 4.27 to 4.73 | stretch, no limit |
-| Untrimmed offset (mV) | -15.0 to 9.0 | -29.0 to 23.3 | -12.0 to 6.5 | -11.5 to 12.5 | -27.7 to 23.3 | -32.7 to 26.2 | -14.0 to 11.0 |  |
-| Threshold after a low less after a high decision, at code 0 (mV) | -2.0 to 0.0 | -1.7 to 0.3 | -2.0 to 0.0 | -2.0 to -1.0 | -1.7 to 0.0 | -2.5 to -0.7 | -2.0 to 0.0 |  |
-| Runs a sample | 8 to 10 | 9 to 10 | 8 to 10 | 8 to 10 | 8 to 10 | 9 to 10 | 8 to 10 |  |
+| Samples with figures, of 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| Offset after trim, largest magnitude (mV) | 4.00 | 3.55 | 2.50 | 3.00 | 4.00 | 8.29 | 3.00 | at most 6 |
+| DAC range from code 0, smaller sign, least (mV) | 269.4 | 271.1 | 269.4 | 264.4 | 262.5 | 264.2 | 268.1 | at least 252 |
+| DAC range, greatest (mV) | 303.1 | 309.5 | 293.1 | 293.1 | 308.1 | 305.0 | 294.4 |  |
+| DAC step (mV) | 4.30 to 4.82 | 4.37 to 4.98 | 4.31 to 4.70 | 4.20 to 4.68 | 4.26 to 4.92 | 4.29 to 4.93 | 4.28 to 4.72 | stretch, no limit |
+| Untrimmed offset (mV) | -18.0 to 9.0 | -29.0 to 23.3 | -12.0 to 6.5 | -11.5 to 12.5 | -27.7 to 23.3 | -32.7 to 26.2 | -14.0 to 9.0 |  |
+| Threshold after a low less after a high kick, at code 0 (mV) | -2.0 to -0.5 | -1.7 to 0.3 | -2.0 to 0.0 | -2.0 to -1.0 | -1.7 to 0.0 | -2.5 to 0.0 | -2.0 to 0.0 |  |
+| Trim code | -2 to 4 | -5 to 6 |  |  | -5 to 6 | -5 to 7 | -2 to 3 |  |
+| Runs a sample | 10 to 11 | 10 to 11 | 8 to 10 | 8 to 10 | 10 to 11 | 10 to 12 | 10 to 11 |  |
+| CPU a sample (s) | 75 | 82 |  |  | 94 | 97 | 62 |  |
 
-The figures at each crossing are taken over the samples that have them. Some samples printed that a code next to the trim point lies more than 8 mV from zero (three at the crossings, five at the locked corners). The bench reports this and does not count it as a failure.
+The CPU time is the user time of the whole `signoff sim` run divided by 16. The two codes of the final pair lie 0.9 to 2.3 steps apart at fast_hot_low, 0.9 to 3.9 at slow_transistors_fast_passives and 0.9 to 1.6 at fast_transistors_slow_passives.
 
 ### CMOS end
 
@@ -151,7 +155,7 @@ signoff sim corners/crossed.toml latch --corner CORNER --samples 16 -j 1 --out b
 python3 -m model.spice benches/cmos_end.sp --corner CORNER --cells bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos --dir build/work/crossed/cmos_end/CORNER
 ```
 
-The rerun used the first three commands, started in build/work/crossed2/tree with the output folders in the project's build/crossed2/ (build/crossed2/BENCH-CORNER and its log), at most two at a time while a whole CI run was using the same machine.
+The latch runs of 358ee61 used the third command with `-j 3`. The rerun of acf2372 used the first three commands, started in build/work/crossed2/tree with the output folders in the project's build/crossed2/ (build/crossed2/BENCH-CORNER and its log), at most two at a time while a whole CI run was using the same machine.
 
 Each bench took the following wall time on this machine. The model and latch benches at fast_transistors_slow_passives and the front end and latch at slow_transistors_fast_passives are timed from their start to the last write of their output.
 
@@ -160,15 +164,14 @@ Each bench took the following wall time on this machine. The model and latch ben
 | frontend (min) | 3.1 | 1.8 | 1.9 |
 | model (min) | 15.1 | 15.4 | 11.4 |
 | latch (min) | 17.3 | 19.4, stopped in sample 14 to free the machine for a CI run | 15.4 |
+| latch at 358ee61, three samples at a time (min) | 11.6 | 9.7 | 6.2 |
 
 ## Open points
 
-- The latch bench's operating point at code +63 does not converge at fast_hot_low in 4 of 16 samples, so dac_range, latch_offset and dac_step are unknown there for those samples.
-- The latch bench's trim search runs the wrong way after a code-0 run with a shifted window (sample 10 at slow_transistors_fast_passives), so an untrimmed offset beyond about 30 mV is not trimmed.
+- latch_offset is missed at slow_transistors_fast_passives in sample 2 (8.3 mV), through the state in which the latch bench's start leaves the master latch (doc/slicer.md).
 - The lane bench was not run at any crossing, so bit errors, the slow-corner eye, rail bounce and model agreement are unknown there.
 - The CMOS end figures are those of the first pass, on unchanged cells.
-- One mismatch sample at fast_hot_low has 10.0 mV between the thresholds of codes 3 and 4, and one at fast_transistors_slow_passives 9.0 mV between codes 1 and 2. The latch bench reports no step between neighbouring codes, so the DAC's DNL at the trim point is not covered by any row.
+- The two codes around the trim point lie up to 3.9 steps apart (sample 2 at slow_transistors_fast_passives). The latch bench reports no step between neighbouring codes, so the DAC's DNL at the trim point is not covered by any row.
 - The BER estimate at fast_transistors_slow_passives (1e-20.5) is the lowest of every corner and crossing.
-- The latch bench at slow_transistors_fast_passives was stopped in sample 14 to free the machine for a CI run, and must be run again to completion (13 of 16 samples here).
 
-Summary: at the crossings of acf2372 the latch bench failed at fast_hot_low (no operating point at code +63 in 4 of 16 samples) and missed latch_offset at slow_transistors_fast_passives (7.0 mV in sample 10, from a trim search that ran the wrong way), and every other bench run met all its rows, with the latch at slow_transistors_fast_passives incomplete.
+Summary: at 358ee61 the latch bench gives figures in every sample of the three crossings. It meets dac_range everywhere and latch_offset at fast_hot_low and fast_transistors_slow_passives, and misses latch_offset in sample 2 at slow_transistors_fast_passives (8.3 mV), through the state in which its start leaves the master latch. Every other bench run at the crossings of acf2372 met all its rows.

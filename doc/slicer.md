@@ -6,7 +6,7 @@ The slicer is a CML master-slave sampler with a 7-bit signed threshold DAC. Its 
 
 The signal passes four stages, each a split of one tail current between two resistor loads:
 
-- **Input stage.** Three Nx=1 devices a side, with 564 ohm of rppd between the two emitters and a separate tail on each emitter. The tails are the DAC, 1 mA in all. The stage runs continuously with a gain of 0.75 into 250 ohm loads.
+- **Input stage.** Three Nx=1 devices a side, with 620 ohm of rppd (xrdegen, 4 × 9.3 um) between the two emitters and a separate tail on each emitter. The tails are the DAC, 1 mA in all. The stage runs continuously with a gain of about 0.7 into 250 ohm loads.
 - **Master.** A plain CML latch at 0.8 mA. Its track pair (two Nx=1 a side) samples the input-stage outputs while clkn is high and its latch pair (two a side) holds while clkp is high.
 - **Slave.** A CML latch at 0.4 mA, transparent while clkp is high.
 - **Output stage.** A pair at 0.7 mA into 430 ohm, which gives the 0.3 V single-ended data level for one XOR input and its wire.
@@ -42,9 +42,9 @@ The clocked tails and the output tail are npn13G2 on vbt with about 0.1 V on the
 
 Each magnitude bit has four equal sources of half its current, two on each emitter of the input stage. At code 0 one source on each side runs. A set bit switches to both sources on one side, emitter_n when code6 is high. Moving the bit current I_k from one emitter to the other shifts the balance point of the pair by I_k times half the degeneration resistor. With all 63 units making up the stage's 1 mA,
 
-V_th(code) = code × I_LSB × R_degen / 2, with I_LSB = 1 mA / 63 and R_degen = 564 ohm,
+V_th(code) = code × I_LSB × R_degen / 2, with I_LSB = 1 mA / 63 and R_degen = 620 ohm,
 
-which comes to 4.3 mV a code at typical once the few percent lost in the sign switch of the moved sources is taken off. A positive code raises the threshold, so qp goes high only when inp − inn exceeds it. At the balance point both input devices carry the same current, so their 1/gm does not enter the step.
+which comes to about 4.7 mV a code at typical once the few percent lost in the sign switch of the moved sources is taken off. A positive code raises the threshold, so qp goes high only when inp − inn exceeds it. At the balance point both input devices carry the same current, so their 1/gm does not enter the step.
 
 The source currents are set by rppd emitter resistors, the same kind as xrdegen, so the step follows the resistor ratio times the sources' emitter voltage (vbt less a Vbe). That voltage comes from the bias cell. The present cell gives 0.106 V on its emitter resistor at typical and 0.080 V at the cold corner, and the step falls with it (table below). A bias that holds 0.1 V would leave only the Vbe density term, a few percent.
 
@@ -54,7 +54,7 @@ The switches are NMOS in the emitter legs, driven from the code pins by one inve
 
 The kit draws HBT mismatch as a 10 % area spread per instance, whatever the Nx. A pair of single instances therefore has about 3.6 mV of ΔVbe (1σ), and only more instances help. More instances load the nodes. A variant with three master track and latch devices a side showed 7.5 mV between the thresholds after a high and after a low decision at the slow corner. rppd matching was taken from a run of 20 instances with the kit's mismatch section (about 1.8 % divided by the square root of the area in um²).
 
-Mismatch has not been run on the slicer. The estimate below scales each source by the input-referred shift that a 2 mV offset caused in a nominal run at typical.
+The estimate below was made with the earlier 564 ohm degeneration resistor, before any mismatch run. It scales each source by the input-referred shift that a 2 mV offset caused in a nominal run at typical. The latch bench now measures the offset with the kit's mismatch sections (below).
 
 | Source | Size | Shift a mV causes at the input | Estimate, 1σ |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Mismatch has not been run on the slicer. The estimate below scales each source b
 | master loads | rppd 2 × 1.2 um | 1.4 | 1.2 mV |
 | total | | | 6.4 mV, so about 19 mV at 3σ |
 
-This is about twice the 10 mV (3σ) that the plan assumed. With it the outer threshold of 240 mV plus 19 mV of offset still lies within the measured 270 mV reach at typical, but not within the 258 mV that the cold corner shows with the present bias cell. Halving the estimate would take about four times as many master devices, and three a side already slowed the input stage too much.
+This is about twice the 10 mV (3σ) that the plan assumed, and the latch bench measured more again at the slow corner (16 mV, 1σ, CI run of acf2372). Halving the offset would take about four times as many master devices, and three a side already slowed the input stage too much. The DAC range covers it instead (latch bench below).
 
 ## Testbench
 
@@ -89,7 +89,7 @@ The offset bisection gives the threshold at code 0. The step is the least-square
 
 ## Measured figures
 
-These are schematic figures from the earlier version of the measurement script (`--aperture` option), with the bias cell that doc/bias.md replaced, one run a corner, with no mismatch.
+These are schematic figures from the earlier version of the measurement script (`--aperture` option), with the bias cell that doc/bias.md replaced and the 564 ohm degeneration resistor, one run a corner, with no mismatch.
 
 | Figure | typical | slow | fast | cold |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ The lane places the slicer's own sampling instant, not its clock crossing, on th
 
 Setup and hold are taken between the 50 % crossing of the data and the clock crossing, both at the slicer pins. Each run carries one setup test (a step from −100 to +5 mV, sampled at edge 3) and one hold test (+5 mV, then a step to −100 mV, sampled at edge 6). Two samples of −100 mV between them clear the slicer's state. Behind its 200 ohm source the data at the pins lags by 3.6 ps, and a window referred to the source would put the centre 3.6 ps earlier (−6.2 ps at typical).
 
-These are schematic figures from `python3 -m model.slicer_measure --corner NAME --small-input` on benches/slicer.sp, with all 126 non-zero codes in the step fit, at commit 330f6e9.
+These are schematic figures from `python3 -m model.slicer_measure --corner NAME --small-input` on benches/slicer.sp, with all 126 non-zero codes in the step fit, at commit 330f6e9, with the 564 ohm degeneration resistor.
 
 | Figure | typical | cold |
 |---|---|---|
@@ -149,29 +149,80 @@ We ran the sampling window alone with other search settings to see how far the f
 
 The number of steps moves the figure by 0.3 ps at most, about half the 0.6 ps resolution of seven steps. The input sizes move it more, because the hold time grows with the large step that follows the small input (9.3 ps after 50 mV and 15.4 ps after 200 mV at typical). Over every setting we tried the slicer samples between 0.7 and 4.8 ps before its clock crossing.
 
-## Open points
-
-- With the present bias cell the step at the cold corner is 4.11 mV and the range 258 mV, only 3 % and 2 % above the 4.0 mV and 252 mV that the specification needs.
-- The master's clocked tail has 0.18 V of Vce at the cold corner with the present bias cell, short of the 0.3 V rule. With the clock one Vbe below the data, the clock-pair emitters sit near 0.3 V there.
-- The untrimmed offset estimate is 19 mV at 3σ, not 10 mV.
-- With the present bias cell the input pair reaches 0.24 V of forward bias at typical and at the cold corner, for about 20 ps at each full-scale step with the DAC at an end code. This is beyond the 0.2 V rule.
-- At the fast corner the slicer draws 3.4 mA, mostly because the present bias cell gives 17 % more tail current there.
-
 ## Latch bench
 
-benches/latch.sp is the deck bench `latch` for the rows latch_offset, dac_range and dac_step. One slicer sits behind the CTLE's output impedance (200 ohm a side at vcc less 0.35 V), its clock comes from the lane's 8 GHz buffer (clkbuf_cml slicer=1) driven as in the lane, with the route and the clock pairs of the other five slicers and the first divider as load, and its outputs drive the XOR input. The .control block runs the trim search that the logic runs: with the inputs shorted it bisects the 7-bit code for the point where the slicer reads half ones. It then finds the threshold at the trimmed code (the offset after trim), at code 0 and at codes +63 and -63, each by a search on the input level after decisions of both signs, and prints offset_mv, range_mv (the smaller reach of the two signs from code 0) and step_mv (the span over 126 codes). signoff runs it in 16 fixed-seed mismatch samples at each corner, and a sample keeps its mismatch across alterparam and reset.
+benches/latch.sp is the deck bench `latch` for the rows latch_offset, dac_range and dac_step. One slicer sits behind the CTLE's output impedance (200 ohm a side at vcc less 0.35 V). Its clock comes from the lane's 8 GHz buffer (clkbuf_cml slicer=1) driven as in the lane, with the route and the clock pairs of the other five slicers and the first divider as load, and its outputs drive the XOR input. signoff runs it in 16 fixed-seed mismatch samples at each corner, and a sample keeps its mismatch across alterparam and reset.
 
-Schematic figures from the CI run of commit acf2372 (`signoff run signoff/pam4rx.toml`), 16 samples a corner:
+### Threshold runs
 
-| Figure | typical | slow | fast | cold |
-|---|---|---|---|---|
-| offset after trim, worst (mV) | 2.0 | 2.3 | 2.5 | 3.0 |
-| range from code 0, smaller sign, least (mV) | 268.1 | 271.1 | 269.4 | 264.4 |
-| step (mV) | 4.31 to 4.82 | 4.37 to 4.98 | 4.31 to 4.70 | 4.20 to 4.68 |
-| offset before trim, 1 sigma (mV) | 8.6 | 16.0 | 6.2 | 7.3 |
-| offset before trim, extremes (mV) | -15.0, +9.0 | -29.0, +23.3 | -12.0, +6.5 | -11.5, +12.5 |
-| trim code | -2 to +3 | -5 to +6 | -2 to +3 | -2 to +3 |
+Every run holds one code and starts from the operating point at that code, because a DAC source switched off in mid-run takes about a nanosecond to die away. Within a run the input is a successive approximation. The input starts at the window centre, and the slicer samples a kick of +100 mV or −100 mV around the code's expected threshold before each level under test. The deck steps the level by half the window, a quarter and so on against the decision it got, and the control block reads every level and decision back. A threshold is the midpoint between the highest level read as 0 and the lowest read as 1. A level whose output is still unresolved at the read time is taken as the threshold.
 
-A sample took about 45 CPU seconds. The offset before trim is larger than the estimate above at slow (16 mV, 1 sigma). The trim covers it, because the range from code 0 is at least 264 mV in every sample against an outer threshold near 240 mV. The first runs with the 564 ohm degeneration resistor missed the 252 mV range in six samples (doc/failures/latch-dac-range-spread.md).
+| Run | Code | Window | Steps |
+|---|---|---|---|
+| code 0 | 0 | ±32 mV around zero input | 6 after high kicks and 6 after low kicks, averaged |
+| end codes | +63, −63 | ±40 mV around the code-0 threshold ± 300 mV | 6, after high and low kicks in turn |
+| probe | bisection | input at zero | 1 after a high kick and 1 after a low kick |
+| final pair | the two codes around the trim point | ±16 mV around zero input | 5 after high kicks and 5 after low kicks, averaged |
 
-At the crossed corners (doc/corners.md) the bench met its rows at fast_transistors_slow_passives, but at fast_hot_low four samples found no operating point at code +63, and at slow_transistors_fast_passives one sample with -32.7 mV of offset before trim sent the trim search the wrong way. Both are faults of the bench's search and start, listed in signoff/pending (latch-bench-crossings).
+A threshold run that reads the same decision at every level has its threshold outside the window. Its window then moves by one and a half widths to that side, and a threshold that three windows do not hold stops the sample.
+
+### Trim search
+
+The search is the logic's (doc/logic.md). Code −63 must read ones and code +63 zeros, which the thresholds of the end codes show, or the trim flag rises and the slicer stays at code 0. The bisection between −63 and +63 then starts with a probe at code 0, so the decision at code 0 with the inputs at zero sets the side of the search. A probe reads ones when the slicer decides 1 at zero input after both a high and a low kick. A code that reads ones becomes the lower bound and any other the upper bound, until the two are adjacent. Once the bounds lie within three codes of each other, probes are run as final-pair runs, so that their thresholds are known as well. The bench keeps the code of the final pair whose threshold lies nearer zero, which is the code whose count lies nearer half when noise spreads the decisions.
+
+| Figure | Meaning |
+|---|---|
+| offset_mv | magnitude of the threshold at the trimmed code, at code 0 when the trim flag is set |
+| range_mv | smaller of threshold(+63) − threshold(0) and threshold(0) − threshold(−63) |
+| step_mv | (threshold(+63) − threshold(−63)) / 126 |
+| untrimmed_mv | threshold at code 0 |
+| hysteresis_mv | threshold at code 0 after low kicks less that after high kicks |
+| trim_code, trim_flag | the code kept and the logic's trim flag |
+| runs | runs made |
+
+The deck prints no figures, so that every row fails as not measured, when a kick is not decided as sent, a run does not reach its stop time or leaves no data of its own, the slicer clock crosses more than 25 ps away from the edge that the input sequence assumes, or no window holds a threshold. signoff voids a sample on any ngspice error.
+
+Each DAC source that its code turns off starts the operating point from a nodeset at 0.45 V (float_level), and every other DAC source node from its running level. Without this the operating point at code +63 failed in 4 of 16 samples at fast_hot_low (doc/failures/latch-dac-floating-start.md). The nodesets name nodes inside the slicer's DAC, so they must follow any change to it.
+
+The parameter forced_offset (V, default 0) is a source in series with inn. It adds to the slicer's own offset, so that the search can be tried on offsets that no sample has. `make latch-forced` runs the bench at typical on two samples with +40 mV and with −40 mV.
+
+### Results
+
+Schematic figures from `signoff sim signoff/pam4rx.toml latch --corner NAME -j 3`, 16 mismatch samples a corner, at commit 358ee61. The crossings are in doc/corners.md.
+
+| Figure | typical | slow | Limit |
+|---|---|---|---|
+| Samples with figures, of 16 | 16 | 16 | 16 |
+| Offset after trim, largest magnitude (mV) | 4.00 | 3.55 | at most 6 |
+| DAC range from code 0, smaller sign, least (mV) | 269.4 | 271.1 | at least 252 |
+| DAC range, greatest (mV) | 303.1 | 309.5 | |
+| DAC step (mV) | 4.30 to 4.82 | 4.37 to 4.98 | stretch, no limit |
+| Untrimmed offset (mV) | −18.0 to 9.0 | −29.0 to 23.3 | |
+| Untrimmed offset, 1σ (mV) | 8.5 | 16.0 | |
+| Threshold after a low less after a high kick, at code 0 (mV) | −2.0 to −0.5 | −1.7 to 0.3 | |
+| Trim code | −2 to 4 | −5 to 6 | |
+| Runs a sample | 10 to 11 | 10 to 11 | |
+| CPU a sample (s) | 75 | 82 | |
+
+The CPU time is the user time of the whole `signoff sim` run divided by 16, on a machine that other runs shared. The CI run of acf2372, with the earlier search and start, gave at most 2.0 mV after trim and −15.0 to 9.0 mV before trim at typical. The difference comes from the start of the operating point (open points).
+
+`make latch-forced` at commit 358ee61 (typical, samples 1 and 2):
+
+| forced_offset (mV) | Sample | Untrimmed (mV) | Trim code | Offset after trim (mV) | Range (mV) |
+|---|---|---|---|---|---|
+| +40 | 1 | 35.0 | −8 | 0.0 | 291.9 |
+| +40 | 2 | 31.0 | −8 | 1.0 | 273.1 |
+| −40 | 1 | −38.8 | 9 | 3.5 | 290.6 |
+| −40 | 2 | −41.5 | 10 | 4.0 | 280.6 |
+
+Both signs were trimmed on the side that the probe at code 0 gave, in 12 runs a sample (86 CPU seconds), and latch_offset and dac_range were met. The untrimmed offsets lie 3 to 4 mV nearer zero than the forced offset plus the sample's own (−2.0 and −5.0 mV at typical), because code 0 was found in a window 48 mV off zero and the held input moves the threshold (open points).
+
+## Open points
+
+- With the present bias cell the cold corner has the least DAC range, 264.4 mV in the CI run of acf2372 against the 252 mV that the specification needs, and the step there went down to 4.20 mV. The range follows vbt, so the mismatch of the lane's shared bias cell is a gain error of every slicer's DAC (doc/failures/latch-dac-range-spread.md).
+- The master's clocked tail has 0.18 V of Vce at the cold corner with the present bias cell, short of the 0.3 V rule. With the clock one Vbe below the data, the clock-pair emitters sit near 0.3 V there.
+- The untrimmed offset is 16 mV (1σ) at the slow corner, against the 10 mV (3σ) of the plan.
+- With the present bias cell the input pair reaches 0.24 V of forward bias at typical and at the cold corner, for about 20 ps at each full-scale step with the DAC at an end code. This is beyond the 0.2 V rule.
+- At the fast corner the slicer draws 3.4 mA, mostly because the present bias cell gives 17 % more tail current there.
+- The threshold that the bench reads depends on the state in which the operating point leaves the master latch, through the self-heating of its devices. With the clock high at the operating point the master holds, and its state follows the solver's path, not the input. The nodesets of the DAC start changed that path. In typical sample 16 code 0 read −15.0 mV with the master at its balance point (the start of acf2372) and −18.0 mV with it decided (358ee61). In 192 operating points over the seven corners (samples 1 to 8, codes +63, −63 and 0) the present start left the master within 10 mV of balance in 19 and decided in the rest.
+- The same state moves the two codes of the final pair apart. Their thresholds lie 0.9 to 2.9 steps apart at typical (1.4 steps on average), and sample 2 at slow_transistors_fast_passives read −8.8 and +8.3 mV at codes 1 and 2 (3.9 steps), so that it missed latch_offset (doc/corners.md). Run alone from other starts, the same sample gave 2.1 mV with a nodeset that starts the master at balance and 4.4 mV with a balanced clock, under which both latches follow the held input. Neither start fixes the state in every run. The nodeset at balance still ended decided in 136 of the same 192 operating points, and the balanced clock failed one of them (code +63 at slow_transistors_fast_passives, sample 5). A threshold taken as the mean of two runs that start from inputs held on either side of it would not depend on that state, at twice the runs for each threshold.
