@@ -363,10 +363,11 @@ def child_cpu_seconds():
 
 def run_lane(header, netlist, where, model, max_step=2e-12):
     start = child_cpu_seconds()
-    targets = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
-                             model["pad_common_mode"])
+    targets, unsettled = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
+                                        model["pad_common_mode"])
     report("start_cpu_s", child_cpu_seconds() - start)
     report("thermal_nodes", len(targets))
+    report("thermal_unsettled_nodes", len(unsettled))
     report("thermal_rise_max_k", max(targets.values()))
     start = child_cpu_seconds()
     symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],

@@ -24,16 +24,18 @@ TAIL = 1.5e-9                       # the last symbols through to the branch wor
 CTLE_CODE = 2
 
 # The start run ramps the rails, which settle within about 4 ns, and then runs on while the HBTs
-# heat with a time constant of about 14 ns. The steady rise of each thermal node is extrapolated
+# heat with a time constant of about 14 ns. Its steps are held to START_STEP: at 20 ps a converter
+# at the fast corner stopped the run with a time step too small at 1.7 ns. The steady rise of each thermal node is extrapolated
 # from its means over three windows. The lane then holds each thermal node at that rise through
 # a conductance of THERMAL_GAIN watts a kelvin, about 1 ps against the device's own thermal
 # capacitance.
 START_STOP = 14.5e-9
-START_STEP = 20e-12
+START_STEP = 5e-12
 START_SAMPLES = (6e-9, 10e-9, 14e-9)
 START_WINDOW = 1e-9
 START_SETTLED = 1e-3                # kelvin between the last two windows
-START_RATIO_LIMIT = 0.9
+START_COLD = 0.1                    # kelvin, a rise too small to extrapolate or to matter
+START_RATIO_LIMIT = 0.95
 THERMAL_GAIN = 1.0
 THERMAL_RISE_LIMIT = 200.0
 
@@ -165,8 +167,9 @@ def saves(devices):
 # WARM START
 
 def run_start(header, netlist, folder, codes, delay, pad_common_mode):
-    """Steady temperature of every HBT's thermal node, from the lane deck's start run: rails up,
-    clock and resets held at their first levels, no transmitter or channel."""
+    """Steady temperature of every HBT's thermal node, from the lane deck's start run (rails up,
+    resets held, the clock stopped after 3 ns, no transmitter or channel), and the nodes that were
+    still heating too steadily to extrapolate."""
     nodes = thermal_nodes(netlist)
     values = code_settings(codes)
     values.update(start_run=1, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
@@ -175,7 +178,9 @@ def run_start(header, netlist, folder, codes, delay, pad_common_mode):
                  "saves.sp": "".join(f".save v({node})\n" for node in nodes), "thermal.sp": ""}
     spice.run_deck("lane", folder, header, netlist, generated)
     vectors = spice.read_raw(folder / "start.raw")
-    return {node: steady_temperature(vectors["time"], vectors[f"v({node})"], node) for node in nodes}
+    found = {node: steady_temperature(vectors["time"], vectors[f"v({node})"], node) for node in nodes}
+    return {node: value for node, (value, _) in found.items()}, [node for node, (_, settled) in found.items()
+                                                                   if not settled]
 
 
 def thermal_nodes(netlist, text=None):
@@ -195,8 +200,13 @@ def thermal_nodes(netlist, text=None):
 
 
 def steady_temperature(time, rise, node="thermal node"):
-    """Steady rise of a thermal node that settles as one exponential, from its means over three
-    equally spaced windows of START_SAMPLES (the Aitken extrapolation of the three)."""
+    """Steady rise of a thermal node and whether it was extrapolated, from its means over three
+    equally spaced windows of START_SAMPLES.
+
+    A node that settles as one exponential takes the Aitken extrapolation of the three means. A
+    node still rising as fast at the end (its dissipation follows the bias cell, which heats more
+    slowly) keeps its last mean, and one that barely heats keeps its last mean too.
+    """
     time = np.asarray(time, dtype=float)
     rise = np.asarray(rise, dtype=float)
     if time.shape != rise.shape or time.size < 2 or not np.all(np.isfinite(rise)):
@@ -208,16 +218,15 @@ def steady_temperature(time, rise, node="thermal node"):
             raise ValueError(f"start run: no point of {node} near {instant * 1e9:g} ns")
         means.append(float(rise[window].mean()))
     first, second, third = means
-    if abs(third - second) < START_SETTLED:
-        return third
+    if abs(third - second) < START_SETTLED or max(abs(value) for value in means) < START_COLD:
+        return max(third, 0.0), True
     ratio = (third - second) / (second - first) if second != first else 1.0
     if not 0 < ratio < START_RATIO_LIMIT:
-        raise ValueError(f"start run: {node} does not settle as one exponential "
-                         f"({first:.4g}, {second:.4g}, {third:.4g} K)")
+        return max(third, 0.0), False
     value = third + (third - second) * ratio / (1 - ratio)
-    if not 0 <= value < THERMAL_RISE_LIMIT:
+    if not value < THERMAL_RISE_LIMIT:
         raise ValueError(f"start run: {node} extrapolates to {value:.4g} K")
-    return value
+    return max(value, 0.0), True
 
 
 def thermal_clamps(targets):

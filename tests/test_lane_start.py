@@ -15,37 +15,54 @@ def heating(final, start=0.0, tau=TAU, ripple=0.0):
 @pytest.mark.parametrize("final, tau", [(11.2, 14e-9), (31.8, 12e-9), (0.8, 16e-9)])
 def test_steady_temperature_of_one_exponential(final, tau):
     time, rise = heating(final, tau=tau)
-    assert lane.steady_temperature(time, rise) == pytest.approx(final, rel=1e-3)
+    value, settled = lane.steady_temperature(time, rise)
+    assert settled and value == pytest.approx(final, rel=1e-3)
 
 
 def test_steady_temperature_from_above_and_with_clock_ripple():
     time, rise = heating(5.0, start=12.0)
-    assert lane.steady_temperature(time, rise) == pytest.approx(5.0, rel=1e-3)
+    assert lane.steady_temperature(time, rise)[0] == pytest.approx(5.0, rel=1e-3)
     time, rise = heating(20.0, ripple=0.3)
-    assert lane.steady_temperature(time, rise) == pytest.approx(20.0, rel=2e-3)
+    assert lane.steady_temperature(time, rise)[0] == pytest.approx(20.0, rel=2e-3)
 
 
 def test_steady_temperature_of_a_settled_node_is_its_last_mean():
     time = np.arange(0.0, lane.START_STOP, 5e-12)
-    assert lane.steady_temperature(time, np.full(time.size, 3.25)) == pytest.approx(3.25)
+    assert lane.steady_temperature(time, np.full(time.size, 3.25)) == (pytest.approx(3.25), True)
+
+
+def test_steady_temperature_of_a_device_that_barely_heats_is_its_last_mean():
+    time = np.arange(0.0, lane.START_STOP, 5e-12)
+    rise = 0.012 - 4e5 * time
+    assert lane.steady_temperature(time, rise)[0] == pytest.approx(0.012 - 4e5 * 14e-9, abs=2e-4)
 
 
 def test_steady_temperature_is_not_the_last_value_nor_twice_the_rise():
     time, rise = heating(20.0)
-    value = lane.steady_temperature(time, rise)
+    value = lane.steady_temperature(time, rise)[0]
     assert abs(value - rise[-1]) > 5.0
     assert value < 25.0
 
 
-@pytest.mark.parametrize("case", ["short", "nan", "growing", "unequal"])
+def test_steady_temperature_keeps_the_last_mean_of_a_node_still_heating_steadily():
+    time = np.arange(0.0, lane.START_STOP, 5e-12)
+    value, settled = lane.steady_temperature(time, 0.1e9 * time)
+    assert not settled and value == pytest.approx(1.4, rel=1e-3)
+
+
+def test_steady_temperature_of_a_cooling_latch_is_not_below_ambient():
+    time, rise = heating(0.0, start=3.0, tau=3e-9)
+    value, settled = lane.steady_temperature(time - 1e-12, rise - 0.002)
+    assert value == 0.0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "unequal"])
 def test_steady_temperature_refuses_a_garbled_or_unsettled_node(case):
     time, rise = heating(10.0)
     if case == "short":
         time, rise = time[time < 8e-9], rise[time < 8e-9]
     elif case == "nan":
         rise[100] = np.nan
-    elif case == "growing":
-        rise = time * 1e9
     else:
         rise = rise[:-1]
     with pytest.raises(ValueError):
