@@ -221,22 +221,8 @@ def slicer(results):
     forward, forward_device = max(swing[0] for swing in swings)
     tail, tail_device = min(swing[1] for swing in swings)
     current = max(swing[2] for swing in swings)
-    return {
-        "offset_mv": offset * 1e3,
-        "step_mv": step * 1e3,
-        "range_mv": reach * 1e3,
-        "clk_to_q_ps": results["slicer_delay"] * 1e12,
-        "aperture_ps": slicer_measure.window_centre(setup, hold) * 1e12,
-        "vbc_fwd_mv": forward * 1e3,
-        "setup_ps": setup * 1e12,
-        "hold_ps": hold * 1e12,
-        "supply_ma": current * 1e3,
-        "hysteresis_mv": hysteresis * 1e3,
-        "tail_vce_mv": tail * 1e3,
-        "thresholds_mv": {code: value * 1e3 for code, value in sorted(found.items())},
-        "worst_forward_device": forward_device,
-        "worst_tail_device": tail_device,
-    }
+    return slicer_measure.figures(offset, hysteresis, found, step, reach, results["slicer_delay"], (setup, hold),
+                                  (forward, forward_device), (tail, tail_device), current)
 
 
 def stage_runs(header, netlist, where):

@@ -13,7 +13,8 @@ DECK = ROOT / "benches" / "lane.sp"
 
 # SYMBOLS AND TIMING
 # The rails ramp up in 1.5 ns, and the bias cell and the rail settle within about 4 ns more
-# (slowest at the fast corner). The dividers leave reset at 4.5 and 5.0 ns (benches/lane.sp).
+# (slowest at the fast corner). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to
+# 0.68 ns later through the reset delay, and the word divider at 5.0 ns (benches/lane.sp).
 # Symbol 0 is centred on TX_DELAY + UI/2 at the transmitter, so the compared window starts once
 # every tail draws its steady current.
 TX_DELAY = 5.0e-9

@@ -578,22 +578,28 @@ def measure(header, netlist, folder, codes=None):
     delay = clock_to_q(header, netlist, folder, level)
     setup, hold = sampling_window(header, netlist, folder, level)
     (forward, forward_device), (tail, tail_device), current = largest_swing(header, netlist, folder, level)
+    return figures(offset_volts, hysteresis, found, step, reach, delay, (setup, hold),
+                   (forward, forward_device), (tail, tail_device), current)
 
+
+def figures(offset_volts, hysteresis, found, step, reach, delay, window, forward, tail, current):
+    """The slicer's figures in the units they are printed in."""
+    setup, hold = window
     return {
         "offset_mv": offset_volts * 1e3,
         "step_mv": step * 1e3,
         "range_mv": reach * 1e3,
         "clk_to_q_ps": delay * 1e12,
         "aperture_ps": window_centre(setup, hold) * 1e12,
-        "vbc_fwd_mv": forward * 1e3,
+        "vbc_fwd_mv": forward[0] * 1e3,
         "setup_ps": setup * 1e12,
         "hold_ps": hold * 1e12,
         "supply_ma": current * 1e3,
         "hysteresis_mv": hysteresis * 1e3,
-        "tail_vce_mv": tail * 1e3,
+        "tail_vce_mv": tail[0] * 1e3,
         "thresholds_mv": {code: value * 1e3 for code, value in sorted(found.items())},
-        "worst_forward_device": forward_device,
-        "worst_tail_device": tail_device,
+        "worst_forward_device": forward[1],
+        "worst_tail_device": tail[1],
     }
 
 

@@ -2,7 +2,7 @@
 
 The map below ties every received bit to the symbol it carries. The lane's compare reads these tables (model/wordmap.py), and the training logic decodes its words by the same map (doc/logic.md), so a wrong order of I and Q symbols fails the lane.
 
-The 4 GHz table follows from the divider's reset state and the demultiplexer's edges alone. The 2 GHz and branch tables also rest on the block delays measured at typical (the 4 GHz clocks about 38 ps after the slicer clock, the 2 GHz clock about 121 ps after it, and 181 ps through the clock converter). The lane runs at all four corners recorded in the README compared all three tables through this map with no error: 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and 24 bits of the branch at each corner.
+The 4 GHz table follows from the divider's reset state and the demultiplexer's edges alone. The 2 GHz and branch tables also rest on the block delays measured at typical (in the typical lane run of d97611b the 4 GHz clocks crossed about 36 ps after the slicer clock and the I set's 2 GHz clock about 86 ps after it, and an earlier run at typical gave 181 ps through the clock converter). The lane runs at all four corners recorded in the README compared all three tables through this map with no error: 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and 24 bits of the branch at each corner.
 
 Symbol k is the k-th PAM4 symbol sent. The I slicers sample the even symbols on the rising edge of the 8 GHz slicer clock and the Q slicers the odd ones on the falling edge. Each symbol carries two Gray-coded bits, MSB first. A stream is named by its phase (i, q), its bit (msb, lsb) and the demultiplexer outputs it passed (0 for q0, 1 for q1).
 

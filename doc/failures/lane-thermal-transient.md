@@ -13,4 +13,10 @@ The cause is self-heating. Every npn13G2 of the kit carries a thermal node (self
 
 ## Fix
 
-The lane deck now runs twice. The start run is the same deck with start_run=1: the clock, the transmitter and the resets stay at their first levels, the rails ramp up under uic, and the run goes on to 80 ns with steps of up to 2 ns, about six thermal time constants, so every device reaches the temperature that it has at that operating point. ngspice's wrnodev writes every node voltage to start.ic. The lane run then carries a behavioural source on each HBT's thermal node (thermal.sp, written by model/lane.py from start.ic) that holds the node at its start value through 1 W/K until thermal_release (4.5 ns, when the dividers leave reset). In a check deck a node held so sat at 31.80 K against 31.82 K at its operating point and did not move when it was let go. From then on each device's own dissipation holds its temperature, and only the devices whose dissipation changes once the clock and the data run (clock pairs and latches) settle further, as they would from an operating point.
+The lane deck now runs twice. The start run is the same deck with start_run=1: the resets stay asserted, the clock stops after 24 cycles, the transmitter and the channel are left out, and the rails ramp up under uic as in the lane. It runs to 14.5 ns at a 5 ps step cap and saves the 942 thermal nodes. model/lane.py takes each node's mean over 1 ns windows at 6, 10 and 14 ns and extrapolates its steady rise from the three (Aitken's method, exact for one exponential). The lane run then carries a behavioural source on each thermal node (thermal.sp) that holds the node at its steady rise through 1 W/K until thermal_release (4.5 ns, when the dividers leave reset). In a check deck a node held so sat at 31.80 K against 31.82 K at its operating point and did not move when it was let go. From then on each device's own dissipation holds its temperature. The devices whose dissipation changes once the clock and the data run (clock pairs and latches) settle further, as they would from an operating point.
+
+Three failures on the way to this start run:
+
+- A start run that held the clock from the start and ran to 80 ns cost more than 25 CPU minutes at typical. The channel's lossless delay line (td = 90 ps, rel = 10) held every step below 7 ps for the whole run. The transmitter and channel carry no current at DC, so the start run leaves them out.
+- With the clock held, or at a 20 ps step cap, the start run stopped with a time step too small in the input follower of the converter on s2_q_msb_01 at 1.6 to 1.9 ns, at the fast corner and once at typical. At a 5 ps cap with the clock stopped after the rails are up it ran through at all four corners. The start run costs about 10 CPU minutes a corner.
+- At the cold corner the four CTLE tail devices still heat at a constant rate at 14 ns, because their dissipation follows the bias cell's unit device, which heats more slowly. A node whose three means do not settle as one exponential keeps its last mean, and the lane prints their count as thermal_unsettled_nodes (4 at cold, 0 at the other corners in the start runs of 71ec3bb). Their rise is about 1 K of the front end's 10 K.
