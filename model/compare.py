@@ -106,6 +106,7 @@ def paired_edges(vectors, clocks, start):
 TIE_SHARE = 0.375                   # largest distance to the nearest edge, as a share of its period
 PERIOD4 = 2 * lane.PERIOD
 PERIOD2 = 4 * lane.PERIOD
+STEADY_SHARE = 1.25                 # of a 2 GHz period, from a read edge back to its capture
 
 
 def nearest(edges, instants, period, what):
@@ -170,16 +171,32 @@ def tie_stream2(vectors, edges4, first4, edges2, first2, maps, latency4):
         for k, rising in ((0, True), (1, False)):
             captures = last_before(measure.crossings(vectors["time"], clock, rising=rising), read - PERIOD2 / 4,
                                    f"2 GHz tie on {lane.DEMUX2_CLOCK[phase]}")
-            n, distance = nearest(edges4[phase], captures, PERIOD4, f"2 GHz tie of the {phase.upper()} set")
+            kept = steady_captures(read, captures, f"2 GHz tie on {lane.DEMUX2_CLOCK[phase]}")
+            n, distance = nearest(edges4[phase], captures[kept], PERIOD4, f"2 GHz tie of the {phase.upper()} set")
             worst = max(worst, float(np.max(np.abs(distance))))
             for j in (0, 1):
                 name2, name4 = lane.stream2(phase, bit, j, k), lane.stream4(phase, bit, j)
                 if name2 not in maps.stream2 or name4 not in maps.stream4:
                     raise measure.MeasurementError(f"2 GHz tie: no row for {name2} or {name4}")
                 symbol = 4 * (n - first4) + maps.stream4[name4][0] + latency4
-                latency = symbol - 8 * np.arange(read.size) - maps.stream2[name2][0]
+                latency = symbol - 8 * np.flatnonzero(kept) - maps.stream2[name2][0]
                 implied[name2] = set(latency.tolist())
     return agreed(implied, "2 GHz"), worst
+
+
+def steady_captures(read, captures, what):
+    """Which read edges have their capture edge within one 2 GHz period, as a running clock gives.
+
+    A 2 GHz divider set free before the first divider makes one transition at its release, then
+    waits for the 4 GHz clock, so the first read edges can find that transition as their capture.
+    Those leading reads are left out of the tie (the compare still reads them); a read without a
+    capture of its own after a good one refuses the tie.
+    """
+    kept = np.asarray(read) - np.asarray(captures) <= STEADY_SHARE * PERIOD2
+    good = np.flatnonzero(kept)
+    if good.size == 0 or not kept[good[0]:].all() or good.size < kept.size - 2:
+        raise measure.MeasurementError(f"{what}: the clock does not run steadily through the compare")
+    return kept
 
 
 def tie_branch(vectors, edges2, first2, maps, latency2, source, start):

@@ -21,7 +21,10 @@ TX_DELAY = 5.0e-9
 PREAMBLE = 16                       # symbols before the compared window
 WINDOW = 264                        # compared window, long enough for whole sampling periods at any latency
 SYMBOLS = PREAMBLE + WINDOW
-TAIL = 1.5e-9                       # the last symbols through to the branch word
+# The tail carries the last symbols through to the branch word. At the slow and cold corners
+# the 2 GHz clocks start about 1.2 ns after the reset, behind the first divider's delayed release,
+# and the third whole word of the branch is read 24.1 ns into the run.
+TAIL = 2.5e-9
 CTLE_CODE = 2
 
 # The start run ramps the rails, which settle within about 4 ns, and then runs on while the HBTs

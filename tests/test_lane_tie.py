@@ -277,3 +277,23 @@ def test_nearest_refuses_instants_beyond_the_edges():
         compare.nearest(edges, [-300e-12], 500e-12, "test")
     with pytest.raises(measure.MeasurementError):
         compare.nearest(edges, [1200e-12], 500e-12, "test")
+
+
+def test_steady_captures_leave_out_a_leading_capture_from_the_divider_release():
+    period = compare.PERIOD2
+    read = 6e-9 + period * np.arange(6)
+    captures = read - period
+    captures[0] = 4.94e-9
+    assert compare.steady_captures(read, captures, "test").tolist() == [False, True, True, True, True, True]
+    assert compare.steady_captures(read, read - period, "test").all()
+
+
+def test_steady_captures_refuse_a_clock_that_stops_inside_the_compare():
+    period = compare.PERIOD2
+    read = 6e-9 + period * np.arange(6)
+    captures = read - period
+    captures[3] = read[3] - 3 * period
+    with pytest.raises(measure.MeasurementError):
+        compare.steady_captures(read, captures, "test")
+    with pytest.raises(measure.MeasurementError):
+        compare.steady_captures(read, read - 3 * period, "test")
