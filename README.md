@@ -12,40 +12,39 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. All figures below come from the signoff run in CI on a clean clone of commit acf2372 (`signoff run signoff/pam4rx.toml`, every bench at every corner). The lane ran on the codes that the RTL found on each corner's model, and the logic bench passed all nine of its cases (`failures = 0`, `cases = 9`).
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 71ec3bb on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME). In that run the lane compares at slow and cold stopped at the 2 GHz latency tie, whose first read edge found the divider's release transition as its capture (doc/failures/lane-branch-compare-latency.md). The slow and cold lane figures marked (re) were computed from the waveforms of that same run with the repaired compare of commit 8165a2e. The branch at slow and cold was not compared in that run, because its third whole word comes after the 24 ns the deck then ran; the deck now runs to 25 ns.
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gray PRBS-7 bit errors, all three compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
-| Bits compared on the sixteen 2 GHz streams | 512 | 512 | 512 | 512 |  | schematic, lane |
-| Bits compared at 250 MHz on the branch | 24 | 24 | 24 | 24 | at least 24 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 144 mV | 140 mV | 173 mV | 125 mV | 50 mV at slow | schematic, lane |
-| Largest smallest eye, and its offset from that instant | 164 mV, +2 ps | 150 mV, +3 ps | 175 mV, -1 ps | 140 mV, +6 ps |  | schematic, lane |
-| Model's eye of the lane's PRBS-7 sequence | 161 mV | 148 mV | 164 mV | 152 mV |  | model |
-| Model against lane, smallest eye | 11.9% | 6.2% | 5.3% | 21.4% | 20% | model and schematic |
-| Training on the link model by the RTL, to done | 7,082 word clocks | 7,082 word clocks | 6,917 word clocks | 6,942 word clocks | 20,000 word clocks | model, RTL in Icarus |
-| Low, mid and high codes found (I phase) | -46, 0, +46 | -48, 0, +47 | -45, 0, +44 | -49, -1, +49 |  | model, RTL in Icarus |
-| BER estimate, worst eye, log10 | -40.4 | -63.3 | -53.0 | -47.0 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.8 mVpp | 5.0 mVpp | 6.4 mVpp | 5.4 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.38 pJ | 5.35 pJ | 7.63 pJ | 5.26 pJ | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 4 GHz, I / Q set | 50 / 50 ps | 42 / 42 ps | 53 / 53 ps | 47 / 47 ps |  | schematic, lane |
-| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | schematic, lane |
-| deser8 first flip-flop, I / Q set, form 0 | 196 / 191 ps | 122 / 201 ps | 224 / 186 ps | 169 / 200 ps |  | schematic, lane |
-| deser8 first flip-flop, Q set in form 1 | 19 ps | 6 ps | 46 ps | 2 ps |  | schematic, lane (open, signoff/pending) |
-| Worst collector-base forward bias, dividers, demultiplexers, XOR | 0.19 V | 0.19 V | 0.20 V | 0.19 V | 0.2 V (plan) | schematic, lane |
-| The same, slicer (input pair at a full-scale step) | 0.27 V | 0.28 V | 0.24 V | 0.30 V | 0.2 V (plan) | schematic, lane |
+| Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 (re) | 0 | 0 (re) | 0 | schematic, lane |
+| Bit errors at 250 MHz on the branch (24 bits) | 0 | not compared | 0 | not compared | 0 | schematic, lane |
+| Symbols compared on the eight 4 GHz streams | 256 | 256 (re) | 256 | 256 (re) | at least 254 | schematic, lane |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 145.2 mV | 133.3 mV (re) | 172.9 mV | 113.9 mV (re) | 50 mV at slow | schematic, lane |
+| Model's smallest eye at the lane's sampling instants | 172.8 mV | 165.3 mV | 172.9 mV | 169.3 mV |  | model |
+| Model against lane, smallest eye | 19.0% | 23.9% | 0.0% | 48.7% | 20% | model and schematic |
+| Worst eye-by-eye difference | 19.0% | 24.5% | 0.3% | 48.7% |  | model and schematic |
+| Phase error, model's best instant less the lane's | -0.12 ps | +0.12 ps | -0.11 ps | 0.00 ps |  | model and schematic |
+| Training on the link model by the RTL, to done, word clocks | 7,082 | 7,082 | 6,917 | 6,977 | 20,000 | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -46, 0, +45 | -47, -1, +46 | -44, 0, +44 | -49, -1, +48 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | -64.3 | -89.2 | -48.6 | -56.6 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.2 mVpp | 5.0 mVpp (re) | 6.0 mVpp | 5.3 mVpp (re) | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.34 pJ | 5.30 pJ (re) | 7.56 pJ | 5.22 pJ (re) | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 115 / 114 ps (re) | 92 / 91 ps | 108 / 107 ps (re) | at least 90 ps (design target) | schematic, lane |
+| deser8 first flip-flop, I / Q set, form 0 | 201 / 192 ps | 163 / 196 ps (re) | 226 / 185 ps | 158 / 199 ps (re) | at least 100 ps (row deser_margin) | schematic, lane |
+| Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
+| First divider's release after the 2 GHz dividers', least | 489 ps | 670 ps | 359 ps | 677 ps | at least 200 ps (row release_delay) | schematic, release |
+| Largest steady thermal rise, and nodes kept at their last mean | 19.8 K, 0 | 17.0 K, 0 | 22.4 K, 0 | 18.4 K, 4 |  | schematic, start run |
 | Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
-| Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.3 mV | 2.5 mV | 3.0 mV | at most 6 mV | schematic, latch |
-| DAC range from code 0, smaller sign, least of 16 samples | 268 mV | 271 mV | 269 mV | 264 mV | at least 252 mV | schematic, latch |
-| DAC step over 16 samples | 4.31 to 4.82 mV | 4.37 to 4.98 mV | 4.31 to 4.70 mV | 4.20 to 4.68 mV |  | schematic, latch |
-| Offset before trim, 1 sigma over 16 samples | 8.6 mV | 16.0 mV | 6.2 mV | 7.3 mV |  | schematic, latch |
+| Latch offset after trim, worst of 16 mismatch samples | 4.0 mV | 3.5 mV | 2.5 mV | 3.0 mV | at most 6 mV | schematic, latch |
+| DAC range from code 0, smaller sign, least of 16 samples | 269 mV | 271 mV | 264 mV | 264 mV | at least 252 mV | schematic, latch |
+| DAC step over 16 samples | 4.30 to 4.82 mV | 4.37 to 4.98 mV | 4.31 to 4.70 mV | 4.20 to 4.68 mV |  | schematic, latch |
+| Offset before trim, 1 sigma over 16 samples | 8.5 mV | 16.0 mV | 6.3 mV | 7.2 mV |  | schematic, latch |
 | Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
 | Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
 | C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
-| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.05 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
+| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.06 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
 
-The model's agreement with the lane misses its 20% at cold. The lane starts every HBT at ambient under uic and their self-heating still settles through the compare, while the model is fitted to a front end at its steady temperature (doc/failures/lane-thermal-transient.md). The row stands in signoff/pending with its attempts. The fast corner's energy (7.63 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The model is now fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 20% at typical and fast and misses at slow (23.9%) and cold (48.7%), where the lane's eye is smaller than the model's. The row stands in signoff/pending with its attempts. At typical the lane's figures moved by less than a tenth of their margins against the run of the earlier deck (d97611b, typical): smallest eye 145.2 against 143.6 mV, bounce 6.19 against 6.82 mVpp, energy 6.336 against 6.378 pJ/bit, no bit error in either. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -85,14 +84,16 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-In the CI run of commit acf2372 on this machine (8 cores, a clean clone with an empty HOME), .ci/run took 115 minutes, of which `signoff run` took 6765 s. pytest passed 251 tests. signoff ended SIGNOFF OPEN: lock, rebuilt and faults passed (the T-coil, slicer DAC sign and PRBS tap faults each failed their row, 2022 s), and every row of spec that failed stands in signoff/pending (spec 4742 s). This is inside CI's 120 minutes with little to spare, and far over its 30-minute aim. Other simulations ran on the machine during the faults check, which ran its four model benches two at a time and took about ten minutes longer than in the run of 496435c.
+The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an empty HOME) took RUNTIME_MINUTES minutes. pytest passed 317 tests, and `signoff run` took SIGNOFF_SECONDS s. It ended SIGNOFF FAIL, because the lane compares at slow and cold stopped at the 2 GHz latency tie (mended since, above). This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time).
 
-| Lane bench, CI run of acf2372 | typical | slow | fast | cold |
+| Lane bench, CI run of 71ec3bb | typical | slow | fast | cold |
 |---|---|---|---|---|
-| lane deck CPU time (s) | 2968 | 2810 | 3563 | 3387 |
-| CPU seconds a bit sent (560 bits) | 5.3 | 5.0 | 6.4 | 6.0 |
-| model stage CPU time, training included (s) | 741 | 984 | 672 | 767 |
+| model stage wall time, decks side by side (s) | 439 | 479 | 444 | 452 |
+| model stage CPU time, training included (s) | 723 | 748 | 755 | 678 |
+| start run CPU time (s) | 622 | 605 | 662 | 642 |
+| lane deck CPU time (s) | 3029 | 2996 | 3809 | 3461 |
+| CPU seconds a bit sent (560 bits) | 5.4 | 5.4 | 6.8 | 6.2 |
 
-Each lane bench (model stage and lane deck) took about 65 to 80 minutes of wall time against its 90-minute time-out. The latch bench's 64 samples took about 45 CPU seconds each. Every ngspice run uses one thread.
+The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
