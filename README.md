@@ -84,7 +84,7 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an empty HOME) took RUNTIME_MINUTES minutes. pytest passed 317 tests, and `signoff run` took SIGNOFF_SECONDS s. It ended SIGNOFF FAIL, because the lane compares at slow and cold stopped at the 2 GHz latency tie (mended since, above). This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time).
+The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an empty HOME) took 112 minutes. pytest passed 317 tests, and `signoff run` took about 6,580 s: spec 5,187 s and faults 1,392 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF FAIL, because the lane compares at slow and cold stopped at the 2 GHz latency tie (mended since, above). This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time).
 
 | Lane bench, CI run of 71ec3bb | typical | slow | fast | cold |
 |---|---|---|---|---|
@@ -94,6 +94,6 @@ The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an emp
 | lane deck CPU time (s) | 3029 | 2996 | 3809 | 3461 |
 | CPU seconds a bit sent (560 bits) | 5.4 | 5.4 | 6.8 | 6.2 |
 
-The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
+The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The frontend deck took about 6 minutes at three corners and 22 at slow, where each of its operating points needs dynamic gmin stepping; in the faults check the T-coil fault's rerun of it was the last run to finish. Under KLU the same deck gave the same figures at typical, fast and cold in under 2 minutes, but stopped with a time step too small at slow, so it stays on Sparse. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
