@@ -198,27 +198,24 @@ def test_branch_fed_from_the_q_set_fails(symbols, vectors):
     assert count == 24 and errors >= 6
 
 
-def test_tie_follows_slower_blocks(symbols):
-    # A slow corner: every block later, the shift clock and the data delay by 250 ps more
-    slow = synthetic_lane(symbols, Timing(slicer=190e-12, clock4=60e-12, demux4=60e-12, divider2=120e-12,
-                                          demux2=70e-12, converter=160e-12, chain=380e-12, shift=600e-12,
-                                          word=330e-12, load=140e-12))
-    *results, ties = compare.compare_lane(slow, symbols, START)
-    assert [result[:2] for result in results] == [(0, 512), (0, 512), (0, 24)]
-    assert ties["tie2_skew_ps"] == pytest.approx(120 - 62.5, abs=1.0)
-    assert ties["tie_branch_skew_ps"] == pytest.approx(10, abs=1.0)
+# A slow corner has every block later, the shift clock and the data delay by 250 ps more. At a
+# fast corner the 2 GHz edges come before the 4 GHz read edges, and the shift edge moved back lands
+# after its 2 GHz read edge.
+CORNER_TIMINGS = {
+    "slow": (Timing(slicer=190e-12, clock4=60e-12, demux4=60e-12, divider2=120e-12, demux2=70e-12,
+                    converter=160e-12, chain=380e-12, shift=600e-12, word=330e-12, load=140e-12), 120 - 62.5, 10),
+    "fast": (Timing(slicer=120e-12, clock4=28e-12, demux4=30e-12, divider2=40e-12, demux2=35e-12,
+                    converter=70e-12, chain=140e-12, shift=260e-12, word=150e-12, load=60e-12), 62.5 - 40, 15),
+}
 
 
-def test_tie_follows_faster_blocks(symbols):
-    # A fast corner: the 2 GHz edges now come before the 4 GHz read edges, and the shift edge
-    # moved back lands after its 2 GHz read edge
-    fast = synthetic_lane(symbols, Timing(slicer=120e-12, clock4=28e-12, demux4=30e-12, divider2=40e-12,
-                                          demux2=35e-12, converter=70e-12, chain=140e-12, shift=260e-12,
-                                          word=150e-12, load=60e-12))
-    *results, ties = compare.compare_lane(fast, symbols, START)
+@pytest.mark.parametrize("corner", sorted(CORNER_TIMINGS))
+def test_tie_follows_the_blocks_of_a_corner(symbols, corner):
+    timing, skew2, skew_branch = CORNER_TIMINGS[corner]
+    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START)
     assert [result[:2] for result in results] == [(0, 512), (0, 512), (0, 24)]
-    assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 40, abs=1.0)
-    assert ties["tie_branch_skew_ps"] == pytest.approx(15, abs=1.0)
+    assert ties["tie2_skew_ps"] == pytest.approx(skew2, abs=1.0)
+    assert ties["tie_branch_skew_ps"] == pytest.approx(skew_branch, abs=1.0)
 
 
 def test_swapped_2ghz_rows_are_refused(symbols, vectors):
