@@ -99,7 +99,9 @@ echo "peaking_db = $&peaking"
 echo "dc_gain_db = $&dc_gain"
 
 * LARGEST SIGNAL
-tran 5p 3.4n
+* A 1 ps step rather than 5 ps. With 5 ps the trapezoidal steps at the slow corner fell to 0.18 ps
+* from the first point, though no node moved, and that deck took 29 minutes instead of 5.
+tran 1p 3.4n
 let cell_current = i(vsense)[0]*1e3
 let out_cm = (v(outp)[0]+v(outn)[0])/2
 let h0 = (v(outp)-v(outn))*1e3
@@ -120,7 +122,7 @@ echo "out_cm_v = $&out_cm"
 
 * TRIM RESIDUAL
 alter vtrim dc = $trim_level
-tran 5p 3.4n
+tran 1p 3.4n
 let residual = vecmax(abs(v(outp)-v(outn)))*1e3
 let trim_cm = (v(outp)[0]+v(outn)[0])/2
 * Printed once for operation and once for trim
