@@ -159,6 +159,27 @@ vforced inn_offset inn_source {forced_offset} $ adds to the slicer's own offset
 * SLICER
 xslicer inp inn sclkp sclkn code6 code5 code4 code3 code2 code1 code0 qp qn vbt vcc vdd 0 slicer
 
+* THERMAL START
+* In the lane the slicer is clocked without pause, so each side of a latch conducts about half
+* the time and both sides of a pair run at one temperature. The operating point holds the master
+* decided, and the side that the solver chose would start about 3 K warmer and shift the threshold
+* through the run. Until the first edge each device of a pair is held at the pair's mean rise,
+* which keeps the pair's heat.
+* master latch
+bthermal_latchpa 0 xslicer.xqlatchpa.t i = 1 * ((v(xslicer.xqlatchpa.t) + v(xslicer.xqlatchpb.t) + v(xslicer.xqlatchna.t) + v(xslicer.xqlatchnb.t)) / 4 - v(xslicer.xqlatchpa.t)) * (time < {first_edge})
+bthermal_latchpb 0 xslicer.xqlatchpb.t i = 1 * ((v(xslicer.xqlatchpa.t) + v(xslicer.xqlatchpb.t) + v(xslicer.xqlatchna.t) + v(xslicer.xqlatchnb.t)) / 4 - v(xslicer.xqlatchpb.t)) * (time < {first_edge})
+bthermal_latchna 0 xslicer.xqlatchna.t i = 1 * ((v(xslicer.xqlatchpa.t) + v(xslicer.xqlatchpb.t) + v(xslicer.xqlatchna.t) + v(xslicer.xqlatchnb.t)) / 4 - v(xslicer.xqlatchna.t)) * (time < {first_edge})
+bthermal_latchnb 0 xslicer.xqlatchnb.t i = 1 * ((v(xslicer.xqlatchpa.t) + v(xslicer.xqlatchpb.t) + v(xslicer.xqlatchna.t) + v(xslicer.xqlatchnb.t)) / 4 - v(xslicer.xqlatchnb.t)) * (time < {first_edge})
+* slave track
+bthermal_slavep 0 xslicer.xqslavep.t i = 1 * ((v(xslicer.xqslavep.t) + v(xslicer.xqslaven.t)) / 2 - v(xslicer.xqslavep.t)) * (time < {first_edge})
+bthermal_slaven 0 xslicer.xqslaven.t i = 1 * ((v(xslicer.xqslavep.t) + v(xslicer.xqslaven.t)) / 2 - v(xslicer.xqslaven.t)) * (time < {first_edge})
+* slave latch
+bthermal_slatchp 0 xslicer.xqslatchp.t i = 1 * ((v(xslicer.xqslatchp.t) + v(xslicer.xqslatchn.t)) / 2 - v(xslicer.xqslatchp.t)) * (time < {first_edge})
+bthermal_slatchn 0 xslicer.xqslatchn.t i = 1 * ((v(xslicer.xqslatchp.t) + v(xslicer.xqslatchn.t)) / 2 - v(xslicer.xqslatchn.t)) * (time < {first_edge})
+* output pair
+bthermal_outp 0 xslicer.xqoutp.t i = 1 * ((v(xslicer.xqoutp.t) + v(xslicer.xqoutn.t)) / 2 - v(xslicer.xqoutp.t)) * (time < {first_edge})
+bthermal_outn 0 xslicer.xqoutn.t i = 1 * ((v(xslicer.xqoutp.t) + v(xslicer.xqoutn.t)) / 2 - v(xslicer.xqoutn.t)) * (time < {first_edge})
+
 * XOR INPUT AND WIRE
 xqxorp vcc qp follow_p 0 npn13G2 Nx=1 $ one unit device, as the XOR input follower
 xqxorn vcc qn follow_n 0 npn13G2 Nx=1
