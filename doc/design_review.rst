@@ -221,7 +221,7 @@ The design at commit d97611b was read as a designer reads it and run in short de
      - The latch bench's trim search went the wrong way at -32.7 mV of offset and found no operating point at code +63 in 4 of 16 samples at fast_hot_low.
      - medium
      - The trim search measures the decision at code 0 and searches on its side. A final threshold outside its window (16 mV either side) moves the window up to three times and otherwise voids the sample. DAC sources with both switches off start from a nodeset. The bench takes a forced_offset parameter, run by make latch-forced.
-     - make latch-forced at typical, where +40 mV trims to 0.0 and 1.0 mV and -40 mV to 3.5 and 4.0 mV (samples 1 and 2). Rows latch_offset and dac_range at four corners. At the crossed corners every sample gives figures, and latch_offset is missed in one sample at slow_transistors_fast_passives (8.3 mV), which stands in signoff/pending (latch-bench-crossings) with its analysis in doc/slicer.md.
+     - make latch-forced at typical, where +40 mV trims to 0.0 and 1.0 mV and -40 mV to 3.5 and 4.0 mV (samples 1 and 2). Rows latch_offset and dac_range at four corners. At the crossed corners every sample gives figures. With the thermal start of eab469c, which holds each deciding pair of the slicer at one temperature until the first edge (doc/failures/latch-start-self-heating.md), latch_offset is at most 2.16 mV and dac_range at least 270.6 mV at the three crossings, and 2.0 mV and 274.4 mV at typical, 16 samples each (doc/corners.md).
    * - M6
      - The pulse fit treated the symbols after the pattern as zero though the transmitter holds its last level, so model_agreement at typical (11.9%) was met only through that artefact.
      - high

@@ -39,7 +39,7 @@ Every figure is a schematic figure from ngspice with the corner's kit models, ex
 
 At acf2372 the latch bench failed at two crossings, both through faults of the bench. At fast_hot_low the operating point at code +63 did not converge in samples 1, 6, 11 and 13 (doc/failures/latch-dac-floating-start.md). At slow_transistors_fast_passives sample 10, with -32.7 mV before trim, was trimmed towards negative codes and read 7.0 mV at the edge of its window (doc/failures/latch-trim-search-direction.md).
 
-At 358ee61 every sample of the three crossings gives figures, and sample 10 at slow_transistors_fast_passives trims to code 7 and 0.3 mV. dac_range is met in every sample. latch_offset is met at fast_hot_low and fast_transistors_slow_passives, and missed at slow_transistors_fast_passives by sample 2, which reads -8.8 and +8.3 mV at codes 1 and 2 and keeps code 2 (8.3 mV against 6 mV). That gap of 3.9 steps comes from the state in which the operating point leaves the master latch (doc/slicer.md, open points). Run alone from two other starts, the same sample gave 2.1 and 4.4 mV.
+At 358ee61 every sample of the three crossings gives figures, and sample 10 at slow_transistors_fast_passives trims to code 7 and 0.3 mV. dac_range is met in every sample. latch_offset is met at fast_hot_low and fast_transistors_slow_passives, and missed at slow_transistors_fast_passives by sample 2, which reads -8.8 and +8.3 mV at codes 1 and 2 and keeps code 2 (8.3 mV against 6 mV). That gap of 3.9 steps comes from the state in which the operating point leaves the master latch (doc/slicer.md, open points). Run alone from two other starts, the same sample gave 2.1 and 4.4 mV. With the thermal start of eab469c it reads 1.75 mV, and latch_offset is met at every crossing (latch table below).
 
 `signoff sim` judged every row that these benches feed at the crossings as well, although the specification states most of them at the locked corners only. Apart from the latch bench, the rows were met at every crossing: return_loss, ctle_peaking, ctle_dc_gain and train_clocks (binding), and return_loss_stretch and ber_slow (stretch). dac_step has no limit.
 
@@ -47,7 +47,7 @@ Four results have less margin than any locked corner:
 
 - At slow_transistors_fast_passives the CTLE peaking is 6.21 dB, 0.21 dB above the 6 dB of ctle_peaking, which the specification states at the slow corner. The least locked corner is fast with 7.05 dB.
 - At fast_transistors_slow_passives the BER estimate for the worst eye is 1e-20.5, where the locked corners give 1e-40.4 (typical) or lower. The sum of residual ISI is 57.8 mV, as at cold (57.9 mV). The stretch row ber_slow (1e-12), which the specification states at the slow corner, is still met.
-- The largest offset after trim is 8.3 mV at slow_transistors_fast_passives (above), 4.0 mV at fast_hot_low and 3.0 mV at fast_transistors_slow_passives, against 4.0 mV at typical with the same bench and 6 mV in latch_offset.
+- The largest offset after trim at 358ee61 was 8.3 mV at slow_transistors_fast_passives (above), 4.0 mV at fast_hot_low and 3.0 mV at fast_transistors_slow_passives, against 4.0 mV at typical with the same bench and 6 mV in latch_offset. With the thermal start of eab469c it is at most 2.16 mV at the crossings and 2.0 mV at typical.
 - The least DAC range in any sample is 262.5 mV at fast_hot_low, against 264.4 mV at cold (acf2372) and the 252 mV of dac_range.
 
 ### Front end
@@ -95,7 +95,20 @@ The divider's hold pair transistor xd4.xqb4 now has 185 to 188 mV of forward bia
 
 ### Latch with mismatch
 
-benches/latch.sp through `signoff sim` with 16 fixed-seed mismatch samples (doc/slicer.md). Each sample runs the trim search on one slicer and reports the offset left after trim, the smaller of the two DAC ranges from code 0, the step, the untrimmed offset and the difference between the thresholds after a low and after a high kick. The fast and cold columns come from the CI run of acf2372 and the earlier bench, every other column from 358ee61.
+benches/latch.sp through `signoff sim` with 16 fixed-seed mismatch samples (doc/slicer.md). Each sample runs the trim search on one slicer and reports the offset left after trim, the smaller of the two DAC ranges from code 0, the step, the untrimmed offset and the difference between the thresholds after a low and after a high kick.
+
+The bench now starts each pair of the slicer's latches at one temperature (doc/failures/latch-start-self-heating.md). With that start, in the working tree of commit eab469c (only comments and documents differed), two samples at a time:
+
+| Figure | typical | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
+|---|---|---|---|---|---|
+| Samples with figures, of 16 | 16 | 16 | 16 | 16 | 16 |
+| Offset after trim, largest magnitude (mV) | 2.00 | 2.00 | 2.16 | 2.00 | at most 6 |
+| DAC range from code 0, smaller sign, least (mV) | 274.4 | 274.4 | 277.6 | 270.6 | at least 252 |
+| DAC step (mV) | 4.37 to 4.87 | 4.37 to 4.93 | 4.41 to 5.02 | 4.31 to 4.73 | stretch, no limit |
+| Untrimmed offset (mV) | -15.0 to 12.0 | -22.7 to 18.5 | -27.7 to 21.2 | -12.0 to 9.0 | |
+| Wall time a sample, mean (s) | 67 | 79 | 79 | 66 | |
+
+The earlier start, in which the operating point left the master decided and its held side warmer: the fast and cold columns come from the CI run of acf2372 and the earlier search, every other column from 358ee61.
 
 | Figure | typical | slow | fast (acf2372) | cold (acf2372) | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -168,10 +181,9 @@ Each bench took the following wall time on this machine. The model and latch ben
 
 ## Open points
 
-- latch_offset is missed at slow_transistors_fast_passives in sample 2 (8.3 mV), through the state in which the latch bench's start leaves the master latch (doc/slicer.md).
 - The lane bench was not run at any crossing, so bit errors, the slow-corner eye, rail bounce and model agreement are unknown there.
 - The CMOS end figures are those of the first pass, on unchanged cells.
-- The two codes around the trim point lie up to 3.9 steps apart (sample 2 at slow_transistors_fast_passives). The latch bench reports no step between neighbouring codes, so the DAC's DNL at the trim point is not covered by any row.
+- The latch bench reports no step between neighbouring codes, so the DAC's DNL at the trim point is not covered by any row. With the earlier start the two codes around the trim point lay up to 3.9 steps apart, which came from the start and not from the DAC.
 - The BER estimate at fast_transistors_slow_passives (1e-20.5) is the lowest of every corner and crossing.
 
-Summary: at 358ee61 the latch bench gives figures in every sample of the three crossings. It meets dac_range everywhere and latch_offset at fast_hot_low and fast_transistors_slow_passives, and misses latch_offset in sample 2 at slow_transistors_fast_passives (8.3 mV), through the state in which its start leaves the master latch. Every other bench run at the crossings of acf2372 met all its rows.
+Summary: with the thermal start of eab469c the latch bench meets latch_offset (at most 2.16 mV) and dac_range (at least 270.6 mV) in every sample of the three crossings. At 358ee61, with the earlier start, it missed latch_offset in sample 2 at slow_transistors_fast_passives (8.3 mV). Every other bench run at the crossings of acf2372 met all its rows.

@@ -184,11 +184,31 @@ The deck prints no figures, so that every row fails as not measured, when a kick
 
 Each DAC source that its code turns off starts the operating point from a nodeset at 0.45 V (float_level), and every other DAC source node from its running level. Without this the operating point at code +63 failed in 4 of 16 samples at fast_hot_low (doc/failures/latch-dac-floating-start.md). The nodesets name nodes inside the slicer's DAC, so they must follow any change to it.
 
+### Thermal start
+
+In the lane the slicer is clocked without pause, so each side of a latch conducts about half the time and both sides of a pair run at one temperature. Each run of the bench starts from an operating point with the clock high, where the master holds a decision that the solver chose, and that side would start about 3 K warmer and move the threshold through the run (doc/failures/latch-start-self-heating.md). Until the first clock edge a behavioural source at each thermal node of the master latch, the slave's track pair, the slave latch and the output pair holds it at the mean rise of its group. The sources move heat within a group and keep its total. From the first edge each device heats with its own decisions. tests/test_latch_deck.py checks that each group is one pair on a shared emitter of cells/slicer.sp.
+
 The parameter forced_offset (V, default 0) is a source in series with inn. It adds to the slicer's own offset, so that the search can be tried on offsets that no sample has. `make latch-forced` runs the bench at typical on two samples with +40 mV and with −40 mV.
 
 ### Results
 
-Schematic figures from `signoff sim signoff/pam4rx.toml latch --corner NAME -j 3`, 16 mismatch samples a corner, at commit 358ee61. The crossings are in doc/corners.md.
+Schematic figures with the thermal start, from `signoff sim signoff/pam4rx.toml latch --corner typical -j 3` and `signoff sim corners/crossed.toml latch --corner NAME --samples 16 -j 2`, 16 mismatch samples a corner. The runs used the working tree of commit eab469c, from which only comments and documents differed, on a machine that other runs shared. The wall time a sample is that of its own run folder.
+
+| Figure | typical | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
+|---|---|---|---|---|---|
+| Samples with figures, of 16 | 16 | 16 | 16 | 16 | 16 |
+| Offset after trim, largest magnitude (mV) | 2.00 | 2.00 | 2.16 | 2.00 | at most 6 |
+| DAC range from code 0, smaller sign, least (mV) | 274.4 | 274.4 | 277.6 | 270.6 | at least 252 |
+| DAC step (mV) | 4.37 to 4.87 | 4.37 to 4.93 | 4.41 to 5.02 | 4.31 to 4.73 | stretch, no limit |
+| Untrimmed offset (mV) | −15.0 to 12.0 | −22.7 to 18.5 | −27.7 to 21.2 | −12.0 to 9.0 | |
+| Threshold after a low less after a high kick, at code 0 (mV) | −2.0 to 0.0 | −1.5 to 0.0 | −2.1 to −0.5 | −2.0 to 0.0 | |
+| Trim code | −3 to 3 | −4 to 5 | −4 to 6 | −2 to 3 | |
+| Runs a sample | 10 to 11 | 10 to 11 | 10 to 11 | 10 to 11 | |
+| Wall time a sample, mean (s) | 67 | 79 | 79 | 66 | |
+
+Sample 2 at slow_transistors_fast_passives, which read 8.3 mV with the earlier start, reads 1.75 mV. The slow, fast and cold corners run in CI.
+
+The same bench before the thermal start, at commit 358ee61:
 
 | Figure | typical | slow | Limit |
 |---|---|---|---|
@@ -224,5 +244,4 @@ Both signs were trimmed on the side that the probe at code 0 gave, in 12 runs a 
 - The untrimmed offset is 16 mV (1σ) at the slow corner, against the 10 mV (3σ) of the plan.
 - With the present bias cell the input pair reaches 0.24 V of forward bias at typical and at the cold corner, for about 20 ps at each full-scale step with the DAC at an end code. This is beyond the 0.2 V rule.
 - At the fast corner the slicer draws 3.4 mA, mostly because the present bias cell gives 17 % more tail current there.
-- The threshold that the bench reads depends on the state in which the operating point leaves the master latch, through the self-heating of its devices. With the clock high at the operating point the master holds, and its state follows the solver's path, not the input. The nodesets of the DAC start changed that path. In typical sample 16 code 0 read −15.0 mV with the master at its balance point (the start of acf2372) and −18.0 mV with it decided (358ee61). In 192 operating points over the seven corners (samples 1 to 8, codes +63, −63 and 0) the present start left the master within 10 mV of balance in 19 and decided in the rest.
-- The same state moves the two codes of the final pair apart. Their thresholds lie 0.9 to 2.9 steps apart at typical (1.4 steps on average), and sample 2 at slow_transistors_fast_passives read −8.8 and +8.3 mV at codes 1 and 2 (3.9 steps), so that it missed latch_offset (doc/corners.md). Run alone from other starts, the same sample gave 2.1 mV with a nodeset that starts the master at balance and 4.4 mV with a balanced clock, under which both latches follow the held input. Neither start fixes the state in every run. The nodeset at balance still ended decided in 136 of the same 192 operating points, and the balanced clock failed one of them (code +63 at slow_transistors_fast_passives, sample 5). A threshold taken as the mean of two runs that start from inputs held on either side of it would not depend on that state, at twice the runs for each threshold.
+- Until commit eab469c the threshold that the bench reads depended on the state in which the operating point left the master latch, through the self-heating of its devices, and the two codes of the final pair lay up to 3.9 steps apart (sample 2 at slow_transistors_fast_passives, 8.3 mV after trim). The thermal start above holds each pair at one temperature until the first edge, and the same sample now reads 1.75 mV (doc/failures/latch-start-self-heating.md).
