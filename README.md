@@ -94,6 +94,6 @@ The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an emp
 | lane deck CPU time (s) | 3029 | 2996 | 3809 | 3461 |
 | CPU seconds a bit sent (560 bits) | 5.4 | 5.4 | 6.8 | 6.2 |
 
-The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The frontend deck took about 6 minutes at three corners and 22 at slow, where each of its operating points needs dynamic gmin stepping; in the faults check the T-coil fault's rerun of it was the last run to finish. Under KLU the same deck gave the same figures at typical, fast and cold in under 2 minutes, but stopped with a time step too small at slow, so it stays on Sparse. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
+The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The frontend deck took about 7 minutes at three corners and 29 at slow, and in the faults check the T-coil fault's rerun of it was the last run to finish. Its transients, not its operating points, held the slow corner back (doc/failures/frontend-slow-time-step.md), and on a 1 ps step it takes about 5 CPU minutes there. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
