@@ -12,14 +12,14 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 71ec3bb on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME). In that run the lane compares at slow and cold stopped at the 2 GHz latency tie, whose first read edge found the divider's release transition as its capture (doc/failures/lane-branch-compare-latency.md). The slow and cold lane figures marked (re) were computed from the waveforms of that same run with the repaired compare of commit 8165a2e. The branch at slow and cold was not compared in that run, because its third whole word comes after the 24 ns the deck then ran; the deck now runs to 25 ns.
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 09d8957 on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 (re) | 0 | 0 (re) | 0 | schematic, lane |
-| Bit errors at 250 MHz on the branch (24 bits) | 0 | not compared | 0 | not compared | 0 | schematic, lane |
-| Symbols compared on the eight 4 GHz streams | 256 | 256 (re) | 256 | 256 (re) | at least 254 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 145.2 mV | 133.3 mV (re) | 172.9 mV | 113.9 mV (re) | 50 mV at slow | schematic, lane |
+| Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 145.2 mV | 133.3 mV | 172.9 mV | 113.9 mV | 50 mV at slow | schematic, lane |
 | Model's smallest eye at the lane's sampling instants | 172.8 mV | 165.3 mV | 172.9 mV | 169.3 mV |  | model |
 | Model against lane, smallest eye | 19.0% | 23.9% | 0.0% | 48.7% | 20% | model and schematic |
 | Worst eye-by-eye difference | 19.0% | 24.5% | 0.3% | 48.7% |  | model and schematic |
@@ -27,24 +27,24 @@ Every figure names the run that made it and says whether it comes from the schem
 | Training on the link model by the RTL, to done, word clocks | 7,082 | 7,082 | 6,917 | 6,977 | 20,000 | model, RTL in Icarus |
 | Low, mid and high codes found (I phase) | -46, 0, +45 | -47, -1, +46 | -44, 0, +44 | -49, -1, +48 |  | model, RTL in Icarus |
 | BER estimate, worst eye, log10 | -64.3 | -89.2 | -48.6 | -56.6 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.2 mVpp | 5.0 mVpp (re) | 6.0 mVpp | 5.3 mVpp (re) | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.34 pJ | 5.30 pJ (re) | 7.56 pJ | 5.22 pJ (re) | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 115 / 114 ps (re) | 92 / 91 ps | 108 / 107 ps (re) | at least 90 ps (design target) | schematic, lane |
-| deser8 first flip-flop, I / Q set, form 0 | 201 / 192 ps | 163 / 196 ps (re) | 226 / 185 ps | 158 / 199 ps (re) | at least 100 ps (row deser_margin) | schematic, lane |
+| Rail bounce, vcc on die | 6.2 mVpp | 5.0 mVpp | 6.0 mVpp | 5.3 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.34 pJ | 5.30 pJ | 7.56 pJ | 5.22 pJ | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 115 / 114 ps | 92 / 91 ps | 108 / 107 ps | at least 90 ps (design target) | schematic, lane |
+| deser8 first flip-flop, I / Q set, form 0 | 201 / 190 ps | 163 / 196 ps | 226 / 185 ps | 158 / 199 ps | at least 100 ps (row deser_margin) | schematic, lane |
 | Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
 | First divider's release after the 2 GHz dividers', least | 489 ps | 670 ps | 359 ps | 677 ps | at least 200 ps (row release_delay) | schematic, release |
 | Largest steady thermal rise, and nodes kept at their last mean | 19.8 K, 0 | 17.0 K, 0 | 22.4 K, 0 | 18.4 K, 4 |  | schematic, start run |
 | Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
-| Latch offset after trim, worst of 16 mismatch samples | 4.0 mV | 3.5 mV | 2.5 mV | 3.0 mV | at most 6 mV | schematic, latch |
-| DAC range from code 0, smaller sign, least of 16 samples | 269 mV | 271 mV | 264 mV | 264 mV | at least 252 mV | schematic, latch |
-| DAC step over 16 samples | 4.30 to 4.82 mV | 4.37 to 4.98 mV | 4.31 to 4.70 mV | 4.20 to 4.68 mV |  | schematic, latch |
-| Offset before trim, 1 sigma over 16 samples | 8.5 mV | 16.0 mV | 6.3 mV | 7.2 mV |  | schematic, latch |
+| Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.5 mV | 2.0 mV | 1.5 mV | at most 6 mV | schematic, latch |
+| DAC range from code 0, smaller sign, least of 16 samples | 274 mV | 280 mV | 271 mV | 267 mV | at least 252 mV | schematic, latch |
+| DAC step over 16 samples | 4.37 to 4.87 mV | 4.46 to 5.05 mV | 4.30 to 4.74 mV | 4.25 to 4.70 mV |  | schematic, latch |
+| Offset before trim, 1 sigma over 16 samples | 7.5 mV | 12.4 mV | 5.5 mV | 6.2 mV |  | schematic, latch |
 | Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
 | Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
 | C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
 | CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.06 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
 
-The model is now fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 20% at typical and fast and misses at slow (23.9%) and cold (48.7%), where the lane's eye is smaller than the model's. The row stands in signoff/pending with its attempts. At typical the lane's figures moved by less than a tenth of their margins against the run of the earlier deck (d97611b, typical): smallest eye 145.2 against 143.6 mV, bounce 6.19 against 6.82 mVpp, energy 6.336 against 6.378 pJ/bit, no bit error in either. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The model is now fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 20% at typical and fast and misses at slow (23.9%) and cold (48.7%), where the lane's eye is smaller than the model's. Against the model, the lane's samples have a smaller main cursor and a larger first post-cursor, and its outer levels start the compared window smaller and grow through it, both most at cold. The row stands in signoff/pending with its attempts and this analysis. At typical the lane's figures moved by less than a tenth of their margins against a run of the deck of d97611b: smallest eye 145.2 against 143.6 mV, bounce 6.19 against 6.82 mVpp, energy 6.336 against 6.378 pJ/bit, no bit error in either. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -54,7 +54,7 @@ The training logic (rtl/, doc/logic.md) trims each slicer with the front end's i
 
 The threshold DAC steps about 4.7 mV a code and reaches 285 to 301 mV from code 0 at the four corners (nominal, model stage), against an outer level h0 of 291 to 314 mV. The far edge of the outer eyes therefore still lies beyond the DAC's reach at typical, slow and cold (doc/failures/logic-outer-eye-beyond-dac.md). There training takes the DAC end code as that edge and raises the centring flag as a warning. At fast the edge lies within reach and the flag stays low.
 
-The slicer's latch bench (benches/latch.sp, doc/slicer.md) runs the trim search that the logic runs on one slicer with the kit's mismatch, 16 fixed-seed samples at each corner. Its search starts from the decision at code 0, and a sample whose threshold stays at the edge of its window gives no figures, so it fails its rows. `make latch-forced` runs it with forced offsets of +40 and -40 mV. Each stream set has a 2 GHz divider of its own (doc/clock.md), so both sets keep more than 90 ps of margin at 2 GHz at every corner. A reset delay cell releases the first divider at least 359 ps after the two 2 GHz dividers, so the word map takes form 0 at every release phase. The release deck (benches/release.sp) shows this at eight phases of the 8 GHz clock at every corner (row release_form), and row deser_margin holds the form-0 margin at deser8 to at least 100 ps. The crossed corners (slow process at -20 C, fast process hot at low supply, and transistors against passives) are recorded in doc/corners.md and are run by `make crossed`, outside CI.
+The slicer's latch bench (benches/latch.sp, doc/slicer.md) runs the trim search that the logic runs on one slicer with the kit's mismatch, 16 fixed-seed samples at each corner. Its search starts from the decision at code 0, and a sample whose threshold stays at the edge of its window gives no figures, so it fails its rows. Each run starts the slicer's deciding pairs at one temperature, as in a slicer that is clocked without pause (doc/failures/latch-start-self-heating.md). `make latch-forced` runs it with forced offsets of +40 and -40 mV. Each stream set has a 2 GHz divider of its own (doc/clock.md), so both sets keep more than 90 ps of margin at 2 GHz at every corner. A reset delay cell releases the first divider at least 359 ps after the two 2 GHz dividers, so the word map takes form 0 at every release phase. The release deck (benches/release.sp) shows this at eight phases of the 8 GHz clock at every corner (row release_form), and row deser_margin holds the form-0 margin at deser8 to at least 100 ps. The crossed corners (slow process at -20 C, fast process hot at low supply, and transistors against passives) are recorded in doc/corners.md and are run by `make crossed`, outside CI.
 
 Not simulated: ESD events, noise in transient (ngspice's devices are silent there), and clock recovery (there is no CDR in this release).
 
@@ -84,16 +84,27 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-The CI run of commit 71ec3bb on this machine (8 cores, a clean clone with an empty HOME) took 112 minutes. pytest passed 317 tests, and `signoff run` took about 6,580 s: spec 5,187 s and faults 1,392 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF FAIL, because the lane compares at slow and cold stopped at the 2 GHz latency tie (mended since, above). This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time).
+The CI run of commit 09d8957 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 118 minutes against CI's 120. pytest passed 325 tests, and `signoff run` took about 6,995 s: spec 5,783 s and faults 1,212 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time, doc/failures/ci-time.md).
 
-| Lane bench, CI run of 71ec3bb | typical | slow | fast | cold |
+| Lane bench, CI run of 09d8957 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| model stage wall time, decks side by side (s) | 439 | 479 | 444 | 452 |
-| model stage CPU time, training included (s) | 723 | 748 | 755 | 678 |
-| start run CPU time (s) | 622 | 605 | 662 | 642 |
-| lane deck CPU time (s) | 3029 | 2996 | 3809 | 3461 |
-| CPU seconds a bit sent (560 bits) | 5.4 | 5.4 | 6.8 | 6.2 |
+| bench wall time (s) | 4916 | 4739 | 5783 | 5433 |
+| model stage wall time, decks side by side (s) | 414 | 454 | 412 | 420 |
+| model stage CPU time, training included (s) | 670 | 697 | 692 | 623 |
+| start run CPU time (s) | 569 | 547 | 604 | 566 |
+| lane deck CPU time (s) | 3471 | 3269 | 4272 | 3955 |
+| CPU seconds a bit sent (560 bits) | 6.2 | 5.8 | 7.6 | 7.1 |
 
-The lane bench is the longest path: the model stage, the start run and the lane deck one after another, about 75 to 85 minutes of wall time a corner. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md). The model benches took 362 to 424 s of wall time. The frontend deck took about 7 minutes at three corners and 29 at slow, and in the faults check the T-coil fault's rerun of it was the last run to finish. Its transients, not its operating points, held the slow corner back (doc/failures/frontend-slow-time-step.md), and on a 1 ps step it takes about 5 CPU minutes there. The latch bench's 64 samples take about 62 to 97 CPU seconds each. Every ngspice run uses one thread.
+The lane bench is the longest path: the model stage, the start run and the lane deck one after another. The lane decks took 9 to 15% more CPU time than in the CI run of 71ec3bb, with the same figures. The deck now runs 1 ns longer, about 4% of its time, and the rest is the machine's own spread (doc/failures/ci-time.md). The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md).
+
+| Other benches, CI run of 09d8957 | typical | slow | fast | cold |
+|---|---|---|---|---|
+| frontend, wall (s) | 620 | 685 | 595 | 600 |
+| model, wall (s) | 466 | 518 | 411 | 310 |
+| release, wall (s) | 255 | 247 | 188 | 204 |
+| T-coil fault's frontend reruns, wall (s) | 609 | 661 | 598 | 320 |
+| slicer DAC fault's model reruns, wall (s) | 370 | 443 | 277 | 251 |
+
+The 64 latch samples took 58 to 276 s of wall time each (89 s on average), the logic bench 441 s and the PRBS tap fault's rerun of it 337 s. All of these shared the machine with the lane decks. The faults check ran two corners of each fault at a time, so the T-coil fault's four front end decks, about 20 minutes, were its longest path. The front end deck now runs its transients on a 1 ps step, which brought it at slow from 29 minutes to about 11 (doc/failures/frontend-slow-time-step.md). Every ngspice run uses one thread.
 
 The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
