@@ -3,14 +3,12 @@ pam4rx front end bench
 * SUPPLIES
 vcc vcc 0 {vdd}
 vdd vdd 0 {vcmos}
-vsense vcc vcc_frontend dc 0
 
 * CONTROLS
 * Default CTLE code 2.
 vctle2 ctle2 0 0
 vctle1 ctle1 0 {vcmos}
 vctle0 ctle0 0 0
-vtrim trim 0 dc 0
 
 * SLICER CLOCK
 * Held static, with clkn high so that the masters track.
@@ -20,26 +18,9 @@ rclockp clock_source_p clkp 50
 rclockn clock_source_n clkn 50
 
 * TRANSMITTER
-* 50 ohm a side behind off-chip coupling capacitors, 0.4 V open circuit a side for the outer level.
-* The PWL holds the outer level to 1.4 ns, then sends 32 Gray PRBS-7 symbols.
-vtxp txp 0 dc 0 ac 0.5 pwl(
-+ 0p 0.0000 100p 0.0000 120p 0.4000 1400p 0.4000 1420p -0.4000 1587.5p -0.4000
-+ 1607.5p 0.4000 1650p 0.4000 1670p -0.4000 1775p -0.4000 1795p 0.1333 1837.5p 0.1333
-+ 1857.5p -0.4000 1962.5p -0.4000 1982.5p 0.4000 2087.5p 0.4000 2107.5p -0.4000 2150p -0.4000
-+ 2170p 0.1333 2275p 0.1333 2295p -0.4000 2337.5p -0.4000 2357.5p 0.4000 2400p 0.4000
-+ 2420p -0.4000 2462.5p -0.4000 2482.5p 0.4000 2525p 0.4000 2545p 0.1333 2587.5p 0.1333
-+ 2607.5p -0.4000 2650p -0.4000 2670p 0.1333 2712.5p 0.1333 2732.5p 0.4000 2900p 0.4000
-+ 2920p -0.1333 2962.5p -0.1333 2982.5p 0.1333 3087.5p 0.1333 3107.5p -0.1333 3150p -0.1333
-+ 3170p -0.4000 3275p -0.4000 3295p 0.1333 3337.5p 0.1333 3357.5p 0.4000 3400p 0.4000 )
-vtxn txn 0 dc 0 ac 0.5 180 pwl(
-+ 0p -0.0000 100p -0.0000 120p -0.4000 1400p -0.4000 1420p 0.4000 1587.5p 0.4000
-+ 1607.5p -0.4000 1650p -0.4000 1670p 0.4000 1775p 0.4000 1795p -0.1333 1837.5p -0.1333
-+ 1857.5p 0.4000 1962.5p 0.4000 1982.5p -0.4000 2087.5p -0.4000 2107.5p 0.4000 2150p 0.4000
-+ 2170p -0.1333 2275p -0.1333 2295p 0.4000 2337.5p 0.4000 2357.5p -0.4000 2400p -0.4000
-+ 2420p 0.4000 2462.5p 0.4000 2482.5p -0.4000 2525p -0.4000 2545p -0.1333 2587.5p -0.1333
-+ 2607.5p 0.4000 2650p 0.4000 2670p -0.1333 2712.5p -0.1333 2732.5p -0.4000 2900p -0.4000
-+ 2920p 0.1333 2962.5p 0.1333 2982.5p -0.1333 3087.5p -0.1333 3107.5p 0.1333 3150p 0.1333
-+ 3170p 0.4000 3275p 0.4000 3295p -0.1333 3337.5p -0.1333 3357.5p -0.4000 3400p -0.4000 )
+* 50 ohm a side behind off-chip coupling capacitors.
+vtxp txp 0 dc 0 ac 0.5
+vtxn txn 0 dc 0 ac 0.5 180
 rtxp txp couple_p 50
 rtxn txn couple_n 50
 ctxp couple_p padp 10n
@@ -47,7 +28,7 @@ ctxn couple_n padn 10n
 
 * FRONT END WITH T-COILS
 xbias vcc 0 vbt bias
-xfrontend padp padn xp xn bp bn outp outn ctle2 ctle1 ctle0 trim vbt vcc_frontend vdd 0 frontend
+xfrontend padp padn xp xn bp bn outp outn ctle2 ctle1 ctle0 0 vbt vcc vdd 0 frontend
 xcoilp padp tapp bp 0 tcoil
 xcoiln padn tapn bn 0 tcoil
 vtapp tapp xp dc 0
@@ -60,8 +41,7 @@ xslicer5 outp outn clkp clkn 0 0 0 0 0 0 0 q5p q5n vbt vcc vdd 0 slicer
 xslicer6 outp outn clkp clkn 0 0 0 0 0 0 0 q6p q6n vbt vcc vdd 0 slicer
 
 * FRONT END WITHOUT T-COILS
-* No slicers on this copy. The neutralised CTLE input hardly sees its load (0.01 dB of return loss),
-* and six more slicers would double the transient's run time.
+* No slicers on this copy. The neutralised CTLE input hardly sees its load (0.01 dB of return loss).
 vplainp plain_source_p 0 dc 0 ac 0.5
 vplainn plain_source_n 0 dc 0 ac 0.5 180
 rplainp plain_source_p plain_couple_p 50
@@ -97,45 +77,5 @@ let dc_gain = db((v(outp)-v(outn))/(v(padp)-v(padn)))
 let peaking = $gain_high - dc_gain
 echo "peaking_db = $&peaking"
 echo "dc_gain_db = $&dc_gain"
-
-* LARGEST SIGNAL
-* A 1 ps step rather than 5 ps. With 5 ps the trapezoidal steps at the slow corner fell to 0.18 ps
-* from the first point, though no node moved, and that deck took 29 minutes instead of 5.
-tran 1p 3.4n
-let cell_current = i(vsense)[0]*1e3
-let out_cm = (v(outp)[0]+v(outn)[0])/2
-let h0 = (v(outp)-v(outn))*1e3
-meas tran h0_mv find h0 at=1.39n
-let vbc = vecmax(v(xp)-v(outn))
-foreach junction vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn))
-  let next = $junction
-  if next > vbc
-    let vbc = next
-  end
-end
-let vbc_mv = vbc*1e3
-echo "ctle_vbc_fwd_mv = $&vbc_mv"
-let trim_high = v(vdd)[0]
-set trim_level = "$&trim_high"
-echo "cell_current_ma = $&cell_current"
-echo "out_cm_v = $&out_cm"
-
-* TRIM RESIDUAL
-alter vtrim dc = $trim_level
-tran 1p 3.4n
-let residual = vecmax(abs(v(outp)-v(outn)))*1e3
-let trim_cm = (v(outp)[0]+v(outn)[0])/2
-* Printed once for operation and once for trim
-let vbc = vecmax(v(xfrontend.cm)-v(outn))
-foreach junction vecmax(v(xfrontend.cm)-v(outn)) vecmax(v(xfrontend.cm)-v(outp)) vecmax(v(xp)-v(outn)) vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn))
-  let next = $junction
-  if next > vbc
-    let vbc = next
-  end
-end
-let vbc_mv = vbc*1e3
-echo "trim_residual_mv = $&residual"
-echo "trim_out_cm_v = $&trim_cm"
-echo "ctle_vbc_fwd_mv = $&vbc_mv"
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Emitter followers between CTLE and slicers left the slicer clock pair forward biased at every corner.
      - high
      - The CTLE collectors (about 2.15 V) drive the slicer data pairs directly, and the clock reaches the slicers one Vbe lower through the followers of the 8 GHz clock buffer.
-     - The frontend bench prints ctle_vbc_fwd_mv and the model bench prints slicer_vbc_fwd_mv, clock_slicer_tail_vce_mv and clock_divider_tail_vce_mv at every corner. The lane prints vbc_fwd and tail_vce for one instance of every CML block at every corner, and carries the PRBS with no error at the cold corner (row prbs). See L5 for the tails at cold.
+     - The model bench prints slicer_vbc_fwd_mv, clock_slicer_tail_vce_mv and clock_divider_tail_vce_mv at every corner. The frontend_transient bench (benches/frontend_transient.sp) prints ctle_vbc_fwd_mv. No row reads it, so it runs under `signoff sim` and not in CI. The lane prints vbc_fwd and tail_vce for one instance of every CML block at every corner, and carries the PRBS with no error at the cold corner (row prbs). See L5 for the tails at cold.
    * - DR2
      - One 4 GHz phase for all four first-stage demultiplexers samples one stream set near its transitions.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A switch across the CTLE outputs cannot short them in trim.
      - medium
      - In trim the CTLE tail moves to a dummy pair at the input common mode that shares the loads.
-     - The frontend bench prints trim_residual_mv with a PRBS applied (0.11 mV at typical).
+     - The frontend_transient bench (benches/frontend_transient.sp) prints trim_residual_mv with a PRBS applied (0.11 mV at typical on the schematic, in the run of the single front end deck that doc/frontend.md records). No row reads it, so it runs under `signoff sim` and not in CI.
    * - DR7
      - Centring near the outer eye's upper edge runs off the DAC.
      - medium
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - With 40 fF at the pad and C_L 10% high, return loss at the slow corner is only about -18 dB.
      - medium
      - Pad held to 25 fF (estimated), C_L within 5% over corners.
-     - Rows return_loss and return_loss_stretch at four corners; the frontend bench prints cl_ff per corner (243 to 257 fF).
+     - Rows return_loss and return_loss_stretch at four corners; the frontend bench (benches/frontend.sp, AC analyses only) prints cl_ff per corner (243 to 257 fF).
    * - DR10
      - The fault budget left the 30-minute aim no slack.
      - medium
      - Faults are costed as row times corners times samples, and the T-coil fault aims at the frontend bench.
-     - The CI wall time is recorded in the README. The T-coil fault reruns the frontend bench only.
+     - The CI wall time is recorded in the README. The T-coil fault reruns the frontend bench only, whose deck holds the AC analyses alone since the transients moved to the frontend_transient bench.
    * - R1
      - No bench checks the order of I and Q symbols in the word, so a wrong word map passes.
      - high
@@ -200,7 +200,7 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M1
      - CI took 115 minutes on acf2372 and 119 on d97611b against the 120 allowed, before the layout, its configuration, the layout fault and the flow are added.
      - high
-     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). KLU under uic, a 3 ps step cap, a smooth bench clock, a start run at a larger step and a faster thermal settling were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time).
+     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). They now run in a deck of their own (benches/frontend_transient.sp), which neither CI nor the T-coil fault runs. KLU under uic, a 3 ps step cap, a smooth bench clock, a start run at a larger step and a faster thermal settling were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time).
      - The README records the CI wall time and each bench's CPU time, naming the run.
    * - M2
      - The lane powered up from zero under uic, so every HBT warmed through the compare while the chip runs at its steady temperature, and model_agreement missed at cold (21.4%) for that reason alone.

@@ -52,7 +52,9 @@ Four results have less margin than any locked corner:
 
 ### Front end
 
-benches/frontend.sp through `signoff sim`. Neither the deck nor the tcoil and frontend cells changed since 3e6ba4f. The deck carries the slicer as the CTLE's load, and the slicer's degeneration did change. At the locked corners the peaking rose by 0.06 to 0.08 dB against the README (CI run of 496435c), and return loss, C_L and DC gain did not move.
+benches/frontend.sp through `signoff sim`. Neither the deck nor the tcoil and frontend cells changed between 3e6ba4f and acf2372. The deck carries the slicer as the CTLE's load, and the slicer's degeneration did change. At the locked corners the peaking rose by 0.06 to 0.08 dB against the README (CI run of 496435c), and return loss, C_L and DC gain did not move.
+
+At acf2372 the deck held the transients as well. The return loss, C_L, peaking and DC gain now come from benches/frontend.sp alone, and the front-end current and the output common mode from benches/frontend_transient.sp (bench frontend_transient, doc/frontend.md).
 
 | Figure | typical | slow | fast | cold | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -163,18 +165,19 @@ Both clocks swing rail to rail at the farthest deser8 at every crossing, no edge
 
 ```
 signoff sim corners/crossed.toml frontend --corner CORNER -j 1 --out build/crossed/frontend-CORNER
+signoff sim corners/crossed.toml frontend_transient --corner CORNER -j 1 --out build/crossed/frontend_transient-CORNER
 signoff sim corners/crossed.toml model --corner CORNER -j 1 --out build/crossed/model-CORNER
 signoff sim corners/crossed.toml latch --corner CORNER --samples 16 -j 1 --out build/crossed/latch-CORNER
 python3 -m model.spice benches/cmos_end.sp --corner CORNER --cells bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos --dir build/work/crossed/cmos_end/CORNER
 ```
 
-The latch runs of 358ee61 used the third command with `-j 3`. The rerun of acf2372 used the first three commands, started in build/work/crossed2/tree with the output folders in the project's build/crossed2/ (build/crossed2/BENCH-CORNER and its log), at most two at a time while a whole CI run was using the same machine.
+The latch runs of 358ee61 used the latch command with `-j 3`. The rerun of acf2372 used the frontend, model and latch commands, with the frontend deck that still held the transients. It was started in build/work/crossed2/tree with the output folders in the project's build/crossed2/ (build/crossed2/BENCH-CORNER and its log), at most two at a time while a whole CI run was using the same machine.
 
 Each bench took the following wall time on this machine. The model and latch benches at fast_transistors_slow_passives and the front end and latch at slow_transistors_fast_passives are timed from their start to the last write of their output.
 
 | Bench | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives |
 |---|---|---|---|
-| frontend (min) | 3.1 | 1.8 | 1.9 |
+| frontend, both analyses (min) | 3.1 | 1.8 | 1.9 |
 | model (min) | 15.1 | 15.4 | 11.4 |
 | latch (min) | 17.3 | 19.4, stopped in sample 14 to free the machine for a CI run | 15.4 |
 | latch at 358ee61, three samples at a time (min) | 11.6 | 9.7 | 6.2 |

@@ -64,31 +64,42 @@ Peaking at 8 GHz over DC, pad to slicer input, in dB:
 | 6 | 10.3 | 9.6 | 10.0 | 10.3 |
 | 7 | 10.8 | 10.0 | 10.6 | 10.7 |
 
-These come from .ac runs of the bench's front end with coils and six slicers, one run per code and corner. The code does not change the DC gain.
+These come from .ac runs of the front end with coils and six slicers, as in the AC deck below, one run per code and corner. The code does not change the DC gain.
 
-## Bench
+## Benches
 
-benches/frontend.sp drives the front end with its two coils and six slicers from a 100 ohm differential port (50 ohm a side behind 10 nF). The slicers have their codes at 0 and a static clock with the masters tracking. A second copy of the front end has its pads wired straight to the centre taps and the terminations, and no coils. It carries no slicers, since with them its return loss changed by 0.002 dB.
+Two decks drive the front end with its two coils and six slicers from a 100 ohm differential port (50 ohm a side behind 10 nF). The slicers have their codes at 0 and a static clock with the masters tracking.
 
-| Figure | How it is taken |
-|---|---|
-| rl_db | worst of 20 log10 of (Z - 100)/(Z + 100) from 0.1 to 8 GHz in 0.1 GHz steps, with Z the differential impedance at the pads |
-| rl_plain_db | the same for the copy without coils |
-| peaking_db | gain from pad to slicer input, both differential, at 8 GHz over its value at 1 MHz |
-| dc_gain_db | that gain at 1 MHz |
-| cl_ff | imaginary part of the admittance at x, from the coil's centre-tap current and the voltage at x, at 1 GHz |
-| h0_mv | settled slicer input for the outer level (0.4 V open circuit a side), after 1.3 ns |
-| trim_residual_mv | largest slicer input difference in trim, over the outer-level step and 32 Gray PRBS-7 symbols |
-| ctle_vbc_fwd_mv | largest collector-base voltage (positive is forward) of the main, neutralising and dummy devices in both transients |
-| cell_current_ma, out_cm_v, trim_out_cm_v | vcc current and slicer input common mode, in operation and in trim |
+| Bench | Deck | Analyses | Read by rows |
+|---|---|---|---|
+| frontend | benches/frontend.sp | two AC analyses | yes |
+| frontend_transient | benches/frontend_transient.sp | two transients, in operation and in trim | no |
+
+The AC deck also carries a second copy of the front end with its pads wired straight to the centre taps and the terminations, and no coils. It carries no slicers, since with them its return loss changed by 0.002 dB. The transient deck has the same circuit as the AC deck less this copy, with the transmitter's pattern, the trim source and the vcc sense source added.
+
+We keep the transients apart so that the T-coil fault reruns only the AC deck. `signoff run` runs only the benches that a row reads, so CI leaves out the transient deck. We run it by hand with `signoff sim signoff/pam4rx.toml frontend_transient --corner C`.
+
+| Figure | Deck | How it is taken |
+|---|---|---|
+| rl_db | frontend.sp | worst of 20 log10 of (Z - 100)/(Z + 100) from 0.1 to 8 GHz in 0.1 GHz steps, with Z the differential impedance at the pads |
+| rl_plain_db | frontend.sp | the same for the copy without coils |
+| peaking_db | frontend.sp | gain from pad to slicer input, both differential, at 8 GHz over its value at 1 MHz |
+| dc_gain_db | frontend.sp | that gain at 1 MHz |
+| cl_ff | frontend.sp | imaginary part of the admittance at x, from the coil's centre-tap current and the voltage at x, at 1 GHz |
+| h0_mv | frontend_transient.sp | settled slicer input for the outer level (0.4 V open circuit a side), after 1.3 ns |
+| trim_residual_mv | frontend_transient.sp | largest slicer input difference in trim, over the outer-level step and 32 Gray PRBS-7 symbols |
+| ctle_vbc_fwd_mv | frontend_transient.sp | largest collector-base voltage (positive is forward) of the main, neutralising and dummy devices, printed once for each transient |
+| cell_current_ma, out_cm_v, trim_out_cm_v | frontend_transient.sp | vcc current and slicer input common mode, in operation and in trim |
 
 The transients send the pattern straight into the pads, with 20 ps edges and no channel, which is a harder case than the lane. The steps drive the slicer inputs to 0.53 V differential at the cold corner.
 
-A run takes about 70 s at each corner on one thread, most of it in the two transients with the six slicers. ngspice prints "The temperature limiting function received NaN" once during the first operating point. A small tail bench shows it with some finger counts of the PMOS pass device and not with others, and both give the same tail current within 0.05%.
+The first version of the deck, with both analyses, took about 70 s at each corner on one thread, most of it in the two transients with the six slicers. Run apart at typical (`signoff sim` of each bench on 333d249 with the decks split in the working tree, on a machine that other ngspice runs shared), the AC deck took 14 s of wall time and the transient deck 222 s.
+
+Each deck prints "The temperature limiting function received NaN" once during its first operating point. A small tail bench shows it with some finger counts of the PMOS pass device and not with others, and both give the same tail current within 0.05%.
 
 ## Results
 
-Schematic figures at the default code 2, from `python3 -m model.spice benches/frontend.sp --corner C --cells tcoil,frontend,slicer,bias`, with the tcoil and slicer cells as they stood in the tree at the time of the run.
+Schematic figures at the default code 2, from `python3 -m model.spice benches/frontend.sp --corner C --cells tcoil,frontend,slicer,bias`, with the tcoil and slicer cells as they stood in the tree at the time of the run. That deck still held the transients, so every figure below came from it.
 
 | Figure | typical | slow | fast | cold |
 |---|---|---|---|---|
@@ -103,6 +114,21 @@ Schematic figures at the default code 2, from `python3 -m model.spice benches/fr
 | cell_current_ma | 8.24 | 7.37 | 9.73 | 5.77 |
 | out_cm_v | 2.163 | 2.043 | 2.263 | 2.122 |
 
+The split decks give the schematic figures of the single deck at typical to every printed digit. We compared the `signoff sim` runs of both benches at typical (on 333d249 with the split in the working tree) with the frontend bench of the CI run of 09d8957, whose deck held both analyses.
+
+| Figure | Deck | CI run of 09d8957, one deck | Split decks |
+|---|---|---|---|
+| rl_db | frontend.sp | -29.6129 | -29.6129 |
+| rl_plain_db | frontend.sp | -10.0512 | -10.0512 |
+| cl_ff | frontend.sp | 248.947 | 248.947 |
+| peaking_db | frontend.sp | 7.66283 | 7.66283 |
+| dc_gain_db | frontend.sp | -2.29007 | -2.29007 |
+| h0_mv | frontend_transient.sp | 315.420 | 315.420 |
+| ctle_vbc_fwd_mv, operation and trim | frontend_transient.sp | -14.6835, -378.869 | -14.6835, -378.869 |
+| cell_current_ma | frontend_transient.sp | 8.1756 | 8.1756 |
+| out_cm_v, trim_out_cm_v | frontend_transient.sp | 2.16568, 2.16568 | 2.16568, 2.16568 |
+| trim_residual_mv | frontend_transient.sp | 0.103922 | 0.103922 |
+
 In trim the slicer input common mode equals the operating one to the millivolt at every corner. At the cold corner the tails keep 0.55 V across them at rest and 0.38 V at the largest signal.
 
 ## Weak points
@@ -113,4 +139,4 @@ In trim the slicer input common mode equals the operating one to the millivolt a
 - The switched bits lose effect at the slow corner, where the last code steps add only 0.3 to 0.4 dB at 8 GHz.
 - The default code has not been checked against the channel's pulse response.
 - The tail current follows the bias cell and falls to 5.8 mA at the cold corner. DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
-- The bench costs about 70 s a corner, which is more than the plan allowed for it.
+- The first deck cost about 70 s a corner, which is more than the plan allowed for it. The transient deck alone took 222 s at typical in the run above. CI no longer runs it, so no CI run prints h0, the trim residual or the forward bias of the CTLE.

@@ -82,7 +82,7 @@ The distributed substrate capacitance is the main departure from the ideal coil.
 
 ## Planted fault
 
-tests/faults/tcoil_dot.patch gives the sixteen couplings between the halves the wrong sign, which is the wrong dot on L2 (k = -1/2). L_AB falls to L1, the coil no longer cancels C_L, and the return loss of the coil alone degrades from -36.6 dB to -12.4 dB. The frontend bench is expected to catch it on the return loss row. The patch is a diff against the committed cell, so it must be made again whenever the cell is regenerated with other values, and a test checks that it still applies.
+tests/faults/tcoil_dot.patch gives the sixteen couplings between the halves the wrong sign, which is the wrong dot on L2 (k = -1/2). L_AB falls to L1, the coil no longer cancels C_L, and the return loss of the coil alone degrades from -36.6 dB to -12.4 dB. The frontend bench (benches/frontend.sp, which holds the AC analyses alone) is expected to catch it on the return loss row. The patch is a diff against the committed cell, so it must be made again whenever the cell is regenerated with other values, and a test checks that it still applies.
 
 ## Regenerating
 

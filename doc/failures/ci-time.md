@@ -2,7 +2,7 @@
 
 CI must finish within 60 minutes on 8 cores, so that the layout, its configuration and the flow still fit in 120 minutes on a machine 1.8 times slower. The CI run of 71ec3bb took 112 minutes, and that of 09d8957 took 118, two minutes short of CI's limit, because its lane decks took 9 to 15% more CPU time on the same machine. In the run of 71ec3bb the longest path was the lane bench at the fast corner, with the model stage (444 s of wall time), the start run (662 CPU s) and the lane deck (3809 CPU s) one after another. The lane deck alone is longer than the 35 minutes that a lane bench may take. The faults check added 23 minutes after it, most of it the front end deck at the slow corner.
 
-Part of the time came back. The model stage runs its decks side by side, and the step deck runs on KLU. The front end deck now takes about 5 CPU minutes at the slow corner instead of 29 (doc/failures/frontend-slow-time-step.md). Any lever on the lane deck must leave the figures that the rows read within a tenth of their margins at typical against a run of the deck as it is. None that we tried both saves time and meets that.
+Part of the time came back. The model stage runs its decks side by side, and the step deck runs on KLU. The front end deck, with its transients then still in it, now takes about 5 CPU minutes at the slow corner instead of 29 (doc/failures/frontend-slow-time-step.md). Any lever on the lane deck must leave the figures that the rows read within a tenth of their margins at typical against a run of the deck as it is. None that we tried both saves time and meets that.
 
 | Lever | What it gave | Why it is not taken |
 |---|---|---|
@@ -15,4 +15,4 @@ Part of the time came back. The model stage runs its decks side by side, and the
 
 The lane deck's time is therefore set by its circuit, 17,796 equations at about 1.6 ps a step, with half of the time in the devices and most of the rest in Sparse's factor and solve.
 
-Two levers are left that do not touch the lane deck. The front end deck's transients could become a bench of their own, since no row reads them, so that the T-coil fault would rerun only the AC analyses (about 20 minutes of the faults check in the CI run of 09d8957). And the lane decks lost about 7 minutes each to the other benches while those ran beside them. Neither brings the lane bench itself within its 35 minutes.
+Two levers were left that do not touch the lane deck, and we took the first. The front end deck's transients, which no row reads, are now a bench of their own (frontend_transient, benches/frontend_transient.sp), so the T-coil fault reruns only the AC analyses. The T-coil fault's four front end decks took about 20 minutes of the faults check in the CI run of 09d8957, most of it in the transients. The AC deck alone took 14 s of wall time at typical (`signoff sim` of the frontend bench on 333d249 with the split in the working tree, schematic), and no CI run has timed the split yet. The other lever is still open, since the lane decks lost about 7 minutes each to the other benches while those ran beside them. Neither brings the lane bench itself within its 35 minutes.
