@@ -6,7 +6,7 @@ pam4rx lane
 * The deck runs twice. With start_run=1 the resets are held, the clock stops after 3 ns, the
 * rails ramp up and every HBT heats towards its steady temperature, which model/lane.py
 * extrapolates from the thermal nodes saved in start.raw. The lane run itself then holds every
-* thermal node at that temperature (thermal.sp) until thermal_release, so the compare runs at the
+* thermal node at that temperature (thermal.sp) until start_release, so the compare runs at the
 * temperatures of the chip in operation.
 .include corner.spice
 .include cells.spice
@@ -19,7 +19,7 @@ pam4rx lane
 
 .func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
 .param power_up=1.5n
-.param thermal_release=4.5n
+.param start_release=4.5n
 .param reset_release=4.5n
 .param word_reset_release=5.0n
 .param held=1
@@ -56,6 +56,18 @@ vctle0 ctle0 vss_die {vcmos * bit(ctle_code, 1)}
 xtcoilp padp xp bp vss_die tcoil
 xtcoiln padn xn bn vss_die tcoil
 xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_fe vdd_fe vss_die frontend
+
+* FRONT END START
+* The far plates of the switched peaking capacitors bleed to vss through 20 kohm, about 10 ns for
+* bit 2. The CTLE's emitters rise by 0.7 V in the power-up and lift these nodes with them, which
+* leaves the switch that is on short of gate drive and the peaking low through half the compare.
+* They are held at vss, where they sit in operation, until start_release.
+bstart_switch0p 0 xfe.switch0_p i = 1 * (v(vss_die) - v(xfe.switch0_p)) * (time < {start_release})
+bstart_switch0n 0 xfe.switch0_n i = 1 * (v(vss_die) - v(xfe.switch0_n)) * (time < {start_release})
+bstart_switch1p 0 xfe.switch1_p i = 1 * (v(vss_die) - v(xfe.switch1_p)) * (time < {start_release})
+bstart_switch1n 0 xfe.switch1_n i = 1 * (v(vss_die) - v(xfe.switch1_n)) * (time < {start_release})
+bstart_switch2p 0 xfe.switch2_p i = 1 * (v(vss_die) - v(xfe.switch2_p)) * (time < {start_release})
+bstart_switch2n 0 xfe.switch2_n i = 1 * (v(vss_die) - v(xfe.switch2_n)) * (time < {start_release})
 
 * BENCH CLOCK
 * 8 GHz, 800 mV differential peak to peak open circuit, 50 ohm a side. Its common mode ramps

@@ -234,12 +234,12 @@ def steady_temperature(time, rise, node="thermal node"):
 
 
 def thermal_clamps(targets):
-    """Behavioural sources that hold each thermal node at its target until thermal_release."""
+    """Behavioural sources that hold each thermal node at its target until start_release."""
     lines = []
     for index, (node, value) in enumerate(sorted(targets.items())):
         if not re.fullmatch(r"[a-z0-9_.]+\.t", node):
             raise ValueError(f"thermal node name {node!r} is garbled")
-        lines.append(f"bwarm{index} 0 {node} i = {THERMAL_GAIN:g} * ({value:.6g} - v({node})) * (time < {{thermal_release}})")
+        lines.append(f"bwarm{index} 0 {node} i = {THERMAL_GAIN:g} * ({value:.6g} - v({node})) * (time < {{start_release}})")
     return "\n".join(lines) + "\n"
 
 

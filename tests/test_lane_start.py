@@ -91,8 +91,8 @@ def test_thermal_clamps_pull_each_node_towards_its_own_target():
     text = lane.thermal_clamps({"xfe.xqp.t": 11.2034, "xbias.xqunit.t": 0.781})
     lines = text.splitlines()
     assert len(lines) == 2
-    assert lines[0] == "bwarm0 0 xbias.xqunit.t i = 1 * (0.781 - v(xbias.xqunit.t)) * (time < {thermal_release})"
-    assert lines[1] == "bwarm1 0 xfe.xqp.t i = 1 * (11.2034 - v(xfe.xqp.t)) * (time < {thermal_release})"
+    assert lines[0] == "bwarm0 0 xbias.xqunit.t i = 1 * (0.781 - v(xbias.xqunit.t)) * (time < {start_release})"
+    assert lines[1] == "bwarm1 0 xfe.xqp.t i = 1 * (11.2034 - v(xfe.xqp.t)) * (time < {start_release})"
 
 
 def test_thermal_clamps_refuse_a_garbled_node():
