@@ -205,8 +205,8 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M2
      - The lane powered up from zero under uic, so every HBT warmed through the compare while the chip runs at its steady temperature, and model_agreement missed at cold (21.4%) for that reason alone.
      - high
-     - The lane deck runs first as a start run (start_run=1) with the resets held, the clock stopped after 3 ns and no transmitter or channel. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from three 1 ns windows at 6, 10 and 14 ns, and the lane run holds each thermal node there through a 1 W/K behavioural source until 4.5 ns (doc/failures/lane-thermal-transient.md, doc/lane.md).
-     - Row model_agreement at every corner and tests/test_lane_start.py. The lane prints start_cpu_s, thermal_nodes and thermal_rise_max_k.
+     - The lane deck runs first as a start run (start_run=1) with the resets held, the clock stopped after 3 ns and no transmitter or channel. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from three 1 ns windows at 6, 10 and 14 ns, and the lane run holds each thermal node there through a 1 W/K behavioural source until 4.5 ns (doc/failures/lane-thermal-transient.md, doc/lane.md). It also holds the far plates of the CTLE's switched peaking capacitors at vss until 4.5 ns. The power-up lifted them, and while they bled down through the compare the peaking was low and the lane's eye small (doc/failures/lane-peaking-switch-start.md).
+     - Row model_agreement at every corner, tests/test_lane_start.py and tests/test_lane_deck.py. The lane prints start_cpu_s, thermal_nodes and thermal_rise_max_k.
    * - M3
      - The word-map form was decided by a race of two weak pull-ups rather than by where reset fell, and form 1 left the Q set's deser8 only 2 ps (cold) to 46 ps (fast).
      - high

@@ -21,6 +21,8 @@ The lane powers up from zero (doc/failures/lane-operating-point.md). The rails r
 
 The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of about 14 ns, so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1: the resets stay asserted, the clock stops after 3 ns, the transmitter and the channel are left out, and the rails ramp up as in the lane. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from its means over 1 ns windows at 6, 10 and 14 ns. The lane run then holds each thermal node at its steady rise through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start. From then on each device's own dissipation holds its temperature. A node that does not settle as one exponential within the start run keeps its last mean (the four CTLE tail devices at cold). The start run prints start_cpu_s, thermal_nodes, thermal_unsettled_nodes and thermal_rise_max_k.
 
+The lane also starts with the CTLE's switched peaking capacitors at their operating charge. Their far plates bleed to vss through 20 kohm, about 10 ns for the largest, and the power-up lifts them with the CTLE's emitters. The deck holds the six plates at vss until 4.5 ns (doc/failures/lane-peaking-switch-start.md). Without this the peaking was low through the first half of the compare, and the lane's eye at cold was 30 mV smaller there than in the second half.
+
 Every block is a transistor cell, as in the slice, except where the table says otherwise.
 
 | Part | In the lane |

@@ -12,6 +12,10 @@ Part of the time came back. The model stage runs its decks side by side, and the
 | A smooth bench clock of the same crossing slope (a tanh of a sine) at the 3 ps cap | the first 7 ns of the lane deck in 547 against 652 CPU s, the two run side by side | it moves the sampling instants, so the eyes move as with the step cap |
 | Start run at a 20 ps or 50 ps cap | time step too small in a converter at 1.8 ns, also with a source that puts a time point every 5 ps through the power-up | no start |
 | Faster thermal settling by a negative capacitance on each thermal node | the node's own capacitance was 1.0 to 1.25 times the model's cth, depending on the device and its bias, so a cancellation sized on cth was either weak or unstable | no steady start |
+| Operating point with a nodeset on every node, from the last point of a start run to 7 ns (typical, outside CI) | Sparse ran 1300 CPU s without converging and was stopped. KLU refuses a nodeset on a node that has no matrix element of its own, such as ck_common and the ammeter nodes vcc_slicers and vcc_demux4 | no start |
+| .ic on every node from that same point, with the rails settled from time zero and the package inductors' currents given | time step too small at the first time point at vcc_die. .ic cannot name the devices' internal nodes, which start at 0 V | no start |
+| The power-up run once and saved (snsave), each part of the window continued from it side by side (snload) | the clock deck resumed within 0.75 mV of its continuous run, but the lane deck stopped with a segmentation fault at the first step after snload. Bisected with short runs and valgrind, the coupled inductors of the channel and the T-coils, together with the kit's HBT models that use temper, make ngspice read and write freed memory when the temperature setup runs again on resume. `.option indverbosity=0` let the whole lane deck resume. The channel's two lossless lines did not get their delay history back from the snapshot, so the first 90 ps after a resume are not trusted | not taken yet. The lines' history must be carried, and each part of the window needs its own preamble and tail, about 4 ns of lane time a part, so the CPU time of the whole CI grows |
+| The start run beside the model stage, on codes 0 before training | its steady rises moved by up to 6.7 K (XOR devices, whose static state follows the slicers' decisions) and 1.9 K (slicer DAC devices) against the trained codes | the start run needs the trained codes |
 
 The lane deck's time is therefore set by its circuit, 17,796 equations at about 1.6 ps a step, with half of the time in the devices and most of the rest in Sparse's factor and solve.
 

@@ -21,4 +21,4 @@ Three failures on the way to this start run:
 - With the clock held, or at a 20 ps step cap, the start run stopped with a time step too small in the input follower of the converter on s2_q_msb_01 at 1.6 to 1.9 ns, at the fast corner and once at typical. At a 5 ps cap with the clock stopped after the rails are up it ran through at all four corners. The start run costs about 10 CPU minutes a corner.
 - At the cold corner the four CTLE tail devices still heat at a constant rate at 14 ns, because their dissipation follows the bias cell's unit device, which heats more slowly. A node whose three means do not settle as one exponential keeps its last mean, and the lane prints their count as thermal_unsettled_nodes (4 at cold, 0 at the other corners in the start runs of 71ec3bb). Their rise is about 1 K of the front end's 10 K.
 
-With the warm start the lane still misses model_agreement at slow and cold. To see whether what is left is thermal, we ran the lane deck of the CI run of 09d8957 at typical and cold with every thermal node held at its start-run rise for the whole run (thermal_release moved past the stop, outside CI). Bit errors stayed 0, the smallest eye was 146.9 mV at typical and 113.9 mV at cold, and eye_error_pct 17.9% and 48.2%, against 19.0% and 48.7% with the release at 4.5 ns. The lane's samples less the model's kept the same smaller main cursor and larger first post-cursor, and the same outer levels that start the window smaller and grow through it. What is left is therefore not self-heating.
+With the warm start the lane still misses model_agreement at slow and cold. To see whether what is left is thermal, we ran the lane deck of the CI run of 09d8957 at typical and cold with every thermal node held at its start-run rise for the whole run (the release moved past the stop, outside CI). Bit errors stayed 0, the smallest eye was 146.9 mV at typical and 113.9 mV at cold, and eye_error_pct 17.9% and 48.2%, against 19.0% and 48.7% with the release at 4.5 ns. The lane's samples less the model's kept the same smaller main cursor and larger first post-cursor, and the same outer levels that start the window smaller and grow through it. What is left is therefore not self-heating. It was the CTLE's switched capacitor plates, which the power-up lifted and which bled down through the compare (doc/failures/lane-peaking-switch-start.md).
