@@ -200,7 +200,7 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M1
      - CI took 115 minutes on acf2372 and 119 on d97611b against the 120 allowed, before the layout, its configuration, the layout fault and the flow are added.
      - high
-     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). They now run in a deck of their own (benches/frontend_transient.sp), which neither CI nor the T-coil fault runs. KLU under uic, a 3 ps step cap, a smooth bench clock, a start run at a larger step and a faster thermal settling were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time).
+     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). They now run in a deck of their own (benches/frontend_transient.sp), which neither CI nor the T-coil fault runs. The lane deck runs at a 3 ps step cap, checked against the 2 ps cap at typical once the lane's start was mended. KLU under uic, a smooth bench clock, a start run at a larger step, a faster thermal settling, an operating point or .ic start from the start run's state and a saved power-up were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time).
      - The README records the CI wall time and each bench's CPU time, naming the run.
    * - M2
      - The lane powered up from zero under uic, so every HBT warmed through the compare while the chip runs at its steady temperature, and model_agreement missed at cold (21.4%) for that reason alone.

@@ -347,7 +347,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_lane(header, netlist, where, model, max_step=2e-12):
+def run_lane(header, netlist, where, model, max_step=lane.LANE_STEP):
     start = child_cpu_seconds()
     targets, unsettled = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
                                         model["pad_common_mode"])

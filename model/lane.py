@@ -245,7 +245,10 @@ def thermal_clamps(targets):
 
 # LANE RUN
 
-def run_lane(header, netlist, folder, codes, delay, pad_common_mode, targets, max_step=2e-12):
+LANE_STEP = 3e-12                   # step cap, checked against a run at 2 ps (README)
+
+
+def run_lane(header, netlist, folder, codes, delay, pad_common_mode, targets, max_step=LANE_STEP):
     symbols = lane_symbols()
     values = code_settings(codes)
     values.update(start_run=0, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,

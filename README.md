@@ -107,4 +107,4 @@ The lane bench is the longest path: the model stage, the start run and the lane 
 
 The 64 latch samples took 58 to 276 s of wall time each (89 s on average), the logic bench 441 s and the PRBS tap fault's rerun of it 337 s. All of these shared the machine with the lane decks. The faults check ran two corners of each fault at a time, so the T-coil fault's four front end decks, about 20 minutes, were its longest path. The front end deck now runs its transients on a 1 ps step, which brought it at slow from 29 minutes to about 11 (doc/failures/frontend-slow-time-step.md). Since that run the transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and the frontend bench keeps the AC analyses alone (14 s of wall time at typical under `signoff sim`, on 333d249 with the split in the working tree, schematic). Every ngspice run uses one thread.
 
-The 2 ps step cap was checked against one run of the same deck, codes and clock phase at a 1 ps cap (typical, the lane timing of commit 76f7148, 22 ns): bit errors 0 and 0, symbols and branch bits the same, the smallest eye 86.2 against 84.6 mV, the best eye 156.1 against 156.4 mV, bounce 7.85 against 7.88 mVpp, energy 6.0315 against 6.0315 pJ/bit, demultiplexer margins within 0.05 ps. Each moved by less than a tenth of its margin to its limit. The 1 ps run took about 32 CPU minutes against 23.
+The lane deck runs at a 3 ps step cap. We checked it against one run of the same deck at the 2 ps cap it had before (`signoff sim` of the lane at typical on d6ebdeb, the 3 ps run in a copy of that tree, schematic): bit errors 0 and 0, the same latencies, symbols and branch bits, the smallest eye 170.4 against 171.3 mV, eye_error_pct 1.40 against 0.91%, bounce 6.24 against 6.27 mVpp, energy 6.3339 against 6.3339 pJ/bit, deser_margin 190.0 against 189.9 ps. Each moved by less than a tenth of its margin to its limit. The lane deck took 2101 CPU s against 2613. The 2 ps cap itself had been checked against a 1 ps run (typical, the lane timing of commit 76f7148): the smallest eye 86.2 against 84.6 mV and the other figures within a tenth of their margins.

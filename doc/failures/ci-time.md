@@ -2,13 +2,13 @@
 
 CI must finish within 60 minutes on 8 cores, so that the layout, its configuration and the flow still fit in 120 minutes on a machine 1.8 times slower. The CI run of 71ec3bb took 112 minutes, and that of 09d8957 took 118, two minutes short of CI's limit, because its lane decks took 9 to 15% more CPU time on the same machine. In the run of 71ec3bb the longest path was the lane bench at the fast corner, with the model stage (444 s of wall time), the start run (662 CPU s) and the lane deck (3809 CPU s) one after another. The lane deck alone is longer than the 35 minutes that a lane bench may take. The faults check added 23 minutes after it, most of it the front end deck at the slow corner.
 
-Part of the time came back. The model stage runs its decks side by side, and the step deck runs on KLU. The front end deck, with its transients then still in it, now takes about 5 CPU minutes at the slow corner instead of 29 (doc/failures/frontend-slow-time-step.md). Any lever on the lane deck must leave the figures that the rows read within a tenth of their margins at typical against a run of the deck as it is. None that we tried both saves time and meets that.
+Part of the time came back. The model stage runs its decks side by side, and the step deck runs on KLU. The front end deck, with its transients then still in it, now takes about 5 CPU minutes at the slow corner instead of 29 (doc/failures/frontend-slow-time-step.md). Any lever on the lane deck must leave the figures that the rows read within a tenth of their margins at typical against a run of the deck as it is. While model_agreement sat at 19.0% against its 20% limit, none that we tried met that. Once the lane started with the CTLE's switched capacitors at their operating charge (doc/failures/lane-peaking-switch-start.md), model_agreement fell to 0.9% at typical and the 3 ps step cap passed.
 
-| Lever | What it gave | Why it is not taken |
+| Lever | What it gave | Taken or why not |
 |---|---|---|
 | Operating point instead of the power-up | no convergence in dynamic gmin, true gmin, source stepping or the transient operating point (doc/failures/lane-operating-point.md) | no start |
 | KLU under uic | a singular matrix at the first time point, at a different node from run to run. With the rails, bias and clock buffer always in and other blocks left out, the deck ran with the front end, slicers and XORs, with the dividers, and with each of the 4 GHz demultiplexers, the 2 GHz demultiplexers, the converters and the CMOS end on its own, but failed with those four together. ngspice's KLU has no absolute pivot tolerance, which Sparse has. | no start |
-| 3 ps step cap instead of 2 ps | lane deck 2434 against 3029 CPU s at typical (`signoff sim` of the lane at typical, against the CI run of 71ec3bb). Bit errors 0 and the latencies the same, smallest eye 146.7 against 145.2 mV, deser_margin 190.1 against 190.0 ps (CI run of 09d8957, whose deck also runs to 25 ns), bounce and energy within 0.01 | model_agreement moved from 19.0 to 17.8 % against a margin of 1.0 point |
+| 3 ps step cap instead of 2 ps | before the front end start was mended, lane deck 2434 against 3029 CPU s at typical, with model_agreement moved from 19.0 to 17.8% against a margin of 1.0 point. After it (`signoff sim` of the lane at typical on d6ebdeb, both caps), 2101 against 2613 CPU s, with every figure a row reads within a tenth of its margin (README) | taken |
 | A smooth bench clock of the same crossing slope (a tanh of a sine) at the 3 ps cap | the first 7 ns of the lane deck in 547 against 652 CPU s, the two run side by side | it moves the sampling instants, so the eyes move as with the step cap |
 | Start run at a 20 ps or 50 ps cap | time step too small in a converter at 1.8 ns, also with a source that puts a time point every 5 ps through the power-up | no start |
 | Faster thermal settling by a negative capacitance on each thermal node | the node's own capacitance was 1.0 to 1.25 times the model's cth, depending on the device and its bias, so a cancellation sized on cth was either weak or unstable | no steady start |
@@ -17,6 +17,6 @@ Part of the time came back. The model stage runs its decks side by side, and the
 | The power-up run once and saved (snsave), each part of the window continued from it side by side (snload) | the clock deck resumed within 0.75 mV of its continuous run, but the lane deck stopped with a segmentation fault at the first step after snload. Bisected with short runs and valgrind, the coupled inductors of the channel and the T-coils, together with the kit's HBT models that use temper, make ngspice read and write freed memory when the temperature setup runs again on resume. `.option indverbosity=0` let the whole lane deck resume. The channel's two lossless lines did not get their delay history back from the snapshot, so the first 90 ps after a resume are not trusted | not taken yet. The lines' history must be carried, and each part of the window needs its own preamble and tail, about 4 ns of lane time a part, so the CPU time of the whole CI grows |
 | The start run beside the model stage, on codes 0 before training | its steady rises moved by up to 6.7 K (XOR devices, whose static state follows the slicers' decisions) and 1.9 K (slicer DAC devices) against the trained codes | the start run needs the trained codes |
 
-The lane deck's time is therefore set by its circuit, 17,796 equations at about 1.6 ps a step, with half of the time in the devices and most of the rest in Sparse's factor and solve.
+The lane deck's time is otherwise set by its circuit, 17,796 equations at the step cap or below it, with half of the time in the devices and most of the rest in Sparse's factor and solve.
 
 Two levers were left that do not touch the lane deck, and we took the first. The front end deck's transients, which no row reads, are now a bench of their own (frontend_transient, benches/frontend_transient.sp), so the T-coil fault reruns only the AC analyses. The T-coil fault's four front end decks took about 20 minutes of the faults check in the CI run of 09d8957, most of it in the transients. The AC deck alone took 14 s of wall time at typical (`signoff sim` of the frontend bench on 333d249 with the split in the working tree, schematic), and no CI run has timed the split yet. The other lever is still open, since the lane decks lost about 7 minutes each to the other benches while those ran beside them. Neither brings the lane bench itself within its 35 minutes.

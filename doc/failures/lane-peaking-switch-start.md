@@ -23,3 +23,12 @@ The power-up alone reproduced the lane's residual block by block, and holding th
 ## Fix
 
 benches/lane.sp holds each of the six plates at vss through a behavioural conductance of 1 S until start_release (4.5 ns), as it holds the thermal nodes (FRONT END START). From then on only the circuit holds them, at the level where they sit in operation. tests/test_lane_deck.py checks that every bleeding node of cells/frontend.sp is held.
+
+With the plates held, the lane at typical and cold (`signoff sim` of the lane on d6ebdeb, 2 ps step cap, schematic) gave:
+
+| Corner | Smallest eye, lane (mV) | Smallest eye, model (mV) | eye_error_pct | Before, CI run of 09d8957 |
+|---|---|---|---|---|
+| typical | 171.3 | 172.8 | 0.9% | 145.2 mV, 19.0% |
+| cold | 163.5 | 169.4 | 3.6% | 113.9 mV, 48.7% |
+
+Bit errors stayed 0 in all three compares.
