@@ -61,13 +61,14 @@ xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_fe vdd_fe vss_
 * The far plates of the switched peaking capacitors bleed to vss through 20 kohm, about 10 ns for
 * bit 2. The CTLE's emitters rise by 0.7 V in the power-up and lift these nodes with them, which
 * leaves the switch that is on short of gate drive and the peaking low through half the compare.
-* They are held at vss, where they sit in operation, until start_release.
-bstart_switch0p 0 xfe.switch0_p i = 1 * (v(vss_die) - v(xfe.switch0_p)) * (time < {start_release})
-bstart_switch0n 0 xfe.switch0_n i = 1 * (v(vss_die) - v(xfe.switch0_n)) * (time < {start_release})
-bstart_switch1p 0 xfe.switch1_p i = 1 * (v(vss_die) - v(xfe.switch1_p)) * (time < {start_release})
-bstart_switch1n 0 xfe.switch1_n i = 1 * (v(vss_die) - v(xfe.switch1_n)) * (time < {start_release})
-bstart_switch2p 0 xfe.switch2_p i = 1 * (v(vss_die) - v(xfe.switch2_p)) * (time < {start_release})
-bstart_switch2n 0 xfe.switch2_n i = 1 * (v(vss_die) - v(xfe.switch2_n)) * (time < {start_release})
+* They are held at 0 V, where they sit in operation, until start_release. Held to vss_die
+* instead, the fast corner stopped with a time step too small in the clock buffer at 0.5 ps.
+bstart_switch0p 0 xfe.switch0_p i = -1 * v(xfe.switch0_p) * (time < {start_release})
+bstart_switch0n 0 xfe.switch0_n i = -1 * v(xfe.switch0_n) * (time < {start_release})
+bstart_switch1p 0 xfe.switch1_p i = -1 * v(xfe.switch1_p) * (time < {start_release})
+bstart_switch1n 0 xfe.switch1_n i = -1 * v(xfe.switch1_n) * (time < {start_release})
+bstart_switch2p 0 xfe.switch2_p i = -1 * v(xfe.switch2_p) * (time < {start_release})
+bstart_switch2n 0 xfe.switch2_n i = -1 * v(xfe.switch2_n) * (time < {start_release})
 
 * BENCH CLOCK
 * 8 GHz, 800 mV differential peak to peak open circuit, 50 ohm a side. Its common mode ramps

@@ -5,7 +5,7 @@ import pytest
 from model import spice
 
 DECK = spice.ROOT / "benches" / "lane.sp"
-CLAMP = re.compile(r"^bstart_\w+ 0 xfe\.(\w+) i = 1 \* \(v\(vss_die\) - v\(xfe\.(\w+)\)\) \* \(time < \{start_release\}\)$")
+CLAMP = re.compile(r"^bstart_\w+ 0 xfe\.(\w+) i = -1 \* v\(xfe\.(\w+)\) \* \(time < \{start_release\}\)$")
 BLEED = re.compile(r"^xrbleed\w* (\w+) vss ")
 
 
@@ -15,7 +15,7 @@ def bleed_nodes(netlist):
 
 
 def start_clamps(text):
-    """Front end nodes that the lane deck holds at vss until start_release."""
+    """Front end nodes that the lane deck holds at 0 V until start_release."""
     held = set()
     for line in text.splitlines():
         if not line.startswith("bstart_"):
@@ -35,8 +35,8 @@ def test_lane_holds_every_bleeding_plate_of_the_front_end():
 
 @pytest.mark.parametrize("old, new", [
     ("(time < {start_release})", "(time < 1n)"),
-    ("v(vss_die) - v(xfe.switch1_n)", "v(vss_die) - v(xfe.switch1_p)"),
-    ("1 * (v(vss_die) - v(xfe.switch2_p))", "1 * (v(vcc_die) - v(xfe.switch2_p))"),
+    ("xfe.switch1_n i = -1 * v(xfe.switch1_n)", "xfe.switch1_n i = -1 * v(xfe.switch1_p)"),
+    ("i = -1 * v(xfe.switch2_p)", "i = 1 * v(xfe.switch2_p)"),
 ])
 def test_start_clamps_refuse_a_garbled_line(old, new):
     text = DECK.read_text()

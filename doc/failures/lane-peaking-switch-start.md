@@ -22,9 +22,9 @@ The power-up alone reproduced the lane's residual block by block, and holding th
 
 ## Fix
 
-benches/lane.sp holds each of the six plates at vss through a behavioural conductance of 1 S until start_release (4.5 ns), as it holds the thermal nodes (FRONT END START). From then on only the circuit holds them, at the level where they sit in operation. tests/test_lane_deck.py checks that every bleeding node of cells/frontend.sp is held.
+benches/lane.sp holds each of the six plates at 0 V through a behavioural conductance of 1 S until start_release (4.5 ns), as it holds the thermal nodes (FRONT END START). The first version held them to vss_die, and the fast corner of the CI run of f6962a5 stopped with a time step too small in the 8 GHz clock buffer at 0.5 ps, at the 3 ps and at the 2 ps step cap alike. Held to 0 V, the first 50 ps ran at all four corners. The die's vss sits within a few millivolts of 0 V, so the plates start where they would. From then on only the circuit holds them, at the level where they sit in operation. tests/test_lane_deck.py checks that every bleeding node of cells/frontend.sp is held.
 
-With the plates held, the lane at typical and cold (`signoff sim` of the lane on d6ebdeb, 2 ps step cap, schematic) gave:
+With the plates held to vss_die, the lane at typical and cold (`signoff sim` of the lane on d6ebdeb, 2 ps step cap, schematic) gave:
 
 | Corner | Smallest eye, lane (mV) | Smallest eye, model (mV) | eye_error_pct | Before, CI run of 09d8957 |
 |---|---|---|---|---|
