@@ -12,23 +12,23 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 09d8957 on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 21be68c on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 145.2 mV | 133.3 mV | 172.9 mV | 113.9 mV | 50 mV at slow | schematic, lane |
-| Model's smallest eye at the lane's sampling instants | 172.8 mV | 165.3 mV | 172.9 mV | 169.3 mV |  | model |
-| Model against lane, smallest eye | 19.0% | 23.9% | 0.0% | 48.7% | 20% | model and schematic |
-| Worst eye-by-eye difference | 19.0% | 24.5% | 0.3% | 48.7% |  | model and schematic |
-| Phase error, model's best instant less the lane's | -0.12 ps | +0.12 ps | -0.11 ps | 0.00 ps |  | model and schematic |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 170.3 mV | 161.0 mV | 171.1 mV | 162.5 mV | 50 mV at slow | schematic, lane |
+| Model's smallest eye at the lane's sampling instants | 172.8 mV | 165.3 mV | 172.4 mV | 169.2 mV |  | model |
+| Model against lane, smallest eye | 1.5% | 2.7% | 0.8% | 4.2% | 20% | model and schematic |
+| Worst eye-by-eye difference | 3.3% | 2.9% | 1.9% | 4.5% |  | model and schematic |
+| Phase error, model's best instant less the lane's | -0.11 ps | +0.10 ps | -0.09 ps | +0.02 ps |  | model and schematic |
 | Training on the link model by the RTL, to done, word clocks | 7,082 | 7,082 | 6,917 | 6,977 | 20,000 | model, RTL in Icarus |
 | Low, mid and high codes found (I phase) | -46, 0, +45 | -47, -1, +46 | -44, 0, +44 | -49, -1, +48 |  | model, RTL in Icarus |
 | BER estimate, worst eye, log10 | -64.3 | -89.2 | -48.6 | -56.6 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.2 mVpp | 5.0 mVpp | 6.0 mVpp | 5.3 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.34 pJ | 5.30 pJ | 7.56 pJ | 5.22 pJ | 7.5 pJ at typical | schematic, lane |
+| Rail bounce, vcc on die | 6.3 mVpp | 5.2 mVpp | 6.0 mVpp | 5.4 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.33 pJ | 5.30 pJ | 7.56 pJ | 5.22 pJ | 7.5 pJ at typical | schematic, lane |
 | Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 115 / 114 ps | 92 / 91 ps | 108 / 107 ps | at least 90 ps (design target) | schematic, lane |
 | deser8 first flip-flop, I / Q set, form 0 | 201 / 190 ps | 163 / 196 ps | 226 / 185 ps | 158 / 199 ps | at least 100 ps (row deser_margin) | schematic, lane |
 | Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
@@ -44,11 +44,11 @@ Every figure names the run that made it and says whether it comes from the schem
 | C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
 | CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.06 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
 
-The model is now fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 20% at typical and fast and misses at slow (23.9%) and cold (48.7%), where the lane's eye is smaller than the model's. Against the model, the lane's samples have a smaller main cursor and a larger first post-cursor, and its outer levels start the compared window smaller and grow through it, both most at cold. The row stands in signoff/pending with its attempts and this analysis. At typical the lane's figures moved by less than a tenth of their margins against a run of the deck of d97611b: smallest eye 145.2 against 143.6 mV, bounce 6.19 against 6.82 mVpp, energy 6.336 against 6.378 pJ/bit, no bit error in either. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The model is fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 4.2% at every corner, where the CI run of 09d8957 had missed by 23.9% at slow and 48.7% at cold. The lane had started with the CTLE's switched capacitor plates lifted by its power-up, and its peaking was low until they bled down through the first half of the compare (doc/failures/lane-peaking-switch-start.md). The lane now holds them at 0 V until 4.5 ns, and its smallest eye rose by 25 to 49 mV at typical, slow and cold. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
-The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. A start run of the same deck first finds each HBT's steady temperature, and the lane holds every thermal node there until the dividers start, so the compare runs at the temperatures of the chip in operation (doc/failures/lane-thermal-transient.md). Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. The latencies of the three compares are tied to each other through the pipeline, so a wrong stream cannot pass the branch compare at another latency. The model is fitted to runs of Gray PRBS-9 with the transmitter's held level, out of sample, and is compared with the lane eye by eye at the lane's own sampling instant (doc/model.md, doc/lane.md). A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (1.5 mV rms of noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 6 mV of offset at the slicer input, doc/model.md).
+The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. A start run of the same deck first finds each HBT's steady temperature, and the lane holds every thermal node there until the dividers start, so the compare runs at the temperatures of the chip in operation (doc/failures/lane-thermal-transient.md). It holds the CTLE's switched capacitor plates at 0 V over the same time, so the peaking has settled too. Each run sends 280 symbols and compares a fixed window of 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. The latencies of the three compares are tied to each other through the pipeline, so a wrong stream cannot pass the branch compare at another latency. The model is fitted to runs of Gray PRBS-9 with the transmitter's held level, out of sample, and is compared with the lane eye by eye at the lane's own sampling instant (doc/model.md, doc/lane.md). A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (1.5 mV rms of noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 6 mV of offset at the slicer input, doc/model.md).
 
 The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in nine cases that include an offset beyond the trim range, the freeze bit, the CTLE code register and a reset test that fails on any unknown output. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the measured clock path delay and the slicer's own sampling instant, as a CDR would set it. The CTLE code is 2, the reset value of its register.
 
@@ -84,27 +84,27 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-The CI run of commit 09d8957 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 118 minutes against CI's 120. pytest passed 325 tests, and `signoff run` took about 6,995 s: spec 5,783 s and faults 1,212 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. This is far over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time, doc/failures/ci-time.md).
+The CI run of commit 21be68c on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 74 minutes (4419 s) against CI's 120. pytest passed 330 tests, and `signoff run` took 4319 s: spec 3857 s and faults 461 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 09d8957 had taken 118 minutes. This is still over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time, doc/failures/ci-time.md).
 
-| Lane bench, CI run of 09d8957 | typical | slow | fast | cold |
+| Lane bench, CI run of 21be68c | typical | slow | fast | cold |
 |---|---|---|---|---|
-| bench wall time (s) | 4916 | 4739 | 5783 | 5433 |
-| model stage wall time, decks side by side (s) | 414 | 454 | 412 | 420 |
-| model stage CPU time, training included (s) | 670 | 697 | 692 | 623 |
-| start run CPU time (s) | 569 | 547 | 604 | 566 |
-| lane deck CPU time (s) | 3471 | 3269 | 4272 | 3955 |
-| CPU seconds a bit sent (560 bits) | 6.2 | 5.8 | 7.6 | 7.1 |
+| bench wall time (s) | 3293 | 3189 | 3856 | 3622 |
+| model stage wall time, decks side by side (s) | 427 | 467 | 425 | 432 |
+| model stage CPU time, training included (s) | 695 | 716 | 714 | 647 |
+| start run CPU time (s) | 519 | 506 | 561 | 545 |
+| lane deck CPU time (s) | 2113 | 1981 | 2635 | 2404 |
+| CPU seconds a bit sent (560 bits) | 3.8 | 3.5 | 4.7 | 4.3 |
 
-The lane bench is the longest path: the model stage, the start run and the lane deck one after another. The lane decks took 9 to 15% more CPU time than in the CI run of 71ec3bb, with the same figures. The deck now runs 1 ns longer, about 4% of its time, and the rest is the machine's own spread (doc/failures/ci-time.md). The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md).
+The lane bench is the longest path: the model stage, the start run and the lane deck one after another. The lane deck took 38 to 39% less CPU time than in the CI run of 09d8957 (3269 to 4272 CPU s), from its 3 ps step cap and from less load beside it. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md).
 
-| Other benches, CI run of 09d8957 | typical | slow | fast | cold |
+| Other benches, CI run of 21be68c | typical | slow | fast | cold |
 |---|---|---|---|---|
-| frontend, AC and transients in one deck, wall (s) | 620 | 685 | 595 | 600 |
-| model, wall (s) | 466 | 518 | 411 | 310 |
-| release, wall (s) | 255 | 247 | 188 | 204 |
-| T-coil fault's frontend reruns, one deck, wall (s) | 609 | 661 | 598 | 320 |
-| slicer DAC fault's model reruns, wall (s) | 370 | 443 | 277 | 251 |
+| frontend, wall (s) | 82 | 151 | 53 | 62 |
+| model, wall (s) | 365 | 367 | 342 | 326 |
+| release, wall (s) | 181 | 177 | 131 | 158 |
+| T-coil fault's frontend reruns, wall (s) | 41 | 68 | 25 | 28 |
+| slicer DAC fault's model reruns, wall (s) | 241 | 268 | 191 | 188 |
 
-The 64 latch samples took 58 to 276 s of wall time each (89 s on average), the logic bench 441 s and the PRBS tap fault's rerun of it 337 s. All of these shared the machine with the lane decks. The faults check ran two corners of each fault at a time, so the T-coil fault's four front end decks, about 20 minutes, were its longest path. The front end deck now runs its transients on a 1 ps step, which brought it at slow from 29 minutes to about 11 (doc/failures/frontend-slow-time-step.md). Since that run the transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and the frontend bench keeps the AC analyses alone (14 s of wall time at typical under `signoff sim`, on 333d249 with the split in the working tree, schematic). Every ngspice run uses one thread.
+The 64 latch samples took 51 to 285 s of wall time each (81 s on average), the logic bench 337 s and the PRBS tap fault's rerun of it 223 s. All of these shared the machine with the lane decks. The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do. Every ngspice run uses one thread.
 
 The lane deck runs at a 3 ps step cap. We checked it against one run of the same deck at the 2 ps cap it had before (`signoff sim` of the lane at typical on d6ebdeb, the 3 ps run in a copy of that tree, schematic): bit errors 0 and 0, the same latencies, symbols and branch bits, the smallest eye 170.4 against 171.3 mV, eye_error_pct 1.40 against 0.91%, bounce 6.24 against 6.27 mVpp, energy 6.3339 against 6.3339 pJ/bit, deser_margin 190.0 against 189.9 ps. Each moved by less than a tenth of its margin to its limit. The lane deck took 2101 CPU s against 2613. The 2 ps cap itself had been checked against a 1 ps run (typical, the lane timing of commit 76f7148): the smallest eye 86.2 against 84.6 mV and the other figures within a tenth of their margins.

@@ -87,6 +87,8 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | start_cpu_s, thermal_nodes, thermal_unsettled_nodes, thermal_rise_max_k | CPU time of the start run, the thermal nodes it holds, those kept at their last mean and the largest steady rise |
 | lane_cpu_s, lane_cpu_s_per_bit | CPU time of the lane deck, and that over the 560 bits sent |
 
+doc/eye_typical.png and doc/eye_slow.png show the slicer input of the lane bench in the CI run of 21be68c (schematic), folded on the slicer clock's rising crossings, made by `python3 -m model.plots RUN doc --corner C --plots eye` on that run's folder.
+
 ## Energy counts
 
 Each ammeter's current is multiplied by the count of its cells in the slice over their count in the lane deck (model/lane.py, supplies(), with a test). The four data converters stand for sixteen and the branch deser8 for sixteen. The clock inputs of the other fifteen deser8 and the three deser8 data inputs draw from the rail directly, since the branch deser8 already counts them.

@@ -2,6 +2,8 @@
 
 CI must finish within 60 minutes on 8 cores, so that the layout, its configuration and the flow still fit in 120 minutes on a machine 1.8 times slower. The CI run of 71ec3bb took 112 minutes, and that of 09d8957 took 118, two minutes short of CI's limit, because its lane decks took 9 to 15% more CPU time on the same machine. In the run of 71ec3bb the longest path was the lane bench at the fast corner, with the model stage (444 s of wall time), the start run (662 CPU s) and the lane deck (3809 CPU s) one after another. The lane deck alone is longer than the 35 minutes that a lane bench may take. The faults check added 23 minutes after it, most of it the front end deck at the slow corner.
 
+The CI run of 21be68c took 74 minutes, with spec in 3857 s and faults in 461 s. Its longest path was again the lane bench at the fast corner, 3856 s of wall time: the model stage (425 s), the start run (561 CPU s) and the lane deck at its 3 ps cap (2635 CPU s).
+
 Part of the time came back. The model stage runs its decks side by side, and the step deck runs on KLU. The front end deck, with its transients then still in it, now takes about 5 CPU minutes at the slow corner instead of 29 (doc/failures/frontend-slow-time-step.md). Any lever on the lane deck must leave the figures that the rows read within a tenth of their margins at typical against a run of the deck as it is. While model_agreement sat at 19.0% against its 20% limit, none that we tried met that. Once the lane started with the CTLE's switched capacitors at their operating charge (doc/failures/lane-peaking-switch-start.md), model_agreement fell to 0.9% at typical and the 3 ps step cap passed.
 
 | Lever | What it gave | Taken or why not |
@@ -19,4 +21,10 @@ Part of the time came back. The model stage runs its decks side by side, and the
 
 The lane deck's time is otherwise set by its circuit, 17,796 equations at the step cap or below it, with half of the time in the devices and most of the rest in Sparse's factor and solve.
 
-Two levers were left that do not touch the lane deck, and we took the first. The front end deck's transients, which no row reads, are now a bench of their own (frontend_transient, benches/frontend_transient.sp), so the T-coil fault reruns only the AC analyses. The T-coil fault's four front end decks took about 20 minutes of the faults check in the CI run of 09d8957, most of it in the transients. The AC deck alone took 14 s of wall time at typical (`signoff sim` of the frontend bench on 333d249 with the split in the working tree, schematic), and no CI run has timed the split yet. The other lever is still open, since the lane decks lost about 7 minutes each to the other benches while those ran beside them. Neither brings the lane bench itself within its 35 minutes.
+The front end's transients now have a deck of their own (frontend_transient, benches/frontend_transient.sp), so the T-coil fault reruns only the AC deck, 25 to 68 s a corner in the CI run of 21be68c against about 600 s before.
+
+What is left to bring the lane bench within 35 minutes:
+
+- The start run (about 550 CPU s) needs the trained codes, so it cannot run beside the model stage. In the start run the front end's common mode rises for about 10 ns, since the pads have no transmitter to hold them. Held as the lane holds the switched capacitor plates, the front end would settle by 5 ns, and the thermal extrapolation could end some 4 ns sooner.
+- A saved power-up continued in parts side by side needs `.option indverbosity=0` and the channel's two lossless lines replaced or their history carried. It shortens the lane bench but adds CPU time to the whole run.
+- A larger step cap than 3 ps has not been tried since the lane's start was mended. model_agreement now has about 18 points of margin at typical.

@@ -32,3 +32,5 @@ With the plates held to vss_die, the lane at typical and cold (`signoff sim` of 
 | cold | 163.5 | 169.4 | 3.6% | 113.9 mV, 48.7% |
 
 Bit errors stayed 0 in all three compares.
+
+In the CI run of 21be68c, with the plates held at 0 V and the 3 ps step cap, the lane's smallest eye was 170.3, 161.0, 171.1 and 162.5 mV at typical, slow, fast and cold, and eye_error_pct 1.5, 2.7, 0.8 and 4.2%, so row model_agreement is met at every corner.
