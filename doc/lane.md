@@ -19,7 +19,7 @@ The lane runs on the codes that the training logic finds. After the block runs, 
 
 The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 1.5 ns, the bias cell brings every tail up, and the rail settles within about 4 ns more (doc/failures/lane-power-up-settling.md). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to 0.68 ns later through the reset delay cell (doc/clock.md), and the CMOS word divider at 5.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 5.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. The run stops 2.5 ns after the last symbol, 25 ns in all, so that the third whole word of the branch, which the later start of the 2 GHz clocks puts at 24.1 ns (slow) and 24.5 ns (cold), is read inside the run. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
 
-The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of about 14 ns, so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1: the resets stay asserted, the clock stops after 3 ns, the transmitter and the channel are left out, and the rails ramp up as in the lane. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from its means over 1 ns windows at 6, 10 and 14 ns. The lane run then holds each thermal node at its steady rise through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start. From then on each device's own dissipation holds its temperature. A node that does not settle as one exponential within the start run keeps its last mean (the four CTLE tail devices at cold). The start run prints start_cpu_s, thermal_nodes, thermal_unsettled_nodes and thermal_rise_max_k.
+The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of about 14 ns, so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1: the resets stay asserted, the clock stops after 3 ns, the transmitter and the channel are left out, and the rails ramp up as in the lane. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from its means over 1 ns windows at 6, 10 and 14 ns. The lane run then holds each thermal node at its steady rise through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start. From then on each device's own dissipation holds its temperature. A node that does not settle as one exponential within the start run keeps its last mean (the four CTLE tail devices at cold). The start run prints start_cpu_s, thermal_nodes, thermal_unsettled_nodes and thermal_rise_max_k. The start run's pads have no transmitter to hold them, so the front end's common mode still rises through it. At typical this starts the CTLE's four tail devices 1.2 K warmer than a start run with the pads held would (doc/failures/ci-time.md), and they cool through the compare.
 
 The lane also starts with the CTLE's switched peaking capacitors at their operating charge. Their far plates bleed to vss through 20 kohm, about 10 ns for the largest, and the power-up lifts them with the CTLE's emitters. The deck holds the six plates at vss until 4.5 ns (doc/failures/lane-peaking-switch-start.md). Without this the peaking was low through the first half of the compare, and the lane's eye at cold was 30 mV smaller there than in the second half.
 

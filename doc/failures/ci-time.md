@@ -25,6 +25,6 @@ The front end's transients now have a deck of their own (frontend_transient, ben
 
 What is left to bring the lane bench within 35 minutes:
 
-- The start run (about 550 CPU s) needs the trained codes, so it cannot run beside the model stage. In the start run the front end's common mode rises for about 10 ns, since the pads have no transmitter to hold them. Held as the lane holds the switched capacitor plates, the front end would settle by 5 ns, and the thermal extrapolation could end some 4 ns sooner.
+- The start run (about 550 CPU s) needs the trained codes, so it cannot run beside the model stage. Its pads have no transmitter to hold them, so the front end's common mode rises for about 10 ns. We ran the start run of the CI run of 21be68c at typical again with both pads held at the pad's common mode until 4.5 ns, as the lane's coupling capacitors hold them (outside CI). The CTLE's four tail devices then settled at 2.16 K against the 3.36 K that the lane holds them at now, and every other thermal node moved by at most 0.013 K. In that run, windows at 5.5, 8 and 10.5 ns gave every node within 0.056 K of the windows at 6, 10 and 14 ns, so such a start run could stop at 11 ns instead of 14.5 ns. Neither change is in the deck yet.
 - A saved power-up continued in parts side by side needs `.option indverbosity=0` and the channel's two lossless lines replaced or their history carried. It shortens the lane bench but adds CPU time to the whole run.
 - A larger step cap than 3 ps has not been tried since the lane's start was mended. model_agreement now has about 18 points of margin at typical.
