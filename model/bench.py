@@ -347,7 +347,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_lane(header, netlist, where, model, max_step=lane.LANE_STEP):
+def run_lane(header, netlist, where, model):
     start = child_cpu_seconds()
     targets, unsettled = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
                                         model["pad_common_mode"])
@@ -357,7 +357,7 @@ def run_lane(header, netlist, where, model, max_step=lane.LANE_STEP):
     report("thermal_rise_max_k", max(targets.values()))
     start = child_cpu_seconds()
     symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
-                                     model["pad_common_mode"], targets, max_step)
+                                     model["pad_common_mode"], targets)
     seconds = child_cpu_seconds() - start
     report("lane_cpu_s", seconds)
     report("lane_cpu_s_per_bit", seconds / (2 * len(symbols)))
