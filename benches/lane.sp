@@ -21,7 +21,7 @@ pam4rx lane
 .param power_up=1.5n
 .param start_release=4.5n
 .param reset_release=4.5n
-.param word_reset_release=5.0n
+.param word_reset_release=7.0n
 .param held=1
 .param start_cycles=24
 

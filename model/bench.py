@@ -38,10 +38,11 @@ def folder():
 # RUNS SIDE BY SIDE
 
 def workers(tasks):
-    """Pool size: one worker a task and at most one a core, unless PAM4RX_WORKERS sets it."""
+    """Pool size: one worker a task, and the cores shared among the locked corners, which signoff
+    runs side by side, unless PAM4RX_WORKERS sets it."""
     setting = os.environ.get("PAM4RX_WORKERS", "")
     if not setting:
-        return max(1, min(tasks, os.cpu_count() or 1))
+        return max(1, min(tasks, (os.cpu_count() or 1) // len(spice.locked_corners())))
     if not setting.isdigit() or int(setting) < 1:
         raise ValueError(f"PAM4RX_WORKERS must be a positive whole number, got {setting!r}")
     return int(setting)
@@ -355,13 +356,18 @@ def run_lane(header, netlist, where, model):
     report("thermal_nodes", len(targets))
     report("thermal_unsettled_nodes", len(unsettled))
     report("thermal_rise_max_k", max(targets.values()))
-    start = child_cpu_seconds()
-    symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
-                                     model["pad_common_mode"], targets)
-    seconds = child_cpu_seconds() - start
-    report("lane_cpu_s", seconds)
-    report("lane_cpu_s_per_bit", seconds / (2 * len(symbols)))
-    result = compare.analyse(vectors, symbols, model, lane.headroom_devices(netlist))
+    started = monotonic()
+    symbols, parts = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
+                                   model["pad_common_mode"], targets)
+    report("lane_wall_s", monotonic() - started)
+    for number, (_, seconds, wall) in enumerate(parts, 1):
+        report(f"lane_part{number}_cpu_s", seconds)
+        report(f"lane_part{number}_wall_s", wall)
+    runs = [(part, lane.part_symbols(part, symbols), vectors) for part, (vectors, _, _) in zip(lane.PARTS, parts)]
+    bits = sum(2 * len(sent) for _, sent, _ in runs)
+    report("lane_cpu_s", sum(seconds for _, seconds, _ in parts))
+    report("lane_cpu_s_per_bit", sum(seconds for _, seconds, _ in parts) / bits)
+    result = compare.analyse(runs, model, lane.headroom_devices(netlist))
     for name, value in result.items():
         report(name, value)
     return result

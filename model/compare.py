@@ -283,17 +283,21 @@ def edge_lists(vectors, clocks, start):
     return paired, int(np.searchsorted(paired["i"], start, side="right"))
 
 
-def compare_lane(vectors, symbols, start, maps=None, source=lane.BRANCH):
-    """The three compares of the lane, each through its table of the word map, and the largest
-    distance of each tie in ps. Only the 4 GHz latency is searched."""
+def compare_lane(vectors, symbols, start, part, maps=None, source=lane.BRANCH):
+    """The three compares of one part of the lane, each through its table of the word map, and the
+    largest distance of each tie in ps. symbols are those the part sent, and only the 4 GHz latency
+    is searched."""
     maps = wordmap.load() if maps is None else maps
-    window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
+    if len(symbols) != lane.PREAMBLE + part.window:
+        raise measure.MeasurementError(f"compare: {len(symbols)} symbols sent where the part sends "
+                                       f"{lane.PREAMBLE + part.window}")
+    window = (lane.PREAMBLE, lane.PREAMBLE + part.window)
 
     # Eight 4 GHz streams, each read on a rising edge of its own demux clock
     edges4, first4 = edge_lists(vectors, lane.DEMUX4_CLOCK, start)
     received4 = {lane.stream4(phase, bit, j): sampled(vectors, lane.stream4(phase, bit, j), edges4[phase][first4:])
                  for phase, bit in lane.STREAMS for j in (0, 1)}
-    result4 = compare(received4, symbols, maps.stream4, 4, latencies(received4, 4, symbols), window, lane.EDGES["stream4"])
+    result4 = compare(received4, symbols, maps.stream4, 4, latencies(received4, 4, symbols), window, part.stream4)
 
     # Sixteen 2 GHz streams, each read on a rising edge of its own set's 2 GHz clock, midway
     # between the changes that follow its falling edges
@@ -301,7 +305,7 @@ def compare_lane(vectors, symbols, start, maps=None, source=lane.BRANCH):
     received2 = {lane.stream2(phase, bit, j, k): sampled(vectors, lane.stream2(phase, bit, j, k), edges2[phase][first2:])
                  for phase, bit in lane.STREAMS for j in (0, 1) for k in (0, 1)}
     latency2, skew2 = tie_stream2(vectors, edges4, first4, edges2, first2, maps, result4[2])
-    result2 = compare(received2, symbols, maps.stream2, 8, [latency2], window, lane.EDGES["stream2"])
+    result2 = compare(received2, symbols, maps.stream2, 8, [latency2], window, part.stream2)
 
     # Branch at 250 MHz, read on the falling edge of clk250, halfway through the word
     first, latency_branch, skew_branch = tie_branch(vectors, edges2, first2, maps, latency2, source, start)
@@ -309,7 +313,7 @@ def compare_lane(vectors, symbols, start, maps=None, source=lane.BRANCH):
     vdd = vectors["v(vdd_die)"].mean()
     received_branch = {f"w{bit}": (measure.sample(vectors["time"], vectors[f"v(w{bit})"], edges) > vdd / 2).astype(int)
                        for bit in range(8)}
-    result_branch = compare(received_branch, symbols, maps.branch, 64, [latency_branch], window, lane.EDGES["branch"])
+    result_branch = compare(received_branch, symbols, maps.branch, 64, [latency_branch], window, part.branch)
     ties = {"tie2_skew_ps": skew2 * 1e12, "tie_branch_skew_ps": skew_branch * 1e12}
     return result4, result2, result_branch, ties
 
@@ -351,24 +355,33 @@ def sampling_instants(vectors, symbols, latency, start, aperture=0.0, offset=0.0
     return instants[keep], index[keep]
 
 
-def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
-    """Eye heights at the slicer inputs at the slicers' sampling instants."""
+def lane_samples(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
+    """The slicer input at the slicers' sampling instants, and the symbol sent at each."""
     instants, index = sampling_instants(vectors, symbols, latency, start, aperture, offset)
     samples = measure.sample(vectors["time"], differential(vectors, "d"), instants, "slicer input")
-    return measure.eye_heights(samples, np.asarray(symbols)[index])
+    return samples, np.asarray(symbols)[index]
 
 
-def eye_scan(vectors, symbols, latency, start, aperture, span=30e-12, step=1e-12):
-    """Smallest eye against the sampling offset from the slicer's own instant: the best offset and its eye."""
+def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
+    """Eye heights at the slicer inputs at the slicers' sampling instants."""
+    return measure.eye_heights(*lane_samples(vectors, symbols, latency, start, aperture, offset))
+
+
+def eye_scan(runs, latency, start, aperture, span=30e-12, step=1e-12):
+    """Smallest eye over the runs, each (symbols, vectors), against the sampling offset from the
+    slicer's own instant: the best offset and its eye."""
     offsets = np.arange(-span, span + step / 2, step)
-    smallest = [min(eye(vectors, symbols, latency, start, aperture, offset)) for offset in offsets]
+    smallest = []
+    for offset in offsets:
+        taken = [lane_samples(vectors, symbols, latency, start, aperture, offset) for symbols, vectors in runs]
+        smallest.append(min(measure.eye_heights(*map(np.concatenate, zip(*taken)))))
     best = int(np.argmax(smallest))
     return float(offsets[best]), float(smallest[best])
 
 
-def model_eyes(model, symbols, instants, index):
-    """The model's three eyes with each symbol sampled at the lane's instant for it, and the lane's
-    instants less the model's best one, on the transmitter's symbol timing (mean, seconds).
+def model_samples(model, symbols, instants, index):
+    """The model's slicer input for each symbol sampled at the lane's instant for it, and the
+    lane's instants on the transmitter's symbol timing.
 
     The pulse's own symbol starts latency + UI/2 before its sample_time, as symbol k starts at
     TX_DELAY + k UI in the lane.
@@ -377,15 +390,21 @@ def model_eyes(model, symbols, instants, index):
     if missing:
         raise measure.MeasurementError(f"model eye: the model has no {', '.join(missing)}")
     symbols = np.asarray(symbols)
-    best = model["latency"] + lane.UI / 2
-    pulse_start = model["sample_time"] - best
+    pulse_start = model["sample_time"] - model["latency"] - lane.UI / 2
     phases = np.asarray(instants) - lane.TX_DELAY - np.asarray(index) * lane.UI
     compression = (float(model["compression"]), 1.0)
     samples = []
     for k, phase in zip(index, phases):
         h, pre = link.cursors(model["time"], model["pulse"], pulse_start + phase, lane.UI)
         samples.append(link.sequence_samples(h, pre, symbols, compression)[k])
-    return measure.eye_heights(samples, symbols[index]), float(np.mean(phases)) - best
+    return np.asarray(samples), phases
+
+
+def model_eyes(model, symbols, instants, index):
+    """The model's three eyes at the lane's instants, and the lane's instants less the model's
+    best one, on the transmitter's symbol timing (mean, seconds)."""
+    samples, phases = model_samples(model, symbols, instants, index)
+    return measure.eye_heights(samples, np.asarray(symbols)[index]), float(np.mean(phases)) - model["latency"] - lane.UI / 2
 
 
 def eye_errors(model, lane_eyes):
@@ -477,41 +496,87 @@ def energy(vectors, start, stop, supplies):
     return measure.energy_per_bit(blocks, 32e9), shares
 
 
-def analyse(vectors, symbols, model, devices):
-    """Every figure of the lane run, the signal check first."""
-    start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
-    stop = vectors["time"][-1]
-    swing, amps = signal_present(vectors, start, model["h0"])
-    result = {"slicer_swing_mv": swing * 1e3, "frontend_ma": amps * 1e3}
-
-    (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b), ties = \
-        compare_lane(vectors, symbols, start)
-    instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
-    heights = eye(vectors, symbols, model["latency"], start, model["aperture"])
-    predicted, phase_error = model_eyes(model, symbols, instants, index)
-    error, worst = eye_errors(predicted, heights)
-    best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
-    result.update({
+def eye_figures(runs, model, start):
+    """Eye figures of the lane over every part's samples, each part given as (symbols, vectors),
+    and the model's eyes at the same instants."""
+    taken, predicted, phases = [], [], []
+    for symbols, vectors in runs:
+        instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
+        taken.append(lane_samples(vectors, symbols, model["latency"], start, model["aperture"]))
+        samples, phase = model_samples(model, symbols, instants, index)
+        predicted.append(samples)
+        phases.append(phase)
+    samples, levels = map(np.concatenate, zip(*taken))
+    heights = measure.eye_heights(samples, levels)
+    modelled = measure.eye_heights(np.concatenate(predicted), levels)
+    phase_error = float(np.mean(np.concatenate(phases))) - model["latency"] - lane.UI / 2
+    error, worst = eye_errors(modelled, heights)
+    best_offset, best_eye = eye_scan(runs, model["latency"], start, model["aperture"])
+    return {
         "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
         "eye_min_mv": min(heights) * 1e3,
-        "model_eye_low_mv": predicted[0] * 1e3, "model_eye_mid_mv": predicted[1] * 1e3,
-        "model_eye_high_mv": predicted[2] * 1e3,
+        "model_eye_low_mv": modelled[0] * 1e3, "model_eye_mid_mv": modelled[1] * 1e3,
+        "model_eye_high_mv": modelled[2] * 1e3,
         "eye_error_pct": error, "eye_error_worst_pct": worst, "phase_error_ps": phase_error * 1e12,
         "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
-    })
+    }
+
+
+def worst_of(figures, name):
+    """The worst of one figure over the parts: the largest for a forward bias, a bounce or a tie's
+    distance, else the smallest."""
+    values = [found[name] for found in figures]
+    largest = name.startswith("vbc_fwd") or name == "bounce_mvpp" or name.endswith("skew_ps")
+    return max(values) if largest else min(values)
+
+
+def part_figures(vectors, symbols, part, model, devices, start):
+    """Figures of one part of the lane, the signal check first."""
+    stop = vectors["time"][-1]
+    swing, amps = signal_present(vectors, start, model["h0"])
+    (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b), ties = \
+        compare_lane(vectors, symbols, start, part)
+    result = {"slicer_swing_mv": swing * 1e3, "frontend_ma": amps * 1e3,
+              "bit_errors_4ghz": errors4, "bit_errors_2ghz": errors2, "bit_errors_branch": errors_b,
+              "symbols_compared": count4 // 2, "stream2_bits_compared": count2, "branch_bits_compared": count_b,
+              "latency4_symbols": latency4, "latency2_symbols": latency2, "latency_branch_symbols": latency_b,
+              "lane_seconds": stop - start}
+    result.update(ties)
     result.update(margins(vectors, start))
     result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
         vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")
     result["energy_pj_per_bit"], shares = energy(vectors, start, stop, lane.supplies())
     result.update(shares)
     result.update(headroom(vectors, start, devices))
-    result.update({
-        "bit_errors": errors4 + errors2 + errors_b,
-        "bit_errors_4ghz": errors4, "bit_errors_2ghz": errors2, "bit_errors_branch": errors_b,
-        "symbols_compared": count4 // 2,
-        "stream2_bits_compared": count2,
-        "branch_bits_compared": count_b,
-        "latency4_symbols": latency4, "latency2_symbols": latency2, "latency_branch_symbols": latency_b,
-    })
-    result.update(ties)
+    return result
+
+
+# Figures summed over the parts, and figures whose time-weighted mean is taken
+SUMMED = ("bit_errors_4ghz", "bit_errors_2ghz", "bit_errors_branch", "symbols_compared", "stream2_bits_compared",
+          "branch_bits_compared")
+
+
+def analyse(runs, model, devices):
+    """Every figure of the lane from its parts, each given as (part, symbols sent, vectors): the
+    counts summed, the energy as a mean over the compared time, every other figure the worst of
+    the parts. Each part's compares, latencies and ties are printed with its number too."""
+    start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
+    if [part for part, _, _ in runs] != list(lane.PARTS):
+        raise measure.MeasurementError("lane: the runs are not the parts of the lane, in order")
+    figures = [part_figures(vectors, symbols, part, model, devices, start) for part, symbols, vectors in runs]
+    result = {}
+    for number, found in enumerate(figures, 1):
+        for name in ("bit_errors_4ghz", "bit_errors_2ghz", "bit_errors_branch", "latency4_symbols",
+                     "latency2_symbols", "latency_branch_symbols", "tie2_skew_ps", "tie_branch_skew_ps"):
+            result[f"{name}_part{number}"] = found[name]
+    seconds = np.array([found["lane_seconds"] for found in figures])
+    for name in figures[0]:
+        if name in SUMMED:
+            result[name] = sum(found[name] for found in figures)
+        elif name.startswith("energy"):
+            result[name] = float(np.dot([found[name] for found in figures], seconds) / seconds.sum())
+        elif name not in ("lane_seconds",) and not name.startswith("latency"):
+            result[name] = worst_of(figures, name)
+    result["bit_errors"] = result["bit_errors_4ghz"] + result["bit_errors_2ghz"] + result["bit_errors_branch"]
+    result.update(eye_figures([(symbols, vectors) for _, symbols, vectors in runs], model, start))
     return result

@@ -1,5 +1,7 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from time import monotonic
 
 import numpy as np
 
@@ -14,18 +16,38 @@ DECK = ROOT / "benches" / "lane.sp"
 # SYMBOLS AND TIMING
 # The rails ramp up in 1.5 ns, and the bias cell and the rail settle within about 4 ns more
 # (slowest at the fast corner). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to
-# 0.68 ns later through the reset delay, and the word divider at 5.0 ns (benches/lane.sp).
-# Symbol 0 is centred on TX_DELAY + UI/2 at the transmitter, so the compared window starts once
-# every tail draws its steady current.
+# 0.68 ns later through the reset delay, and the word divider at 7.0 ns (benches/lane.sp), late
+# enough that the first word read lies wholly inside the compared symbols at every corner.
+# Symbol 0 of each part is centred on TX_DELAY + UI/2 at the transmitter, so its compared window
+# starts once every tail draws its steady current.
 TX_DELAY = 5.0e-9
-PREAMBLE = 16                       # symbols before the compared window
-WINDOW = 264                        # compared window, long enough for whole sampling periods at any latency
-SYMBOLS = PREAMBLE + WINDOW
-# The tail carries the last symbols through to the branch word. At the slow and cold corners
-# the 2 GHz clocks start about 1.2 ns after the reset, behind the first divider's delayed release,
-# and the third whole word of the branch is read 24.1 ns into the run.
-TAIL = 2.5e-9
+WORD_RELEASE = 7.0e-9               # word_reset_release of the deck
+PREAMBLE = 16                       # symbols before each part's compared window
 CTLE_CODE = 2
+
+
+@dataclass(frozen=True)
+class Part:
+    """One part of the compared window, run as a lane deck of its own: the PRBS index of its first
+    compared symbol, its compared symbols, the whole sampling periods that each table compares
+    in it, and the deck's stop time."""
+    first: int
+    window: int
+    stream4: int
+    stream2: int
+    branch: int
+    stop: float
+
+
+# The compared window runs in two parts side by side. The PRBS runs on across them, and each
+# part sends the PREAMBLE symbols before its own window, so every symbol is compared once with
+# its own history. The first part carries two words of the branch, whose second is read about
+# 3.9 ns after its last symbol is sent, and the second part one.
+PARTS = (
+    Part(first=PREAMBLE, window=152, stream4=36, stream2=18, branch=2, stop=19.0e-9),
+    Part(first=PREAMBLE + 152, window=120, stream4=28, stream2=14, branch=1, stop=16.5e-9),
+)
+SYMBOLS = PARTS[-1].first + PARTS[-1].window
 
 # The start run ramps the rails, which settle within about 4 ns, and then runs on while the HBTs
 # heat with a time constant of about 14 ns. Its steps are held to START_STEP: at 20 ps a converter
@@ -42,9 +64,6 @@ START_COLD = 0.1                    # kelvin, a rise too small to extrapolate or
 START_RATIO_LIMIT = 0.95
 THERMAL_GAIN = 1.0
 THERMAL_RISE_LIMIT = 200.0
-
-# Whole sampling periods compared in each table, fixed by the deck, not by the latency
-EDGES = {"stream4": 64, "stream2": 32, "branch": 3}
 
 SLICERS = [(phase, level) for phase in ("i", "q") for level in ("low", "mid", "high")]
 STREAMS = [(phase, bit) for phase in ("i", "q") for bit in ("msb", "lsb")]
@@ -110,8 +129,11 @@ def streams2():
     return [stream2(phase, bit, j, k) for phase, bit in STREAMS for j in (0, 1) for k in (0, 1)]
 
 
-def stop_time(symbols):
-    return TX_DELAY + len(symbols) * UI + TAIL
+def part_symbols(part, symbols):
+    """The symbols that a part sends: its preamble, then its compared window."""
+    if part.first < PREAMBLE or part.first + part.window > len(symbols):
+        raise ValueError(f"part from symbol {part.first}: outside the {len(symbols)} symbols sent")
+    return symbols[part.first - PREAMBLE:part.first + part.window]
 
 
 # SETTINGS AND STIMULUS
@@ -248,16 +270,29 @@ def thermal_clamps(targets):
 LANE_STEP = 3e-12                   # step cap, checked against a run at 2 ps (README)
 
 
-def run_lane(header, netlist, folder, codes, delay, pad_common_mode, targets, max_step=LANE_STEP):
-    symbols = lane_symbols()
-    values = code_settings(codes)
-    values.update(start_run=0, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
-                  stop=stop_time(symbols), max_step=max_step)
-    generated = {"stimulus.sp": sources.transmitter_sources("tx", symbols, delay=TX_DELAY),
+def run_part(header, netlist, folder, part, symbols, values, targets, max_step=LANE_STEP):
+    """One part of the lane: the vectors of its run, its ngspice CPU seconds and its wall time."""
+    sent = part_symbols(part, symbols)
+    values = dict(values, stop=part.stop, max_step=max_step)
+    generated = {"stimulus.sp": sources.transmitter_sources("tx", sent, delay=TX_DELAY),
                  "settings.sp": settings(values), "saves.sp": saves(headroom_devices(netlist)),
                  "thermal.sp": thermal_clamps(targets)}
-    spice.run_deck("lane", folder, header, netlist, generated)
-    return symbols, spice.read_raw(folder / "lane.raw")
+    started = monotonic()
+    log = spice.run_deck("lane", folder, header, netlist, generated)
+    return spice.read_raw(folder / "lane.raw"), spice.cpu_seconds(log), monotonic() - started
+
+
+def run_lane(header, netlist, folder, codes, delay, pad_common_mode, targets, max_step=LANE_STEP):
+    """Every part of the lane side by side, each in a folder of its own: the symbols sent, and for
+    each part its vectors, CPU seconds and wall time."""
+    symbols = lane_symbols()
+    values = code_settings(codes)
+    values.update(start_run=0, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode)
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        runs = [pool.submit(run_part, header, netlist, folder / f"part{number}", part, symbols, values, targets,
+                            max_step)
+                for number, part in enumerate(PARTS, 1)]
+        return symbols, [run.result() for run in runs]
 
 
 # BLOCK COUNTS

@@ -29,26 +29,30 @@ def save(figure, output):
 
 
 def eye(run, output, corner="typical"):
-    """Slicer input of the lane folded on the slicer clock's rising edges, two symbols wide."""
-    vectors = spice.read_raw(Path(run) / "lane" / "lane.raw")
-    t = vectors["time"]
-    signal = (vectors["v(dp)"] - vectors["v(dn)"]) * 1e3
+    """Slicer input of every part of the lane folded on the slicer clock's rising edges, two
+    symbols wide."""
     start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
-    edges = measure.crossings(t, vectors["v(sclkp)"] - vectors["v(sclkn)"], rising=True)
-    # The transmitter idles through the run's tail, so those edges are left out
-    edges = edges[(edges > start) & (edges < t[-1] - lane.TAIL)]
-    if edges.size < 8:
+    traces = []
+    for number, part in enumerate(lane.PARTS, 1):
+        vectors = spice.read_raw(Path(run) / "lane" / f"part{number}" / "lane.raw")
+        t = vectors["time"]
+        signal = (vectors["v(dp)"] - vectors["v(dn)"]) * 1e3
+        edges = measure.crossings(t, vectors["v(sclkp)"] - vectors["v(sclkn)"], rising=True)
+        # The transmitter idles through the run's tail, so those edges are left out
+        edges = edges[(edges > start) & (edges < lane.TX_DELAY + (lane.PREAMBLE + part.window) * lane.UI)]
+        traces += [(t, signal, edge) for edge in edges]
+    if len(traces) < 8:
         raise measure.MeasurementError("eye plot: too few slicer clock edges")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     offsets = np.linspace(-lane.UI, lane.UI, 201)
-    for edge in edges:
+    for t, signal, edge in traces:
         axes.plot(offsets * 1e12, np.interp(edge + offsets, t, signal), color="tab:blue", alpha=0.15, lw=0.8)
     axes.axvline(0, color="k", lw=0.8)
     axes.axvline(-lane.UI * 1e12, color="k", lw=0.8, ls=":")
     axes.axvline(lane.UI * 1e12, color="k", lw=0.8, ls=":")
     axes.set_xlabel("time from the slicer clock's rising crossing (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(f"Lane at the slicer inputs at {corner}, {edges.size} I samples (schematic)")
+    axes.set_title(f"Lane at the slicer inputs at {corner}, {len(traces)} I samples (schematic)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     save(figure, output)

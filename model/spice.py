@@ -16,6 +16,9 @@ CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
          "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "clkbuf_cmos", "deser8", "div_cmos", "bias", "decap", "reset_delay"]
 
 
+CPU_LINE = "ngspice cpu seconds:"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -30,6 +33,11 @@ def corner_table():
             for corner in tomllib.load(handle).get("corner", []):
                 table.setdefault(corner["name"], corner)
     return table
+
+
+def locked_corners():
+    with open(LIMITS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
 def corner_header(name):
@@ -81,15 +89,28 @@ def run(deck, folder, name="run", timeout_steps=None):
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    with open(folder / f"{name}.out", "w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    log += f"\n{CPU_LINE} {usage.ru_utime + usage.ru_stime:.1f}\n"
     (folder / f"{name}.log").write_text(log)
     failure = re.search(r"(?im)^.*(error|aborted|timestep too small|simulation interrupted).*$", log)
-    if result.returncode != 0 or failure:
-        line = failure.group(0).strip() if failure else f"exit {result.returncode}"
+    if process.returncode != 0 or failure:
+        line = failure.group(0).strip() if failure else f"exit {process.returncode}"
         raise SimulationError(f"{folder / name}.sp: {line}")
     return log
+
+
+def cpu_seconds(log):
+    """CPU seconds of the ngspice run whose log this is, as run() appends them."""
+    found = re.findall(rf"(?m)^{CPU_LINE} ([\d.]+)$", log)
+    if len(found) != 1:
+        raise SimulationError("ngspice log: no CPU time, or more than one")
+    return float(found[0])
 
 
 def run_deck(bench, folder, header, netlist, generated):

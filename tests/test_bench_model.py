@@ -131,11 +131,15 @@ def test_model_carries_its_pulse_and_instant():
 
 def test_workers_follow_the_tasks_the_cores_and_the_setting(monkeypatch):
     monkeypatch.delenv("PAM4RX_WORKERS", raising=False)
+    assert bench.spice.locked_corners() == ["typical", "slow", "fast", "cold"]
     monkeypatch.setattr(bench.os, "cpu_count", lambda: 8)
-    assert bench.workers(11) == 8
-    assert bench.workers(3) == 3
-    monkeypatch.setattr(bench.os, "cpu_count", lambda: None)
-    assert bench.workers(11) == 1
+    assert bench.workers(11) == 2
+    assert bench.workers(1) == 1
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: 16)
+    assert bench.workers(11) == 4 and bench.workers(3) == 3
+    for cores in (None, 2):
+        monkeypatch.setattr(bench.os, "cpu_count", lambda: cores)
+        assert bench.workers(11) == 1
     monkeypatch.setenv("PAM4RX_WORKERS", "3")
     assert bench.workers(11) == 3
     for garbled in ("0", "-2", "three", "2.5", " "):

@@ -63,12 +63,14 @@ def test_logic_code_ports_follow_the_slicer_pins():
 
 
 def test_lane_prints_its_own_cpu_time_a_bit(monkeypatch, tmp_path, capsys):
-    times = iter([0.0, 7.5, 10.0, 850.0])
+    times = iter([0.0, 7.5])
     monkeypatch.setattr(bench, "child_cpu_seconds", lambda: next(times))
     monkeypatch.setattr(bench.lane, "run_start", lambda *args: ({"xfe.xqp.t": 11.5, "xbias.xqunit.t": 0.8}, ["xfe.xqtailp1.t"]))
-    monkeypatch.setattr(bench.lane, "run_lane", lambda *args: ([0] * 280, {}))
+    parts = [({}, 500.0, 610.0), ({}, 412.0, 480.0)]
+    monkeypatch.setattr(bench.lane, "run_lane", lambda *args: ([0] * bench.lane.SYMBOLS, parts))
     monkeypatch.setattr(bench.lane, "headroom_devices", lambda netlist: {})
-    monkeypatch.setattr(bench.compare, "analyse", lambda vectors, symbols, model, devices: {"bit_errors": 0})
+    analysed = {}
+    monkeypatch.setattr(bench.compare, "analyse", lambda runs, model, devices: analysed.setdefault("runs", runs) and {"bit_errors": 0})
     model = {"codes": None, "clock_delay": 0.0, "pad_common_mode": 1.6}
     bench.run_lane("* header", "", tmp_path, model)
     printed = capsys.readouterr().out
@@ -76,6 +78,11 @@ def test_lane_prints_its_own_cpu_time_a_bit(monkeypatch, tmp_path, capsys):
     assert "thermal_nodes = 2" in printed
     assert "thermal_unsettled_nodes = 1" in printed
     assert "thermal_rise_max_k = 11.5" in printed
-    assert "lane_cpu_s = 840" in printed
-    assert "lane_cpu_s_per_bit = 1.5" in printed
+    assert "lane_part1_cpu_s = 500" in printed and "lane_part2_wall_s = 480" in printed
+    assert "lane_cpu_s = 912" in printed
+    sent = sum(bench.lane.PREAMBLE + part.window for part in bench.lane.PARTS)
+    assert f"lane_cpu_s_per_bit = {912 / (2 * sent):.6g}" in printed
     assert "bit_errors = 0" in printed
+    assert [part for part, _, _ in analysed["runs"]] == list(bench.lane.PARTS)
+    assert [len(symbols) for _, symbols, _ in analysed["runs"]] == [bench.lane.PREAMBLE + part.window
+                                                                    for part in bench.lane.PARTS]

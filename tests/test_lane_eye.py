@@ -15,7 +15,7 @@ def centres(count):
 def slicer_vectors(symbols, waveform, crossing_rise, crossing_fall):
     """Slicer input and a slicer clock whose rising crossings lie crossing_rise after the centres
     of the even symbols and whose falling crossings lie crossing_fall after the odd ones."""
-    t = np.arange(0.0, lane.stop_time(symbols), 0.25e-12)
+    t = np.arange(0.0, lane.TX_DELAY + (len(symbols) + 16) * lane.UI, 0.25e-12)
     centre = centres(len(symbols))
     rises = centre[0::2] + crossing_rise
     falls = centre[1::2] + crossing_fall

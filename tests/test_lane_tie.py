@@ -25,7 +25,7 @@ class Timing:
     word: float = 200e-12               # shift edge to the clk250 rise that loads
     load: float = 90e-12                # clk250 rise to a change of the word outputs
     release: float = 4.5e-9
-    word_release: float = 5.0e-9
+    word_release: float = lane.WORD_RELEASE
     branch: tuple = lane.BRANCH         # the 2 GHz stream that feeds the branch's deser8
 
 
@@ -61,9 +61,11 @@ def demux(data, clock, delay):
     return (change, holding(*data, rises)), (change, holding(*data, falls))
 
 
-def synthetic_lane(symbols, timing=Timing()):
+PART = lane.PARTS[0]
+
+
+def synthetic_lane(symbols, timing=Timing(), stop=PART.stop):
     """Waveforms of the lane's compared nets, made from the symbols by the edges of each block."""
-    stop = lane.stop_time(symbols)
     t = np.arange(0.0, stop, STEP)
     vectors = {"time": t, "v(vdd_die)": np.full(t.size, 1.2), "v(vss_die)": np.zeros(t.size)}
     bits = np.array(sources.gray_bits(symbols)).reshape(-1, 2)
@@ -139,7 +141,7 @@ def synthetic_lane(symbols, timing=Timing()):
 
 @pytest.fixture(scope="module")
 def symbols():
-    return lane.lane_symbols()
+    return lane.part_symbols(PART, lane.lane_symbols())
 
 
 @pytest.fixture(scope="module")
@@ -152,7 +154,7 @@ def relabel(table, bit=None, shift=0):
 
 
 def test_true_map_passes_every_table(symbols, vectors):
-    result4, result2, branch, ties = compare.compare_lane(vectors, symbols, START)
+    result4, result2, branch, ties = compare.compare_lane(vectors, symbols, START, PART)
     assert result4[:2] == (0, 512) and result2[:2] == (0, 512) and branch[:2] == (0, 24)
     assert ties["tie2_skew_ps"] == pytest.approx(20.5, abs=1.0)
     assert ties["tie_branch_skew_ps"] < 10
@@ -165,7 +167,7 @@ def test_delays_of_the_lane_run_give_its_latencies(symbols):
     timing = Timing(slicer=197.9e-12, decision=26.8e-12, clock4=36.3e-12, demux4=11.0e-12, divider2=49.6e-12,
                     demux2=16.7e-12, converter=192.9e-12, chain=333.5e-12, shift=526.0e-12, word=93.5e-12,
                     load=170.0e-12)
-    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START)
+    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START, PART)
     assert results == [(0, 512, 9), (0, 512, 5), (0, 24, -18)]
     assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
     assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
@@ -186,15 +188,15 @@ def test_wrong_branch_maps_pass_a_free_latency_search(symbols):
 def test_branch_map_on_the_lsb_fails(symbols, vectors):
     maps = wordmap.load()
     maps = dataclasses.replace(maps, branch=relabel(maps.branch, bit="lsb"))
-    errors, count, _ = compare.compare_lane(vectors, symbols, START, maps)[2]
+    errors, count, _ = compare.compare_lane(vectors, symbols, START, PART, maps)[2]
     assert count == 24 and errors >= 6
 
 
 def test_branch_fed_from_the_q_set_fails(symbols, vectors):
     wrong = synthetic_lane(symbols, Timing(branch=("q", "msb", 0, 0)))
-    errors, count, _ = compare.compare_lane(wrong, symbols, START)[2]
+    errors, count, _ = compare.compare_lane(wrong, symbols, START, PART)[2]
     assert count == 24 and errors >= 6
-    errors, count, _ = compare.compare_lane(vectors, symbols, START, source=("q", "msb", 0, 0))[2]
+    errors, count, _ = compare.compare_lane(vectors, symbols, START, PART, source=("q", "msb", 0, 0))[2]
     assert count == 24 and errors >= 6
 
 
@@ -212,7 +214,7 @@ CORNER_TIMINGS = {
 @pytest.mark.parametrize("corner", sorted(CORNER_TIMINGS))
 def test_tie_follows_the_blocks_of_a_corner(symbols, corner):
     timing, skew2, skew_branch = CORNER_TIMINGS[corner]
-    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START)
+    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START, PART)
     assert [result[:2] for result in results] == [(0, 512), (0, 512), (0, 24)]
     assert ties["tie2_skew_ps"] == pytest.approx(skew2, abs=1.0)
     assert ties["tie_branch_skew_ps"] == pytest.approx(skew_branch, abs=1.0)
@@ -223,27 +225,27 @@ def test_swapped_2ghz_rows_are_refused(symbols, vectors):
     table = dict(maps.stream2)
     table["s2_i_msb_00"], table["s2_i_msb_01"] = table["s2_i_msb_01"], table["s2_i_msb_00"]
     with pytest.raises(measure.MeasurementError, match="unequal latencies"):
-        compare.compare_lane(vectors, symbols, START, dataclasses.replace(maps, stream2=table))
+        compare.compare_lane(vectors, symbols, START, PART, dataclasses.replace(maps, stream2=table))
 
 
 def test_reversed_word_is_refused(symbols, vectors):
     maps = wordmap.load()
     table = {f"w{bit}": maps.branch[f"w{7 - bit}"] for bit in range(8)}
     with pytest.raises(measure.MeasurementError, match="unequal latencies"):
-        compare.compare_lane(vectors, symbols, START, dataclasses.replace(maps, branch=table))
+        compare.compare_lane(vectors, symbols, START, PART, dataclasses.replace(maps, branch=table))
 
 
 def test_load_beside_a_shift_edge_is_refused(symbols):
     # clk250 rises 460 ps after a shift edge and the outputs change 90 ps later, past the next one
     vectors = synthetic_lane(symbols, Timing(word=460e-12))
     with pytest.raises(measure.MeasurementError, match="shift edge"):
-        compare.compare_lane(vectors, symbols, START)
+        compare.compare_lane(vectors, symbols, START, PART)
 
 
 def test_2ghz_clock_far_from_the_4ghz_edges_is_refused(symbols):
     vectors = synthetic_lane(symbols, Timing(divider2=83e-12 + 80e-12))
     with pytest.raises(measure.MeasurementError, match="nearest edge"):
-        compare.compare_lane(vectors, symbols, START)
+        compare.compare_lane(vectors, symbols, START, PART)
 
 
 def test_missing_nets_and_rows_fail(symbols, vectors):
@@ -253,15 +255,15 @@ def test_missing_nets_and_rows_fail(symbols, vectors):
                              dataclasses.replace(maps, stream2={name: row for name, row in maps.stream2.items()
                                                                 if name != "s2_q_lsb_11"}))
     with pytest.raises(measure.MeasurementError):
-        compare.compare_lane(vectors, symbols, START, dataclasses.replace(maps, branch={"w0": (0, "msb")}))
+        compare.compare_lane(vectors, symbols, START, PART, dataclasses.replace(maps, branch={"w0": (0, "msb")}))
     for net in ("v(xdeser.fa)", "v(w3)", "v(c2qn)"):
         broken = {key: value for key, value in vectors.items() if key != net}
         with pytest.raises(KeyError):
-            compare.compare_lane(broken, symbols, START)
+            compare.compare_lane(broken, symbols, START, PART)
     still = dict(vectors)
     still["v(xdeser.d12)"] = np.zeros(still["time"].size)
     with pytest.raises(measure.MeasurementError):
-        compare.compare_lane(still, symbols, START)
+        compare.compare_lane(still, symbols, START, PART)
 
 
 def test_nearest_refuses_instants_beyond_the_edges():
