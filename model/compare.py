@@ -477,6 +477,24 @@ def energy(vectors, start, stop, supplies):
     return measure.energy_per_bit(blocks, 32e9), shares
 
 
+def eye_figures(vectors, symbols, model, start):
+    """The lane's three eyes at the slicers' sampling instants, the model's at the same instants
+    and the model against the lane, in mV, percent and ps."""
+    instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
+    heights = eye(vectors, symbols, model["latency"], start, model["aperture"])
+    predicted, phase_error = model_eyes(model, symbols, instants, index)
+    error, worst = eye_errors(predicted, heights)
+    best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
+    return {
+        "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
+        "eye_min_mv": min(heights) * 1e3,
+        "model_eye_low_mv": predicted[0] * 1e3, "model_eye_mid_mv": predicted[1] * 1e3,
+        "model_eye_high_mv": predicted[2] * 1e3,
+        "eye_error_pct": error, "eye_error_worst_pct": worst, "phase_error_ps": phase_error * 1e12,
+        "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
+    }
+
+
 def analyse(vectors, symbols, model, devices):
     """Every figure of the lane run, the signal check first."""
     start = lane.TX_DELAY + lane.PREAMBLE * lane.UI
@@ -486,19 +504,7 @@ def analyse(vectors, symbols, model, devices):
 
     (errors4, count4, latency4), (errors2, count2, latency2), (errors_b, count_b, latency_b), ties = \
         compare_lane(vectors, symbols, start)
-    instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
-    heights = eye(vectors, symbols, model["latency"], start, model["aperture"])
-    predicted, phase_error = model_eyes(model, symbols, instants, index)
-    error, worst = eye_errors(predicted, heights)
-    best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
-    result.update({
-        "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
-        "eye_min_mv": min(heights) * 1e3,
-        "model_eye_low_mv": predicted[0] * 1e3, "model_eye_mid_mv": predicted[1] * 1e3,
-        "model_eye_high_mv": predicted[2] * 1e3,
-        "eye_error_pct": error, "eye_error_worst_pct": worst, "phase_error_ps": phase_error * 1e12,
-        "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
-    })
+    result.update(eye_figures(vectors, symbols, model, start))
     result.update(margins(vectors, start))
     result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(
         vectors["time"], vectors["v(vcc_die)"] - vectors["v(vss_die)"], start, stop, "vcc")

@@ -154,3 +154,72 @@ def test_eye_errors_refuse_a_closed_or_garbled_eye():
         compare.eye_errors([0.1, np.nan, 0.1], [0.1, 0.1, 0.1])
     with pytest.raises(measure.MeasurementError):
         compare.eye_errors([0.1, 0.1], [0.1, 0.1, 0.1])
+
+
+# EYE FIGURES OF A LANE RUN
+
+def test_eye_figures_known_answer():
+    # The slicer clock crosses 1 ps before each centre and the slicer decides 6 ps after it, so
+    # the lane samples its triangles 5 ps late. The model is the same triangles 10% higher, so
+    # each of its eyes is 1.1 times the lane's and the error is 10% of the lane's eye.
+    symbols = lane.lane_symbols()
+    model = triangle_model()
+    vectors = slicer_vectors(symbols, triangle_lane(symbols), -1e-12, -1e-12)
+    figures = compare.eye_figures(vectors, symbols, model, START)
+
+    instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START, model["aperture"])
+    share = 5e-12 / lane.UI
+    weight = np.append(amplitudes(symbols), 0.0)
+    by_hand = 1e3 * np.array(measure.eye_heights(0.3 * (weight[index] * (1 - share) + weight[index + 1] * share),
+                                                  np.asarray(symbols)[index]))
+    lane_eyes = [figures[f"eye_{level}_mv"] for level in ("low", "mid", "high")]
+    model_eyes = [figures[f"model_eye_{level}_mv"] for level in ("low", "mid", "high")]
+    assert lane_eyes == pytest.approx(by_hand, abs=0.01)
+    assert figures["eye_min_mv"] == pytest.approx(min(by_hand), abs=0.01)
+    assert model_eyes == pytest.approx([GAIN * eye for eye in lane_eyes], rel=1e-4)
+    assert figures["eye_error_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["eye_error_worst_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.05)
+
+    # At the centres the smallest eye is 0.3 (0.9 - 1/3), 5 ps before the slicer's instant
+    assert figures["eye_best_offset_ps"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["eye_best_mv"] == pytest.approx(300 * (COMPRESSION - 1 / 3), abs=0.01)
+
+
+def test_eye_figures_refuse_a_lane_whose_slicer_clock_stands_still():
+    symbols = lane.lane_symbols()
+    vectors = slicer_vectors(symbols, triangle_lane(symbols), -1e-12, -1e-12)
+    vectors["v(sclkp)"] = vectors["v(sclkn)"] + 0.1
+    with pytest.raises(measure.MeasurementError):
+        compare.eye_figures(vectors, symbols, triangle_model(), START)
+
+
+# SIGNAL BEFORE THE COMPARE
+
+H0 = 0.3
+
+
+def signal_vectors(peak, amps):
+    """A 1 GHz sine of peak volts at the slicer inputs and a steady front-end current."""
+    t = np.arange(0.0, 20e-9, 1e-12)
+    d = peak * np.sin(2 * np.pi * 1e9 * t)
+    return {"time": t, "v(dp)": 2.2 + d / 2, "v(dn)": 2.2 - d / 2, "i(vi_fe_vcc)": np.full(t.size, amps)}
+
+
+def test_signal_present_with_full_swing_and_current():
+    swing, amps = compare.signal_present(signal_vectors(0.3, 8.5e-3), START, H0)
+    assert swing == pytest.approx(0.3, rel=1e-4)
+    assert amps == pytest.approx(8.5e-3)
+
+
+def test_signal_present_refuses_a_flat_input_or_a_starved_front_end():
+    for peak, amps in ((0.0, 8.5e-3), (0.3, 1e-3), (0.0, 1e-3)):
+        with pytest.raises(measure.MeasurementError):
+            compare.signal_present(signal_vectors(peak, amps), START, H0)
+
+
+def test_signal_present_refuses_a_run_without_its_ammeter():
+    vectors = signal_vectors(0.3, 8.5e-3)
+    del vectors["i(vi_fe_vcc)"]
+    with pytest.raises(measure.MeasurementError):
+        compare.signal_present(vectors, START, H0)
