@@ -96,7 +96,7 @@ def transmitter_run(header, netlist, where, name, codes, stimulus, stop):
     """Differential slicer input and the pad's common mode, on the grid, for one transmitter stimulus."""
     values = {"ctle_code": codes.ctle, "stop": stop}
     run = where / name
-    spice.run_deck("step", run, header, netlist, {"stimulus.sp": stimulus, "settings.sp": lane.settings(values)})
+    spice.run_deck("step", run, header, netlist, {"stimulus.sp": stimulus, "settings.sp": spice.settings(values)})
     vectors = spice.read_raw(run / "step.raw")
     grid = np.arange(0.0, stop, GRID)
     return grid, np.interp(grid, vectors["time"], vectors["v(dp)"] - vectors["v(dn)"]), float(vectors["v(padp)"][0])
@@ -166,7 +166,7 @@ def clock_path(header, netlist, where):
     """Delay from the bench clock's rising crossing to the slicer clock's rising crossing at the
     slicers, and the headroom of the slicer and the first divider on that clock."""
     source = lane.clock_delay(0.0)
-    generated = {"settings.sp": lane.settings({"clock_delay": source, "stop": CLOCK_STOP})}
+    generated = {"settings.sp": spice.settings({"clock_delay": source, "stop": CLOCK_STOP})}
     run = where / "clock"
     spice.run_deck("clock", run, header, netlist, generated)
     vectors = spice.read_raw(run / "clock.raw")

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import slicer_measure, sources, spice
-from model.spice import ROOT
+from model.spice import ROOT, settings
 
 UI = sources.UNIT_INTERVAL
 PERIOD = 2 * UI                     # 8 GHz clock
@@ -126,18 +126,6 @@ def code(value):
     if isinstance(value, bool) or not isinstance(value, int) or not -63 <= value <= 63:
         raise ValueError(f"DAC code {value!r} is beyond the 7-bit signed range")
     return value
-
-
-def settings(values):
-    """A .param file: one line a value, numbers in plain SPICE form."""
-    lines = []
-    for name, value in values.items():
-        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
-            raise ValueError(f"parameter name {name!r} is garbled")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
-            raise ValueError(f"parameter {name} must be a number, got {value!r}")
-        lines.append(f".param {name}={value:.10g}")
-    return "\n".join(lines) + "\n"
 
 
 def code_settings(codes):

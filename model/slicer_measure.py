@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane, spice
+from model import spice
 from model.measure import crossings
 
 # BENCH SETTINGS
@@ -116,7 +116,7 @@ def stimulus(differential, code):
 
 def settings(level, stop):
     """settings.sp: input levels, clock and stop time."""
-    return lane.settings({
+    return spice.settings({
         "data_common": level["data"],
         "clock_common": level["clock"],
         "clock_swing": CLOCK_SWING,

@@ -92,6 +92,18 @@ def run(deck, folder, name="run", timeout_steps=None):
     return log
 
 
+def settings(values):
+    """A .param file: one line a value, numbers in plain SPICE form."""
+    lines = []
+    for name, value in values.items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+            raise ValueError(f"parameter name {name!r} is garbled")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise ValueError(f"parameter {name} must be a number, got {value!r}")
+        lines.append(f".param {name}={value:.10g}")
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(bench, folder, header, netlist, generated):
     """Run the plain deck benches/BENCH.sp in its own folder and return the log text.
 

@@ -127,11 +127,11 @@ def test_energy_counts_refuse_a_garbled_deck():
 
 
 def test_settings_refuse_garbled_values():
-    assert lane.settings({"code_i_low": -40, "stop": 19.6e-9}) == ".param code_i_low=-40\n.param stop=1.96e-08\n"
+    assert spice.settings({"code_i_low": -40, "stop": 19.6e-9}) == ".param code_i_low=-40\n.param stop=1.96e-08\n"
     with pytest.raises(ValueError):
-        lane.settings({"Code": 1})
+        spice.settings({"Code": 1})
     with pytest.raises(ValueError):
-        lane.settings({"stop": float("nan")})
+        spice.settings({"stop": float("nan")})
     with pytest.raises(ValueError):
         lane.code_settings(lane.Codes(slicer={("i", "low"): 64}))
     with pytest.raises(ValueError):
