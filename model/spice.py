@@ -10,7 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pam4rx.limits.toml"
 CROSSED = ROOT / "corners" / "crossed.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
          "clkbuf_cml", "cml2cmos", "cml2cmos_clock", "cml2cmos_receiver", "clkbuf_cmos", "deser8", "div_cmos", "bias", "decap", "reset_delay"]
@@ -18,6 +17,17 @@ CELLS = ["tcoil", "frontend", "slicer", "xor_cml", "demux_cml", "div2_cml",
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit():
+    """The kit's ngspice folder under PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        raise SimulationError(f"PDK_ROOT={root}: no kit folder {folder}")
+    return folder
 
 
 # CORNERS
@@ -36,13 +46,14 @@ def corner_header(name):
     """Model and parameter lines for a corner, as signoff writes them for its own runs."""
     corner = corner_table()[name]
     mos = corner["process"]
+    models = kit() / "models"
     lines = [f"* {name}"]
-    lines.append(f".lib {KIT}/models/cornerMOSlv.lib mos_{mos}")
-    lines.append(f".lib {KIT}/models/cornerMOShv.lib mos_{mos}")
-    lines.append(f".lib {KIT}/models/cornerRES.lib res_{corner.get('res', 'typ')}")
-    lines.append(f".lib {KIT}/models/cornerCAP.lib cap_{corner.get('cap', 'typ')}")
-    lines.append(f".lib {KIT}/models/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}")
-    lines.append(f".lib {KIT}/models/cornerDIO.lib dio_{mos}")
+    lines.append(f".lib {models}/cornerMOSlv.lib mos_{mos}")
+    lines.append(f".lib {models}/cornerMOShv.lib mos_{mos}")
+    lines.append(f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}")
+    lines.append(f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}")
+    lines.append(f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}")
+    lines.append(f".lib {models}/cornerDIO.lib dio_{mos}")
     lines.append(f".temp {corner['temp']}")
     lines.append(f".param vdd={corner['vdd']}")
     for key, value in corner.get("params", {}).items():
@@ -70,7 +81,8 @@ def netlist(cells=CELLS):
 
 def spiceinit():
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {KIT}/osdi/{name}" for name in OSDI]
+    osdi = kit() / "osdi"
+    lines += [f"osdi {osdi}/{name}" for name in OSDI]
     return "\n".join(lines) + "\n"
 
 
