@@ -207,7 +207,7 @@ The 8 GHz divider thus has 2.75 times margin in frequency at the slow corner. It
 
 A divider latch takes its inputs at the level of its own outputs, and its loads go to vcc. A conducting device then has its base at vcc and its collector one swing lower, so its collector-base forward bias is the latch swing. With the first loads (1500/units ohm) that was 0.34 to 0.37 V. The loads were cut to 752/units ohm with the tails kept (doc/failures/latch-forward-bias.md).
 
-The figures below are schematic figures, before and after the cut, from the scratch deck `python3 build/work/fwd/fwd.py div2 VARIANT CORNER` (before takes the divider as committed ahead of the cut, after the present one, and every other cell as committed). The deck is the clock path of the lane. The bench clock drives clkbuf_cml slicer=1, which drives six slicers on held data and div2_cml units=2 through 100 fF a line. Each divider output has 20 fF and a clkbuf_cml (slicer=0). The 4 GHz lines carry 50 fF and the clock pairs and tails of two demux_cml each, and the I line also drives div2_cml units=1. Its qi output goes through one more clkbuf_cml onto 150 fF, the clock pairs of eight demux_cml and cml2cmos_clock. The stand-in demux loads are the clock pairs and tails alone, with their collectors on vcc. rst is released at 0.5 ns, and the running figures are taken from 2.0 to 3.5 ns. Each cell is given as before / after.
+The figures below are schematic figures, before and after the cut, from a scratch deck that is not kept in the repository (before takes the divider as committed ahead of the cut, after the present one, and every other cell as committed). The deck is the clock path of the lane. The bench clock drives clkbuf_cml slicer=1, which drives six slicers on held data and div2_cml units=2 through 100 fF a line. Each divider output has 20 fF and a clkbuf_cml (slicer=0). The 4 GHz lines carry 50 fF and the clock pairs and tails of two demux_cml each, and the I line also drives div2_cml units=1. Its qi output goes through one more clkbuf_cml onto 150 fF, the clock pairs of eight demux_cml and cml2cmos_clock. The stand-in demux loads are the clock pairs and tails alone, with their collectors on vcc. rst is released at 0.5 ns, and the running figures are taken from 2.0 to 3.5 ns. Each cell is given as before / after.
 
 div2_cml units=2, on the 8 GHz slicer clock:
 

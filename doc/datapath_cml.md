@@ -141,7 +141,7 @@ Setup is the passing edge's distance after the data crossing that starts the bit
 
 Every pair in these cells takes its inputs at the level of its own outputs, and every load goes to vcc. A conducting device then has its base at vcc and its collector one swing lower, so its collector-base forward bias is the swing of its own stage. With the first loads that was 0.29 to 0.33 V. The loads were cut to 250 ohm in the XOR and 680/units ohm in the demultiplexer, with the tails kept (doc/failures/latch-forward-bias.md).
 
-The figures below are schematic figures, before and after the cut, from the scratch deck `python3 build/work/fwd/fwd.py data VARIANT CORNER` (before takes the three cells as committed ahead of the cut, after the present ones, and every other cell as committed). The deck carries the lane's connection of one set. Two slicer-like sources (0.7 mA switched into 430 ohm loads to vcc, 15 ps edges, 20 fF) drive an XOR and a matched MSB buffer at 8 Gb/s with PRBS-7. Each output feeds a demux_cml units=2 at 4 GHz. Both outputs of the LSB one feed a demux_cml units=1 at 2 GHz, and one of those drives two cml2cmos, each with 10 fF and a deser8 input inverter. Each clock comes from a clkbuf_cml (slicer=0) with 50 fF (4 GHz) or 150 fF (2 GHz) of route. Bits are decided and compared with the sent stream at every stage, over 48 bits at each XOR output, 46 at the two 4 GHz outputs together and 22 at the two 2 GHz outputs. Delays run from the crossing at the input pins to the output crossing. Each cell is given as before / after.
+The figures below are schematic figures, before and after the cut, from a scratch deck that is not kept in the repository (before takes the three cells as committed ahead of the cut, after the present ones, and every other cell as committed). The deck carries the lane's connection of one set. Two slicer-like sources (0.7 mA switched into 430 ohm loads to vcc, 15 ps edges, 20 fF) drive an XOR and a matched MSB buffer at 8 Gb/s with PRBS-7. Each output feeds a demux_cml units=2 at 4 GHz. Both outputs of the LSB one feed a demux_cml units=1 at 2 GHz, and one of those drives two cml2cmos, each with 10 fF and a deser8 input inverter. Each clock comes from a clkbuf_cml (slicer=0) with 50 fF (4 GHz) or 150 fF (2 GHz) of route. Bits are decided and compared with the sent stream at every stage, over 48 bits at each XOR output, 46 at the two 4 GHz outputs together and 22 at the two 2 GHz outputs. Delays run from the crossing at the input pins to the output crossing. Each cell is given as before / after.
 
 XOR and MSB buffer, the worse of the two:
 
