@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan added four cases (R1 to R4). The table keeps each failing case, its severity, the fix, and the test or run that covers it now. A finding whose part is not built yet says so, and its rule stands in signoff/pending until that part exists.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan added four cases (R1 to R4). The table keeps each failing case, its severity, the fix, and the test or run that covers it now. A finding whose part is not built yet says so, and signoff/pending lists that part until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Centring near the outer eye's upper edge runs off the DAC.
      - medium
      - Untrimmed offset held to 10 mV, h0 held to 200 to 250 mV, and an end code with no error counts as an edge.
-     - h0 is about 300 mV at every corner, above the plan's 250 mV, because the DC gain row sets a floor, so the far edge of each outer eye lies beyond the DAC's reach. Coarse search and centring take the DAC end code as that edge, and centring raises its flag as a warning while training goes on to done (doc/logic.md). The logic bench's cases check the flag wherever the model puts an edge beyond the DAC, and its dac_range case scales the pulse by 1.3. The model bench prints largest_code and the flags at every corner. The latch bench measures the untrimmed offset at 16.0 mV (1 sigma over 16 samples) at slow, against the plan's 10 mV at 3 sigma, so that hold is not met. The trim range still covers it (DAC range at least 264 mV from code 0 at every corner in the CI run of acf2372).
+     - h0 is about 300 mV at every corner, above the plan's 250 mV, because the DC gain row sets a floor, so the far edge of each outer eye lies beyond the DAC's reach. Coarse search and centring take the DAC end code as that edge, and centring raises its flag as a warning while training goes on to done (doc/logic.md). The logic bench's cases check the flag wherever the model puts an edge beyond the DAC, and its dac_range case scales the pulse by 1.3. The model bench prints largest_code and the flags at every corner. The latch bench measures the untrimmed offset at 12.4 mV (1 sigma over 16 samples) at slow in the CI run of 21be68c, against the plan's 10 mV at 3 sigma, so that hold is not met. The trim range still covers it (DAC range at least 264 mV from code 0 at every corner in the CI run of acf2372).
    * - DR8
      - One peaking zero leaves too much ISI for a 40 mV eye budget.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Return-loss and CTLE rows can pass on the schematic while the requirement is on the extracted front end.
      - high
      - A configuration of kind analog for the drawn front end, with DRC, LVS and the same rows on its extracted netlist.
-     - Not built yet: the rows stand in signoff/pending, and so does the analog configuration.
+     - Not built yet. The return_loss row of the drawn front end is in the locked signoff/frontend.limits.toml, which no configuration runs until the layout exists, and signoff/pending lists the layout and the analog configuration (layout, analog-config).
    * - R4
      - Deserialiser and gearbox use the same 250 MHz edge with no agreed timing.
      - medium
@@ -200,7 +200,7 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M1
      - CI took 115 minutes on acf2372 and 119 on d97611b against the 120 allowed, before the layout, its configuration, the layout fault and the flow are added.
      - high
-     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. The lane bench is listed first in signoff/pam4rx.toml. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). They now run in a deck of their own (benches/frontend_transient.sp), which neither CI nor the T-coil fault runs. The lane deck runs at a 3 ps step cap, checked against the 2 ps cap at typical once the lane's start was mended. KLU under uic, a smooth bench clock, a start run at a larger step, a faster thermal settling, an operating point or .ic start from the start run's state and a saved power-up were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time).
+     - The model stage runs its decks side by side (model/bench.py, one ngspice a worker, with the pool set by PAM4RX_WORKERS). The step deck (step and fit runs) uses KLU, with the same waveforms within 2 uV at typical and cold. A start of the lane from its operating point was tried again and failed (doc/failures/lane-operating-point.md), so the lane keeps its power-up and the lane deck's CPU time stands. The front end deck's transients run on a 1 ps step, which brought the slow corner from 29 to about 5 minutes (doc/failures/frontend-slow-time-step.md). They now run in a deck of their own (benches/frontend_transient.sp), which neither CI nor the T-coil fault runs. The lane deck runs at a 3 ps step cap, checked against the 2 ps cap at typical once the lane's start was mended. KLU under uic, a smooth bench clock, a start run at a larger step, a faster thermal settling, an operating point or .ic start from the start run's state and a saved power-up were tried on the lane and not taken (doc/failures/ci-time.md), so the hour is not met and stands in signoff/pending (ci-time). The model stage took 425 to 467 s of wall time in the CI run of 21be68c, so its 6 minutes are not met either.
      - The README records the CI wall time and each bench's CPU time, naming the run.
    * - M2
      - The lane powered up from zero under uic, so every HBT warmed through the compare while the chip runs at its steady temperature, and model_agreement missed at cold (21.4%) for that reason alone.
@@ -215,8 +215,8 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M4
      - Where the far edge of an outer eye lies beyond the DAC, centring sets the outer threshold from the DAC end, so a slicer with -29 mV of untrimmed offset at slow lands about 33 mV below the eye centre.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the RTL. The logic's OpenROAD flow does not bring it. Where the far edge lies beyond the DAC, training will place the outer threshold from the inner edge and the measured height of the middle eye.
+     - A logic bench case at slow with -30 mV on the high slicer, with the threshold within 5 mV of the eye centre. The case is not in the bench yet.
    * - M5
      - The latch bench's trim search went the wrong way at -32.7 mV of offset and found no operating point at code +63 in 4 of 16 samples at fast_hot_low.
      - medium
@@ -256,28 +256,28 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M11
      - No stage of the sequencer ever reaches its time-out in the logic bench, so a flipped time-out compare, a wrong flag index and a timer that runs during freeze each passed.
      - high
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the RTL and the logic bench. The logic's OpenROAD flow does not bring it.
+     - A build with short time-outs in which each stage times out and raises its own flag, and the three slips failing those cases. The cases are not in the bench yet.
    * - M12
      - Every logic bench case expects the centring flag, so a flag that is always raised passes.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the logic bench. The logic's OpenROAD flow does not bring it.
+     - A logic bench case with the centring flag expected low. The case is not in the bench yet.
    * - M13
      - The reset test checks outputs only after release with the clocks running through reset, so removing the reset of the output registers passed.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the logic bench. The logic's OpenROAD flow does not bring it.
+     - The reset case checked from time 0 with the clocks held high during reset, reading every register address, and the slip failing it. Today the case checks the outputs only after the release.
    * - M14
      - Reset reaches 1,329 clk125 flip-flops with no synchroniser and clears CONTROL, so the CTLE code and the freeze bit are lost whenever the host retrains.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the RTL, which will get a clk125 reset synchroniser (asynchronous assert, synchronous release) and a retrain bit that leaves CONTROL alone. The logic's OpenROAD flow does not bring it.
+     - A case that retrains mid-centring and reaches done with CONTROL kept. The case is not in the bench yet.
    * - M15
      - The logic meets 125 MHz at slow by only 0.056 ns after repair_timing, on placement parasitics alone.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the RTL, where the stage decode and the code multiplexers will be registered for at least 1 ns of slack before routing.
+     - Rows setup_slack and hold_slack, which stand in signoff/pending until the flow is built.
    * - M16
      - The notes lagged the design, with doc/slicer.md on the 564 ohm cell, the logic bench's cases on the 4.25 mV step of an older slicer and rows L3, P1 and DR7 calling fixed what the figures contradict.
      - low
@@ -296,5 +296,90 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - Q3
      - The outer-threshold rule took the middle eye's height in the centre slicer's codes, so with the spread of the DAC step over 16 samples a threshold set on another slicer lands 9 mV off centre at typical and 10.5 mV at slow.
      - medium
-     - Goes with the logic's OpenROAD flow, which is not built yet.
-     - Stands with the flow in signoff/pending.
+     - Still to be made in the RTL, where the outer slicer will measure the middle eye's height itself, in its own codes. The logic's OpenROAD flow does not bring it.
+     - A logic bench case with DAC steps of 4.31 and 4.82 mV on the two slicers. The case is not in the bench yet.
+
+Review of the design at commit 1298609
+--------------------------------------
+
+The design at commit 1298609 was read as a designer reads it and run in short decks, beside a whole CI run of the same commit on a clean clone with an empty HOME. The table keeps each finding (N1 to N14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - CI could not hold the rest of the specification. The configurations ran one after another and the model bench started one ngspice a core at each of four corners. A CI run of 1298609 on a clean clone took 79.5 minutes, with the lane bench at fast the longest path (69.5 minutes) and four cores idle for its last 29.
+     - high
+     - The configurations run side by side in .ci/run, the model bench's workers are capped, and the lane window runs in two parts side by side on the idle cores. Each bench's time-out is at least 1.8 times its wall time here. Whole CI must take at most 55 minutes before the layout and 60 with it.
+     - The README records the CI wall time of each configuration and of each part of the lane, naming the run.
+   * - N2
+     - compare.analyse, which joins the lane's measurements into the printed figures, had no test. Swapping the arguments of eye_errors and dropping the aperture from the model's sampling instants each passed every test.
+     - high
+     - The eyes and the model comparison are computed by compare.eye_figures, which analyse calls. A known-answer test runs it on a synthetic lane with a model 10% high and a 6 ps aperture.
+     - tests/test_lane_eye.py (test_eye_figures_known_answer expects eye_error_pct 10.0 and the model's eyes 1.1 times the lane's). Each of the two slips, made alone in a copy, fails it.
+   * - N3
+     - The BER estimate paired the worst-pattern eye with the rms slope of random data, where the worst eye's edges move faster. At the vertical-eye instant a held-out channel with more loss and a flatter eye read about 90 decades better.
+     - high
+     - The time-domain form. At each instant of the deterministic jitter window the estimate is the mean over the random jitter of Q(eye margin at the jittered instant over the noise), and the worst instant is taken.
+     - tests/test_link.py: a pulse whose eye is nowhere larger (scaled by 0.9, or one ISI cursor raised) never reads a better estimate at any phase, and its 1e-12 opening is no wider.
+   * - N4
+     - The sampling instant maximised the vertical eye and sat on the steep side of the timing opening. At slow the model's bathtub stays below 1e-12 from 3.5 ps early to 20.0 ps late, so a clock skew of 4 ps early would fail where 20 ps late would not.
+     - medium
+     - The clock phase at the centre of the 1e-12 opening of the bathtub, where a bang-bang detector on the data edges would settle. Every use of the instant moves with it.
+     - The project's own row timing_margin at every corner, on the margins early and late of the lane's own sampling instant against the model's opening, and the lane rows at the new phase.
+   * - N5
+     - The warm start held each device at its rise in a start run whose clock stops, whose resets are held and whose data stands still, a state the running chip never sees (14.2 K against 0.0 K in the halves of the 8 GHz buffer's input pair). About 74% of each error was left when the compare started.
+     - medium
+     - Each device is held at its mean power over whole periods of a short running window (clock running, resets released, data sent) times its own thermal resistance. Tails, DAC sources, the bias cell and the off trim pair are held at their static rise.
+     - The thermal target test (tests/test_lane_start.py) on a run's targets. The dividers' force devices and the MSB XOR's off devices are at 0 K, xq2 equals xq4, and the halves of every pair and follower pair are equal.
+   * - N6
+     - The noise term of the BER estimate was an assumed 1.5 mV rms added at the slicer input, where the plan takes it from .noise. The estimate moves about 10 decades for 10% of its sigma.
+     - medium
+     - A .noise run of the front end at each corner (Sparse, since KLU breaks .noise), integrated at the slicer inputs. The slicer's own input noise is stated as assumed.
+     - The budget table in doc/model.md says which term is measured and which is assumed, with the run.
+   * - N7
+     - compare.signal_present, which refuses a lane with no signal, had no test, and changing its or to and passed.
+     - medium
+     - Tests in which a flat slicer input with the front end's full current and a full swing with 1 mA must each raise, and a full swing with full current passes.
+     - tests/test_lane_eye.py. The slip, made alone in a copy, fails test_signal_present_refuses_a_flat_input_or_a_starved_front_end.
+   * - N8
+     - Twelve of the sixteen 2 GHz demultiplexer outputs drove only the demultiplexer's own 4 fF in the lane, where each branch carries 5 to 15 fF of first-stage load, about 3 to 10 ps on each 2 GHz bit.
+     - low
+     - Each 2 GHz output is loaded by its converter's input stage and route.
+     - A deck test that every 2 GHz output has its load (tests/test_lane_deck.py).
+   * - N9
+     - Rows M4, M11 to M14 and Q3 said their repair went with the flow, which does not bring it, and the README said the reset test fails on any unknown output, which M13 showed false.
+     - medium
+     - Those rows say that the repair is still to be made, and the README says what the reset test checks.
+     - Reading.
+   * - N10
+     - M1's model stage of at most 6 minutes was unmet (7.1 to 7.8 minutes in the CI run of 21be68c) with nothing in signoff/pending, and listing the lane first in signoff/pam4rx.toml does not change the order, which follows the locked rows.
+     - low
+     - M1 states the unmet budget, and the claim on the order is dropped here and in signoff/pam4rx.toml. The model bench's workers are capped (N1).
+     - The CI wall time in the README (N1).
+   * - N11
+     - R3 said rows stand in signoff/pending where none does, DR7's untrimmed offset disagreed with the README (16.0 against 12.4 mV), the README listed three commands under two, twelve installed packages were unpinned, a kit path was the default where PDK_ROOT is unset, and two notes cited a scratch script that is not committed.
+     - low
+     - Each is corrected. requirements.txt pins every installed package, so pip freeze after the install lists exactly its lines. model/spice.py and .ci/run stop with a clear error where PDK_ROOT is unset. doc/clock.md and doc/datapath_cml.md no longer cite the script.
+     - Reading. tests/test_spice.py refuses an unset PDK_ROOT, and .ci/run installs requirements.txt on a clean clone.
+   * - N12
+     - At cold the four CTLE tails were still heating at the end of the start run and kept their last mean, 0.92 K, where the front end's own operating point gives 1.56 K.
+     - low
+     - The pads are held at their common mode in the start run, or the tails are taken from the front end's operating point.
+     - The start run prints each kept node beside its operating-point rise.
+   * - N13
+     - The release deck was not in make crossed, and at fast_hot_low it stopped in its operating point, so nothing showed the release order at the crossings.
+     - low
+     - The release deck is in make crossed, with a start that converges at every crossing.
+     - release_form_max and release_delay_min_ps at each crossing (doc/corners.md).
+   * - N14
+     - The 4 ps step cap was checked at typical only, against 3 ps rather than a converged run (eye_error_pct went from 0.91% at 2 ps to 2.69%), and not at fast, where 5 ps stopped. The lane in parts was judged on total CPU while four cores stood idle in every CI run.
+     - medium
+     - A step cap is checked at typical and at fast against a 2 ps run, with both runs recorded, and levers are judged by CI's wall time.
+     - The recorded step-cap runs (README).
