@@ -60,6 +60,11 @@ xwc2in c2in vss_die cparasitic c=90f
 xwc2qp c2qp vss_die cparasitic c=80f
 xwc2qn c2qn vss_die cparasitic c=80f
 
+* START
+* The operating point starts from the rails and the resets at their own levels. From 0 V on every
+* node it failed at fast_hot_low in gmin stepping, source stepping and the transient operating point.
+.nodeset v(vcc_die)={vdd} v(vdd_die)={vcmos} v(vss_die)=0 v(rst)={vcmos} v(rst_d4)={vcmos}
+
 * The shunt lets the operating point converge. Without it the first iteration met a NaN in an
 * HBT's temperature limit at slow, and with the resets swapped at typical as well.
 .options rshunt=1e9
