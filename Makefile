@@ -57,7 +57,7 @@ crossed: setup all
 	{ echo "commit $$(git rev-parse --short HEAD)"; echo "git status --short cells/:"; git status --short cells/; } > build/crossed/tree.txt
 	@status=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in frontend frontend_transient model; do \
+	  for bench in frontend frontend_transient model release; do \
 	    echo "$$bench at $$corner"; \
 	    signoff sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner \
 	      > build/crossed/$$bench-$$corner.log 2>&1 || { status=1; echo "  failed: build/crossed/$$bench-$$corner.log"; }; \
