@@ -175,7 +175,7 @@ Reset was checked at every corner in the 8 GHz testbench (run release) with rst 
 
 ### Reset release
 
-Schematic figures from benches/release.sp at commit 6c85de7, one run a corner (`signoff sim signoff/pam4rx.toml release --corner C -j 1`). The deck holds the lane's clock path from the bench clock to c2i and c2q with the route loads of benches/lane.sp, and leaves out the slicer and demultiplexer clock inputs. It starts from the operating point with rst high and releases rst at eight points 15.6 ps apart across one 8 GHz period. A divider counts as free once the force base of its latch A is 0.1 V below its tail base.
+Schematic figures from benches/release.sp at commit 6c85de7, one run a corner (`signoff sim signoff/pam4rx.toml release --corner C -j 1`). The deck holds the lane's clock path from the bench clock to c2i and c2q with the route loads of benches/lane.sp, and leaves out the slicer and demultiplexer clock inputs. It starts from the operating point with rst high, found from nodesets on the rails and resets (doc/failures/release-operating-point.md), and releases rst at eight points 15.6 ps apart across one 8 GHz period. A divider counts as free once the force base of its latch A is 0.1 V below its tail base.
 
 | Figure, over the eight release phases | typical | slow | cold | fast |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ Schematic figures from benches/release.sp at commit 6c85de7, one run a corner (`
 | rst falling to the first c2i rise, longest (ps) | 898 | 1,225 | 1,162 | 673 |
 | CPU time of the run (s) | 234 | 189 | 187 | 168 |
 
-The fast corner gives the shortest delay, 359 ps against the 200 ps that the order needs. c4i and c4q stay static low while the first divider's reset is high, as the order assumes, and in a one-phase run at typical with every measure printed the Q divider toggled 1 ps after it was free.
+The fast corner gives the shortest delay, 359 ps against the 200 ps that the order needs. At commit 9b2d2cc, with the nodesets, the four corners gave the same form and, to the picosecond, the same delays. The order also holds at the three crossings of doc/corners.md, where the least delay is 409 ps (fast_hot_low). c4i and c4q stay static low while the first divider's reset is high, as the order assumes, and in a one-phase run at typical with every measure printed the Q divider toggled 1 ps after it was free.
 
 Copies of the deck with a line or three changed were run at typical as checks of the deck, the first cut in doc/failures/div2-release-race.md. With the resets swapped (the first divider on rst, the 2 GHz dividers on rst_d4) the delay and both margins came out near -450 ps at every phase, while the form stayed 0 at that delay. With the inputs of c2q's buffer swapped, which inverts c2q as form 1 does, the deck printed form 1 at the two phases run (c2q 184 ps behind c2i).
 

@@ -159,6 +159,23 @@ Not rerun, because none of its cells changed since 3e6ba4f. These are the figure
 
 Both clocks swing rail to rail at the farthest deser8 at every crossing, no edge is missing, and all 16 words match the bits sent. The least load margin after s0 has settled is that of the fast corner (104 ps), and fast_transistors_slow_passives comes within 4 ps of it (108 ps).
 
+### Reset release
+
+benches/release.sp through `signoff sim`, one run at a time with `-j 1`, at commit 9b2d2cc with no cell changed against the commit. The crossings ran from corners/crossed.toml (build/crossed/release-CORNER) and the locked corners from signoff/pam4rx.toml (build/release-CORNER). Every figure is a schematic figure, worst over the eight release phases. The deck and its figures are described in doc/clock.md. At 1298609 the deck found no operating point at fast_hot_low, and 9b2d2cc starts it from nodesets on the rails and resets (doc/failures/release-operating-point.md).
+
+| Figure | typical | slow | fast | cold | fast_hot_low | slow_transistors_fast_passives | fast_transistors_slow_passives | Limit |
+|---|---|---|---|---|---|---|---|---|
+| Word-map form (release_form_max) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| Later 2 GHz divider free to first divider free, least (release_delay_min_ps) | 489 | 670 | 359 | 677 | 409 | 560 | 444 | at least 200 |
+| I divider free to the first c4i rise, least (ps) | 510 | 697 | 375 | 694 | 427 | 579 | 466 |  |
+| Q divider's first toggle to the first c4q rise, least (ps) | 532 | 727 | 396 | 724 | 455 | 612 | 480 |  |
+| c2q ahead of c2i (ps) | 64.8 | 65.2 | 64.6 | 65.2 | 64.5 | 64.7 | 65.0 |  |
+| c4i and c4q while the first divider is held, highest differential level (mV) | -289 | -301 | -278 | -285 | -285 | -302 | -275 |  |
+| rst falling to the first c2i rise, longest (ps) | 898 | 1,225 | 673 | 1,162 | 795 | 1,076 | 770 |  |
+| Wall time of the run (s) | 47 | 67 | 55 | 52 | 52 | 61 | 53 |  |
+
+The release order holds at every crossing. The first divider leaves reset 409 ps or more after both 2 GHz dividers, c4i and c4q stay static low while it is held, and every phase gives form 0. The least delay of any crossing (fast_hot_low) lies between those of the typical and fast corners, and the fast corner keeps the least margin of all. The locked corners give the same figures as the CI run of 21be68c (489, 670, 359 and 677 ps) to the picosecond.
+
 ## Commands
 
 `make crossed` runs every bench at every crossing, one after another, and leaves a log of each in build/crossed/. For one run, from the project's root:
@@ -167,6 +184,7 @@ Both clocks swing rail to rail at the farthest deser8 at every crossing, no edge
 signoff sim corners/crossed.toml frontend --corner CORNER -j 1 --out build/crossed/frontend-CORNER
 signoff sim corners/crossed.toml frontend_transient --corner CORNER -j 1 --out build/crossed/frontend_transient-CORNER
 signoff sim corners/crossed.toml model --corner CORNER -j 1 --out build/crossed/model-CORNER
+signoff sim corners/crossed.toml release --corner CORNER -j 1 --out build/crossed/release-CORNER
 signoff sim corners/crossed.toml latch --corner CORNER --samples 16 -j 1 --out build/crossed/latch-CORNER
 python3 -m model.spice benches/cmos_end.sp --corner CORNER --cells bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos --dir build/work/crossed/cmos_end/CORNER
 ```
@@ -189,4 +207,4 @@ Each bench took the following wall time on this machine. The model and latch ben
 - The latch bench reports no step between neighbouring codes, so the DAC's DNL at the trim point is not covered by any row. With the earlier start the two codes around the trim point lay up to 3.9 steps apart, which came from the start and not from the DAC.
 - The BER estimate at fast_transistors_slow_passives (1e-20.5) is the lowest of every corner and crossing.
 
-Summary: with the thermal start of eab469c the latch bench meets latch_offset (at most 2.16 mV) and dac_range (at least 270.6 mV) in every sample of the three crossings. At 358ee61, with the earlier start, it missed latch_offset in sample 2 at slow_transistors_fast_passives (8.3 mV). Every other bench run at the crossings of acf2372 met all its rows.
+Summary: the release deck meets release_form and release_delay at every crossing (at least 409 ps). With the thermal start of eab469c the latch bench meets latch_offset (at most 2.16 mV) and dac_range (at least 270.6 mV) in every sample of the three crossings. At 358ee61, with the earlier start, it missed latch_offset in sample 2 at slow_transistors_fast_passives (8.3 mV). Every other bench run at the crossings of acf2372 met all its rows.
