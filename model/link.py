@@ -210,110 +210,167 @@ def window_instants(sample_time, jitter_pp, step=WINDOW_STEP):
 
 
 def window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), step=WINDOW_STEP):
-    """Peak-distortion height of each eye and rms slope at every instant of the jitter window.
+    """Peak-distortion height of each eye at every instant of the jitter window.
 
-    Returns the instants, one row of lower, middle and upper eye for each, and the slopes.
+    Returns the instants and one row of lower, middle and upper eye for each.
     """
     pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
     instants = window_instants(sample_time, jitter_pp, step)
-    derivative = np.gradient(pulse_v, pulse_t)
-    eyes, slopes = [], []
-    for instant in instants:
-        h, pre = cursors(pulse_t, pulse_v, instant, ui)
-        eyes.append(eye_openings(h, pre, compression))
-        slopes.append(rms_slope(cursors(pulse_t, derivative, instant, ui)[0], compression))
-    return instants, np.array(eyes), np.array(slopes)
+    return instants, lattice_eyes(pulse_t, pulse_v, instants, ui, compression)
 
 
 def window_openings(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression=(1.0, 1.0), step=WINDOW_STEP):
     """Smallest height of each eye over the deterministic jitter window around the sampling instant."""
-    _, eyes, _ = window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression, step)
+    _, eyes = window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression, step)
     return eyes.min(axis=0)
 
 
-def rms_slope(slopes, compression=(1.0, 1.0)):
+def lattice_eyes(pulse_t, pulse_v, instants, ui, compression=(1.0, 1.0), pre=2, post=12):
+    """eye_openings at each of many instants at once, one row of three eyes an instant."""
+    offsets = ui * np.arange(-pre, post + 1)
+    points = np.asarray(instants, dtype=float)[:, None] + offsets[None, :]
+    if points.min() < pulse_t[0] or points.max() > pulse_t[-1]:
+        raise ModelError("pulse response too short for the cursors of every instant")
+    h = np.interp(points, pulse_t, pulse_v)
     outer, inner = compression
-    mean_square = (outer ** 2 + (inner / 3.0) ** 2) / 2.0
-    return float(np.sqrt(mean_square * np.sum(np.asarray(slopes, dtype=float) ** 2)))
+    isi = max(outer, inner / 3.0) * (np.abs(h).sum(axis=1) - np.abs(h[:, pre]))
+    outer_eye = (outer - inner / 3.0) * h[:, pre] - 2.0 * isi
+    middle_eye = 2.0 / 3.0 * inner * h[:, pre] - 2.0 * isi
+    return np.column_stack((outer_eye, middle_eye, outer_eye))
 
 
-def slope_rms(pulse_t, pulse_v, sample_time, ui, compression=(1.0, 1.0)):
-    """Rms slope of the slicer input at the sampling instant over random PAM4 symbols.
+JITTER_REACH = 8.0                  # sigma either side
+JITTER_POINTS = 4                   # points a sigma, at least
 
-    The slope is the sum over k of a(n - k) p'(t_s + k ui). With independent, equiprobable levels
-    its rms is sqrt(E[a^2] sum p'^2), where E[a^2] is taken over the compressed levels.
+
+def jitter_lattice(jitter_rms, step=WINDOW_STEP):
+    """Lattice step, offsets in lattice steps and weights of the random jitter's Gaussian.
+
+    The lattice step divides step and puts at least JITTER_POINTS points in a sigma. The
+    Gaussian is cut at JITTER_REACH sigma, where its density is below 1e-14 of its peak, since
+    an instant that far out can still decide a rate near 1e-12. The weights sum to one.
     """
-    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
-    slopes, _ = cursors(pulse_t, np.gradient(pulse_v, pulse_t), sample_time, ui)
-    return rms_slope(slopes, compression)
+    try:
+        jitter_rms = float(jitter_rms)
+    except (TypeError, ValueError):
+        raise ModelError("random jitter must be a number") from None
+    if not (math.isfinite(jitter_rms) and jitter_rms >= 0):
+        raise ModelError("random jitter must be finite and not negative")
+    if jitter_rms == 0:
+        return step, np.zeros(1, dtype=int), np.ones(1)
+    lattice = step / max(1, math.ceil(step * JITTER_POINTS / jitter_rms - 1e-9))
+    reach = int(math.ceil(JITTER_REACH * jitter_rms / lattice))
+    offsets = np.arange(-reach, reach + 1)
+    weights = np.exp(-0.5 * (offsets * lattice / jitter_rms) ** 2)
+    return lattice, offsets, weights / weights.sum()
 
 
-def ber_estimate(eyes, slope, noise_rms, jitter_rms, offset, supply=0.0):
-    """BER of the lower, middle and upper eye at one instant, from their heights there and the random budget.
+_erfc = np.frompyfunc(math.erfc, 1, 1)
 
-    The offset and the supply noise (its peak at the slicer input) close both edges of an eye by
-    their full size, and noise and random jitter (through the rms slope at that instant) add as
-    Gaussian. A sample on either edge crosses it with Q(margin / sigma). Each edge is weighted
-    by the share of the eye's two neighbouring symbols that sit on it, one half each for
-    equiprobable levels, and both edges have the same margin, so the rate is Q(margin / sigma)
-    and a closed eye reads 0.5. The rate is per symbol next to the eye. Gray coding flips one
+
+def phase_rates(pulse_t, pulse_v, sample_time, phases, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
+                compression=(1.0, 1.0), step=WINDOW_STEP):
+    """BER of each eye with the sampling instant moved by each of phases, in the time domain.
+
+    The deterministic jitter puts the instant anywhere in a window of jitter_pp around
+    sample_time + phase, and the random jitter spreads it as a Gaussian around that. At every
+    instant of the window the rate of an eye is the mean over the random jitter of
+    Q(margin / noise_rms), where the margin is half the peak-distortion eye at the jittered
+    instant less the offset and the supply noise, and a closed eye reads 0.5. Each eye keeps the
+    worst instant of its window. The rate is per symbol next to the eye. Gray coding flips one
     bit of two for such an error, so the rate per bit is up to a factor of 2 lower, which we
     keep as margin.
+
+    Every instant lies on one lattice from sample_time, so the phases must be whole lattice
+    steps (step, or a fraction of it for a small jitter_rms). Returns one row of lower, middle
+    and upper rates a phase.
     """
-    eyes = np.asarray(eyes, dtype=float)
-    budget = np.array([slope, noise_rms, jitter_rms, offset, supply], dtype=float)
-    if eyes.shape != (3,) or not np.all(np.isfinite(eyes)):
-        raise ModelError("ber_estimate: three finite eye heights are needed")
-    if not np.all(np.isfinite(budget)) or np.any(budget < 0):
-        raise ModelError("ber_estimate: slope and budget must be finite and not negative")
-    sigma = math.hypot(noise_rms, jitter_rms * slope)
-    if sigma <= 0:
-        raise ModelError("ber_estimate: the noise budget must be positive")
-    rates = []
-    for eye in eyes:
-        margin = eye / 2.0 - offset - supply
-        rates.append(0.5 if margin <= 0 else q_function(margin / sigma))
-    return EyeRates(*rates)
+    budget = np.array([noise_rms, offset, supply], dtype=float)
+    if not np.all(np.isfinite(budget)) or np.any(budget < 0) or not noise_rms > 0:
+        raise ModelError("BER: the noise must be positive and the budget finite and not negative")
+    jitter_pp = float(np.asarray(jitter_pp, dtype=float))
+    if not (np.isfinite(jitter_pp) and jitter_pp >= 0):
+        raise ModelError("deterministic jitter must be finite and not negative")
+    if not np.isfinite(sample_time):
+        raise ModelError("BER: the sampling instant must be finite")
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ModelError("BER: the phases must be finite numbers")
+    pulse_t, pulse_v = checked_pulse(pulse_t, pulse_v, sample_time, ui)
+    lattice, jitter, weights = jitter_lattice(jitter_rms, step)
+    where = phases / lattice
+    if np.any(np.abs(where - np.round(where)) > 1e-6):
+        raise ModelError(f"BER: the phases must be whole steps of {lattice * 1e12:.4g} ps")
+    where = np.round(where).astype(int)
+    half = int(math.ceil(jitter_pp / 2.0 / lattice - 1e-9))
+
+    # Eyes on the lattice, mean over the random jitter
+    first = where.min() - half - jitter[-1]
+    last = where.max() + half + jitter[-1]
+    instants = sample_time + lattice * np.arange(first, last + 1)
+    margins = lattice_eyes(pulse_t, pulse_v, instants, ui, compression) / 2.0 - offset - supply
+    q = 0.5 * _erfc(np.maximum(margins, 0.0) / (noise_rms * math.sqrt(2.0))).astype(float)
+    mean = np.column_stack([np.convolve(q[:, eye], weights, mode="valid") for eye in range(3)])
+
+    # Worst instant of each window
+    windows = np.lib.stride_tricks.sliding_window_view(mean, 2 * half + 1, axis=0).max(axis=-1)
+    return windows[where - where.min()]
 
 
 def window_ber(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
                compression=(1.0, 1.0), step=WINDOW_STEP):
-    """BER of each eye by dual-Dirac over the deterministic jitter window, the worst instant taken.
-
-    The deterministic jitter puts the sampling instant anywhere in the window. At each instant
-    the eye comes from peak distortion there and the random jitter acts through the rms slope
-    there, so a steep edge of the window is charged with its own slope. Each eye keeps the
-    highest rate over the window.
-    """
-    _, eyes, slopes = window_eyes(pulse_t, pulse_v, sample_time, ui, jitter_pp, compression, step)
-    rates = [ber_estimate(row, slope, noise_rms, jitter_rms, offset, supply) for row, slope in zip(eyes, slopes)]
-    return EyeRates(*np.max(rates, axis=0))
+    """BER of each eye at the sampling instant, by phase_rates."""
+    rates = phase_rates(pulse_t, pulse_v, sample_time, [0.0], ui, jitter_pp, noise_rms, jitter_rms, offset, supply,
+                        compression, step)
+    return EyeRates(*rates[0])
 
 
 def bathtub(pulse_t, pulse_v, sample_time, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
             compression=(1.0, 1.0), reach=None, step=0.5e-12):
     """BER of each eye against the sampling phase from sample_time, as the model's estimate is made there.
 
-    The phases run in steps of step over at least reach either side (half a unit interval by
+    The phases run in steps of step over at least reach either side (one unit interval by
     default) and include zero. Returns the phases and one row of lower, middle and upper rates
     for each.
     """
-    reach = ui / 2.0 if reach is None else reach
+    reach = ui if reach is None else reach
     if not np.isfinite(sample_time):
         raise ModelError("bathtub: the sampling instant must be finite")
     if not (np.isfinite(step) and step > 0 and np.isfinite(reach) and reach > 0):
         raise ModelError("bathtub: the step and the reach must be finite and positive")
     count = int(math.ceil(reach / step - 1e-9))
     phases = step * np.arange(-count, count + 1)
-    rates = [window_ber(pulse_t, pulse_v, sample_time + phase, ui, jitter_pp, noise_rms, jitter_rms, offset,
-                        supply, compression) for phase in phases]
-    return phases, np.array(rates)
+    lattice = step / max(1, math.ceil(step / WINDOW_STEP - 1e-9))
+    rates = phase_rates(pulse_t, pulse_v, sample_time, phases, ui, jitter_pp, noise_rms, jitter_rms, offset, supply,
+                        compression, lattice)
+    return phases, rates
+
+
+def opening_centre(pulse_t, pulse_v, start, ui, jitter_pp, noise_rms, jitter_rms, offset, supply=0.0,
+                   compression=(1.0, 1.0), limit=1e-12, step=WINDOW_STEP):
+    """Centre of the worst eye's opening at limit near start, and the opening's edges from that centre.
+
+    The opening is the one around start, or where start itself is not open, the one around the
+    lowest rate within a unit interval of it. The centre lies on the lattice of step from start,
+    so the opening is symmetric about it to within a step. This is where a bang-bang detector on
+    the data edges settles, since its early and late votes balance there.
+    """
+    phases, rates = bathtub(pulse_t, pulse_v, start, ui, jitter_pp, noise_rms, jitter_rms, offset, supply,
+                            compression, step=step)
+    worst = rates.max(axis=1)
+    zero = int(np.flatnonzero(phases == 0.0)[0])
+    lowest = zero if worst[zero] <= limit else int(np.argmin(worst))
+    if worst[lowest] > limit:
+        raise ModelError(f"no opening: the worst eye stays above {limit:g} within a unit interval of the instant")
+    early, late = open_span(phases - phases[lowest], rates, limit)
+    centre = start + phases[lowest] + step * round((early + late) / 2.0 / step)
+    return centre, (start + phases[lowest] + early - centre, start + phases[lowest] + late - centre)
 
 
 def open_span(phases, rates, limit=1e-12):
-    """First and last phase of the run around zero where the worst eye's rate is below limit.
+    """First and last phase of the run around zero where the worst eye's rate is at or below limit.
 
-    Returns None when the worst eye is not below limit at zero. A run that reaches either end of
+    Returns None when the worst eye is above limit at zero. A run that reaches either end of
     the phases has no measured edge there, and is refused.
     """
     phases = np.asarray(phases, dtype=float)
@@ -322,7 +379,7 @@ def open_span(phases, rates, limit=1e-12):
         raise ModelError("open_span: one row of three finite rates is needed for each phase")
     if not np.all(np.diff(phases) > 0) or np.count_nonzero(phases == 0.0) != 1:
         raise ModelError("open_span: the phases must rise and hold zero once")
-    below = rates.max(axis=1) < limit
+    below = rates.max(axis=1) <= limit
     centre = int(np.flatnonzero(phases == 0.0)[0])
     if not below[centre]:
         return None

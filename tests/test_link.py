@@ -35,24 +35,6 @@ def test_cursors_from_a_known_pulse():
         link.cursors(t, pulse, 990e-12, 62.5e-12)
 
 
-def test_ber_falls_with_margin_and_refuses_zero_noise():
-    small = link.ber_estimate([0.05, 0.05, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3)
-    large = link.ber_estimate([0.10, 0.10, 0.10], 1e9, 1.5e-3, 0.5e-12, 6e-3)
-    assert large.worst < small.worst < 1e-3
-    assert link.ber_estimate([0.01, 0.05, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3).lower == 0.5
-    with pytest.raises(link.ModelError):
-        link.ber_estimate([0.05, 0.05, 0.05], 0.0, 0.0, 0.0, 0.0)
-
-
-def test_ber_refuses_garbled_eyes_and_budget():
-    for eyes in ([0.05, 0.05], [0.05, np.nan, 0.05], None):
-        with pytest.raises(link.ModelError):
-            link.ber_estimate(eyes, 1e9, 1.5e-3, 0.5e-12, 6e-3)
-    for budget in ((np.nan, 1.5e-3, 0.5e-12, 6e-3), (1e9, -1.5e-3, 0.5e-12, 6e-3), (1e9, 1.5e-3, None, 6e-3)):
-        with pytest.raises(link.ModelError):
-            link.ber_estimate([0.05, 0.05, 0.05], *budget)
-
-
 def test_eye_openings_with_compressed_levels():
     h = np.array([0.01, 0.30, 0.05, -0.02])
     assert link.eye_openings(h, 1) == pytest.approx([2 / 3 * 0.30 - 2 * 0.08] * 3)
@@ -90,44 +72,8 @@ def piecewise_pulse(values, slopes):
     return np.interp(TIME, knots_t, knots_v)
 
 
-def estimate(pulse, compression=(1.0, 1.0), sample=SAMPLE):
-    return link.window_ber(TIME, pulse, sample, UI, JITTER_PP, compression=compression, **BUDGET)
-
-
-def q_by_hand(eye, slope):
-    sigma = np.hypot(1.5e-3, 0.5e-12 * slope)
-    return 0.5 * math.erfc((eye / 2 - 6e-3) / sigma / math.sqrt(2))
-
-
-def test_ber_of_one_cursor_on_a_falling_edge():
-    # main cursor 50 mV, falling at 2.5 mV/ps, no other cursor: the window's worst instant is
-    # the late one, and the eye there is 2/3 of the main cursor
-    main, fall = 0.05, -2.5e9
-    pulse = piecewise_pulse({0: main}, {0: fall})
-    eyes = link.window_openings(TIME, pulse, SAMPLE, UI, JITTER_PP)
-    assert eyes == pytest.approx(np.full(3, 2 / 3 * (main + fall * JITTER_PP / 2)), rel=1e-9)
-    assert link.window_openings(TIME, pulse, SAMPLE, UI, 0.0) == pytest.approx(np.full(3, 2 / 3 * main), rel=1e-9)
-    assert link.slope_rms(TIME, pulse, SAMPLE, UI) == pytest.approx(math.sqrt(5 / 9) * 2.5e9, rel=1e-9)
-    expected = q_by_hand(2 / 3 * (main + fall * JITTER_PP / 2), math.sqrt(5 / 9) * 2.5e9)
-    assert 1e-8 < expected < 1e-5
-    assert estimate(pulse) == pytest.approx([expected] * 3, rel=1e-9)
-
-    # outer levels at 0.9: the outer eyes and the mean square level follow
-    rates = estimate(pulse, (0.9, 1.0))
-    slope = math.sqrt((0.81 + 1 / 9) / 2) * 2.5e9
-    assert rates.lower == pytest.approx(q_by_hand((0.9 - 1 / 3) * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
-    assert rates.middle == pytest.approx(q_by_hand(2 / 3 * (main + fall * JITTER_PP / 2), slope), rel=1e-9)
-    assert rates.upper == rates.lower
-
-
-def capped_parabola(curvature, late=None):
-    """Main cursor only: 60 mV at the sampling instant, falling as curvature (t - SAMPLE)^2 before it
-    and after it too, or linearly at late volts a second after it."""
-    offset = TIME - SAMPLE
-    pulse = 0.06 - curvature * offset ** 2
-    if late is not None:
-        pulse = np.where(offset > 0, 0.06 - late * offset, pulse)
-    return np.maximum(pulse, 0.0) * (np.abs(offset) < 20e-12)
+def estimate(pulse, compression=(1.0, 1.0), sample=SAMPLE, supply=0.0):
+    return link.window_ber(TIME, pulse, sample, UI, JITTER_PP, compression=compression, supply=supply, **BUDGET)
 
 
 def mirrored(pulse):
@@ -135,37 +81,107 @@ def mirrored(pulse):
     return np.interp(2 * SAMPLE - TIME, TIME, pulse)
 
 
-def test_ber_takes_each_instant_with_its_own_slope():
-    # Flat at the centre, 4 mV/ps at either edge of the window, where the eye is 2/3 of 55 mV
-    curvature = 4e9 / (2 * JITTER_PP / 2)
-    pulse = capped_parabola(curvature)
-    edge = 2 / 3 * (0.06 - curvature * (JITTER_PP / 2) ** 2)
-    expected = q_by_hand(edge, math.sqrt(5 / 9) * 4e9)
-    assert 1e-9 < expected < 1e-8
-    assert estimate(pulse) == pytest.approx([expected] * 3, rel=1e-6)
-
-    # the slope at the centre with the eye at the edge reads seven decades better
-    centre_slope = link.slope_rms(TIME, pulse, SAMPLE, UI)
-    assert centre_slope == pytest.approx(0.0, abs=1e3)
-    assert q_by_hand(edge, centre_slope) < 1e-7 * expected
+def q_of(margin, sigma):
+    return 0.5 * math.erfc(margin / sigma / math.sqrt(2))
 
 
-def test_ber_worst_instant_in_both_orders():
-    # Early edge: 55 mV at 4 mV/ps. Late edge: 54 mV at 2.4 mV/ps. The steeper edge is worse
-    # although its eye is larger.
-    curvature = 4e9 / JITTER_PP
-    early = q_by_hand(2 / 3 * 0.055, math.sqrt(5 / 9) * 4e9)
-    late = q_by_hand(2 / 3 * 0.054, math.sqrt(5 / 9) * 2.4e9)
-    assert early > 100 * late
-    pulse = capped_parabola(curvature, late=2.4e9)
-    assert estimate(pulse) == pytest.approx([early] * 3, rel=1e-6)
-    assert estimate(mirrored(pulse)) == pytest.approx([early] * 3, rel=1e-6)
+def flat_top(height, half_width=20e-12, slope=0.0):
+    """Main cursor only: height at the sampling instant, rising at slope volts a second, for
+    half_width either side of it, and nothing elsewhere."""
+    offset = TIME - SAMPLE
+    return np.where(np.abs(offset) < half_width, height * (1.0 + slope * offset), 0.0)
 
-    # with the late edge steeper, it is the worst
-    steep = capped_parabola(curvature / 10, late=6e9)
-    expected = q_by_hand(2 / 3 * (0.06 - 6e9 * JITTER_PP / 2), math.sqrt(5 / 9) * 6e9)
-    assert estimate(steep) == pytest.approx([expected] * 3, rel=1e-6)
-    assert estimate(mirrored(steep)) == pytest.approx([expected] * 3, rel=1e-6)
+
+def test_one_cursor_with_no_isi_reads_q_of_its_margin():
+    # 2/3 of 81 mV is a 54 mV eye: a margin of 27 - 6 - 3 = 18 mV against 1.5 mV, twelve sigma,
+    # at every instant that the jitter reaches
+    pulse = flat_top(0.081)
+    expected = q_of(0.018, 1.5e-3)
+    rates = estimate(pulse, supply=3e-3)
+    assert rates == pytest.approx([expected] * 3, rel=0.01)
+
+    # a doubled noise or a missed supply term reads far off, a swapped sign reads closed
+    assert link.window_ber(TIME, pulse, SAMPLE, UI, JITTER_PP, 3e-3, 0.5e-12, 6e-3, 3e-3).worst > 1e6 * expected
+    assert estimate(pulse).worst < 1e-6 * expected
+    assert estimate(-pulse, supply=3e-3) == pytest.approx([0.5] * 3)
+
+    # the supply noise closes each edge as the offset does
+    shared = link.window_ber(TIME, pulse, SAMPLE, UI, JITTER_PP, 1.5e-3, 0.5e-12, 3e-3, 6e-3)
+    assert shared == pytest.approx(rates, rel=1e-12)
+
+    # outer levels at 0.9: the outer eyes are (0.9 - 1/3) of the main cursor
+    rates = estimate(pulse, (0.9, 1.0), supply=3e-3)
+    assert rates.lower == pytest.approx(q_of((0.9 - 1 / 3) * 0.081 / 2 - 9e-3, 1.5e-3), rel=0.01)
+    assert rates.middle == pytest.approx(expected, rel=0.01)
+    assert rates.upper == rates.lower
+
+
+def test_random_jitter_on_a_ramp_adds_in_quadrature():
+    # The margin rises at 3 mV/ps through the instant, so the mean over Gaussian jitter of
+    # Q(margin / noise) is Q(margin / sqrt(noise^2 + (3 mV/ps x jitter)^2)) exactly.
+    height, rise = 0.06, 1.5e11
+    margin, sigma = height / 3 - 6e-3, math.hypot(1.5e-3, height / 3 * rise * 0.5e-12)
+    expected = q_of(margin, sigma)
+    assert 1e-12 < expected < 1e-9
+    for sign in (1, -1):
+        pulse = flat_top(height, slope=sign * rise)
+        rates = link.window_ber(TIME, pulse, SAMPLE, UI, 0.0, **BUDGET)
+        assert rates == pytest.approx([expected] * 3, rel=0.01)
+        assert rates.worst > 1e3 * q_of(margin, 1.5e-3)
+
+    # with deterministic jitter the worst instant is the window's low edge, early on a rising
+    # margin and late on a falling one
+    low = q_of((height * (1 - rise * JITTER_PP / 2)) / 3 - 6e-3, sigma)
+    assert low > 1e3 * expected
+    for sign in (1, -1):
+        assert estimate(flat_top(height, slope=sign * rise)) == pytest.approx([low] * 3, rel=0.01)
+
+
+def estimates_at_every_phase(pulse, noise=2e-3):
+    return link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, noise, 0.5e-12, 6e-3, 3e-3)
+
+
+def test_a_pulse_whose_eye_is_nowhere_larger_never_reads_better():
+    # A main lobe and a post-cursor tail of one sign, both shrunk by 0.9 or given a larger third
+    # post-cursor: the eye is nowhere larger over the instants that the bathtub reaches (a closed
+    # eye reads closed however far).
+    main = 0.2 * np.exp(-((TIME - SAMPLE) / 30e-12) ** 2)
+    tail = np.where(TIME > SAMPLE + 1.5 * UI, -0.006 * np.exp(-(TIME - SAMPLE - 1.5 * UI) / 150e-12), 0.0)
+    pulse = main + tail
+    bump = -0.004 * np.exp(-((TIME - SAMPLE - 3 * UI) / 45e-12) ** 2)
+    phases, rates = estimates_at_every_phase(pulse)
+    span = link.open_span(phases, rates)
+    assert span is not None and span[1] - span[0] > 10e-12
+    reached = SAMPLE + link.WINDOW_STEP * np.arange(-int((UI + 7e-12) / link.WINDOW_STEP),
+                                                   int((UI + 7e-12) / link.WINDOW_STEP) + 1)
+    eyes = link.lattice_eyes(TIME, pulse, reached, UI)
+    for smaller in (0.9 * pulse, pulse + bump):
+        smaller_eyes = link.lattice_eyes(TIME, smaller, reached, UI)
+        assert np.all(np.maximum(smaller_eyes, 0.0) <= np.maximum(eyes, 0.0) + 1e-15)
+        _, smaller_rates = estimates_at_every_phase(smaller)
+        assert np.all(smaller_rates >= rates)
+        assert np.any(smaller_rates.max(axis=1) > 10 * rates.max(axis=1))
+        smaller_span = link.open_span(phases, smaller_rates)
+        assert smaller_span[0] >= span[0] and smaller_span[1] <= span[1]
+        assert smaller_span[1] - smaller_span[0] < span[1] - span[0]
+
+        # in the other order the check fails
+        assert not np.all(rates >= smaller_rates)
+
+
+def test_opening_centre_in_both_orders():
+    # A flat pulse from 8 ps late of the half UI before the instant to the half UI after it: the
+    # opening is centred 4 ps late, and mirrored 4 ps early.
+    pulse = rectangle(-UI / 2 + 8e-12, UI / 2, height=0.081)
+    for sign in (1, -1):
+        shaped = pulse if sign == 1 else mirrored(pulse)
+        centre, (early, late) = link.opening_centre(TIME, shaped, SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
+        assert centre == pytest.approx(SAMPLE + sign * 4e-12, abs=0.13e-12)
+        assert early < 0 < late
+        assert late == pytest.approx(-early, abs=0.13e-12)
+        assert (late - early) == pytest.approx(UI - 8e-12 - JITTER_PP - 2 * 0.5e-12 * 7, abs=4e-12)
+    with pytest.raises(link.ModelError):
+        link.opening_centre(TIME, -pulse, SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
 
 
 def test_window_instants_cover_the_window():
@@ -204,24 +220,6 @@ def test_more_isi_never_lowers_the_ber():
         assert np.all(rates[-1] > 1e3 * rates[0])
 
 
-def test_sharper_pulse_with_the_same_eye_is_not_worse_for_its_slope_sum():
-    # slow: the main cursor sits on an edge of 2.5 mV/ps. fast: a flat top and four ringing
-    # post-cursors that cross zero at a third of that slope, with the main cursor raised so
-    # that the eye over the jitter window is the same
-    main, fall = 0.06, -2.5e9
-    slow = piecewise_pulse({0: main}, {0: fall})
-    ringing = {k: (-1) ** k * fall / 3 for k in range(1, 5)}
-    fast = piecewise_pulse({0: main - 1.5 * fall * JITTER_PP}, ringing)
-    slow_eyes = link.window_openings(TIME, slow, SAMPLE, UI, JITTER_PP)
-    fast_eyes = link.window_openings(TIME, fast, SAMPLE, UI, JITTER_PP)
-    assert fast_eyes == pytest.approx(slow_eyes, rel=1e-9)
-
-    derivative = np.gradient(fast, TIME), np.gradient(slow, TIME)
-    instants = SAMPLE + UI * np.arange(-2, 13)
-    assert np.sum(np.abs(np.interp(instants, TIME, derivative[0]))) > np.sum(np.abs(np.interp(instants, TIME, derivative[1])))
-    assert estimate(fast).worst < estimate(slow).worst
-
-
 def test_ber_refuses_missing_or_garbled_pulses():
     pulse = piecewise_pulse({0: 0.05}, {0: -2.5e9})
     garbled = pulse.copy()
@@ -233,14 +231,18 @@ def test_ber_refuses_missing_or_garbled_pulses():
         with pytest.raises(link.ModelError):
             link.window_openings(time, values, SAMPLE, UI, JITTER_PP)
         with pytest.raises(link.ModelError):
-            link.slope_rms(time, values, SAMPLE, UI)
-        with pytest.raises(link.ModelError):
             link.window_ber(time, values, SAMPLE, UI, JITTER_PP, **BUDGET)
     with pytest.raises(link.ModelError):
         link.window_openings(TIME, pulse, SAMPLE, UI, np.nan)
-    for budget in ({**BUDGET, "noise_rms": np.nan}, {**BUDGET, "offset": -1e-3}, {**BUDGET, "jitter_rms": None}):
+    for budget in ({**BUDGET, "noise_rms": np.nan}, {**BUDGET, "noise_rms": 0.0}, {**BUDGET, "noise_rms": -1.5e-3},
+                   {**BUDGET, "offset": -1e-3}, {**BUDGET, "offset": np.nan}, {**BUDGET, "jitter_rms": None},
+                   {**BUDGET, "jitter_rms": -0.5e-12}, {**BUDGET, "jitter_rms": np.nan},
+                   {**BUDGET, "supply": -1e-3}):
         with pytest.raises(link.ModelError):
             link.window_ber(TIME, pulse, SAMPLE, UI, JITTER_PP, **budget)
+    for phases in ([0.1e-12], [], [np.nan], [[0.0]]):
+        with pytest.raises(link.ModelError):
+            link.phase_rates(TIME, pulse, SAMPLE, phases, UI, JITTER_PP, **BUDGET)
 
 
 def held_response(time, pulse, symbols, start, ui, compression=(1.0, 1.0)):
@@ -369,15 +371,6 @@ def test_main_cursor_time_keeps_a_symmetric_peak():
         link.main_cursor_time(t[:100], pulse[:100], ui)
 
 
-def test_supply_noise_closes_each_edge_like_offset():
-    base = link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3)
-    supplied = link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 3e-3, supply=3e-3)
-    assert supplied == pytest.approx(base, rel=1e-12)
-    assert link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=3e-3).worst > base.worst
-    with pytest.raises(link.ModelError):
-        link.ber_estimate([0.05, 0.06, 0.05], 1e9, 1.5e-3, 0.5e-12, 6e-3, supply=-1e-3)
-
-
 # BATHTUB
 
 def rectangle(early, late, height=0.054):
@@ -387,28 +380,32 @@ def rectangle(early, late, height=0.054):
 
 def test_bathtub_of_a_rectangle_has_a_flat_floor_and_closed_sides():
     # 54 mV gives a margin of 18 - 9 mV against 1.5 mV of noise, six sigma, on a pulse with no
-    # slope at any cursor. The pulse starts 8 ps late, so the floor is not centred.
+    # slope at any cursor. The pulse starts 8 ps late, so the floor is not centred. The floor
+    # ends where the window and 8 sigma of random jitter reach an edge of the pulse.
     pulse = rectangle(-UI / 2 + 8e-12, UI / 2)
     phases, rates = link.bathtub(TIME, pulse, SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
-    assert phases[0] <= -UI / 2 and phases[-1] >= UI / 2
+    assert phases[0] <= -UI and phases[-1] >= UI
     assert np.count_nonzero(phases == 0.0) == 1
     assert np.allclose(np.diff(phases), 0.5e-12)
     assert rates.shape == (phases.size, 3)
 
     floor = 0.5 * math.erfc(6.0 / math.sqrt(2))
-    early, late = -UI / 2 + 8e-12 + JITTER_PP / 2, UI / 2 - JITTER_PP / 2
-    inside = (phases > early + 0.5e-12) & (phases < late - 0.5e-12)
-    outside = (phases < early - 0.5e-12) | (phases > late + 0.5e-12)
-    assert inside.sum() > 40 and outside.sum() > 8
+    spread = JITTER_PP / 2 + link.JITTER_REACH * 0.5e-12
+    early, late = -UI / 2 + 8e-12, UI / 2
+    inside = (phases > early + spread + 0.5e-12) & (phases < late - spread - 0.5e-12)
+    outside = (phases < early - spread - 0.5e-12) | (phases > late + spread + 0.5e-12)
+    assert inside.sum() > 30 and outside.sum() > 100
     assert rates[inside] == pytest.approx(np.full((inside.sum(), 3), floor), rel=1e-9)
-    assert np.all(rates[outside] == 0.5)
+    assert np.all(rates[outside] == pytest.approx(0.5))
+    edge = (phases > early - spread) & (phases < early + spread)
+    assert np.all(rates[edge].max(axis=1) > floor)
 
     # the same pulse 8 ps early moves the floor by 8 ps the other way
     _, moved = link.bathtub(TIME, rectangle(-UI / 2, UI / 2 - 8e-12), SAMPLE, UI, JITTER_PP, supply=3e-3, **BUDGET)
-    inside = (phases > early - 7.5e-12) & (phases < late - 8.5e-12)
-    outside = (phases < early - 8.5e-12) | (phases > late - 7.5e-12)
+    inside = (phases > early + spread - 7.5e-12) & (phases < late - spread - 8.5e-12)
+    outside = (phases < early - spread - 8.5e-12) | (phases > late + spread - 7.5e-12)
     assert moved[inside] == pytest.approx(np.full((inside.sum(), 3), floor), rel=1e-9)
-    assert np.all(moved[outside] == 0.5)
+    assert np.all(moved[outside] == pytest.approx(0.5))
 
 
 def test_bathtub_at_zero_is_the_model_estimate():
@@ -453,8 +450,10 @@ def test_open_span_around_zero_in_both_orders():
 
     # the worst of the three eyes decides, wherever it is
     middle = rates.copy()
-    middle[phases == 3e-12, 1] = 1e-12
+    middle[phases == 3e-12, 1] = 1.01e-12
     assert link.open_span(phases, middle) == pytest.approx((-2e-12, 2e-12))
+    middle[phases == 3e-12, 1] = 1e-12
+    assert link.open_span(phases, middle) == pytest.approx((-2e-12, 3e-12))
     closed = rates.copy()
     closed[phases == 0.0, 2] = 1e-3
     assert link.open_span(phases, closed) is None
