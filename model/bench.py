@@ -17,7 +17,7 @@ from model.spice import ROOT
 GRID = 0.25e-12
 
 # BUDGET OF THE BER ESTIMATE
-NOISE_RMS = 1.5e-3                  # input-referred, volts
+SLICER_NOISE_RMS = 1.0e-3           # slicer's own input noise, assumed
 JITTER_RMS = 0.5e-12
 JITTER_PP = 5e-12
 RESIDUAL_OFFSET = 6e-3
@@ -148,6 +148,43 @@ def front_end(results):
             "pad_common_mode": pad_common_mode}
 
 
+# NOISE
+
+NOISE_BAND = (1e5, 100e9)           # hertz
+
+
+def band_noise(frequency, density, band=NOISE_BAND):
+    """Rms of a noise density (V/rtHz) over band, by the trapezoid rule on its squares.
+
+    The band must lie inside the frequencies given, and the density be finite and not negative.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    low, high = band
+    if (frequency.ndim != 1 or density.shape != frequency.shape or frequency.size < 2
+            or not np.all(np.isfinite(density)) or np.any(density < 0) or not np.all(np.diff(frequency) > 0)):
+        raise measure.MeasurementError("noise: the density is missing or garbled")
+    if not (0 <= low < high and frequency[0] <= low * (1 + 1e-9) and frequency[-1] >= high * (1 - 1e-9)):
+        raise measure.MeasurementError(f"noise: the run does not cover {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.interp(points, frequency, density ** 2)
+    return float(np.sqrt(np.sum(np.diff(points) * (power[1:] + power[:-1]) / 2.0)))
+
+
+def front_end_noise(header, netlist, where, codes):
+    """Rms noise at the slicer inputs (dp - dn) over NOISE_BAND, from benches/noise.sp.
+
+    The band runs well past the CTLE's peaking near 8 GHz, to where the front end's density has
+    fallen to a sixth of its flat value, because a slicer samples every frequency that reaches
+    its input, folding it into each decision, and not only the band below the symbol rate.
+    """
+    run = where / "noise"
+    spice.run_deck("noise", run, header, netlist, {"settings.sp": lane.settings({"ctle_code": codes.ctle})})
+    vectors = spice.read_raw(run / "noise.raw")
+    return band_noise(np.real(vectors["frequency"]), np.abs(vectors["onoise_spectrum"]))
+
+
 # CLOCK PATH
 
 CLOCK_STOP = 2e-9
@@ -229,17 +266,25 @@ def stage_runs(header, netlist, where):
     """Every deck of the model stage, side by side, the longest first."""
     slicer_chains = slicer_runs(header, netlist, where / "slicer")
     runs = {**front_end_runs(header, netlist, where, lane.Codes()),
-            "clock": partial(clock_path, header, netlist, where), **slicer_chains}
+            "clock": partial(clock_path, header, netlist, where), **slicer_chains,
+            "noise": partial(front_end_noise, header, netlist, where, lane.Codes())}
     return side_by_side(runs)
 
 
 # MODEL
 
-def build(front, clock_delay, slicer_figures, symbols):
+def build(front, clock_delay, slicer_figures, symbols, noise_rms):
+    """The link model at the centre of the worst eye's timing opening at 1e-12.
+
+    The opening is searched from the instant of the largest vertical eye, which lies on the
+    opening's steep side. noise_rms is the total noise at the slicer input.
+    """
     time, pulse = front["time"], front["pulse"]
-    sample_time = link.main_cursor_time(time, pulse, lane.UI, JITTER_PP)
-    h, pre = link.cursors(time, pulse, sample_time, lane.UI)
     compression = (front["compression"], 1.0)
+    budget = (JITTER_PP, noise_rms, JITTER_RMS, RESIDUAL_OFFSET, SUPPLY_NOISE, compression)
+    vertical = link.main_cursor_time(time, pulse, lane.UI, JITTER_PP)
+    sample_time, (early, late) = link.opening_centre(time, pulse, vertical, lane.UI, *budget)
+    h, pre = link.cursors(time, pulse, sample_time, lane.UI)
 
     # Peak distortion, outer eyes with the compressed outer level
     worst = list(link.eye_openings(h, pre, compression))
@@ -251,19 +296,22 @@ def build(front, clock_delay, slicer_figures, symbols):
     prbs_eyes = measure.eye_heights(samples[compared], np.asarray(symbols)[compared])
 
     # BER per eye, worst instant of the jitter window
-    ber = link.window_ber(time, pulse, sample_time, lane.UI, JITTER_PP, NOISE_RMS, JITTER_RMS, RESIDUAL_OFFSET,
-                          SUPPLY_NOISE, compression)
+    ber = link.window_ber(time, pulse, sample_time, lane.UI, *budget)
 
     # Clock phase
     # The slicer decides aperture after its clock crossing, so the crossing goes that much ahead
-    # of the best sampling instant.
+    # of the sampling instant.
     aperture = slicer_figures["aperture_ps"] * 1e-12
     latency = sample_time - (STEP_DELAY + lane.UI / 2)
     clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - aperture - clock_delay) % lane.PERIOD
+
+    # Opening from the start of a symbol at the transmitter, as compare.model_eyes times the lane
+    symbol_time = sample_time - STEP_DELAY
     return {
         "h": h, "pre": pre, "latency": latency, "worst": worst, "window": window, "prbs_eyes": prbs_eyes,
         "ber": ber, "clock_delay": clock_delay_setting, "aperture": aperture,
-        "time": time, "pulse": pulse, "sample_time": sample_time,
+        "time": time, "pulse": pulse, "sample_time": sample_time, "vertical_time": vertical,
+        "opening": (symbol_time + early, symbol_time + late), "noise_rms": noise_rms,
         "pad_common_mode": front["pad_common_mode"], "h0": front["h0"], "compression": front["compression"],
     }
 
@@ -285,8 +333,20 @@ def run_model(header, netlist, where):
         report(f"clock_{block}_vbc_fwd_mv", clock[f"{block}_vbc_fwd"] * 1e3)
         report(f"clock_{block}_tail_vce_mv", clock[f"{block}_tail_vce"] * 1e3)
 
-    model = build(front, clock_delay, slicer_figures, symbols)
+    measured = results["noise"]
+    noise_rms = math.hypot(measured, SLICER_NOISE_RMS)
+    report("noise_frontend_mv", measured * 1e3)
+    report("noise_slicer_mv", SLICER_NOISE_RMS * 1e3)
+    report("noise_total_mv", noise_rms * 1e3)
+
+    model = build(front, clock_delay, slicer_figures, symbols, noise_rms)
     report("sample_time_ps", model["sample_time"] * 1e12)
+    report("sample_shift_ps", (model["sample_time"] - model["vertical_time"]) * 1e12)
+    symbol_time = model["sample_time"] - STEP_DELAY
+    early, late = (edge - symbol_time for edge in model["opening"])
+    report("opening_early_ps", early * 1e12)
+    report("opening_late_ps", late * 1e12)
+    report("opening_width_ps", (late - early) * 1e12)
     report("main_cursor_mv", model["h"][model["pre"]] * 1e3)
     report("isi_sum_mv", float(np.sum(np.abs(np.delete(model["h"], model["pre"])))) * 1e3)
     report("eye_worst_mv", min(model["worst"]) * 1e3)
@@ -300,11 +360,12 @@ def run_model(header, netlist, where):
     (where / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # Pulse for the bathtub, from time zero on the grid
-    pulse = {"step": GRID, "sample_time": model["sample_time"],
+    pulse = {"step": GRID, "sample_time": model["sample_time"], "noise_rms": noise_rms,
              "compression": [float(front["compression"]), 1.0], "pulse": [float(value) for value in front["pulse"]]}
     (where / "pulse.json").write_text(json.dumps(pulse) + "\n")
 
     model["codes"] = train(summary, where)
+    outer_reach(summary)
     report("model_wall_s", monotonic() - started)
     return model
 
@@ -333,6 +394,30 @@ def train(summary, where):
         report(f"code_{name}", value)
     report("largest_code", max(abs(value) for value in codes.slicer.values()))
     return codes
+
+
+OUTER = {"i_low": 0, "i_high": 2, "q_low": 3, "q_high": 5}     # slicer and its far edge's side
+
+
+def outer_reach(summary):
+    """Centre and far edge of each outer eye in its slicer's codes, and how many leave the DAC.
+
+    The far edge is the one away from zero, where the eye's errors start. A code beyond
+    CODE_LIMIT is out of the DAC's reach.
+    """
+    edges = training.edge_codes(summary, [summary["offset"]] * len(training.SLICERS))
+    beyond = {"centre": 0, "edge": 0}
+    for name, index in OUTER.items():
+        lower, upper = edges[index]
+        far = lower if name.endswith("low") else upper
+        centre = (lower + upper) / 2.0
+        report(f"eye_centre_code_{name}", centre)
+        report(f"eye_edge_code_{name}", far)
+        beyond["centre"] += abs(centre) > training.CODE_LIMIT
+        beyond["edge"] += abs(far) > training.CODE_LIMIT
+    report("outer_centres_beyond_dac", beyond["centre"])
+    report("outer_edges_beyond_dac", beyond["edge"])
+    return beyond
 
 
 def model_summary(model, slicer_figures):

@@ -388,6 +388,28 @@ def model_eyes(model, symbols, instants, index):
     return measure.eye_heights(samples, symbols[index]), float(np.mean(phases)) - best
 
 
+def timing_margins(model, instants, index):
+    """Margin early and late of the lane's mean sampling phase against the model's opening at
+    1e-12, and the smaller of the two, as figures in ps.
+
+    The phase is taken as model_eyes takes it, from the start of each symbol at the transmitter,
+    on which timing model["opening"] holds the opening's early and late edge.
+    """
+    try:
+        early_edge, late_edge = (float(edge) for edge in model["opening"])
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasurementError("timing margin: the model has no usable opening") from None
+    if not (np.isfinite(early_edge) and np.isfinite(late_edge) and early_edge < late_edge):
+        raise measure.MeasurementError(f"timing margin: the opening {early_edge!r} to {late_edge!r} is garbled")
+    instants = np.asarray(instants, dtype=float)
+    index = np.asarray(index)
+    if instants.ndim != 1 or instants.size == 0 or index.shape != instants.shape or not np.all(np.isfinite(instants)):
+        raise measure.MeasurementError("timing margin: no sampling instants")
+    phase = float(np.mean(instants - lane.TX_DELAY - index * lane.UI))
+    early, late = 1e12 * (phase - early_edge), 1e12 * (late_edge - phase)
+    return {"timing_margin_early_ps": early, "timing_margin_late_ps": late, "timing_margin_ps": min(early, late)}
+
+
 def eye_errors(model, lane_eyes):
     """Model against lane in percent of the lane's eye: on the smallest eye, and the worst of the
     three eye by eye."""
@@ -491,6 +513,7 @@ def analyse(vectors, symbols, model, devices):
     predicted, phase_error = model_eyes(model, symbols, instants, index)
     error, worst = eye_errors(predicted, heights)
     best_offset, best_eye = eye_scan(vectors, symbols, model["latency"], start, model["aperture"])
+    result.update(timing_margins(model, instants, index))
     result.update({
         "eye_low_mv": heights[0] * 1e3, "eye_mid_mv": heights[1] * 1e3, "eye_high_mv": heights[2] * 1e3,
         "eye_min_mv": min(heights) * 1e3,

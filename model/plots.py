@@ -57,24 +57,28 @@ def eye(run, output, corner="typical"):
 # BATHTUB
 
 def load_pulse(path):
-    """Time, pulse, sampling instant and compression from the pulse.json of a model stage."""
+    """Time, pulse, sampling instant, compression and total noise from the pulse.json of a model stage."""
     try:
         kept = json.loads(Path(path).read_text())
         step = float(kept["step"])
         pulse = np.asarray(kept["pulse"], dtype=float)
         sample_time = float(kept["sample_time"])
         compression = tuple(float(value) for value in kept["compression"])
+        noise_rms = float(kept["noise_rms"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise link.ModelError(f"bathtub: {path} is missing or garbled ({error})") from error
     if not (math.isfinite(step) and step > 0) or pulse.ndim != 1 or len(compression) != 2:
         raise link.ModelError(f"bathtub: {path} holds no usable pulse")
-    return step * np.arange(pulse.size), pulse, sample_time, compression
+    if not (math.isfinite(noise_rms) and noise_rms > 0):
+        raise link.ModelError(f"bathtub: {path} holds no usable noise")
+    return step * np.arange(pulse.size), pulse, sample_time, compression, noise_rms
 
 
 def bathtub(run, output, corner="typical", step=0.5e-12):
-    """BER of each eye against the sampling phase, with the model stage's own budget."""
-    time, pulse, sample_time, compression = load_pulse(Path(run) / "pulse.json")
-    phases, rates = link.bathtub(time, pulse, sample_time, lane.UI, bench.JITTER_PP, bench.NOISE_RMS,
+    """BER of each eye against the sampling phase over a unit interval either side, with the model
+    stage's own budget and noise."""
+    time, pulse, sample_time, compression, noise_rms = load_pulse(Path(run) / "pulse.json")
+    phases, rates = link.bathtub(time, pulse, sample_time, lane.UI, bench.JITTER_PP, noise_rms,
                                  bench.JITTER_RMS, bench.RESIDUAL_OFFSET, bench.SUPPLY_NOISE, compression,
                                  step=step)
     logs = np.log10(np.maximum(rates, 1e-300))

@@ -98,7 +98,7 @@ def test_clock_phase_puts_the_slicer_decision_on_the_symbol_centre():
     # STEP_DELAY + UI/2, so symbol k reaches the lane's slicers at TX_DELAY + UI/2 + 268.75 ps
     # + k UI (5300 ps for k = 0). The bench clock crosses at clock_delay (mod 125 ps), the slicer
     # clock 17 ps later and the slicer decides 6 ps after that: 5300 - 6 - 17 = 5277 ps, 27 ps.
-    model = bench.build(gaussian_front(), 17e-12, SLICER, lane.lane_symbols())
+    model = bench.build(gaussian_front(), 17e-12, SLICER, lane.lane_symbols(), 1.2e-3)
     assert model["sample_time"] == pytest.approx(400e-12, abs=1e-18)
     assert model["latency"] == pytest.approx(268.75e-12, abs=1e-18)
     assert model["aperture"] == pytest.approx(6e-12)
@@ -112,7 +112,7 @@ def test_clock_phase_puts_the_slicer_decision_on_the_symbol_centre():
 
 def test_model_carries_its_pulse_and_instant():
     front = gaussian_front()
-    model = bench.build(front, 17e-12, SLICER, lane.lane_symbols())
+    model = bench.build(front, 17e-12, SLICER, lane.lane_symbols(), 1.2e-3)
     assert model["time"] is front["time"] and model["pulse"] is front["pulse"]
     assert model["sample_time"] in front["time"]
     h, pre = link.cursors(model["time"], model["pulse"], model["sample_time"], UI)
@@ -123,8 +123,72 @@ def test_model_carries_its_pulse_and_instant():
     assert measure.eye_heights(samples[compared], np.asarray(lane.lane_symbols())[compared]) == \
         pytest.approx(model["prbs_eyes"])
     assert model["prbs_eyes"] == pytest.approx([(0.95 - 1 / 3) * 0.25, 2 / 3 * 0.25, (0.95 - 1 / 3) * 0.25], rel=1e-6)
-    for key in ("compression", "latency", "aperture", "h0", "ber", "worst", "window", "clock_delay"):
+    for key in ("compression", "latency", "aperture", "h0", "ber", "worst", "window", "clock_delay", "opening"):
         assert key in model
+
+
+def flat_front():
+    """250 mV from 370 to 420 ps and nothing elsewhere: every eye is flat over those 50 ps, so
+    the largest vertical eye is found at the early end and the opening is centred on 395 ps."""
+    time = np.arange(0.0, bench.STEP_STOP, bench.GRID)
+    pulse = np.where((time >= 370e-12) & (time <= 420e-12), 0.25, 0.0)
+    return {"time": time, "pulse": pulse, "h0": 0.25, "compression": 1.0, "pad_common_mode": 1.6}
+
+
+def test_instant_at_the_opening_centre_and_everything_moves_with_it():
+    for mirror in (False, True):
+        front = flat_front()
+        if mirror:
+            front["pulse"] = np.interp(790e-12 - front["time"], front["time"], front["pulse"])
+        model = bench.build(front, 17e-12, SLICER, lane.lane_symbols(), 1.2e-3)
+        assert model["sample_time"] == pytest.approx(395e-12, abs=0.13e-12)
+        assert abs(model["vertical_time"] - model["sample_time"]) > 15e-12
+
+        # the opening is centred on the instant, on the transmitter's symbol timing, and ends
+        # where 7 sigma of random jitter beyond the window reaches an edge of the pulse
+        symbol_time = model["sample_time"] - bench.STEP_DELAY
+        early, late = (edge - symbol_time for edge in model["opening"])
+        assert late == pytest.approx(-early, abs=0.13e-12)
+        assert late == pytest.approx(25e-12 - bench.JITTER_PP / 2 - 7 * bench.JITTER_RMS, abs=1e-12)
+
+        # cursors, latency, clock phase and estimate at the new instant
+        h, pre = link.cursors(front["time"], front["pulse"], model["sample_time"], UI)
+        assert model["h"] == pytest.approx(h)
+        assert model["latency"] == pytest.approx(symbol_time - UI / 2, abs=1e-18)
+        decision = lane.clock_delay(model["clock_delay"]) + 17e-12 + 6e-12
+        wrapped = (decision - (lane.TX_DELAY + UI / 2 + model["latency"]) + lane.PERIOD / 2) % lane.PERIOD
+        assert wrapped - lane.PERIOD / 2 == pytest.approx(0.0, abs=1e-15)
+        assert model["ber"] == pytest.approx(list(link.window_ber(
+            front["time"], front["pulse"], model["sample_time"], UI, bench.JITTER_PP, 1.2e-3, bench.JITTER_RMS,
+            bench.RESIDUAL_OFFSET, bench.SUPPLY_NOISE, (1.0, 1.0))))
+    with pytest.raises(link.ModelError):
+        bench.build({**front, "pulse": 0.01 * front["pulse"]}, 17e-12, SLICER, lane.lane_symbols(), 1.2e-3)
+
+
+# NOISE
+
+def test_band_noise_of_a_known_density():
+    # 4 nV/rtHz flat to 10 GHz, then falling as 1/f: 0.4 mV rms to 10 GHz and
+    # sqrt(0.16 + 0.16 (1 - 1/10)) mV to 100 GHz
+    frequency = np.logspace(5, 11, 601)
+    density = 4e-9 * np.minimum(1.0, 1e10 / frequency)
+    assert bench.band_noise(frequency, density, (1e5, 1e10)) == pytest.approx(0.4e-3, rel=1e-3)
+    assert bench.band_noise(frequency, density) == pytest.approx(0.4e-3 * np.sqrt(1.9), rel=2e-3)
+    assert bench.band_noise(frequency, 2 * density) == pytest.approx(2 * bench.band_noise(frequency, density))
+    assert bench.band_noise(frequency, density, (1e9, 2e9)) == pytest.approx(4e-9 * np.sqrt(1e9), rel=1e-6)
+
+
+def test_band_noise_refuses_a_short_or_garbled_run():
+    frequency = np.logspace(5, 11, 601)
+    density = np.full(frequency.size, 4e-9)
+    garbled = density.copy()
+    garbled[300] = np.nan
+    for f, d in ((frequency[:300], density[:300]), (frequency[100:], density[100:]), (frequency, garbled),
+                 (frequency, -density), (frequency[::-1], density), (frequency, density[:-1]), (frequency, None)):
+        with pytest.raises((measure.MeasurementError, TypeError)):
+            bench.band_noise(f, d)
+    with pytest.raises(measure.MeasurementError):
+        bench.band_noise(frequency, density, (1e10, 1e9))
 
 
 # SIDE BY SIDE

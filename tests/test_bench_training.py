@@ -79,3 +79,24 @@ def test_lane_prints_its_own_cpu_time_a_bit(monkeypatch, tmp_path, capsys):
     assert "lane_cpu_s = 840" in printed
     assert "lane_cpu_s_per_bit = 1.5" in printed
     assert "bit_errors = 0" in printed
+
+
+def test_outer_eyes_beyond_the_dac_are_counted(capsys):
+    # Levels of 0.1 and 0.3 V on a step of 4 mV put the outer eyes from code 25 to 75, centred
+    # on 50, so every far edge is beyond code 63 and no centre is. A step of 2.5 mV puts the
+    # centres at 80. A 10 mV offset moves every code by -2.5.
+    summary = {"cursors": [0.0, 0.0, 0.3, 0.0, 0.0], "pre": 2, "compression": [1.0, 1.0], "h0": 0.3,
+               "step": 4e-3, "offset": 0.0}
+    assert bench.outer_reach(summary) == {"centre": 0, "edge": 4}
+    printed = capsys.readouterr().out
+    assert "eye_centre_code_i_high = 50" in printed and "eye_edge_code_i_high = 75" in printed
+    assert "eye_centre_code_q_low = -50" in printed and "eye_edge_code_q_low = -75" in printed
+    assert "outer_edges_beyond_dac = 4" in printed
+    assert bench.outer_reach({**summary, "step": 2.5e-3}) == {"centre": 4, "edge": 4}
+    assert bench.outer_reach({**summary, "step": 5e-3}) == {"centre": 0, "edge": 0}
+    capsys.readouterr()
+    bench.outer_reach({**summary, "offset": 10e-3})
+    printed = capsys.readouterr().out
+    assert "eye_edge_code_i_high = 72.5" in printed and "eye_edge_code_i_low = -77.5" in printed
+    with pytest.raises(training.SummaryError):
+        bench.outer_reach({**summary, "cursors": []})

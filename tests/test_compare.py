@@ -257,3 +257,57 @@ def test_margins_fail_without_a_clock():
     with pytest.raises(KeyError):
         compare.margins(vectors, 2e-9)
 
+
+
+# TIMING MARGIN
+
+def test_timing_margins_of_a_known_phase_in_both_orders():
+    index = np.arange(20, 84)
+    jitter = np.where(index % 2, 1e-12, -1e-12)
+    instants = lane.TX_DELAY + index * lane.UI + 48e-12 + jitter
+    margins = compare.timing_margins({"opening": (40e-12, 60e-12)}, instants, index)
+    assert margins == pytest.approx({"timing_margin_early_ps": 8.0, "timing_margin_late_ps": 12.0,
+                                     "timing_margin_ps": 8.0})
+    margins = compare.timing_margins({"opening": (36e-12, 52e-12)}, instants, index)
+    assert margins == pytest.approx({"timing_margin_early_ps": 12.0, "timing_margin_late_ps": 4.0,
+                                     "timing_margin_ps": 4.0})
+
+    # a lane outside the opening reads a negative margin on that side
+    late = compare.timing_margins({"opening": (20e-12, 40e-12)}, instants, index)
+    assert late["timing_margin_late_ps"] == pytest.approx(-8.0) and late["timing_margin_ps"] == pytest.approx(-8.0)
+
+
+def test_timing_margins_refuse_a_missing_or_garbled_opening_or_lane():
+    index = np.arange(20, 84)
+    instants = lane.TX_DELAY + index * lane.UI + 48e-12
+    for model in ({}, {"opening": None}, {"opening": (40e-12,)}, {"opening": (60e-12, 40e-12)},
+                  {"opening": (np.nan, 60e-12)}, {"opening": ("early", 60e-12)}):
+        with pytest.raises(measure.MeasurementError):
+            compare.timing_margins(model, instants, index)
+    model = {"opening": (40e-12, 60e-12)}
+    for bad_instants, bad_index in ((instants[:0], index[:0]), (instants, index[:-1]),
+                                    (np.where(index == 30, np.nan, instants), index)):
+        with pytest.raises(measure.MeasurementError):
+            compare.timing_margins(model, bad_instants, bad_index)
+
+
+def test_timing_margins_on_the_model_stage_timing():
+    # A flat pulse from 370 to 420 ps puts the model's instant at 395 ps with an opening of about
+    # 15.5 ps either side. A lane that samples exactly there has that margin on both sides and
+    # no phase error; one 3 ps late moves 3 ps from the late side to the early side.
+    from model import bench
+    time = np.arange(0.0, bench.STEP_STOP, bench.GRID)
+    front = {"time": time, "pulse": np.where((time >= 370e-12) & (time <= 420e-12), 0.25, 0.0), "h0": 0.25,
+             "compression": 1.0, "pad_common_mode": 1.6}
+    symbols = lane.lane_symbols()
+    model = bench.build(front, 17e-12, {"aperture_ps": 6.0}, symbols, 1.2e-3)
+    index = np.arange(lane.PREAMBLE, 80)
+    instants = lane.TX_DELAY + index * lane.UI + model["sample_time"] - bench.STEP_DELAY
+    _, phase_error = compare.model_eyes(model, symbols, instants, index)
+    assert phase_error == pytest.approx(0.0, abs=1e-18)
+    centred = compare.timing_margins(model, instants, index)
+    assert centred["timing_margin_early_ps"] == pytest.approx(centred["timing_margin_late_ps"], abs=0.13)
+    assert centred["timing_margin_ps"] == pytest.approx(25 - 2.5 - 3.5, abs=1.0)
+    moved = compare.timing_margins(model, instants + 3e-12, index)
+    assert moved["timing_margin_early_ps"] == pytest.approx(centred["timing_margin_early_ps"] + 3.0)
+    assert moved["timing_margin_late_ps"] == pytest.approx(centred["timing_margin_late_ps"] - 3.0)

@@ -18,7 +18,7 @@ def fake_front(*arguments):
 
 
 def model_stage(monkeypatch, where):
-    monkeypatch.setattr(bench, "stage_runs", lambda *arguments: {"clock": CLOCK})
+    monkeypatch.setattr(bench, "stage_runs", lambda *arguments: {"clock": CLOCK, "noise": 0.6e-3})
     monkeypatch.setattr(bench, "front_end", fake_front)
     monkeypatch.setattr(bench, "slicer", lambda *arguments: SLICER)
     monkeypatch.setattr(bench, "train", lambda summary, folder: lane.Codes())
@@ -27,18 +27,17 @@ def model_stage(monkeypatch, where):
 
 def test_bathtub_from_the_kept_pulse_meets_the_model_estimate(monkeypatch, tmp_path):
     model = model_stage(monkeypatch, tmp_path)
-    front = fake_front()
     kept = json.loads((tmp_path / "pulse.json").read_text())
-    assert kept["sample_time"] == pytest.approx(link.main_cursor_time(front["time"], front["pulse"], lane.UI,
-                                                                      bench.JITTER_PP), abs=1e-18)
+    assert kept["sample_time"] == pytest.approx(model["sample_time"], abs=1e-18)
     assert kept["compression"] == [0.95, 1.0]
+    assert kept["noise_rms"] == pytest.approx(np.hypot(0.6e-3, bench.SLICER_NOISE_RMS))
 
     phases, rates = plots.bathtub(tmp_path, tmp_path / "bathtub.png", "slow")
-    assert phases[0] <= -lane.UI / 2 and phases[-1] >= lane.UI / 2
+    assert phases[0] <= -lane.UI and phases[-1] >= lane.UI
     centre = rates[phases == 0.0][0]
     assert 1e-14 < model["ber"].worst < 1e-6
     assert centre == pytest.approx(list(model["ber"]), rel=1e-9)
-    assert np.all(rates[[0, -1]] == 0.5)
+    assert rates[[0, -1]] == pytest.approx(np.full((2, 3), 0.5))
     assert 1000 < (tmp_path / "bathtub.png").stat().st_size < 100_000
 
 
@@ -51,6 +50,7 @@ def test_bathtub_plot_refuses_a_missing_or_garbled_pulse(monkeypatch, tmp_path):
     nan_pulse[1600] = float("nan")
     bad = [{**good, "step": 0.0}, {**good, "pulse": "none"}, {**good, "pulse": nan_pulse},
            {**good, "compression": [0.95]}, {key: value for key, value in good.items() if key != "sample_time"},
+           {key: value for key, value in good.items() if key != "noise_rms"}, {**good, "noise_rms": 0.0},
            {**good, "pulse": good["pulse"][:1000]}]
     for index, garbled in enumerate(bad):
         (tmp_path / "pulse.json").write_text(json.dumps(garbled))

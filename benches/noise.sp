@@ -1,0 +1,57 @@
+pam4rx front end noise
+
+* Output noise at the slicer inputs with the transmitter idle behind its 50 ohm a side, the
+* channel, both pads with their T-coils, the front end at the lane's CTLE code and the six slicers
+* as load with their clock held. model/bench.py writes the settings.
+.include corner.spice
+.include cells.spice
+.include channel.sp
+.include package.sp
+.include settings.sp
+
+.func bit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
+
+* RAILS
+xpackage vcc_die vdd_die vss_die package
+xdecap vcc_die vdd_die vss_die decap
+xbias vcc_die vss_die vbt bias
+
+* TRANSMITTER
+vtxp tx_sourcep 0 dc 0 ac 1
+vtxn tx_sourcen 0 dc 0
+rtxp tx_sourcep tx_drivep 50
+rtxn tx_sourcen tx_driven 50
+ctxp tx_drivep txp 10n
+ctxn tx_driven txn 10n
+xchannel txp txn padp padn channel
+
+* FRONT END
+vctle2 ctle2 vss_die {vcmos * bit(ctle_code, 4)}
+vctle1 ctle1 vss_die {vcmos * bit(ctle_code, 2)}
+vctle0 ctle0 vss_die {vcmos * bit(ctle_code, 1)}
+xtcoilp padp xp bp vss_die tcoil
+xtcoiln padn xn bn vss_die tcoil
+xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_die vdd_die vss_die frontend
+
+* SLICERS AS LOAD
+* Held with clkn high, so every master tracks, at the level of the slicer clock buffer.
+vsclkp sclkp_source 0 {vdd - 1.2 - 0.15}
+vsclkn sclkn_source 0 {vdd - 1.2 + 0.15}
+rsclkp sclkp_source sclkp 50
+rsclkn sclkn_source sclkn 50
+xwsclkp sclkp vss_die cparasitic c=100f
+xwsclkn sclkn vss_die cparasitic c=100f
+xs1 dp dn sclkp sclkn vss_die vss_die vss_die vss_die vss_die vss_die vss_die t1p t1n vbt vcc_die vdd_die vss_die slicer
+xs2 dp dn sclkp sclkn vss_die vss_die vss_die vss_die vss_die vss_die vss_die t2p t2n vbt vcc_die vdd_die vss_die slicer
+xs3 dp dn sclkp sclkn vss_die vss_die vss_die vss_die vss_die vss_die vss_die t3p t3n vbt vcc_die vdd_die vss_die slicer
+xs4 dp dn sclkn sclkp vss_die vss_die vss_die vss_die vss_die vss_die vss_die t4p t4n vbt vcc_die vdd_die vss_die slicer
+xs5 dp dn sclkn sclkp vss_die vss_die vss_die vss_die vss_die vss_die vss_die t5p t5n vbt vcc_die vdd_die vss_die slicer
+xs6 dp dn sclkn sclkp vss_die vss_die vss_die vss_die vss_die vss_die vss_die t6p t6n vbt vcc_die vdd_die vss_die slicer
+
+* KLU gives wrong noise densities, so the deck stays on Sparse.
+.control
+noise v(dp, dn) vtxp dec 40 1e5 200e9
+setplot noise1
+write noise.raw frequency onoise_spectrum
+.endc
+.end
