@@ -396,7 +396,7 @@ def train(summary, where):
     return codes
 
 
-OUTER = {"i_low": 0, "i_high": 2, "q_low": 3, "q_high": 5}     # slicer and its far edge's side
+OUTER = ("i_low", "i_high", "q_low", "q_high")
 
 
 def outer_reach(summary):
@@ -407,8 +407,8 @@ def outer_reach(summary):
     """
     edges = training.edge_codes(summary, [summary["offset"]] * len(training.SLICERS))
     beyond = {"centre": 0, "edge": 0}
-    for name, index in OUTER.items():
-        lower, upper = edges[index]
+    for name in OUTER:
+        lower, upper = edges[training.SLICERS.index(name)]
         far = lower if name.endswith("low") else upper
         centre = (lower + upper) / 2.0
         report(f"eye_centre_code_{name}", centre)

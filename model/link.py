@@ -157,10 +157,6 @@ def sequence_samples(h, pre, symbols, compression=(1.0, 1.0)):
 
 # BUDGET AND BER
 
-def q_function(x):
-    return 0.5 * math.erfc(x / math.sqrt(2.0))
-
-
 class EyeRates(NamedTuple):
     lower: float
     middle: float

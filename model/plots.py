@@ -95,7 +95,8 @@ def bathtub(run, output, corner="typical", step=0.5e-12):
     span = link.open_span(phases, rates)
     below = "not below 1e-12 at the instant" if span is None else \
         f"below 1e-12 from {span[0] * 1e12:.1f} to {span[1] * 1e12:.1f} ps"
-    axes.text(0.02, 0.04, f"worst eye at the instant: 1e{centre:.1f}\n{below}", transform=axes.transAxes, fontsize=8)
+    reading = "below 1e-300" if centre <= -300 else f"1e{centre:.1f}"
+    axes.text(0.02, 0.04, f"worst eye at the instant: {reading}\n{below}", transform=axes.transAxes, fontsize=8)
     axes.set_title(f"Bathtub at {corner}, from the pulse response (model)")
     axes.legend(fontsize=8, loc="lower right")
     axes.grid(alpha=0.3)

@@ -13,7 +13,7 @@ The rails of every deck come through the package network of benches/package.sp (
 
 ## Codes and clock phase
 
-The lane runs on the codes that the training logic finds. After the block runs, the model stage trains the RTL of rtl/ in Icarus on that corner's link model (doc/logic.md): the cursors of the measured pulse response, the measured CTLE compression, the measured DAC step and every slicer at the measured slicer offset, with the model's noise and the deserialiser's latency. The six codes that the logic holds when it reaches done go into the lane's settings.sp, and the model bench prints them with the training time (train_word_clocks). The CTLE code is 2, the reset value of its register. The clock phase puts the slicer's own sampling instant (its clock crossing plus the measured aperture) on the best sampling instant of the even symbols, from the pulse response's latency and the measured clock path delay, as a CDR would.
+The lane runs on the codes that the training logic finds. After the block runs, the model stage trains the RTL of rtl/ in Icarus on that corner's link model (doc/logic.md): the cursors of the measured pulse response, the measured CTLE compression, the measured DAC step and every slicer at the measured slicer offset, with the model's noise and the deserialiser's latency. The six codes that the logic holds when it reaches done go into the lane's settings.sp, and the model bench prints them with the training time (train_word_clocks). The CTLE code is 2, the reset value of its register. The clock phase puts the slicer's own sampling instant (its clock crossing plus the measured aperture) on the model's sampling instant for the even symbols, the centre of its timing opening at 1e-12 (doc/model.md), from the pulse response's latency and the measured clock path delay, as a bang-bang CDR on the data edges would.
 
 ## Lane run
 
@@ -78,6 +78,7 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | eye_error_worst_pct | the largest of the three differences eye by eye, each in percent of the lane's eye |
 | phase_error_ps | the lane's sampling instants less the model's best instant, both from the start of the symbol at the transmitter, averaged over the compared symbols (positive when the lane samples later) |
 | eye_best_offset_ps, eye_best_mv | the offset from the lane's instant at which the smallest eye is largest, and that eye |
+| timing_margin_early_ps, timing_margin_late_ps, timing_margin_ps | the lane's mean sampling phase less the early edge of the model's opening at 1e-12, the late edge less that phase, both on the transmitter's symbol timing, and the smaller of the two (row timing_margin, at least 6.25 ps) |
 | bounce_mvpp | vcc less vss on the die side of the package, peak to peak, over the compared window |
 | energy_pj_per_bit | sum over blocks of rail voltage, mean current and count in the slice, over 32 Gb/s |
 | demux_margin_ps, demux2_margin_ps | smallest time from a demultiplexer clock crossing to a transition of its data, and the same per stream set (demux_margin_i_ps, demux2_margin_q_ps and so on) |
