@@ -43,7 +43,7 @@ Every use of the instant follows it: the cursors, the PRBS eye by superposition,
 
 | Figure | Meaning |
 |---|---|
-| sample_time_ps | sampling instant on the pulse's grid, from the transmitter's time zero (symbol 0 starts at 100 ps) |
+| sample_time_ps | sampling instant on a 0.125 ps lattice from the largest vertical eye, from the transmitter's time zero (symbol 0 starts at 100 ps) |
 | sample_shift_ps | the instant less the instant of the largest vertical eye |
 | opening_early_ps, opening_late_ps, opening_width_ps | edges of the opening at 1e-12 from the instant, and its width |
 | main_cursor_mv, isi_sum_mv | main cursor, and the sum of the magnitudes of the other 14 cursors |
