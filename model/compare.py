@@ -407,6 +407,28 @@ def model_eyes(model, symbols, instants, index):
     return measure.eye_heights(samples, np.asarray(symbols)[index]), float(np.mean(phases)) - model["latency"] - lane.UI / 2
 
 
+def timing_margins(model, instants, index):
+    """Margin early and late of the lane's mean sampling phase against the model's opening at
+    1e-12, and the smaller of the two, as figures in ps.
+
+    The phase is taken as model_eyes takes it, from the start of each symbol at the transmitter,
+    on which timing model["opening"] holds the opening's early and late edge.
+    """
+    try:
+        early_edge, late_edge = (float(edge) for edge in model["opening"])
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasurementError("timing margin: the model has no usable opening") from None
+    if not (np.isfinite(early_edge) and np.isfinite(late_edge) and early_edge < late_edge):
+        raise measure.MeasurementError(f"timing margin: the opening {early_edge!r} to {late_edge!r} is garbled")
+    instants = np.asarray(instants, dtype=float)
+    index = np.asarray(index)
+    if instants.ndim != 1 or instants.size == 0 or index.shape != instants.shape or not np.all(np.isfinite(instants)):
+        raise measure.MeasurementError("timing margin: no sampling instants")
+    phase = float(np.mean(instants - lane.TX_DELAY - index * lane.UI))
+    early, late = 1e12 * (phase - early_edge), 1e12 * (late_edge - phase)
+    return {"timing_margin_early_ps": early, "timing_margin_late_ps": late, "timing_margin_ps": min(early, late)}
+
+
 def eye_errors(model, lane_eyes):
     """Model against lane in percent of the lane's eye: on the smallest eye, and the worst of the
     three eye by eye."""
@@ -499,13 +521,14 @@ def energy(vectors, start, stop, supplies):
 def eye_figures(runs, model, start):
     """Eye figures of the lane over every part's samples, each part given as (symbols, vectors),
     and the model's eyes at the same instants."""
-    taken, predicted, phases = [], [], []
+    taken, predicted, phases, moments = [], [], [], []
     for symbols, vectors in runs:
         instants, index = sampling_instants(vectors, symbols, model["latency"], start, model["aperture"])
         taken.append(lane_samples(vectors, symbols, model["latency"], start, model["aperture"]))
         samples, phase = model_samples(model, symbols, instants, index)
         predicted.append(samples)
         phases.append(phase)
+        moments.append((instants, index))
     samples, levels = map(np.concatenate, zip(*taken))
     heights = measure.eye_heights(samples, levels)
     modelled = measure.eye_heights(np.concatenate(predicted), levels)
@@ -519,6 +542,7 @@ def eye_figures(runs, model, start):
         "model_eye_high_mv": modelled[2] * 1e3,
         "eye_error_pct": error, "eye_error_worst_pct": worst, "phase_error_ps": phase_error * 1e12,
         "eye_best_offset_ps": best_offset * 1e12, "eye_best_mv": best_eye * 1e3,
+        **timing_margins(model, *map(np.concatenate, zip(*moments))),
     }
 
 

@@ -81,8 +81,9 @@ def triangle_model(gain=GAIN, height=0.3):
     time = np.arange(0.0, 2.5e-9, 0.25e-12)
     sample_time = PULSE_START + lane.UI / 2 + LATENCY
     pulse = gain * height * np.clip(1 - np.abs(time - sample_time) / lane.UI, 0.0, None)
+    best = LATENCY + lane.UI / 2
     return {"time": time, "pulse": pulse, "sample_time": sample_time, "latency": LATENCY,
-            "compression": COMPRESSION, "aperture": 6e-12}
+            "compression": COMPRESSION, "aperture": 6e-12, "opening": (best - 12e-12, best + 20e-12)}
 
 
 def triangle_lane(symbols, height=0.3):
@@ -180,6 +181,9 @@ def test_eye_figures_known_answer():
     assert figures["eye_error_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["eye_error_worst_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["timing_margin_early_ps"] == pytest.approx(17.0, abs=0.05)
+    assert figures["timing_margin_late_ps"] == pytest.approx(15.0, abs=0.05)
+    assert figures["timing_margin_ps"] == pytest.approx(15.0, abs=0.05)
 
     # At the centres the smallest eye is 0.3 (0.9 - 1/3), 5 ps before the slicer's instant
     assert figures["eye_best_offset_ps"] == pytest.approx(-5.0, abs=1e-6)

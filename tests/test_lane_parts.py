@@ -103,7 +103,8 @@ def flat_model():
     time = np.arange(0.0, 2e-9, 0.25e-12)
     pulse = np.where((time >= 500e-12) & (time < 500e-12 + lane.UI), 0.2, 0.0)
     return {"time": time, "pulse": pulse, "sample_time": 500e-12 + lane.UI / 2, "latency": LATENCY,
-            "compression": 1.0, "aperture": 0.0}
+            "compression": 1.0, "aperture": 0.0,
+            "opening": (LATENCY + lane.UI / 2 - 10e-12, LATENCY + lane.UI / 2 + 14e-12)}
 
 
 def test_eyes_over_parts_pool_the_samples_of_every_part():
@@ -122,3 +123,5 @@ def test_eyes_over_parts_pool_the_samples_of_every_part():
         assert both["model_eye_low_mv"] == pytest.approx(400.0 / 3, abs=0.1)
         assert both["eye_error_pct"] == pytest.approx(100 * (150 - 400 / 3) / 150, abs=0.1)
         assert both["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
+        assert both["timing_margin_early_ps"] == pytest.approx(10.0, abs=0.1)
+        assert both["timing_margin_late_ps"] == pytest.approx(14.0, abs=0.1)
