@@ -17,7 +17,16 @@ The lane runs on the codes that the training logic finds. After the block runs, 
 
 ## Lane run
 
-The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 1.5 ns, the bias cell brings every tail up, and the rail settles within about 4 ns more (doc/failures/lane-power-up-settling.md). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to 0.68 ns later through the reset delay cell (doc/clock.md), and the CMOS word divider at 5.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 5.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. The run stops 2.5 ns after the last symbol, 25 ns in all, so that the third whole word of the branch, which the later start of the 2 GHz clocks puts at 24.1 ns (slow) and 24.5 ns (cold), is read inside the run. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
+The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 1.5 ns, the bias cell brings every tail up, and the rail settles within about 4 ns more (doc/failures/lane-power-up-settling.md). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to 0.68 ns later through the reset delay cell (doc/clock.md), and the CMOS word divider at 7.0 ns. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
+
+The compared window runs in two parts side by side, each a lane deck of its own in a folder of its own (lane/part1, lane/part2), with its own power-up, thermal hold and preamble. One Gray-coded PRBS-7 of 288 symbols runs on across the parts. Each part sends from 5.0 ns the 16 symbols before its own window as preamble, then its window, so every compared symbol carries its own history and is compared once.
+
+| Part | Symbols compared | 4 GHz edges | 2 GHz edges | Branch words | Stop |
+|---|---|---|---|---|---|
+| 1 | 16 to 167 | 36 | 18 | 2 | 19.0 ns |
+| 2 | 168 to 287 | 28 | 14 | 1 | 16.5 ns |
+
+The first part carries two words of the branch, because the second word is read about 3.9 ns after its last symbol is sent and a part with one word can stop earlier. The word divider leaves reset at 7.0 ns, four 2 GHz periods after the earlier 5.0 ns. At 5.0 ns the first word of a run started inside the preamble at every corner, so three words needed a window of 264 symbols and a run of 25 ns. Later by 2 ns the first word lies inside the compared window, and two words fit in the first part.
 
 The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of about 14 ns, so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1: the resets stay asserted, the clock stops after 3 ns, the transmitter and the channel are left out, and the rails ramp up as in the lane. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from its means over 1 ns windows at 6, 10 and 14 ns. The lane run then holds each thermal node at its steady rise through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start. From then on each device's own dissipation holds its temperature. A node that does not settle as one exponential within the start run keeps its last mean (the four CTLE tail devices at cold). The start run prints start_cpu_s, thermal_nodes, thermal_unsettled_nodes and thermal_rise_max_k. The start run's pads have no transmitter to hold them, so the front end's common mode still rises through it. At typical this starts the CTLE's four tail devices 1.2 K warmer than a start run with the pads held would (doc/failures/ci-time.md), and they cool through the compare.
 
@@ -42,11 +51,11 @@ Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 f
 
 Before any compare the bench checks that the lane carries a signal: the peak slicer input after the preamble must reach half of h0, and the front end must draw at least 6 mA. Otherwise it stops with an error.
 
-The compare reads the eight 4 GHz streams on their demultiplexer clocks, the sixteen 2 GHz streams on the rising edges of their own set's 2 GHz clock, and the branch word on the falling edges of clk250, each through its table of the word map in doc/word_map.md. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside the window, and each table compares exactly its first 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz and 3 words of the branch (24 bits).
+The compare reads the eight 4 GHz streams on their demultiplexer clocks, the sixteen 2 GHz streams on the rising edges of their own set's 2 GHz clock, and the branch word on the falling edges of clk250, each through its table of the word map in doc/word_map.md. The count compared is fixed by the deck. A sampling edge (or word) counts only when every stream's bit at it falls inside its part's window, and in each part each table compares exactly its first edges as the table above gives. Over both parts that is 64 edges at 4 GHz (256 symbols), 32 edges at 2 GHz (512 bits) and 3 words of the branch (24 bits). Each part searches its own 4 GHz latency and ties its own 2 GHz and branch latencies to it. The counts and errors are summed over the parts, the energy is the mean over the compared time of both, and every other figure is the worst of the two. The eyes pool the samples of both parts.
 
 ### Latencies
 
-Only the 4 GHz table searches its latency. Among the latencies that give 64 whole edges it takes the one with the fewest errors. The 2 GHz latency follows from it, and the branch latency from the 2 GHz one, edge by edge through the pipeline. A free search would pass a branch table on the wrong stream, because the LSB of Gray PRBS-7 is its MSB 64 symbols later and the Q set's s2_q_msb_00 carries the symbol just before the one on s2_i_msb_00.
+Only the 4 GHz table searches its latency. Among the latencies that give the part's whole edges it takes the one with the fewest errors. The 2 GHz latency follows from it, and the branch latency from the 2 GHz one, edge by edge through the pipeline. A free search would pass a branch table on the wrong stream, because the LSB of Gray PRBS-7 is its MSB 64 symbols later and the Q set's s2_q_msb_00 carries the symbol just before the one on s2_i_msb_00.
 
 The tie rests on three facts of the circuit:
 
