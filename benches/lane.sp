@@ -3,10 +3,11 @@ pam4rx lane
 * The lane deck runs in a folder of its own, where model/lane.py writes the corner, the cells,
 * the transmitter's symbols and the settings next to it. The run uses uic: every rail ramps up
 * from zero, because the operating point of the whole lane does not converge.
-* The deck runs twice. With start_run=1 the resets are held, the clock stops after 3 ns, the
-* rails ramp up and every HBT heats towards its steady temperature, which model/lane.py
-* extrapolates from the thermal nodes saved in start.raw. The lane run itself then holds every
-* thermal node at that temperature (thermal.sp) until start_release, so the compare runs at the
+* The deck runs twice. With start_run=1 it runs the lane as it runs for about 10 ns, without
+* the thermal hold and without the CMOS blocks that carry no HBT, and saves every thermal node in
+* start.raw. model/lane.py takes each device's mean power over a window of whole 2 GHz periods
+* from its thermal node. The lane run itself then holds every thermal node at that power times
+* its thermal resistance (thermal.sp) until start_release, so the compare runs at the
 * temperatures of the chip in operation.
 .include corner.spice
 .include cells.spice
@@ -22,8 +23,6 @@ pam4rx lane
 .param start_release=4.5n
 .param reset_release=4.5n
 .param word_reset_release=5.0n
-.param held=1
-.param start_cycles=24
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}
@@ -35,16 +34,12 @@ xbias vcc_bias vss_die vbt bias
 * The sources are in stimulus.sp. Both sides of each coupling capacitor start where the chip
 * holds them, since a capacitor with one side left at 0 V under uic pulls the pad down for a
 * microsecond.
-* The start run leaves out the transmitter and the channel, which carry no current at DC: the
-* channel's delay line would hold its steps below 7 ps for the whole run.
-.if (start_run == 0)
 rtxp tx_sourcep tx_drivep 50
 rtxn tx_sourcen tx_driven 50
 ctxp tx_drivep txp 10n
 ctxn tx_driven txn 10n
 .ic v(tx_drivep)=0 v(tx_driven)=0 v(txp)={pad_common_mode} v(txn)={pad_common_mode}
 xchannel txp txn padp padn channel
-.endif
 .ic v(padp)={pad_common_mode} v(padn)={pad_common_mode}
 
 * FRONT END
@@ -74,15 +69,8 @@ bstart_switch2n 0 xfe.switch2_n i = -1 * v(xfe.switch2_n) * (time < {start_relea
 * 8 GHz, 800 mV differential peak to peak open circuit, 50 ohm a side. Its common mode ramps
 * with the rails, so the buffer's bases never sit above a rail that is still at zero.
 vck_common ck_common 0 pwl(0 0 {power_up} 1.45)
-* The start run stops the clock after the rails have come up: held from the start, the fast
-* corner's start run stopped with a time step too small in a converter at 1.7 ns.
-.if (start_run == 0)
 vckp ck_sourcep ck_common pulse(-0.2 0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
 vckn ck_sourcen ck_common pulse(0.2 -0.2 {clock_delay - 10p} 20p 20p 42.5p 125p)
-.else
-vckp ck_sourcep ck_common pulse(-0.2 0.2 {clock_delay - 10p} 20p 20p 42.5p 125p {start_cycles})
-vckn ck_sourcen ck_common pulse(0.2 -0.2 {clock_delay - 10p} 20p 20p 42.5p 125p {start_cycles})
-.endif
 rckp ck_sourcep ckp 50
 rckn ck_sourcen ckn 50
 vi_ck8_vcc vcc_die vcc_ck8 0
@@ -117,9 +105,9 @@ xx_q_lsb t_q_lowp t_q_lown t_q_highp t_q_highn q_lsbp q_lsbn vbt vcc_xor vss_die
 xx_q_msb t_q_midp t_q_midn vbt vcc_xor q_msbp q_msbn vbt vcc_xor vss_die xor_cml
 
 * RESETS
-vrst rst_source vss_die pwl(0 {vcmos} {start_run ? held : reset_release} {vcmos} {(start_run ? held : reset_release) + 20p} 0)
+vrst rst_source vss_die pwl(0 {vcmos} {reset_release} {vcmos} {reset_release + 20p} 0)
 rrst rst_source rst 100
-vrstw rstw_source vss_die pwl(0 {vcmos} {start_run ? held : word_reset_release} {vcmos} {(start_run ? held : word_reset_release) + 20p} 0)
+vrstw rstw_source vss_die pwl(0 {vcmos} {word_reset_release} {vcmos} {word_reset_release + 20p} 0)
 rrstw rstw_source rstw 100
 
 * CML DIVIDERS AND CLOCK BUFFERS
@@ -183,8 +171,10 @@ xm2_q_lsb_0 s4_q_lsb_0p s4_q_lsb_0n c2qp c2qn s2_q_lsb_00p s2_q_lsb_00n s2_q_lsb
 xm2_q_lsb_1 s4_q_lsb_1p s4_q_lsb_1n c2qp c2qn s2_q_lsb_10p s2_q_lsb_10n s2_q_lsb_11p s2_q_lsb_11n vbt vcc_demux2 vss_die demux_cml units=1
 
 * CML TO CMOS
-* Converters on the four outputs of xm2_i_msb_0 and xm2_q_msb_0. s2_i_msb_00 goes on to the
-* deser8 of the branch, the other three each drive a deser8 data input stage.
+* A converter on each of the sixteen 2 GHz outputs, so every demultiplexer output carries its
+* follower and route. s2_i_msb_00 goes on to the deser8 of the branch, and the other three of
+* xm2_i_msb_0 and xm2_q_msb_0 each drive a deser8 data input stage. The other twelve drive
+* their route only.
 vi_c2c_vcc vcc_die vcc_c2c 0
 vi_c2c_vdd vdd_die vdd_c2c 0
 xc2c_s2_i_msb_00 s2_i_msb_00p s2_i_msb_00n b_s2_i_msb_00 vbt vcc_c2c vdd_c2c vss_die cml2cmos
@@ -195,6 +185,33 @@ xwb_s2_i_msb_00 b_s2_i_msb_00 vss_die cparasitic c=10f $ converter to its deser8
 xwb_s2_i_msb_01 b_s2_i_msb_01 vss_die cparasitic c=10f
 xwb_s2_q_msb_00 b_s2_q_msb_00 vss_die cparasitic c=10f
 xwb_s2_q_msb_01 b_s2_q_msb_01 vss_die cparasitic c=10f
+xc2c_s2_i_msb_10 s2_i_msb_10p s2_i_msb_10n b_s2_i_msb_10 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_i_msb_11 s2_i_msb_11p s2_i_msb_11n b_s2_i_msb_11 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_i_lsb_00 s2_i_lsb_00p s2_i_lsb_00n b_s2_i_lsb_00 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_i_lsb_01 s2_i_lsb_01p s2_i_lsb_01n b_s2_i_lsb_01 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_i_lsb_10 s2_i_lsb_10p s2_i_lsb_10n b_s2_i_lsb_10 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_i_lsb_11 s2_i_lsb_11p s2_i_lsb_11n b_s2_i_lsb_11 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_msb_10 s2_q_msb_10p s2_q_msb_10n b_s2_q_msb_10 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_msb_11 s2_q_msb_11p s2_q_msb_11n b_s2_q_msb_11 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_lsb_00 s2_q_lsb_00p s2_q_lsb_00n b_s2_q_lsb_00 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_lsb_01 s2_q_lsb_01p s2_q_lsb_01n b_s2_q_lsb_01 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_lsb_10 s2_q_lsb_10p s2_q_lsb_10n b_s2_q_lsb_10 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xc2c_s2_q_lsb_11 s2_q_lsb_11p s2_q_lsb_11n b_s2_q_lsb_11 vbt vcc_c2c vdd_c2c vss_die cml2cmos
+xwb_s2_i_msb_10 b_s2_i_msb_10 vss_die cparasitic c=10f
+xwb_s2_i_msb_11 b_s2_i_msb_11 vss_die cparasitic c=10f
+xwb_s2_i_lsb_00 b_s2_i_lsb_00 vss_die cparasitic c=10f
+xwb_s2_i_lsb_01 b_s2_i_lsb_01 vss_die cparasitic c=10f
+xwb_s2_i_lsb_10 b_s2_i_lsb_10 vss_die cparasitic c=10f
+xwb_s2_i_lsb_11 b_s2_i_lsb_11 vss_die cparasitic c=10f
+xwb_s2_q_msb_10 b_s2_q_msb_10 vss_die cparasitic c=10f
+xwb_s2_q_msb_11 b_s2_q_msb_11 vss_die cparasitic c=10f
+xwb_s2_q_lsb_00 b_s2_q_lsb_00 vss_die cparasitic c=10f
+xwb_s2_q_lsb_01 b_s2_q_lsb_01 vss_die cparasitic c=10f
+xwb_s2_q_lsb_10 b_s2_q_lsb_10 vss_die cparasitic c=10f
+xwb_s2_q_lsb_11 b_s2_q_lsb_11 vss_die cparasitic c=10f
+* The start run leaves out the CMOS blocks, which carry no HBT and do not change the power of
+* any (doc/failures/lane-thermal-transient.md).
+.if (start_run == 0)
 xmd1n_i_msb_01 d1_i_msb_01 b_s2_i_msb_01 vss_die vss_die sg13_lv_nmos w=0.3u l=0.13u $ deser8 xd1 and the xd2 it drives
 xmd1p_i_msb_01 d1_i_msb_01 b_s2_i_msb_01 vdd_die vdd_die sg13_lv_pmos w=0.45u l=0.13u
 xmd2n_i_msb_01 d2_i_msb_01 d1_i_msb_01 vss_die vss_die sg13_lv_nmos w=0.3u l=0.13u
@@ -207,6 +224,7 @@ xmd1n_q_msb_01 d1_q_msb_01 b_s2_q_msb_01 vss_die vss_die sg13_lv_nmos w=0.3u l=0
 xmd1p_q_msb_01 d1_q_msb_01 b_s2_q_msb_01 vdd_die vdd_die sg13_lv_pmos w=0.45u l=0.13u
 xmd2n_q_msb_01 d2_q_msb_01 d1_q_msb_01 vss_die vss_die sg13_lv_nmos w=0.3u l=0.13u
 xmd2p_q_msb_01 d2_q_msb_01 d1_q_msb_01 vdd_die vdd_die sg13_lv_pmos w=0.45u l=0.13u
+.endif
 
 * CMOS CLOCKS
 vi_clockc2c_vcc vcc_die vcc_clockc2c 0
@@ -214,20 +232,25 @@ vi_clockc2c_vdd vdd_die vdd_clockc2c 0
 vi_trees_vdd vdd_die vdd_trees 0
 vi_wordclock_vdd vdd_die vdd_wordclock 0
 xc2c_clock c2ip c2in clk2g_converter vbt vcc_clockc2c vdd_clockc2c vss_die cml2cmos_clock
+.if (start_run == 0)
 xtree2g clk2g_converter clk2g vdd_trees vss_die clkbuf_cmos
 xwordclock clk2g_converter rstw clk250_divider clk125 vdd_wordclock vss_die div_cmos
 xtree250 clk250_divider clk250 vdd_trees vss_die clkbuf_cmos
 xwclk2g clk2g vss_die cparasitic c=150f $ route to sixteen deser8
 xwclk250 clk250 vss_die cparasitic c=150f
 xwclk125 clk125 vss_die cparasitic c=20f
+.endif
 
 * DESERIALISER OF THE BRANCH
 vi_deser_vdd vdd_die vdd_deser 0
+.if (start_run == 0)
 xdeser b_s2_i_msb_00 clk2g clk250 w7 w6 w5 w4 w3 w2 w1 w0 vdd_deser vss_die deser8
+.endif
 
 * CLOCK INPUTS OF THE OTHER FIFTEEN DESER8
 * The first two inverters of the shift clock (xg1, xg2) and of the word clock (xb1, xb2) of
 * deser8, each fifteen times by width and fingers. Their current is counted in the branch's.
+.if (start_run == 0)
 xmg1n load_g1 clk2g vss_die vss_die sg13_lv_nmos w=7.5u l=0.13u ng=15
 xmg1p load_g1 clk2g vdd_die vdd_die sg13_lv_pmos w=11.25u l=0.13u ng=15
 xmg2n load_g2 load_g1 vss_die vss_die sg13_lv_nmos w=15u l=0.13u ng=15
@@ -236,6 +259,7 @@ xmb1n load_b1 clk250 vss_die vss_die sg13_lv_nmos w=22.5u l=0.13u ng=15
 xmb1p load_b1 clk250 vdd_die vdd_die sg13_lv_pmos w=33.75u l=0.13u ng=15
 xmb2n load_b2 load_b1 vss_die vss_die sg13_lv_nmos w=30u l=0.13u ng=15
 xmb2p load_b2 load_b1 vdd_die vdd_die sg13_lv_pmos w=45u l=0.13u ng=15
+.endif
 
 * DAC CODE
 * A static word from the register block, code6 the sign (1 for a positive threshold).

@@ -349,12 +349,14 @@ def child_cpu_seconds():
 
 def run_lane(header, netlist, where, model):
     start = child_cpu_seconds()
-    targets, unsettled = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
-                                        model["pad_common_mode"])
+    targets, figures = lane.run_start(header, netlist, where / "start", model["codes"], model["clock_delay"],
+                                      model["pad_common_mode"])
     report("start_cpu_s", child_cpu_seconds() - start)
     report("thermal_nodes", len(targets))
-    report("thermal_unsettled_nodes", len(unsettled))
     report("thermal_rise_max_k", max(targets.values()))
+    report("thermal_split_max_k", figures["split_max_k"])
+    report("thermal_balanced_nodes", figures["balanced_nodes"])
+    report("thermal_balanced_shift_max_k", figures["balanced_shift_max_k"])
     start = child_cpu_seconds()
     symbols, vectors = lane.run_lane(header, netlist, where / "lane", model["codes"], model["clock_delay"],
                                      model["pad_common_mode"], targets)

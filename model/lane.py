@@ -1,3 +1,4 @@
+import json
 import re
 from dataclasses import dataclass, field
 
@@ -27,21 +28,24 @@ SYMBOLS = PREAMBLE + WINDOW
 TAIL = 2.5e-9
 CTLE_CODE = 2
 
-# The start run ramps the rails, which settle within about 4 ns, and then runs on while the HBTs
-# heat with a time constant of about 14 ns. Its steps are held to START_STEP: at 20 ps a converter
-# at the fast corner stopped the run with a time step too small at 1.7 ns. The steady rise of each thermal node is extrapolated
-# from its means over three windows. The lane then holds each thermal node at that rise through
-# a conductance of THERMAL_GAIN watts a kelvin, about 1 ps against the device's own thermal
-# capacitance.
-START_STOP = 14.5e-9
+# The start run is the lane as it runs, up to START_STOP, without the thermal hold. Each device's
+# mean power over START_WINDOW, whole 2 GHz periods once every clock runs, times its thermal
+# resistance gives its steady rise. Its steps are capped no finer than the lane's. The lane then
+# holds each thermal node at that rise through a conductance of THERMAL_GAIN watts a kelvin,
+# about 1 ps against the device's own thermal capacitance.
+START_WINDOW = (6.0e-9, 10.0e-9)
+START_STOP = 10.0e-9
 START_STEP = 5e-12
-START_SAMPLES = (6e-9, 10e-9, 14e-9)
-START_WINDOW = 1e-9
-START_SETTLED = 1e-3                # kelvin between the last two windows
-START_COLD = 0.1                    # kelvin, a rise too small to extrapolate or to matter
-START_RATIO_LIMIT = 0.95
+START_NEGATIVE = 0.05               # kelvin below ambient still taken as an off device
 THERMAL_GAIN = 1.0
 THERMAL_RISE_LIMIT = 200.0
+
+# npn13G2 thermal network, from the kit's model card. ngspice's VBIC never takes a thermal
+# capacitance below 1 pF, so the smallest devices settle slower than rth * cth
+# (doc/failures/lane-thermal-transient.md).
+RTH_UNIT = 3260.0
+CTH_UNIT = 1.6e-12
+CTH_FLOOR = 1e-12
 
 # Whole sampling periods compared in each table, fixed by the deck, not by the latency
 EDGES = {"stream4": 64, "stream2": 32, "branch": 3}
@@ -171,66 +175,222 @@ def saves(devices):
 # WARM START
 
 def run_start(header, netlist, folder, codes, delay, pad_common_mode):
-    """Steady temperature of every HBT's thermal node, from the lane deck's start run (rails up,
-    resets held, the clock stopped after 3 ns, no transmitter or channel), and the nodes that were
-    still heating too steadily to extrapolate."""
-    nodes = thermal_nodes(netlist)
+    """Steady rise of every HBT's thermal node, from the lane deck's start run (the lane as it runs,
+    without the thermal hold), and the figures of the run."""
+    devices = thermal_devices(netlist)
     values = code_settings(codes)
     values.update(start_run=1, clock_delay=clock_delay(delay), pad_common_mode=pad_common_mode,
                   stop=START_STOP, max_step=START_STEP)
-    generated = {"stimulus.sp": sources.static_sources("tx"), "settings.sp": settings(values),
-                 "saves.sp": "".join(f".save v({node})\n" for node in nodes), "thermal.sp": ""}
+    generated = {"stimulus.sp": sources.transmitter_sources("tx", lane_symbols(), delay=TX_DELAY),
+                 "settings.sp": settings(values), "saves.sp": "".join(f".save v({node})\n" for node, *_ in devices),
+                 "thermal.sp": ""}
     spice.run_deck("lane", folder, header, netlist, generated)
-    vectors = spice.read_raw(folder / "start.raw")
-    found = {node: steady_temperature(vectors["time"], vectors[f"v({node})"], node) for node in nodes}
-    return {node: value for node, (value, _) in found.items()}, [node for node, (_, settled) in found.items()
-                                                                   if not settled]
+    targets, figures, record = start_targets(spice.read_raw(folder / "start.raw"), devices)
+    (folder / "targets.json").write_text(json.dumps(record, indent=0) + "\n")
+    return targets, figures
 
 
-def thermal_nodes(netlist, text=None):
-    """Thermal node of every npn13G2 in the lane deck, by its flattened name."""
-    nodes = []
-    for name, ports, cell in instances(DECK.read_text() if text is None else text):
-        if cell.startswith("sg13_") or cell in ("cparasitic", "code_word", "package", "channel"):
-            continue
-        try:
-            found = slicer_measure.transistors(netlist, cell, name, ports)
-        except slicer_measure.MeasureError:
-            continue
-        nodes += [f"{device}.t" for device, *_ in found]
-    if not nodes:
-        raise ValueError("lane deck: no npn13G2 found for the start run")
-    return nodes
+def start_targets(vectors, devices):
+    """Targets from the start run's vectors, the figures it prints and a record of each node."""
+    window = {}
+    for node, _, _, nx in devices:
+        if f"v({node})" not in vectors:
+            raise ValueError(f"start run: no thermal node {node} in start.raw")
+        window[node] = steady_rise(vectors["time"], vectors[f"v({node})"], time_constant(nx), node=node)
+    cells = {parent: cell for _, parent, cell, _ in devices}
+    targets, kept = balance(window, cells)
+    split, pair = split_max(targets, cells)
+    figures = {"split_max_k": split, "split_pair": pair, "balanced_nodes": len(kept),
+               "balanced_shift_max_k": max(abs(new - old) for old, new in kept.values())}
+    record = {"window_ns": [edge * 1e9 for edge in START_WINDOW], **figures, "window": window, "kept": kept}
+    return targets, figures, record
 
 
-def steady_temperature(time, rise, node="thermal node"):
-    """Steady rise of a thermal node and whether it was extrapolated, from its means over three
-    equally spaced windows of START_SAMPLES.
+def time_constant(nx):
+    """Thermal time constant of an npn13G2 of Nx emitters in ngspice."""
+    if isinstance(nx, bool) or not isinstance(nx, (int, float)) or not 1 <= nx <= 10:
+        raise ValueError(f"npn13G2 Nx={nx!r} is beyond the kit's 1 to 10")
+    rth = RTH_UNIT * (4 / nx) ** 0.9
+    cth = CTH_UNIT * (nx / 4) ** 0.95
+    return rth * max(cth, CTH_FLOOR)
 
-    A node that settles as one exponential takes the Aitken extrapolation of the three means. A
-    node still rising as fast at the end (its dissipation follows the bias cell, which heats more
-    slowly) keeps its last mean, and one that barely heats keeps its last mean too.
+
+def steady_rise(time, rise, tau, window=START_WINDOW, node="thermal node"):
+    """Mean power over the window times the thermal resistance, from the thermal node alone.
+
+    The node is Rth parallel Cth driven by the device's power, so P * Rth = T + tau * dT/dt, and
+    over the window mean(P) * Rth = mean(T) + tau * (T(t2) - T(t1)) / (t2 - t1), whatever the
+    power's waveform.
     """
     time = np.asarray(time, dtype=float)
     rise = np.asarray(rise, dtype=float)
-    if time.shape != rise.shape or time.size < 2 or not np.all(np.isfinite(rise)):
+    first, last = window
+    if time.ndim != 1 or time.shape != rise.shape or time.size < 2 or not np.all(np.isfinite(rise)):
         raise ValueError(f"start run: {node} missing or garbled")
-    means = []
-    for instant in START_SAMPLES:
-        window = np.abs(time - instant) <= START_WINDOW / 2
-        if not window.any():
-            raise ValueError(f"start run: no point of {node} near {instant * 1e9:g} ns")
-        means.append(float(rise[window].mean()))
-    first, second, third = means
-    if abs(third - second) < START_SETTLED or max(abs(value) for value in means) < START_COLD:
-        return max(third, 0.0), True
-    ratio = (third - second) / (second - first) if second != first else 1.0
-    if not 0 < ratio < START_RATIO_LIMIT:
-        return max(third, 0.0), False
-    value = third + (third - second) * ratio / (1 - ratio)
-    if not value < THERMAL_RISE_LIMIT:
-        raise ValueError(f"start run: {node} extrapolates to {value:.4g} K")
-    return max(value, 0.0), True
+    if not (np.all(np.diff(time) > 0) and time[0] <= first < last <= time[-1]):
+        raise ValueError(f"start run: {node} does not cover {first * 1e9:g} to {last * 1e9:g} ns")
+    if not tau > 0:
+        raise ValueError(f"start run: time constant {tau!r} of {node}")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(grid, time, rise)
+    mean = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (last - first))
+    value = mean + tau * (values[-1] - values[0]) / (last - first)
+    if not -START_NEGATIVE < value < THERMAL_RISE_LIMIT:
+        raise ValueError(f"start run: {node} comes out at {value:.4g} K")
+    return max(value, 0.0)
+
+
+def thermal_devices(netlist, text=None):
+    """Every npn13G2 of the lane deck as (thermal node, parent instance, parent cell, Nx), by its
+    flattened name, with Nx evaluated from the parameters of each instance."""
+    subcircuits = subcircuit_table(netlist)
+    found = []
+
+    def walk(cell, prefix, values):
+        for words in subcircuits[cell]["lines"]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes[-1]
+            given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            name = f"{prefix}.{words[0]}" if prefix else words[0]
+            if model == "npn13g2":
+                found.append((f"{name}.t", prefix, cell, evaluate(given.get("nx", "1"), values, name)))
+            elif model in subcircuits:
+                inner = {key: evaluate(value, {}, name) for key, value in subcircuits[model]["defaults"].items()}
+                inner.update({key: evaluate(value, values, name) for key, value in given.items()})
+                walk(model, name, inner)
+
+    joined = re.sub(r"\n\+", " ", DECK.read_text() if text is None else text)
+    top = re.sub(r"(?ims)^\s*\.subckt\b.*?^\s*\.ends\b[^\n]*$", "", joined)
+    subcircuits["lane deck"] = subcircuit_table(".subckt lane_deck\n" + top + "\n.ends\n")["lane_deck"]
+    walk("lane deck", "", {})
+    if not found:
+        raise ValueError("lane deck: no npn13G2 found for the start run")
+    return found
+
+
+def subcircuit_table(netlist):
+    """Subcircuits of a netlist by name: their default parameters and their instance lines."""
+    table, current = {}, None
+    for raw in netlist.splitlines():
+        line = re.sub(r"\s*=\s*", "=", raw.split(";")[0].split(" $")[0]).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        words = re.findall(r"\S+=\{[^}]*\}|\S+", line)
+        if words[0] == ".subckt":
+            current = words[1]
+            table[current] = {"defaults": dict(word.split("=", 1) for word in words[2:] if "=" in word), "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("x"):
+            table[current]["lines"].append(words)
+    return table
+
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def evaluate(text, values, where):
+    """A parameter value: a number, a name or a {expression} of names, comparisons and a ? b : c."""
+    if isinstance(text, (int, float)):
+        return text
+    number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text)
+    if number:
+        return float(number.group(1)) * SCALE[number.group(2) or ""]
+    expression = text.strip("{}")
+    if "?" in expression:
+        condition, _, choices = expression.partition("?")
+        when, _, otherwise = choices.partition(":")
+        expression = f"({when}) if ({condition}) else ({otherwise})"
+    if re.search(r"[^\w\s.+\-*/()=<>!]|__", expression.replace(" if ", " ").replace(" else ", " ")):
+        raise ValueError(f"{where}: parameter {text!r} not understood")
+    try:
+        value = eval(expression, {"__builtins__": {}}, dict(values))
+    except (NameError, SyntaxError, TypeError) as error:
+        raise ValueError(f"{where}: parameter {text!r} not understood") from error
+    return float(value) if not isinstance(value, bool) else value
+
+
+def thermal_nodes(netlist, text=None):
+    return [node for node, *_ in thermal_devices(netlist, text)]
+
+
+# PAIRS
+# Halves of each differential and follower pair, by cell, for the start run's split. The clock
+# pairs and followers on clocks run at half duty in operation, so their halves are equal, while
+# data pairs follow the decisions.
+PAIRS = {
+    "clkbuf_cml": [("xq1", "xq2"), ("xq5", "xq6"), ("xq7", "xq8")],
+    "div2_cml": [("xqa1", "xqa2"), ("xqa3", "xqa4"), ("xqa5", "xqa6"), ("xqb1", "xqb2"), ("xqb3", "xqb4"),
+                 ("xqb5", "xqb6"), ("xqo1", "xqo2"), ("xqo3", "xqo4"), ("xqo5", "xqo6"), ("xqo7", "xqo8")],
+    "demux_cml_latch": [("xqcp", "xqcn"), ("xqdp", "xqdn"), ("xqhp", "xqhn")],
+    "slicer": [("xqmtrack", "xqmhold"), ("xqstrack", "xqshold"), ("xqinpa", "xqinna"), ("xqinpb", "xqinnb"),
+               ("xqinpc", "xqinnc"), ("xqtrackpa", "xqtrackna"), ("xqtrackpb", "xqtracknb"),
+               ("xqlatchpa", "xqlatchna"), ("xqlatchpb", "xqlatchnb"), ("xqslavep", "xqslaven"),
+               ("xqslatchp", "xqslatchn"), ("xqoutp", "xqoutn")],
+    "xor_cml": [("xq2", "xq4"), ("xq5", "xq6"), ("xqfp", "xqfn"), ("xqsp", "xqsn")],
+    "cml2cmos": [("xqfp", "xqfn")],
+    "frontend": [("xqp", "xqn")],
+}
+
+
+def pairs(nodes, cells):
+    """Both halves' thermal nodes of every pair in PAIRS that the nodes hold, from the cell of each
+    device's parent (cells: parent instance to cell name, as thermal_devices finds them)."""
+    found = []
+    for parent, cell in sorted(cells.items()):
+        for first, second in PAIRS.get(cell, []):
+            halves = (f"{parent}.{first}.t", f"{parent}.{second}.t")
+            if all(half in nodes for half in halves):
+                found.append(halves)
+    return found
+
+
+# BALANCED PAIRS
+# The window holds only about 32 symbols of each phase, whose decisions are not balanced (the Q
+# middle slicer decides high in 34% of them). Pairs whose data is balanced in operation (the
+# front end, the middle slicers, the MSB XORs, every demultiplexer and converter) therefore take
+# the mean of their two halves. The outer slicers and the LSB XORs keep the window's decisions.
+BALANCED = {
+    "frontend": ("", [("xqp", "xqn"), ("xqneutralp", "xqneutraln"), ("xqtailp1", "xqtailn1"),
+                      ("xqtailp2", "xqtailn2")]),
+    "slicer": ("_mid", [("xqinpa", "xqinna"), ("xqinpb", "xqinnb"), ("xqinpc", "xqinnc"),
+                        ("xqtrackpa", "xqtrackna"), ("xqtrackpb", "xqtracknb"), ("xqneutmpa", "xqneutmna"),
+                        ("xqneutmpb", "xqneutmnb"), ("xqlatchpa", "xqlatchna"), ("xqlatchpb", "xqlatchnb"),
+                        ("xqslavep", "xqslaven"), ("xqneutp", "xqneutn"), ("xqslatchp", "xqslatchn"),
+                        ("xqoutp", "xqoutn")]),
+    "xor_cml": ("_msb", [("xq2", "xq4"), ("xq5", "xq6"), ("xqfp", "xqfn"), ("xqsp", "xqsn")]),
+    "demux_cml_latch": ("", [("xqdp", "xqdn"), ("xqhp", "xqhn")]),
+    "cml2cmos": ("", [("xqfp", "xqfn")]),
+}
+
+
+def balance(targets, cells):
+    """Targets with the halves of each balanced pair at their mean, and each node so kept as
+    (window target, kept target)."""
+    result, kept = dict(targets), {}
+    for parent, cell in sorted(cells.items()):
+        suffix, found = BALANCED.get(cell, (None, []))
+        if suffix is None or not parent.split(".")[0].endswith(suffix):
+            continue
+        for first, second in found:
+            halves = (f"{parent}.{first}.t", f"{parent}.{second}.t")
+            if not all(half in targets for half in halves):
+                raise ValueError(f"start run: no thermal node for {' and '.join(halves)}")
+            mean = (targets[halves[0]] + targets[halves[1]]) / 2
+            for half in halves:
+                result[half] = mean
+                kept[half] = (targets[half], mean)
+    return result, kept
+
+
+def split_max(targets, cells):
+    """Largest difference between the halves of any pair, and that pair."""
+    found = pairs(targets, cells)
+    if not found:
+        raise ValueError("start run: no pair of thermal nodes")
+    worst = max(found, key=lambda halves: abs(targets[halves[0]] - targets[halves[1]]))
+    return abs(targets[worst[0]] - targets[worst[1]]), worst
 
 
 def thermal_clamps(targets):

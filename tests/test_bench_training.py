@@ -65,7 +65,9 @@ def test_logic_code_ports_follow_the_slicer_pins():
 def test_lane_prints_its_own_cpu_time_a_bit(monkeypatch, tmp_path, capsys):
     times = iter([0.0, 7.5, 10.0, 850.0])
     monkeypatch.setattr(bench, "child_cpu_seconds", lambda: next(times))
-    monkeypatch.setattr(bench.lane, "run_start", lambda *args: ({"xfe.xqp.t": 11.5, "xbias.xqunit.t": 0.8}, ["xfe.xqtailp1.t"]))
+    figures = {"split_max_k": 0.75, "split_pair": ("xs_i_low.xqoutp.t", "xs_i_low.xqoutn.t"), "balanced_nodes": 348,
+               "balanced_shift_max_k": 1.25}
+    monkeypatch.setattr(bench.lane, "run_start", lambda *args: ({"xfe.xqp.t": 11.5, "xbias.xqunit.t": 0.8}, figures))
     monkeypatch.setattr(bench.lane, "run_lane", lambda *args: ([0] * 280, {}))
     monkeypatch.setattr(bench.lane, "headroom_devices", lambda netlist: {})
     monkeypatch.setattr(bench.compare, "analyse", lambda vectors, symbols, model, devices: {"bit_errors": 0})
@@ -74,7 +76,9 @@ def test_lane_prints_its_own_cpu_time_a_bit(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "start_cpu_s = 7.5" in printed
     assert "thermal_nodes = 2" in printed
-    assert "thermal_unsettled_nodes = 1" in printed
+    assert "thermal_split_max_k = 0.75" in printed
+    assert "thermal_balanced_nodes = 348" in printed
+    assert "thermal_balanced_shift_max_k = 1.25" in printed
     assert "thermal_rise_max_k = 11.5" in printed
     assert "lane_cpu_s = 840" in printed
     assert "lane_cpu_s_per_bit = 1.5" in printed

@@ -110,7 +110,7 @@ def test_word_map_refuses_garbled_rows():
 
 def test_energy_counts_of_the_lane_deck():
     counts = {(group, rail): count for group, rail, count in lane.supplies()}
-    assert counts[("c2c", "vcc")] == 4 and counts[("c2c", "vdd")] == 4
+    assert counts[("c2c", "vcc")] == 1 and counts[("c2c", "vdd")] == 1
     assert counts[("deser", "vdd")] == 16
     assert counts[("slicers", "vcc")] == 1 and counts[("demux2", "vcc")] == 1 and counts[("trees", "vdd")] == 1
     assert len(counts) == 19

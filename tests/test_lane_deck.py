@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from model import spice
+from model import lane, spice
 
 DECK = spice.ROOT / "benches" / "lane.sp"
 CLAMP = re.compile(r"^bstart_\w+ 0 xfe\.(\w+) i = -1 \* v\(xfe\.(\w+)\) \* \(time < \{start_release\}\)$")
@@ -49,3 +49,37 @@ def test_a_deck_without_one_clamp_misses_its_plate():
     text = "\n".join(line for line in DECK.read_text().splitlines() if not line.startswith("bstart_switch2n "))
     nodes = bleed_nodes((spice.ROOT / "cells" / "frontend.sp").read_text())
     assert nodes - start_clamps(text) == {"switch2_n"}
+
+
+# 2 GHZ OUTPUT LOADS
+
+def unloaded_outputs(text):
+    """2 GHz demultiplexer outputs that drive nothing but the demultiplexer itself, side by side."""
+    outputs = {f"{node}{side}" for node in lane.streams2() for side in "pn"}
+    loaded = set()
+    for name, nodes, cell in lane.instances(text):
+        if cell == "demux_cml" and name.startswith("xm2_"):
+            continue
+        if cell == "cparasitic":
+            continue
+        loaded |= outputs & set(nodes)
+    return outputs - loaded
+
+
+def test_every_2ghz_output_drives_its_converter():
+    text = DECK.read_text()
+    assert unloaded_outputs(text) == set()
+    placed = {name: (nodes, cell) for name, nodes, cell in lane.instances(text)}
+    for node in lane.streams2():
+        nodes, cell = placed[f"xc2c_{node}"]
+        assert cell == "cml2cmos" and nodes[:2] == [f"{node}p", f"{node}n"]
+
+
+@pytest.mark.parametrize("node", ["s2_i_lsb_00", "s2_q_msb_01", "s2_q_lsb_11"])
+def test_a_deck_without_one_converter_leaves_its_output_unloaded(node):
+    text = DECK.read_text()
+    assert f"\nxc2c_{node} " in text
+    removed = text.replace(f"\nxc2c_{node} ", f"\n* xc2c_{node} ")
+    assert unloaded_outputs(removed) == {f"{node}p", f"{node}n"}
+    route_only = text.replace(f"xc2c_{node} {node}p {node}n", f"xwroute_{node} {node}p vss_die cparasitic c=10f\n*")
+    assert unloaded_outputs(route_only) == {f"{node}p", f"{node}n"}
