@@ -19,7 +19,9 @@ The lane runs on the codes that the training logic finds. After the block runs, 
 
 The lane powers up from zero (doc/failures/lane-operating-point.md). The rails ramp in 1.5 ns, the bias cell brings every tail up, and the rail settles within about 4 ns more (doc/failures/lane-power-up-settling.md). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to 0.68 ns later through the reset delay cell (doc/clock.md), and the CMOS word divider at 5.0 ns. The transmitter sends 280 Gray-coded PRBS-7 symbols from 5.0 ns: 16 symbols of preamble, then a window of 264 symbols that is compared. The run stops 2.5 ns after the last symbol, 25 ns in all, so that the third whole word of the branch, which the later start of the 2 GHz clocks puts at 24.1 ns (slow) and 24.5 ns (cold), is read inside the run. Both sides of each coupling capacitor start at their own level (doc/failures/lane-coupling-capacitor-start.md).
 
-The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of about 14 ns, so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1: the resets stay asserted, the clock stops after 3 ns, the transmitter and the channel are left out, and the rails ramp up as in the lane. model/lane.py extrapolates the steady rise of each of the 942 thermal nodes from its means over 1 ns windows at 6, 10 and 14 ns. The lane run then holds each thermal node at its steady rise through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start. From then on each device's own dissipation holds its temperature. A node that does not settle as one exponential within the start run keeps its last mean (the four CTLE tail devices at cold). The start run prints start_cpu_s, thermal_nodes, thermal_unsettled_nodes and thermal_rise_max_k. The start run's pads have no transmitter to hold them, so the front end's common mode still rises through it. At typical this starts the CTLE's four tail devices 1.2 K warmer than a start run with the pads held would (doc/failures/ci-time.md), and they cool through the compare.
+The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of 5 to 11 ns (11.4 ns at Nx=1, doc/failures/hbt-thermal-capacitance-floor.md), so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1, as the lane runs: the same power-up, resets and pad and plate holds, the clock running and the transmitter sending the lane's PRBS from symbol 0 through the channel. It has no thermal hold, leaves out the CMOS blocks that carry no HBT (deser8, div_cmos, both clkbuf_cmos, the deser8 input stages on the converters and the clock inputs of the other fifteen deser8), and stops at 10 ns at a 5 ps step cap. model/lane.py takes each of the 966 thermal nodes over the window from 6 to 10 ns, eight whole 2 GHz periods once every clock runs, and gives each device its mean power over the window times its thermal resistance. A thermal node is Rth parallel Cth driven by the device's power, so this is mean(T) + tau (T(10 ns) - T(6 ns)) / 4 ns, with tau from the device's Nx. Static devices (tails, DAC sources, the bias cell, the off trim pair) come out at their static rise by the same rule.
+
+The window holds only about 32 symbols of each phase, and their decisions are not balanced: the Q middle slicer decides high in 34% of them. The halves of each pair whose data is balanced in operation (front end, middle slicers, MSB XORs, every demultiplexer data pair and converter) therefore take the mean of the two. The outer slicers and the LSB XORs keep the window's decisions (72 to 82% one way against about 75% in operation), so their halves differ by up to 4.2 K, as the running chip's do. In the start run at typical on commit 7d2ce6a (schematic, outside CI, with the codes of `signoff sim` of the model bench) clock pairs and followers on clocks come out equal within 0.05 K, and the slicers' clock pairs within 0.11 K, since their track and hold devices sit at different collector voltages. The dividers' force devices and the MSB XORs' xq1 and xq3, which are off in operation, stay at 0 K. The lane run then holds each thermal node at its target through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start, and from then on each device's own dissipation holds its temperature. The start run prints start_cpu_s, thermal_nodes, thermal_rise_max_k, thermal_split_max_k (the largest split between the halves of any pair), thermal_balanced_nodes and thermal_balanced_shift_max_k (the nodes set to their pair's mean and the largest move that made), and writes every node's window value and target to targets.json in its folder. tests/test_lane_start.py checks the targets of a start run at typical (tests/cases/lane_start_typical.json).
 
 The lane also starts with the CTLE's switched peaking capacitors at their operating charge. Their far plates bleed to vss through 20 kohm, about 10 ns for the largest, and the power-up lifts them with the CTLE's emitters. The deck holds the six plates at vss until 4.5 ns (doc/failures/lane-peaking-switch-start.md). Without this the peaking was low through the first half of the compare, and the lane's eye at cold was 30 mV smaller there than in the second half.
 
@@ -31,8 +33,8 @@ Every block is a transistor cell, as in the slice, except where the table says o
 | 8 GHz clock buffer, six slicers, four XORs | all |
 | CML dividers and their clock buffers | all: the first divider, a 2 GHz divider for each stream set and five buffers |
 | demultiplexers at 4 GHz and at 2 GHz | all twelve, with real data |
-| CML-to-CMOS converters | the clock converter, and the four on the outputs of xm2_i_msb_0 and xm2_q_msb_0 |
-| deser8 | the branch on s2_i_msb_00 in full; the other three converters each drive the first two inverters of a deser8 data input |
+| CML-to-CMOS converters | the clock converter, and one on each of the sixteen 2 GHz outputs, so each output carries its follower and route |
+| deser8 | the branch on s2_i_msb_00 in full; the other three converters of xm2_i_msb_0 and xm2_q_msb_0 each drive the first two inverters of a deser8 data input, and the other twelve drive 10 fF of route |
 | CMOS clock trees, div_cmos | both trees and the divider, in full |
 | clock inputs of the other fifteen deser8 | the first two inverters of the shift clock and of the word clock, fifteen times by width |
 
@@ -84,14 +86,15 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | deser_margin_i_ps, deser_margin_q_ps, deser_margin_ps | smallest time from a shift edge to a data transition at the first flip-flop of deser8, for the branch's own data and for the Q set's converter output through the same data delay, and the smaller of the two |
 | vbc_fwd_BLOCK_mv, tail_vce_BLOCK_mv | worst collector-base forward bias of the switching devices and least Vce of the tails, over the compared window, for one instance of each CML block (model/lane.py, HEADROOM) |
 | energy_GROUP_RAIL_pj | each ammeter's share of the energy a bit, with its count in the slice |
-| start_cpu_s, thermal_nodes, thermal_unsettled_nodes, thermal_rise_max_k | CPU time of the start run, the thermal nodes it holds, those kept at their last mean and the largest steady rise |
+| start_cpu_s, thermal_nodes, thermal_rise_max_k, thermal_split_max_k | CPU time of the start run, the thermal nodes it holds, the largest steady rise and the largest split between the halves of a pair |
+| thermal_balanced_nodes, thermal_balanced_shift_max_k | nodes of balanced pairs set to their pair's mean, and the largest move |
 | lane_cpu_s, lane_cpu_s_per_bit | CPU time of the lane deck, and that over the 560 bits sent |
 
 doc/eye_typical.png and doc/eye_slow.png show the slicer input of the lane bench in the CI run of 21be68c (schematic), folded on the slicer clock's rising crossings, made by `python3 -m model.plots RUN doc --corner C --plots eye` on that run's folder.
 
 ## Energy counts
 
-Each ammeter's current is multiplied by the count of its cells in the slice over their count in the lane deck (model/lane.py, supplies(), with a test). The four data converters stand for sixteen and the branch deser8 for sixteen. The clock inputs of the other fifteen deser8 and the three deser8 data inputs draw from the rail directly, since the branch deser8 already counts them.
+Each ammeter's current is multiplied by the count of its cells in the slice over their count in the lane deck (model/lane.py, supplies(), with a test). The sixteen data converters are all in the deck, and the branch deser8 stands for sixteen. The clock inputs of the other fifteen deser8 and the three deser8 data inputs draw from the rail directly, since the branch deser8 already counts them.
 
 ## Energy by block
 

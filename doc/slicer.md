@@ -186,7 +186,7 @@ Each DAC source that its code turns off starts the operating point from a nodese
 
 ### Thermal start
 
-In the lane the slicer is clocked without pause, so each side of a latch conducts about half the time and both sides of a pair run at one temperature. Each run of the bench starts from an operating point with the clock high, where the master holds a decision that the solver chose, and that side would start about 3 K warmer and move the threshold through the run (doc/failures/latch-start-self-heating.md). Until the first clock edge a behavioural source at each thermal node of the master latch, the slave's track pair, the slave latch and the output pair holds it at the mean rise of its group. The sources move heat within a group and keep its total. From the first edge each device heats with its own decisions. tests/test_latch_deck.py checks that each group is one pair on a shared emitter of cells/slicer.sp.
+In the lane the slicer is clocked without pause, so the side that holds follows the decisions. In the middle slicers each side of a latch conducts about half the time and both sides of a pair run at one temperature. The outer slicers decide one way for about 75% of the symbols, so their halves differ by up to about 1.8 K (doc/lane.md), a split that follows the data rather than the solver's choice. Each run of the bench starts from an operating point with the clock high, where the master holds a decision that the solver chose, and that side would start about 3 K warmer and move the threshold through the run (doc/failures/latch-start-self-heating.md). Until the first clock edge a behavioural source at each thermal node of the master latch, the slave's track pair, the slave latch and the output pair holds it at the mean rise of its group. The sources move heat within a group and keep its total. From the first edge each device heats with its own decisions. tests/test_latch_deck.py checks that each group is one pair on a shared emitter of cells/slicer.sp.
 
 The parameter forced_offset (V, default 0) is a source in series with inn. It adds to the slicer's own offset, so that the search can be tried on offsets that no sample has. `make latch-forced` runs the bench at typical on two samples with +40 mV and with −40 mV.
 

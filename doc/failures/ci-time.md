@@ -25,6 +25,6 @@ The front end's transients now have a deck of their own (frontend_transient, ben
 
 What is left to bring the lane bench within 35 minutes:
 
-- The start run (about 550 CPU s) needs the trained codes, so it cannot run beside the model stage. Its pads have no transmitter to hold them, so the front end's common mode rises for about 10 ns. We ran the start run of the CI run of 21be68c at typical again with both pads held at the pad's common mode until 4.5 ns, as the lane's coupling capacitors hold them (outside CI). The CTLE's four tail devices then settled at 2.16 K against the 3.36 K that the lane holds them at now, and every other thermal node moved by at most 0.013 K. In that run, windows at 5.5, 8 and 10.5 ns gave every node within 0.056 K of the windows at 6, 10 and 14 ns, so such a start run could stop at 11 ns instead of 14.5 ns. Neither change is in the deck yet.
+- The start run needs the trained codes, so it cannot run beside the model stage. It now runs the lane as it runs to 10 ns, with the pads held by the transmitter and without the CMOS blocks, in 210 CPU s at typical against 519 in the CI run of 21be68c (commit 7d2ce6a, outside CI, beside a second start run, doc/failures/lane-thermal-transient.md).
 - A saved power-up continued in parts side by side needs `.option indverbosity=0` and the channel's two lossless lines replaced or their history carried. It shortens the lane bench but adds CPU time to the whole run.
 - A 4 ps step cap. We ran the lane at typical at 4 ps (`signoff sim` on 5642ad2 with only the cap changed, outside CI) against the lane bench of the CI run of 21be68c at 3 ps. Every figure a row reads moved by less than a tenth of its margin: the smallest eye 167.8 against 170.3 mV, eye_error_pct 2.69 against 1.48%, bounce 6.23 against 6.26 mVpp, energy within 1e-5 pJ, deser_margin 190.4 against 190.1 ps, bit errors 0 and the same latencies. The lane deck took 1657 CPU s with nothing else running, against 2113 in CI beside the other benches. The cap is not in the deck yet, since no CI run has timed it.

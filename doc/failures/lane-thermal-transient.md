@@ -22,3 +22,20 @@ Three failures on the way to this start run:
 - At the cold corner the four CTLE tail devices still heat at a constant rate at 14 ns, because their dissipation follows the bias cell's unit device, which heats more slowly. A node whose three means do not settle as one exponential keeps its last mean, and the lane prints their count as thermal_unsettled_nodes (4 at cold, 0 at the other corners in the start runs of 71ec3bb). Their rise is about 1 K of the front end's 10 K.
 
 With the warm start the lane still misses model_agreement at slow and cold. To see whether what is left is thermal, we ran the lane deck of the CI run of 09d8957 at typical and cold with every thermal node held at its start-run rise for the whole run (the release moved past the stop, outside CI). Bit errors stayed 0, the smallest eye was 146.9 mV at typical and 113.9 mV at cold, and eye_error_pct 17.9% and 48.2%, against 19.0% and 48.7% with the release at 4.5 ns. The lane's samples less the model's kept the same smaller main cursor and larger first post-cursor, and the same outer levels that start the window smaller and grow through it. What is left is therefore not self-heating. It was the CTLE's switched capacitor plates, which the power-up lifted and which bled down through the compare (doc/failures/lane-peaking-switch-start.md).
+
+## A start run that runs as the lane
+
+The start run above gave devices rises that the running chip never sees, because its clock stopped, its resets were held and its pads carried no data: 14.2 K against 0.0 K in the halves of the 8 GHz buffer's input pair, each divider's force devices at 5.6 to 6.3 K where they are off in operation, an MSB XOR's xq2 at twice its share, and at cold the four CTLE tails still heating at its end (kept at 0.92 K, where the front end's operating point gives 1.56 K).
+
+The start run is now the lane deck as it runs, with the same power-up, resets and pad and plate holds, the clock running and the PRBS sent from symbol 0, without the thermal hold and without the CMOS blocks that carry no HBT, to 10 ns. Each device gets its mean power over the window from 6 to 10 ns (eight whole 2 GHz periods once every clock runs) times its own thermal resistance, mean(T) + tau (T(10 ns) - T(6 ns)) / 4 ns, with tau from its Nx (doc/failures/hbt-thermal-capacitance-floor.md). The window holds only about 32 symbols of each phase, so the halves of pairs whose data is balanced in operation take their pair's mean (doc/lane.md).
+
+Start runs at typical on commit 7d2ce6a (schematic, outside CI, codes and clock delay from `signoff sim` of the model bench at typical):
+
+| Start run | CPU s | wall s |
+|---|---|---|
+| 10 ns, 5 ps cap, CMOS blocks left out | 210 | 226 |
+| 10 ns, 5 ps cap, CMOS blocks in | 289 | 304 |
+
+The two runs were side by side. Leaving the CMOS blocks out moved no target by more than 3 mK, so they stay out. Against the old start run (506 to 561 CPU s in the CI run of 21be68c) this one is cheaper even with the clock and data running, because it stops at 10 ns instead of 14.5 ns and carries no CMOS blocks.
+
+In that run the divider force devices and the MSB XORs' xq1 and xq3 stay below 1 mK, xq2 and xq4 share 2.86 K each (2.865 K from the I XOR, 2.858 K from the Q XOR, whose windows decide high in 54% and 34% of their symbols), the largest split in any clock pair or follower on a clock is 0.033 K, and the largest split of all is 4.19 K in the lower pair of the I LSB XOR, which follows the low slicer's decisions. The CTLE's four tails come out at 2.135 and 2.195 K (2.165 K after balancing) where the front end's operating point at typical (the step deck's, solved alone) gives 2.149 K, so with the transmitter holding the pads nothing is kept by a rule of its own there any more.
