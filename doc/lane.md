@@ -38,6 +38,8 @@ Every block is a transistor cell, as in the slice, except where the table says o
 | CMOS clock trees, div_cmos | both trees and the divider, in full |
 | clock inputs of the other fifteen deser8 | the first two inverters of the shift clock and of the word clock, fifteen times by width |
 
+The twelve converters that load the other 2 GHz outputs cost the start run 4% more CPU time (210 against 202 CPU s at typical on commit 7d2ce6a, outside CI), and whole converters are simpler to place than their input stages alone, which no listed cell holds.
+
 Route estimates sit on every clock line: 100 fF a line on the slicer clock, 20 fF on each divider output, 50 fF on each 4 GHz line, 90 fF on each line of the I set's 2 GHz clock (four demultiplexers and the clock converter), 80 fF on each line of the Q set's and 150 fF on each CMOS clock. Each block group draws its supply through its own ammeter from the die rails.
 
 ## Compare

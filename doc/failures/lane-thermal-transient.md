@@ -29,13 +29,21 @@ The start run above gave devices rises that the running chip never sees, because
 
 The start run is now the lane deck as it runs, with the same power-up, resets and pad and plate holds, the clock running and the PRBS sent from symbol 0, without the thermal hold and without the CMOS blocks that carry no HBT, to 10 ns. Each device gets its mean power over the window from 6 to 10 ns (eight whole 2 GHz periods once every clock runs) times its own thermal resistance, mean(T) + tau (T(10 ns) - T(6 ns)) / 4 ns, with tau from its Nx (doc/failures/hbt-thermal-capacitance-floor.md). The window holds only about 32 symbols of each phase, so the halves of pairs whose data is balanced in operation take their pair's mean (doc/lane.md).
 
-Start runs at typical on commit 7d2ce6a (schematic, outside CI, codes and clock delay from `signoff sim` of the model bench at typical):
+Start runs on commit 7d2ce6a (schematic, outside CI, codes, clock delay and pad common mode from `signoff sim` of the model bench at each corner), two at a time beside the other work on the machine:
 
-| Start run | CPU s | wall s |
-|---|---|---|
-| 10 ns, 5 ps cap, CMOS blocks left out | 210 | 226 |
-| 10 ns, 5 ps cap, CMOS blocks in | 289 | 304 |
+| Start run | CPU s | wall s | largest rise | largest split |
+|---|---|---|---|---|
+| typical, CMOS blocks left out | 210 | 226 | 16.34 K | 4.19 K |
+| typical, CMOS blocks in | 289 | 304 | 16.34 K | 4.19 K |
+| typical, CMOS blocks left out, only the four converters of xm2_i_msb_0 and xm2_q_msb_0 | 202 | 203 | | |
+| cold, CMOS blocks left out | 237 | 250 | 15.21 K | 4.01 K |
+| fast, CMOS blocks left out | 262 | 262 | 18.68 K | 4.92 K |
 
-The two runs were side by side. Leaving the CMOS blocks out moved no target by more than 3 mK, so they stay out. Against the old start run (506 to 561 CPU s in the CI run of 21be68c) this one is cheaper even with the clock and data running, because it stops at 10 ns instead of 14.5 ns and carries no CMOS blocks.
+Every run is 10 ns at a 5 ps step cap, and none stopped. The two typical runs with and without the CMOS blocks were side by side, and leaving the blocks out moved no target by more than 3 mK, so they stay out. Against the old start run (506 to 561 CPU s in the CI run of 21be68c) this one is cheaper even with the clock and data running, because it stops at 10 ns instead of 14.5 ns and carries no CMOS blocks.
 
-In that run the divider force devices and the MSB XORs' xq1 and xq3 stay below 1 mK, xq2 and xq4 share 2.86 K each (2.865 K from the I XOR, 2.858 K from the Q XOR, whose windows decide high in 54% and 34% of their symbols), the largest split in any clock pair or follower on a clock is 0.033 K, and the largest split of all is 4.19 K in the lower pair of the I LSB XOR, which follows the low slicer's decisions. The CTLE's four tails come out at 2.135 and 2.195 K (2.165 K after balancing) where the front end's operating point at typical (the step deck's, solved alone) gives 2.149 K, so with the transmitter holding the pads nothing is kept by a rule of its own there any more.
+In the typical run the divider force devices and the MSB XORs' xq1 and xq3 stay below 1 mK, xq2 and xq4 share 2.86 K each (2.865 K from the I XOR, 2.858 K from the Q XOR, whose windows decide high in 54% and 34% of their symbols), the largest split in any clock pair or follower on a clock is 0.033 K, and the largest split of all is 4.19 K in the lower pair of the I LSB XOR, which follows the low slicer's decisions. The cold and fast runs are alike (every clock pair within 0.042 K, every slicer clock pair within 0.13 K), and every check of tests/test_lane_start.py holds on their targets too. The CTLE's four tails come out at the front end's operating point (the step deck's, solved alone), so with the transmitter holding the pads they need no rule of their own any more:
+
+| Corner | CTLE tails, window (p and n side) | after balancing | operating point |
+|---|---|---|---|
+| typical | 2.135 and 2.195 K | 2.165 K | 2.149 K |
+| cold | 1.544 and 1.601 K | 1.572 K | 1.559 K |
