@@ -133,6 +133,28 @@ def test_lane_deck_devices_and_sizes():
     assert sizes["xs_q_mid.xbit5.xqw.t"] == 2 and sizes["xfe.xqtailn2.t"] == 8
 
 
+def test_balance_sets_only_balanced_pairs_to_their_mean():
+    cells = {"xs_i_mid": "slicer", "xs_i_low": "slicer", "xx_q_msb": "xor_cml", "xx_q_lsb": "xor_cml"}
+    targets = {"xs_i_mid.xqoutp.t": 2.4, "xs_i_mid.xqoutn.t": 0.8, "xs_i_low.xqoutp.t": 2.4,
+               "xs_i_low.xqoutn.t": 0.8, "xx_q_msb.xq2.t": 1.9, "xx_q_msb.xq4.t": 3.7, "xx_q_msb.xq1.t": 0.0,
+               "xx_q_lsb.xq2.t": 3.1, "xx_q_lsb.xq4.t": 1.6}
+    for name in ("xqinpa", "xqinna", "xqinpb", "xqinnb", "xqinpc", "xqinnc", "xqtrackpa", "xqtrackna", "xqtrackpb",
+                 "xqtracknb", "xqneutmpa", "xqneutmna", "xqneutmpb", "xqneutmnb", "xqlatchpa", "xqlatchna",
+                 "xqlatchpb", "xqlatchnb", "xqslavep", "xqslaven", "xqneutp", "xqneutn", "xqslatchp", "xqslatchn"):
+        targets[f"xs_i_mid.{name}.t"] = 1.0
+    for name in ("xq5", "xq6", "xqfp", "xqfn", "xqsp", "xqsn"):
+        targets[f"xx_q_msb.{name}.t"] = 2.0
+    result, kept = lane.balance(targets, cells)
+    assert result["xs_i_mid.xqoutp.t"] == result["xs_i_mid.xqoutn.t"] == pytest.approx(1.6)
+    assert result["xx_q_msb.xq2.t"] == result["xx_q_msb.xq4.t"] == pytest.approx(2.8)
+    assert kept["xx_q_msb.xq4.t"] == (3.7, pytest.approx(2.8))
+    for name in ("xs_i_low.xqoutp.t", "xs_i_low.xqoutn.t", "xx_q_msb.xq1.t", "xx_q_lsb.xq2.t", "xx_q_lsb.xq4.t"):
+        assert result[name] == targets[name] and name not in kept
+    del targets["xx_q_msb.xq4.t"]
+    with pytest.raises(ValueError, match="xx_q_msb.xq4.t"):
+        lane.balance(targets, cells)
+
+
 def test_split_names_the_worst_pair_in_either_order():
     cells = {"xa": "cml2cmos", "xb": "cml2cmos"}
     targets = {"xa.xqfp.t": 1.0, "xa.xqfn.t": 1.2, "xb.xqfp.t": 3.0, "xb.xqfn.t": 2.5}
