@@ -415,7 +415,7 @@ def thermal_clamps(targets):
 
 # LANE RUN
 
-LANE_STEP = 3e-12                   # step cap, checked against a run at 2 ps (README)
+LANE_STEP = 4e-12                   # step cap, checked against runs at 2 ps at typical and fast (README)
 
 
 def run_part(header, netlist, folder, part, symbols, values, targets, max_step=LANE_STEP):

@@ -12,19 +12,26 @@ START = lane.TX_DELAY + lane.PREAMBLE * lane.UI
 
 @dataclasses.dataclass
 class Timing:
-    """Delays of a synthetic lane, in seconds."""
-    slicer: float = 150e-12             # symbol centre at the transmitter to the slicer clock crossing
-    decision: float = 40e-12            # slicer clock crossing to the bits at the demultiplexers
-    clock4: float = 38e-12              # slicer clock to the 4 GHz clocks
-    demux4: float = 40e-12              # 4 GHz clock fall to a change of its outputs
-    divider2: float = 83e-12            # 4 GHz clock edge to the 2 GHz clock
-    demux2: float = 50e-12
-    converter: float = 100e-12
-    chain: float = 200e-12              # deser8 data delay
-    shift: float = 350e-12              # 2 GHz clock to the shift clock at the first flip-flop
-    word: float = 200e-12               # shift edge to the clk250 rise that loads
-    load: float = 90e-12                # clk250 rise to a change of the word outputs
-    release: float = 4.5e-9
+    """Delays of a synthetic lane, in seconds.
+
+    The defaults are typed in from the lane run of commit d97611b at typical, with the first
+    divider released 489 ps after the 2 GHz dividers, as the reset delay cell does at typical,
+    and the slicer delay 27 ps longer, so that the 4 GHz latency is that of the lane run of
+    1298609 at typical. The data reaches deser8's first flip-flop 543 ps after the 2 GHz clock
+    edge, more than a 2 GHz period.
+    """
+    slicer: float = 225e-12             # symbol centre at the transmitter to the slicer clock crossing
+    decision: float = 26.8e-12          # slicer clock crossing to the bits at the demultiplexers
+    clock4: float = 36.3e-12            # slicer clock to the 4 GHz clocks
+    demux4: float = 11.0e-12            # 4 GHz clock fall to a change of its outputs
+    divider2: float = 49.6e-12          # 4 GHz clock edge to the 2 GHz clock
+    demux2: float = 16.7e-12
+    converter: float = 192.9e-12
+    chain: float = 333.5e-12            # deser8 data delay
+    shift: float = 526.0e-12            # 2 GHz clock to the shift clock at the first flip-flop
+    word: float = 93.5e-12              # shift edge to the clk250 rise that loads
+    load: float = 170.0e-12             # clk250 rise to a change of the word outputs
+    release: float = 4.989e-9           # first divider
     word_release: float = lane.WORD_RELEASE
     branch: tuple = lane.BRANCH         # the 2 GHz stream that feeds the branch's deser8
 
@@ -160,17 +167,25 @@ def test_true_map_passes_every_table(symbols, vectors):
     assert ties["tie_branch_skew_ps"] < 10
 
 
-def test_delays_of_the_lane_run_give_its_latencies(symbols):
-    # Delays typed in from the lane run of commit d97611b at typical, whose compare gave latencies
-    # of 9, 5 and -18 symbols. The data reaches deser8's first flip-flop 543 ps after the 2 GHz
-    # clock edge, more than a 2 GHz period.
-    timing = Timing(slicer=197.9e-12, decision=26.8e-12, clock4=36.3e-12, demux4=11.0e-12, divider2=49.6e-12,
-                    demux2=16.7e-12, converter=192.9e-12, chain=333.5e-12, shift=526.0e-12, word=93.5e-12,
-                    load=170.0e-12)
-    *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START, PART)
-    assert results == [(0, 512, 9), (0, 512, 5), (0, 24, -18)]
-    assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
-    assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
+# The single compared window of the lane before it ran in parts, word divider released at 5.0 ns
+WHOLE = lane.Part(first=lane.PREAMBLE, window=264, stream4=64, stream2=32, branch=3, stop=25e-9)
+
+
+def test_delays_of_the_lane_run_give_its_latencies():
+    # The lane run of commit 1298609 at typical (4 ps step cap, outside CI) compared its single
+    # window at latencies of 7, 3 and -12 symbols. Released 2 ns later, the word divider moves the
+    # branch latency by four 2 GHz periods, 32 symbols, and the first word then starts at symbol 20,
+    # inside each part's window.
+    sent = lane.part_symbols(WHOLE, lane.lane_symbols())
+    *results, _ = compare.compare_lane(synthetic_lane(sent, Timing(word_release=5.0e-9), WHOLE.stop), sent,
+                                       START, WHOLE)
+    assert results == [(0, 512, 7), (0, 512, 3), (0, 24, -12)]
+    for part in lane.PARTS:
+        sent = lane.part_symbols(part, lane.lane_symbols())
+        *results, ties = compare.compare_lane(synthetic_lane(sent, Timing(), part.stop), sent, START, part)
+        assert results == [(0, 64 * part.stream4 // 8 * 8, 7), (0, 16 * part.stream2, 3), (0, 8 * part.branch, 20)]
+        assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
+        assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
 
 
 def test_wrong_branch_maps_pass_a_free_latency_search(symbols):
@@ -251,7 +266,7 @@ def test_2ghz_clock_far_from_the_4ghz_edges_is_refused(symbols):
 def test_missing_nets_and_rows_fail(symbols, vectors):
     maps = wordmap.load()
     with pytest.raises(measure.MeasurementError):
-        compare.compare_lane(vectors, symbols, START,
+        compare.compare_lane(vectors, symbols, START, PART,
                              dataclasses.replace(maps, stream2={name: row for name, row in maps.stream2.items()
                                                                 if name != "s2_q_lsb_11"}))
     with pytest.raises(measure.MeasurementError):
