@@ -22,7 +22,7 @@ pam4rx lane
 .param power_up=1.5n
 .param start_release=4.5n
 .param reset_release=4.5n
-.param word_reset_release=7.0n
+.param word_reset_release=7.6n
 
 * RAILS
 xpackage vcc_die vdd_die vss_die package power_up={power_up}
@@ -284,7 +284,7 @@ if start_run > 0
   quit
 end
 save v(dp) v(dn) v(padp) v(sclkp) v(sclkn) v(c4ip) v(c4in) v(c4qp) v(c4qn) v(c2ip) v(c2in) v(c2qp) v(c2qn)
-+ v(clk2g) v(clk250) v(vcc_die) v(vdd_die) v(vss_die)
++ v(clk2g) v(clk250) v(clk2g_converter) v(rstw) v(vcc_die) v(vdd_die) v(vss_die)
 + v(i_msbp) v(i_msbn) v(i_lsbp) v(i_lsbn) v(q_msbp) v(q_msbn) v(q_lsbp) v(q_lsbn)
 + v(s4_i_msb_0p) v(s4_i_msb_0n) v(s4_i_msb_1p) v(s4_i_msb_1n) v(s4_i_lsb_0p) v(s4_i_lsb_0n) v(s4_i_lsb_1p) v(s4_i_lsb_1n)
 + v(s4_q_msb_0p) v(s4_q_msb_0n) v(s4_q_msb_1p) v(s4_q_msb_1n) v(s4_q_lsb_0p) v(s4_q_lsb_0n) v(s4_q_lsb_1p) v(s4_q_lsb_1n)

@@ -318,6 +318,19 @@ def compare_lane(vectors, symbols, start, part, maps=None, source=lane.BRANCH):
     return result4, result2, result_branch, ties
 
 
+def word_release_margin(vectors):
+    """Time from the word divider's reset release to the nearest rising edge of its clock, either
+    side. An edge close to the release leaves it in doubt whether the divider counts that edge,
+    which moves every branch word by a 2 GHz period."""
+    releases = cmos_edges(vectors, "rstw", 0.0, rising=False)
+    edges = cmos_edges(vectors, "clk2g_converter", 0.0, rising=True)
+    if releases.size != 1:
+        raise measure.MeasurementError(f"word release: rstw falls {releases.size} times")
+    if not (edges.size and edges[0] < releases[0] < edges[-1]):
+        raise measure.MeasurementError("word release: clk2g_converter does not run across the release")
+    return float(np.min(np.abs(edges - releases[0])))
+
+
 # SIGNAL BEFORE THE COMPARE
 
 def signal_present(vectors, start, h0):
@@ -564,7 +577,7 @@ def part_figures(vectors, symbols, part, model, devices, start):
               "bit_errors_4ghz": errors4, "bit_errors_2ghz": errors2, "bit_errors_branch": errors_b,
               "symbols_compared": count4 // 2, "stream2_bits_compared": count2, "branch_bits_compared": count_b,
               "latency4_symbols": latency4, "latency2_symbols": latency2, "latency_branch_symbols": latency_b,
-              "lane_seconds": stop - start}
+              "lane_seconds": stop - start, "word_release_margin_ps": 1e12 * word_release_margin(vectors)}
     result.update(ties)
     result.update(margins(vectors, start))
     result["bounce_mvpp"] = 1e3 * measure.peak_to_peak(

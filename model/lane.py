@@ -17,12 +17,13 @@ DECK = ROOT / "benches" / "lane.sp"
 # SYMBOLS AND TIMING
 # The rails ramp up in 1.5 ns, and the bias cell and the rail settle within about 4 ns more
 # (slowest at the fast corner). The 2 GHz dividers leave reset at 4.5 ns, the first divider 0.36 to
-# 0.68 ns later through the reset delay, and the word divider at 7.0 ns (benches/lane.sp), late
-# enough that the first word read lies wholly inside the compared symbols at every corner.
+# 0.68 ns later through the reset delay, and the word divider at 7.6 ns (benches/lane.sp), late
+# enough that the first word read lies wholly inside the compared symbols at every corner and
+# midway between two edges of the word divider's clock (doc/lane.md).
 # Symbol 0 of each part is centred on TX_DELAY + UI/2 at the transmitter, so its compared window
 # starts once every tail draws its steady current.
 TX_DELAY = 5.0e-9
-WORD_RELEASE = 7.0e-9               # word_reset_release of the deck
+WORD_RELEASE = 7.6e-9               # word_reset_release of the deck
 PREAMBLE = 16                       # symbols before each part's compared window
 CTLE_CODE = 2
 

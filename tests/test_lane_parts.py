@@ -125,3 +125,34 @@ def test_eyes_over_parts_pool_the_samples_of_every_part():
         assert both["phase_error_ps"] == pytest.approx(0.0, abs=0.1)
         assert both["timing_margin_early_ps"] == pytest.approx(10.0, abs=0.1)
         assert both["timing_margin_late_ps"] == pytest.approx(14.0, abs=0.1)
+
+
+# WORD DIVIDER RELEASE
+
+def release_vectors(release, edges):
+    t = np.arange(0.0, 10e-9, 1e-12)
+    clock = np.zeros(t.size)
+    for edge in edges:
+        clock = np.where((t >= edge) & (t < edge + 250e-12), 1.2, clock)
+    return {"time": t, "v(vdd_die)": np.full(t.size, 1.2), "v(vss_die)": np.zeros(t.size),
+            "v(rstw)": np.where(t < release, 1.2, 0.0), "v(clk2g_converter)": clock}
+
+
+@pytest.mark.parametrize("release, margin", [(7.0e-9, 60e-12), (7.62e-9, 60e-12), (7.31e-9, 250e-12)])
+def test_word_release_margin_takes_the_nearest_edge_either_side(release, margin):
+    edges = 5.56e-9 + 0.5e-9 * np.arange(8)
+    found = compare.word_release_margin(release_vectors(release, edges))
+    assert found == pytest.approx(margin, abs=2e-12)
+
+
+def test_word_release_margin_refuses_a_missing_release_or_a_stopped_clock():
+    edges = 5.56e-9 + 0.5e-9 * np.arange(8)
+    still = release_vectors(7.0e-9, edges)
+    still["v(rstw)"] = np.full(still["time"].size, 1.2)
+    with pytest.raises(measure.MeasurementError):
+        compare.word_release_margin(still)
+    with pytest.raises(measure.MeasurementError):
+        compare.word_release_margin(release_vectors(7.0e-9, edges[:2]))
+    with pytest.raises(KeyError):
+        compare.word_release_margin({key: value for key, value in release_vectors(7.0e-9, edges).items()
+                                     if key != "v(rstw)"})

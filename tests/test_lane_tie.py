@@ -29,6 +29,7 @@ class Timing:
     converter: float = 192.9e-12
     chain: float = 333.5e-12            # deser8 data delay
     shift: float = 526.0e-12            # 2 GHz clock to the shift clock at the first flip-flop
+    counter: float = 125e-12            # 2 GHz clock to the word divider's clock
     word: float = 93.5e-12              # shift edge to the clk250 rise that loads
     load: float = 170.0e-12             # clk250 rise to a change of the word outputs
     release: float = 4.989e-9           # first divider
@@ -69,6 +70,8 @@ def demux(data, clock, delay):
 
 
 PART = lane.PARTS[0]
+# The single compared window of the lane before it ran in parts, word divider released at 5.0 ns
+WHOLE = lane.Part(first=lane.PREAMBLE, window=264, stream4=64, stream2=32, branch=3, stop=25e-9)
 
 
 def synthetic_lane(symbols, timing=Timing(), stop=PART.stop):
@@ -137,7 +140,8 @@ def synthetic_lane(symbols, timing=Timing(), stop=PART.stop):
     shifts = c2i[::2] + timing.shift
     cmos(lane.DESER_CLOCK, toggles(np.sort(np.concatenate((shifts, c2i[1::2] + timing.shift)))))
     taken = holding(fed[0] + timing.chain, fed[1], shifts)
-    first = int(np.searchsorted(shifts, timing.word_release)) + 7
+    # the word divider counts from the first edge of its own clock after its reset
+    first = int(np.searchsorted(c2i[::2] + timing.counter, timing.word_release)) + 7
     loads = shifts[first::8] + timing.word
     cmos("clk250", toggles(np.ravel(np.column_stack((loads, loads + 16 * lane.PERIOD)))))
     for position in range(8):
@@ -162,20 +166,17 @@ def relabel(table, bit=None, shift=0):
 
 def test_true_map_passes_every_table(symbols, vectors):
     result4, result2, branch, ties = compare.compare_lane(vectors, symbols, START, PART)
-    assert result4[:2] == (0, 512) and result2[:2] == (0, 512) and branch[:2] == (0, 24)
-    assert ties["tie2_skew_ps"] == pytest.approx(20.5, abs=1.0)
-    assert ties["tie_branch_skew_ps"] < 10
-
-
-# The single compared window of the lane before it ran in parts, word divider released at 5.0 ns
-WHOLE = lane.Part(first=lane.PREAMBLE, window=264, stream4=64, stream2=32, branch=3, stop=25e-9)
+    assert result4[:2] == (0, 8 * PART.stream4) and result2[:2] == (0, 16 * PART.stream2)
+    assert branch[:2] == (0, 8 * PART.branch)
+    assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
+    assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
 
 
 def test_delays_of_the_lane_run_give_its_latencies():
     # The lane run of commit 1298609 at typical (4 ps step cap, outside CI) compared its single
-    # window at latencies of 7, 3 and -12 symbols. Released 2 ns later, the word divider moves the
-    # branch latency by four 2 GHz periods, 32 symbols, and the first word then starts at symbol 20,
-    # inside each part's window.
+    # window at latencies of 7, 3 and -12 symbols. Released 2.6 ns later, midway between two edges
+    # of its clock, the word divider counts from five 2 GHz periods later, which moves the branch
+    # latency by 40 symbols, and the first word then starts at symbol 28, inside each part's window.
     sent = lane.part_symbols(WHOLE, lane.lane_symbols())
     *results, _ = compare.compare_lane(synthetic_lane(sent, Timing(word_release=5.0e-9), WHOLE.stop), sent,
                                        START, WHOLE)
@@ -183,36 +184,37 @@ def test_delays_of_the_lane_run_give_its_latencies():
     for part in lane.PARTS:
         sent = lane.part_symbols(part, lane.lane_symbols())
         *results, ties = compare.compare_lane(synthetic_lane(sent, Timing(), part.stop), sent, START, part)
-        assert results == [(0, 64 * part.stream4 // 8 * 8, 7), (0, 16 * part.stream2, 3), (0, 8 * part.branch, 20)]
+        assert results == [(0, 8 * part.stream4, 7), (0, 16 * part.stream2, 3), (0, 8 * part.branch, 28)]
         assert ties["tie2_skew_ps"] == pytest.approx(62.5 - 49.6, abs=0.5)
         assert ties["tie_branch_skew_ps"] == pytest.approx(543.1 - 526.0, abs=0.5)
 
 
-def test_wrong_branch_maps_pass_a_free_latency_search(symbols):
+def test_wrong_branch_maps_pass_a_free_latency_search():
     # What the tie guards against. Gray PRBS-7's LSB is its MSB 64 symbols later, and a branch fed
     # from the Q set is the same stream one symbol earlier, so a search absorbs either.
     maps = wordmap.load()
+    symbols = lane.part_symbols(WHOLE, lane.lane_symbols())
     msb = compare.bit_of(symbols, "msb")
     received = {name: msb[64 * np.arange(4) + offset + 30] for name, (offset, _) in maps.branch.items()}
-    window = (lane.PREAMBLE, lane.PREAMBLE + lane.WINDOW)
+    window = (lane.PREAMBLE, lane.PREAMBLE + WHOLE.window)
     search = compare.latencies(received, 64, symbols)
     for table in (maps.branch, relabel(maps.branch, bit="lsb"), relabel(maps.branch, shift=-1)):
-        assert compare.compare(received, symbols, table, 64, search, window, 3)[0] == 0
+        assert compare.compare(received, symbols, table, 64, search, window, WHOLE.branch)[0] == 0
 
 
 def test_branch_map_on_the_lsb_fails(symbols, vectors):
     maps = wordmap.load()
     maps = dataclasses.replace(maps, branch=relabel(maps.branch, bit="lsb"))
     errors, count, _ = compare.compare_lane(vectors, symbols, START, PART, maps)[2]
-    assert count == 24 and errors >= 6
+    assert count == 8 * PART.branch and errors >= 4
 
 
 def test_branch_fed_from_the_q_set_fails(symbols, vectors):
     wrong = synthetic_lane(symbols, Timing(branch=("q", "msb", 0, 0)))
     errors, count, _ = compare.compare_lane(wrong, symbols, START, PART)[2]
-    assert count == 24 and errors >= 6
+    assert count == 8 * PART.branch and errors >= 4
     errors, count, _ = compare.compare_lane(vectors, symbols, START, PART, source=("q", "msb", 0, 0))[2]
-    assert count == 24 and errors >= 6
+    assert count == 8 * PART.branch and errors >= 4
 
 
 # A slow corner has every block later, the shift clock and the data delay by 250 ps more. At a
@@ -230,7 +232,7 @@ CORNER_TIMINGS = {
 def test_tie_follows_the_blocks_of_a_corner(symbols, corner):
     timing, skew2, skew_branch = CORNER_TIMINGS[corner]
     *results, ties = compare.compare_lane(synthetic_lane(symbols, timing), symbols, START, PART)
-    assert [result[:2] for result in results] == [(0, 512), (0, 512), (0, 24)]
+    assert [result[:2] for result in results] == [(0, 8 * PART.stream4), (0, 16 * PART.stream2), (0, 8 * PART.branch)]
     assert ties["tie2_skew_ps"] == pytest.approx(skew2, abs=1.0)
     assert ties["tie_branch_skew_ps"] == pytest.approx(skew_branch, abs=1.0)
 

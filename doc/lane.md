@@ -26,7 +26,9 @@ The compared window runs in two parts side by side, each a lane deck of its own 
 | 1 | 16 to 167 | 36 | 18 | 2 | 19.0 ns |
 | 2 | 168 to 287 | 28 | 14 | 1 | 16.5 ns |
 
-The first part carries two words of the branch, because the second word is read about 3.9 ns after its last symbol is sent and a part with one word can stop earlier. The word divider leaves reset at 7.0 ns, four 2 GHz periods after the earlier 5.0 ns. At 5.0 ns the first word of a run started inside the preamble at every corner, so three words needed a window of 264 symbols and a run of 25 ns. Later by 2 ns the first word lies inside the compared window, and two words fit in the first part.
+The first part carries two words of the branch, because the second word is read about 3.9 ns after its last symbol is sent and a part with one word can stop earlier. At the word divider's earlier release (5.0 ns) the first word of a run started inside the preamble at every corner, so three words needed a window of 264 symbols and a run of 25 ns. Its reset is now released at 7.6 ns, and it counts from the first edge of its clock (clk2g_converter) after that. The first word then starts at symbol 24 to 28 of a part, inside the compared window, and two words fit in the first part.
+
+The release time is set by where the divider's clock edges fall. We ran the first part's deck of the lane runs of commit e8ae7c6 (release at 7.0 ns, schematic) again at each corner to 8.5 ns with clk2g_converter saved. Against a release crossing at 7.011 ns its rising edges fell at 6.989 and 7.491 ns at typical, 6.954 and 7.461 ns at slow, 7.299 ns at fast and 7.331 ns at cold. At typical an edge came 22 ps before the release, so whether the divider counted it was in doubt, and at cold the first word started at symbol 16, the first compared one. With the release crossing at 7.611 ns the nearest edge lies 0.12 ns away at typical, 0.15 ns at slow, 0.19 ns at fast and 0.22 ns at cold, and the divider counts from one edge later at every corner, which moves the first word by 8 symbols. The lane prints that distance for each part (word_release_margin_ps).
 
 The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of 5 to 11 ns (11.4 ns at Nx=1, doc/failures/hbt-thermal-capacitance-floor.md), so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1, as the lane runs: the same power-up, resets and pad and plate holds, the clock running and the transmitter sending the lane's PRBS from symbol 0 through the channel. It has no thermal hold, leaves out the CMOS blocks that carry no HBT (deser8, div_cmos, both clkbuf_cmos, the deser8 input stages on the converters and the clock inputs of the other fifteen deser8), and stops at 10 ns at a 5 ps step cap. model/lane.py takes each of the 966 thermal nodes over the window from 6 to 10 ns, eight whole 2 GHz periods once every clock runs, and gives each device its mean power over the window times its thermal resistance. A thermal node is Rth parallel Cth driven by the device's power, so this is mean(T) + tau (T(10 ns) - T(6 ns)) / 4 ns, with tau from the device's Nx. Static devices (tails, DAC sources, the bias cell, the off trim pair) come out at their static rise by the same rule.
 
