@@ -336,8 +336,8 @@ The design at commit 1298609 was read as a designer reads it and run in short de
    * - N5
      - The warm start held each device at its rise in a start run whose clock stops, whose resets are held and whose data stands still, a state the running chip never sees (14.2 K against 0.0 K in the halves of the 8 GHz buffer's input pair). About 74% of each error was left when the compare started.
      - medium
-     - Each device is held at its mean power over whole periods of a short running window (clock running, resets released, data sent) times its own thermal resistance. Tails, DAC sources, the bias cell and the off trim pair are held at their static rise.
-     - The thermal target test (tests/test_lane_start.py) on a run's targets. The dividers' force devices and the MSB XOR's off devices are at 0 K, xq2 equals xq4, and the halves of every pair and follower pair are equal.
+     - The start run runs the lane as it runs to 10 ns, and each device is held at its mean power from 6 to 10 ns (whole 2 GHz periods) times its own thermal resistance, taken from its thermal node alone. Static devices come out at their static rise by the same rule. The window holds about 32 symbols a phase, so the halves of pairs whose data is balanced in operation (front end, middle slicers, MSB XORs, demultiplexer data pairs, converters) take their mean, and the outer slicers and LSB XORs keep the window's decisions.
+     - The thermal target test (tests/test_lane_start.py) on the targets of a start run at typical (tests/cases/lane_start_typical.json). The dividers' force devices and the MSB XOR's off devices are below 0.02 K, xq2 equals xq4, clock pairs and followers are equal within 0.05 K (slicer clock pairs 0.15 K), and the outer slicers' hot halves carry 0.65 to 0.9 of their pair's heat. The lane prints thermal_split_max_k.
    * - N6
      - The noise term of the BER estimate was an assumed 1.5 mV rms added at the slicer input, where the plan takes it from .noise. The estimate moves about 10 decades for 10% of its sigma.
      - medium
@@ -351,7 +351,7 @@ The design at commit 1298609 was read as a designer reads it and run in short de
    * - N8
      - Twelve of the sixteen 2 GHz demultiplexer outputs drove only the demultiplexer's own 4 fF in the lane, where each branch carries 5 to 15 fF of first-stage load, about 3 to 10 ps on each 2 GHz bit.
      - low
-     - Each 2 GHz output is loaded by its converter's input stage and route.
+     - Each of the sixteen 2 GHz outputs drives a whole converter (cml2cmos) with 10 fF of route.
      - A deck test that every 2 GHz output has its load (tests/test_lane_deck.py).
    * - N9
      - Rows M4, M11 to M14 and Q3 said their repair went with the flow, which does not bring it, and the README said the reset test fails on any unknown output, which M13 showed false.
@@ -371,8 +371,8 @@ The design at commit 1298609 was read as a designer reads it and run in short de
    * - N12
      - At cold the four CTLE tails were still heating at the end of the start run and kept their last mean, 0.92 K, where the front end's own operating point gives 1.56 K.
      - low
-     - The pads are held at their common mode in the start run, or the tails are taken from the front end's operating point.
-     - The start run prints each kept node beside its operating-point rise.
+     - The start run now carries the transmitter and the channel, which hold the pads at their common mode.
+     - The CTLE tails come out at 1.572 K at cold and 2.165 K at typical against 1.559 and 2.149 K from the front end's operating point (start runs at commit 7d2ce6a, doc/failures/lane-thermal-transient.md). No node keeps a last mean any more.
    * - N13
      - The release deck was not in make crossed, and at fast_hot_low it stopped in its operating point, so nothing showed the release order at the crossings.
      - low

@@ -23,8 +23,27 @@ The lane deck's time is otherwise set by its circuit, 17,796 equations at the st
 
 The front end's transients now have a deck of their own (frontend_transient, benches/frontend_transient.sp), so the T-coil fault reruns only the AC deck, 25 to 68 s a corner in the CI run of 21be68c against about 600 s before.
 
-What is left to bring the lane bench within 35 minutes:
+## Levers taken after the CI run of 21be68c
 
-- The start run needs the trained codes, so it cannot run beside the model stage. It now runs the lane as it runs to 10 ns, with the pads held by the transmitter and without the CMOS blocks, in 210 CPU s at typical against 519 in the CI run of 21be68c (commit 7d2ce6a, outside CI, beside a second start run, doc/failures/lane-thermal-transient.md).
-- A saved power-up continued in parts side by side needs `.option indverbosity=0` and the channel's two lossless lines replaced or their history carried. It shortens the lane bench but adds CPU time to the whole run.
-- A 4 ps step cap. We ran the lane at typical at 4 ps (`signoff sim` on 5642ad2 with only the cap changed, outside CI) against the lane bench of the CI run of 21be68c at 3 ps. Every figure a row reads moved by less than a tenth of its margin: the smallest eye 167.8 against 170.3 mV, eye_error_pct 2.69 against 1.48%, bounce 6.23 against 6.26 mVpp, energy within 1e-5 pJ, deser_margin 190.4 against 190.1 ps, bit errors 0 and the same latencies. The lane deck took 1657 CPU s with nothing else running, against 2113 in CI beside the other benches. The cap is not in the deck yet, since no CI run has timed it.
+A CI run of 1298609 on a clean clone took 79.5 minutes, with the lane bench at fast the longest path and four cores idle for its last 29 minutes. The levers below are judged by CI's wall time, not by the CPU time of the whole run.
+
+- **Configurations side by side.** .ci/run starts one `signoff run` a configuration at once, each with its share of the cores (`-j`), waits for all and fails if any fails. signoff runs faults only after spec, so a drawn block's configuration no longer waits for pam4rx.toml.
+- **Model stage workers.** Each model stage starts at most the cores over the four locked corners (two on 8 cores), where it had started one a core at each corner, about 36 ngspice runs on 8 cores.
+- **A 4 ps step cap**, checked against a 2 ps run at typical and at fast (table below).
+- **A start run of 10 ns** on the running lane without the CMOS blocks (doc/failures/lane-thermal-transient.md).
+- **The compared window in two parts side by side**, each with its own power-up, preamble and tail (doc/lane.md). The longer part runs to 19.0 ns and the shorter to 16.5 ns, against 25 ns for the single run.
+
+The step cap was checked with `signoff sim` of the lane at typical and at fast on 1298609 with only LANE_STEP changed, one run of each side by side with the other three (schematic, outside CI).
+
+| Figure | typical, 2 ps | typical, 4 ps | fast, 2 ps | fast, 4 ps | tenth of the margin |
+|---|---|---|---|---|---|
+| bit errors, symbols, branch bits | 0, 256, 24 | 0, 256, 24 | 0, 256, 24 | 0, 256, 24 | |
+| latencies (4 GHz, 2 GHz, branch) | 7, 3, -12 | 7, 3, -12 | 9, 1, -14 | 9, 1, -14 | |
+| eye_min_mv | 171.2 | 167.8 | 172.3 | 170.7 | 12.1 |
+| eye_error_pct | 0.94 | 2.69 | 0.32 | 1.47 | 1.9 |
+| bounce_mvpp | 6.26 | 6.23 | 6.02 | 5.90 | 1.9 |
+| energy_pj_per_bit | 6.3339 | 6.3339 | 7.5546 | 7.5547 | 0.12 |
+| deser_margin_ps | 190.0 | 190.4 | 184.9 | 185.4 | 9.0 |
+| lane deck CPU s | 1119 | 804 | 1379 | 965 | |
+
+Every figure a row reads moved by less than a tenth of its margin at both corners, so the lane runs at 4 ps. eye_error_pct moved most, by 1.75 points at typical against 1.9.
