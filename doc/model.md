@@ -17,7 +17,7 @@ The decks of the stage do not depend on each other, so they run side by side in 
 | slicer_delay | benches/slicer.sp | clock to output at 100 mV | one run |
 | noise | benches/noise.sp | .noise of the front end at the slicer inputs, the transmitter idle | 100 kHz to 100 GHz, 40 points a decade |
 
-The pool has one worker a run and at most one a core (os.cpu_count()). The environment variable PAM4RX_WORKERS sets another size, and we use 3 while working on the shared machine. Runs start longest first. When a run fails, no further run starts, the runs already going are left to finish so that no ngspice is left behind, and the stage stops with the first failure in start order, naming its run. No model.json is written then.
+The pool has one worker a run and at most the cores (os.cpu_count()) over the four locked corners, two on 8 cores, because signoff runs the corners side by side and the model and lane benches each run a model stage. At one worker a core at each corner, the four model stages of a CI run had started about 36 ngspice runs on 8 cores. The environment variable PAM4RX_WORKERS sets another size. Runs start longest first. When a run fails, no further run starts, the runs already going are left to finish so that no ngspice is left behind, and the stage stops with the first failure in start order, naming its run. No model.json is written then.
 
 The slicer figures are those of slicer_measure.measure with no further codes in the step fit. A test holds the two equal on runs with known answers, with the worst end code on either side.
 
