@@ -72,7 +72,7 @@ Further targets, which CI does not call:
 - `make crossed` runs the crossed corners of corners/crossed.toml (doc/corners.md).
 - `make latch-forced` runs the latch bench with forced offsets.
 
-CI (.ci/run) installs what it uses, builds the generated views, runs `make test` and then `signoff run` on each configuration in signoff/.
+CI (.ci/run) installs what it uses, builds the generated views, runs `make test` and then `signoff run` on each configuration in signoff/, the configurations side by side, each with its share of the cores. It fails if any of them fails, and prints each one's wall time.
 
 The project needs these tools, which the machine provides: ngspice, the IHP SG13G2 kit under $PDK_ROOT (which must be set, since model/spice.py and .ci/run stop with an error where it is not), Icarus Verilog (.ci/run installs Debian's package where it is missing), and `signoff`, the project's sign-off command. cocotb comes from requirements.txt. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
@@ -113,4 +113,4 @@ The lane bench is the longest path: the model stage, the start run and the lane 
 
 The 64 latch samples took 51 to 285 s of wall time each (81 s on average), the logic bench 337 s and the PRBS tap fault's rerun of it 223 s. All of these shared the machine with the lane decks. The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do. Every ngspice run uses one thread.
 
-The lane deck runs at a 3 ps step cap. We checked it against one run of the same deck at the 2 ps cap it had before (`signoff sim` of the lane at typical on d6ebdeb, the 3 ps run in a copy of that tree, schematic): bit errors 0 and 0, the same latencies, symbols and branch bits, the smallest eye 170.4 against 171.3 mV, eye_error_pct 1.40 against 0.91%, bounce 6.24 against 6.27 mVpp, energy 6.3339 against 6.3339 pJ/bit, deser_margin 190.0 against 189.9 ps. Each moved by less than a tenth of its margin to its limit. The lane deck took 2101 CPU s against 2613. The 2 ps cap itself had been checked against a 1 ps run (typical, the lane timing of commit 76f7148): the smallest eye 86.2 against 84.6 mV and the other figures within a tenth of their margins.
+The lane deck runs at a 4 ps step cap. We checked it against runs at 2 ps at typical and at fast (`signoff sim` of the lane on 1298609 with only the cap changed, schematic, outside CI). At typical the smallest eye read 167.8 against 171.2 mV and eye_error_pct 2.69 against 0.94%, at fast 170.7 against 172.3 mV and 1.47 against 0.32%, with bit errors 0, the same latencies and bounce, energy and deser_margin within a tenth of their margins at both corners (doc/failures/ci-time.md). The lane deck took 804 against 1119 CPU s at typical and 965 against 1379 at fast.
