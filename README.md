@@ -12,28 +12,33 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit 21be68c on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
+Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit c4c9297 on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Symbols compared on the eight 4 GHz streams | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 170.3 mV | 161.0 mV | 171.1 mV | 162.5 mV | 50 mV at slow | schematic, lane |
-| Model's smallest eye at the lane's sampling instants | 172.8 mV | 165.3 mV | 172.4 mV | 169.2 mV |  | model |
-| Model against lane, smallest eye | 1.5% | 2.7% | 0.8% | 4.2% | 20% | model and schematic |
-| Worst eye-by-eye difference | 3.3% | 2.9% | 1.9% | 4.5% |  | model and schematic |
-| Phase error, model's best instant less the lane's | -0.11 ps | +0.10 ps | -0.09 ps | +0.02 ps |  | model and schematic |
-| Training on the link model by the RTL, to done, word clocks | 7,082 | 7,082 | 6,917 | 6,977 | 20,000 | model, RTL in Icarus |
-| Low, mid and high codes found (I phase) | -46, 0, +45 | -47, -1, +46 | -44, 0, +44 | -49, -1, +48 |  | model, RTL in Icarus |
-| BER estimate, worst eye, log10 | -64.3 | -89.2 | -48.6 | -56.6 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.3 mVpp | 5.2 mVpp | 6.0 mVpp | 5.4 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.33 pJ | 5.30 pJ | 7.56 pJ | 5.22 pJ | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 115 / 114 ps | 92 / 91 ps | 108 / 107 ps | at least 90 ps (design target) | schematic, lane |
-| deser8 first flip-flop, I / Q set, form 0 | 201 / 190 ps | 163 / 196 ps | 226 / 185 ps | 158 / 199 ps | at least 100 ps (row deser_margin) | schematic, lane |
+| Symbols compared on the eight 4 GHz streams, over both parts | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 124.2 mV | 128.8 mV | 127.6 mV | 117.9 mV | 50 mV at slow | schematic, lane |
+| Model's smallest eye at the lane's sampling instants | 125.8 mV | 133.2 mV | 128.9 mV | 121.0 mV |  | model |
+| Model against lane, smallest eye | 1.3% | 3.4% | 1.0% | 2.6% | 20% | model and schematic |
+| Worst eye-by-eye difference | 2.8% | 7.3% | 1.0% | 6.8% |  | model and schematic |
+| Phase error, lane's instant less the model's | -0.20 ps | +0.10 ps | -0.21 ps | -0.02 ps |  | model and schematic |
+| Model's instant, from its largest vertical eye | +13.1 ps | +8.4 ps | +15.8 ps | +11.0 ps |  | model |
+| Model's opening at 1e-12, from its instant | -14.9 / +14.9 ps | -11.1 / +11.1 ps | -17.1 / +17.3 ps | -12.5 / +12.4 ps |  | model |
+| Timing margin of the lane's instant, early / late | 14.7 / 15.1 ps | 11.2 / 11.0 ps | 16.9 / 17.5 ps | 12.5 / 12.4 ps | at least 6.25 ps (row timing_margin) | model and schematic |
+| Front end noise at the slicer inputs, to 100 GHz | 0.62 mV | 0.62 mV | 0.63 mV | 0.57 mV |  | schematic, .noise |
+| Training on the link model by the RTL, to done, word clocks | 6,942 | 6,942 | 6,812 | 6,872 | 20,000 | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -51, 0, +50 | -50, -1, +49 | -49, 0, +48 | -54, -1, +53 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | below -300 | -278.4 | below -300 | -249.3 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.2 mVpp | 5.1 mVpp | 5.4 mVpp | 5.5 mVpp | 25 mVpp | schematic, lane |
+| Energy a bit, block by block | 6.32 pJ | 5.30 pJ | 7.54 pJ | 5.21 pJ | 7.5 pJ at typical | schematic, lane |
+| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | schematic, lane |
+| deser8 first flip-flop, I / Q set, form 0 | 194 / 193 ps | 162 / 197 ps | 220 / 186 ps | 166 / 201 ps | at least 100 ps (row deser_margin) | schematic, lane |
+| Word divider's release to its nearest clock edge | 118 ps | 147 ps | 189 ps | 225 ps |  | schematic, lane |
 | Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
 | First divider's release after the 2 GHz dividers', least | 489 ps | 670 ps | 359 ps | 677 ps | at least 200 ps (row release_delay) | schematic, release |
-| Largest steady thermal rise, and nodes kept at their last mean | 19.8 K, 0 | 17.0 K, 0 | 22.4 K, 0 | 18.4 K, 4 |  | schematic, start run |
+| Largest thermal rise, and largest split of a pair | 16.3 K, 4.2 K | 13.9 K, 3.4 K | 18.7 K, 4.9 K | 15.2 K, 4.0 K |  | schematic, start run |
 | Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
 | Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.5 mV | 2.0 mV | 1.5 mV | at most 6 mV | schematic, latch |
 | DAC range from code 0, smaller sign, least of 16 samples | 274 mV | 280 mV | 271 mV | 267 mV | at least 252 mV | schematic, latch |
@@ -42,9 +47,11 @@ Every figure names the run that made it and says whether it comes from the schem
 | Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
 | Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
 | C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
-| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.06 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
+| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.05 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
 
-The model is fitted out of sample with the transmitter's held level and compared eye by eye at the lane's own sampling instant. It agrees with the lane within 4.2% at every corner, where the CI run of 09d8957 had missed by 23.9% at slow and 48.7% at cold. The lane had started with the CTLE's switched capacitor plates lifted by its power-up, and its peaking was low until they bled down through the first half of the compare (doc/failures/lane-peaking-switch-start.md). The lane now holds them at 0 V until 4.5 ns, and its smallest eye rose by 25 to 49 mV at typical, slow and cold. The fast corner's energy (7.56 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 8.4 to 15.8 ps after the instant of the largest vertical eye that it took before (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its smallest eye is therefore 118 to 129 mV instead of 161 to 171 mV in the CI run of 21be68c, and the lane's own instant keeps at least 11.0 ps of timing margin on either side at every corner. The model agrees with it within 3.4% on the smallest eye. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges lie beyond the DAC's reach at typical, slow and cold, and their centres within it at every corner (doc/model.md). The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only.
+
+doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slicer inputs, and doc/bathtub_slow.png the model's estimate against the sampling phase at slow, all from the lane benches of that CI run (schematic and model). doc/training_typical.png is the training of its typical model stage.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -90,27 +97,30 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-The CI run of commit 21be68c on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 74 minutes (4419 s) against CI's 120. pytest passed 330 tests, and `signoff run` took 4319 s: spec 3857 s and faults 461 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 09d8957 had taken 118 minutes. This is still over the 60 minutes that leave room for the layout and the flow on a machine 1.8 times slower, and stands in signoff/pending (ci-time, doc/failures/ci-time.md).
+The CI run of commit c4c9297 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2414 s) against CI's 120 and the 55 that leave room for the drawn front end and the flow on a machine 1.8 times slower. pytest passed 373 tests. pam4rx.toml is the only configuration so far, so its `signoff run` had all 8 cores and took 2365 s: spec 2020 s and faults 345 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 21be68c had taken 74 minutes.
 
-| Lane bench, CI run of 21be68c | typical | slow | fast | cold |
+| Configuration, CI run of c4c9297 | cores | wall time |
+|---|---|---|
+| pam4rx.toml | 8 | 2365 s (spec 2020 s, faults 345 s) |
+
+| Lane bench, CI run of c4c9297 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| bench wall time (s) | 3293 | 3189 | 3856 | 3622 |
-| model stage wall time, decks side by side (s) | 427 | 467 | 425 | 432 |
-| model stage CPU time, training included (s) | 695 | 716 | 714 | 647 |
-| start run CPU time (s) | 519 | 506 | 561 | 545 |
-| lane deck CPU time (s) | 2113 | 1981 | 2635 | 2404 |
-| CPU seconds a bit sent (560 bits) | 3.8 | 3.5 | 4.7 | 4.3 |
+| bench wall time (s) | 1745 | 1711 | 2020 | 1921 |
+| model stage wall time, two decks at a time (s) | 237 | 245 | 242 | 225 |
+| model stage CPU time, training included (s) | 313 | 316 | 322 | 295 |
+| start run CPU time (s) | 304 | 272 | 407 | 347 |
+| part 1 (19.0 ns), CPU / wall (s) | 960 / 1201 | 938 / 1194 | 1123 / 1311 | 1111 / 1340 |
+| part 2 (16.5 ns), CPU / wall (s) | 829 / 1068 | 777 / 1033 | 997 / 1188 | 972 / 1203 |
+| CPU seconds a bit sent (608 bits over both parts) | 2.9 | 2.8 | 3.5 | 3.4 |
 
-The lane bench is the longest path: the model stage, the start run and the lane deck one after another. The lane deck took 38 to 39% less CPU time than in the CI run of 09d8957 (3269 to 4272 CPU s), from its 3 ps step cap and from less load beside it. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md).
+The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at fast took 34 minutes against 64 in the CI run of 21be68c. The two parts cost 35.5 ns of lane time against 25 ns for the single run before, and CI's total CPU time grew with them, but they ran on cores that stood idle before. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's budget of 6 minutes is met (at most 245 s).
 
-| Other benches, CI run of 21be68c | typical | slow | fast | cold |
+| Other benches, CI run of c4c9297 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| frontend, wall (s) | 82 | 151 | 53 | 62 |
-| model, wall (s) | 365 | 367 | 342 | 326 |
-| release, wall (s) | 181 | 177 | 131 | 158 |
-| T-coil fault's frontend reruns, wall (s) | 41 | 68 | 25 | 28 |
-| slicer DAC fault's model reruns, wall (s) | 241 | 268 | 191 | 188 |
+| frontend, wall (s) | 15 | 17 | 11 | 8 |
+| model, wall (s) | 348 | 363 | 361 | 329 |
+| release, wall (s) | 80 | 137 | 98 | 89 |
 
-The 64 latch samples took 51 to 285 s of wall time each (81 s on average), the logic bench 337 s and the PRBS tap fault's rerun of it 223 s. All of these shared the machine with the lane decks. The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do. Every ngspice run uses one thread.
+The logic bench took 167 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
 
 The lane deck runs at a 4 ps step cap. We checked it against runs at 2 ps at typical and at fast (`signoff sim` of the lane on 1298609 with only the cap changed, schematic, outside CI). At typical the smallest eye read 167.8 against 171.2 mV and eye_error_pct 2.69 against 0.94%, at fast 170.7 against 172.3 mV and 1.47 against 0.32%, with bit errors 0, the same latencies and bounce, energy and deser_margin within a tenth of their margins at both corners (doc/failures/ci-time.md). The lane deck took 804 against 1119 CPU s at typical and 965 against 1379 at fast.

@@ -47,3 +47,8 @@ The step cap was checked with `signoff sim` of the lane at typical and at fast o
 | lane deck CPU s | 1119 | 804 | 1379 | 965 | |
 
 Every figure a row reads moved by less than a tenth of its margin at both corners, so the lane runs at 4 ps. eye_error_pct moved most, by 1.75 points at typical against 1.9.
+
+## CI run of c4c9297
+
+With every lever above, the whole .ci/run on a clean clone took 40 minutes (2414 s), with spec in 2020 s and faults in 345 s. The longest path was the lane bench at fast, 2020 s: the model stage (242 s of wall time), the start run (407 CPU s) and the longer part (1123 CPU s, 1311 s of wall time), with the shorter part beside it. The model benches took 329 to 363 s and started after the lanes' model stages, since signoff holds a core for each bench and corner. The parts took 59 and 60 CPU s a lane ns at fast, against 56 in a `signoff sim` of the lane at fast on commit 0f4ecf7 with the other three corners' lanes beside it (outside CI).
+
