@@ -306,7 +306,7 @@ def build(front, clock_delay, slicer_figures, symbols, noise_rms):
     latency = sample_time - (STEP_DELAY + lane.UI / 2)
     clock_delay_setting = (lane.TX_DELAY + lane.UI / 2 + latency - aperture - clock_delay) % lane.PERIOD
 
-    # Opening from the start of a symbol at the transmitter, as compare.model_eyes times the lane
+    # Opening from the start of a symbol at the transmitter, as compare.model_samples times the lane
     symbol_time = sample_time - STEP_DELAY
     return {
         "h": h, "pre": pre, "latency": latency, "worst": worst, "window": window, "prbs_eyes": prbs_eyes,

@@ -375,11 +375,6 @@ def lane_samples(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
     return samples, np.asarray(symbols)[index]
 
 
-def eye(vectors, symbols, latency, start, aperture=0.0, offset=0.0):
-    """Eye heights at the slicer inputs at the slicers' sampling instants."""
-    return measure.eye_heights(*lane_samples(vectors, symbols, latency, start, aperture, offset))
-
-
 def eye_scan(runs, latency, start, aperture, span=30e-12, step=1e-12):
     """Smallest eye over the runs, each (symbols, vectors), against the sampling offset from the
     slicer's own instant: the best offset and its eye."""
@@ -413,18 +408,11 @@ def model_samples(model, symbols, instants, index):
     return np.asarray(samples), phases
 
 
-def model_eyes(model, symbols, instants, index):
-    """The model's three eyes at the lane's instants, and the lane's instants less the model's
-    best one, on the transmitter's symbol timing (mean, seconds)."""
-    samples, phases = model_samples(model, symbols, instants, index)
-    return measure.eye_heights(samples, np.asarray(symbols)[index]), float(np.mean(phases)) - model["latency"] - lane.UI / 2
-
-
 def timing_margins(model, instants, index):
     """Margin early and late of the lane's mean sampling phase against the model's opening at
     1e-12, and the smaller of the two, as figures in ps.
 
-    The phase is taken as model_eyes takes it, from the start of each symbol at the transmitter,
+    The phase is taken as model_samples takes it, from the start of each symbol at the transmitter,
     on which timing model["opening"] holds the opening's early and late edge.
     """
     try:

@@ -303,8 +303,8 @@ def test_timing_margins_on_the_model_stage_timing():
     model = bench.build(front, 17e-12, {"aperture_ps": 6.0}, symbols, 1.2e-3)
     index = np.arange(lane.PREAMBLE, 80)
     instants = lane.TX_DELAY + index * lane.UI + model["sample_time"] - bench.STEP_DELAY
-    _, phase_error = compare.model_eyes(model, symbols, instants, index)
-    assert phase_error == pytest.approx(0.0, abs=1e-18)
+    _, phases = compare.model_samples(model, symbols, instants, index)
+    assert np.mean(phases) - model["latency"] - lane.UI / 2 == pytest.approx(0.0, abs=1e-18)
     centred = compare.timing_margins(model, instants, index)
     assert centred["timing_margin_early_ps"] == pytest.approx(centred["timing_margin_late_ps"], abs=0.13)
     assert centred["timing_margin_ps"] == pytest.approx(25 - 2.5 - 3.5, abs=1.0)

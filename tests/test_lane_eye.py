@@ -38,13 +38,24 @@ def flat_top(symbols):
     return waveform
 
 
+def lane_eyes(vectors, symbols, aperture=0.0):
+    return measure.eye_heights(*compare.lane_samples(vectors, symbols, LATENCY, START, aperture))
+
+
+def model_eyes(model, symbols, instants, index):
+    """The model's eyes at the lane's instants, and the mean phase less the model's best one."""
+    samples, phases = compare.model_samples(model, symbols, instants, index)
+    best = model["latency"] + lane.UI / 2
+    return measure.eye_heights(samples, np.asarray(symbols)[index]), float(np.mean(phases)) - best
+
+
 def test_eye_at_the_slicer_instant_after_its_clock_crossing():
     # The clock crosses 20 ps before each centre and the slicer decides 15 ps after it, so it
     # samples 5 ps early, on the flat top. Sampling 15 ps before the crossing lands on the edges,
     # and an index rounded down takes the symbol before.
     symbols = lane.lane_symbols()
     vectors = slicer_vectors(symbols, flat_top(symbols), -20e-12, -20e-12)
-    assert compare.eye(vectors, symbols, LATENCY, START, aperture=15e-12) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
+    assert lane_eyes(vectors, symbols, aperture=15e-12) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
 
 
 def test_eye_index_rounds_to_the_nearest_symbol_on_either_side():
@@ -53,7 +64,7 @@ def test_eye_index_rounds_to_the_nearest_symbol_on_either_side():
         vectors = slicer_vectors(symbols, flat_top(symbols), early, late)
         instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START)
         assert np.all(np.abs(instants - centres(len(symbols))[index]) < 9e-12)
-        assert compare.eye(vectors, symbols, LATENCY, START) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
+        assert lane_eyes(vectors, symbols) == pytest.approx([0.18, 0.22, 0.23], abs=1e-6)
 
 
 def test_eye_refuses_a_clock_that_never_crosses():
@@ -61,7 +72,7 @@ def test_eye_refuses_a_clock_that_never_crosses():
     vectors = slicer_vectors(symbols, flat_top(symbols), 0.0, 0.0)
     vectors["v(sclkp)"] = vectors["v(sclkn)"] + 0.1
     with pytest.raises(measure.MeasurementError):
-        compare.eye(vectors, symbols, LATENCY, START)
+        lane_eyes(vectors, symbols)
 
 
 # MODEL AGAINST LANE
@@ -100,18 +111,18 @@ def test_model_eyes_at_the_lane_instant_known_answer():
     model = triangle_model()
     vectors = slicer_vectors(symbols, triangle_lane(symbols), 7e-12 - 6e-12, 3e-12 - 6e-12)
     instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START, model["aperture"])
-    lane_eyes = compare.eye(vectors, symbols, LATENCY, START, model["aperture"])
+    measured = lane_eyes(vectors, symbols, model["aperture"])
     assert np.count_nonzero(index % 2) * 2 == index.size
-    predicted, phase_error = compare.model_eyes(model, symbols, instants, index)
+    predicted, phase_error = model_eyes(model, symbols, instants, index)
     assert phase_error == pytest.approx(5e-12, abs=0.05e-12)
-    assert predicted == pytest.approx([GAIN * eye for eye in lane_eyes], rel=1e-4)
+    assert predicted == pytest.approx([GAIN * eye for eye in measured], rel=1e-4)
 
     # Both eyes against the sum of triangles worked by hand, each set at its own phase
     phases = np.where(index % 2 == 0, 7e-12, 3e-12)
     share = phases / lane.UI
     weight = np.append(amplitudes(symbols), 0.0)
     by_hand = 0.3 * (weight[index] * (1 - share) + weight[index + 1] * share)
-    assert lane_eyes == pytest.approx(measure.eye_heights(by_hand, np.asarray(symbols)[index]), abs=1e-5)
+    assert measured == pytest.approx(measure.eye_heights(by_hand, np.asarray(symbols)[index]), abs=1e-5)
 
 
 def test_model_eyes_use_the_outer_level_compression():
@@ -119,7 +130,7 @@ def test_model_eyes_use_the_outer_level_compression():
     model = triangle_model(gain=1.0)
     vectors = slicer_vectors(symbols, triangle_lane(symbols), -6e-12, -6e-12)
     instants, index = compare.sampling_instants(vectors, symbols, LATENCY, START, model["aperture"])
-    predicted, phase_error = compare.model_eyes(model, symbols, instants, index)
+    predicted, phase_error = model_eyes(model, symbols, instants, index)
     # At the centres the eyes are 0.3 (0.9 - 1/3), 0.3 * 2/3 and 0.3 (0.9 - 1/3)
     assert predicted == pytest.approx([0.3 * (COMPRESSION - 1 / 3), 0.2, 0.3 * (COMPRESSION - 1 / 3)], abs=1e-6)
     assert phase_error == pytest.approx(0.0, abs=0.05e-12)
@@ -130,7 +141,7 @@ def test_model_eyes_refuse_a_model_without_its_pulse():
     model = triangle_model()
     del model["pulse"]
     with pytest.raises(measure.MeasurementError):
-        compare.model_eyes(model, symbols, [START + 1e-9], [40])
+        model_eyes(model, symbols, [START + 1e-9], [40])
 
 
 def test_eye_errors_over_the_lane_eye():
@@ -140,12 +151,12 @@ def test_eye_errors_over_the_lane_eye():
 
 
 def test_eye_errors_worst_eye_in_either_order():
-    lane_eyes = [0.15, 0.20, 0.18]
+    measured = [0.15, 0.20, 0.18]
     for model, worst_eye in (([0.15, 0.25, 0.18], 25.0), ([0.12, 0.20, 0.18], 20.0), ([0.15, 0.20, 0.135], 25.0)):
-        error, worst = compare.eye_errors(model, lane_eyes)
+        error, worst = compare.eye_errors(model, measured)
         assert worst == pytest.approx(worst_eye)
     # Smallest against smallest, which need not be the same eye
-    assert compare.eye_errors([0.16, 0.14, 0.18], lane_eyes)[0] == pytest.approx(100 * 0.01 / 0.15)
+    assert compare.eye_errors([0.16, 0.14, 0.18], measured)[0] == pytest.approx(100 * 0.01 / 0.15)
 
 
 def test_eye_errors_refuse_a_closed_or_garbled_eye():
@@ -173,11 +184,11 @@ def test_eye_figures_known_answer():
     weight = np.append(amplitudes(symbols), 0.0)
     by_hand = 1e3 * np.array(measure.eye_heights(0.3 * (weight[index] * (1 - share) + weight[index + 1] * share),
                                                   np.asarray(symbols)[index]))
-    lane_eyes = [figures[f"eye_{level}_mv"] for level in ("low", "mid", "high")]
-    model_eyes = [figures[f"model_eye_{level}_mv"] for level in ("low", "mid", "high")]
-    assert lane_eyes == pytest.approx(by_hand, abs=0.01)
+    lane_figures = [figures[f"eye_{level}_mv"] for level in ("low", "mid", "high")]
+    model_figures = [figures[f"model_eye_{level}_mv"] for level in ("low", "mid", "high")]
+    assert lane_figures == pytest.approx(by_hand, abs=0.01)
     assert figures["eye_min_mv"] == pytest.approx(min(by_hand), abs=0.01)
-    assert model_eyes == pytest.approx([GAIN * eye for eye in lane_eyes], rel=1e-4)
+    assert model_figures == pytest.approx([GAIN * eye for eye in lane_figures], rel=1e-4)
     assert figures["eye_error_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["eye_error_worst_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.05)

@@ -39,7 +39,7 @@ With the held level the fitted pulse is also smooth where two unit intervals mee
 
 The sampling instant is the centre of the model's timing opening at 1e-12, the span of phases over which the estimate below stays at or below 1e-12 for the worst eye. A bang-bang detector on the data edges would settle there, as its early and late votes balance. The search starts from the point of the pulse's 0.25 ps grid that maximises the smallest peak-distortion eye over the ±2.5 ps window of deterministic jitter (the largest vertical eye). That instant sits on the steep side of the opening, because the eye falls fast towards earlier instants, where the first post-cursor still falls. The bathtub is walked from it in steps of 0.125 ps over a unit interval either side, and the centre of the open run around it is taken, on the same 0.125 ps lattice. When the largest vertical eye is itself not open, the run around the lowest estimate within a unit interval is taken, and with no open phase at all the stage stops with an error.
 
-Every use of the instant follows it: the cursors, the PRBS eye by superposition, the estimate, model.json (the cursors that training takes), pulse.json and the lane's clock phase. The lane's clock phase follows from the instant, the measured clock path delay and the slicer's own sampling instant (its aperture). The model dict that the stage hands to the lane's compare carries the pulse and its grid ("time", "pulse"), the instant ("sample_time") and everything needed to compute the model's eyes at any other instant with link.cursors and link.sequence_samples. It also carries the opening's early and late edge ("opening") from the start of a symbol at the transmitter, the timing on which compare.model_eyes measures the lane's own instants. The lane prints the timing margin of its mean sampling phase against those edges, early and late, and the smaller of the two (timing_margin_ps) is held to at least 6.25 ps (0.1 UI) by the row timing_margin. The model's own margins are equal by construction, so the row reads the lane's instant.
+Every use of the instant follows it: the cursors, the PRBS eye by superposition, the estimate, model.json (the cursors that training takes), pulse.json and the lane's clock phase. The lane's clock phase follows from the instant, the measured clock path delay and the slicer's own sampling instant (its aperture). The model dict that the stage hands to the lane's compare carries the pulse and its grid ("time", "pulse"), the instant ("sample_time") and everything needed to compute the model's eyes at any other instant with link.cursors and link.sequence_samples. It also carries the opening's early and late edge ("opening") from the start of a symbol at the transmitter, the timing on which compare.model_samples measures the lane's own instants. The lane prints the timing margin of its mean sampling phase against those edges, early and late, and the smaller of the two (timing_margin_ps) is held to at least 6.25 ps (0.1 UI) by the row timing_margin. The model's own margins are equal by construction, so the row reads the lane's instant.
 
 | Figure | Meaning |
 |---|---|
