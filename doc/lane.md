@@ -85,7 +85,9 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | bit_errors | errors over the three compares (also printed per table) |
 | symbols_compared | symbols compared on the 4 GHz streams |
 | stream2_bits_compared, branch_bits_compared | bits compared at 2 GHz and at 250 MHz |
-| latency4_symbols, latency2_symbols, latency_branch_symbols | the latency of each table, the first searched and the others tied to it |
+| latency4_symbols_part1, latency2_symbols_part1, latency_branch_symbols_part1 | the latency of each table in part 1 (part2 likewise), the first searched and the others tied to it |
+| bit_errors_4ghz_part1, tie2_skew_ps_part1 and so on | each part's errors and ties, beside their sum or worst over the parts |
+| word_release_margin_ps | time from the word divider's reset release to the nearest rising edge of its clock, least over the parts |
 | tie2_skew_ps, tie_branch_skew_ps | largest distance from a 2 GHz capture edge to its 4 GHz read edge, and from a shift edge moved back by the data delay to its 2 GHz read edge |
 | eye_low_mv, eye_mid_mv, eye_high_mv, eye_min_mv | the lane's three eye heights at the slicer inputs at the slicers' sampling instants, and the smallest |
 | model_eye_low_mv, model_eye_mid_mv, model_eye_high_mv | the model's eyes at the same instants over the same symbols |
@@ -102,7 +104,8 @@ On the same raw file the lane's eyes were 143.6, 151.4 and 158.6 mV. The model's
 | energy_GROUP_RAIL_pj | each ammeter's share of the energy a bit, with its count in the slice |
 | start_cpu_s, thermal_nodes, thermal_rise_max_k, thermal_split_max_k | CPU time of the start run, the thermal nodes it holds, the largest steady rise and the largest split between the halves of a pair |
 | thermal_balanced_nodes, thermal_balanced_shift_max_k | nodes of balanced pairs set to their pair's mean, and the largest move |
-| lane_cpu_s, lane_cpu_s_per_bit | CPU time of the lane deck, and that over the 560 bits sent |
+| lane_part1_cpu_s, lane_part1_wall_s, lane_part2_cpu_s, lane_part2_wall_s, lane_wall_s | CPU and wall time of each part, and the wall time of both side by side |
+| lane_cpu_s, lane_cpu_s_per_bit | CPU time of both parts, and that over the 608 bits they send |
 
 doc/eye_typical.png and doc/eye_slow.png show the slicer input of the lane bench in the CI run of 21be68c (schematic), folded on the slicer clock's rising crossings, made by `python3 -m model.plots RUN doc --corner C --plots eye` on that run's folder.
 
