@@ -181,7 +181,7 @@ def front_end_noise(header, netlist, where, codes):
     its input, folding it into each decision, and not only the band below the symbol rate.
     """
     run = where / "noise"
-    spice.run_deck("noise", run, header, netlist, {"settings.sp": lane.settings({"ctle_code": codes.ctle})})
+    spice.run_deck("noise", run, header, netlist, {"settings.sp": spice.settings({"ctle_code": codes.ctle})})
     vectors = spice.read_raw(run / "noise.raw")
     return band_noise(np.real(vectors["frequency"]), np.abs(vectors["onoise_spectrum"]))
 

@@ -141,10 +141,5 @@ def transmitter_sources(name, symbols, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE,
     return _sources(name, *transmitter_pwl(symbols, ui, swing, edge, delay))
 
 
-def static_sources(name):
-    """The transmitter held at 0 V, its level before the first symbol."""
-    return _sources(name, [0.0], [0.0])
-
-
 def pulse_sources(name, ui=UNIT_INTERVAL, swing=SWING, edge=EDGE, delay=100e-12, step=False):
     return _sources(name, *pulse_pwl(ui, swing, edge, delay, step))

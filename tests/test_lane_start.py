@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from model import lane, sources, spice
+from model import lane, spice
 
 CASE = spice.ROOT / "tests" / "cases" / "lane_start_typical.json"
 
@@ -194,12 +194,6 @@ def test_thermal_clamps_pull_each_node_towards_its_own_target():
 def test_thermal_clamps_refuse_a_garbled_node():
     with pytest.raises(ValueError):
         lane.thermal_clamps({"xfe.xqp.t) = 3 ; v(a": 1.0})
-
-
-def test_static_transmitter_holds_zero_on_both_sides():
-    text = sources.static_sources("tx")
-    assert "vtxp tx_sourcep 0 pwl(0 0)" in text
-    assert "vtxn tx_sourcen 0 pwl(0 0)" in text
 
 
 # TARGETS OF A RUN
