@@ -97,11 +97,11 @@ The project needs these tools, which the machine provides: ngspice, the IHP SG13
 
 ## Run time
 
-The CI run of commit c4c9297 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2414 s) against CI's 120 and the 55 that leave room for the drawn front end and the flow on a machine 1.8 times slower. pytest passed 373 tests. pam4rx.toml is the only configuration so far, so its `signoff run` had all 8 cores and took 2365 s: spec 2020 s and faults 345 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 21be68c had taken 74 minutes.
+The CI run of commit c4c9297 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2414 s) against CI's 120 and the 55 that leave room for the drawn front end and the flow on a machine 1.8 times slower. pytest passed 373 tests. pam4rx.toml is the only configuration so far, so its `signoff run` had all 8 cores and took 2365 s: spec 2020 s and faults 345 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 21be68c had taken 74 minutes. A second CI run, of commit fec4a11 (after compare.py lost two wrappers that only tests called and sources.py the static transmitter that only the old start run used), took 43 minutes (2579 s, signoff 2538 s: spec 2146 s, faults 391 s) with every row figure the same to the printed digit.
 
 | Configuration, CI run of c4c9297 | cores | wall time |
 |---|---|---|
-| pam4rx.toml | 8 | 2365 s (spec 2020 s, faults 345 s) |
+| pam4rx.toml | 8 | 2365 s (spec 2020 s, faults 345 s); 2538 s in the CI run of fec4a11 |
 
 | Lane bench, CI run of c4c9297 | typical | slow | fast | cold |
 |---|---|---|---|---|

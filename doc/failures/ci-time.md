@@ -52,3 +52,4 @@ Every figure a row reads moved by less than a tenth of its margin at both corner
 
 With every lever above, the whole .ci/run on a clean clone took 40 minutes (2414 s), with spec in 2020 s and faults in 345 s. The longest path was the lane bench at fast, 2020 s: the model stage (242 s of wall time), the start run (407 CPU s) and the longer part (1123 CPU s, 1311 s of wall time), with the shorter part beside it. The model benches took 329 to 363 s and started after the lanes' model stages, since signoff holds a core for each bench and corner. The parts took 59 and 60 CPU s a lane ns at fast, against 56 in a `signoff sim` of the lane at fast on commit 0f4ecf7 with the other three corners' lanes beside it (outside CI).
 
+A second CI run on a clean clone of fec4a11, with the same benches, took 43 minutes (2579 s; spec 2146 s, faults 391 s) with the same figures, which gives an idea of the spread from run to run on this machine.
