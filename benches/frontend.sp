@@ -28,11 +28,16 @@ ctxn couple_n padn 10n
 
 * FRONT END WITH T-COILS
 xbias vcc 0 vbt bias
-xfrontend padp padn xp xn bp bn outp outn ctle2 ctle1 ctle0 0 vbt vcc vdd 0 frontend
+xfrontend xp xn bp bn outp outn ctle2 ctle1 ctle0 0 vbt vcc vdd 0 frontend
+* The kit's bondpad model is empty, so each pad is an estimated 25 fF of our own.
+xcpadp padp 0 cparasitic c=25f $ estimated pad and its via stack
+xcpadn padn 0 cparasitic c=25f
 xcoilp padp tapp bp 0 tcoil
 xcoiln padn tapn bn 0 tcoil
 vtapp tapp xp dc 0
 vtapn tapn xn dc 0
+xwdp outp 0 cparasitic c=30f $ route from the front end across the slicer bank
+xwdn outn 0 cparasitic c=30f
 xslicer1 outp outn clkp clkn 0 0 0 0 0 0 0 q1p q1n vbt vcc vdd 0 slicer
 xslicer2 outp outn clkp clkn 0 0 0 0 0 0 0 q2p q2n vbt vcc vdd 0 slicer
 xslicer3 outp outn clkp clkn 0 0 0 0 0 0 0 q3p q3n vbt vcc vdd 0 slicer
@@ -49,7 +54,9 @@ rplainn plain_source_n plain_couple_n 50
 cplainp plain_couple_p plainp 10n
 cplainn plain_couple_n plainn 10n
 xplainbias vcc 0 plain_vbt bias
-xplain plainp plainn plainp plainn plainp plainn plain_outp plain_outn ctle2 ctle1 ctle0 0 plain_vbt vcc vdd 0 frontend
+xcpadplainp plainp 0 cparasitic c=25f $ as xcpadp
+xcpadplainn plainn 0 cparasitic c=25f
+xplain plainp plainn plainp plainn plain_outp plain_outn ctle2 ctle1 ctle0 0 plain_vbt vcc vdd 0 frontend
 
 .control
 option noinit

@@ -47,13 +47,18 @@ ctxn couple_n padn 10n
 
 * FRONT END WITH T-COILS
 xbias vcc 0 vbt bias
-xfrontend padp padn xp xn bp bn outp outn ctle2 ctle1 ctle0 trim vbt vcc_frontend vdd 0 frontend
+xfrontend xp xn bp bn outp outn ctle2 ctle1 ctle0 trim vbt vcc_frontend vdd 0 frontend
+* The kit's bondpad model is empty, so each pad is an estimated 25 fF of our own.
+xcpadp padp 0 cparasitic c=25f $ estimated pad and its via stack
+xcpadn padn 0 cparasitic c=25f
 xcoilp padp tapp bp 0 tcoil
 xcoiln padn tapn bn 0 tcoil
 * Only the AC deck reads these 0 V sources, but they stay. Without them the operating point's gmin
 * stepping prints about a thousand vmax warnings from the kit's resistors, with the same figures.
 vtapp tapp xp dc 0
 vtapn tapn xn dc 0
+xwdp outp 0 cparasitic c=30f $ route from the front end across the slicer bank
+xwdn outn 0 cparasitic c=30f
 xslicer1 outp outn clkp clkn 0 0 0 0 0 0 0 q1p q1n vbt vcc vdd 0 slicer
 xslicer2 outp outn clkp clkn 0 0 0 0 0 0 0 q2p q2n vbt vcc vdd 0 slicer
 xslicer3 outp outn clkp clkn 0 0 0 0 0 0 0 q3p q3n vbt vcc vdd 0 slicer

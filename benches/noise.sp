@@ -29,9 +29,14 @@ xchannel txp txn padp padn channel
 vctle2 ctle2 vss_die {vcmos * bit(ctle_code, 4)}
 vctle1 ctle1 vss_die {vcmos * bit(ctle_code, 2)}
 vctle0 ctle0 vss_die {vcmos * bit(ctle_code, 1)}
+* The kit's bondpad model is empty, so each pad is an estimated 25 fF of our own.
+xcpadp padp vss_die cparasitic c=25f $ estimated pad and its via stack
+xcpadn padn vss_die cparasitic c=25f
 xtcoilp padp xp bp vss_die tcoil
 xtcoiln padn xn bn vss_die tcoil
-xfe padp padn xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_die vdd_die vss_die frontend
+xfe xp xn bp bn dp dn ctle2 ctle1 ctle0 vss_die vbt vcc_die vdd_die vss_die frontend
+xwdp dp vss_die cparasitic c=30f $ route from the front end across the slicer bank
+xwdn dn vss_die cparasitic c=30f
 
 * SLICERS AS LOAD
 * Held with clkn high, so every master tracks, at the level of the slicer clock buffer.

@@ -1,9 +1,4 @@
-.subckt frontend padp padn xp xn bp bn outp outn ctle2 ctle1 ctle0 trim vbt vcc vdd vss
-
-* PADS
-* The kit's bondpad model is empty, so the pad is an estimated 25 fF of our own.
-xcpadp padp vss cparasitic c=25f $ estimated pad and its via stack
-xcpadn padn vss cparasitic c=25f $ as xcpadp
+.subckt frontend xp xn bp bn outp outn ctle2 ctle1 ctle0 trim vbt vcc vdd vss
 
 * CLAMPS AT THE CENTRE TAPS
 xmclampnp xp vss vss vss sg13_hv_nmos w=300u l=0.5u ng=30 $ with the rest at x, fills C_L to 250 fF
@@ -104,13 +99,4 @@ xcdummybase dummy_tail_base vss cap_cmim w=18u l=18u $ as xcmainbase
 xmholdp emitter_p operate cm vcc sg13_hv_pmos w=4u l=0.45u $ small, the node it holds carries no DC current
 xmholdn emitter_n operate cm vcc sg13_hv_pmos w=4u l=0.45u $ as xmholdp
 
-* WIRING
-xcwxp xp vss cparasitic c=15f $ centre tap to clamps and CTLE base
-xcwxn xn vss cparasitic c=15f $ as xcwxp
-xcwoutp outp vss cparasitic c=30f $ route to the six slicers
-xcwoutn outn vss cparasitic c=30f $ as xcwoutp
-xcwep emitter_p vss cparasitic c=8f $ emitter network and tails
-xcwen emitter_n vss cparasitic c=8f $ as xcwep
-xcwcm cm vss cparasitic c=10f $ both terminations and the dummy bases
-xcwdummy dummy_emitter vss cparasitic c=5f $ dummy pair to its tails
 .ends frontend
