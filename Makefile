@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/pam4rx.toml
 
-.PHONY: all setup generate test lane logic plots signoff sweep crossed latch-forced clean
+.PHONY: all setup generate test lane logic plots signoff sweep crossed latch-forced layout layout-picture clean
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
@@ -87,6 +87,21 @@ latch-forced: setup all
 	    || { status=1; echo "  failed: build/latch-forced/$$offset.log"; }; \
 	done; \
 	exit $$status
+
+# LAYOUT
+# The front end is drawn by a KLayout script from the kit's PCells. Its GDS is never committed.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frontend.py
+
+layout-picture: doc/frontend_layout.png
+
+doc/frontend_layout.png: build/layout/frontend.gds layout/picture.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

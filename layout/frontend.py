@@ -1,0 +1,704 @@
+import os
+import pya
+
+W = 190.0          # block width
+SPIRAL = 67.9      # T-coil footprint, model/tcoil.py
+YS = 130.5         # lower edge of the spiral footprints
+H = YS + SPIRAL
+C = W / 2
+OUTPUT = "build/layout/frontend.gds"
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("frontend")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "M3": (30, 0), "NWell": (31, 0), "TGO": (44, 0), "Via3": (49, 0),
+    "M4": (50, 0), "Via4": (66, 0), "M5": (67, 0), "TopVia1": (125, 0), "TM1": (126, 0),
+}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+# HELPERS
+
+class Side:
+    """Coordinates of the p half; the n half is its mirror image about x = C."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def x(self, x):
+        return x if self.name == "p" else W - x
+
+    def box(self, x1, y1, x2, y2):
+        a, b = self.x(x1), self.x(x2)
+        return pya.DBox(min(a, b), min(y1, y2), max(a, b), max(y1, y2))
+
+
+CENTRE = Side("p")   # centre-line geometry, drawn once
+
+
+def snap(v):
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def rect(name, box):
+    box = pya.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+    top.shapes(ly.layer(*LAYERS[name])).insert(box)
+    return box
+
+
+def label(metal, text, box):
+    number = LAYERS[metal][0]
+    top.shapes(ly.layer(number, 2)).insert(box)
+    top.shapes(ly.layer(number, 25)).insert(pya.DText(text, box.center().x, box.center().y))
+
+
+def cuts(name, box, size, space, enclosure):
+    nx = max(1, int((box.width() - 2 * enclosure + space) / (size + space) + 1e-6))
+    ny = max(1, int((box.height() - 2 * enclosure + space) / (size + space) + 1e-6))
+    x0 = snap(box.center().x - (nx * size + (nx - 1) * space) / 2)
+    y0 = snap(box.center().y - (ny * size + (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = round(x0 + i * (size + space), 3)
+            y = round(y0 + j * (size + space), 3)
+            rect(name, pya.DBox(x, y, x + size, y + size))
+
+
+def stack(box, bottom, top_metal):
+    """Metal on every level from bottom to top_metal over box, with vias between."""
+    low, high = METALS.index(bottom), METALS.index(top_metal)
+    for metal in METALS[low:high + 1]:
+        if metal == "TM1":
+            # TopMetal1 is at least 1.64 wide and encloses TopVia1 by 0.42
+            grow = max(0.32, (1.64 - min(box.width(), box.height())) / 2)
+            rect("TM1", box.enlarged(grow, grow))
+        else:
+            rect(metal, box)
+    for k in range(low, high):
+        if CUTS[k] == "TopVia1":
+            cuts("TopVia1", box, 0.42, 0.42, 0.1)
+        else:
+            cuts(CUTS[k], box, 0.19, 0.29, 0.05)
+
+
+def wire(metal, x1, y1, x2, y2, width):
+    """A straight segment with square ends that cover its end points."""
+    h = width / 2
+    return rect(metal, pya.DBox(min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h))
+
+
+def place(pcell, params, x, y, side=CENTRE, rot=0, library="SG13_dev"):
+    """Place a kit cell so that its box (rotated by rot quarter turns) starts at x, y of the p half."""
+    device = ly.create_cell(pcell, library, params)
+    box = device.dbbox().transformed(pya.DTrans(rot, False, 0, 0))
+    trans = pya.DTrans(rot, False, x - box.left, y - box.bottom)
+    if side.name == "n":
+        trans = pya.DTrans(pya.DVector(W, 0)) * pya.DTrans(pya.DTrans.M90) * trans
+    return top.insert(pya.DCellInstArray(device.cell_index(), trans))
+
+
+def shapes(inst, name, datatype=0, local=False):
+    number = LAYERS[name][0]
+    index = ly.find_layer(number, datatype)
+    found = set()
+    if index is None:
+        return []
+    it = ly.cell(inst.cell_index).begin_shapes_rec(index)
+    while not it.at_end():
+        if it.shape().is_box() or it.shape().is_polygon():
+            box = it.shape().dbbox().transformed(it.dtrans())
+            if not local:
+                box = box.transformed(inst.dcplx_trans)
+            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        it.next()
+    return [pya.DBox(*b) for b in sorted(found)]
+
+
+def tap(kind, box):
+    """A substrate (ptap1) or well (ntap1) tie over box; returns its Metal1."""
+    inst = top.insert(pya.DCellInstArray(
+        ly.create_cell(kind, "SG13_dev", {"w": f"{box.width():.2f}u", "l": f"{box.height():.2f}u"}).cell_index(),
+        pya.DTrans(box.left, box.bottom)))
+    return shapes(inst, "M1")[0]
+
+
+def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6):
+    """A MOS with its gates joined by a poly bar below the channel and its fingers combed on
+    Metal2: even fingers down to the source bus, odd ones up to the drain bus."""
+    inst = place(pcell, {"w": w, "l": l, "ng": str(ng)}, x, y, side)
+    act = max(shapes(inst, "Activ"), key=lambda b: b.area())
+    strips = [b for b in shapes(inst, "M1") if b.height() > 0.5 * act.height()]
+    strips.sort(key=lambda b: b.left)
+    if side.name == "n":
+        strips.reverse()
+    gates = sorted(shapes(inst, "GatPoly"), key=lambda b: b.left)
+    bar = act.bottom - 0.18
+    rect("GatPoly", pya.DBox(gates[0].left - 0.1, bar - 0.34, gates[-1].right + 0.1, bar))
+    for g in gates:
+        cx = g.center().x
+        rect("Cont", pya.DBox(cx - 0.08, bar - 0.25, cx + 0.08, bar - 0.09))
+    ends = sorted(b.left for b in strips)[0] - 0.1, sorted(b.right for b in strips)[-1] + 0.1
+    if not tied:
+        ends = gates[0].left - 0.1, gates[-1].right + 0.1
+    gate = rect("M1", pya.DBox(ends[0], bar - 0.30, ends[1], bar - 0.04))
+    if hv:
+        rect("TGO", pya.DBox(act.left - 0.62, act.bottom - 0.92, act.right + 0.62, act.top + 0.62))
+    low = act.bottom - 1.0
+    high = act.top + 0.4
+    for i, s in enumerate(strips):
+        cx = s.center().x
+        rect("M1", pya.DBox(cx - 0.105, act.bottom, cx + 0.105, act.top))
+        y = act.bottom + 0.07
+        while y + 0.19 <= act.top - 0.07 + 1e-6:
+            rect("Via1", pya.DBox(cx - 0.095, y, cx + 0.095, y + 0.19))
+            y += 0.48
+        if i % 2 == 0:
+            rect("M2", pya.DBox(cx - 0.125, low - bus, cx + 0.125, act.top - 0.02))
+            if tied:
+                rect("Via1", pya.DBox(cx - 0.095, bar - 0.265, cx + 0.095, bar - 0.075))
+        else:
+            rect("M2", pya.DBox(cx - 0.125, act.bottom + 0.02, cx + 0.125, high + bus))
+    lefts = sorted(s.left for s in strips)
+    rights = sorted(s.right for s in strips)
+    source = rect("M2", pya.DBox(lefts[0] - 0.05, low - bus, rights[-1] + 0.05, low))
+    odd = sorted(strips[1::2], key=lambda b: b.left)
+    drain = rect("M2", pya.DBox(odd[0].left - 0.05, high, odd[-1].right + 0.05, high + bus))
+    return {"act": act, "gate": gate, "source": source, "drain": drain, "inst": inst}
+
+
+def npn(nx, x, y, side=CENTRE, rot=0):
+    """npn13G2 with its collector and base bars (Metal1) and emitter bar (Metal2)."""
+    inst = place("npn13G2", {"Nx": nx}, x, y, side, rot)
+    bars = shapes(inst, "M1", 2, local=True)
+    trans = inst.dcplx_trans
+    collector = max(bars, key=lambda b: b.top).transformed(trans)
+    base = min(bars, key=lambda b: b.top).transformed(trans)
+    emitter = shapes(inst, "M2", 0)[0]
+    return {"c": collector, "b": base, "e": emitter, "box": inst.dbbox()}
+
+
+def resistor(kind, w, l, x, y, side=CENTRE, rot=0):
+    """rppd or rhigh, unbent; end a is the bar at the PCell's own bottom, end b at its top."""
+    inst = place(kind, {"w": w, "l": l, "b": "0"}, x, y, side, rot)
+    bars = shapes(inst, "M1", 0, local=True)
+    trans = inst.dcplx_trans
+    return {"a": min(bars, key=lambda b: b.bottom).transformed(trans),
+            "b": max(bars, key=lambda b: b.bottom).transformed(trans), "box": inst.dbbox()}
+
+
+def cap(size, x, y, side=CENTRE):
+    """cap_cmim; x, y is the MIM corner of the p half; top plate on TopMetal1, bottom on Metal5."""
+    inst = place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x - 0.6, y - 0.6, side)
+    return {"top": shapes(inst, "TM1")[0], "bottom": shapes(inst, "M5")[0]}
+
+
+# ROW 1: CENTRE TAP, CLAMPS, CTLE PAIR, NEUTRALISATION, LOADS
+
+VSS_RAIL = YS - 18.3    # bottom of the Metal3 ground rail under row 1
+VCC_RAIL = YS - 16.5
+Y2 = YS - 21.5          # top of row 2, the peaking network and the tails
+Y3 = Y2 - 67.0          # top of row 3, the trim dummy pair and its tails
+CHANNEL = {"vss": 0.5, "main": 2.2, "dummy": 3.6, "operate": 5.0, "vbt": 6.4, "vdd": 7.8}
+EMITTER_BOTTOM = Y2 - 48.0
+CM_BOTTOM = Y3 - 6.3
+
+
+def row1(s):
+    own, other = ("outn", "outp") if s.name == "p" else ("outp", "outn")
+    centre_tap = s.x(SPIRAL / 2)
+
+    # centre tap bus
+    rect("M3", s.box(2.5, YS - 2.6, 86.0, YS - 0.6))
+    rect("M3", pya.DBox(centre_tap - 1.0, YS - 2.6, centre_tap + 1.0, YS))
+    label("M3", "x" + s.name, pya.DBox(centre_tap - 1.0, YS - 1.0, centre_tap + 1.0, YS))
+
+    # gate-oxide compensation, gate up to the bus
+    inst = place("nmosHV", {"w": "6.6u", "l": "2u", "ng": "1"}, 3.0, YS - 11.5, s)
+    act = max(shapes(inst, "Activ"), key=lambda b: b.area())
+    gate = shapes(inst, "GatPoly")[0]
+    rect("GatPoly", pya.DBox(gate.left, act.top + 0.18, gate.right, act.top + 0.52))
+    x = gate.left + 0.1
+    while x + 0.16 <= gate.right - 0.1 + 1e-6:
+        rect("Cont", pya.DBox(x, act.top + 0.27, x + 0.16, act.top + 0.43))
+        x += 0.36
+    rect("M1", pya.DBox(gate.left + 0.05, act.top + 0.22, gate.right - 0.05, act.top + 0.48))
+    cx = gate.center().x
+    rect("M1", pya.DBox(cx - 0.6, act.top + 0.22, cx + 0.6, YS - 0.6))
+    stack(pya.DBox(cx - 0.6, YS - 2.4, cx + 0.6, YS - 0.8), "M1", "M3")
+    rect("TGO", pya.DBox(act.left - 0.34, act.bottom - 0.52, act.right + 0.34, act.top + 0.9))
+    for strip in [b for b in shapes(inst, "M1") if b.height() > 1.0]:
+        rect("M1", pya.DBox(strip.left, act.bottom - 1.0, strip.right, act.bottom))
+    tie = tap("ptap1", pya.DBox(act.left, act.bottom - 2.6, act.right, act.bottom - 1.6))
+    rect("M1", pya.DBox(act.left, VSS_RAIL, act.right, act.bottom - 1.0))
+    stack(pya.DBox(act.left, VSS_RAIL, act.right, VSS_RAIL + 1.0), "M1", "M3")
+
+    # clamp to vss, drain on the bus
+    clamp = mos("nmosHV", "300u", "0.5u", 30, 8.0, YS - 13.52, s, tied=True, bus=1.0)
+    act = clamp["act"]
+    cuts("Via2", clamp["drain"], 0.19, 0.29, 0.05)
+    tie = tap("ptap1", pya.DBox(act.left, YS - 16.4, act.right, YS - 15.4))
+    ground = rect("M2", pya.DBox(clamp["source"].left, VSS_RAIL, clamp["source"].right, clamp["source"].top))
+    cuts("Via1", tie, 0.19, 0.29, 0.05)
+    cuts("Via2", pya.DBox(ground.left, VSS_RAIL, ground.right, VSS_RAIL + 1.0), 0.19, 0.29, 0.05)
+
+    # clamp to vcc in its own well
+    clamp = mos("pmosHV", "123u", "0.5u", 12, 36.0, YS - 13.87, s, tied=True, bus=1.0)
+    act = clamp["act"]
+    cuts("Via2", clamp["drain"], 0.19, 0.29, 0.05)
+    tie = tap("ntap1", pya.DBox(act.left, YS - 16.7, act.right, YS - 15.7))
+    rect("NWell", pya.DBox(act.left - 0.62, YS - 17.32, act.right + 0.62, act.top + 0.62))
+    rect("TGO", s.box(34.0, act.bottom - 0.92, 37.0, act.top + 0.62))
+    supply = rect("M2", pya.DBox(clamp["source"].left, YS - 16.7, clamp["source"].right, clamp["source"].top))
+    cuts("Via1", tie, 0.19, 0.29, 0.05)
+    rect("M3", s.box(36.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0))
+    cuts("Via2", pya.DBox(supply.left, VCC_RAIL, supply.right, VCC_RAIL + 1.0), 0.19, 0.29, 0.05)
+
+    # CTLE device, turned so that its base faces the bus
+    q = npn(6, 50.0, YS - 10.5, s, rot=2)
+    rect("M1", s.box(54.0, q["b"].bottom, 62.0, YS - 0.6))
+    stack(s.box(54.0, YS - 2.4, 62.0, YS - 0.8), "M1", "M3")
+    stack(s.box(52.8, q["e"].bottom + 0.1, 54.6, q["e"].top - 0.1), "M2", "M4")
+    spine = s.box(53.2, EMITTER_BOTTOM, 54.2, q["e"].top - 0.1)
+    rect("M4", spine)
+
+    # load under the collector
+    load = resistor("rppd", "8u", "2.42u", 54.0, YS - 15.2, s)
+    rect("M1", pya.DBox(load["b"].left, load["b"].bottom, load["b"].right, q["c"].top))
+    stack(s.box(57.4, YS - 11.4, 59.0, YS - 10.6), "M1", "M3")
+    rect("M3", s.box(57.4, YS - 11.4, 93.4, YS - 10.6))
+    stack(s.box(92.6, YS - 11.4, 93.4, YS - 10.6), "M3", "M4")
+    rect("M4", s.box(92.6, 0.0, 93.4, YS - 10.6))
+    rect("M1", pya.DBox(load["a"].left, VCC_RAIL, load["a"].right, load["a"].top))
+    stack(pya.DBox(load["a"].left + 0.3, VCC_RAIL, load["a"].right - 0.3, VCC_RAIL + 1.0), "M1", "M3")
+    stack(s.box(61.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0), "M3", "M5")
+    rect("M5", s.box(61.0, VCC_RAIL, C, VCC_RAIL + 1.0))
+
+    # neutralisation, base and emitter on the bus, collector across to the other output
+    q = npn(6, 70.0, YS - 10.5, s, rot=2)
+    rect("M2", pya.DBox(q["e"].left, q["e"].bottom, q["e"].right, q["b"].top + 0.05))
+    cuts("Via1", pya.DBox(q["b"].left + 0.3, q["b"].bottom, q["b"].right - 0.3, q["b"].top), 0.19, 0.29, 0.02)
+    rect("M1", s.box(74.0, q["b"].bottom, 82.0, YS - 0.6))
+    stack(s.box(74.0, YS - 2.4, 82.0, YS - 0.8), "M1", "M3")
+    # the two crossings share Metal3, so the n side runs 1.2 um lower
+    y = YS - 12.7 if s.name == "p" else YS - 13.9
+    rect("M1", s.box(81.5, y - 0.4, 83.5, q["c"].top))
+    stack(s.box(81.5, y - 0.4, 83.5, y + 0.4), "M1", "M3")
+    rect("M3", s.box(81.5, y - 0.4, 97.4, y + 0.4))
+    stack(s.box(96.6, y - 0.4, 97.4, y + 0.4), "M3", "M4")
+    rect("M4", s.box(96.6, 0.0, 97.4, y + 0.4))
+
+    # substrate ties by the HBTs, and the ground rail
+    tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 86.0, VSS_RAIL + 0.9))
+    stack(tie, "M1", "M3")
+    rect("M3", s.box(0.5, VSS_RAIL, C, VSS_RAIL + 1.0))
+
+
+# TERMINATION AND COMMON MODE, BETWEEN THE SPIRALS
+
+def termination(s):
+    term = resistor("rppd", "20u", "3.43u", 70.0, YS + 1.0, s)
+    end = term["a"]
+    tab = rect("M1", s.box(68.0, end.bottom - 0.7, 70.5, end.top))
+    label("M1", "b" + s.name, tab)
+    rect("M1", s.box(72.0, term["b"].bottom, 88.0, YS + 7.0))
+    cuts("Via1", s.box(72.0, YS + 6.2, 88.0, YS + 7.0), 0.19, 0.29, 0.05)
+    rect("M2", s.box(70.2, YS + 6.2, C, YS + 7.0))
+
+
+def divider():
+    upper = resistor("rppd", "1u", "6.6u", 90.8, YS + 7.6, Side("p"))
+    lower = resistor("rppd", "1u", "12u", 90.8, YS + 7.6, Side("n"))
+    for r in (upper, lower):
+        rect("M1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, r["a"].top))
+        cuts("Via1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, YS + 7.0), 0.19, 0.29, 0.05)
+        end = r["b"]
+        rect("M1", pya.DBox(end.left, end.bottom, end.right, end.top + 0.8))
+        stack(pya.DBox(end.left, end.top, end.right, end.top + 0.8), "M1", "M4")
+
+    # vcc down to the rail under row 1
+    end = upper["b"]
+    rect("M4", pya.DBox(end.left, VCC_RAIL, end.right, end.top + 0.8))
+    stack(pya.DBox(end.left, VCC_RAIL, end.right, VCC_RAIL + 1.0), "M4", "M5")
+
+    # the centre ground line, from the cap's bottom plate to the bottom rail
+    end = lower["b"]
+    rect("M4", pya.DBox(end.left, 0.5, end.right, YS + 26.0))
+    stack(pya.DBox(end.left, YS + 25.0, end.right, YS + 26.0), "M4", "M5")
+    stack(pya.DBox(end.left, VSS_RAIL, end.right, VSS_RAIL + 1.0), "M3", "M4")
+    return end.left, end.right
+
+
+def common_mode_cap():
+    cap(40, 75.0, YS + 26.0)
+    rect("M2", pya.DBox(79.6, YS + 6.2, 80.4, YS + 24.0))
+    stack(pya.DBox(79.2, YS + 22.2, 81.2, YS + 24.0), "M2", "TM1")
+    rect("TM1", pya.DBox(78.88, YS + 21.88, 81.52, YS + 27.0))
+    # cm runs down the centre line to the hold devices and the dummy pair
+    stack(pya.DBox(94.6, YS + 6.2, 95.4, YS + 7.0), "M2", "M4")
+    rect("M4", pya.DBox(94.6, CM_BOTTOM, 95.4, YS + 7.0))
+
+
+# TAILS
+
+def tail(s, y, base_x):
+    """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units; the collector goes to
+    the Metal4 line at x 53.7, the base to the Metal4 line at base_x."""
+    q = npn(8, 30.8, y, s)
+    units = [resistor("rppd", "2u", "2.9u", 29.5 + 2.9 * k, y - 5.8, s) for k in range(8)]
+    tops = [u["b"] for u in units]
+    bottoms = [u["a"] for u in units]
+    left = min(b.left for b in tops)
+    right = max(b.right for b in tops)
+    rect("M1", pya.DBox(left, tops[0].bottom, right, tops[0].top))
+    rect("M2", s.box(33.4, tops[0].bottom, 47.8, q["e"].bottom + 0.5))
+    cuts("Via1", s.box(33.4, tops[0].bottom, 47.8, tops[0].top), 0.19, 0.29, 0.02)
+
+    tie = tap("ptap1", s.box(29.5, y - 7.2, 52.0, y - 6.4))
+    rect("M1", pya.DBox(left, tie.bottom, right, bottoms[0].top))
+    stack(tie, "M1", "M3")
+    rect("M3", s.box(0.5, y - 7.2, 52.0, y - 6.4))
+    stack(s.box(0.5, y - 7.2, 1.5, y - 6.4), "M3", "M4")
+
+    b = q["b"]
+    rect("M1", s.box(29.8, b.bottom, 33.5, b.top))
+    stack(s.box(29.8, b.center().y - 0.3, 31.4, b.center().y + 0.3), "M1", "M3")
+    rect("M3", s.box(base_x - 0.4, b.center().y - 0.3, 31.4, b.center().y + 0.3))
+    stack(s.box(base_x - 0.4, b.center().y - 0.3, base_x + 0.4, b.center().y + 0.3), "M3", "M4")
+
+    c = q["c"]
+    rect("M1", s.box(47.5, c.bottom, 54.2, c.top))
+    stack(s.box(53.2, c.bottom, 54.2, c.top), "M1", "M4")
+    return q
+
+
+# ROW 2: PEAKING CAPACITORS, MAIN TAILS AND EMITTER LINES
+
+def row2(s):
+    rect("M4", s.box(53.2, EMITTER_BOTTOM, 54.2, Y2))
+    for size, x, y in ((17.9, 56.0, Y2 - 17.9), (12.6, 61.3, Y2 - 32.5), (8.9, 65.0, Y2 - 43.4)):
+        cap(size, x, y, s)
+        ym = y + size / 2
+        stack(s.box(53.2, ym - 0.5, 54.2, ym + 0.5), "M4", "TM1")
+        rect("TM1", s.box(52.88, ym - 0.82, x + 1.0, ym + 0.82))
+
+    tail(s, Y2 - 8.0, 27.6)
+    tail(s, Y2 - 24.0, 27.6)
+    rect("M4", s.box(27.2, 3.0, 28.0, Y2 - 5.5))
+
+    # emitter line to the degeneration
+    stack(s.box(53.2, Y2 - 1.2, 54.2, Y2 - 0.4), "M3", "M4")
+
+    # shelf resistor, turned so that its emitter end is on top
+    shelf = resistor("rppd", "1u", "1.8u", 70.0, Y2 - 56.0, s, rot=2)
+    stack(s.box(53.2, EMITTER_BOTTOM, 54.2, EMITTER_BOTTOM + 0.8), "M3", "M4")
+    end = shelf["a"]
+    rect("M1", pya.DBox(end.left, end.bottom, end.right, EMITTER_BOTTOM + 0.8))
+    stack(pya.DBox(end.left, EMITTER_BOTTOM, end.right, EMITTER_BOTTOM + 0.8), "M1", "M3")
+    rect("M3", s.box(53.2, EMITTER_BOTTOM, 71.5, EMITTER_BOTTOM + 0.8))
+    return shelf["b"]
+
+
+def bleeders(s):
+    """Each switch node has a 20 kohm rhigh to the substrate tie of the switch below it."""
+    # bit 2: top end on the bit 2 plate, bottom end on the tie row of bit 1
+    r = resistor("rhigh", "0.5u", "7.4u", 75.2, Y2 - 22.0, s)
+    rect("M1", s.box(74.0, Y2 - 14.2, 75.9, Y2 - 13.4))
+    rect("M1", pya.DBox(r["b"].left, Y2 - 14.2, r["b"].right, r["b"].top))
+    stack(s.box(74.0, Y2 - 14.2, 75.0, Y2 - 13.4), "M1", "M5")
+    rect("M1", s.box(75.4, Y2 - 21.9, 85.2, Y2 - 21.1))
+    rect("M1", pya.DBox(r["a"].left, Y2 - 21.9, r["a"].right, r["a"].top))
+
+    # bit 1
+    r = resistor("rhigh", "0.5u", "7.4u", 77.0, Y2 - 31.0, s)
+    rect("M1", s.box(77.0, Y2 - 23.0, 78.2, r["b"].top))
+    stack(s.box(77.0, Y2 - 23.0, 78.2, Y2 - 22.4), "M1", "M5")
+    rect("M5", s.box(74.0, Y2 - 23.0, 78.2, Y2 - 20.6))
+    rect("M1", s.box(77.2, Y2 - 31.3, 90.2, Y2 - 30.6))
+    rect("M1", pya.DBox(r["a"].left, Y2 - 31.3, r["a"].right, r["a"].top))
+
+    # bit 0: the tie is its own, on a ground line across the centre
+    r = resistor("rhigh", "0.5u", "7.4u", 79.0, Y2 - 44.5, s)
+    rect("M1", s.box(78.9, Y2 - 36.4, 80.1, r["b"].top))
+    stack(s.box(78.9, Y2 - 36.4, 80.1, Y2 - 35.8), "M1", "M5")
+    rect("M5", s.box(78.9, Y2 - 36.4, 80.1, Y2 - 34.5))
+    tie = tap("ptap1", s.box(78.8, Y2 - 46.2, 80.2, Y2 - 45.2))
+    rect("M1", pya.DBox(r["a"].left, tie.bottom, r["a"].right, r["a"].top))
+    stack(tie, "M1", "M3")
+    rect("M3", s.box(78.8, Y2 - 46.2, C, Y2 - 45.4))
+
+
+def switch(w, ng, top_y, name, gate_x):
+    """A peaking switch centred on the block; returns its drain (p) and source (n) buses."""
+    pitch = 0.83
+    width = ng * pitch + 0.3
+    m = mos("nmosHV", w, "0.45u", ng, C - width / 2 - 0.27, top_y - 5.0 - 0.52, CENTRE)
+    act = m["act"]
+    tie = tap("ptap1", pya.DBox(act.left, act.bottom - 2.9, act.right, act.bottom - 2.1))
+    stack(tie, "M1", "M3")
+    stack(pya.DBox(GROUND[0], tie.bottom, GROUND[1], tie.top), "M3", "M4")
+    g = m["gate"]
+    rect("M1", pya.DBox(gate_x, g.bottom, g.left + 0.2, g.top))
+    pad = rect("M1", pya.DBox(gate_x, g.center().y - 0.4, gate_x + 1.6, g.center().y + 0.4))
+    label("M1", name, pad)
+    return m
+
+
+def centre_column():
+    # degeneration across the emitters
+    r = resistor("rppd", "4u", "2.68u", C - 1.95, Y2 - 3.0, CENTRE, rot=1)
+    for end, x1, x2 in ((r["b"], 53.2, None), (r["a"], None, W - 53.2)):
+        box = pya.DBox(end.left - 0.25, Y2 - 1.2, end.right + 0.25, Y2 - 0.4)
+        rect("M1", pya.DBox(end.left - 0.25, end.bottom, end.right + 0.25, end.top))
+        stack(box, "M1", "M3")
+        rect("M3", pya.DBox(x1 if x1 is not None else box.left, Y2 - 1.2, x2 if x2 is not None else box.right, Y2 - 0.4))
+
+    # bit 2: drain bus to the p plate, source bus to the n plate
+    m = switch("240u", 48, Y2 - 4.5, "ctle2", 72.0)
+    d, so = m["drain"], m["source"]
+    rect("M2", pya.DBox(72.8, d.bottom, d.left + 0.2, d.top))
+    stack(pya.DBox(72.8, d.bottom, 74.4, d.top), "M2", "M5")
+    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 72.8, so.top))
+    stack(pya.DBox(W - 74.4, so.bottom, W - 72.8, so.top), "M2", "M5")
+
+    # bit 1: the p side reaches its plate round the end of the bit 2 plate
+    m = switch("120u", 24, Y2 - 14.0, "ctle1", 82.0)
+    d, so = m["drain"], m["source"]
+    rect("M2", pya.DBox(79.5, d.bottom, d.left + 0.2, d.top))
+    stack(pya.DBox(79.5, d.bottom, 81.1, d.top), "M2", "M5")
+    rect("M5", pya.DBox(79.5, Y2 - 21.6, 81.1, d.top))
+    rect("M5", pya.DBox(74.0, Y2 - 21.6, 81.1, Y2 - 20.6))
+    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 72.8, so.top))
+    stack(pya.DBox(W - 74.4, so.bottom, W - 72.8, so.top), "M2", "M5")
+
+    # bit 0: both sides come down to their plates
+    m = switch("60u", 12, Y2 - 23.5, "ctle0", 87.0)
+    d, so = m["drain"], m["source"]
+    rect("M2", pya.DBox(82.0, d.bottom, d.left + 0.2, d.top))
+    stack(pya.DBox(82.0, d.bottom, 83.6, d.top), "M2", "M5")
+    rect("M5", pya.DBox(82.0, Y2 - 35.0, 83.6, d.top))
+    rect("M5", pya.DBox(74.0, Y2 - 35.0, 83.6, Y2 - 34.0))
+    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 81.4, so.top))
+    stack(pya.DBox(W - 83.0, so.bottom, W - 81.4, so.top), "M2", "M5")
+    rect("M5", pya.DBox(W - 83.0, Y2 - 35.0, W - 81.4, so.top))
+    rect("M5", pya.DBox(W - 83.0, Y2 - 35.0, W - 74.0, Y2 - 34.0))
+    stack(pya.DBox(GROUND[0], Y2 - 46.2, GROUND[1], Y2 - 45.4), "M3", "M4")
+
+
+def shelf_and_fixed_peaking(shelf_p, shelf_n):
+    # shelf capacitor left of the centre line, fixed peaking capacitor right of it
+    cap(15.5, 73.0, Y2 - 65.5)
+    cap(8.9, 101.5, Y2 - 58.9)
+
+    # shelf_p to the shelf top plate
+    box = pya.DBox(shelf_p.left - 0.3, shelf_p.bottom - 0.8, shelf_p.right + 0.3, shelf_p.top)
+    stack(box, "M1", "TM1")
+    rect("TM1", pya.DBox(box.left - 0.32, box.bottom - 0.32, 74.5, box.top + 0.32))
+
+    # shelf_n to the shelf bottom plate, under the fixed capacitor
+    box = pya.DBox(shelf_n.left - 0.3, shelf_n.bottom - 0.8, shelf_n.right + 0.3, shelf_n.top)
+    stack(box, "M1", "M3")
+    y = box.bottom
+    rect("M3", pya.DBox(89.2, y, box.right, y + 0.8))
+    stack(pya.DBox(89.2, y, 90.4, y + 0.8), "M3", "M5")
+    rect("M5", pya.DBox(88.0, y, 90.4, y + 0.8))
+
+    # emitter_p across to the fixed capacitor's top plate
+    rect("M3", pya.DBox(71.5, EMITTER_BOTTOM, 100.6, EMITTER_BOTTOM + 0.8))
+    stack(pya.DBox(99.2, EMITTER_BOTTOM, 100.6, EMITTER_BOTTOM + 0.8), "M3", "TM1")
+    rect("TM1", pya.DBox(98.78, EMITTER_BOTTOM - 3.5, 103.5, EMITTER_BOTTOM + 1.22))
+
+    # emitter_n to the fixed capacitor's bottom plate
+    rect("M3", pya.DBox(W - 78.8, EMITTER_BOTTOM, W - 71.5, EMITTER_BOTTOM + 0.8))
+    stack(pya.DBox(W - 78.8, EMITTER_BOTTOM, W - 77.6, EMITTER_BOTTOM + 0.8), "M3", "M5")
+    rect("M5", pya.DBox(110.0, Y2 - 50.6, W - 77.6, EMITTER_BOTTOM + 0.8))
+
+
+# HOLD DEVICES
+
+def hold(s):
+    """sg13_hv_pmos from the emitter line to cm, gate on operate, in a well on vcc."""
+    m = mos("pmosHV", "4u", "0.45u", 1, 57.38, Y2 - 60.62, s)
+    act, d, so, g = m["act"], m["drain"], m["source"], m["gate"]
+    rect("NWell", s.box(57.38, Y2 - 60.62, 62.62, Y2 - 55.38))
+    tie = tap("ntap1", s.box(61.0, Y2 - 60.0, 62.0, Y2 - 56.0))
+    stack(tie, "M1", "M4")
+    rect("M4", s.box(61.1, Y2 - 59.0, 61.9, VCC_RAIL + 1.0))
+
+    rect("M2", s.box(58.6, d.top - 0.3, 59.4, EMITTER_BOTTOM + 0.8))
+    stack(s.box(58.6, EMITTER_BOTTOM, 59.4, EMITTER_BOTTOM + 0.8), "M2", "M3")
+
+    stack(so, "M2", "M3")
+    rect("M3", s.box(57.9, so.bottom, C, so.top))
+    stack(pya.DBox(94.6, so.bottom, 95.4, so.top), "M3", "M4")
+
+    near = g.left + 0.2 if s.name == "p" else g.right - 0.2
+    rect("M1", pya.DBox(min(s.x(55.8), near), g.bottom, max(s.x(55.8), near), g.top))
+    stack(s.box(55.8, g.center().y - 0.4, 56.6, g.center().y + 0.4), "M1", "M4")
+    rect("M4", s.box(55.8, CHANNEL["operate"], 56.6, g.center().y + 0.4))
+    stack(s.box(55.8, CHANNEL["operate"], 56.6, CHANNEL["operate"] + 0.8), "M3", "M4")
+    return so
+
+
+# ROW 3: TRIM DUMMY PAIR AND ITS TAILS
+
+def row3(s):
+    tail(s, Y3 - 8.0, 28.8)
+    tail(s, Y3 - 24.0, 28.8)
+    rect("M4", s.box(53.2, Y3 - 19.7, 54.2, Y3 - 3.1))
+    rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y3 - 5.5))
+    stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
+    stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
+
+    q = npn(6, 78.0, Y3 - 8.0, s)
+    e, c, b = q["e"], q["c"], q["b"]
+    rect("M2", s.box(91.5, e.bottom, C, e.top))
+    stack(s.box(80.6, e.bottom + 0.1, 82.0, e.top - 0.1), "M2", "M3")
+    rect("M3", s.box(53.2, e.center().y - 0.4, 82.0, e.center().y + 0.4))
+    stack(s.box(53.2, e.center().y - 0.4, 54.2, e.center().y + 0.4), "M3", "M4")
+
+    # collector to the own output line, base to cm
+    rect("M1", s.box(91.5, c.bottom, 93.4, c.top))
+    stack(s.box(92.6, c.bottom, 93.4, c.top), "M1", "M4")
+    rect("M1", s.box(91.5, b.bottom, C, b.top))
+
+    tie = tap("ptap1", s.box(78.0, Y3 - 10.0, C - 0.6, Y3 - 9.2))
+    stack(tie, "M1", "M3")
+    rect("M3", s.box(78.0, Y3 - 10.0, C, Y3 - 9.2))
+
+
+def dummy_base_and_cm():
+    y = Y3 - 8.0 + 3.33 - 1.26
+    stack(pya.DBox(94.6, y, 95.4, y + 0.24), "M1", "M4")
+    stack(pya.DBox(GROUND[0], Y3 - 10.0, GROUND[1], Y3 - 9.2), "M3", "M4")
+
+
+# TRIM STEERING
+
+def steering(s, base_x, inverter):
+    """Pass device and hold-off device of one tail base, and its 0.5 pF cap; on the p side the
+    inverter that makes operate too. The gates of one side share a Metal1 bar."""
+    base = cap(18, 4.0, Y2 - 18.0, s)
+    rect("M5", s.box(0.5, Y2 - 10.0, 3.6, Y2 - 9.0))
+    stack(s.box(0.5, Y2 - 10.0, 1.5, Y2 - 9.0), "M4", "M5")
+    stack(s.box(24.4, Y2 - 9.5, 25.6, Y2 - 8.5), "M3", "TM1")
+    rect("TM1", s.box(21.0, Y2 - 9.82, 25.92, Y2 - 8.18))
+    rect("M3", s.box(24.4, Y2 - 9.5, base_x + 0.4, Y2 - 8.5))
+    stack(s.box(base_x - 0.4, Y2 - 9.5, base_x + 0.4, Y2 - 8.5), "M3", "M4")
+
+    bottom = Y2 - 27.0
+    passing = mos("pmos", "40u", "0.13u", 8, 3.69, bottom - 0.31, s, hv=False)
+    off = mos("nmos", "1u", "0.13u", 1, 16.5, bottom - 0.18 - 0.0, s, hv=False)
+    rect("NWell", s.box(3.6, bottom - 0.4, 12.2 if inverter else 10.6, Y2 - 21.6))
+    well = tap("ntap1", s.box(9.0, bottom, 10.0, Y2 - 22.0))
+    devices = [passing, off]
+    if inverter:
+        up = mos("pmos", "2u", "0.13u", 1, 11.0 - 0.31, bottom - 0.31, s, hv=False)
+        down = mos("nmos", "1u", "0.13u", 1, 14.0, bottom - 0.18, s, hv=False)
+        devices += [up, down]
+    gate = rect("M1", s.box(3.6, bottom - 0.48, 17.6, bottom - 0.22))
+
+    # tail base: both drains up to a Metal3 line to the base line
+    d = passing["drain"]
+    stack(d, "M2", "M3")
+    rect("M3", s.box(4.0, Y2 - 21.0, base_x + 0.4, Y2 - 20.2))
+    d = off["drain"]
+    rect("M2", pya.DBox(d.left, d.bottom, d.right, Y2 - 20.2))
+    stack(pya.DBox(d.left - 0.27, Y2 - 21.0, d.right + 0.27, Y2 - 20.2), "M2", "M3")
+    stack(s.box(base_x - 0.4, Y2 - 21.0, base_x + 0.4, Y2 - 20.2), "M3", "M4")
+    rect("M4", s.box(base_x - 0.4, Y3 - 6.0, base_x + 0.4, Y2 - 8.5))
+
+    # vbt
+    so = passing["source"]
+    stack(s.box(5.0, so.bottom, 6.0, so.top), "M2", "M4")
+    rect("M4", s.box(5.0, CHANNEL["vbt"], 6.0, so.top))
+    stack(s.box(5.0, CHANNEL["vbt"], 6.0, CHANNEL["vbt"] + 0.8), "M3", "M4")
+
+    # vdd: the well tie, and on the p side the inverter's source
+    rect("M2", s.box(9.0, bottom - 1.6, 10.0, Y2 - 22.0))
+    cuts("Via1", well, 0.19, 0.29, 0.05)
+    if inverter:
+        rect("M2", pya.DBox(min(well.left, up["source"].left), up["source"].bottom,
+                            max(well.right, up["source"].right), up["source"].top))
+    stack(s.box(9.0, bottom - 1.6, 10.0, bottom - 1.0), "M2", "M4")
+    rect("M4", s.box(9.0, CHANNEL["vdd"], 10.0, bottom - 1.0))
+    stack(s.box(9.0, CHANNEL["vdd"], 10.0, CHANNEL["vdd"] + 0.8), "M3", "M4")
+
+    # vss: the sources of the n devices, a tie under them, down to the tail ground line
+    grounded = [off] + ([down] if inverter else [])
+    left = min(m["source"].left for m in grounded)
+    right = max(m["source"].right for m in grounded)
+    rect("M2", pya.DBox(left, Y2 - 30.4 - 0.8, right, bottom - 1.0))
+    tie = tap("ptap1", pya.DBox(left, Y2 - 29.9, right, Y2 - 29.2))
+    cuts("Via1", tie, 0.19, 0.29, 0.02)
+    cuts("Via2", pya.DBox(left, Y2 - 31.2, right, Y2 - 30.4), 0.19, 0.29, 0.05)
+
+    # operate: on the p side the inverter output, on the n side the gates
+    if inverter:
+        a, b = up["drain"], down["drain"]
+        rect("M2", pya.DBox(min(a.left, b.left), a.bottom, max(a.right, b.right), a.top))
+        rect("M2", pya.DBox(b.left, b.bottom, b.right, a.top))
+        stack(s.box(12.8, a.bottom, 13.6, a.top), "M2", "M4")
+        top_y = a.top
+    else:
+        rect("M1", s.box(12.8, bottom - 0.9, 13.6, bottom - 0.22))
+        stack(s.box(12.8, bottom - 1.7, 13.6, bottom - 0.9), "M1", "M4")
+        top_y = bottom - 0.9
+    rect("M4", s.box(12.8, CHANNEL["operate"], 13.6, top_y))
+    stack(s.box(12.8, CHANNEL["operate"], 13.6, CHANNEL["operate"] + 0.8), "M3", "M4")
+    return gate
+
+
+# BUILD
+
+GROUND = divider()
+for side in (Side("p"), Side("n")):
+    row1(side)
+    termination(side)
+    row2_shelf = row2(side)
+    if side.name == "p":
+        shelf_p = row2_shelf
+    else:
+        shelf_n = row2_shelf
+    bleeders(side)
+    hold(side)
+    row3(side)
+    gate = steering(side, 27.6 if side.name == "p" else 28.8, side.name == "p")
+    if side.name == "p":
+        trim_gate = gate
+common_mode_cap()
+centre_column()
+shelf_and_fixed_peaking(shelf_p, shelf_n)
+dummy_base_and_cm()
+
+# GROUND SPINES, CHANNELS AND PORTS
+for side in (Side("p"), Side("n")):
+    rect("M4", side.box(0.5, 0.5, 1.5, VSS_RAIL + 1.0))
+    stack(side.box(0.5, VSS_RAIL, 1.5, VSS_RAIL + 1.0), "M3", "M4")
+    stack(side.box(0.5, 0.5, 1.5, 1.5), "M3", "M4")
+rect("M3", pya.DBox(0.5, 0.5, W - 0.5, 1.5))
+stack(pya.DBox(GROUND[0], 0.5, GROUND[1], 1.5), "M3", "M4")
+for name, y in CHANNEL.items():
+    if name != "vss":
+        rect("M3", pya.DBox(2.5, y, W - 2.5, y + 0.8))
+label("M3", "vss", pya.DBox(W / 2 - 10, 0.5, W / 2 - 8, 1.5))
+label("M3", "vbt", pya.DBox(2.5, CHANNEL["vbt"], 3.5, CHANNEL["vbt"] + 0.8))
+label("M3", "vdd", pya.DBox(2.5, CHANNEL["vdd"], 3.5, CHANNEL["vdd"] + 0.8))
+label("M4", "outn", pya.DBox(92.6, 0.0, 93.4, 1.0))
+label("M4", "outp", pya.DBox(96.6, 0.0, 97.4, 1.0))
+label("M5", "vcc", pya.DBox(C - 2.0, VCC_RAIL, C + 2.0, VCC_RAIL + 1.0))
+g = trim_gate
+rect("M1", pya.DBox(2.5, g.bottom, g.left + 0.2, g.top))
+stack(pya.DBox(2.5, g.bottom - 0.3, 3.5, g.top + 0.3), "M1", "M3")
+label("M3", "trim", pya.DBox(2.5, g.bottom - 0.3, 3.5, g.top + 0.3))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+ly.write(OUTPUT)
+area = W * H
+print(f"spiral footprint {SPIRAL:.1f} um x {SPIRAL:.1f} um, two along the top edge")
+print(f"layout {W:.1f} um x {H:.1f} um, area {area:.0f} um2")
+print(f"written {OUTPUT}")
