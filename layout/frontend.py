@@ -127,9 +127,10 @@ def tap(kind, box):
     return shapes(inst, "M1")[0]
 
 
-def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6):
-    """A MOS with its gates joined by a poly bar below the channel and its fingers combed on
-    Metal2: even fingers down to the source bus, odd ones up to the drain bus."""
+def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6, comb="M2"):
+    """A MOS with its gates joined by a poly bar below the channel and its fingers combed:
+    even fingers down to the source bus, odd ones up to the drain bus. A Metal1 comb is
+    only for a gate tied to the source, whose fingers then cross the gate bar."""
     inst = place(pcell, {"w": w, "l": l, "ng": str(ng)}, x, y, side)
     act = max(shapes(inst, "Activ"), key=lambda b: b.area())
     strips = [b for b in shapes(inst, "M1") if b.height() > 0.5 * act.height()]
@@ -152,6 +153,12 @@ def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6):
     high = act.top + 0.4
     for i, s in enumerate(strips):
         cx = s.center().x
+        if comb == "M1":
+            if i % 2 == 0:
+                rect("M1", pya.DBox(s.left, low - bus, s.right, act.top))
+            else:
+                rect("M1", pya.DBox(s.left, act.bottom, s.right, high + bus))
+            continue
         rect("M1", pya.DBox(cx - 0.105, act.bottom, cx + 0.105, act.top))
         y = act.bottom + 0.07
         while y + 0.19 <= act.top - 0.07 + 1e-6:
@@ -165,9 +172,9 @@ def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6):
             rect("M2", pya.DBox(cx - 0.125, act.bottom + 0.02, cx + 0.125, high + bus))
     lefts = sorted(s.left for s in strips)
     rights = sorted(s.right for s in strips)
-    source = rect("M2", pya.DBox(lefts[0] - 0.05, low - bus, rights[-1] + 0.05, low))
+    source = rect(comb, pya.DBox(lefts[0] - 0.05, low - bus, rights[-1] + 0.05, low))
     odd = sorted(strips[1::2], key=lambda b: b.left)
-    drain = rect("M2", pya.DBox(odd[0].left - 0.05, high, odd[-1].right + 0.05, high + bus))
+    drain = rect(comb, pya.DBox(odd[0].left - 0.05, high, odd[-1].right + 0.05, high + bus))
     return {"act": act, "gate": gate, "source": source, "drain": drain, "inst": inst}
 
 
@@ -205,7 +212,7 @@ Y2 = YS - 21.5          # top of row 2, the peaking network and the tails
 Y3 = Y2 - 67.0          # top of row 3, the trim dummy pair and its tails
 CHANNEL = {"vss": 0.5, "main": 2.2, "dummy": 3.6, "operate": 5.0, "vbt": 6.4, "vdd": 7.8}
 EMITTER_BOTTOM = Y2 - 48.0
-CM_BOTTOM = Y3 - 6.3
+CM_BOTTOM = Y2 - 62.0
 
 
 def row1(s):
@@ -213,7 +220,7 @@ def row1(s):
     centre_tap = s.x(SPIRAL / 2)
 
     # centre tap bus
-    rect("M3", s.box(2.5, YS - 2.6, 86.0, YS - 0.6))
+    rect("M3", s.box(2.5, YS - 2.6, 86.0, YS - 1.6))
     rect("M3", pya.DBox(centre_tap - 1.0, YS - 2.6, centre_tap + 1.0, YS))
     label("M3", "x" + s.name, pya.DBox(centre_tap - 1.0, YS - 1.0, centre_tap + 1.0, YS))
 
@@ -228,8 +235,8 @@ def row1(s):
         x += 0.36
     rect("M1", pya.DBox(gate.left + 0.05, act.top + 0.22, gate.right - 0.05, act.top + 0.48))
     cx = gate.center().x
-    rect("M1", pya.DBox(cx - 0.6, act.top + 0.22, cx + 0.6, YS - 0.6))
-    stack(pya.DBox(cx - 0.6, YS - 2.4, cx + 0.6, YS - 0.8), "M1", "M3")
+    rect("M1", pya.DBox(cx - 0.6, act.top + 0.22, cx + 0.6, YS - 1.6))
+    stack(pya.DBox(cx - 0.6, YS - 2.6, cx + 0.6, YS - 1.6), "M1", "M3")
     rect("TGO", pya.DBox(act.left - 0.34, act.bottom - 0.52, act.right + 0.34, act.top + 0.9))
     for strip in [b for b in shapes(inst, "M1") if b.height() > 1.0]:
         rect("M1", pya.DBox(strip.left, act.bottom - 1.0, strip.right, act.bottom))
@@ -238,30 +245,30 @@ def row1(s):
     stack(pya.DBox(act.left, VSS_RAIL, act.right, VSS_RAIL + 1.0), "M1", "M3")
 
     # clamp to vss, drain on the bus
-    clamp = mos("nmosHV", "300u", "0.5u", 30, 8.0, YS - 13.52, s, tied=True, bus=1.0)
+    # the clamps' fingers are combed in Metal1 alone: a Metal2 comb over them nearly doubles
+    # their share of the wiring capacitance at x
+    clamp = mos("nmosHV", "300u", "0.5u", 30, 8.0, YS - 13.52, s, tied=True, bus=1.0, comb="M1")
     act = clamp["act"]
-    cuts("Via2", clamp["drain"], 0.19, 0.29, 0.05)
-    tie = tap("ptap1", pya.DBox(act.left, YS - 16.4, act.right, YS - 15.4))
-    ground = rect("M2", pya.DBox(clamp["source"].left, VSS_RAIL, clamp["source"].right, clamp["source"].top))
-    cuts("Via1", tie, 0.19, 0.29, 0.05)
-    cuts("Via2", pya.DBox(ground.left, VSS_RAIL, ground.right, VSS_RAIL + 1.0), 0.19, 0.29, 0.05)
+    stack(clamp["drain"], "M1", "M3")
+    tap("ptap1", pya.DBox(act.left, YS - 16.4, act.right, YS - 15.4))
+    ground = rect("M1", pya.DBox(clamp["source"].left, VSS_RAIL, clamp["source"].right, clamp["source"].top))
+    stack(pya.DBox(ground.left, VSS_RAIL, ground.right, VSS_RAIL + 1.0), "M1", "M3")
 
     # clamp to vcc in its own well
-    clamp = mos("pmosHV", "123u", "0.5u", 12, 36.0, YS - 13.87, s, tied=True, bus=1.0)
+    clamp = mos("pmosHV", "123u", "0.5u", 12, 36.0, YS - 13.87, s, tied=True, bus=1.0, comb="M1")
     act = clamp["act"]
-    cuts("Via2", clamp["drain"], 0.19, 0.29, 0.05)
-    tie = tap("ntap1", pya.DBox(act.left, YS - 16.7, act.right, YS - 15.7))
+    stack(clamp["drain"], "M1", "M3")
+    tap("ntap1", pya.DBox(act.left, YS - 16.7, act.right, YS - 15.7))
     rect("NWell", pya.DBox(act.left - 0.62, YS - 17.32, act.right + 0.62, act.top + 0.62))
     rect("TGO", s.box(34.0, act.bottom - 0.92, 37.0, act.top + 0.62))
-    supply = rect("M2", pya.DBox(clamp["source"].left, YS - 16.7, clamp["source"].right, clamp["source"].top))
-    cuts("Via1", tie, 0.19, 0.29, 0.05)
+    supply = rect("M1", pya.DBox(clamp["source"].left, YS - 16.7, clamp["source"].right, clamp["source"].top))
     rect("M3", s.box(36.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0))
-    cuts("Via2", pya.DBox(supply.left, VCC_RAIL, supply.right, VCC_RAIL + 1.0), 0.19, 0.29, 0.05)
+    stack(pya.DBox(supply.left, VCC_RAIL, supply.right, VCC_RAIL + 1.0), "M1", "M3")
 
     # CTLE device, turned so that its base faces the bus
-    q = npn(6, 50.0, YS - 10.5, s, rot=2)
-    rect("M1", s.box(54.0, q["b"].bottom, 62.0, YS - 0.6))
-    stack(s.box(54.0, YS - 2.4, 62.0, YS - 0.8), "M1", "M3")
+    q = npn(6, 50.0, YS - 9.8, s, rot=2)
+    rect("M1", s.box(56.0, q["b"].bottom, 60.0, YS - 1.6))
+    stack(s.box(56.0, YS - 2.6, 60.0, YS - 1.6), "M1", "M3")
     stack(s.box(52.8, q["e"].bottom + 0.1, 54.6, q["e"].top - 0.1), "M2", "M4")
     spine = s.box(53.2, EMITTER_BOTTOM, 54.2, q["e"].top - 0.1)
     rect("M4", spine)
@@ -279,11 +286,11 @@ def row1(s):
     rect("M5", s.box(61.0, VCC_RAIL, C, VCC_RAIL + 1.0))
 
     # neutralisation, base and emitter on the bus, collector across to the other output
-    q = npn(6, 70.0, YS - 10.5, s, rot=2)
+    q = npn(6, 70.0, YS - 9.8, s, rot=2)
     rect("M2", pya.DBox(q["e"].left, q["e"].bottom, q["e"].right, q["b"].top + 0.05))
     cuts("Via1", pya.DBox(q["b"].left + 0.3, q["b"].bottom, q["b"].right - 0.3, q["b"].top), 0.19, 0.29, 0.02)
-    rect("M1", s.box(74.0, q["b"].bottom, 82.0, YS - 0.6))
-    stack(s.box(74.0, YS - 2.4, 82.0, YS - 0.8), "M1", "M3")
+    rect("M1", s.box(76.0, q["b"].bottom, 80.0, YS - 1.6))
+    stack(s.box(76.0, YS - 2.6, 80.0, YS - 1.6), "M1", "M3")
     # the two crossings share Metal3, so the n side runs 1.2 um lower
     y = YS - 12.7 if s.name == "p" else YS - 13.9
     rect("M1", s.box(81.5, y - 0.4, 83.5, q["c"].top))
@@ -292,8 +299,22 @@ def row1(s):
     stack(s.box(96.6, y - 0.4, 97.4, y + 0.4), "M3", "M4")
     rect("M4", s.box(96.6, 0.0, 97.4, y + 0.4))
 
+    # trim dummy beside the load, so that no DC runs down the output lines in trim
+    q = npn(6, 64.0, YS - 17.9, s)
+    e, c, b = q["e"], q["c"], q["b"]
+    rect("M1", s.box(66.0, c.bottom, 68.0, YS - 10.6))
+    stack(s.box(66.0, YS - 11.4, 68.0, YS - 10.6), "M1", "M3")
+    rect("M1", s.box(77.0, b.bottom, 80.6, b.top))
+    stack(s.box(79.4, b.center().y - 0.3, 80.6, b.center().y + 0.3), "M1", "M3")
+    rect("M3", s.box(79.4, b.center().y - 0.3, C, b.center().y + 0.3))
+    if s.name == "p":
+        stack(pya.DBox(94.6, b.center().y - 0.3, 95.4, b.center().y + 0.3), "M3", "M4")
+    # 4 mA of trim current to the dummy tails at the bottom, on a 2 um line
+    stack(s.box(66.5, e.bottom + 0.1, 68.5, e.top - 0.1), "M2", "M4")
+    rect("M4", s.box(66.5, Y3 - 5.1, 68.5, e.top - 0.1))
+
     # substrate ties by the HBTs, and the ground rail
-    tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 86.0, VSS_RAIL + 0.9))
+    tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 63.0, VSS_RAIL + 0.9))
     stack(tie, "M1", "M3")
     rect("M3", s.box(0.5, VSS_RAIL, C, VSS_RAIL + 1.0))
 
@@ -306,13 +327,14 @@ def termination(s):
     tab = rect("M1", s.box(68.0, end.bottom - 0.7, 70.5, end.top))
     label("M1", "b" + s.name, tab)
     rect("M1", s.box(72.0, term["b"].bottom, 88.0, YS + 7.0))
-    cuts("Via1", s.box(72.0, YS + 6.2, 88.0, YS + 7.0), 0.19, 0.29, 0.05)
+    cuts("Via1", s.box(72.0, YS + 6.2, 85.5, YS + 7.0), 0.19, 0.29, 0.05)
     rect("M2", s.box(70.2, YS + 6.2, C, YS + 7.0))
 
 
 def divider():
-    upper = resistor("rppd", "1u", "6.6u", 90.8, YS + 7.6, Side("p"))
-    lower = resistor("rppd", "1u", "12u", 90.8, YS + 7.6, Side("n"))
+    # its two lines to vcc and vss run down the centre 5.5 um clear of the output lines
+    upper = resistor("rppd", "1u", "6.6u", 86.3, YS + 7.6, Side("p"))
+    lower = resistor("rppd", "1u", "12u", 86.3, YS + 7.6, Side("n"))
     for r in (upper, lower):
         rect("M1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, r["a"].top))
         cuts("Via1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, YS + 7.0), 0.19, 0.29, 0.05)
@@ -440,6 +462,7 @@ def switch(w, ng, top_y, name, gate_x):
     act = m["act"]
     tie = tap("ptap1", pya.DBox(act.left, act.bottom - 2.9, act.right, act.bottom - 2.1))
     stack(tie, "M1", "M3")
+    rect("M3", pya.DBox(tie.left, tie.bottom, max(tie.right, GROUND[1]), tie.top))
     stack(pya.DBox(GROUND[0], tie.bottom, GROUND[1], tie.top), "M3", "M4")
     g = m["gate"]
     rect("M1", pya.DBox(gate_x, g.bottom, g.left + 0.2, g.top))
@@ -554,27 +577,11 @@ def row3(s):
     stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
     stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
 
-    q = npn(6, 78.0, Y3 - 8.0, s)
-    e, c, b = q["e"], q["c"], q["b"]
-    rect("M2", s.box(91.5, e.bottom, C, e.top))
-    stack(s.box(80.6, e.bottom + 0.1, 82.0, e.top - 0.1), "M2", "M3")
-    rect("M3", s.box(53.2, e.center().y - 0.4, 82.0, e.center().y + 0.4))
-    stack(s.box(53.2, e.center().y - 0.4, 54.2, e.center().y + 0.4), "M3", "M4")
 
-    # collector to the own output line, base to cm
-    rect("M1", s.box(91.5, c.bottom, 93.4, c.top))
-    stack(s.box(92.6, c.bottom, 93.4, c.top), "M1", "M4")
-    rect("M1", s.box(91.5, b.bottom, C, b.top))
-
-    tie = tap("ptap1", s.box(78.0, Y3 - 10.0, C - 0.6, Y3 - 9.2))
-    stack(tie, "M1", "M3")
-    rect("M3", s.box(78.0, Y3 - 10.0, C, Y3 - 9.2))
-
-
-def dummy_base_and_cm():
-    y = Y3 - 8.0 + 3.33 - 1.26
-    stack(pya.DBox(94.6, y, 95.4, y + 0.24), "M1", "M4")
-    stack(pya.DBox(GROUND[0], Y3 - 10.0, GROUND[1], Y3 - 9.2), "M3", "M4")
+    # dummy emitter line from the dummy pair, joined across the centre
+    rect("M3", s.box(53.2, Y3 - 5.1, C, Y3 - 4.3))
+    stack(s.box(53.2, Y3 - 5.1, 54.2, Y3 - 4.3), "M3", "M4")
+    stack(s.box(66.5, Y3 - 5.1, 68.5, Y3 - 4.3), "M3", "M4")
 
 
 # TRIM STEERING
@@ -673,7 +680,6 @@ for side in (Side("p"), Side("n")):
 common_mode_cap()
 centre_column()
 shelf_and_fixed_peaking(shelf_p, shelf_n)
-dummy_base_and_cm()
 
 # GROUND SPINES, CHANNELS AND PORTS
 for side in (Side("p"), Side("n")):
