@@ -3,7 +3,7 @@ import pya
 
 W = 190.0          # block width
 SPIRAL = 67.9      # T-coil footprint, model/tcoil.py
-YS = 130.5         # lower edge of the spiral footprints
+YS = 97.5          # lower edge of the spiral footprints
 H = YS + SPIRAL
 C = W / 2
 OUTPUT = "build/layout/frontend.gds"
@@ -209,10 +209,10 @@ def cap(size, x, y, side=CENTRE):
 VSS_RAIL = YS - 18.3    # bottom of the Metal3 ground rail under row 1
 VCC_RAIL = YS - 16.5
 Y2 = YS - 21.5          # top of row 2, the peaking network and the tails
-Y3 = Y2 - 67.0          # top of row 3, the trim dummy pair and its tails
 CHANNEL = {"vss": 0.5, "main": 2.2, "dummy": 3.6, "operate": 5.0, "vbt": 6.4, "vdd": 7.8}
 EMITTER_BOTTOM = Y2 - 48.0
 CM_BOTTOM = Y2 - 62.0
+DUMMY_JOIN = Y2 - 53.2  # Metal3 that joins the dummy emitter lines
 
 
 def row1(s):
@@ -309,9 +309,9 @@ def row1(s):
     rect("M3", s.box(79.4, b.center().y - 0.3, C, b.center().y + 0.3))
     if s.name == "p":
         stack(pya.DBox(94.6, b.center().y - 0.3, 95.4, b.center().y + 0.3), "M3", "M4")
-    # 4 mA of trim current to the dummy tails at the bottom, on a 2 um line
+    # 4 mA of trim current down to the dummy tails, on a 2 um line
     stack(s.box(66.5, e.bottom + 0.1, 68.5, e.top - 0.1), "M2", "M4")
-    rect("M4", s.box(66.5, Y3 - 5.1, 68.5, e.top - 0.1))
+    rect("M4", s.box(66.5, DUMMY_JOIN, 68.5, e.top - 0.1))
 
     # substrate ties by the HBTs, and the ground rail
     tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 63.0, VSS_RAIL + 0.9))
@@ -367,9 +367,9 @@ def common_mode_cap():
 
 # TAILS
 
-def tail(s, y, base_x):
+def tail(s, y, base_x, collector_x):
     """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units; the collector goes to
-    the Metal4 line at x 53.7, the base to the Metal4 line at base_x."""
+    the Metal4 line whose left edge is at collector_x, the base to the Metal4 line at base_x."""
     q = npn(8, 30.8, y, s)
     units = [resistor("rppd", "2u", "2.9u", 29.5 + 2.9 * k, y - 5.8, s) for k in range(8)]
     tops = [u["b"] for u in units]
@@ -393,8 +393,9 @@ def tail(s, y, base_x):
     stack(s.box(base_x - 0.4, b.center().y - 0.3, base_x + 0.4, b.center().y + 0.3), "M3", "M4")
 
     c = q["c"]
-    rect("M1", s.box(47.5, c.bottom, 54.2, c.top))
-    stack(s.box(53.2, c.bottom, 54.2, c.top), "M1", "M4")
+    width = 1.0 if collector_x < 60 else 2.0
+    rect("M1", s.box(47.5, c.bottom, collector_x + width, c.top))
+    stack(s.box(collector_x, c.bottom, collector_x + width, c.top), "M1", "M4")
     return q
 
 
@@ -408,8 +409,8 @@ def row2(s):
         stack(s.box(53.2, ym - 0.5, 54.2, ym + 0.5), "M4", "TM1")
         rect("TM1", s.box(52.88, ym - 0.82, x + 1.0, ym + 0.82))
 
-    tail(s, Y2 - 8.0, 27.6)
-    tail(s, Y2 - 24.0, 27.6)
+    tail(s, Y2 - 8.0, 27.6, 53.2)
+    tail(s, Y2 - 24.0, 27.6, 53.2)
     rect("M4", s.box(27.2, 3.0, 28.0, Y2 - 5.5))
 
     # emitter line to the degeneration
@@ -567,21 +568,18 @@ def hold(s):
     return so
 
 
-# ROW 3: TRIM DUMMY PAIR AND ITS TAILS
+# DUMMY TAILS, UNDER THE MAIN TAILS
 
-def row3(s):
-    tail(s, Y3 - 8.0, 28.8)
-    tail(s, Y3 - 24.0, 28.8)
-    rect("M4", s.box(53.2, Y3 - 19.7, 54.2, Y3 - 3.1))
-    rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y3 - 5.5))
+def dummy_tails(s):
+    tail(s, Y2 - 40.0, 28.8, 66.5)
+    tail(s, Y2 - 56.0, 28.8, 66.5)
+    rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y2 - 37.5))
     stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
     stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
 
-
-    # dummy emitter line from the dummy pair, joined across the centre
-    rect("M3", s.box(53.2, Y3 - 5.1, C, Y3 - 4.3))
-    stack(s.box(53.2, Y3 - 5.1, 54.2, Y3 - 4.3), "M3", "M4")
-    stack(s.box(66.5, Y3 - 5.1, 68.5, Y3 - 4.3), "M3", "M4")
+    # the two dummy emitter lines meet across the centre
+    rect("M3", s.box(66.5, DUMMY_JOIN, C, DUMMY_JOIN + 0.8))
+    stack(s.box(66.5, DUMMY_JOIN, 68.5, DUMMY_JOIN + 0.8), "M3", "M4")
 
 
 # TRIM STEERING
@@ -617,7 +615,7 @@ def steering(s, base_x, inverter):
     rect("M2", pya.DBox(d.left, d.bottom, d.right, Y2 - 20.2))
     stack(pya.DBox(d.left - 0.27, Y2 - 21.0, d.right + 0.27, Y2 - 20.2), "M2", "M3")
     stack(s.box(base_x - 0.4, Y2 - 21.0, base_x + 0.4, Y2 - 20.2), "M3", "M4")
-    rect("M4", s.box(base_x - 0.4, Y3 - 6.0, base_x + 0.4, Y2 - 8.5))
+    rect("M4", s.box(base_x - 0.4, Y2 - 38.0, base_x + 0.4, Y2 - 8.5))
 
     # vbt
     so = passing["source"]
@@ -673,7 +671,7 @@ for side in (Side("p"), Side("n")):
         shelf_n = row2_shelf
     bleeders(side)
     hold(side)
-    row3(side)
+    dummy_tails(side)
     gate = steering(side, 27.6 if side.name == "p" else 28.8, side.name == "p")
     if side.name == "p":
         trim_gate = gate
