@@ -86,12 +86,6 @@ def stack(box, bottom, top_metal):
             cuts(CUTS[k], box, 0.19, 0.29, 0.05)
 
 
-def wire(metal, x1, y1, x2, y2, width):
-    """A straight segment with square ends that cover its end points."""
-    h = width / 2
-    return rect(metal, pya.DBox(min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h))
-
-
 def place(pcell, params, x, y, side=CENTRE, rot=0, library="SG13_dev"):
     """Place a kit cell so that its box (rotated by rot quarter turns) starts at x, y of the p half."""
     device = ly.create_cell(pcell, library, params)
@@ -151,13 +145,13 @@ def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6, comb="
         rect("TGO", pya.DBox(act.left - 0.62, act.bottom - 0.92, act.right + 0.62, act.top + 0.62))
     low = act.bottom - 1.0
     high = act.top + 0.4
-    for i, s in enumerate(strips):
-        cx = s.center().x
+    for i, strip in enumerate(strips):
+        cx = strip.center().x
         if comb == "M1":
             if i % 2 == 0:
-                rect("M1", pya.DBox(s.left, low - bus, s.right, act.top))
+                rect("M1", pya.DBox(strip.left, low - bus, strip.right, act.top))
             else:
-                rect("M1", pya.DBox(s.left, act.bottom, s.right, high + bus))
+                rect("M1", pya.DBox(strip.left, act.bottom, strip.right, high + bus))
             continue
         rect("M1", pya.DBox(cx - 0.105, act.bottom, cx + 0.105, act.top))
         y = act.bottom + 0.07
@@ -170,8 +164,8 @@ def mos(pcell, w, l, ng, x, y, side=CENTRE, hv=True, tied=False, bus=0.6, comb="
                 rect("Via1", pya.DBox(cx - 0.095, bar - 0.265, cx + 0.095, bar - 0.075))
         else:
             rect("M2", pya.DBox(cx - 0.125, act.bottom + 0.02, cx + 0.125, high + bus))
-    lefts = sorted(s.left for s in strips)
-    rights = sorted(s.right for s in strips)
+    lefts = sorted(strip.left for strip in strips)
+    rights = sorted(strip.right for strip in strips)
     source = rect(comb, pya.DBox(lefts[0] - 0.05, low - bus, rights[-1] + 0.05, low))
     odd = sorted(strips[1::2], key=lambda b: b.left)
     drain = rect(comb, pya.DBox(odd[0].left - 0.05, high, odd[-1].right + 0.05, high + bus))
@@ -216,7 +210,6 @@ DUMMY_JOIN = Y2 - 53.2  # Metal3 that joins the dummy emitter lines
 
 
 def row1(s):
-    own, other = ("outn", "outp") if s.name == "p" else ("outp", "outn")
     centre_tap = s.x(SPIRAL / 2)
 
     # centre tap bus
@@ -240,13 +233,12 @@ def row1(s):
     rect("TGO", pya.DBox(act.left - 0.34, act.bottom - 0.52, act.right + 0.34, act.top + 0.9))
     for strip in [b for b in shapes(inst, "M1") if b.height() > 1.0]:
         rect("M1", pya.DBox(strip.left, act.bottom - 1.0, strip.right, act.bottom))
-    tie = tap("ptap1", pya.DBox(act.left, act.bottom - 2.6, act.right, act.bottom - 1.6))
+    tap("ptap1", pya.DBox(act.left, act.bottom - 2.6, act.right, act.bottom - 1.6))
     rect("M1", pya.DBox(act.left, VSS_RAIL, act.right, act.bottom - 1.0))
     stack(pya.DBox(act.left, VSS_RAIL, act.right, VSS_RAIL + 1.0), "M1", "M3")
 
     # clamp to vss, drain on the bus
-    # the clamps' fingers are combed in Metal1 alone: a Metal2 comb over them nearly doubles
-    # their share of the wiring capacitance at x
+    # Both clamps are combed in Metal1 alone. A Metal2 comb over their fingers added 33 fF at x.
     clamp = mos("nmosHV", "300u", "0.5u", 30, 8.0, YS - 13.52, s, tied=True, bus=1.0, comb="M1")
     act = clamp["act"]
     stack(clamp["drain"], "M1", "M3")
@@ -265,13 +257,12 @@ def row1(s):
     rect("M3", s.box(36.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0))
     stack(pya.DBox(supply.left, VCC_RAIL, supply.right, VCC_RAIL + 1.0), "M1", "M3")
 
-    # CTLE device, turned so that its base faces the bus
+    # CTLE device, base towards the bus
     q = npn(6, 50.0, YS - 9.8, s, rot=2)
     rect("M1", s.box(56.0, q["b"].bottom, 60.0, YS - 1.6))
     stack(s.box(56.0, YS - 2.6, 60.0, YS - 1.6), "M1", "M3")
     stack(s.box(52.8, q["e"].bottom + 0.1, 54.6, q["e"].top - 0.1), "M2", "M4")
-    spine = s.box(53.2, EMITTER_BOTTOM, 54.2, q["e"].top - 0.1)
-    rect("M4", spine)
+    rect("M4", s.box(53.2, EMITTER_BOTTOM, 54.2, q["e"].top - 0.1))
 
     # load under the collector
     load = resistor("rppd", "8u", "2.42u", 54.0, YS - 15.2, s)
@@ -291,7 +282,7 @@ def row1(s):
     cuts("Via1", pya.DBox(q["b"].left + 0.3, q["b"].bottom, q["b"].right - 0.3, q["b"].top), 0.19, 0.29, 0.02)
     rect("M1", s.box(76.0, q["b"].bottom, 80.0, YS - 1.6))
     stack(s.box(76.0, YS - 2.6, 80.0, YS - 1.6), "M1", "M3")
-    # the two crossings share Metal3, so the n side runs 1.2 um lower
+    # The crossings of both sides share Metal3, and the n side's runs 1.2 um lower.
     y = YS - 12.7 if s.name == "p" else YS - 13.9
     rect("M1", s.box(81.5, y - 0.4, 83.5, q["c"].top))
     stack(s.box(81.5, y - 0.4, 83.5, y + 0.4), "M1", "M3")
@@ -299,7 +290,8 @@ def row1(s):
     stack(s.box(96.6, y - 0.4, 97.4, y + 0.4), "M3", "M4")
     rect("M4", s.box(96.6, 0.0, 97.4, y + 0.4))
 
-    # trim dummy beside the load, so that no DC runs down the output lines in trim
+    # The trim dummy sits beside the load. At the bottom edge it drew 4 mA of trim current
+    # along each output line.
     q = npn(6, 64.0, YS - 17.9, s)
     e, c, b = q["e"], q["c"], q["b"]
     rect("M1", s.box(66.0, c.bottom, 68.0, YS - 10.6))
@@ -332,7 +324,7 @@ def termination(s):
 
 
 def divider():
-    # its two lines to vcc and vss run down the centre 5.5 um clear of the output lines
+    # its lines to vcc and vss run down the centre 5 um clear of the output lines
     upper = resistor("rppd", "1u", "6.6u", 86.3, YS + 7.6, Side("p"))
     lower = resistor("rppd", "1u", "12u", 86.3, YS + 7.6, Side("n"))
     for r in (upper, lower):
@@ -360,16 +352,16 @@ def common_mode_cap():
     rect("M2", pya.DBox(79.6, YS + 6.2, 80.4, YS + 24.0))
     stack(pya.DBox(79.2, YS + 22.2, 81.2, YS + 24.0), "M2", "TM1")
     rect("TM1", pya.DBox(78.88, YS + 21.88, 81.52, YS + 27.0))
-    # cm runs down the centre line to the hold devices and the dummy pair
+    # cm line down the centre, to the dummy bases and the hold devices
     stack(pya.DBox(94.6, YS + 6.2, 95.4, YS + 7.0), "M2", "M4")
     rect("M4", pya.DBox(94.6, CM_BOTTOM, 95.4, YS + 7.0))
 
 
 # TAILS
 
-def tail(s, y, base_x, collector_x):
-    """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units; the collector goes to
-    the Metal4 line whose left edge is at collector_x, the base to the Metal4 line at base_x."""
+def tail(s, y, base_x, collector_x, width):
+    """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units. The collector goes to
+    the Metal4 line from collector_x of the given width, the base to the line at base_x."""
     q = npn(8, 30.8, y, s)
     units = [resistor("rppd", "2u", "2.9u", 29.5 + 2.9 * k, y - 5.8, s) for k in range(8)]
     tops = [u["b"] for u in units]
@@ -393,7 +385,6 @@ def tail(s, y, base_x, collector_x):
     stack(s.box(base_x - 0.4, b.center().y - 0.3, base_x + 0.4, b.center().y + 0.3), "M3", "M4")
 
     c = q["c"]
-    width = 1.0 if collector_x < 60 else 2.0
     rect("M1", s.box(47.5, c.bottom, collector_x + width, c.top))
     stack(s.box(collector_x, c.bottom, collector_x + width, c.top), "M1", "M4")
     return q
@@ -409,14 +400,14 @@ def row2(s):
         stack(s.box(53.2, ym - 0.5, 54.2, ym + 0.5), "M4", "TM1")
         rect("TM1", s.box(52.88, ym - 0.82, x + 1.0, ym + 0.82))
 
-    tail(s, Y2 - 8.0, 27.6, 53.2)
-    tail(s, Y2 - 24.0, 27.6, 53.2)
+    tail(s, Y2 - 8.0, 27.6, 53.2, 1.0)
+    tail(s, Y2 - 24.0, 27.6, 53.2, 1.0)
     rect("M4", s.box(27.2, 3.0, 28.0, Y2 - 5.5))
 
     # emitter line to the degeneration
     stack(s.box(53.2, Y2 - 1.2, 54.2, Y2 - 0.4), "M3", "M4")
 
-    # shelf resistor, turned so that its emitter end is on top
+    # shelf resistor, emitter end on top
     shelf = resistor("rppd", "1u", "1.8u", 70.0, Y2 - 56.0, s, rot=2)
     stack(s.box(53.2, EMITTER_BOTTOM, 54.2, EMITTER_BOTTOM + 0.8), "M3", "M4")
     end = shelf["a"]
@@ -427,7 +418,7 @@ def row2(s):
 
 
 def bleeders(s):
-    """Each switch node has a 20 kohm rhigh to the substrate tie of the switch below it."""
+    """The three bleeders of one side, from each switch node to a substrate tie nearby."""
     # bit 2: top end on the bit 2 plate, bottom end on the tie row of bit 1
     r = resistor("rhigh", "0.5u", "7.4u", 75.2, Y2 - 22.0, s)
     rect("M1", s.box(74.0, Y2 - 14.2, 75.9, Y2 - 13.4))
@@ -456,7 +447,7 @@ def bleeders(s):
 
 
 def switch(w, ng, top_y, name, gate_x):
-    """A peaking switch centred on the block; returns its drain (p) and source (n) buses."""
+    """A peaking switch centred on the block, with its substrate tie and its gate pad."""
     pitch = 0.83
     width = ng * pitch + 0.3
     m = mos("nmosHV", w, "0.45u", ng, C - width / 2 - 0.27, top_y - 5.0 - 0.52, CENTRE)
@@ -473,42 +464,42 @@ def switch(w, ng, top_y, name, gate_x):
 
 
 def centre_column():
-    # degeneration across the emitters
+    # degeneration across the emitters, turned a quarter
     r = resistor("rppd", "4u", "2.68u", C - 1.95, Y2 - 3.0, CENTRE, rot=1)
-    for end, x1, x2 in ((r["b"], 53.2, None), (r["a"], None, W - 53.2)):
+    for end, spine in ((r["b"], 53.2), (r["a"], W - 53.2)):
         box = pya.DBox(end.left - 0.25, Y2 - 1.2, end.right + 0.25, Y2 - 0.4)
         rect("M1", pya.DBox(end.left - 0.25, end.bottom, end.right + 0.25, end.top))
         stack(box, "M1", "M3")
-        rect("M3", pya.DBox(x1 if x1 is not None else box.left, Y2 - 1.2, x2 if x2 is not None else box.right, Y2 - 0.4))
+        rect("M3", pya.DBox(min(spine, box.left), Y2 - 1.2, max(spine, box.right), Y2 - 0.4))
 
     # bit 2: drain bus to the p plate, source bus to the n plate
     m = switch("240u", 48, Y2 - 4.5, "ctle2", 72.0)
-    d, so = m["drain"], m["source"]
-    rect("M2", pya.DBox(72.8, d.bottom, d.left + 0.2, d.top))
-    stack(pya.DBox(72.8, d.bottom, 74.4, d.top), "M2", "M5")
-    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 72.8, so.top))
-    stack(pya.DBox(W - 74.4, so.bottom, W - 72.8, so.top), "M2", "M5")
+    drain, source = m["drain"], m["source"]
+    rect("M2", pya.DBox(72.8, drain.bottom, drain.left + 0.2, drain.top))
+    stack(pya.DBox(72.8, drain.bottom, 74.4, drain.top), "M2", "M5")
+    rect("M2", pya.DBox(source.right - 0.2, source.bottom, W - 72.8, source.top))
+    stack(pya.DBox(W - 74.4, source.bottom, W - 72.8, source.top), "M2", "M5")
 
     # bit 1: the p side reaches its plate round the end of the bit 2 plate
     m = switch("120u", 24, Y2 - 14.0, "ctle1", 82.0)
-    d, so = m["drain"], m["source"]
-    rect("M2", pya.DBox(79.5, d.bottom, d.left + 0.2, d.top))
-    stack(pya.DBox(79.5, d.bottom, 81.1, d.top), "M2", "M5")
-    rect("M5", pya.DBox(79.5, Y2 - 21.6, 81.1, d.top))
+    drain, source = m["drain"], m["source"]
+    rect("M2", pya.DBox(79.5, drain.bottom, drain.left + 0.2, drain.top))
+    stack(pya.DBox(79.5, drain.bottom, 81.1, drain.top), "M2", "M5")
+    rect("M5", pya.DBox(79.5, Y2 - 21.6, 81.1, drain.top))
     rect("M5", pya.DBox(74.0, Y2 - 21.6, 81.1, Y2 - 20.6))
-    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 72.8, so.top))
-    stack(pya.DBox(W - 74.4, so.bottom, W - 72.8, so.top), "M2", "M5")
+    rect("M2", pya.DBox(source.right - 0.2, source.bottom, W - 72.8, source.top))
+    stack(pya.DBox(W - 74.4, source.bottom, W - 72.8, source.top), "M2", "M5")
 
     # bit 0: both sides come down to their plates
     m = switch("60u", 12, Y2 - 23.5, "ctle0", 87.0)
-    d, so = m["drain"], m["source"]
-    rect("M2", pya.DBox(82.0, d.bottom, d.left + 0.2, d.top))
-    stack(pya.DBox(82.0, d.bottom, 83.6, d.top), "M2", "M5")
-    rect("M5", pya.DBox(82.0, Y2 - 35.0, 83.6, d.top))
+    drain, source = m["drain"], m["source"]
+    rect("M2", pya.DBox(82.0, drain.bottom, drain.left + 0.2, drain.top))
+    stack(pya.DBox(82.0, drain.bottom, 83.6, drain.top), "M2", "M5")
+    rect("M5", pya.DBox(82.0, Y2 - 35.0, 83.6, drain.top))
     rect("M5", pya.DBox(74.0, Y2 - 35.0, 83.6, Y2 - 34.0))
-    rect("M2", pya.DBox(so.right - 0.2, so.bottom, W - 81.4, so.top))
-    stack(pya.DBox(W - 83.0, so.bottom, W - 81.4, so.top), "M2", "M5")
-    rect("M5", pya.DBox(W - 83.0, Y2 - 35.0, W - 81.4, so.top))
+    rect("M2", pya.DBox(source.right - 0.2, source.bottom, W - 81.4, source.top))
+    stack(pya.DBox(W - 83.0, source.bottom, W - 81.4, source.top), "M2", "M5")
+    rect("M5", pya.DBox(W - 83.0, Y2 - 35.0, W - 81.4, source.top))
     rect("M5", pya.DBox(W - 83.0, Y2 - 35.0, W - 74.0, Y2 - 34.0))
     stack(pya.DBox(GROUND[0], Y2 - 46.2, GROUND[1], Y2 - 45.4), "M3", "M4")
 
@@ -547,32 +538,31 @@ def shelf_and_fixed_peaking(shelf_p, shelf_n):
 def hold(s):
     """sg13_hv_pmos from the emitter line to cm, gate on operate, in a well on vcc."""
     m = mos("pmosHV", "4u", "0.45u", 1, 57.38, Y2 - 60.62, s)
-    act, d, so, g = m["act"], m["drain"], m["source"], m["gate"]
+    drain, source, gate = m["drain"], m["source"], m["gate"]
     rect("NWell", s.box(57.38, Y2 - 60.62, 62.62, Y2 - 55.38))
     tie = tap("ntap1", s.box(61.0, Y2 - 60.0, 62.0, Y2 - 56.0))
     stack(tie, "M1", "M4")
     rect("M4", s.box(61.1, Y2 - 59.0, 61.9, VCC_RAIL + 1.0))
 
-    rect("M2", s.box(58.6, d.top - 0.3, 59.4, EMITTER_BOTTOM + 0.8))
+    rect("M2", s.box(58.6, drain.top - 0.3, 59.4, EMITTER_BOTTOM + 0.8))
     stack(s.box(58.6, EMITTER_BOTTOM, 59.4, EMITTER_BOTTOM + 0.8), "M2", "M3")
 
-    stack(so, "M2", "M3")
-    rect("M3", s.box(57.9, so.bottom, C, so.top))
-    stack(pya.DBox(94.6, so.bottom, 95.4, so.top), "M3", "M4")
+    stack(source, "M2", "M3")
+    rect("M3", s.box(57.9, source.bottom, C, source.top))
+    stack(pya.DBox(94.6, source.bottom, 95.4, source.top), "M3", "M4")
 
-    near = g.left + 0.2 if s.name == "p" else g.right - 0.2
-    rect("M1", pya.DBox(min(s.x(55.8), near), g.bottom, max(s.x(55.8), near), g.top))
-    stack(s.box(55.8, g.center().y - 0.4, 56.6, g.center().y + 0.4), "M1", "M4")
-    rect("M4", s.box(55.8, CHANNEL["operate"], 56.6, g.center().y + 0.4))
+    near = gate.left + 0.2 if s.name == "p" else gate.right - 0.2
+    rect("M1", pya.DBox(min(s.x(55.8), near), gate.bottom, max(s.x(55.8), near), gate.top))
+    stack(s.box(55.8, gate.center().y - 0.4, 56.6, gate.center().y + 0.4), "M1", "M4")
+    rect("M4", s.box(55.8, CHANNEL["operate"], 56.6, gate.center().y + 0.4))
     stack(s.box(55.8, CHANNEL["operate"], 56.6, CHANNEL["operate"] + 0.8), "M3", "M4")
-    return so
 
 
 # DUMMY TAILS, UNDER THE MAIN TAILS
 
 def dummy_tails(s):
-    tail(s, Y2 - 40.0, 28.8, 66.5)
-    tail(s, Y2 - 56.0, 28.8, 66.5)
+    tail(s, Y2 - 40.0, 28.8, 66.5, 2.0)
+    tail(s, Y2 - 56.0, 28.8, 66.5, 2.0)
     rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y2 - 37.5))
     stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
     stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
@@ -587,7 +577,7 @@ def dummy_tails(s):
 def steering(s, base_x, inverter):
     """Pass device and hold-off device of one tail base, and its 0.5 pF cap; on the p side the
     inverter that makes operate too. The gates of one side share a Metal1 bar."""
-    base = cap(18, 4.0, Y2 - 18.0, s)
+    cap(18, 4.0, Y2 - 18.0, s)
     rect("M5", s.box(0.5, Y2 - 10.0, 3.6, Y2 - 9.0))
     stack(s.box(0.5, Y2 - 10.0, 1.5, Y2 - 9.0), "M4", "M5")
     stack(s.box(24.4, Y2 - 9.5, 25.6, Y2 - 8.5), "M3", "TM1")
@@ -597,30 +587,27 @@ def steering(s, base_x, inverter):
 
     bottom = Y2 - 27.0
     passing = mos("pmos", "40u", "0.13u", 8, 3.69, bottom - 0.31, s, hv=False)
-    off = mos("nmos", "1u", "0.13u", 1, 16.5, bottom - 0.18 - 0.0, s, hv=False)
+    off = mos("nmos", "1u", "0.13u", 1, 16.5, bottom - 0.18, s, hv=False)
     rect("NWell", s.box(3.6, bottom - 0.4, 12.2 if inverter else 10.6, Y2 - 21.6))
     well = tap("ntap1", s.box(9.0, bottom, 10.0, Y2 - 22.0))
-    devices = [passing, off]
     if inverter:
         up = mos("pmos", "2u", "0.13u", 1, 11.0 - 0.31, bottom - 0.31, s, hv=False)
         down = mos("nmos", "1u", "0.13u", 1, 14.0, bottom - 0.18, s, hv=False)
-        devices += [up, down]
     gate = rect("M1", s.box(3.6, bottom - 0.48, 17.6, bottom - 0.22))
 
     # tail base: both drains up to a Metal3 line to the base line
-    d = passing["drain"]
-    stack(d, "M2", "M3")
+    stack(passing["drain"], "M2", "M3")
     rect("M3", s.box(4.0, Y2 - 21.0, base_x + 0.4, Y2 - 20.2))
-    d = off["drain"]
-    rect("M2", pya.DBox(d.left, d.bottom, d.right, Y2 - 20.2))
-    stack(pya.DBox(d.left - 0.27, Y2 - 21.0, d.right + 0.27, Y2 - 20.2), "M2", "M3")
+    drain = off["drain"]
+    rect("M2", pya.DBox(drain.left, drain.bottom, drain.right, Y2 - 20.2))
+    stack(pya.DBox(drain.left - 0.27, Y2 - 21.0, drain.right + 0.27, Y2 - 20.2), "M2", "M3")
     stack(s.box(base_x - 0.4, Y2 - 21.0, base_x + 0.4, Y2 - 20.2), "M3", "M4")
     rect("M4", s.box(base_x - 0.4, Y2 - 38.0, base_x + 0.4, Y2 - 8.5))
 
     # vbt
-    so = passing["source"]
-    stack(s.box(5.0, so.bottom, 6.0, so.top), "M2", "M4")
-    rect("M4", s.box(5.0, CHANNEL["vbt"], 6.0, so.top))
+    source = passing["source"]
+    stack(s.box(5.0, source.bottom, 6.0, source.top), "M2", "M4")
+    rect("M4", s.box(5.0, CHANNEL["vbt"], 6.0, source.top))
     stack(s.box(5.0, CHANNEL["vbt"], 6.0, CHANNEL["vbt"] + 0.8), "M3", "M4")
 
     # vdd: the well tie, and on the p side the inverter's source
@@ -661,14 +648,11 @@ def steering(s, base_x, inverter):
 # BUILD
 
 GROUND = divider()
+shelf = {}
 for side in (Side("p"), Side("n")):
     row1(side)
     termination(side)
-    row2_shelf = row2(side)
-    if side.name == "p":
-        shelf_p = row2_shelf
-    else:
-        shelf_n = row2_shelf
+    shelf[side.name] = row2(side)
     bleeders(side)
     hold(side)
     dummy_tails(side)
@@ -677,9 +661,10 @@ for side in (Side("p"), Side("n")):
         trim_gate = gate
 common_mode_cap()
 centre_column()
-shelf_and_fixed_peaking(shelf_p, shelf_n)
+shelf_and_fixed_peaking(shelf["p"], shelf["n"])
 
 # GROUND SPINES, CHANNELS AND PORTS
+
 for side in (Side("p"), Side("n")):
     rect("M4", side.box(0.5, 0.5, 1.5, VSS_RAIL + 1.0))
     stack(side.box(0.5, VSS_RAIL, 1.5, VSS_RAIL + 1.0), "M3", "M4")
