@@ -17,6 +17,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Via2": (29, 0), "M3": (30, 0), "NWell": (31, 0), "TGO": (44, 0), "Via3": (49, 0),
     "M4": (50, 0), "Via4": (66, 0), "M5": (67, 0), "TopVia1": (125, 0), "TM1": (126, 0),
+    "TEXT": (63, 0),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -684,6 +685,18 @@ g = trim_gate
 rect("M1", pya.DBox(2.5, g.bottom, g.left + 0.2, g.top))
 stack(pya.DBox(2.5, g.bottom - 0.3, 3.5, g.top + 0.3), "M1", "M3")
 label("M3", "trim", pya.DBox(2.5, g.bottom - 0.3, 3.5, g.top + 0.3))
+
+# T-COIL FOOTPRINTS
+# The spirals stay a model. Their places are outlined on the kit's annotation layer only.
+for side in (Side("p"), Side("n")):
+    outline = side.box(0.0, YS, SPIRAL, H)
+    for edge in (pya.DBox(outline.left, outline.bottom, outline.right, outline.bottom + 0.2),
+                 pya.DBox(outline.left, outline.top - 0.2, outline.right, outline.top),
+                 pya.DBox(outline.left, outline.bottom, outline.left + 0.2, outline.top),
+                 pya.DBox(outline.right - 0.2, outline.bottom, outline.right, outline.top)):
+        rect("TEXT", edge)
+    centre = outline.center()
+    top.shapes(ly.layer(*LAYERS["TEXT"])).insert(pya.DText(f"tcoil {side.name}", centre.x, centre.y))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 ly.write(OUTPUT)
