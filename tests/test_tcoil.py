@@ -12,6 +12,7 @@ C_LOAD = 250e-15
 R_TERM = 50.0
 BAND = np.logspace(8, math.log10(20e9), 121)
 PATCH = tcoil.ROOT / "tests" / "faults" / "tcoil_dot.patch"
+CASES = tcoil.ROOT / "tests" / "cases"
 
 
 # HELPERS
@@ -151,6 +152,101 @@ def test_zero_load_or_termination_refused(position):
 def test_missing_input_fails():
     with pytest.raises(TypeError):
         tcoil.size(C_LOAD, R_TERM, 0.5)
+
+
+# CENTRE TAP
+
+# Compared in femtofarads, because pytest.approx would pass any two values within 1e-12 of each other.
+@pytest.mark.parametrize("case, expected", [("frontend_centre_120f.sp", 120),
+                                            ("frontend_centre_240f.sp", 240),
+                                            ("frontend_centre_across.sp", 120)])
+def test_centre_tap_known_loads(tmp_path, case, expected):
+    assert tcoil.centre_tap_load(CASES / case, tmp_path) * 1e15 == pytest.approx(expected, rel=1e-4)
+
+
+def test_centre_tap_sizes_the_cell(tmp_path):
+    measured, given = tmp_path / "measured.sp", tmp_path / "given.sp"
+    tcoil.main(["--centre-tap", str(CASES / "frontend_centre_240f.sp"), "--output", str(measured),
+                "--dir", str(tmp_path / "run")])
+    tcoil.main(["--c-load", "2.4e-13", "--output", str(given)])
+    first, *body = measured.read_text().splitlines()
+    assert first.endswith(f"--centre-tap {CASES / 'frontend_centre_240f.sp'}, which measured C_L = 240 fF at typical.")
+    assert body == given.read_text().splitlines()[1:]
+    assert "C_L/12 less the interwinding capacitance, 16.16 fF" in measured.read_text()
+
+
+def test_schematic_load_sizes_as_given(tmp_path, capsys):
+    measured, given = tmp_path / "measured.sp", tmp_path / "given.sp"
+    tcoil.main(["--centre-tap", str(tcoil.ROOT / "cells" / "frontend.sp"), "--output", str(measured),
+                "--dir", str(tmp_path / "run")])
+    printed = capsys.readouterr().out
+    whole = int(re.search(r"which measured C_L = (\d+) fF at typical\.$", measured.read_text().splitlines()[0]).group(1))
+    assert 150 < whole < 350
+    assert re.search(rf"(?m)^C_L +{whole}\.0 fF$", printed) and re.search(r"(?m)^C_B +[\d.]+ fF$", printed)
+
+    tcoil.main(["--c-load", f"{whole}e-15", "--output", str(given)])
+    assert measured.read_text().splitlines()[1:] == given.read_text().splitlines()[1:]
+
+
+def test_ports_read_by_name():
+    text = ".subckt frontend_core a b\n.SUBCKT frontend xp xn bp bn outp outn ctle2\n+ ctle1 ctle0 trim vbt vcc vdd vss\n.ends\n"
+    assert tcoil.frontend_ports(text, "netlist") == list(tcoil.FRONTEND_PORTS)
+    with pytest.raises(tcoil.CentreTapError, match="holds 2 .subckt frontend"):
+        tcoil.frontend_ports(text + text, "netlist")
+    with pytest.raises(tcoil.CentreTapError, match="frontend has the ports"):
+        tcoil.frontend_ports(text.replace(" vdd ", " vdd vdd "), "netlist")
+
+
+def test_load_rounds_to_whole_femtofarads():
+    assert tcoil.whole_femtofarads(233.905e-15) == float("2.34e-13")
+    assert tcoil.whole_femtofarads(234.49e-15) == tcoil.whole_femtofarads(233.5001e-15) == 234e-15
+    assert tcoil.whole_femtofarads(234.51e-15) == 235e-15
+
+
+@pytest.mark.parametrize("case, message", [
+    ("frontend_absent.sp", "cannot read the front end netlist"),
+    ("frontend_no_subckt.sp", "holds no .subckt frontend"),
+    ("frontend_garbled.sp", "ngspice failed on the centre tap deck"),
+])
+def test_bad_netlist_refused(tmp_path, case, message):
+    with pytest.raises(tcoil.CentreTapError, match=message):
+        tcoil.centre_tap_load(CASES / case, tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    ((" trim ", " "), "frontend has the ports"),
+    (("cxp xp vss 120f\ncxn xn vss 120f\n", ""), "not a positive capacitance"),
+    (("cxp xp vss 120f\ncxn xn vss 120f\n", "cxp xp vss -120f\ncxn xn vss -120f\n"), "not a positive capacitance"),
+])
+def test_unusable_frontend_refused(tmp_path, change, message):
+    text = (CASES / "frontend_centre_120f.sp").read_text()
+    assert change[0] in text
+    (tmp_path / "frontend.sp").write_text(text.replace(*change))
+    with pytest.raises(tcoil.CentreTapError, match=message):
+        tcoil.centre_tap_load(tmp_path / "frontend.sp", tmp_path / "run")
+
+
+@pytest.mark.parametrize("log", ["cl_ff = nan\n", "cl_ff = inf\n", "cl_ff = -12.5\n", "cl_ff = 0\n",
+                                 "cl_ff = \n", "cl_ff = 1e2e3\n", "cl_ff = 120\ncl_ff = 120\n", ""])
+def test_printed_load_refused(log):
+    with pytest.raises(tcoil.CentreTapError):
+        tcoil.printed_load(log, "centre_tap.log")
+
+
+def test_printed_load_read():
+    assert tcoil.printed_load("Note: run\ncl_ff = 233.905\n", "centre_tap.log") * 1e15 == pytest.approx(233.905)
+
+
+def test_failed_measurement_writes_no_cell(tmp_path):
+    output = tmp_path / "tcoil.sp"
+    with pytest.raises(SystemExit, match="holds no .subckt frontend"):
+        tcoil.main(["--centre-tap", str(CASES / "frontend_no_subckt.sp"), "--output", str(output),
+                    "--dir", str(tmp_path / "run")])
+    assert not output.exists()
+    with pytest.raises(SystemExit):
+        tcoil.main(["--centre-tap", str(CASES / "frontend_centre_120f.sp"), "--c-load", "2.5e-13",
+                    "--output", str(output)])
+    assert not output.exists()
 
 
 # FOOTPRINT
