@@ -12,10 +12,16 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # GENERATED VIEWS
-# signoff compares each committed view with the one built here.
-build/generated/tcoil.sp: model/tcoil.py
+# signoff compares each committed view with the one built here. The T-coil is sized for the C_L
+# that the extracted front end shows at its centre taps at typical.
+build/generated/tcoil.sp: model/tcoil.py model/spice.py cells/bias.sp build/extracted/frontend.spice
 	mkdir -p $(@D)
-	$(PYTHON) -m model.tcoil --output $@
+	$(PYTHON) -m model.tcoil --centre-tap build/extracted/frontend.spice --output $@
+
+# build/layout/frontend.gds comes from the layout rule. The extraction's logs go to a folder of
+# their own, so that they leave the report of a signoff run of the front end alone.
+build/extracted/frontend.spice: build/layout/frontend.gds cells/frontend.sp signoff/frontend.toml
+	signoff extract signoff/frontend.toml frontend -j 1 --out build/signoff/frontend-extract
 
 build/generated/channel.sp: model/channel.py
 	mkdir -p $(@D)

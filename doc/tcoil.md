@@ -86,8 +86,17 @@ tests/faults/tcoil_dot.patch gives the sixteen couplings between the halves the 
 
 ## Regenerating
 
+The cell is sized for the C_L that the extracted front end shows at its centre taps.
+
 ```
-python3 -m model.tcoil --c-load 2.6e-13
+signoff extract signoff/frontend.toml frontend
+python3 -m model.tcoil --centre-tap build/extracted/frontend.spice
 ```
 
-The options are `--c-load`, `--r-term`, `--r-series`, `--c-interwinding`, `--turns`, `--width`, `--spacing` and `--output`, in SI units. Left out, r and the interwinding capacitance are estimated from the spiral. The command prints the design and records its options in the first line of the cell. Once C_L at X has been extracted from the front end layout, we rerun it with that value, commit the new cell and remake the patch.
+`make generate` runs both from build/layout/frontend.gds into build/generated/tcoil.sp and copies the cell to cells/tcoil.sp. With `--centre-tap` the generator runs a small ngspice AC deck at the typical corner in build/work/tcoil/centre_tap (`--dir` moves it). The deck holds the netlist's `frontend` with the bias cell, CTLE code 2 (ctle1 high, ctle2 and ctle0 low) and trim low. Each x is driven differentially through 10 nF and takes its DC level from b through 1 H, as it would through the coil. C_L is the differential current into x over the differential voltage at x, imaginary part over omega at 1 GHz, which is how benches/frontend.sp prints cl_ff. It is rounded to whole femtofarads before sizing, so that the last digits of ngspice cannot move the cell, and the rounded value is recorded in the cell's first line.
+
+A missing or unreadable netlist, one without `.subckt frontend` or with other ports, an ngspice failure and a C_L that is not finite and positive all stop the generator with a message, and no cell is written.
+
+On the schematic cells/frontend.sp of commit e199bfb the deck measures 233.97 fF at typical, which sizes the cell for 234 fF. The frontend bench on the same schematic (`signoff sim signoff/pam4rx.toml frontend --corner typical`) prints cl_ff = 233.93 fF.
+
+`--c-load` gives C_L as a number instead (250 fF if neither is given). The other options are `--r-term`, `--r-series`, `--c-interwinding`, `--turns`, `--width`, `--spacing` and `--output`, in SI units. Left out, r and the interwinding capacitance are estimated from the spiral. The command prints the design and records its options in the first line of the cell. Once the cell is regenerated, the dot patch must be made again.
