@@ -2,7 +2,7 @@ import os
 import pya
 
 W = 190.0          # block width
-SPIRAL = 67.9      # T-coil footprint, model/tcoil.py
+SPIRAL = 68.5      # T-coil footprint, model/tcoil.py
 YS = 97.5          # lower edge of the spiral footprints
 H = YS + SPIRAL
 C = W / 2
