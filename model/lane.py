@@ -204,12 +204,13 @@ def run_start(header, netlist, folder, codes, delay, pad_common_mode):
 def start_targets(vectors, devices):
     """Targets from the start run's vectors, the figures it prints and a record of each node."""
     window = {}
-    for node, _, _, nx in devices:
+    for node, _, _, nx, _ in devices:
         if f"v({node})" not in vectors:
             raise ValueError(f"start run: no thermal node {node} in start.raw")
         window[node] = steady_rise(vectors["time"], vectors[f"v({node})"], time_constant(nx), node=node)
-    cells = {parent: cell for _, parent, cell, _ in devices}
-    targets, kept = balance(window, cells)
+    cells = {parent: cell for _, parent, cell, _, _ in devices}
+    bases = {node: base for node, _, _, _, base in devices}
+    targets, kept = balance(window, cells, bases)
     split, pair = split_max(targets, cells)
     figures = {"split_max_k": split, "split_pair": pair, "balanced_nodes": len(kept),
                "balanced_shift_max_k": max(abs(new - old) for old, new in kept.values())}
@@ -253,8 +254,9 @@ def steady_rise(time, rise, tau, window=START_WINDOW, node="thermal node"):
 
 
 def thermal_devices(netlist, text=None):
-    """Every npn13G2 of the lane deck as (thermal node, parent instance, parent cell, Nx), by its
-    flattened name, with Nx evaluated from the parameters of each instance."""
+    """Every npn13G2 of the lane deck as (thermal node, parent instance, parent cell, Nx, base), by
+    its flattened name, with Nx evaluated from the parameters of each instance and the base net as
+    the parent cell names it."""
     subcircuits = subcircuit_table(netlist)
     found = []
 
@@ -265,7 +267,7 @@ def thermal_devices(netlist, text=None):
             given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             name = f"{prefix}.{words[0]}" if prefix else words[0]
             if model == "npn13g2":
-                found.append((f"{name}.t", prefix, cell, evaluate(given.get("nx", "1"), values, name)))
+                found.append((f"{name}.t", prefix, cell, evaluate(given.get("nx", "1"), values, name), nodes[1]))
             elif model in subcircuits:
                 inner = {key: evaluate(value, {}, name) for key, value in subcircuits[model]["defaults"].items()}
                 inner.update({key: evaluate(value, values, name) for key, value in given.items()})
@@ -363,8 +365,7 @@ def pairs(nodes, cells):
 # front end, the middle slicers, the MSB XORs, every demultiplexer and converter) therefore take
 # the mean of their two halves. The outer slicers and the LSB XORs keep the window's decisions.
 BALANCED = {
-    "frontend": ("", [("xqp", "xqn"), ("xqneutralp", "xqneutraln"), ("xqtailp1", "xqtailn1"),
-                      ("xqtailp2", "xqtailn2")]),
+    "frontend": ("", [("xqp", "xqn"), ("xqneutralp", "xqneutraln")]),
     "slicer": ("_mid", [("xqinpa", "xqinna"), ("xqinpb", "xqinnb"), ("xqinpc", "xqinnc"),
                         ("xqtrackpa", "xqtrackna"), ("xqtrackpb", "xqtracknb"), ("xqneutmpa", "xqneutmna"),
                         ("xqneutmpb", "xqneutmnb"), ("xqlatchpa", "xqlatchna"), ("xqlatchpb", "xqlatchnb"),
@@ -376,11 +377,26 @@ BALANCED = {
 }
 
 
-def balance(targets, cells):
-    """Targets with the halves of each balanced pair at their mean, and each node so kept as
-    (window target, kept target)."""
+# The extraction names the front end's tails anew, since the two on each emitter can be swapped.
+# They are found by their base net instead, and all four, balanced in operation, take their mean.
+BALANCED_BASES = {"frontend": ["main_tail_base"]}
+
+
+def balance(targets, cells, bases):
+    """Targets with the halves of each balanced pair, and the devices of each balanced base net, at
+    their mean, and each node so kept as (window target, kept target). bases: thermal node to the
+    base net as its parent cell names it."""
     result, kept = dict(targets), {}
     for parent, cell in sorted(cells.items()):
+        for base in BALANCED_BASES.get(cell, []):
+            group = sorted(node for node in targets
+                           if node[:-2].rpartition(".")[0] == parent and bases.get(node) == base)
+            if len(group) < 2:
+                raise ValueError(f"start run: {len(group)} thermal node on {parent}.{base}")
+            mean = sum(targets[node] for node in group) / len(group)
+            for node in group:
+                result[node] = mean
+                kept[node] = (targets[node], mean)
         suffix, found = BALANCED.get(cell, (None, []))
         if suffix is None or not parent.split(".")[0].endswith(suffix):
             continue

@@ -116,7 +116,7 @@ xb a vss buffer units=1
 .ends top
 """
     deck = "xt p 0 top\nxs p 0 buffer slicer=1\n"
-    found = {node: nx for node, _, _, nx in lane.thermal_devices(netlist, deck)}
+    found = {node: nx for node, _, _, nx, _ in lane.thermal_devices(netlist, deck)}
     assert found == {"xt.xb.xq1.t": 3, "xt.xb.xq2.t": 1, "xt.xb.xq3.t": 1, "xs.xq1.t": 10, "xs.xq2.t": 2,
                      "xs.xq3.t": 1}
     with pytest.raises(ValueError):
@@ -125,7 +125,7 @@ xb a vss buffer units=1
 
 def test_lane_deck_devices_and_sizes():
     devices = lane.thermal_devices(spice.netlist())
-    sizes = {node: nx for node, _, _, nx in devices}
+    sizes = {node: nx for node, _, _, nx, _ in devices}
     assert len(sizes) == len(devices) == 966
     assert sizes["xck8.xq7.t"] == 10 and sizes["xcb4q.xq7.t"] == 3
     assert sizes["xd4.xqa8.t"] == 2 and sizes["xd2q.xqa8.t"] == 1
@@ -144,7 +144,7 @@ def test_balance_sets_only_balanced_pairs_to_their_mean():
         targets[f"xs_i_mid.{name}.t"] = 1.0
     for name in ("xq5", "xq6", "xqfp", "xqfn", "xqsp", "xqsn"):
         targets[f"xx_q_msb.{name}.t"] = 2.0
-    result, kept = lane.balance(targets, cells)
+    result, kept = lane.balance(targets, cells, {})
     assert result["xs_i_mid.xqoutp.t"] == result["xs_i_mid.xqoutn.t"] == pytest.approx(1.6)
     assert result["xx_q_msb.xq2.t"] == result["xx_q_msb.xq4.t"] == pytest.approx(2.8)
     assert kept["xx_q_msb.xq4.t"] == (3.7, pytest.approx(2.8))
@@ -152,7 +152,36 @@ def test_balance_sets_only_balanced_pairs_to_their_mean():
         assert result[name] == targets[name] and name not in kept
     del targets["xx_q_msb.xq4.t"]
     with pytest.raises(ValueError, match="xx_q_msb.xq4.t"):
-        lane.balance(targets, cells)
+        lane.balance(targets, cells, {})
+
+
+def test_balance_sets_the_front_end_tails_to_their_mean_by_base():
+    # Extracted names, as signoff writes them for the interchangeable tails.
+    cells = {"xfe": "frontend"}
+    targets = {"xfe.xqp.t": 3.0, "xfe.xqn.t": 1.0, "xfe.xqneutralp.t": 0.2, "xfe.xqneutraln.t": 0.4,
+               "xfe.x282.t": 2.0, "xfe.x285.t": 1.0, "xfe.x288.t": 2.5, "xfe.x295.t": 0.5, "xfe.x283.t": 0.1}
+    bases = {"xfe.xqp.t": "xp", "xfe.xqn.t": "xn", "xfe.xqneutralp.t": "xp", "xfe.xqneutraln.t": "xn",
+             "xfe.x282.t": "main_tail_base", "xfe.x285.t": "main_tail_base", "xfe.x288.t": "main_tail_base",
+             "xfe.x295.t": "main_tail_base", "xfe.x283.t": "dummy_tail_base"}
+    result, kept = lane.balance(targets, cells, bases)
+    for node in ("xfe.x282.t", "xfe.x285.t", "xfe.x288.t", "xfe.x295.t"):
+        assert result[node] == pytest.approx(1.5)
+    assert kept["xfe.x288.t"] == (2.5, pytest.approx(1.5))
+    assert result["xfe.xqp.t"] == result["xfe.xqn.t"] == pytest.approx(2.0)
+    assert result["xfe.x283.t"] == 0.1 and "xfe.x283.t" not in kept
+    for node in ("xfe.x285.t", "xfe.x288.t", "xfe.x295.t"):
+        bases[node] = "dummy_tail_base"
+    with pytest.raises(ValueError, match="xfe.main_tail_base"):
+        lane.balance(targets, cells, bases)
+
+
+def test_thermal_devices_give_each_base_as_its_cell_names_it():
+    netlist = """.subckt pair a b vss
+xq1 a b e vss npn13G2 Nx=2
+.ends pair
+"""
+    found = lane.thermal_devices(netlist, "xp p q 0 pair\n")
+    assert [(node, base) for node, _, _, _, base in found] == [("xp.xq1.t", "b")]
 
 
 def test_split_names_the_worst_pair_in_either_order():
