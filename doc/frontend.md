@@ -1,10 +1,9 @@
 # Front end
 
-The front end cell holds everything at the pads except the T-coils: the pad capacitance, the clamps at the centre taps, the termination with its common-mode bias, and the CTLE with its trim dummy pair. The coils (cells/tcoil.sp) are placed outside it, from padp to xp to bp and from padn to xn to bn. The CTLE collectors drive the six slicer data inputs directly.
+The front end cell holds the clamps at the centre taps, the termination with its common-mode bias, and the CTLE with its trim dummy pair. It is drawn (layout/frontend.py), and every bench simulates its extracted netlist. The pads and the T-coils (cells/tcoil.sp) sit at the level above, from padp to xp to bp and from padn to xn to bn. The CTLE collectors drive the six slicer data inputs directly.
 
 | Port | Level | Function |
 |---|---|---|
-| padp, padn | 1.6 V common mode | pad, coil end a |
 | xp, xn | 1.6 V common mode | coil centre tap x, carries C_L |
 | bp, bn | 1.6 V common mode | coil end b, termination |
 | outp, outn | about 2.16 V common mode | CTLE output to the six slicer data inputs |
@@ -15,9 +14,11 @@ The front end cell holds everything at the pads except the T-coils: the pad capa
 
 ## Pad and centre tap
 
-The kit's bondpad model is empty, so each pad carries an estimated 25 fF (cparasitic) of our own. It sits at coil end a, where the coil does not absorb it.
+The kit's bondpad model is empty, so each pad carries an estimated 25 fF (cparasitic) of our own. It sits at coil end a, where the coil does not absorb it. The pads are not part of the drawn cell, so this estimate is placed in each deck beside the coils, with an estimated 30 fF a side for the route from the front end's outputs across the slicer bank.
 
-The centre tap carries C_L, which the coils are sized for at 250 fF. It is made up of a gate-grounded sg13_hv NMOS clamp (300 um) to vss, a gate-to-vcc sg13_hv PMOS clamp (123 um) to vcc, the CTLE input, 15 fF of estimated wire, and a 6.6 x 2 um inverted sg13_hv NMOS gate of about 60 fF. The clamp widths are what is left of the 250 fF budget. The gate is there because every junction at x grows at the slow corner and shrinks at the fast one, while an inverted gate does the opposite. Without it C_L spread by 10% over corners, as the failure note on the centre-tap spread records.
+The centre tap carries C_L. It is made up of a gate-grounded sg13_hv NMOS clamp (300 um) to vss, a gate-to-vcc sg13_hv PMOS clamp (123 um) to vcc, the CTLE input and its neutralising device, the drawn wiring, and a 6.6 x 2 um inverted sg13_hv NMOS gate of about 60 fF. The clamp widths were set to fill a budget of 250 fF with an estimated 15 fF of wire. The gate is there because every junction at x grows at the slow corner and shrinks at the fast one, while an inverted gate does the opposite. Without it C_L spread by 10% over corners, as the failure note on the centre-tap spread records.
+
+The extracted front end puts 255 fF at x at typical, and the T-coil is sized on that figure (doc/tcoil.md). The drawn wiring adds 51 fF a side, mostly to vss and vcc, but the clamps extracted finger by finger carry less junction capacitance than the schematic's single multi-finger devices, so C_L came out within 2% of the budget and the clamps keep their widths (doc/failures/frontend-layout-centre-tap-wiring.md).
 
 ## Termination and common mode
 

@@ -33,25 +33,25 @@ The spacing that actually gives k = 1/2 has to come from a field solver, which h
 
 ## Values
 
-These are the values of the committed cells/tcoil.sp.
+The committed cells/tcoil.sp is sized on the C_L that the extracted front end shows at typical, 255 fF (254.96 fF measured by `make all` on commit 24eb9ae, rounded). The cell before the layout was sized on the 250 fF budget. Both columns come from the sizing code.
 
-| Quantity | Value |
-|---|---|
-| C_L | 250 fF |
-| R_T | 50 ohm |
-| L1 = L2 | 208.3 pH |
-| k | 0.5 |
-| L_AB | 625 pH |
-| Interwinding capacitance | 3.94 fF |
-| C_B | 16.89 fF, cap_cmim 3.30 um x 3.30 um |
-| r, each half | 0.945 ohm (0.645 ohm of winding, 0.3 ohm of crossing) |
-| Termination, R_T - 2r | 48.11 ohm |
-| Substrate capacitance | 21.9 fF |
-| Turns, width, spacing | 3, 5 um, 2 um |
-| Outer and inner diameter | 67.9 um and 29.9 um |
-| Footprint | 67.9 um x 67.9 um |
+| Quantity | Before the layout | Extracted front end |
+|---|---|---|
+| C_L | 250 fF (budget) | 255 fF |
+| R_T | 50 ohm | 50 ohm |
+| L1 = L2 | 208.3 pH | 212.5 pH |
+| k | 0.5 | 0.5 |
+| L_AB | 625 pH | 637.5 pH |
+| Interwinding capacitance | 3.94 fF | 3.99 fF |
+| C_B | 16.89 fF, cap_cmim 3.30 um x 3.30 um | 17.26 fF, cap_cmim 3.34 um x 3.34 um |
+| r, each half | 0.945 ohm | 0.954 ohm |
+| Termination, R_T - 2r | 48.11 ohm | 48.09 ohm |
+| Substrate capacitance | 21.9 fF | 22.1 fF |
+| Turns, width, spacing | 3, 5 um, 2 um | 3, 5 um, 2 um |
+| Outer and inner diameter | 67.9 um and 29.9 um | 68.5 um and 30.5 um |
+| Footprint | 67.9 um x 67.9 um | 68.5 um x 68.5 um |
 
-The front end must build its rppd termination to 48.11 ohm at typical, not 50 ohm.
+The drawn termination stays at 48.1 ohm (rppd 20 um x 3.43 um), within 0.05% of the new R_T - 2r. The layout reserves the new footprint for each spiral along its top edge (doc/frontend.md).
 
 ## Section model
 
@@ -65,7 +65,7 @@ The cell is `.subckt tcoil a x b vss`. It splits the spiral into eight sections,
 
 ## Results
 
-The tests (`python3 -m pytest -q tests/test_tcoil.py`) run the code's own modified nodal analysis and ngspice .ac on a kit-free variant of the netlist, with an ideal C_L at X and the termination at B. The lossless variant has no resistance and no substrate capacitance, since the sizing equations know nothing of the substrate. The coil-alone rows come from a working deck with the kit's cap_cmim, an ideal 250 fF at X and 48.11 ohm at B. That deck is not a committed bench, and the specification's return loss row is measured on the front end.
+The tests (`python3 -m pytest -q tests/test_tcoil.py`) run the code's own modified nodal analysis and ngspice .ac on a kit-free variant of the netlist, with an ideal C_L at X and the termination at B. The lossless variant has no resistance and no substrate capacitance, since the sizing equations know nothing of the substrate. The coil-alone rows come from a working deck with the kit's cap_cmim, an ideal 250 fF at X and 48.11 ohm at B. That deck is not a committed bench, and the specification's return loss row is measured on the front end. Every row of the table below was run on the 250 fF cell before the layout and has not been run again on the 255 fF cell, apart from the tests, which run on every commit.
 
 | Check | Run | Result |
 |---|---|---|
@@ -97,6 +97,6 @@ python3 -m model.tcoil --centre-tap build/extracted/frontend.spice
 
 A missing or unreadable netlist, one without `.subckt frontend` or with other ports, an ngspice failure and a C_L that is not finite and positive all stop the generator with a message, and no cell is written.
 
-On the schematic cells/frontend.sp of commit e199bfb the deck measures 233.97 fF at typical, which sizes the cell for 234 fF. The frontend bench on the same schematic (`signoff sim signoff/pam4rx.toml frontend --corner typical`) prints cl_ff = 233.93 fF.
+On the extracted front end of commit 24eb9ae the deck measures 254.96 fF, and the frontend bench on the same netlist (`signoff sim signoff/pam4rx.toml frontend --corner typical`) prints cl_ff = 254.73 fF. On the schematic cells/frontend.sp without its estimated wire loads (commit e199bfb) the deck measures 233.97 fF and the bench 233.93 fF.
 
 `--c-load` gives C_L as a number instead (250 fF if neither is given). The other options are `--r-term`, `--r-series`, `--c-interwinding`, `--turns`, `--width`, `--spacing` and `--output`, in SI units. Left out, r and the interwinding capacitance are estimated from the spiral. The command prints the design and records its options in the first line of the cell. Once the cell is regenerated, the dot patch must be made again.
