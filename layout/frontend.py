@@ -2,7 +2,7 @@ import os
 import pya
 
 W = 190.0          # block width
-SPIRAL = 68.5      # T-coil footprint, model/tcoil.py
+SPIRAL = 68.5      # footprint of the committed T-coil, as model/tcoil.py sizes it
 YS = 97.5          # lower edge of the spiral footprints
 H = YS + SPIRAL
 C = W / 2

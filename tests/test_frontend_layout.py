@@ -26,3 +26,12 @@ def test_termination_patch_applies_and_lengthens_the_termination(tmp_path):
     schematic = re.search(r"^xrtermp .* l=([0-9.]+)u", SCHEMATIC.read_text(), re.M).group(1)
     assert termination_length(LAYOUT.read_text()) == schematic == "3.43"
     assert termination_length((tmp_path / "layout" / "frontend.py").read_text()) == "4.43"
+
+
+def test_floorplan_reserves_the_footprint_of_the_committed_spiral():
+    from model import tcoil
+    first = tcoil.CELL.read_text().splitlines()[0]
+    load = float(re.search(r"measured C_L = (\d+) fF", first).group(1)) * 1e-15
+    outer = tcoil.spiral(load * 50.0 ** 2).outer * 1e6
+    drawn = float(re.search(r"^SPIRAL = ([0-9.]+)", LAYOUT.read_text(), re.M).group(1))
+    assert drawn == round(outer, 1)
