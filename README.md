@@ -82,7 +82,7 @@ Further targets, which CI does not call:
 
 CI (.ci/run) installs what it uses, builds the front end's layout, its extraction and the T-coil sized on it, and the channel, runs `make test` and then `signoff run` on each configuration in signoff/, the configurations side by side, each with its share of the cores. It fails if any of them fails, and prints each one's wall time.
 
-The project needs these tools, which the machine provides: ngspice, KLayout (the front end's layout), Magic and Netgen (which signoff runs for DRC, LVS and the extraction), the IHP SG13G2 kit under $PDK_ROOT (which must be set, since model/spice.py and .ci/run stop with an error where it is not), Icarus Verilog (.ci/run installs Debian's package where it is missing), and `signoff`, the project's sign-off command. cocotb comes from requirements.txt. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
+The project needs these tools, which the machine provides: ngspice, KLayout (the front end's layout and signoff's DRC), Magic and Netgen (signoff's LVS and extraction), the IHP SG13G2 kit under $PDK_ROOT (which must be set, since model/spice.py and .ci/run stop with an error where it is not), Icarus Verilog (.ci/run installs Debian's package where it is missing), and `signoff`, the project's sign-off command. cocotb comes from requirements.txt. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
 ## Layout of the repository
 
