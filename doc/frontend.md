@@ -65,7 +65,32 @@ Peaking at 8 GHz over DC, pad to slicer input, in dB:
 | 6 | 10.3 | 9.6 | 10.0 | 10.3 |
 | 7 | 10.8 | 10.0 | 10.6 | 10.7 |
 
-These come from .ac runs of the front end with coils and six slicers, as in the AC deck below, one run per code and corner. The code does not change the DC gain.
+These come from .ac runs of the schematic front end with coils and six slicers, as in the AC deck below, one run per code and corner, before the layout. The code does not change the DC gain. On the extracted front end code 2 gives 0.2 to 0.5 dB more (Results).
+
+## Layout
+
+layout/frontend.py draws the cell with klayout.db from the kit's PCells (SG13_dev: nmos, pmos, nmosHV, pmosHV, rppd, rhigh, cmim, npn13G2, ptap1, ntap1), and `make layout` writes build/layout/frontend.gds. Every device is one PCell at the schematic's size, the multi-finger MOS devices through the PCell's ng and the m=8 tail resistors as eight units. The script places them and wires them with plain rectangles and via stacks. Ports are labelled on metal in the top cell.
+
+![Front end layout](frontend_layout.png)
+
+- The two spirals stay a model, but their footprints (68.5 um square, from the sizing code for the committed cell) are outlined along the top edge on the kit's annotation layer. xp and xn are labelled where each spiral's centre tap lands, in the middle of its lower edge. The clamps, the inverted gate, the CTLE base and the neutralising device sit right below on a short Metal3 bus.
+- bp and bn sit at the inner lower corner of each spiral. The terminations, the divider and the 2.4 pF capacitor on cm sit between the spirals.
+- The p and n halves are mirror images about the vertical centre line. Only the centre column (switches, degeneration, shelf and fixed peaking capacitor) and the neutralisation crossing are drawn once.
+- outp and outn run on Metal4 down the centre line to the middle of the bottom edge, where the slicer bank connects, about 86 um. The trim dummy pair sits beside the loads, so no DC flows on the output lines in either mode (doc/failures/frontend-layout-trim-current.md).
+- The block is AREA_TEXT.
+
+`signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, and extracts it with capacitance only. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger.
+
+| Net | Extracted wiring, a side | Estimate before the layout |
+|---|---|---|
+| xp, xn | 51 fF, mostly to vss and vcc | 15 fF |
+| outp, outn | 24 and 25 fF | 30 fF, which also held the route to the slicers |
+| emitter_p, emitter_n | 40 fF | 8 fF |
+| cm | 50 fF | 10 fF |
+
+These are the sums of the extracted capacitors on each net of build/extracted/frontend.spice, made by `make all` on commit EXTRACTED_COMMIT. In all, signoff's pex check counts EXTRACTED_WIRING of wiring.
+
+tests/faults/termination_length.patch draws both termination resistors 4.43 um long instead of 3.43 um, a slip of one digit in the layout script. The faults check of frontend.toml rebuilds the GDS in a copy with the patch and expects lvs to fail on it, since LVS compares the resistors' lengths within 1%.
 
 ## Benches
 
