@@ -100,7 +100,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/frontend.gds
 
-build/layout/frontend.gds: layout/frontend.py
+build/layout/frontend.gds: layout/frontend.py layout/density.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frontend.py
 

@@ -1,5 +1,9 @@
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import density
 
 W = 190.0          # block width
 SPIRAL = 68.5      # footprint of the committed T-coil, as model/tcoil.py sizes it
@@ -42,6 +46,11 @@ class Side:
 CENTRE = Side("p")   # centre-line geometry, drawn once
 
 
+def local(s, box):
+    """An absolute box of side s in the coordinates of the p half."""
+    return s.box(box.left, box.bottom, box.right, box.top)
+
+
 def snap(v):
     return round(round(v / 0.005) * 0.005, 3)
 
@@ -68,11 +77,13 @@ def cuts(name, box, size, space, enclosure):
             x = round(x0 + i * (size + space), 3)
             y = round(y0 + j * (size + space), 3)
             rect(name, pya.DBox(x, y, x + size, y + size))
+    return nx * ny
 
 
 def stack(box, bottom, top_metal):
     """Metal on every level from bottom to top_metal over box, with vias between."""
     low, high = METALS.index(bottom), METALS.index(top_metal)
+    counts = {}
     for metal in METALS[low:high + 1]:
         if metal == "TM1":
             # TopMetal1 is at least 1.64 wide and encloses TopVia1 by 0.42
@@ -82,9 +93,53 @@ def stack(box, bottom, top_metal):
             rect(metal, box)
     for k in range(low, high):
         if CUTS[k] == "TopVia1":
-            cuts("TopVia1", box, 0.42, 0.42, 0.1)
+            counts["TopVia1"] = cuts("TopVia1", box, 0.42, 0.42, 0.1)
         else:
-            cuts(CUTS[k], box, 0.19, 0.29, 0.05)
+            counts[CUTS[k]] = cuts(CUTS[k], box, 0.19, 0.29, 0.05)
+    return counts
+
+
+# DC WIRING
+# Every wire and via array on a DC path is drawn through wire() and via(), which record what
+# was drawn against what the current needs. The currents are the fast corner's, where the cell
+# draws the most (9.18 mA from vcc), from an operating point of the schematic with the bias cell.
+# They are the same in operation and in trim, and density.MARGIN is added to each.
+
+FAST = {
+    "load": 4.294,      # each load, into the CTLE device in operation and the dummy device in trim
+    "tail": 2.148,      # each Nx=8 tail, main or dummy
+    "divider": 0.597,
+    "base": 0.002,      # CTLE base, through the termination
+}
+LOAD = density.rated(FAST["load"])
+TAIL = density.rated(FAST["tail"])
+DIVIDER = density.rated(FAST["divider"])
+BASE = density.rated(FAST["base"])
+VCC_SIDE = LOAD + DIVIDER     # the divider joins the p half of the rail
+VSS_SIDE = 2 * TAIL + DIVIDER  # and the n half of the ground rail
+SPINE = density.width("M4", 2 * TAIL)
+RAIL = density.width("M3", VSS_SIDE)
+DC = []
+
+
+def record(path, side, current, layer, drawn, needed):
+    DC.append((path, side.name if side else "", current, layer, drawn, needed))
+
+
+def wire(path, metal, current, box, along, side=None):
+    """A wire on a DC path; current flows along x or y, so its width is the box's other side."""
+    if along not in ("x", "y"):
+        raise ValueError(f"{path}: along must be x or y, got {along!r}")
+    box = rect(metal, box)
+    drawn = box.height() if along == "x" else box.width()
+    record(path, side, current, metal, round(drawn, 3), density.width(metal, current))
+    return box
+
+
+def via(path, current, box, bottom, top_metal, side=None):
+    """A via stack on a DC path; every level must hold the cuts that the current needs."""
+    for cut, count in stack(box, bottom, top_metal).items():
+        record(path, side, current, cut, count, density.cut_count(cut, current))
 
 
 def place(pcell, params, x, y, side=CENTRE, rot=0, library="SG13_dev"):
@@ -204,10 +259,14 @@ def cap(size, x, y, side=CENTRE):
 VSS_RAIL = YS - 18.3    # bottom of the Metal3 ground rail under row 1
 VCC_RAIL = YS - 16.5
 Y2 = YS - 21.5          # top of row 2, the peaking network and the tails
-CHANNEL = {"vss": 0.5, "main": 2.2, "dummy": 3.6, "operate": 5.0, "vbt": 6.4, "vdd": 7.8}
+CHANNEL = {"vss": 0.5}
+for k, name in enumerate(("main", "dummy", "operate", "vbt", "vdd")):
+    CHANNEL[name] = round(0.5 + RAIL + 0.7 + 1.4 * k, 2)
 EMITTER_BOTTOM = Y2 - 48.0
 CM_BOTTOM = Y2 - 62.0
 DUMMY_JOIN = Y2 - 53.2  # Metal3 that joins the dummy emitter lines
+EMITTER_X = 54.2        # outer edge of the CTLE emitter line
+DUMMY_X = 66.5          # inner edge of the dummy emitter line
 
 
 def row1(s):
@@ -255,27 +314,41 @@ def row1(s):
     rect("NWell", pya.DBox(act.left - 0.62, YS - 17.32, act.right + 0.62, act.top + 0.62))
     rect("TGO", s.box(34.0, act.bottom - 0.92, 37.0, act.top + 0.62))
     supply = rect("M1", pya.DBox(clamp["source"].left, YS - 16.7, clamp["source"].right, clamp["source"].top))
-    rect("M3", s.box(36.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0))
+    rect("M3", s.box(36.0, VCC_RAIL, 58.0, VCC_RAIL + 1.0))
     stack(pya.DBox(supply.left, VCC_RAIL, supply.right, VCC_RAIL + 1.0), "M1", "M3")
 
     # CTLE device, base towards the bus
     q = npn(6, 50.0, YS - 9.8, s, rot=2)
     rect("M1", s.box(56.0, q["b"].bottom, 60.0, YS - 1.6))
     stack(s.box(56.0, YS - 2.6, 60.0, YS - 1.6), "M1", "M3")
-    stack(s.box(52.8, q["e"].bottom + 0.1, 54.6, q["e"].top - 0.1), "M2", "M4")
-    rect("M4", s.box(53.2, EMITTER_BOTTOM, 54.2, q["e"].top - 0.1))
 
-    # load under the collector
+    # The kit's emitter bar is too narrow for the current it gathers, so Metal2 widens it away
+    # from the base. A strap above the bar added 0.3 fF at x through the base underneath.
+    bar = local(s, q["e"])
+    line = EMITTER_X - density.width("M4", LOAD)
+    strap = bar.top - density.width("M2", LOAD)
+    wire("CTLE emitter bar", "M2", LOAD, s.box(line, strap, bar.right, bar.top), "x", s)
+    via("CTLE emitter to line", LOAD, s.box(line, strap, EMITTER_X, bar.top - 0.3), "M2", "M4", s)
+    wire("CTLE emitter line, row 1", "M4", LOAD, s.box(line, Y2, EMITTER_X, bar.top - 0.3), "y", s)
+
+    # load under the collector, landed on the whole collector bar
     load = resistor("rppd", "8u", "2.42u", 54.0, YS - 15.2, s)
-    rect("M1", pya.DBox(load["b"].left, load["b"].bottom, load["b"].right, q["c"].top))
-    stack(s.box(57.4, YS - 11.4, 59.0, YS - 10.6), "M1", "M3")
+    collector = local(s, q["c"])
+    top_end = local(s, load["b"])
+    wire("load to CTLE collector", "M1", LOAD,
+         s.box(collector.left, top_end.bottom, collector.right, collector.top), "y", s)
     rect("M3", s.box(57.4, YS - 11.4, 93.4, YS - 10.6))
     stack(s.box(92.6, YS - 11.4, 93.4, YS - 10.6), "M3", "M4")
     rect("M4", s.box(92.6, 0.0, 93.4, YS - 10.6))
-    rect("M1", pya.DBox(load["a"].left, VCC_RAIL, load["a"].right, load["a"].top))
-    stack(pya.DBox(load["a"].left + 0.3, VCC_RAIL, load["a"].right - 0.3, VCC_RAIL + 1.0), "M1", "M3")
-    stack(s.box(61.0, VCC_RAIL, 63.0, VCC_RAIL + 1.0), "M3", "M5")
-    rect("M5", s.box(61.0, VCC_RAIL, C, VCC_RAIL + 1.0))
+
+    # vcc rail on TopMetal1 from the pin at the centre, down to the load along its whole end.
+    # On Metal5 it was twice as wide and added capacitance at x and at the outputs.
+    end = local(s, load["a"])
+    wire("load end to vcc", "M1", LOAD, s.box(end.left, VCC_RAIL, end.right, end.top), "y", s)
+    via("vcc rail to load", LOAD, s.box(end.left + 0.3, VCC_RAIL, end.right - 0.3, VCC_RAIL + 1.0),
+        "M1", "TM1", s)
+    wire("vcc rail", "TM1", VCC_SIDE,
+         s.box(end.left, VCC_RAIL, C, VCC_RAIL + density.width("TM1", VCC_SIDE)), "x", s)
 
     # neutralisation, base and emitter on the bus, collector across to the other output
     q = npn(6, 70.0, YS - 9.8, s, rot=2)
@@ -294,17 +367,30 @@ def row1(s):
     # The trim dummy sits beside the load. At the bottom edge it drew 4 mA of trim current
     # along each output line.
     q = npn(6, 64.0, YS - 17.9, s)
-    e, c, b = q["e"], q["c"], q["b"]
-    rect("M1", s.box(66.0, c.bottom, 68.0, YS - 10.6))
-    stack(s.box(66.0, YS - 11.4, 68.0, YS - 10.6), "M1", "M3")
+    e, c, b = local(s, q["e"]), local(s, q["c"]), q["b"]
+
+    # trim current from the load to the dummy collector, on Metal2 along the whole bar
+    run = wire("load to dummy collector", "M2", LOAD,
+               s.box(top_end.left, c.bottom, c.right, c.bottom + density.width("M2", LOAD)), "x", s)
+    count = cuts("Via1", s.box(top_end.left, top_end.bottom, collector.right, local(s, run).top),
+                 0.19, 0.29, 0.05)
+    record("load to dummy collector", s, LOAD, "Via1", count, density.cut_count("Via1", LOAD))
+    count = cuts("Via1", s.box(c.left, c.bottom, c.right, c.top), 0.19, 0.29, 0.05)
+    record("dummy collector bar", s, LOAD, "Via1", count, density.cut_count("Via1", LOAD))
+    stack(s.box(57.4, YS - 11.4, 59.0, YS - 10.6), "M2", "M3")
     rect("M1", s.box(77.0, b.bottom, 80.6, b.top))
     stack(s.box(79.4, b.center().y - 0.3, 80.6, b.center().y + 0.3), "M1", "M3")
     rect("M3", s.box(79.4, b.center().y - 0.3, C, b.center().y + 0.3))
     if s.name == "p":
         stack(pya.DBox(94.6, b.center().y - 0.3, 95.4, b.center().y + 0.3), "M3", "M4")
-    # 4 mA of trim current down to the dummy tails, on a 2 um line
-    stack(s.box(66.5, e.bottom + 0.1, 68.5, e.top - 0.1), "M2", "M4")
-    rect("M4", s.box(66.5, DUMMY_JOIN, 68.5, e.top - 0.1))
+    # Trim current down to the dummy tails. The emitter bar gets a Metal4 strap along its length,
+    # which is free here because the dummy's base sits on cm.
+    via("dummy emitter bar", LOAD, s.box(e.left + 0.1, e.bottom + 0.1, e.right - 0.1, e.top - 0.1),
+        "M2", "M4", s)
+    line = DUMMY_X + density.width("M4", LOAD)
+    wire("dummy emitter strap", "M4", LOAD,
+         s.box(DUMMY_X, e.top - 0.1 - density.width("M4", LOAD), e.right - 0.1, e.top - 0.1), "x", s)
+    wire("dummy emitter line, row 1", "M4", LOAD, s.box(DUMMY_X, Y2, line, e.top - 0.1), "y", s)
 
     # substrate ties by the HBTs, and the ground rail
     tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 63.0, VSS_RAIL + 0.9))
@@ -317,32 +403,38 @@ def row1(s):
 def termination(s):
     term = resistor("rppd", "20u", "3.43u", 70.0, YS + 1.0, s)
     end = term["a"]
-    tab = rect("M1", s.box(68.0, end.bottom - 0.7, 70.5, end.top))
+    tab = wire("termination to b", "M1", BASE, s.box(68.0, end.bottom - 0.7, 70.5, end.top), "y", s)
     label("M1", "b" + s.name, tab)
-    rect("M1", s.box(72.0, term["b"].bottom, 88.0, YS + 7.0))
-    cuts("Via1", s.box(72.0, YS + 6.2, 85.5, YS + 7.0), 0.19, 0.29, 0.05)
-    rect("M2", s.box(70.2, YS + 6.2, C, YS + 7.0))
+    wire("termination to cm", "M1", BASE, s.box(72.0, term["b"].bottom, 88.0, YS + 7.0), "y", s)
+    count = cuts("Via1", s.box(72.0, YS + 6.2, 85.5, YS + 7.0), 0.19, 0.29, 0.05)
+    record("termination to cm", s, BASE, "Via1", count, density.cut_count("Via1", BASE))
+    wire("cm line, divider and bases", "M2", DIVIDER + 2 * BASE,
+         s.box(70.2, YS + 6.2, C, YS + 7.0), "x", s)
 
 
 def divider():
     # its lines to vcc and vss run down the centre 5 um clear of the output lines
     upper = resistor("rppd", "1u", "6.6u", 86.3, YS + 7.6, Side("p"))
     lower = resistor("rppd", "1u", "12u", 86.3, YS + 7.6, Side("n"))
-    for r in (upper, lower):
-        rect("M1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, r["a"].top))
-        cuts("Via1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, YS + 7.0), 0.19, 0.29, 0.05)
+    for name, r in (("upper", upper), ("lower", lower)):
+        wire(f"divider {name}, end to cm", "M1", DIVIDER,
+             pya.DBox(r["a"].left, YS + 6.2, r["a"].right, r["a"].top), "y")
+        count = cuts("Via1", pya.DBox(r["a"].left, YS + 6.2, r["a"].right, YS + 7.0), 0.19, 0.29, 0.05)
+        record(f"divider {name}, end to cm", None, DIVIDER, "Via1", count, density.cut_count("Via1", DIVIDER))
         end = r["b"]
-        rect("M1", pya.DBox(end.left, end.bottom, end.right, end.top + 0.8))
-        stack(pya.DBox(end.left, end.top, end.right, end.top + 0.8), "M1", "M4")
+        wire(f"divider {name}, far end", "M1", DIVIDER,
+             pya.DBox(end.left, end.bottom, end.right, end.top + 0.8), "y")
+        via(f"divider {name}, far end", DIVIDER, pya.DBox(end.left, end.top, end.right, end.top + 0.8),
+            "M1", "M4")
 
     # vcc down to the rail under row 1
     end = upper["b"]
-    rect("M4", pya.DBox(end.left, VCC_RAIL, end.right, end.top + 0.8))
-    stack(pya.DBox(end.left, VCC_RAIL, end.right, VCC_RAIL + 1.0), "M4", "M5")
+    wire("divider to vcc", "M4", DIVIDER, pya.DBox(end.left, VCC_RAIL, end.right, end.top + 0.8), "y")
+    via("divider to vcc", DIVIDER, pya.DBox(end.left, VCC_RAIL, end.right, VCC_RAIL + 1.0), "M4", "TM1")
 
     # the centre ground line, from the cap's bottom plate to the bottom rail
     end = lower["b"]
-    rect("M4", pya.DBox(end.left, 0.5, end.right, YS + 26.0))
+    wire("divider to vss", "M4", DIVIDER, pya.DBox(end.left, 0.5, end.right, YS + 26.0), "y")
     stack(pya.DBox(end.left, YS + 25.0, end.right, YS + 26.0), "M4", "M5")
     stack(pya.DBox(end.left, VSS_RAIL, end.right, VSS_RAIL + 1.0), "M3", "M4")
     return end.left, end.right
@@ -360,24 +452,35 @@ def common_mode_cap():
 
 # TAILS
 
-def tail(s, y, base_x, collector_x, width):
-    """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units. The collector goes to
-    the Metal4 line from collector_x of the given width, the base to the line at base_x."""
+def tail(s, y, base_x, x1, x2, name):
+    """One Nx=8 tail HBT (box bottom at y) over its eight 400 ohm units. The collector is strapped
+    to the Metal4 emitter line between x1 and x2, the base goes to the line at base_x."""
     q = npn(8, 30.8, y, s)
     units = [resistor("rppd", "2u", "2.9u", 29.5 + 2.9 * k, y - 5.8, s) for k in range(8)]
-    tops = [u["b"] for u in units]
-    bottoms = [u["a"] for u in units]
+    tops = [local(s, u["b"]) for u in units]
+    bottoms = [local(s, u["a"]) for u in units]
     left = min(b.left for b in tops)
     right = max(b.right for b in tops)
-    rect("M1", pya.DBox(left, tops[0].bottom, right, tops[0].top))
-    rect("M2", s.box(33.4, tops[0].bottom, 47.8, q["e"].bottom + 0.5))
-    cuts("Via1", s.box(33.4, tops[0].bottom, 47.8, tops[0].top), 0.19, 0.29, 0.02)
 
+    # emitter across the tops of the units, a few cuts on each
+    rect("M1", s.box(left, tops[0].bottom, right, tops[0].top))
+    wire(f"{name} tail emitter across its units", "M2", TAIL,
+         s.box(left, tops[0].bottom, right, y + 1.0), "x", s)
+    wire(f"{name} tail emitter", "M2", TAIL, s.box(33.4, y + 1.0, 47.8, q["e"].bottom + 0.5), "y", s)
+    count = min(cuts("Via1", s.box(end.left, end.bottom, end.right, end.top), 0.19, 0.29, 0.02)
+                for end in tops)
+    record(f"{name} tail emitter to each unit", s, TAIL / 8, "Via1", count,
+           density.cut_count("Via1", TAIL / 8))
+
+    # units to the ground line, and along it to the spine
     tie = tap("ptap1", s.box(29.5, y - 7.2, 52.0, y - 6.4))
-    rect("M1", pya.DBox(left, tie.bottom, right, bottoms[0].top))
-    stack(tie, "M1", "M3")
-    rect("M3", s.box(0.5, y - 7.2, 52.0, y - 6.4))
-    stack(s.box(0.5, y - 7.2, 1.5, y - 6.4), "M3", "M4")
+    wire(f"{name} tail units to the tie", "M1", TAIL,
+         s.box(left, local(s, tie).bottom, right, bottoms[0].top), "y", s)
+    via(f"{name} tail tie to ground line", TAIL, tie, "M1", "M3", s)
+    line = density.width("M3", TAIL)
+    wire(f"{name} tail ground line", "M3", TAIL, s.box(0.5, y - 7.2, 52.0, y - 7.2 + line), "x", s)
+    via(f"{name} tail ground line to spine", TAIL, s.box(0.5, y - 7.2, 0.5 + SPINE, y - 7.2 + line),
+        "M3", "M4", s)
 
     b = q["b"]
     rect("M1", s.box(29.8, b.bottom, 33.5, b.top))
@@ -385,25 +488,35 @@ def tail(s, y, base_x, collector_x, width):
     rect("M3", s.box(base_x - 0.4, b.center().y - 0.3, 31.4, b.center().y + 0.3))
     stack(s.box(base_x - 0.4, b.center().y - 0.3, base_x + 0.4, b.center().y + 0.3), "M3", "M4")
 
-    c = q["c"]
-    rect("M1", s.box(47.5, c.bottom, collector_x + width, c.top))
-    stack(s.box(collector_x, c.bottom, collector_x + width, c.top), "M1", "M4")
-    return q
+    # The kit's collector bar is too narrow for the tail current, so a strap runs along it.
+    c = local(s, q["c"])
+    strap = density.width("M1", TAIL)
+    wire(f"{name} tail collector strap", "M1", TAIL, s.box(c.left, c.bottom, x2, c.bottom + strap), "x", s)
+    via(f"{name} tail collector to line", TAIL, s.box(x1, c.bottom, x2, c.bottom + strap), "M1", "M4", s)
+    return c
 
 
 # ROW 2: PEAKING CAPACITORS, MAIN TAILS AND EMITTER LINES
 
 def row2(s):
-    rect("M4", s.box(53.2, EMITTER_BOTTOM, 54.2, Y2))
     for size, x, y in ((17.9, 56.0, Y2 - 17.9), (12.6, 61.3, Y2 - 32.5), (8.9, 65.0, Y2 - 43.4)):
         cap(size, x, y, s)
         ym = y + size / 2
         stack(s.box(53.2, ym - 0.5, 54.2, ym + 0.5), "M4", "TM1")
         rect("TM1", s.box(52.88, ym - 0.82, x + 1.0, ym + 0.82))
 
-    tail(s, Y2 - 8.0, 27.6, 53.2, 1.0)
-    tail(s, Y2 - 24.0, 27.6, 53.2, 1.0)
-    rect("M4", s.box(27.2, 3.0, 28.0, Y2 - 5.5))
+    # Each tail taps the emitter line, which narrows below each tap. Below the lower tail it
+    # carries no DC and keeps 1 um, to keep the emitter node small. The upper tap sits on the
+    # outer part of the line, clear of the degeneration's via at the inner edge.
+    inner = EMITTER_X - density.width("M4", TAIL)
+    outer = EMITTER_X - density.width("M4", LOAD)
+    upper = tail(s, Y2 - 8.0, 27.6, outer, outer + density.width("M4", TAIL), "main upper")
+    lower = tail(s, Y2 - 24.0, 27.6, inner, EMITTER_X, "main lower")
+    wire("CTLE emitter line, to the upper tail", "M4", LOAD, s.box(outer, upper.bottom, EMITTER_X, Y2), "y", s)
+    wire("CTLE emitter line, to the lower tail", "M4", TAIL,
+         s.box(inner, lower.bottom, EMITTER_X, upper.bottom), "y", s)
+    rect("M4", s.box(EMITTER_X - 1.0, EMITTER_BOTTOM, EMITTER_X, lower.bottom))
+    rect("M4", s.box(27.2, CHANNEL["main"], 28.0, Y2 - 5.5))
 
     # emitter line to the degeneration
     stack(s.box(53.2, Y2 - 1.2, 54.2, Y2 - 0.4), "M3", "M4")
@@ -562,15 +675,22 @@ def hold(s):
 # DUMMY TAILS, UNDER THE MAIN TAILS
 
 def dummy_tails(s):
-    tail(s, Y2 - 40.0, 28.8, 66.5, 2.0)
-    tail(s, Y2 - 56.0, 28.8, 66.5, 2.0)
+    inner = DUMMY_X + density.width("M4", TAIL)
+    upper = tail(s, Y2 - 40.0, 28.8, DUMMY_X, inner, "dummy upper")
+    lower = tail(s, Y2 - 56.0, 28.8, DUMMY_X, inner, "dummy lower")
+    wire("dummy emitter line, to the upper tail", "M4", LOAD,
+         s.box(DUMMY_X, upper.bottom, DUMMY_X + density.width("M4", LOAD), Y2), "y", s)
+    wire("dummy emitter line, to the lower tail", "M4", TAIL,
+         s.box(DUMMY_X, DUMMY_JOIN, inner, upper.bottom), "y", s)
     rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y2 - 37.5))
     stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
     stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
 
-    # the two dummy emitter lines meet across the centre
-    rect("M3", s.box(66.5, DUMMY_JOIN, C, DUMMY_JOIN + 0.8))
-    stack(s.box(66.5, DUMMY_JOIN, 68.5, DUMMY_JOIN + 0.8), "M3", "M4")
+    # The two dummy emitter lines meet across the centre. The join carries only what the two
+    # dummy devices do not share evenly, and is drawn for a whole tail.
+    join = density.width("M3", TAIL)
+    wire("dummy emitter join", "M3", TAIL, s.box(DUMMY_X, DUMMY_JOIN, C, DUMMY_JOIN + join), "x", s)
+    via("dummy emitter join", TAIL, s.box(DUMMY_X, DUMMY_JOIN, inner, DUMMY_JOIN + join), "M3", "M4", s)
 
 
 # TRIM STEERING
@@ -666,12 +786,13 @@ shelf_and_fixed_peaking(shelf["p"], shelf["n"])
 
 # GROUND SPINES, CHANNELS AND PORTS
 
+# The tail currents reach the vss pin only down the spines and along the bottom rail. The spines
+# stop below row 1, so no share of them runs through the ground rail there and the centre line.
 for side in (Side("p"), Side("n")):
-    rect("M4", side.box(0.5, 0.5, 1.5, VSS_RAIL + 1.0))
-    stack(side.box(0.5, VSS_RAIL, 1.5, VSS_RAIL + 1.0), "M3", "M4")
-    stack(side.box(0.5, 0.5, 1.5, 1.5), "M3", "M4")
-rect("M3", pya.DBox(0.5, 0.5, W - 0.5, 1.5))
-stack(pya.DBox(GROUND[0], 0.5, GROUND[1], 1.5), "M3", "M4")
+    wire("vss spine", "M4", 2 * TAIL, side.box(0.5, 0.5, 0.5 + SPINE, Y2 - 9.0), "y", side)
+    via("vss spine to rail", 2 * TAIL, side.box(0.5, 0.5, 0.5 + SPINE, 0.5 + RAIL), "M3", "M4", side)
+    wire("vss rail", "M3", VSS_SIDE, side.box(0.5, 0.5, C, 0.5 + RAIL), "x", side)
+via("divider to vss rail", DIVIDER, pya.DBox(GROUND[0], 0.5, GROUND[1], 0.5 + RAIL), "M3", "M4")
 for name, y in CHANNEL.items():
     if name != "vss":
         rect("M3", pya.DBox(2.5, y, W - 2.5, y + 0.8))
@@ -680,7 +801,7 @@ label("M3", "vbt", pya.DBox(2.5, CHANNEL["vbt"], 3.5, CHANNEL["vbt"] + 0.8))
 label("M3", "vdd", pya.DBox(2.5, CHANNEL["vdd"], 3.5, CHANNEL["vdd"] + 0.8))
 label("M4", "outn", pya.DBox(92.6, 0.0, 93.4, 1.0))
 label("M4", "outp", pya.DBox(96.6, 0.0, 97.4, 1.0))
-label("M5", "vcc", pya.DBox(C - 2.0, VCC_RAIL, C + 2.0, VCC_RAIL + 1.0))
+label("TM1", "vcc", pya.DBox(C - 2.0, VCC_RAIL, C + 2.0, VCC_RAIL + density.width("TM1", VCC_SIDE)))
 g = trim_gate
 rect("M1", pya.DBox(2.5, g.bottom, g.left + 0.2, g.top))
 stack(pya.DBox(2.5, g.bottom - 0.3, 3.5, g.top + 0.3), "M1", "M3")
@@ -697,6 +818,28 @@ for side in (Side("p"), Side("n")):
         rect("TEXT", edge)
     centre = outline.center()
     top.shapes(ly.layer(*LAYERS["TEXT"])).insert(pya.DText(f"tcoil {side.name}", centre.x, centre.y))
+
+# DC CHECK
+# One row for each path and layer, shared by the sides that draw it alike. Nothing is written
+# when a row falls short.
+rows = {}
+for path, side, current, layer, drawn, needed in DC:
+    sides = rows.setdefault((path, current, layer, drawn, needed), [])
+    if side not in sides:
+        sides.append(side)
+print(f"DC paths at the fast corner's currents plus {density.MARGIN - 1:.0%}")
+print(f"{'path':42s} {'side':4s} {'mA':>6s} {'layer':7s} {'drawn':>10s} {'needed':>10s}")
+short = []
+for (path, current, layer, drawn, needed), sides in rows.items():
+    unit = "um" if layer in density.MIN_WIDTH else "cuts"
+    verdict = "" if drawn >= needed else "  short"
+    if verdict:
+        short.append(path)
+    print(f"{path:42s} {' '.join(sides):4s} {current:6.3f} {layer:7s} "
+          f"{drawn:5g} {unit:4s} {needed:5g} {unit:4s}{verdict}")
+if short:
+    print(f"DC check failed: {', '.join(sorted(set(short)))} short of the kit's current density")
+    sys.exit(1)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 ly.write(OUTPUT)
