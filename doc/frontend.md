@@ -67,6 +67,10 @@ Peaking at 8 GHz over DC, pad to slicer input, in dB:
 
 These come from .ac runs of the front end with coils and six slicers, as in the AC deck below, one run per code and corner. The code does not change the DC gain.
 
+## Layout
+
+The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
+
 ## Benches
 
 Two decks drive the front end with its two coils and six slicers from a 100 ohm differential port (50 ohm a side behind 10 nF). The slicers have their codes at 0 and a static clock with the masters tracking.
