@@ -77,24 +77,21 @@ layout/frontend.py draws the cell with klayout.db from the kit's PCells (SG13_de
 - bp and bn sit at the inner lower corner of each spiral. The terminations, the divider and the 2.4 pF capacitor on cm sit between the spirals.
 - The p and n halves are mirror images about the vertical centre line. Only the centre column (switches, degeneration, shelf and fixed peaking capacitor) and the neutralisation crossing are drawn once.
 - outp and outn run on Metal4 down the centre line to the middle of the bottom edge, where the slicer bank connects, about 86 um. The trim dummy pair sits beside the loads, so no DC flows on the output lines in either mode (doc/failures/frontend-layout-trim-current.md).
-- The block is AREA_TEXT.
+
+The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
 
 `signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, and extracts it with capacitance only. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger.
 
 | Net | Extracted wiring, a side | Estimate before the layout |
 |---|---|---|
 | xp, xn | 51 fF, mostly to vss and vcc | 15 fF |
-| outp, outn | 24 and 25 fF | 30 fF, which also held the route to the slicers |
-| emitter_p, emitter_n | 40 fF | 8 fF |
+| outp, outn | 30 and 31 fF | 30 fF, which also held the route to the slicers |
+| emitter_p, emitter_n | 48 fF | 8 fF |
 | cm | 50 fF | 10 fF |
 
-These are the sums of the extracted capacitors on each net of build/extracted/frontend.spice, made by `make all` on commit EXTRACTED_COMMIT. In all, signoff's pex check counts EXTRACTED_WIRING of wiring.
+These are the sums of the extracted capacitors on each net of build/extracted/frontend.spice, made by `make all` on commit f754263. In all, signoff's pex check counts 912.8 fF of wiring. The outputs gained 6 fF when the DC wiring was sized for current density, mostly from the 2.58 um Metal2 path that carries the trim current from each load to its dummy collector and belongs to the output net.
 
 tests/faults/termination_length.patch draws both termination resistors 4.43 um long instead of 3.43 um, a slip of one digit in the layout script. The faults check of frontend.toml rebuilds the GDS in a copy with the patch and expects lvs to fail on it, since LVS compares the resistors' lengths within 1%.
-
-## Layout
-
-The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
 
 ## Benches
 
