@@ -80,7 +80,7 @@ layout/frontend.py draws the cell with klayout.db from the kit's PCells (SG13_de
 
 The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
 
-`signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, and extracts it with capacitance only. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger.
+`signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, extracts it with capacitance only, and holds return_loss on it at the four corners with the frontend deck. That configuration lists the front end alone, and its deck takes the T-coil model, the bias cell and the six slicers as plain SPICE, so only the drawn block is held to a layout there. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger.
 
 | Net | Extracted wiring, a side | Estimate before the layout |
 |---|---|---|
