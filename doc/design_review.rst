@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - With 40 fF at the pad and C_L 10% high, return loss at the slow corner is only about -18 dB.
      - medium
      - Pad held to 25 fF (estimated), C_L within 5% over corners.
-     - Rows return_loss and return_loss_stretch at four corners; the frontend bench (benches/frontend.sp, AC analyses only) prints cl_ff per corner, 249 to 263 fF on the extracted front end against the 255 fF that the T-coil is sized on (CI run of CIRUN).
+     - Rows return_loss and return_loss_stretch at four corners; the frontend bench (benches/frontend.sp, AC analyses only) prints cl_ff per corner, 249 to 263 fF on the extracted front end against the 255 fF that the T-coil is sized on (CI run of 50ffe61).
    * - DR10
      - The fault budget left the 30-minute aim no slack.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Return-loss and CTLE rows can pass on the schematic while the requirement is on the extracted front end.
      - high
      - A configuration of kind analog for the drawn front end, with DRC, LVS and the same rows on its extracted netlist.
-     - signoff/frontend.toml (kind analog, on the locked signoff/frontend.limits.toml) judges DRC, LVS, the extraction and return_loss on the extracted front end at four corners, and pam4rx.toml simulates the extracted netlist in every bench (layout key for frontend), so return_loss, ctle_peaking, ctle_dc_gain and every lane row are met on it in the CI run of CIRUN (README, doc/frontend.md).
+     - signoff/frontend.toml (kind analog, on the locked signoff/frontend.limits.toml) judges DRC, LVS, the extraction and return_loss on the extracted front end at four corners, and pam4rx.toml simulates the extracted netlist in every bench (layout key for frontend), so return_loss, ctle_peaking, ctle_dc_gain and every lane row are met on it in the CI run of 50ffe61 (README, doc/frontend.md).
    * - R4
      - Deserialiser and gearbox use the same 250 MHz edge with no agreed timing.
      - medium
@@ -400,17 +400,17 @@ Each fault is a patch in tests/faults/ that signoff plants in a copy of the proj
    * - F1
      - The T-coil's halves coupled with the wrong dot (tcoil_dot.patch).
      - spec:return_loss of pam4rx.toml
-     - The faults check of pam4rx.toml in the CI run of CIRUN. The patch is remade whenever the cell is sized again, and tests/test_tcoil.py checks that it applies.
+     - The faults check of pam4rx.toml in the CI run of 50ffe61. The patch is remade whenever the cell is sized again, and tests/test_tcoil.py checks that it applies.
    * - F2
      - The slicer DAC's bits wired to the two emitter nodes the wrong way round, so a positive code lowers the threshold (slicer_dac_sign.patch). Training on the model then does not finish.
      - spec:train_clocks of pam4rx.toml
-     - The faults check of pam4rx.toml in the CI run of CIRUN.
+     - The faults check of pam4rx.toml in the CI run of 50ffe61.
    * - F3
      - The PRBS-7 checker's second tap taken one bit too early, in both the lock check and the reference (prbs_tap.patch).
      - spec:logic_failures of pam4rx.toml
-     - The faults check of pam4rx.toml in the CI run of CIRUN.
+     - The faults check of pam4rx.toml in the CI run of 50ffe61.
    * - F4
      - Both termination resistors drawn 4.43 um long instead of 3.43 um in the front end's layout script (termination_length.patch).
      - lvs of frontend.toml
-     - The faults check of frontend.toml in the CI run of CIRUN, which rebuilds the GDS in the copy. LVS compares resistor lengths within 1%: 3.48 um failed and 3.46 um passed in scratch runs. tests/test_frontend_layout.py checks that the patch applies.
+     - The faults check of frontend.toml in the CI run of 50ffe61, which rebuilds the GDS in the copy. LVS compares resistor lengths within 1%: 3.48 um failed and 3.46 um passed in scratch runs. tests/test_frontend_layout.py checks that the patch applies.
 

@@ -52,7 +52,7 @@ def eye(run, output, corner="typical"):
     axes.axvline(lane.UI * 1e12, color="k", lw=0.8, ls=":")
     axes.set_xlabel("time from the slicer clock's rising crossing (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(f"Lane at the slicer inputs at {corner}, {len(traces)} I samples (schematic)")
+    axes.set_title(f"Lane at the slicer inputs at {corner}, {len(traces)} I samples (extracted front end)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     save(figure, output)

@@ -12,46 +12,62 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the schematic or the model. Nothing is extracted yet. The figures below come from the CI run of commit c4c9297 on this machine (`signoff run signoff/pam4rx.toml`, every bench at every corner, a clean clone with an empty HOME).
+Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted front end. The front end is drawn (layout/frontend.py, doc/frontend.md), and every bench of pam4rx.toml simulates its extracted netlist (capacitance only), with every other block as its schematic. The figures below come from the CI run of commit 50ffe61 on this machine (`signoff run` on signoff/pam4rx.toml and signoff/frontend.toml, every bench at every corner, a clean clone with an empty HOME). signoff labels pam4rx.toml's rows "on the schematic", since the T-coil model, the bias cell and the slicers in the same decks are schematics. The return loss of frontend.toml, whose only listed cell is the drawn front end, is "met" on its extraction with the same figures.
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Symbols compared on the eight 4 GHz streams, over both parts | 256 | 256 | 256 | 256 | at least 254 | schematic, lane |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 124.2 mV | 128.8 mV | 127.6 mV | 117.9 mV | 50 mV at slow | schematic, lane |
-| Model's smallest eye at the lane's sampling instants | 125.8 mV | 133.2 mV | 128.9 mV | 121.0 mV |  | model |
-| Model against lane, smallest eye | 1.3% | 3.4% | 1.0% | 2.6% | 20% | model and schematic |
-| Worst eye-by-eye difference | 2.8% | 7.3% | 1.0% | 6.8% |  | model and schematic |
-| Phase error, lane's instant less the model's | -0.20 ps | +0.10 ps | -0.21 ps | -0.02 ps |  | model and schematic |
-| Model's instant, from its largest vertical eye | +13.1 ps | +8.4 ps | +15.8 ps | +11.0 ps |  | model |
-| Model's opening at 1e-12, from its instant | -14.9 / +14.9 ps | -11.1 / +11.1 ps | -17.1 / +17.3 ps | -12.5 / +12.4 ps |  | model |
-| Timing margin of the lane's instant, early / late | 14.7 / 15.1 ps | 11.2 / 11.0 ps | 16.9 / 17.5 ps | 12.5 / 12.4 ps | at least 6.25 ps (row timing_margin) | model and schematic |
-| Front end noise at the slicer inputs, to 100 GHz | 0.62 mV | 0.62 mV | 0.63 mV | 0.57 mV |  | schematic, .noise |
-| Training on the link model by the RTL, to done, word clocks | 6,942 | 6,942 | 6,812 | 6,872 | 20,000 | model, RTL in Icarus |
-| Low, mid and high codes found (I phase) | -51, 0, +50 | -50, -1, +49 | -49, 0, +48 | -54, -1, +53 |  | model, RTL in Icarus |
-| BER estimate, worst eye, log10 | below -300 | -278.4 | below -300 | -249.3 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.2 mVpp | 5.1 mVpp | 5.4 mVpp | 5.5 mVpp | 25 mVpp | schematic, lane |
-| Energy a bit, block by block | 6.32 pJ | 5.30 pJ | 7.54 pJ | 5.21 pJ | 7.5 pJ at typical | schematic, lane |
-| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | schematic, lane |
-| deser8 first flip-flop, I / Q set, form 0 | 194 / 193 ps | 162 / 197 ps | 220 / 186 ps | 166 / 201 ps | at least 100 ps (row deser_margin) | schematic, lane |
-| Word divider's release to its nearest clock edge | 118 ps | 147 ps | 189 ps | 225 ps |  | schematic, lane |
+| Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | lane, extracted front end |
+| Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | lane, extracted front end |
+| Symbols compared on the eight 4 GHz streams, over both parts | 256 | 256 | 256 | 256 | at least 254 | lane, extracted front end |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 108.4 mV | 117.0 mV | 112.2 mV | 102.4 mV | 50 mV at slow | lane, extracted front end |
+| Model's smallest eye at the lane's sampling instants | 114.3 mV | 129.2 mV | 115.0 mV | 115.2 mV |  | model |
+| Model against lane, smallest eye | 5.4% | 10.4% | 2.5% | 12.6% | 20% | model and lane |
+| Worst eye-by-eye difference | 8.4% | 12.8% | 3.6% | 16.0% |  | model and lane |
+| Phase error, lane's instant less the model's | -0.16 ps | +0.08 ps | -0.23 ps | +0.02 ps |  | model and lane |
+| Model's instant, from its largest vertical eye | +12.3 ps | +7.1 ps | +15.6 ps | +9.5 ps |  | model |
+| Model's opening at 1e-12, from its instant | -13.3 / +13.3 ps | -9.3 / +9.3 ps | -16.1 / +16.1 ps | -10.4 / +10.4 ps |  | model |
+| Timing margin of the lane's instant, early / late | 13.1 / 13.4 ps | 9.3 / 9.2 ps | 15.9 / 16.4 ps | 10.4 / 10.4 ps | at least 6.25 ps (row timing_margin) | model and lane |
+| Front end noise at the slicer inputs, to 100 GHz | 0.58 mV | 0.58 mV | 0.58 mV | 0.54 mV |  | extracted front end, .noise |
+| Training on the link model by the RTL, to done, word clocks | 6,942 | 6,942 | 6,812 | 6,942 | 20,000 | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -52, -1, +51 | -51, -1, +50 | -51, 0, +50 | -55, -1, +54 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | -223.2 | -192.2 | -284.6 | -157.6 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.4 mVpp | 5.2 mVpp | 5.7 mVpp | 5.7 mVpp | 25 mVpp | lane, extracted front end |
+| Energy a bit, block by block | 6.32 pJ | 5.29 pJ | 7.54 pJ | 5.21 pJ | 7.5 pJ at typical | lane, extracted front end |
+| Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | lane, extracted front end |
+| deser8 first flip-flop, I / Q set, form 0 | 196 / 190 ps | 162 / 197 ps | 228 / 186 ps | 166 / 201 ps | at least 100 ps (row deser_margin) | lane, extracted front end |
+| Word divider's release to its nearest clock edge | 117 ps | 146 ps | 191 ps | 227 ps |  | lane, extracted front end |
 | Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
 | First divider's release after the 2 GHz dividers', least | 489 ps | 670 ps | 359 ps | 677 ps | at least 200 ps (row release_delay) | schematic, release |
-| Largest thermal rise, and largest split of a pair | 16.3 K, 4.2 K | 13.9 K, 3.4 K | 18.7 K, 4.9 K | 15.2 K, 4.0 K |  | schematic, start run |
+| Largest thermal rise, and largest split of a pair | 16.3 K, 4.2 K | 13.9 K, 3.4 K | 18.7 K, 4.9 K | 15.2 K, 4.0 K |  | start run, extracted front end |
 | Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
 | Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.5 mV | 2.0 mV | 1.5 mV | at most 6 mV | schematic, latch |
 | DAC range from code 0, smaller sign, least of 16 samples | 274 mV | 280 mV | 271 mV | 267 mV | at least 252 mV | schematic, latch |
 | DAC step over 16 samples | 4.37 to 4.87 mV | 4.46 to 5.05 mV | 4.30 to 4.74 mV | 4.25 to 4.70 mV |  | schematic, latch |
 | Offset before trim, 1 sigma over 16 samples | 7.5 mV | 12.4 mV | 5.5 mV | 6.2 mV |  | schematic, latch |
-| Return loss at the pad, 0.1 to 8 GHz | -29.6 dB | -21.6 dB | -26.2 dB | -22.8 dB | -15 dB (stretch -20 dB) | schematic, frontend |
-| Return loss with no T-coil | -10.1 dB | -9.4 dB | -10.4 dB | -9.6 dB | for comparison | schematic, frontend |
-| C_L at the centre tap | 249 fF | 257 fF | 243 fF | 253 fF | 250 fF within 5% | schematic, frontend |
-| CTLE peaking at 8 GHz over DC, and DC gain | 7.66 dB, -2.29 dB | 7.59 dB, -2.54 dB | 7.05 dB, -2.15 dB | 8.20 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | schematic, frontend |
+| Return loss at the pad, 0.1 to 8 GHz, with the T-coils | -25.8 dB | -19.3 dB | -26.3 dB | -20.3 dB | -15 dB (stretch -20 dB) | extracted front end, frontend |
+| Return loss with no T-coil | -9.4 dB | -8.7 dB | -9.9 dB | -8.9 dB | for comparison | extracted front end, frontend |
+| C_L at the centre tap | 254.8 fF | 262.7 fF | 249.4 fF | 258.0 fF | the T-coil is sized for 255 fF | extracted front end, frontend |
+| CTLE peaking at 8 GHz over DC, and DC gain | 7.98 dB, -2.29 dB | 7.74 dB, -2.54 dB | 7.53 dB, -2.15 dB | 8.41 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | extracted front end, frontend |
 
-The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 8.4 to 15.8 ps after the instant of the largest vertical eye that it took before (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its smallest eye is therefore 118 to 129 mV instead of 161 to 171 mV in the CI run of 21be68c, and the lane's own instant keeps at least 11.0 ps of timing margin on either side at every corner. The model agrees with it within 3.4% on the smallest eye. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges lie beyond the DAC's reach at typical, slow and cold, and their centres within it at every corner (doc/model.md). The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 7.1 to 15.6 ps after the instant of the largest vertical eye (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its own instant keeps at least 9.2 ps of timing margin on either side at every corner. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges now lie beyond the DAC's reach at every corner and their centres within it (doc/model.md), so training raises the centring flag as a warning at every corner. The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only.
 
-doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slicer inputs, and doc/bathtub_slow.png the model's estimate against the sampling phase at slow, all from the lane benches of that CI run (schematic and model). doc/training_typical.png is the training of its typical model stage.
+### Schematic and extracted front end
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| Return loss with the T-coils, schematic / extracted | -29.6 / -25.8 dB | -21.6 / -19.3 dB | -26.2 / -26.3 dB | -22.8 / -20.3 dB |
+| Return loss with no T-coil, schematic / extracted | -10.1 / -9.4 dB | -9.4 / -8.7 dB | -10.4 / -9.9 dB | -9.6 / -8.9 dB |
+| C_L at the centre tap, schematic / extracted | 248.9 / 254.8 fF | 257.2 / 262.7 fF | 243.1 / 249.4 fF | 252.9 / 258.0 fF |
+| CTLE peaking at 8 GHz, schematic / extracted | 7.66 / 7.98 dB | 7.59 / 7.74 dB | 7.05 / 7.53 dB | 8.20 / 8.41 dB |
+| CTLE DC gain, schematic / extracted | -2.29 / -2.29 dB | -2.54 / -2.54 dB | -2.15 / -2.15 dB | -2.26 / -2.26 dB |
+| Smallest eye in the lane, schematic / extracted | 124.2 / 108.4 mV | 128.8 / 117.0 mV | 127.6 / 112.2 mV | 117.9 / 102.4 mV |
+| model_agreement, schematic / extracted | 1.3 / 5.4% | 3.4 / 10.4% | 1.0 / 2.5% | 2.6 / 12.6% |
+| Timing margin early, schematic / extracted | 14.7 / 13.1 ps | 11.2 / 9.3 ps | 16.9 / 15.9 ps | 12.5 / 10.4 ps |
+| Timing margin late, schematic / extracted | 15.1 / 13.4 ps | 11.0 / 9.2 ps | 17.5 / 16.4 ps | 12.4 / 10.4 ps |
+
+The schematic figures come from the CI run of c4c9297, whose front end carried estimated wire loads and the pads' 25 fF and whose T-coil was sized for 250 fF. The extracted ones come from the CI run of 50ffe61, with the pads and the slicer-bank route estimated at the level above and the T-coil sized for the extracted 255 fF. Every lane row stays met. The drawn front end carries more capacitance on its emitters, switch nodes and outputs than the estimates did (doc/frontend.md), which raises the peaking by 0.2 to 0.5 dB and slows the CTLE's output. At typical the model stage's main cursor and ISI sum both grow, to 370 and 74 mV against 358 and 62 mV in a lane run of 0f4ecf7 (schematic, outside CI). The lane's smallest eye falls by 12 to 16 mV while the model's falls by 4 to 14 mV, so their agreement widens to 2.5 to 12.6% against the 20% allowed. The return loss with the T-coils falls by up to 3.8 dB. The extracted C_L rises a little with frequency where the schematic's fell, so the coil sized at 1 GHz leaves more of it uncancelled at 8 GHz, and at slow the row misses its -20 dB stretch by 0.7 dB while the binding -15 dB holds with 4.3 dB to spare.
+
+doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slicer inputs, and doc/bathtub_slow.png the model's estimate against the sampling phase at slow, all from the lane benches of the CI run of 50ffe61 (extracted front end and model). doc/training_typical.png is the training of its typical model stage. doc/frontend_layout.png is the drawn front end.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -99,30 +115,33 @@ The project needs these tools, which the machine provides: ngspice, KLayout (the
 
 ## Run time
 
-The CI run of commit c4c9297 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2414 s) against CI's 120 and the 55 that leave room for the drawn front end and the flow on a machine 1.8 times slower. pytest passed 373 tests. pam4rx.toml is the only configuration so far, so its `signoff run` had all 8 cores and took 2365 s: spec 2020 s and faults 345 s (the T-coil, slicer DAC sign and PRBS tap faults each failed their row). It ended SIGNOFF OPEN, with only the rows of signoff/pending failed. The CI run of 21be68c had taken 74 minutes. A second CI run, of commit fec4a11 (after compare.py lost two wrappers that only tests called and sources.py the static transmitter that only the old start run used), took 43 minutes (2579 s, signoff 2538 s: spec 2146 s, faults 391 s) with every row figure the same to the printed digit.
+The CI run of commit 50ffe61 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 51 minutes (3042 s from its start to its last line) against CI's 120 and the 60 allowed with the drawn front end. The build, with the layout, its extraction and the T-coil sized on it, and pytest (411 tests passed) took about 75 s. The two configurations then ran side by side. frontend.toml ended SIGNOFF PASS and pam4rx.toml SIGNOFF OPEN, with only the rows of signoff/pending failed. Its faults check failed each of the T-coil, slicer DAC sign and PRBS tap faults on its row, and frontend.toml's failed the termination length fault on lvs.
 
-| Configuration, CI run of c4c9297 | cores | wall time |
+| Configuration, CI run of 50ffe61 | cores (-j) | wall time |
 |---|---|---|
-| pam4rx.toml | 8 | 2365 s (spec 2020 s, faults 345 s); 2538 s in the CI run of fec4a11 |
+| frontend.toml | 2 | 101 s (DRC 26 s, LVS 2 s, extraction 2 s, spec 92 s, faults 8 s) |
+| pam4rx.toml | 6 | 2967 s (spec 2587 s, faults 379 s) |
 
-| Lane bench, CI run of c4c9297 | typical | slow | fast | cold |
+The CI run of c4c9297, before the layout, took 40 minutes (2414 s) with pam4rx.toml alone on all 8 cores (spec 2020 s, faults 345 s). The drawn front end added about 27% to the CPU time of each lane part, since its extracted netlist carries its capacitors, each MOS finger as a device of its own (192 MOS devices against 17) and the resistor bodies' nodes. frontend.toml's own two cores stand idle after its first two minutes, but the machine stays full, since each lane bench runs its two parts side by side.
+
+| Lane bench, CI run of 50ffe61 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| bench wall time (s) | 1745 | 1711 | 2020 | 1921 |
-| model stage wall time, two decks at a time (s) | 237 | 245 | 242 | 225 |
-| model stage CPU time, training included (s) | 313 | 316 | 322 | 295 |
-| start run CPU time (s) | 304 | 272 | 407 | 347 |
-| part 1 (19.0 ns), CPU / wall (s) | 960 / 1201 | 938 / 1194 | 1123 / 1311 | 1111 / 1340 |
-| part 2 (16.5 ns), CPU / wall (s) | 829 / 1068 | 777 / 1033 | 997 / 1188 | 972 / 1203 |
-| CPU seconds a bit sent (608 bits over both parts) | 2.9 | 2.8 | 3.5 | 3.4 |
+| bench wall time (s) | 2328 | 2314 | 2585 | 2491 |
+| model stage wall time, two decks at a time (s) | 313 | 376 | 317 | 312 |
+| model stage CPU time, training included (s) | 467 | 592 | 465 | 455 |
+| start run CPU time (s) | 393 | 394 | 484 | 440 |
+| part 1 (19.0 ns), CPU / wall (s) | 1229 / 1621 | 1172 / 1544 | 1430 / 1780 | 1383 / 1739 |
+| part 2 (16.5 ns), CPU / wall (s) | 1133 / 1518 | 1030 / 1418 | 1325 / 1682 | 1249 / 1607 |
+| CPU seconds a bit sent (608 bits over both parts) | 3.9 | 3.6 | 4.5 | 4.3 |
 
-The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at fast took 34 minutes against 64 in the CI run of 21be68c. The two parts cost 35.5 ns of lane time against 25 ns for the single run before, and CI's total CPU time grew with them, but they ran on cores that stood idle before. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's budget of 6 minutes is met (at most 245 s).
+The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at fast took 43 minutes against 34 in the CI run of c4c9297 and 64 in that of 21be68c. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's wall time is at most 376 s, over its budget of 6 minutes at slow, since it shared the machine with four lane parts and the latch samples.
 
-| Other benches, CI run of c4c9297 | typical | slow | fast | cold |
+| Other benches, CI run of 50ffe61 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| frontend, wall (s) | 15 | 17 | 11 | 8 |
-| model, wall (s) | 348 | 363 | 361 | 329 |
-| release, wall (s) | 80 | 137 | 98 | 89 |
+| frontend, wall (s) | 52 | 50 | 26 | 26 |
+| model, wall (s) | 342 | 441 | 305 | 318 |
+| release, wall (s) | 87 | 105 | 73 | 59 |
 
-The logic bench took 167 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
+The logic bench took 153 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
 
 The lane deck runs at a 4 ps step cap. We checked it against runs at 2 ps at typical and at fast (`signoff sim` of the lane on 1298609 with only the cap changed, schematic, outside CI). At typical the smallest eye read 167.8 against 171.2 mV and eye_error_pct 2.69 against 0.94%, at fast 170.7 against 172.3 mV and 1.47 against 0.32%, with bit errors 0, the same latencies and bounce, energy and deser_margin within a tenth of their margins at both corners (doc/failures/ci-time.md). The lane deck took 804 against 1119 CPU s at typical and 965 against 1379 at fast.

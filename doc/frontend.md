@@ -46,7 +46,7 @@ With trim high the tail current moves to a dummy pair (Nx=6, four Nx=8 tails for
 - In trim an sg13_hv PMOS holds each main emitter at cm. Left floating, the emitters would charge to every new peak of the input and put that charge on the loads.
 - The main pair's collector-base capacitance still carries every input edge to the loads. A device with base and emitter shorted, from each centre tap to the other load (xqneutralp, xqneutraln), cancels it. Without them the first runs showed 13 mV spikes at every edge.
 
-The cell draws 8.2 mA from vcc at typical in both modes. The current follows the bias cell, from 5.8 mA at the cold corner to 9.7 mA at the fast one.
+The cell draws 8.2 mA from vcc at typical in both modes. The current follows the bias cell, from 7.2 mA at the slow corner to 9.2 mA at the fast one (frontend_transient on the extracted front end, Results).
 
 ## CTLE code
 
@@ -80,7 +80,7 @@ layout/frontend.py draws the cell with klayout.db from the kit's PCells (SG13_de
 
 The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
 
-`signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, extracts it with capacitance only, and holds return_loss on it at the four corners with the frontend deck. That configuration lists the front end alone, and its deck takes the T-coil model, the bias cell and the six slicers as plain SPICE, so only the drawn block is held to a layout there. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger.
+`signoff run signoff/frontend.toml` checks the layout against cells/frontend.sp with the kit's KLayout DRC deck and with Magic and Netgen for LVS, extracts it with capacitance only, and holds return_loss on it at the four corners with the frontend deck. That configuration lists the front end alone, and its deck takes the T-coil model, the bias cell and the six slicers as plain SPICE, so only the drawn block is held to a layout there. The extracted netlist is the one that every bench of pam4rx.toml and the T-coil's sizing code simulate. The extraction keeps the names of the nets and of every HBT but the tails, which come out renamed because the two on each emitter can be swapped, so the lane's start run finds the tails by their base net (doc/lane.md). The MOS devices come out one a finger (192 devices against the schematic's 17).
 
 | Net | Extracted wiring, a side | Estimate before the layout |
 |---|---|---|
@@ -126,6 +126,36 @@ Each deck prints "The temperature limiting function received NaN" once during it
 
 ## Results
 
+### Schematic and extracted
+
+The schematic column of each corner comes from the CI run of commit c4c9297, the last before the layout, whose front end carried its estimated wire loads and pad capacitance and whose T-coil was sized for 250 fF. The extracted column comes from the CI run of commit 50ffe61, with the drawn front end's extracted netlist (capacitance only), the pads and the slicer-bank route estimated at the level above, and the T-coil sized for the extracted 255 fF. The frontend rows come from the frontend bench and the last four from the lane bench of pam4rx.toml.
+
+| Figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted | cold, schematic | cold, extracted |
+|---|---|---|---|---|---|---|---|---|
+| Return loss with the T-coils (dB) | -29.6 | -25.8 | -21.6 | -19.3 | -26.2 | -26.3 | -22.8 | -20.3 |
+| Return loss without the T-coils (dB) | -10.1 | -9.4 | -9.4 | -8.7 | -10.4 | -9.9 | -9.6 | -8.9 |
+| C_L at the centre tap (fF) | 248.9 | 254.8 | 257.2 | 262.7 | 243.1 | 249.4 | 252.9 | 258.0 |
+| CTLE peaking at 8 GHz (dB) | 7.66 | 7.98 | 7.59 | 7.74 | 7.05 | 7.53 | 8.20 | 8.41 |
+| CTLE DC gain (dB) | -2.29 | -2.29 | -2.54 | -2.54 | -2.15 | -2.15 | -2.26 | -2.26 |
+| Smallest eye in the lane (mV) | 124.2 | 108.4 | 128.8 | 117.0 | 127.6 | 112.2 | 117.9 | 102.4 |
+| model_agreement (%) | 1.3 | 5.4 | 3.4 | 10.4 | 1.0 | 2.5 | 2.6 | 12.6 |
+| Timing margin early (ps) | 14.7 | 13.1 | 11.2 | 9.3 | 16.9 | 15.9 | 12.5 | 10.4 |
+| Timing margin late (ps) | 15.1 | 13.4 | 11.0 | 9.2 | 17.5 | 16.4 | 12.4 | 10.4 |
+
+Every row stays met on the extracted front end. The drawn wiring raises the peaking by 0.2 to 0.5 dB, through the capacitance of the emitters and of the far plates of the switched bits that are off, and with the route across the slicer bank estimated apart it doubles the wiring load on the outputs (60 against 30 fF a side). The lane's smallest eye falls by 12 to 16 mV and the model's agreement widens to at most 12.6%. The return loss with the T-coils falls by up to 3.8 dB and misses the -20 dB stretch row at slow by 0.7 dB. The frontend_transient deck, which CI does not run, was run on the extracted front end at every corner (`signoff sim signoff/pam4rx.toml frontend_transient --corner C` on commit 50ffe61).
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| h0_mv | 315 | 320 | 306 | 330 |
+| trim_residual_mv | 1.49 | 1.49 | 1.49 | 1.50 |
+| ctle_vbc_fwd_mv, in operation | 12 | 15 | -20 | 58 |
+| cell_current_ma | 8.18 | 7.18 | 9.18 | 7.35 |
+| out_cm_v, in operation and in trim | 2.166 | 2.052 | 2.284 | 2.048 |
+
+The trim residual grew from 0.06 to 0.18 mV on the schematic to about 1.5 mV. It is edge feedthrough, not an offset: over the trim transient at typical the slicer input difference averages -0.0007 mV and settles to -0.0003 mV between edges, with 0.44 mV rms and 1.49 mV at its peak (the same deck in a scratch copy with three more measures). The extracted wiring couples each centre tap by 1.06 fF to the output on its own side and by 0.23 fF to the other output, so the neutralisation is 0.83 fF over its mark a side and each input edge reaches the outputs while the main pair is off. The trim search decides on the settled level, so its result does not move.
+
+### Schematic runs before the layout
+
 Schematic figures at the default code 2, from `python3 -m model.spice benches/frontend.sp --corner C --cells tcoil,frontend,slicer,bias`, with the tcoil and slicer cells as they stood in the tree at the time of the run. That deck still held the transients, so every figure below came from it.
 
 | Figure | typical | slow | fast | cold |
@@ -161,9 +191,9 @@ In trim the slicer input common mode equals the operating one to the millivolt a
 ## Weak points
 
 - h0 is 307 to 323 mV for the ±400 mV outer level at a matched pad, well above the 200 to 250 mV that the slicer DAC is planned for. The specification's DC gain of -3 dB or better alone puts it at 283 mV or more. Both hold only if the channel loses about 2 dB at DC. The lane must check the outer thresholds against the DAC range.
-- The return loss at the slow corner is -21.6 dB at 8 GHz, 1.6 dB inside the stretch row. C_L is 257 fF there, and the termination with the coil's resistance is about 55 ohm.
-- C_L stays within 3% of 250 fF only with the inverted gate, and the wire at x, the pad capacitance and the output wire are estimates until the layout is extracted.
+- On the extracted front end the return loss at the slow corner is -19.3 dB, which misses the -20 dB stretch row by 0.7 dB (-21.6 dB on the schematic), and -20.3 dB at cold. C_L is 263 fF at slow against the 255 fF that the coil is sized for, and the termination with the coil's resistance is about 55 ohm there. The extracted C_L also rises from 254.7 to 257.6 fF between 1 and 8 GHz at typical, where that of the schematic without its wire loads fell from 234 to 228 fF, so the coil sized at 1 GHz leaves more of it uncancelled at 8 GHz (.ac of the frontend deck at typical on commit 24eb9ae, in a scratch copy that printed the admittance at x).
+- C_L stays within 3% of its typical value over corners only with the inverted gate. The pad capacitance and the route across the slicer bank are still estimates, placed in the decks at the level above.
 - The switched bits lose effect at the slow corner, where the last code steps add only 0.3 to 0.4 dB at 8 GHz.
 - The default code has not been checked against the channel's pulse response.
-- The tail current follows the bias cell and falls to 5.8 mA at the cold corner. DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
+- The tail current follows the bias cell and falls to 7.2 mA at the slow corner (7.3 mA at cold, on the extracted front end). DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
 - The first deck cost about 70 s a corner, which is more than the plan allowed for it. The transient deck alone took 222 s at typical in the run above. CI no longer runs it, so no CI run prints h0, the trim residual or the forward bias of the CTLE.
