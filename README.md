@@ -12,7 +12,7 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted front end. The front end is drawn (layout/frontend.py, doc/frontend.md), and every bench of pam4rx.toml simulates its extracted netlist (capacitance only), with every other block as its schematic. The figures below come from the CI run of commit 50ffe61 on this machine (`signoff run` on signoff/pam4rx.toml and signoff/frontend.toml, every bench at every corner, a clean clone with an empty HOME). signoff labels pam4rx.toml's rows "on the schematic", since the T-coil model, the bias cell and the slicers in the same decks are schematics. The return loss of frontend.toml, whose only listed cell is the drawn front end, is "met" on its extraction with the same figures.
+Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted front end. The front end is drawn (layout/frontend.py, doc/frontend.md), and every bench of pam4rx.toml simulates its extracted netlist (capacitance only), with every other block as its schematic. The figures below come from the CI run of commit 50ffe61 on this machine, and the CI run of 2692dc3 gave every one of them again to the printed digit (`signoff run` on signoff/pam4rx.toml and signoff/frontend.toml, every bench at every corner, a clean clone with an empty HOME). signoff labels pam4rx.toml's rows "on the schematic", since the T-coil model, the bias cell and the slicers in the same decks are schematics. The return loss of frontend.toml, whose only listed cell is the drawn front end, is "met" on its extraction with the same figures.
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -115,33 +115,33 @@ The project needs these tools, which the machine provides: ngspice, KLayout (the
 
 ## Run time
 
-The CI run of commit 50ffe61 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 51 minutes (3042 s from its start to its last line) against CI's 120 and the 60 allowed with the drawn front end. The build, with the layout, its extraction and the T-coil sized on it, and pytest (411 tests passed) took about 75 s. The two configurations then ran side by side. frontend.toml ended SIGNOFF PASS and pam4rx.toml SIGNOFF OPEN, with only the rows of signoff/pending failed. Its faults check failed each of the T-coil, slicer DAC sign and PRBS tap faults on its row, and frontend.toml's failed the termination length fault on lvs.
+The CI run of commit 2692dc3 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2428 s from its start to its last line) against CI's 120 and the 60 allowed with the drawn front end. The build, with the layout, its extraction and the T-coil sized on it, and pytest (411 tests passed) took about 75 s. The two configurations then ran side by side. frontend.toml ended SIGNOFF PASS and pam4rx.toml SIGNOFF OPEN, with only the rows of signoff/pending failed. Its faults check failed each of the T-coil, slicer DAC sign and PRBS tap faults on its row, and frontend.toml's failed the termination length fault on lvs. Every figure of the results table equalled that of the CI run of 50ffe61 to the printed digit, since only a plot title and the notes changed between them.
 
-| Configuration, CI run of 50ffe61 | cores (-j) | wall time |
+| Configuration, CI run of 2692dc3 | cores (-j) | wall time |
 |---|---|---|
-| frontend.toml | 2 | 101 s (DRC 26 s, LVS 2 s, extraction 2 s, spec 92 s, faults 8 s) |
-| pam4rx.toml | 6 | 2967 s (spec 2587 s, faults 379 s) |
+| frontend.toml | 2 | 112 s (DRC 26 s, LVS 2 s, extraction 2 s, spec 102 s, faults 9 s) |
+| pam4rx.toml | 6 | 2355 s (spec 1987 s, faults 367 s) |
 
-The CI run of c4c9297, before the layout, took 40 minutes (2414 s) with pam4rx.toml alone on all 8 cores (spec 2020 s, faults 345 s). The drawn front end added about 27% to the CPU time of each lane part, since its extracted netlist carries its capacitors, each MOS finger as a device of its own (192 MOS devices against 17) and the resistor bodies' nodes. frontend.toml's own two cores stand idle after its first two minutes, but the machine stays full, since each lane bench runs its two parts side by side.
+The CI run of 50ffe61, an hour earlier, took 51 minutes (3042 s, pam4rx.toml 2967 s with spec 2587 s). Its lane parts cost 27 to 33% more CPU for the same decks and figures, so the machine was slower then. The CI run of c4c9297, before the layout, took 40 minutes (2414 s) with pam4rx.toml alone on all 8 cores. frontend.toml's own two cores stand idle after its first two minutes, but the machine stays full, since each lane bench runs its two parts side by side.
 
-| Lane bench, CI run of 50ffe61 | typical | slow | fast | cold |
+| Lane bench, CI run of 2692dc3 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| bench wall time (s) | 2328 | 2314 | 2585 | 2491 |
-| model stage wall time, two decks at a time (s) | 313 | 376 | 317 | 312 |
-| model stage CPU time, training included (s) | 467 | 592 | 465 | 455 |
-| start run CPU time (s) | 393 | 394 | 484 | 440 |
-| part 1 (19.0 ns), CPU / wall (s) | 1229 / 1621 | 1172 / 1544 | 1430 / 1780 | 1383 / 1739 |
-| part 2 (16.5 ns), CPU / wall (s) | 1133 / 1518 | 1030 / 1418 | 1325 / 1682 | 1249 / 1607 |
-| CPU seconds a bit sent (608 bits over both parts) | 3.9 | 3.6 | 4.5 | 4.3 |
+| bench wall time (s) | 1786 | 1666 | 1976 | 1985 |
+| model stage wall time, two decks at a time (s) | 264 | 305 | 262 | 263 |
+| model stage CPU time, training included (s) | 383 | 473 | 377 | 380 |
+| start run CPU time (s) | 293 | 259 | 347 | 329 |
+| part 1 (19.0 ns), CPU / wall (s) | 925 / 1228 | 842 / 1102 | 1117 / 1365 | 1112 / 1393 |
+| part 2 (16.5 ns), CPU / wall (s) | 783 / 1024 | 760 / 1037 | 975 / 1239 | 926 / 1208 |
+| CPU seconds a bit sent (608 bits over both parts) | 2.8 | 2.6 | 3.4 | 3.4 |
 
-The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at fast took 43 minutes against 34 in the CI run of c4c9297 and 64 in that of 21be68c. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's wall time is at most 376 s, over its budget of 6 minutes at slow, since it shared the machine with four lane parts and the latch samples.
+The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at cold took 33 minutes, against 34 at fast in the CI run of c4c9297. The extracted front end did not make the lane deck measurably dearer: part 1 took 925 CPU s at typical against 960 on the schematic of c4c9297, although the extraction gives each MOS finger a device of its own (192 MOS devices against 17). The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's budget of 6 minutes is met (at most 305 s).
 
-| Other benches, CI run of 50ffe61 | typical | slow | fast | cold |
+| Other benches, CI run of 2692dc3 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| frontend, wall (s) | 52 | 50 | 26 | 26 |
-| model, wall (s) | 342 | 441 | 305 | 318 |
-| release, wall (s) | 87 | 105 | 73 | 59 |
+| frontend, wall (s) | 35 | 72 | 28 | 27 |
+| model, wall (s) | 299 | 374 | 233 | 220 |
+| release, wall (s) | 51 | 68 | 58 | 54 |
 
-The logic bench took 153 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
+The logic bench took 107 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
 
 The lane deck runs at a 4 ps step cap. We checked it against runs at 2 ps at typical and at fast (`signoff sim` of the lane on 1298609 with only the cap changed, schematic, outside CI). At typical the smallest eye read 167.8 against 171.2 mV and eye_error_pct 2.69 against 0.94%, at fast 170.7 against 172.3 mV and 1.47 against 0.32%, with bit errors 0, the same latencies and bounce, energy and deser_margin within a tenth of their margins at both corners (doc/failures/ci-time.md). The lane deck took 804 against 1119 CPU s at typical and 965 against 1379 at fast.
