@@ -152,7 +152,7 @@ Every row stays met on the extracted front end. The drawn wiring raises the peak
 | cell_current_ma | 8.18 | 7.18 | 9.18 | 7.35 |
 | out_cm_v, in operation and in trim | 2.166 | 2.052 | 2.284 | 2.048 |
 
-The trim residual grew from 0.06 to 0.18 mV on the schematic to about 1.5 mV. It is edge feedthrough, not an offset: over the trim transient at typical the slicer input difference averages -0.0007 mV and settles to -0.0003 mV between edges, with 0.44 mV rms and 1.49 mV at its peak (the same deck in a scratch copy with three more measures). The extracted wiring couples each centre tap by 1.06 fF to the output on its own side and by 0.23 fF to the other output, so the neutralisation is 0.83 fF over its mark a side and each input edge reaches the outputs while the main pair is off. The trim search decides on the settled level, so its result does not move.
+The trim residual grew from 0.06 to 0.18 mV on the schematic to about 1.5 mV. It is edge feedthrough, not an offset: over the trim transient at typical the slicer input difference averages -0.0007 mV and settles to -0.0003 mV between edges, with 0.44 mV rms and 1.49 mV at its peak (the same deck in a scratch copy with three more measures). The extracted wiring couples each centre tap by 1.06 fF to the output on its own side and by 0.23 fF to the other output, so the neutralisation is 0.83 fF over its mark a side and each input edge reaches the outputs while the main pair is off. The latch bench's trim search decides on the level between edges, so we expect no change in its result, but no trim has been simulated on the extracted front end.
 
 ### Schematic runs before the layout
 
