@@ -5,6 +5,7 @@ module pam4rx_gearbox (
     input  wire logic         clk250,
     input  wire logic         clk125,
     input  wire logic         reset,
+    input  wire logic         pair_reset,   // reset released on clk125
     input  wire logic [127:0] rx_word,
     output logic      [255:0] raw_word      // older word in bits 127:0
 );
@@ -40,8 +41,8 @@ module pam4rx_gearbox (
 
     // PAIR ON CLK125
     // Both words reach raw_word in half a clk250 period.
-    always_ff @(posedge clk125 or posedge reset)
-        if (reset)
+    always_ff @(posedge clk125 or posedge pair_reset)
+        if (pair_reset)
             raw_word <= '0;
         else
             raw_word <= {newer_word, older_word};

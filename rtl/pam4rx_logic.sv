@@ -31,6 +31,25 @@ module pam4rx_logic #(
     output logic              locked
 );
 
+    // RESET ON CLK125
+    // The pin reset is asserted at once and released on the second clk125 edge after it falls.
+    // A retrain joins the synchroniser at its second stage, so it clears the training part for
+    // one clock through the same release path and leaves CONTROL and the read port alone.
+    logic [1:0] clk125_reset_stages;    // first stage [0]
+    logic       training_reset;         // second stage beside [1], also set by a retrain
+    logic       retrain;
+
+    always_ff @(posedge clk125 or posedge reset)
+        if (reset) begin
+            clk125_reset_stages <= 2'b11;
+            training_reset      <= 1'b1;
+        end else begin
+            clk125_reset_stages <= {clk125_reset_stages[0], 1'b0};
+            training_reset      <= clk125_reset_stages[0] || retrain;
+        end
+
+    wire register_reset = clk125_reset_stages[1];
+
     // WORD PATH
     logic [255:0] raw_word;
     logic [255:0] decoded;
@@ -41,16 +60,17 @@ module pam4rx_logic #(
     logic         hunt;
 
     pam4rx_gearbox gearbox (
-        .clk250   (clk250),
-        .clk125   (clk125),
-        .reset    (reset),
-        .rx_word  (rx_word),
-        .raw_word (raw_word)
+        .clk250     (clk250),
+        .clk125     (clk125),
+        .reset      (reset),
+        .pair_reset (register_reset),
+        .rx_word    (rx_word),
+        .raw_word   (raw_word)
     );
 
     pam4rx_word_decoder decoder (
         .clk      (clk125),
-        .reset    (reset),
+        .reset    (training_reset),
         .raw_word (raw_word),
         .form     (form),
         .decoded  (decoded),
@@ -64,7 +84,7 @@ module pam4rx_logic #(
         .LOCK_WORDS (LOCK_WORDS)
     ) prbs_checker (
         .clk         (clk125),
-        .reset       (reset),
+        .reset       (training_reset),
         .decoded     (decoded),
         .hunt        (hunt),
         .locked      (locked),
@@ -96,7 +116,7 @@ module pam4rx_logic #(
         .ERROR_DELAY      (8)
     ) sequencer (
         .clk              (clk125),
-        .reset            (reset),
+        .reset            (training_reset),
         .freeze           (freeze),
         .i_msb            (i_msb),
         .i_lsb            (i_lsb),
@@ -119,7 +139,8 @@ module pam4rx_logic #(
     // REGISTERS
     pam4rx_registers registers (
         .clk              (clk125),
-        .reset            (reset),
+        .reset            (register_reset),
+        .training_reset   (training_reset),
         .reg_address      (reg_address),
         .reg_write        (reg_write),
         .reg_write_data   (reg_write_data),
@@ -132,6 +153,7 @@ module pam4rx_logic #(
         .word_errors      (word_errors),
         .freeze           (freeze),
         .ctle_code        (ctle_code),
+        .retrain          (retrain),
         .code_write       (code_write),
         .code_write_index (code_write_index),
         .code_write_value (code_write_value)
@@ -145,8 +167,8 @@ module pam4rx_logic #(
         return code[6] ? {1'b0, 6'(-code)} : {code != 7'd0, code[5:0]};
     endfunction
 
-    always_ff @(posedge clk125 or posedge reset)
-        if (reset) begin
+    always_ff @(posedge clk125 or posedge training_reset)
+        if (training_reset) begin
             trim        <= 1'b0;
             code_i_low  <= '0;
             code_i_mid  <= '0;

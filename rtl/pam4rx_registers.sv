@@ -4,6 +4,7 @@
 module pam4rx_registers (
     input  wire logic            clk,
     input  wire logic            reset,
+    input  wire logic            training_reset, // also high for one clock after a retrain
     input  wire logic [3:0]      reg_address,
     input  wire logic            reg_write,
     input  wire logic [15:0]     reg_write_data,
@@ -16,6 +17,7 @@ module pam4rx_registers (
     input  wire logic [8:0]      word_errors,
     output logic                 freeze,
     output logic      [2:0]      ctle_code,
+    output logic                 retrain,
     output logic                 code_write,
     output logic      [2:0]      code_write_index,
     output logic      [6:0]      code_write_value
@@ -26,6 +28,8 @@ module pam4rx_registers (
                            ERRORS = 4'd8, TRAIN_CLOCKS = 4'd9;
 
     localparam logic [3:0] DONE = 4'd5;
+
+    localparam int RETRAIN_BIT = 4;
 
     wire done     = stage == DONE;
     wire training = stage < DONE;
@@ -40,6 +44,10 @@ module pam4rx_registers (
             ctle_code <= reg_write_data[3:1];
         end
 
+    // RETRAIN
+    // The bit is not stored, so it reads 0. The write reaches the training reset on the next edge.
+    assign retrain = reg_write && reg_address == CONTROL && reg_write_data[RETRAIN_BIT];
+
     // CODE WRITES
     // Code -64 has no sign-and-magnitude form, so it is written as -63.
     assign code_write       = reg_write && freeze && reg_address >= CODE_I_LOW && reg_address <= CODE_Q_HIGH;
@@ -53,8 +61,8 @@ module pam4rx_registers (
 
     wire [16:0] errors_sum = 17'(errors) + 17'(word_errors);
 
-    always_ff @(posedge clk or posedge reset)
-        if (reset) begin
+    always_ff @(posedge clk or posedge training_reset)
+        if (training_reset) begin
             errors       <= '0;
             train_clocks <= '0;
             done_before  <= 1'b0;
