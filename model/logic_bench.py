@@ -19,6 +19,9 @@ FREEZE = {"coarse_word_clocks": 600, "shift": 10e-3, "hold": 2000}
 BEYOND_TRIM = 0.3                   # volts on i_high
 EYE_SCALE = 1.3
 EDGE_DOUBT = 2                      # codes either side of a DAC end code
+HELD_CHECKS = 16                    # output checks while reset holds the clocks
+RETRAIN = {"ctle_code": 5, "centring_word_clocks": 200, "frozen_word_clocks": 64}
+TRAIN_CLOCKS_SLACK = 4              # word clocks between TRAIN_CLOCKS and the bench's own count
 
 
 def folder():
@@ -128,11 +131,96 @@ def reset_failures(result, word_clocks):
     reasons = []
     if result["word_clocks"] < word_clocks or result["edges_checked"] < 4 * word_clocks:
         reasons.append(f"{result['edges_checked']} edges over {result['word_clocks']} word clocks checked")
+    if result.get("held_checks", 0) < HELD_CHECKS:
+        reasons.append(f"{result.get('held_checks', 0)} checks while reset held the clocks, {HELD_CHECKS} expected")
     if result["unknown_count"]:
         first = result["unknown"][0]
+        when = f"{first['ns']} ns into reset" if "ns" in first else f"word clock {first['word_clock']}"
         reasons.append(f"{result['unknown_count']} unknown output values, first {first['port']} = {first['value']} "
-                       f"at word clock {first['word_clock']}")
+                       f"at {when}")
+    if result.get("wrong_count"):
+        first = result["wrong"][0]
+        reasons.append(f"{result['wrong_count']} output values off their reset value in reset, first {first['port']} "
+                       f"= {first['value']} ({first['expected']} expected) at {first['ns']} ns")
+    return reasons + register_failures(result.get("registers"))
+
+
+def expected_register(row):
+    """What one register read after reset must give, or None when it does."""
+    address, value = row["address"], row["value"]
+    if value is None:
+        return "a known value"
+    if address == 0:
+        return None if value == 2 << 1 else "CONTROL reset value 4"
+    if address == 1:
+        stage = value >> 8 & 15
+        return None if value & 0xF0FF == 0 and stage <= 1 else "STATUS clear, stage start or trim"
+    if 2 <= address <= 7:
+        code = value - (1 << 16) if value & 0x8000 else value
+        port = row["codes"][address - 2]
+        return None if -training.CODE_LIMIT <= code <= training.CODE_LIMIT and code == port else f"code {port} of the port"
+    if address == 9:
+        return None if 0 < value <= row["word_clock"] else f"1 to {row['word_clock']} word clocks"
+    return None if value == 0 else "0"
+
+
+def register_failures(rows):
+    if not rows or sorted(row["address"] for row in rows) != list(range(16)):
+        return ["registers 0 to 15 not all read after the release"]
+    reasons = []
+    for row in rows:
+        if row["read_address"] != row["address"]:
+            reasons.append(f"register {row['address']} read as {row['read_address']}")
+            continue
+        expected = expected_register(row)
+        if expected is not None:
+            value = "unknown" if row["value"] is None else f"0x{row['value']:04x}"
+            reasons.append(f"register {row['address']} reads {value}, {expected} expected")
     return reasons
+
+
+def retrain_failures(result, summary, form):
+    """Reasons why a retrain in centring did not keep CONTROL or did not train again from the start."""
+    try:
+        if not result["reached"]:
+            return [f"{RETRAIN['centring_word_clocks']} word clocks of centring not reached, stage {result['stage']}"]
+        reasons = []
+        control = result["control"]
+        before, frozen = result["before"], result["frozen"]
+        if before["control"] != control or not before["locked"]:
+            reasons.append(f"before the retrain CONTROL read {before['control']} ({control} written), "
+                           f"locked {before['locked']}")
+        if not before["errors"]:
+            reasons.append("no errors counted before the retrain, so their clearing is not shown")
+        if frozen["control"] != control | 1 or frozen["ctle_code"] != [control >> 1]:
+            reasons.append(f"CONTROL read {frozen['control']} after the retrain ({control | 1} expected), "
+                           f"ctle_code {frozen['ctle_code']}")
+        if frozen["stages"] != [0] or frozen["codes"] != [[0] * len(training.SLICERS)]:
+            reasons.append(f"stages {frozen['stages']} and codes {frozen['codes']} while frozen after the retrain, "
+                           "start and 0 expected")
+        if frozen["locked"] != [0] or frozen["done"] != [0]:
+            reasons.append(f"locked {frozen['locked']}, done {frozen['done']} after the retrain")
+        if frozen["errors"] != 0:
+            reasons.append(f"ERRORS read {frozen['errors']} after the retrain")
+        frozen_clocks = frozen["word_clock"] - result["retrain_word_clock"]
+        if abs(frozen["train_clocks"] - frozen_clocks) > TRAIN_CLOCKS_SLACK:
+            reasons.append(f"TRAIN_CLOCKS read {frozen['train_clocks']} {frozen_clocks} word clocks after the retrain")
+        stages = [stage for _, stage in result["stages_after"]]
+        while stages[:1] == [0]:
+            stages.pop(0)
+        if stages != [1, 2, 3, 4, 5]:
+            reasons.append(f"stages {stages} after the retrain, trim to done expected")
+        if result["control_after"] != control or result["ctle_codes_after"] != [control >> 1]:
+            reasons.append(f"CONTROL read {result['control_after']} at done ({control} expected), "
+                           f"ctle_code {result['ctle_codes_after']}")
+        if result["done"]:
+            expected = result["done_word_clock"] - result["retrain_word_clock"]
+            if abs(result["train_word_clocks"] - expected) > TRAIN_CLOCKS_SLACK:
+                reasons.append(f"TRAIN_CLOCKS read {result['train_word_clocks']} at done, {expected} word clocks "
+                               "after the retrain")
+        return reasons + training_failures(result, summary, form)
+    except (KeyError, TypeError, ValueError) as error:
+        return [f"result garbled ({type(error).__name__}: {error})"]
 
 
 # CASES
@@ -196,6 +284,16 @@ def dac_range(work):
     return run_training("dac_range", work, summary, 19, 0)[1]
 
 
+def retrain(work):
+    summary = case_summary("typical")
+    parameters = training.link_parameters(summary, seeded_offsets(20), 0, 20)
+    parameters.update({"max_word_clocks": 24000, "after_done": AFTER_DONE, "run_out": False, "retrain": RETRAIN})
+    result = training.simulate("retrain_run", parameters, work, "retrain")
+    if result.get("reached") and not result["done"]:
+        result["train_word_clocks"] = result["bench_word_clocks"] - result["retrain_word_clock"]
+    return retrain_failures(result, summary, 0)
+
+
 @dataclass
 class Case:
     name: str
@@ -211,8 +309,9 @@ CASE_LIST = [
     Case("trim_range", "i_high offset 300 mV: trim flag, done and locked low", trim_range),
     Case("freeze", "freeze in coarse, offsets moved by 10 mV: no code moves, then trains", freeze),
     Case("ctle_code", "each CTLE code through CONTROL to the port", ctle_code),
-    Case("reset", "no unknown output bit at any clock edge for 2000 word clocks", reset),
+    Case("reset", "clocks held in reset: reset values from 0 ns, no unknown output bit, every register", reset),
     Case("dac_range", "pulse scaled by 1.3: centring flag, done, thresholds inside the DAC's reach", dac_range),
+    Case("retrain", "retrain in centring: CONTROL kept, trains from the start to done", retrain),
 ]
 
 

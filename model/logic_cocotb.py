@@ -5,7 +5,8 @@ import traceback
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
 from model import training
@@ -27,6 +28,24 @@ COARSE, FAILED = 2, 6
 
 
 UNSETTLED = LogicArray("X" * 128)
+
+# RESET WITH HELD CLOCKS
+# div_cmos clears its rings in reset, which holds clk250 and clk125 high. The clocks reach that
+# level a little after reset rises, so every output has to be set by reset alone. After release
+# clk250 falls first, and clk125 falls with the next clk250 rising edge.
+CLOCKS_HIGH_AFTER = 0.5             # ns from reset to both clocks high
+HELD_WORD_CLOCKS = 4                # reset length, in clk125 periods
+FIRST_FALL_AFTER = 2.0              # ns from the release to the first clk250 falling edge
+READ_AFTER_RELEASE = 4              # word clocks before the register port is used
+ADDRESSES = 16
+RESET_VALUES = {"reg_read_data": 0, "trim": 0, "ctle_code": 2, **{name: 0 for name in CODE_PORTS}, "done": 0,
+                "locked": 0}
+
+# RETRAIN
+FREEZE_BIT = 1
+RETRAIN_BIT = 1 << 4
+CENTRING, DONE = 4, 5
+SETTLED_AFTER_WRITE = 4             # word clocks for a register write to show in STATUS
 
 
 class BenchError(RuntimeError):
@@ -292,11 +311,158 @@ async def ctle_case(harness, settings):
 
 
 async def reset_case(harness, settings):
-    await harness.start(check_outputs=True)
+    await start_held(harness)
+    for _ in range(READ_AFTER_RELEASE):
+        await harness.cycle()
+    registers = []
+    for address in range(ADDRESSES):
+        harness.address = address
+        await harness.cycle()
+        await harness.cycle()
+        registers.append({"address": address, "read_address": harness.read_address, "value": harness.read_data,
+                          "codes": list(harness.codes), "word_clock": harness.word_clock})
+    harness.address = STATUS
     while harness.word_clock < settings["word_clocks"]:
         await harness.cycle()
     return {"word_clocks": harness.word_clock, "edges_checked": harness.edges_checked,
-            "unknown_count": harness.unknown_count, "unknown": harness.unknown}
+            "held_checks": harness.held_checks, "unknown_count": harness.unknown_count, "unknown": harness.unknown,
+            "wrong_count": harness.wrong_count, "wrong": harness.wrong, "registers": registers}
+
+
+async def start_held(harness):
+    """Reset from 0 ns with both clocks held high, then release them as div_cmos does.
+
+    While the clocks are held, every output is checked on a 2 ns grid, against its reset value
+    as well. After the release they are checked at every clk250 edge.
+    """
+    dut = harness.dut
+    harness.held_checks = harness.wrong_count = 0
+    harness.wrong = []
+    dut.reset.value = 1
+    dut.rx_word.value = UNSETTLED
+    dut.reg_address.value = 0
+    dut.reg_write.value = 0
+    dut.reg_write_data.value = 0
+    harness.checking = True
+    await ReadOnly()
+    check_held(harness)
+    await Timer(CLOCKS_HIGH_AFTER, unit="ns")
+    dut.clk250.value = 1
+    dut.clk125.value = 1
+    await Timer(0.5, unit="ns")
+    for _ in range(4 * HELD_WORD_CLOCKS):
+        check_held(harness)
+        await Timer(2, unit="ns")
+
+    dut.reset.value = 0
+    harness.released = True
+    await Timer(FIRST_FALL_AFTER, unit="ns")
+    Clock(dut.clk250, 4, unit="ns").start(start_high=False)
+    await harness.falling
+    harness.check_outputs()
+    harness.sample_outputs()
+    harness.serve_registers()
+
+    # clk125 falls with this rising edge and rises with the next
+    await harness.rising
+    Clock(dut.clk125, 8, unit="ns").start(start_high=False)
+    harness.check_outputs()
+    word = harness.link.word(harness.codes, harness.trim)
+    await Timer(UNSETTLED_AFTER, unit="ns")
+    dut.rx_word.value = word
+    await harness.falling
+    if int(dut.clk125.value) != 0:
+        raise BenchError(f"clk125 is {dut.clk125.value} at the first falling clk250 edge after it started")
+    harness.check_outputs()
+    harness.sample_outputs()
+    await Timer(2 - UNSETTLED_BEFORE, unit="ns")
+    dut.rx_word.value = UNSETTLED
+
+
+def check_held(harness):
+    nanoseconds = round(float(get_sim_time(unit="ns")), 3)
+    first = len(harness.unknown)
+    harness.check_outputs()
+    for entry in harness.unknown[first:]:
+        entry["ns"] = nanoseconds
+    harness.held_checks += 1
+    for name, handle in harness.output_handles:
+        value = handle.value
+        if value.is_resolvable and int(value) != RESET_VALUES[name]:
+            harness.wrong_count += 1
+            if len(harness.wrong) < 20:
+                harness.wrong.append({"ns": nanoseconds, "port": name, "value": int(value),
+                                      "expected": RESET_VALUES[name]})
+
+
+async def retrain_case(harness, settings):
+    """Train into centring with a CTLE code of its own, then retrain with freeze set.
+
+    The sequencer must wait in start while frozen, with CONTROL kept and ERRORS, locked and the
+    codes cleared, and train from the start to done once freeze is cleared.
+    """
+    retrain = settings["retrain"]
+    control = retrain["ctle_code"] << 1
+    await harness.start()
+    for _ in range(READ_AFTER_RELEASE):
+        await harness.cycle()
+    await harness.write_register(CONTROL, control)
+
+    stages = []
+    centring_clocks = 0
+    while harness.word_clock < settings["max_word_clocks"] and centring_clocks < retrain["centring_word_clocks"]:
+        await harness.cycle()
+        if harness.done or harness.stage() == FAILED:
+            break
+        centring_clocks += harness.stage() == CENTRING
+    if centring_clocks < retrain["centring_word_clocks"]:
+        return {"reached": False, "stage": harness.stage(), "word_clock": harness.word_clock}
+    before = {"word_clock": harness.word_clock, "errors": await harness.read_register(ERRORS),
+              "control": await harness.read_register(CONTROL), "locked": harness.locked,
+              "ctle_code": harness.ctle_code}
+
+    # Retrain with freeze set
+    await harness.write_register(CONTROL, control | FREEZE_BIT)
+    retrain_clock = harness.word_clock + 2
+    await harness.write_register(CONTROL, control | FREEZE_BIT | RETRAIN_BIT)
+    for _ in range(SETTLED_AFTER_WRITE):
+        await harness.cycle()
+    held = {"stages": set(), "codes": set(), "locked": set(), "done": set(), "ctle_code": set()}
+    for _ in range(retrain["frozen_word_clocks"]):
+        await harness.cycle()
+        held["stages"].add(harness.stage())
+        held["codes"].add(tuple(harness.codes))
+        for name in ("locked", "done", "ctle_code"):
+            held[name].add(getattr(harness, name))
+    frozen = {name: sorted(values) for name, values in held.items()}
+    frozen.update({"control": await harness.read_register(CONTROL), "errors": await harness.read_register(ERRORS),
+                   "train_clocks": await harness.read_register(TRAIN_CLOCKS), "word_clock": harness.word_clock})
+
+    # Train from the start
+    await harness.write_register(CONTROL, control)
+    ctle_codes = set()
+    while harness.word_clock < settings["max_word_clocks"]:
+        await harness.cycle()
+        ctle_codes.add(harness.ctle_code)
+        stage = DONE if harness.done else harness.stage()     # STATUS trails the done port
+        if not stages or stages[-1][1] != stage:
+            stages.append([harness.word_clock, stage])
+        if harness.done or harness.stage() == FAILED:
+            break
+    done_clock = harness.word_clock
+    errors = None
+    if harness.done:
+        for _ in range(settings["after_done"]):
+            await harness.cycle()
+        errors = await harness.read_register(ERRORS)
+    results = await harness.summary()
+    results.update({"reached": True, "errors": errors, "after_done": settings["after_done"],
+                    "bench_word_clocks": harness.word_clock, "done_word_clock": done_clock,
+                    "train_word_clocks": await harness.read_register(TRAIN_CLOCKS),
+                    "control_after": await harness.read_register(CONTROL), "control": control,
+                    "retrain_word_clock": retrain_clock, "before": before, "frozen": frozen,
+                    "stages_after": stages, "ctle_codes_after": sorted(ctle_codes)})
+    return results
 
 
 @cocotb.test()
@@ -312,3 +478,8 @@ async def ctle_register(dut):
 @cocotb.test()
 async def reset_outputs(dut):
     await run(dut, reset_case)
+
+
+@cocotb.test()
+async def retrain_run(dut):
+    await run(dut, retrain_case)

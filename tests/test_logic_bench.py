@@ -6,7 +6,7 @@ from model import logic_bench, training
 from model.spice import ROOT
 
 WORK = ROOT / "build" / "work" / "logic" / "tests"
-NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range"}
+NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range", "retrain"}
 
 
 def summary():
@@ -125,11 +125,71 @@ def test_freeze_ctle_and_reset_checks():
     assert len(logic_bench.ctle_failures({"rows": rows})) == 2
     assert logic_bench.ctle_failures({"rows": rows[:8]})
 
-    clean = {"word_clocks": 2000, "edges_checked": 8001, "unknown_count": 0, "unknown": []}
+    clean = {"word_clocks": 2000, "edges_checked": 8020, "held_checks": 17, "unknown_count": 0, "unknown": [],
+             "wrong_count": 0, "wrong": [], "registers": register_rows()}
     assert logic_bench.reset_failures(clean, 2000) == []
     assert logic_bench.reset_failures({**clean, "edges_checked": 100}, 2000)
+    assert logic_bench.reset_failures({**clean, "held_checks": 0}, 2000)
     unknown = {**clean, "unknown_count": 1, "unknown": [{"port": "locked", "value": "z", "word_clock": 1}]}
     assert "locked" in logic_bench.reset_failures(unknown, 2000)[0]
+    held = {**clean, "unknown_count": 1, "unknown": [{"port": "trim", "value": "x", "word_clock": 0, "ns": 0.0}]}
+    assert "0.0 ns into reset" in logic_bench.reset_failures(held, 2000)[0]
+    wrong = {**clean, "wrong_count": 1, "wrong": [{"port": "ctle_code", "value": 0, "expected": 2, "ns": 1.0}]}
+    assert "ctle_code" in logic_bench.reset_failures(wrong, 2000)[0]
+
+
+def register_rows():
+    values = {0: 4, 1: 0x100, 3: 0xFFC1, 9: 21}
+    return [{"address": address, "read_address": address, "value": values.get(address, 0),
+             "codes": [0, -63, 0, 0, 0, 0], "word_clock": 6 + 2 * address} for address in range(16)]
+
+
+def test_every_register_must_read_its_known_value():
+    assert logic_bench.register_failures(register_rows()) == []
+    assert logic_bench.register_failures(register_rows()[:15])
+    assert logic_bench.register_failures(None)
+    faults = {0: 0, 1: 0x120, 2: 0x0001, 3: 0x0041, 8: 1, 9: 0, 12: 0x8000}
+    for address, value in faults.items():
+        rows = register_rows()
+        rows[address]["value"] = value
+        reasons = logic_bench.register_failures(rows)
+        assert len(reasons) == 1 and f"register {address} " in reasons[0], address
+    rows = register_rows()
+    rows[5]["value"] = None
+    assert "unknown" in logic_bench.register_failures(rows)[0]
+    rows = register_rows()
+    rows[9]["read_address"] = 1
+    assert logic_bench.register_failures(rows)
+
+
+def good_retrain():
+    result = {**good_result(), "form": 0, "reached": True, "control": 10, "control_after": 10,
+              "retrain_word_clock": 4774, "done_word_clock": 11794, "train_word_clocks": 7019,
+              "before": {"word_clock": 4766, "errors": 515, "control": 10, "locked": 1, "ctle_code": 5},
+              "frozen": {"stages": [0], "codes": [[0] * 6], "locked": [0], "done": [0], "ctle_code": [5],
+                         "control": 11, "errors": 0, "train_clocks": 72, "word_clock": 4848},
+              "stages_after": [[4851, 0], [4852, 1], [6607, 2], [9391, 3], [9415, 4], [11794, 5]],
+              "ctle_codes_after": [5]}
+    return result
+
+
+def test_retrain_keeps_control_and_trains_from_the_start():
+    assert logic_bench.retrain_failures(good_retrain(), summary(), 0) == []
+    assert logic_bench.retrain_failures({**good_retrain(), "reached": False, "stage": 3}, summary(), 0)
+    faults = [{"control_after": 4}, {"ctle_codes_after": [2, 5]}, {"train_word_clocks": 11794},
+              {"stages_after": [[4851, 0], [4852, 4], [11794, 5]]}, {"done": 0}]
+    for fault in faults:
+        assert logic_bench.retrain_failures({**good_retrain(), **fault}, summary(), 0), fault
+    frozen_faults = [{"control": 4}, {"control": 10}, {"ctle_code": [2]}, {"stages": [0, 4]}, {"locked": [0, 1]},
+                     {"errors": 515}, {"train_clocks": 4848}, {"codes": [[0] * 6, [0, -63, 0, 0, 0, 0]]}]
+    for fault in frozen_faults:
+        result = good_retrain()
+        result["frozen"] = {**result["frozen"], **fault}
+        assert logic_bench.retrain_failures(result, summary(), 0), fault
+    result = good_retrain()
+    result["before"] = {**result["before"], "errors": 0}
+    assert logic_bench.retrain_failures(result, summary(), 0)
+    assert "garbled" in logic_bench.retrain_failures({"reached": True}, summary(), 0)[0]
 
 
 # SIMULATION

@@ -14,6 +14,9 @@ COPIED = ("model", "rtl", "tests/cases")
 
 # Each slip is a patch that the logic bench must catch, with the cases that it must fail.
 SLIPS = {
+    "output_registers_without_reset.patch": ["reset"],
+    "retrain_clears_control.patch": ["retrain"],
+    "retrain_keeps_counters.patch": ["retrain"],
 }
 
 
