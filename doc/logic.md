@@ -11,7 +11,7 @@ The training logic sets the thresholds of the six slicers from the received word
 | rtl/pam4rx_sequencer.sv | pam4rx_sequencer | training stages and their counts |
 | rtl/pam4rx_registers.sv | pam4rx_registers | register port |
 
-Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 8574 generic cells with no latch.
+Every flop has an asynchronous reset to a fixed value, taken from the reset synchroniser of its clock domain, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 8572 generic cells with no latch (commit 9061a19), with 1,332 flops on clk125 and 258 on the falling edge of clk250.
 
 ## Clocks and gearbox
 
@@ -19,7 +19,27 @@ The sixteen deser8 outputs make up rx_word, 128 bits at 250 MHz. The deserialise
 
 The gearbox keeps the last two words in a two-word shift register on the falling edge of clk250, and each clk125 rising edge takes both as one 256-bit word. The older word holds symbols 0 to 63 (bits 127:0) and the newer one symbols 64 to 127. The two words are always consecutive and in time order, whichever clk250 edge reset is released on, so the pairing needs no reset alignment. Both words reach the clk125 register in half a clk250 period.
 
-Reset reaches the falling-edge flops through two synchroniser stages on the same edge, which gives their recovery path a whole clk250 period instead of the half period left after a release next to a clk125 edge. Everything after the gearbox runs on clk125.
+Everything after the gearbox runs on clk125.
+
+## Reset
+
+The reset pin is asynchronous and active high. In each clock domain it sets the two stages of a synchroniser at once, and the synchroniser lets its domain go on its second clock edge after the pin falls. Every other flop takes its reset from a second stage, so the pin reaches only the synchronisers and every release is timed as an ordinary recovery path in its own domain.
+
+| Domain | First stage | Second stage | Flops it resets |
+|---|---|---|---|
+| clk250, falling edge | gearbox.reset_stages[0] | gearbox.reset_stages[1] | the two captured words |
+| clk125 | clk125_reset_stages[0] | clk125_reset_stages[1] | CONTROL, the read port, the paired 256-bit word |
+| clk125 | clk125_reset_stages[0] | training_reset | sequencer, decoder, checker, ERRORS, TRAIN_CLOCKS, trim and code outputs |
+
+The stages load a constant 0, so the pin has no data path, and its paths to the set pins of the stages are false paths. The clk250 stages run on the falling edge, which gives their recovery path a whole clk250 period instead of the half period left after a release next to a clk125 edge.
+
+div_cmos holds clk250 and clk125 high for as long as its own reset is high (doc/clock.md), so the logic sees no clock edge in reset and every output is set by the pin alone. After the release clk250 falls first. The register port takes writes from the third clk125 rising edge after the pin falls.
+
+### Retrain
+
+Writing 1 to CONTROL[4] starts training again from stage 0. The bit is not stored and reads 0. The same write also loads freeze and the CTLE code, so the host reads CONTROL and writes it back with bit 4 set. The write sets training_reset for one clock, which clears the training part and releases it through the same path as the pin reset. CONTROL and the read port are on the other second stage, which only the pin sets, so the CTLE code and freeze are kept.
+
+After a retrain the stage is start, the codes are 0, locked is low, ERRORS reads 0 and TRAIN_CLOCKS counts from the retrain. With freeze set the sequencer waits in start until freeze is cleared. We chose a reset over a synchronous restart because the reset values already define the start of training in every block, so no block needs a second clear path.
 
 ## Word decode
 
@@ -39,7 +59,7 @@ The sequencer's counts do not depend on the form, because the MSB and LSB of a s
 The checker works on the decoded stream with x^7 + x^6 + 1 (b[k] = b[k-7] XOR b[k-6], as model/sources.py generates it). It has two modes:
 
 - Hunting. Every bit is checked against the bits 7 and 6 before it, across the word boundary. A word is clean when no bit fails and it holds at least one 1, because the all-zero stream passes the recurrence. LOCK_WORDS = 4 consecutive clean words, while the sequencer asks for lock, raise `locked` and load the reference from the last seven bits of the fourth word.
-- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
+- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset or a retrain clears `locked`.
 
 The errors of each word are counted in three registered stages (sixteen groups of 16 bits, four sums of four groups, one total), and the register block adds them to ERRORS.
 
@@ -132,7 +152,7 @@ These figures come from the model, with the DAC step of about 4.7 mV. The centri
 |---|---|---|---|
 | clk250 | in | 1 | word clock of the deserialisers |
 | clk125 | in | 1 | logic clock, rising edges aligned with clk250 rising edges |
-| reset | in | 1 | asynchronous, active high |
+| reset | in | 1 | asynchronous, active high, released through a synchroniser in each clock domain |
 | rx_word | in | 128 | deserialiser word |
 | reg_address | in | 4 | register address, synchronous to clk125 |
 | reg_write | in | 1 | write strobe |
@@ -150,13 +170,13 @@ Inside the logic and in the registers the codes are two's complement, -63 to +63
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | CONTROL | rw | [0] freeze, [3:1] ctle code (reset value 2) |
+| 0 | CONTROL | rw | [0] freeze, [3:1] ctle code (reset value 2), [4] retrain (write 1, reads 0) |
 | 1 | STATUS | ro | [0] done, [1] trim flag, [2] coarse flag, [3] lock flag, [4] centring flag, [5] locked, [7:6] form, [11:8] stage |
 | 2 to 7 | CODE_I_LOW, CODE_I_MID, CODE_I_HIGH, CODE_Q_LOW, CODE_Q_MID, CODE_Q_HIGH | ro, writable while freeze is set | [6:0] code, two's complement, sign-extended on read |
 | 8 | ERRORS | ro | PRBS-7 bit errors since done rose, or since lock while not done, saturating at 65535 |
-| 9 | TRAIN_CLOCKS | ro | clk125 cycles from reset release to done, saturating at 65535 |
+| 9 | TRAIN_CLOCKS | ro | clk125 cycles from the release of reset or from a retrain to done, saturating at 65535 |
 
-Other addresses read 0, and writes to read-only registers are ignored. A code written as -64 is stored as -63, which is the end of the DAC range. TRAIN_CLOCKS counts while training runs and holds its value when training stops in stage 6.
+Other addresses read 0, and writes to read-only registers are ignored. A code written as -64 is stored as -63, which is the end of the DAC range. TRAIN_CLOCKS counts while training runs and holds its value when training stops in stage 6. Only the pin reset returns CONTROL to its reset value, and a retrain clears every other register.
 
 ## Training time
 
@@ -192,6 +212,8 @@ The eye of each slicer is taken from the noise-free samples. It runs from the la
 
 clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is unknown (X) from 0.5 ns before each clk250 rising edge to 1 ns after it, where the deserialisers' outputs change, and holds the next word otherwise, so it is settled only around the falling edge where the gearbox captures it. A gearbox that sampled on the rising edge takes X, and its typical case fails with the trim flag (a run on a copy with that change). Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A case stops at done, at stage 6 or after 24,000 word clocks. The model bench's run at each corner goes on past stage 6 to 24,000 word clocks, so where training does not finish the training time it prints is the simulated length, which is above the specification's limit of 20,000 word clocks.
 
+The reset case starts the clocks as div_cmos does. Reset rises at 0 ns with both clocks undriven, and both clocks go high at 0.5 ns, as div_cmos sets them once its rings are cleared. Every output is checked at 0 ns and every 2 ns from 1 ns to 31 ns, for X and Z and against its reset value (reg_read_data 0, trim 0, ctle_code 2, codes 0, done 0, locked 0). Reset falls at 33 ns, clk250 falls 2 ns later, and clk125 falls with the next clk250 rising edge and rises with the one after. From there every output bit is checked at every clk250 edge. Four word clocks after the release each address from 0 to 15 is read once, in order. CONTROL must read 4, STATUS a stage of start or trim and every other field 0, each code register the code on its port at that moment, ERRORS 0, TRAIN_CLOCKS between 1 and the word clocks since the release, and every other address 0.
+
 ### Cases
 
 The typical and slow summaries are tests/cases/logic_typical.json and logic_slow.json, copied from `python3 -m model.bench model` at each corner (schematic). A training case passes when done is high, no flag but the expected centring warning is set, the checker is locked on the form that was fed, the code registers agree with the ports, the training time is within 20,000 word clocks, and ERRORS reads 0 over the 64 word clocks after done.
@@ -205,25 +227,35 @@ The typical and slow summaries are tests/cases/logic_typical.json and logic_slow
 | trim_range | i_high offset 300 mV, beyond the trim range | trim flag only, done and locked low, stage 6 |
 | freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 2000 word clocks | no code moves and the stage stays coarse, then trains as typical |
 | ctle_code | CONTROL reads 4 after reset, and each CTLE code written reads back and reaches ctle_code | exact |
-| reset | every bit of every output is 0 or 1 at every clk250 edge (so at every clk125 edge) for 2000 word clocks from the release | no X or Z |
+| reset | clocks held high in reset as above, outputs from 0 ns, then 2000 word clocks from the release, registers 0 to 15 read | reset values in reset, no X or Z, each register as above |
 | dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, trains as typical |
+| retrain | typical pulse, form 0, CTLE code 5 written, 200 word clocks into centring freeze and then retrain written, held 64 word clocks, freeze cleared | see below, then trains as typical |
 
-tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail.
+The retrain case requires ERRORS above 0 before the retrain, so that its clearing shows. While it is held after the retrain, CONTROL must read 11 (code 5 and freeze), ctle_code 5, the stage start, every code 0, locked and done low, ERRORS 0 and TRAIN_CLOCKS within 4 of the word clocks since the retrain. Once freeze is cleared STATUS must show trim, coarse, lock, centring and done in that order, ctle_code must stay 5, CONTROL must read 10 at done and TRAIN_CLOCKS must be within 4 word clocks of the bench's count from the retrain to done.
+
+tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail. tests/test_logic_slips.py applies each slip of tests/slips to a copy of model/, rtl/ and tests/cases and runs the cases it must fail:
+
+| Slip | Change | Case that fails it |
+|---|---|---|
+| output_registers_without_reset.patch | trim and the code outputs lose their reset | reset (trim and six codes X at 0 ns) |
+| retrain_clears_control.patch | CONTROL on training_reset | retrain (CONTROL reads 4 after the retrain, and training runs on with freeze cleared) |
+| retrain_keeps_counters.patch | ERRORS and TRAIN_CLOCKS on the register reset | retrain |
 
 ### Results
 
-The logic bench in the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`) passed all nine cases (`failures = 0`, `cases = 9`), with the training clocks and flags of the table below. The CPU times in the table come from an earlier development run of the same cases. The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+The logic bench on the RTL at commit 385f40a (`SIGNOFF_DIR=build/work/logic-385f40a python3 -m model.logic_bench`, on one core) passed all ten cases (`failures = 0`, `cases = 10`). The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus'.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
 |---|---|---|---|---|---|
-| typical | pass | 7,117 | centring | 0.49 | 42 |
-| slow | pass | 7,082 | centring | 0.48 | 40 |
-| form2 | pass | 7,117 | centring | 0.48 | 41 |
-| form3 | pass | 7,117 | centring | 0.47 | 47 |
-| trim_range | pass | stopped at 928 | trim | | 6 |
-| freeze | pass | 8,989 with 2,000 frozen | centring | 0.47 | 50 |
-| ctle_code | pass | | | | 2 |
-| reset | pass | 2,000 checked, 8,001 edges | | | 9 |
-| dac_range | pass | 6,977 | centring | 0.48 | 46 |
+| typical | pass | 7,012 | none | 0.45 | 15 |
+| slow | pass | 6,977 | centring | 0.47 | 16 |
+| form2 | pass | 7,117 | centring | 0.47 | 16 |
+| form3 | pass | 7,047 | centring | 0.46 | 16 |
+| trim_range | pass | stopped at 928 | trim | | 2 |
+| freeze | pass | 8,954 with 2,000 frozen | centring | 0.47 | 21 |
+| ctle_code | pass | | | | 1 |
+| reset | pass | 17 checks in reset, 2,000 word clocks and 8,020 checks in all, 16 registers | | | 4 |
+| dac_range | pass | 6,977 | centring | 0.44 | 16 |
+| retrain | pass | 7,019 from the retrain (done at 11,794, retrain at 4,774) | centring | 0.46 | 25 |
 
-The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
+In the retrain case ERRORS read 515 before the retrain and 0 after it, and TRAIN_CLOCKS read 72 when read 74 word clocks after the retrain. The whole bench took 2 minutes 10 seconds. The reset case takes 4 s, so it also runs in pytest.
