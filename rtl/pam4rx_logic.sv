@@ -34,7 +34,9 @@ module pam4rx_logic #(
     // RESET ON CLK125
     // The pin reset is asserted at once and released on the second clk125 edge after it falls.
     // A retrain joins the synchroniser at its second stage, so it clears the training part for
-    // one clock through the same release path and leaves CONTROL and the read port alone.
+    // one clock through the same release path and leaves CONTROL and the read port alone. A reset
+    // is used rather than a synchronous restart because the reset values already are the start
+    // of training in every block.
     logic [1:0] clk125_reset_stages;    // first stage [0]
     logic       training_reset;         // second stage beside [1], also set by a retrain
     logic       retrain;
