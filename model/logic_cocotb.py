@@ -72,6 +72,7 @@ class Harness:
         self.read_address = None
         self.read_data = None
         self.status = None
+        self.stages = []                # word clock and stage at each change seen on STATUS
 
         self.released = False
         self.word_clock = 0
@@ -150,6 +151,8 @@ class Harness:
         self.read_address = self.driven
         if self.read_address == STATUS and self.read_data is not None:
             self.status = status_fields(self.read_data)
+            if not self.stages or self.stages[-1][1] != self.status["stage"]:
+                self.stages.append([self.word_clock, self.status["stage"]])
 
         if self.write is not None:
             address, value = self.write
@@ -275,7 +278,7 @@ async def train_case(harness, settings):
     results = await harness.summary()
     results.update({"errors": errors, "after_done": settings["after_done"], "bench_word_clocks": bench_word_clocks,
                     "train_word_clocks": await harness.read_register(TRAIN_CLOCKS), "freeze": frozen,
-                    "trace": trace})
+                    "trace": trace, "stages": harness.stages})
     return results
 
 

@@ -333,11 +333,19 @@ def rtl_sources():
     return files
 
 
-def build(folder, rtl=None):
-    """Icarus build of the RTL (or the files in rtl) in folder, once per folder and Python process."""
+def build(folder, rtl=None, rtl_parameters=None):
+    """Icarus build of the RTL (or the files in rtl) in folder, once per folder and Python process.
+
+    rtl_parameters overrides parameters of the top. A folder holds one build, so a second build
+    with other overrides needs its own folder.
+    """
     folder = Path(folder).resolve()
+    rtl_parameters = dict(rtl_parameters or {})
     if folder in _runners:
-        return _runners[folder]
+        runner, built = _runners[folder]
+        if built != rtl_parameters:
+            raise SimulationError(f"{folder} holds a build with parameters {built}, not {rtl_parameters}")
+        return runner
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
@@ -350,16 +358,16 @@ def build(folder, rtl=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         runner.build(sources=rtl or rtl_sources(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ns", "1ps"),
-                     log_file=folder / "build.log")
+                     parameters=rtl_parameters, log_file=folder / "build.log")
     except (SystemExit, RuntimeError) as error:
         raise SimulationError(f"Icarus build of {TOP} failed, see {folder / 'build.log'} ({error})") from None
-    _runners[folder] = runner
+    _runners[folder] = (runner, rtl_parameters)
     return runner
 
 
-def simulate(test, parameters, folder, name, rtl=None):
+def simulate(test, parameters, folder, name, rtl=None, rtl_parameters=None):
     """Run one test of the cocotb module on the built RTL and return the results it wrote."""
-    runner = build(folder, rtl)
+    runner = build(folder, rtl, rtl_parameters)
     folder = Path(folder).resolve()
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
@@ -396,20 +404,22 @@ def link_parameters(summary, offsets=None, form=0, seed=1):
 
 
 def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, after_done=64, name="train",
-          freeze=None, rtl=None, run_out=False):
+          freeze=None, rtl=None, run_out=False, rtl_parameters=None):
     """Train the RTL on the link model until done, a flag or max_word_clocks (clk125 cycles).
 
     With run_out, a run stopped by a flag goes on to max_word_clocks. Without done,
-    train_word_clocks is the simulated length, max_word_clocks with run_out. freeze, if given,
-    is a mapping of coarse_word_clocks (into coarse), shift (volts added to every offset) and
-    hold (word clocks held frozen).
+    train_word_clocks is the simulated length, max_word_clocks with run_out, and
+    train_clocks_register keeps what TRAIN_CLOCKS read. freeze, if given, is a mapping of
+    coarse_word_clocks (into coarse), shift (volts added to every offset) and hold (word clocks
+    held frozen). rtl_parameters overrides parameters of the top, in a build folder of its own.
     """
     parameters = link_parameters(summary, offsets, form, seed)
     parameters.update({"max_word_clocks": int(max_word_clocks), "after_done": int(after_done),
                        "run_out": bool(run_out)})
     if freeze is not None:
         parameters["freeze"] = dict(freeze)
-    results = simulate("training_run", parameters, folder, name, rtl)
+    results = simulate("training_run", parameters, folder, name, rtl, rtl_parameters)
+    results["train_clocks_register"] = results["train_word_clocks"]
     if not results["done"]:
         results["train_word_clocks"] = int(results["bench_word_clocks"])
     return results
