@@ -15,10 +15,13 @@ CASES = ROOT / "tests" / "cases"
 TRAIN_LIMIT = 20000                 # word clocks, the specification's
 AFTER_DONE = 64
 RESET_WORD_CLOCKS = 2000
-FREEZE = {"coarse_word_clocks": 600, "shift": 10e-3, "hold": 2000}
+FREEZE = {"coarse_word_clocks": 600, "shift": 10e-3, "hold": 3000}     # hold beyond the coarse time-out's slack
 BEYOND_TRIM = 0.3                   # volts on i_high
 EYE_SCALE = 1.3
 EDGE_DOUBT = 2                      # codes either side of a DAC end code
+SMALL_EYE_SCALE = 0.85
+SHORT_TIMEOUTS = {"trim": 800, "coarse": 1400, "lock": 80, "centring": 1000}     # word clocks
+STOP_DELAY = (0, 3)                 # word clocks from a time-out to the stop, as TRAIN_CLOCKS reads it
 
 
 def folder():
@@ -96,6 +99,33 @@ def stopped_failures(result, flag):
             reasons.append(f"stage {result['stage']}")
         return reasons
     except (KeyError, TypeError) as error:
+        return [f"result garbled ({type(error).__name__}: {error})"]
+
+
+def timeout_failures(result, flag, timeout):
+    """Reasons why a run with a short time-out in the stage of that flag did not stop there, on
+    that flag alone.
+
+    The stage must be the last one seen before stage 6, and TRAIN_CLOCKS must hold the clock at
+    which its time-out ran out, counted from the clock at which STATUS first showed the stage.
+    """
+    try:
+        reasons = stopped_failures(result, flag)
+        stage = training.STAGES.index(flag)
+        failed = training.STAGES.index("failed")
+        seen = [entry[1] for entry in result["stages"]]
+        if seen[-2:] != [stage, failed]:
+            names = [training.STAGES[number] if 0 <= number < len(training.STAGES) else str(number)
+                     for number in seen]
+            reasons.append(f"stages {' '.join(names)}, expected {flag} then failed")
+        else:
+            entered = result["stages"][-2][0]
+            stopped = result["train_clocks_register"]
+            late = stopped - entered - timeout
+            if not STOP_DELAY[0] <= late <= STOP_DELAY[1]:
+                reasons.append(f"stopped {stopped - entered} word clocks into {flag}, time-out {timeout}")
+        return reasons
+    except (KeyError, TypeError, ValueError, IndexError) as error:
         return [f"result garbled ({type(error).__name__}: {error})"]
 
 
@@ -196,6 +226,42 @@ def dac_range(work):
     return run_training("dac_range", work, summary, 19, 0)[1]
 
 
+def timeout_run(name, work, flag, summary, seed, form=0):
+    """Train a build in which the stage of that flag times out after SHORT_TIMEOUTS[flag] and the
+    others keep their defaults. Each build has its own folder beside work."""
+    offsets = seeded_offsets(seed)
+    result = training.train(summary, work.parent / f"{work.name}_{name}", offsets, form, seed=seed, name=name,
+                            rtl_parameters={f"{flag.upper()}_TIMEOUT": SHORT_TIMEOUTS[flag]})
+    return timeout_failures(result, flag, SHORT_TIMEOUTS[flag])
+
+
+def trim_timeout(work):
+    return timeout_run("trim_timeout", work, "trim", case_summary("typical"), 20)
+
+
+def coarse_timeout(work):
+    return timeout_run("coarse_timeout", work, "coarse", case_summary("typical"), 21)
+
+
+def lock_timeout(work):
+    return timeout_run("lock_timeout", work, "lock", case_summary("typical"), 22, form=3)
+
+
+# Every eye edge of this case lies inside the DAC, so a centring flag can only come from the time-out.
+def centring_timeout(work):
+    summary = training.scaled(case_summary("typical"), SMALL_EYE_SCALE)
+    if centring_flag(summary, seeded_offsets(25)) is not False:
+        return ["an eye edge of the scaled pulse may lie beyond the DAC"]
+    return timeout_run("centring_timeout", work, "centring", summary, 25)
+
+
+def inside_dac(work):
+    summary = training.scaled(case_summary("typical"), SMALL_EYE_SCALE)
+    if centring_flag(summary, seeded_offsets(24)) is not False:
+        return ["an eye edge of the scaled pulse may lie beyond the DAC"]
+    return run_training("inside_dac", work, summary, 24, 0)[1]
+
+
 @dataclass
 class Case:
     name: str
@@ -213,6 +279,14 @@ CASE_LIST = [
     Case("ctle_code", "each CTLE code through CONTROL to the port", ctle_code),
     Case("reset", "no unknown output bit at any clock edge for 2000 word clocks", reset),
     Case("dac_range", "pulse scaled by 1.3: centring flag, done, thresholds inside the DAC's reach", dac_range),
+    Case("trim_timeout", "short trim time-out: trim flag only, stopped in trim at its time-out", trim_timeout),
+    Case("coarse_timeout", "short coarse time-out: coarse flag only, stopped in coarse at its time-out",
+         coarse_timeout),
+    Case("lock_timeout", "short lock time-out, form 3: lock flag only, stopped in lock at its time-out",
+         lock_timeout),
+    Case("centring_timeout", "short centring time-out, pulse scaled by 0.85: centring flag only, stopped in "
+         "centring at its time-out", centring_timeout),
+    Case("inside_dac", "pulse scaled by 0.85, every eye edge inside the DAC: done, no flag", inside_dac),
 ]
 
 

@@ -6,7 +6,8 @@ from model import logic_bench, training
 from model.spice import ROOT
 
 WORK = ROOT / "build" / "work" / "logic" / "tests"
-NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range"}
+NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range",
+         "trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout", "inside_dac"}
 
 
 def summary():
@@ -112,6 +113,52 @@ def test_stop_on_the_expected_flag_only():
     assert logic_bench.stopped_failures({**stopped, "done": 1}, "trim")
 
 
+def timed_out_result():
+    return {"flags": ["coarse"], "done": 0, "stage": "failed", "train_clocks_register": 3191,
+            "stages": [[0, 0], [2, 1], [1790, 2], [3192, 6]]}
+
+
+def test_stop_at_the_time_out_of_its_own_stage():
+    assert logic_bench.timeout_failures(timed_out_result(), "coarse", 1400) == []
+    faults = [{"flags": ["trim"]}, {"flags": ["coarse", "centring"]}, {"flags": []}, {"done": 1},
+              {"stage": "done"}, {"stages": [[0, 0], [2, 1], [3192, 6]]},
+              {"stages": [[0, 0], [2, 1], [1790, 2], [3100, 3], [3192, 6]]},
+              {"train_clocks_register": 3160}, {"train_clocks_register": 3240}]
+    for fault in faults:
+        assert logic_bench.timeout_failures({**timed_out_result(), **fault}, "coarse", 1400), fault
+    assert logic_bench.timeout_failures(timed_out_result(), "coarse", 1300)
+    assert logic_bench.timeout_failures(timed_out_result(), "lock", 1400)
+
+
+def test_garbled_time_out_result_fails():
+    for key in ("stages", "train_clocks_register", "flags"):
+        result = timed_out_result()
+        del result[key]
+        assert "garbled" in logic_bench.timeout_failures(result, "coarse", 1400)[0], key
+    for stages in ([], None, [[0]], "failed"):
+        assert logic_bench.timeout_failures({**timed_out_result(), "stages": stages}, "coarse", 1400), stages
+
+
+def test_each_short_time_out_lies_inside_its_stage():
+    assert set(logic_bench.SHORT_TIMEOUTS) == set(training.FLAGS)
+    shortest = {"trim": 1590, "coarse": 2784, "lock": 105, "centring": 2135}
+    for flag, timeout in logic_bench.SHORT_TIMEOUTS.items():
+        assert 0 < timeout < shortest[flag], flag
+    assert logic_bench.FREEZE["hold"] > 5000 - 2784
+
+
+def test_small_eye_cases_expect_no_centring_flag():
+    summary = training.scaled(logic_bench.case_summary("typical"), logic_bench.SMALL_EYE_SCALE)
+    for seed in (24, 25):
+        offsets = logic_bench.seeded_offsets(seed)
+        assert logic_bench.centring_flag(summary, offsets) is False, seed
+        result = {**good_result(), "form": 0, "offsets": offsets,
+                  "thresholds": [(lower + upper) / 2 for lower, upper in training.reachable_eyes(summary, offsets)]}
+        assert logic_bench.training_failures(result, summary, 0) == []
+        reasons = logic_bench.training_failures({**result, "flags": ["centring"]}, summary, 0)
+        assert any("centring flag raised" in reason for reason in reasons), seed
+
+
 def test_freeze_ctle_and_reset_checks():
     held = {"moves": 0, "stage": 2, "stage_after": 2}
     assert logic_bench.freeze_failures({"freeze": held}) == []
@@ -176,3 +223,14 @@ def test_unfinished_training_reports_its_simulated_length(monkeypatch):
 
 def test_reset_case_on_the_rtl():
     assert logic_bench.reset(WORK / "rtl") == []
+
+
+def test_a_folder_holds_one_build(monkeypatch, tmp_path):
+    monkeypatch.setitem(training._runners, (tmp_path / "sim").resolve(), (object(), {"TRIM_TIMEOUT": 800}))
+    assert training.build(tmp_path / "sim", rtl_parameters={"TRIM_TIMEOUT": 800})
+    with pytest.raises(training.SimulationError, match="holds a build"):
+        training.build(tmp_path / "sim")
+
+
+def test_trim_timeout_case_on_the_rtl():
+    assert logic_bench.trim_timeout(WORK / "rtl") == []
