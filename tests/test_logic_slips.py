@@ -14,6 +14,10 @@ COPIED = ("model", "rtl", "tests/cases")
 
 # Each slip is a patch that the logic bench must catch, with the cases that it must fail.
 SLIPS = {
+    "centring_flag_raised.patch": ["inside_dac", "trim_timeout"],
+    "timeout_flag_index.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
+    "timer_limit_inverted.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
+    "timer_runs_in_freeze.patch": ["freeze"],
 }
 
 
