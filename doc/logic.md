@@ -203,27 +203,58 @@ The typical and slow summaries are tests/cases/logic_typical.json and logic_slow
 | form2 | typical pulse, form 2, trains and finds form 2 | as typical |
 | form3 | typical pulse, form 3, trains and finds form 3 | as typical |
 | trim_range | i_high offset 300 mV, beyond the trim range | trim flag only, done and locked low, stage 6 |
-| freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 2000 word clocks | no code moves and the stage stays coarse, then trains as typical |
+| freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 3000 word clocks | no code moves and the stage stays coarse, then trains as typical |
 | ctle_code | CONTROL reads 4 after reset, and each CTLE code written reads back and reaches ctle_code | exact |
 | reset | every bit of every output is 0 or 1 at every clk250 edge (so at every clk125 edge) for 2000 word clocks from the release | no X or Z |
 | dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, trains as typical |
+| trim_timeout | typical pulse, trim time-out 800 | trim flag only, stopped at the time-out of trim |
+| coarse_timeout | typical pulse, coarse time-out 1,400 | coarse flag only, stopped at the time-out of coarse |
+| lock_timeout | typical pulse, form 3, lock time-out 80 | lock flag only, stopped at the time-out of lock |
+| centring_timeout | typical pulse scaled by 0.85, centring time-out 1,000 | centring flag only, stopped at the time-out of centring |
+| inside_dac | typical pulse scaled by 0.85, every eye edge inside the DAC | no flag, done, trains as typical |
 
-tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail.
+No stage comes near its default time-out in training (see Training time), so the time-out cases build the RTL again with one of TRIM_TIMEOUT, COARSE_TIMEOUT, LOCK_TIMEOUT and CENTRING_TIMEOUT of pam4rx_logic shortened and the other three at their defaults, each build in a folder of its own. The short values are about half the shortest length of their stage, so that stage surely times out and the stages before it run as in training. Lock is short whatever the time-out, so its case is fed form 3, and forms 0, 1 and 2 each fail a try of 35 word clocks first. The lock time-out of 80 falls in the try of form 2. The centring time-out is a fifth of the default, and its case runs on a pulse whose eye edges all lie inside the DAC, so no centring warning can rise before the time-out.
+
+A time-out case passes when its own flag is the only one set, done is low and STATUS shows stage 6, and when the stage that STATUS showed last before stage 6 is the shortened one. TRAIN_CLOCKS holds its value from the stop, and it must read 0 to 3 word clocks more than the time-out after the word clock at which STATUS first showed that stage. In the run below it read 1 more in each of the four cases.
+
+The freeze case holds freeze for 3,000 word clocks, longer than the coarse stage's slack of 2,216 (its time-out of 5,000 less its 2,784 word clocks), so a timer that ran during freeze would time coarse out.
+
+inside_dac is the case in which the model expects no centring flag. With its offsets the furthest eye edge lies at code 55.0, so a raised flag fails it. The other training cases expect the flag, except typical, whose furthest edge lies within 2 codes of the end code, so either is accepted there.
+
+tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail, and the trim time-out case on the RTL.
+
+### Planted slips
+
+tests/slips holds slips that the bench must catch, each a patch to a copy of the project. tests/test_logic_slips.py applies each to a copy of its own, runs the cases listed for it, the slips side by side, and fails unless every listed case fails. Its run on commit 60487e6 (`python -m pytest -q tests/test_logic_bench.py tests/test_logic_slips.py`, held to 2 cores by taskset) passed, so each slip failed all its cases:
+
+| Slip | Change | Cases failed, with the bench's reason |
+|---|---|---|
+| timer_limit_inverted | the timer counts only at its limit, so it stays at 0 and no stage times out | trim_timeout, coarse_timeout, lock_timeout and centring_timeout, each trained to done |
+| timeout_flag_index | a time-out raises flags[stage], the flag of the next stage, and a centring time-out none | trim_timeout (coarse flag), coarse_timeout (lock flag), lock_timeout (centring flag), centring_timeout (no flag) |
+| timer_runs_in_freeze | the stage timer runs on while freeze is set | freeze (coarse flag, stage 6) |
+| centring_flag_raised | STATUS reads the centring flag as raised at all times | inside_dac, trim_timeout (trim and centring flags) |
+
+The reasons come from bench runs of copies of that commit with the same patches (`python3 -m model.logic_bench` with the listed cases). In such runs timeout_flag_index and timer_limit_inverted each passed typical, and timer_runs_in_freeze passed freeze with its hold set to 2,000 word clocks.
 
 ### Results
 
-The logic bench in the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`) passed all nine cases (`failures = 0`, `cases = 9`), with the training clocks and flags of the table below. The CPU times in the table come from an earlier development run of the same cases. The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+A development run of `python3 -m model.logic_bench` on commit 60487e6, with SIGNOFF_DIR set to a folder of its own, passed all fourteen cases (`failures = 0`, `cases = 14`). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
 |---|---|---|---|---|---|
-| typical | pass | 7,117 | centring | 0.49 | 42 |
-| slow | pass | 7,082 | centring | 0.48 | 40 |
-| form2 | pass | 7,117 | centring | 0.48 | 41 |
-| form3 | pass | 7,117 | centring | 0.47 | 47 |
-| trim_range | pass | stopped at 928 | trim | | 6 |
-| freeze | pass | 8,989 with 2,000 frozen | centring | 0.47 | 50 |
+| typical | pass | 7,012 | none | 0.45 | 17 |
+| slow | pass | 6,977 | centring | 0.47 | 16 |
+| form2 | pass | 7,117 | centring | 0.47 | 16 |
+| form3 | pass | 7,047 | centring | 0.46 | 17 |
+| trim_range | pass | stopped at 928 | trim | | 2 |
+| freeze | pass | 9,954 with 3,000 frozen | centring | 0.47 | 20 |
 | ctle_code | pass | | | | 2 |
-| reset | pass | 2,000 checked, 8,001 edges | | | 9 |
-| dac_range | pass | 6,977 | centring | 0.48 | 46 |
+| reset | pass | 2,000 checked, 8,001 edges | | | 4 |
+| dac_range | pass | 6,977 | centring | 0.44 | 15 |
+| trim_timeout | pass | stopped at 803, 801 into trim | trim | | 2 |
+| coarse_timeout | pass | stopped at 3,191, 1,401 into coarse | coarse | | 5 |
+| lock_timeout | pass | stopped at 4,622, 81 into lock, in form 2 | lock | | 7 |
+| centring_timeout | pass | stopped at 5,599, 1,001 into centring | centring | | 10 |
+| inside_dac | pass | 7,082 | none | 0.48 | 16 |
 
-The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
+Stopped runs give TRAIN_CLOCKS and the word clocks since STATUS first showed the stage. The whole bench took 2 minutes 23 seconds on one core. A training case takes 15 to 20 s, a time-out case 2 to 10 s and the reset case 4 s, so the reset and trim time-out cases also run in pytest.
