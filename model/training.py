@@ -356,9 +356,12 @@ def build(folder, rtl=None, rtl_parameters=None):
     runner = get_runner("icarus")
     runner.log.setLevel(logging.ERROR)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # The runner skips a build whose output is newer than the sources, whatever the parameters,
+    # so a build with overrides is always made again.
     try:
         runner.build(sources=rtl or rtl_sources(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ns", "1ps"),
-                     parameters=rtl_parameters, log_file=folder / "build.log")
+                     parameters=rtl_parameters, always=bool(rtl_parameters), log_file=folder / "build.log")
     except (SystemExit, RuntimeError) as error:
         raise SimulationError(f"Icarus build of {TOP} failed, see {folder / 'build.log'} ({error})") from None
     _runners[folder] = (runner, rtl_parameters)
