@@ -225,7 +225,7 @@ tests/test_training.py holds the known answers of the model, and tests/test_logi
 
 ### Planted slips
 
-tests/slips holds slips that the bench must catch, each a patch to a copy of the project. tests/test_logic_slips.py applies each to a copy of its own, runs the cases listed for it, the slips side by side, and fails unless every listed case fails. Its run on commit 60487e6 (`python -m pytest -q tests/test_logic_bench.py tests/test_logic_slips.py`, held to 2 cores by taskset) passed, so each slip failed all its cases:
+tests/slips holds slips that the bench must catch, each a patch to a copy of the project. tests/test_logic_slips.py applies each to a copy of its own, runs the cases listed for it, the slips side by side, and fails unless every listed case fails. Its run on commit c7fe6bd (`python -m pytest -q tests/test_logic_bench.py tests/test_logic_slips.py`, held to 2 cores by taskset) passed, so each slip failed all its cases:
 
 | Slip | Change | Cases failed, with the bench's reason |
 |---|---|---|
@@ -238,23 +238,23 @@ The reasons come from bench runs of copies of that commit with the same patches 
 
 ### Results
 
-A development run of `python3 -m model.logic_bench` on commit 60487e6, with SIGNOFF_DIR set to a folder of its own, passed all fourteen cases (`failures = 0`, `cases = 14`). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+A development run of `python3 -m model.logic_bench` on commit c7fe6bd, with SIGNOFF_DIR set to a folder of its own, passed all fourteen cases (`failures = 0`, `cases = 14`). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
 |---|---|---|---|---|---|
-| typical | pass | 7,012 | none | 0.45 | 17 |
-| slow | pass | 6,977 | centring | 0.47 | 16 |
-| form2 | pass | 7,117 | centring | 0.47 | 16 |
-| form3 | pass | 7,047 | centring | 0.46 | 17 |
+| typical | pass | 7,012 | none | 0.45 | 15 |
+| slow | pass | 6,977 | centring | 0.47 | 15 |
+| form2 | pass | 7,117 | centring | 0.47 | 15 |
+| form3 | pass | 7,047 | centring | 0.46 | 15 |
 | trim_range | pass | stopped at 928 | trim | | 2 |
-| freeze | pass | 9,954 with 3,000 frozen | centring | 0.47 | 20 |
-| ctle_code | pass | | | | 2 |
+| freeze | pass | 9,954 with 3,000 frozen | centring | 0.47 | 19 |
+| ctle_code | pass | | | | 1 |
 | reset | pass | 2,000 checked, 8,001 edges | | | 4 |
-| dac_range | pass | 6,977 | centring | 0.44 | 15 |
+| dac_range | pass | 6,977 | centring | 0.44 | 16 |
 | trim_timeout | pass | stopped at 803, 801 into trim | trim | | 2 |
 | coarse_timeout | pass | stopped at 3,191, 1,401 into coarse | coarse | | 5 |
-| lock_timeout | pass | stopped at 4,622, 81 into lock, in form 2 | lock | | 7 |
+| lock_timeout | pass | stopped at 4,622, 81 into lock, in form 2 | lock | | 6 |
 | centring_timeout | pass | stopped at 5,599, 1,001 into centring | centring | | 10 |
 | inside_dac | pass | 7,082 | none | 0.48 | 16 |
 
-Stopped runs give TRAIN_CLOCKS and the word clocks since STATUS first showed the stage. The whole bench took 2 minutes 23 seconds on one core. A training case takes 15 to 20 s, a time-out case 2 to 10 s and the reset case 4 s, so the reset and trim time-out cases also run in pytest.
+Stopped runs give TRAIN_CLOCKS and the word clocks since STATUS first showed the stage. The whole bench took 2 minutes 17 seconds on one core. A training case takes 15 to 20 s, a time-out case 2 to 10 s and the reset case 4 s, so the reset and trim time-out cases also run in pytest.
