@@ -17,6 +17,10 @@ SLIPS = {
     "output_registers_without_reset.patch": ["reset"],
     "retrain_clears_control.patch": ["retrain"],
     "retrain_keeps_counters.patch": ["retrain"],
+    "centring_flag_raised.patch": ["inside_dac", "trim_timeout"],
+    "timeout_flag_index.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
+    "timer_limit_inverted.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
+    "timer_runs_in_freeze.patch": ["freeze"],
 }
 
 
