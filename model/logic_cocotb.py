@@ -58,7 +58,7 @@ class Harness:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.link = training.Link(parameters["summary"], parameters["offsets"], parameters["form"],
-                                  parameters["seed"])
+                                  parameters["seed"], steps=parameters.get("steps"))
         self.codes = [0] * len(CODE_PORTS)
         self.trim = 0
         self.done = self.locked = self.ctle_code = 0
@@ -237,8 +237,9 @@ class Harness:
                 "stage": STAGES[status["stage"]] if status["stage"] < len(STAGES) else status["stage"],
                 "codes": self.codes, "register_codes": registers,
                 "thresholds": [float(value) for value in training.threshold(self.link.offsets, np.array(self.codes),
-                                                                            self.link.step)],
-                "offsets": [float(value) for value in self.link.offsets]}
+                                                                            self.link.steps)],
+                "offsets": [float(value) for value in self.link.offsets],
+                "steps": [float(value) for value in self.link.steps]}
 
 
 # TESTS

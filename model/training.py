@@ -207,9 +207,10 @@ class Link:
     symbols 4 form later.
     """
 
-    def __init__(self, summary, offsets=None, form=0, seed=1, noise=NOISE_RMS):
+    def __init__(self, summary, offsets=None, form=0, seed=1, noise=NOISE_RMS, steps=None):
         self.summary = check_summary(summary)
         self.step = self.summary["step"]
+        self.steps = slicer_steps(self.summary, steps)
         if offsets is None:
             offsets = [self.summary["offset"]] * len(SLICERS)
         offsets = np.asarray(offsets, dtype=float)
@@ -234,7 +235,7 @@ class Link:
         return signal + self.noise * self.random.standard_normal(WORD_SYMBOLS)
 
     def decide(self, samples, codes):
-        thresholds = threshold(self.offsets, np.asarray(codes, dtype=float), self.step)
+        thresholds = threshold(self.offsets, np.asarray(codes, dtype=float), self.steps)
         return decide(samples, thresholds[self.rows])
 
     def word(self, codes, trim):
@@ -285,23 +286,52 @@ def dac_reach(offset, step):
     return offset - reach, offset + reach
 
 
-def edge_codes(summary, offsets):
+def slicer_steps(summary, steps=None):
+    """DAC step of each slicer, the summary's one step where none are given."""
+    if steps is None:
+        return np.full(len(SLICERS), check_summary(summary)["step"])
+    try:
+        steps = np.asarray(steps, dtype=float)
+    except (TypeError, ValueError):
+        raise SummaryError(f"six DAC steps are needed, got {steps!r}") from None
+    if steps.shape != (len(SLICERS),) or not np.all(np.isfinite(steps)) or np.any(steps == 0):
+        raise SummaryError(f"six finite, non-zero DAC steps are needed, got {steps.tolist()!r}")
+    return steps
+
+
+def edge_codes(summary, offsets, steps=None):
     """Codes at the noise-free edges of each slicer's eye, unbounded by the DAC."""
-    summary = check_summary(summary)
-    step = summary["step"]
     return [tuple(sorted(((lower - offset) / step, (upper - offset) / step)))
-            for (lower, upper), offset in zip(slicer_eyes(summary), offsets)]
+            for (lower, upper), offset, step in zip(slicer_eyes(summary), offsets, slicer_steps(summary, steps))]
 
 
-def reachable_eyes(summary, offsets):
-    """Each slicer's eye cut to the thresholds its DAC reaches. Centring takes a DAC end code
-    reached with no error as the edge, so its threshold aims at the middle of this eye."""
-    summary = check_summary(summary)
+def reachable_eyes(summary, offsets, steps=None):
+    """Each slicer's eye cut to the thresholds its DAC reaches."""
     eyes = []
-    for (lower, upper), offset in zip(slicer_eyes(summary), offsets):
-        bottom, top = dac_reach(offset, summary["step"])
+    for (lower, upper), offset, step in zip(slicer_eyes(summary), offsets, slicer_steps(summary, steps)):
+        bottom, top = dac_reach(offset, step)
         eyes.append((max(lower, bottom), min(upper, top)))
     return eyes
+
+
+def eye_centres(summary):
+    """Centre in volts of each slicer's noise-free eye, uncut by the DAC."""
+    return [(lower + upper) / 2 for lower, upper in slicer_eyes(summary)]
+
+
+def outer_rule(summary):
+    """Outer thresholds in volts that centring aims at where the far edge lies beyond the DAC.
+
+    Each lies half the middle eye's height from its eye's inner edge, so its distance from the
+    eye centre is half the difference between the two eyes' heights.
+    """
+    eyes = slicer_eyes(summary)
+    thresholds = []
+    for phase in (0, 3):
+        low, middle, high = eyes[phase:phase + 3]
+        half = (middle[1] - middle[0]) / 2
+        thresholds += [low[1] - half, None, high[0] + half]
+    return thresholds
 
 
 def eye_margin(eye, value):
@@ -387,24 +417,28 @@ def simulate(test, parameters, folder, name, rtl=None):
     return outcome
 
 
-def link_parameters(summary, offsets=None, form=0, seed=1):
+def link_parameters(summary, offsets=None, form=0, seed=1, steps=None):
     summary = check_summary(summary)
     if offsets is None:
         offsets = [summary["offset"]] * len(SLICERS)
-    return {"summary": {**summary, "cursors": summary["cursors"].tolist(), "compression": list(summary["compression"])},
-            "offsets": [float(value) for value in offsets], "form": form, "seed": seed}
+    parameters = {"summary": {**summary, "cursors": summary["cursors"].tolist(),
+                              "compression": list(summary["compression"])},
+                  "offsets": [float(value) for value in offsets], "form": form, "seed": seed}
+    if steps is not None:
+        parameters["steps"] = slicer_steps(summary, steps).tolist()
+    return parameters
 
 
 def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, after_done=64, name="train",
-          freeze=None, rtl=None, run_out=False):
+          freeze=None, rtl=None, run_out=False, steps=None):
     """Train the RTL on the link model until done, a flag or max_word_clocks (clk125 cycles).
 
     With run_out, a run stopped by a flag goes on to max_word_clocks. Without done,
     train_word_clocks is the simulated length, max_word_clocks with run_out. freeze, if given,
     is a mapping of coarse_word_clocks (into coarse), shift (volts added to every offset) and
-    hold (word clocks held frozen).
+    hold (word clocks held frozen). steps, if given, are the six slicers' DAC steps.
     """
-    parameters = link_parameters(summary, offsets, form, seed)
+    parameters = link_parameters(summary, offsets, form, seed, steps)
     parameters.update({"max_word_clocks": int(max_word_clocks), "after_done": int(after_done),
                        "run_out": bool(run_out)})
     if freeze is not None:

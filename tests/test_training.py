@@ -172,3 +172,61 @@ def test_link_refuses_bad_offsets_and_codes():
         training.Link(summary()).word([64, 0, 0, 0, 0, 0], False)
     with pytest.raises(ValueError):
         training.Link(summary(), form=4)
+
+
+# SLICER STEPS AND OUTER THRESHOLDS
+
+def test_slicer_steps_default_to_the_summary_and_refuse_garbled_lists():
+    assert training.slicer_steps(summary()).tolist() == [STEP] * 6
+    steps = [STEP, 4.31e-3, 4.82e-3] * 2
+    assert training.slicer_steps(summary(), steps).tolist() == steps
+    for garbled in ([STEP] * 5, [STEP] * 5 + [0.0], [STEP] * 5 + [math.nan], ["a"] * 6, 4.3e-3):
+        with pytest.raises(training.SummaryError):
+            training.slicer_steps(summary(), garbled)
+
+
+def test_each_slicer_decides_on_its_own_step():
+    steps = [STEP, 2 * STEP, STEP, STEP, STEP, STEP]
+    link = training.Link(summary(), steps=steps, noise=0.0)
+    msb, lsb = link.decide(np.full(training.WORD_SYMBOLS, 0.06), [0, 10, 0, 0, 10, 0])
+    odd = np.arange(training.WORD_SYMBOLS) % 2 == 1
+    assert not msb[odd].any()          # i_mid at 84 mV
+    assert msb[~odd].all()             # q_mid at 42 mV
+    assert training.Link(summary()).steps.tolist() == [STEP] * 6
+
+
+def test_edge_codes_in_each_slicers_own_step():
+    large = summary(cursors=(0.32, 0.02))
+    steps = [STEP, STEP, 2 * STEP, STEP, STEP, STEP]
+    edges = training.edge_codes(large, [0.0] * 6, steps)
+    assert edges[2] == pytest.approx(((0.32 / 3 + 0.02) / (2 * STEP), (0.32 - 0.02) / (2 * STEP)))
+    assert edges[5] == pytest.approx(((0.32 / 3 + 0.02) / STEP, (0.32 - 0.02) / STEP))
+    eyes = training.reachable_eyes(large, [0.01] * 6, steps)
+    assert eyes[2] == pytest.approx((0.32 / 3 + 0.02, 0.32 - 0.02))
+    assert eyes[5] == pytest.approx((0.32 / 3 + 0.02, 0.01 + 63 * STEP))
+
+
+def test_eye_centres_of_a_two_cursor_pulse():
+    assert training.eye_centres(summary(cursors=(0.3, 0.05))) == pytest.approx([-0.2, 0.0, 0.2] * 2)
+    assert training.eye_centres(summary(compression=(0.9, 1.0))) == pytest.approx([-0.185, 0.0, 0.185] * 2)
+
+
+def test_outer_rule_is_half_the_middle_eye_from_the_inner_edge():
+    # Levels -0.27, -0.1, 0.1 and 0.27 V: the middle eye is 0.2 V high, the outer ones 0.17 V
+    rule = training.outer_rule(summary(compression=(0.9, 1.0)))
+    assert rule[1] is None and rule[4] is None
+    assert [rule[k] for k in (0, 2, 3, 5)] == pytest.approx([-0.2, 0.2, -0.2, 0.2])
+    rule = training.outer_rule(summary(cursors=(0.3, 0.05)))
+    assert [rule[k] for k in (0, 2)] == pytest.approx([-0.2, 0.2])
+    with pytest.raises(training.SummaryError):
+        training.outer_rule({**summary(), "cursors": []})
+    with pytest.raises(training.SummaryError):
+        training.eye_centres({**summary(), "compression": [0.9]})
+
+
+def test_link_parameters_carry_the_steps():
+    assert "steps" not in training.link_parameters(summary())
+    steps = [STEP, 4.31e-3, 4.82e-3] * 2
+    assert training.link_parameters(summary(), steps=steps)["steps"] == steps
+    with pytest.raises(training.SummaryError):
+        training.link_parameters(summary(), steps=steps[:5])
