@@ -9,7 +9,7 @@ module pam4rx_logic #(
     parameter int TRIM_TIMEOUT     = 3000,
     parameter int COARSE_TIMEOUT   = 5000,
     parameter int LOCK_TIMEOUT     = 600,
-    parameter int CENTRING_TIMEOUT = 5000
+    parameter int CENTRING_TIMEOUT = 8300
 ) (
     input  wire logic         clk250,
     input  wire logic         clk125,
@@ -36,6 +36,7 @@ module pam4rx_logic #(
     logic [255:0] decoded;
     logic [63:0]  i_msb, i_lsb, q_msb, q_lsb;
     logic [255:0] error_bits;
+    logic [255:0] reference_bits;
     logic [8:0]   word_errors;
     logic [1:0]   form;
     logic         hunt;
@@ -63,13 +64,14 @@ module pam4rx_logic #(
     pam4rx_prbs_checker #(
         .LOCK_WORDS (LOCK_WORDS)
     ) prbs_checker (
-        .clk         (clk125),
-        .reset       (reset),
-        .decoded     (decoded),
-        .hunt        (hunt),
-        .locked      (locked),
-        .error_bits  (error_bits),
-        .word_errors (word_errors)
+        .clk            (clk125),
+        .reset          (reset),
+        .decoded        (decoded),
+        .hunt           (hunt),
+        .locked         (locked),
+        .error_bits     (error_bits),
+        .reference_bits (reference_bits),
+        .word_errors    (word_errors)
     );
 
     // SEQUENCER
@@ -103,6 +105,7 @@ module pam4rx_logic #(
         .q_msb            (q_msb),
         .q_lsb            (q_lsb),
         .error_bits       (error_bits),
+        .reference_bits   (reference_bits),
         .locked           (locked),
         .code_write       (code_write),
         .code_write_index (code_write_index),

@@ -8,7 +8,7 @@ module pam4rx_sequencer #(
     parameter int TRIM_TIMEOUT     = 3000,
     parameter int COARSE_TIMEOUT   = 5000,
     parameter int LOCK_TIMEOUT     = 600,
-    parameter int CENTRING_TIMEOUT = 5000,
+    parameter int CENTRING_TIMEOUT = 8300,
     parameter int COUNT_DELAY      = 6,     // logic delay from a code to its first counted word
     parameter int ERROR_DELAY      = 8      // the same for counted errors
 ) (
@@ -20,6 +20,7 @@ module pam4rx_sequencer #(
     input  wire logic [63:0]      q_msb,
     input  wire logic [63:0]      q_lsb,
     input  wire logic [255:0]     error_bits,
+    input  wire logic [255:0]     reference_bits,   // the checker's reference, aligned with error_bits
     input  wire logic             locked,
     input  wire logic             code_write,
     input  wire logic [2:0]       code_write_index,
@@ -62,7 +63,7 @@ module pam4rx_sequencer #(
     logic [2:0]            step;
     logic [2:0]            position;        // place in the stage order, or the form in lock
     logic [2:0]            slicer;
-    logic [1:0]            part;
+    logic [2:0]            part;
     logic [STEP_BITS-1:0]  step_count;
     logic [SUM_BITS-1:0]   sum;
     logic [6:0]            probe;
@@ -72,6 +73,9 @@ module pam4rx_sequencer #(
     logic [SUM_BITS-1:0]   high_count;
     logic signed [7:0]     first_code;
     logic signed [7:0]     upper_code;
+    logic                  upper_beyond;    // no upper error edge within the DAC
+    logic signed [7:0]     inner_code;      // inner error edge of an outer eye
+    logic                  far_high;        // the far edge of that eye is the upper one
     logic [6:0]            centre;
     logic [5:0][6:0]       trim_codes;
     logic [TIMER_BITS-1:0] timer;
@@ -97,10 +101,15 @@ module pam4rx_sequencer #(
     // COUNT SELECT
     // The kind of count is registered to keep the stage decode out of the popcount path. It
     // changes with the slicer, many clocks ahead of the window.
-    localparam logic [2:0] COUNT_NONE = 3'd0, COUNT_MSB = 3'd1, COUNT_LSB = 3'd2, COUNT_LSB_ZEROS = 3'd3,
-                           COUNT_HIGH = 3'd4, COUNT_LOW = 3'd5, COUNT_MSB_ERRORS = 3'd6, COUNT_LSB_ERRORS = 3'd7;
+    localparam logic [3:0] COUNT_NONE = 4'd0, COUNT_MSB = 4'd1, COUNT_LSB = 4'd2, COUNT_LSB_ZEROS = 4'd3,
+                           COUNT_HIGH = 4'd4, COUNT_LOW = 4'd5, COUNT_MSB_ERRORS = 4'd6, COUNT_LSB_ERRORS = 4'd7,
+                           COUNT_MIDDLE_HIGH = 4'd8, COUNT_MIDDLE_LOW = 4'd9;
 
-    logic [2:0] kind;
+    // Centring parts
+    localparam logic [2:0] UPPER_EDGE = 3'd1, LOWER_EDGE = 3'd2, FINAL = 3'd3, MIDDLE_UPPER = 3'd4,
+                           MIDDLE_LOWER = 3'd5;
+
+    logic [3:0] kind;
 
     always_comb
         case (stage)
@@ -117,12 +126,17 @@ module pam4rx_sequencer #(
                     default: kind = COUNT_HIGH;
                 endcase
             CENTRING:
-                kind = (role == MID) ? COUNT_MSB_ERRORS : COUNT_LSB_ERRORS;
+                if (role == MID)
+                    kind = COUNT_MSB_ERRORS;
+                else if (part == MIDDLE_UPPER || part == MIDDLE_LOWER)
+                    kind = (role == HIGH) ? COUNT_MIDDLE_HIGH : COUNT_MIDDLE_LOW;
+                else
+                    kind = COUNT_LSB_ERRORS;
             default:
                 kind = COUNT_NONE;
         endcase
 
-    logic [2:0] count_kind;
+    logic [3:0] count_kind;
     logic       count_q;
 
     always_ff @(posedge clk or posedge reset)
@@ -139,12 +153,23 @@ module pam4rx_sequencer #(
 
     logic [63:0] error_msb;
     logic [63:0] error_lsb;
+    logic [63:0] reference_msb;
+    logic [63:0] reference_lsb;
 
     always_comb
         for (int k = 0; k < 64; k++) begin
-            error_msb[k] = count_q ? error_bits[4 * k]     : error_bits[4 * k + 2];
-            error_lsb[k] = count_q ? error_bits[4 * k + 1] : error_bits[4 * k + 3];
+            error_msb[k]     = count_q ? error_bits[4 * k]         : error_bits[4 * k + 2];
+            error_lsb[k]     = count_q ? error_bits[4 * k + 1]     : error_bits[4 * k + 3];
+            reference_msb[k] = count_q ? reference_bits[4 * k]     : reference_bits[4 * k + 2];
+            reference_lsb[k] = count_q ? reference_bits[4 * k + 1] : reference_bits[4 * k + 3];
         end
+
+    // MIDDLE EYE ERRORS
+    // With an outer slicer moved into the middle eye and its partner left in its own eye, the
+    // LSB is wrong on every symbol at +1 (11) for a high slicer, or at -1 (01) for a low one.
+    // Those symbols are therefore inverted, which leaves errors only at the middle eye's edges.
+    wire [63:0] middle_high_errors = error_lsb ^ (reference_msb & reference_lsb);
+    wire [63:0] middle_low_errors  = error_lsb ^ (~reference_msb & reference_lsb);
 
     logic [63:0] selected;
 
@@ -157,6 +182,8 @@ module pam4rx_sequencer #(
             COUNT_LOW:        selected = msb | lsb;     // every symbol not at -3
             COUNT_MSB_ERRORS: selected = error_msb;
             COUNT_LSB_ERRORS: selected = error_lsb;
+            COUNT_MIDDLE_HIGH: selected = middle_high_errors;
+            COUNT_MIDDLE_LOW:  selected = middle_low_errors;
             default:          selected = '0;
         endcase
 
@@ -194,7 +221,7 @@ module pam4rx_sequencer #(
                                        ? STEP_BITS'(SETTLE + ERROR_DELAY) : STEP_BITS'(SETTLE + COUNT_DELAY);
     wire [STEP_BITS-1:0] window_length = (stage == LOCK) ? STEP_BITS'(TRY_WORDS) : STEP_BITS'(WINDOW);
 
-    wire final_settle = (stage == CENTRING) && (part == 2'd3);
+    wire final_settle = (stage == CENTRING) && (part == FINAL);
 
     // BISECTION
     wire signed [8:0] span      = high_code - low_code;
@@ -206,6 +233,19 @@ module pam4rx_sequencer #(
     wire signed [7:0] lower_code  = (low_code == -8'sd64) ? -8'sd63 : low_code;
     wire signed [8:0] centred_sum = lower_code + upper_code;
 
+    // OUTER THRESHOLD
+    // Where only the far edge of an outer eye lies beyond the DAC, the threshold sits half the
+    // middle eye's height, taken in this slicer's own codes, from the inner edge, kept within
+    // the DAC range. A half code is rounded towards the inner edge, because the CTLE's
+    // compression leaves the outer eyes a little lower than the middle one.
+    wire signed [8:0]  middle_height = upper_code - lower_code;
+    wire signed [9:0]  outer_sum     = far_high ? 10'(2 * inner_code) + 10'(middle_height)
+                                                : 10'(2 * inner_code) - 10'(middle_height) + 10'sd1;
+    wire signed [8:0]  outer_half    = outer_sum[9:1];
+    wire [6:0]         outer_code    = (outer_half > 9'sd63) ? 7'sd63 : (outer_half < -9'sd63) ? -7'sd63
+                                     : outer_half[6:0];
+    wire               lower_beyond  = low_code == -8'sd64;
+
     // Keep the code whose count lies closer to half, the lower one on a tie.
     wire [6:0] trimmed = (SUM_BITS'(HALF) - high_count < low_count - SUM_BITS'(HALF)) ? high_code[6:0] : low_code[6:0];
 
@@ -215,9 +255,9 @@ module pam4rx_sequencer #(
 
     always_comb
         case (role)
-            MID:     coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(MID_TOP))  : (sum < SUM_BITS'(MID_BOTTOM));
-            LOW:     coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(LOW_TOP))  : (sum < SUM_BITS'(LOW_BOTTOM));
-            default: coarse_below = (part == 2'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
+            MID:     coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(MID_TOP))  : (sum < SUM_BITS'(MID_BOTTOM));
+            LOW:     coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(LOW_TOP))  : (sum < SUM_BITS'(LOW_BOTTOM));
+            default: coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
         endcase
 
     // TIME-OUTS
@@ -271,6 +311,9 @@ module pam4rx_sequencer #(
             high_count <= '0;
             first_code <= '0;
             upper_code <= '0;
+            upper_beyond <= 1'b0;
+            inner_code   <= '0;
+            far_high     <= 1'b0;
             centre     <= '0;
             trim_codes <= '0;
         end else if (freeze) begin
@@ -296,10 +339,10 @@ module pam4rx_sequencer #(
                         end
 
                         TRIM:
-                            if (part == 2'd0) begin
+                            if (part == 3'd0) begin
                                 probe <= -7'sd63;
                                 step  <= APPLY;
-                            end else if (part == 2'd1) begin
+                            end else if (part == 3'd1) begin
                                 probe <= 7'sd63;
                                 step  <= APPLY;
                             end else if (span > 9'sd1) begin
@@ -330,13 +373,13 @@ module pam4rx_sequencer #(
                             if (span > 9'sd1) begin
                                 probe <= midpoint;
                                 step  <= APPLY;
-                            end else if (part == 2'd0) begin
+                            end else if (part == 3'd0) begin
                                 if (high_code == 8'sd64) begin
                                     stage              <= FAILED;
                                     flags[COARSE_FLAG] <= 1'b1;
                                 end else begin
                                     first_code <= high_code;
-                                    part       <= 2'd1;
+                                    part       <= 3'd1;
                                     low_code   <= -8'sd64;
                                     high_code  <= 8'sd64;
                                 end
@@ -361,29 +404,45 @@ module pam4rx_sequencer #(
                             step <= APPLY;
 
                         CENTRING:
-                            if (part == 2'd0) begin
+                            if (part == 3'd0) begin
                                 centre    <= codes[slicer];
                                 low_code  <= $signed(codes[slicer]);
                                 high_code <= 8'sd64;
-                                part      <= 2'd1;
+                                part      <= UPPER_EDGE;
                             end else if (span > 9'sd1) begin
                                 probe <= midpoint;
                                 step  <= APPLY;
-                            end else if (part == 2'd1) begin
+                            end else if (part == UPPER_EDGE) begin
                                 // An end code with no error stands in for the edge. The flag
                                 // is a warning and training goes on to done.
-                                upper_code <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+                                upper_code   <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+                                upper_beyond <= high_code == 8'sd64;
                                 if (high_code == 8'sd64)
                                     flags[CENTRING_FLAG] <= 1'b1;
                                 low_code  <= -8'sd64;
                                 high_code <= $signed(centre);
-                                part      <= 2'd2;
+                                part      <= LOWER_EDGE;
+                            end else if (part == LOWER_EDGE && role != MID && upper_beyond != lower_beyond) begin
+                                // The middle eye is searched from the trim code, where the
+                                // slicer sits at 0 V.
+                                inner_code <= upper_beyond ? low_code : upper_code;
+                                far_high   <= upper_beyond;
+                                if (lower_beyond)
+                                    flags[CENTRING_FLAG] <= 1'b1;
+                                low_code   <= $signed(trim_codes[slicer]);
+                                high_code  <= 8'sd64;
+                                part       <= MIDDLE_UPPER;
+                            end else if (part == MIDDLE_UPPER) begin
+                                upper_code <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+                                low_code   <= -8'sd64;
+                                high_code  <= $signed(trim_codes[slicer]);
+                                part       <= MIDDLE_LOWER;
                             end else begin
-                                codes[slicer] <= centred_sum[7:1];
-                                if (low_code == -8'sd64)
+                                codes[slicer] <= (part == MIDDLE_LOWER) ? outer_code : centred_sum[7:1];
+                                if (part == LOWER_EDGE && lower_beyond)
                                     flags[CENTRING_FLAG] <= 1'b1;
                                 if (position == 3'd5) begin
-                                    part <= 2'd3;
+                                    part <= FINAL;
                                     step <= APPLY;
                                 end else begin
                                     part     <= '0;
@@ -441,20 +500,20 @@ module pam4rx_sequencer #(
                     step <= PLAN;
                     case (stage)
                         TRIM:
-                            if (part == 2'd0) begin
+                            if (part == 3'd0) begin
                                 if (sum > SUM_BITS'(HALF)) begin
                                     low_count <= sum;
-                                    part      <= 2'd1;
+                                    part      <= 3'd1;
                                 end else begin
                                     stage            <= FAILED;
                                     flags[TRIM_FLAG] <= 1'b1;
                                 end
-                            end else if (part == 2'd1) begin
+                            end else if (part == 3'd1) begin
                                 if (sum < SUM_BITS'(HALF)) begin
                                     high_count <= sum;
                                     low_code   <= -8'sd63;
                                     high_code  <= 8'sd63;
-                                    part       <= 2'd2;
+                                    part       <= 3'd2;
                                 end else begin
                                     stage            <= FAILED;
                                     flags[TRIM_FLAG] <= 1'b1;
@@ -487,7 +546,7 @@ module pam4rx_sequencer #(
                             end
 
                         CENTRING:
-                            if (part == 2'd1) begin
+                            if (part == UPPER_EDGE || part == MIDDLE_UPPER) begin
                                 // upper edge, lowest code with errors
                                 if (sum != '0)
                                     high_code <= $signed(probe);
