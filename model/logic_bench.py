@@ -19,6 +19,10 @@ FREEZE = {"coarse_word_clocks": 600, "shift": 10e-3, "hold": 2000}
 BEYOND_TRIM = 0.3                   # volts on i_high
 EYE_SCALE = 1.3
 EDGE_DOUBT = 2                      # codes either side of a DAC end code
+CENTRE_LIMIT = 5e-3                 # volts from an outer threshold to its uncut eye's centre
+HIGH_OFFSET = -30e-3                # volts on i_high, beyond the model's offset budget
+SLICER_STEPS = (4.31e-3, 4.82e-3)   # volts per code on the mid and high slicers of both phases
+OUTER = ("i_low", "i_high", "q_low", "q_high")
 
 
 def folder():
@@ -32,10 +36,10 @@ def seeded_offsets(seed, spread=40e-3):
 
 # CHECKS
 
-def centring_flag(summary, offsets):
+def centring_flag(summary, offsets, steps=None):
     """Whether centring must flag an eye edge beyond the DAC: True, False, or None within
     EDGE_DOUBT codes of the end code, where noise decides."""
-    furthest = max(max(-lower, upper) for lower, upper in training.edge_codes(summary, offsets))
+    furthest = max(max(-lower, upper) for lower, upper in training.edge_codes(summary, offsets, steps))
     if furthest > training.CODE_LIMIT + EDGE_DOUBT:
         return True
     if furthest < training.CODE_LIMIT - EDGE_DOUBT:
@@ -46,16 +50,18 @@ def centring_flag(summary, offsets):
 def training_failures(result, summary, form):
     """Reasons why a training run that should succeed did not, or why its result cannot be judged.
 
-    The centring flag is expected exactly where the model puts an eye edge beyond the DAC, and
-    each threshold is held to the part of its eye that the DAC reaches.
+    The centring flag is expected exactly where the model puts an eye edge beyond the DAC. Each
+    threshold is held to the middle half of its whole eye, not the part that the DAC reaches,
+    because centring aims at the whole eye's centre and stops at the end code short of it.
     """
     try:
         reasons = []
         offsets = result["offsets"]
+        steps = result.get("steps")
         if result["done"] != 1:
             reasons.append(f"done low, stage {result['stage']}")
         flags = result["flags"]
-        expected = centring_flag(summary, offsets)
+        expected = centring_flag(summary, offsets, steps)
         if [flag for flag in flags if flag != "centring"]:
             reasons.append(f"flags {','.join(flags)}")
         elif expected is not None and ("centring" in flags) != expected:
@@ -71,7 +77,7 @@ def training_failures(result, summary, form):
             reasons.append(f"{result['errors']} errors in {result['after_done']} word clocks after done")
         if not 0 < result["train_word_clocks"] <= TRAIN_LIMIT:
             reasons.append(f"training took {result['train_word_clocks']} word clocks")
-        eyes = training.reachable_eyes(summary, offsets)
+        eyes = training.slicer_eyes(summary)
         if len(result["thresholds"]) != len(eyes):
             reasons.append("thresholds missing")
         for name, eye, value in zip(training.SLICERS, eyes, result["thresholds"]):
@@ -79,6 +85,24 @@ def training_failures(result, summary, form):
             if margin < training.EYE_MARGIN:
                 reasons.append(f"{name} threshold {value * 1e3:.1f} mV has {margin:.2f} of its eye "
                                f"({eye[0] * 1e3:.1f} to {eye[1] * 1e3:.1f} mV)")
+        return reasons
+    except (KeyError, TypeError, ValueError) as error:
+        return [f"result garbled ({type(error).__name__}: {error})"]
+
+
+def centre_failures(result, summary, slicers=OUTER, limit=CENTRE_LIMIT):
+    """Reasons why a slicer's threshold lies more than limit from the centre of its uncut eye."""
+    try:
+        reasons = []
+        centres = training.eye_centres(summary)
+        if len(result["thresholds"]) != len(centres):
+            return ["thresholds missing"]
+        for name in slicers:
+            index = training.SLICERS.index(name)
+            value = result["thresholds"][index]
+            if not abs(value - centres[index]) <= limit:
+                reasons.append(f"{name} threshold {value * 1e3:.1f} mV is {(value - centres[index]) * 1e3:+.1f} mV "
+                               f"from its eye centre")
         return reasons
     except (KeyError, TypeError, ValueError) as error:
         return [f"result garbled ({type(error).__name__}: {error})"]
@@ -196,6 +220,22 @@ def dac_range(work):
     return run_training("dac_range", work, summary, 19, 0)[1]
 
 
+def slow_offset(work):
+    summary = case_summary("slow")
+    offsets = seeded_offsets(20)
+    offsets[2] = HIGH_OFFSET
+    result = training.train(summary, work, offsets, 1, seed=20, after_done=AFTER_DONE, name="slow_offset")
+    return training_failures(result, summary, 1) + centre_failures(result, summary)
+
+
+def slow_steps(work):
+    summary = case_summary("slow")
+    steps = [summary["step"], *SLICER_STEPS] * 2
+    result = training.train(summary, work, seeded_offsets(41), 0, seed=41, after_done=AFTER_DONE, name="slow_steps",
+                            steps=steps)
+    return training_failures(result, summary, 0) + centre_failures(result, summary)
+
+
 @dataclass
 class Case:
     name: str
@@ -213,6 +253,10 @@ CASE_LIST = [
     Case("ctle_code", "each CTLE code through CONTROL to the port", ctle_code),
     Case("reset", "no unknown output bit at any clock edge for 2000 word clocks", reset),
     Case("dac_range", "pulse scaled by 1.3: centring flag, done, thresholds inside the DAC's reach", dac_range),
+    Case("slow_offset", "slow pulse, i_high offset -30 mV: as slow, outer thresholds within 5 mV of the eye centre",
+         slow_offset),
+    Case("slow_steps", "slow pulse, steps of 4.31 and 4.82 mV on the mid and high slicers: as slow_offset",
+         slow_steps),
 ]
 
 

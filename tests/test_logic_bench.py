@@ -6,7 +6,8 @@ from model import logic_bench, training
 from model.spice import ROOT
 
 WORK = ROOT / "build" / "work" / "logic" / "tests"
-NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range"}
+NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range", "slow_offset",
+         "slow_steps"}
 
 
 def summary():
@@ -102,6 +103,48 @@ def test_garbled_result_fails():
     assert "garbled" in logic_bench.training_failures(result, summary(), 2)[0]
     assert logic_bench.training_failures({**good_result(), "thresholds": [0.0]}, summary(), 2)
     assert "garbled" in logic_bench.stopped_failures({}, "trim")[0]
+
+
+def test_threshold_held_to_the_whole_eye_where_its_centre_lies_beyond_the_dac():
+    # High eye 0.2 to 0.4 V, centre 0.3 V, DAC end 0.2646 V
+    huge = {**summary(), "cursors": [0.02, 0.45, 0.03]}
+    eyes = training.reachable_eyes(huge, [0.0] * 6)
+    end_codes = [eyes[0][0], 0.0, eyes[2][1]] * 2
+    result = {**good_result(), "flags": ["centring"], "thresholds": end_codes}
+    assert logic_bench.training_failures(result, huge, 2) == []
+    midway = [(lower + upper) / 2 for lower, upper in eyes]
+    reasons = logic_bench.training_failures({**result, "thresholds": midway}, huge, 2)
+    assert len(reasons) == 4 and all("low" in reason or "high" in reason for reason in reasons)
+
+
+def test_centring_flag_follows_each_slicers_step():
+    # The high eye's upper edge, 0.19 V, is code 45 at 4.2 mV and code 75 at 2.5 mV
+    steps = [4.2e-3, 4.2e-3, 2.5e-3] * 2
+    assert logic_bench.centring_flag(summary(), [0.0] * 6, steps) is True
+    assert any("centring flag missing" in reason for reason in
+               logic_bench.training_failures({**good_result(), "steps": steps}, summary(), 2))
+    assert logic_bench.training_failures({**good_result(), "steps": steps, "flags": ["centring"]}, summary(), 2) == []
+
+
+def test_outer_threshold_within_five_millivolts_of_its_eye_centre():
+    result = good_result()
+    assert logic_bench.centre_failures(result, summary()) == []
+    centres = training.eye_centres(summary())
+    for shift in (4.9e-3, -4.9e-3):
+        result["thresholds"] = [centre + shift for centre in centres]
+        assert logic_bench.centre_failures(result, summary()) == []
+    for shift in (5.1e-3, -5.1e-3):
+        result["thresholds"] = list(centres)
+        result["thresholds"][2] += shift
+        reasons = logic_bench.centre_failures(result, summary())
+        assert len(reasons) == 1 and reasons[0].startswith("i_high"), reasons
+    result["thresholds"] = list(centres)
+    result["thresholds"][1] += 0.02
+    assert logic_bench.centre_failures(result, summary()) == []
+    assert logic_bench.centre_failures(result, summary(), ("i_mid",))
+    assert "garbled" in logic_bench.centre_failures({}, summary())[0]
+    assert logic_bench.centre_failures({"thresholds": [0.0]}, summary())
+    assert "garbled" in logic_bench.centre_failures({"thresholds": [None] * 6}, summary())[0]
 
 
 def test_stop_on_the_expected_flag_only():
