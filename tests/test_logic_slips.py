@@ -14,6 +14,8 @@ COPIED = ("model", "rtl", "tests/cases")
 
 # Each slip is a patch that the logic bench must catch, with the cases that it must fail.
 SLIPS = {
+    "outer_threshold_dac_end.patch": ["slow_offset"],
+    "middle_height_mid_codes.patch": ["slow_steps"],
 }
 
 
