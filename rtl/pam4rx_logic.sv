@@ -6,10 +6,10 @@ module pam4rx_logic #(
     parameter int SETTLE           = 8,
     parameter int LOCK_WORDS       = 4,
     parameter int TRY_WORDS        = 16,
-    parameter int TRIM_TIMEOUT     = 3000,
+    parameter int TRIM_TIMEOUT     = 3200,
     parameter int COARSE_TIMEOUT   = 5000,
     parameter int LOCK_TIMEOUT     = 600,
-    parameter int CENTRING_TIMEOUT = 8300
+    parameter int CENTRING_TIMEOUT = 8500
 ) (
     input  wire logic         clk250,
     input  wire logic         clk125,

@@ -5,10 +5,10 @@ module pam4rx_sequencer #(
     parameter int WINDOW           = 16,    // word clocks counted per step
     parameter int SETTLE           = 8,     // word clocks after a code change
     parameter int TRY_WORDS        = 16,    // words per form without lock
-    parameter int TRIM_TIMEOUT     = 3000,
+    parameter int TRIM_TIMEOUT     = 3200,
     parameter int COARSE_TIMEOUT   = 5000,
     parameter int LOCK_TIMEOUT     = 600,
-    parameter int CENTRING_TIMEOUT = 8300,
+    parameter int CENTRING_TIMEOUT = 8500,
     parameter int COUNT_DELAY      = 6,     // logic delay from a code to its first counted word
     parameter int ERROR_DELAY      = 8      // the same for counted errors
 ) (
@@ -35,7 +35,8 @@ module pam4rx_sequencer #(
     // STAGES AND STEPS
     localparam logic [3:0] START = 4'd0, TRIM = 4'd1, COARSE = 4'd2, LOCK = 4'd3, CENTRING = 4'd4,
                            DONE = 4'd5, FAILED = 4'd6;
-    localparam logic [2:0] PLAN = 3'd0, APPLY = 3'd1, SETTLING = 3'd2, COUNTING = 3'd3, DECIDE = 3'd4;
+    localparam logic [2:0] PLAN = 3'd0, APPLY = 3'd1, SETTLING = 3'd2, COUNTING = 3'd3, DECIDE = 3'd4,
+                           PREPARE = 3'd5;
     localparam logic [1:0] LOW = 2'd0, MID = 2'd1, HIGH = 2'd2;
 
     localparam int TRIM_FLAG = 0, COARSE_FLAG = 1, LOCK_FLAG = 2, CENTRING_FLAG = 3;
@@ -216,12 +217,6 @@ module pam4rx_sequencer #(
                         + 7'(group_count[4]) + 7'(group_count[5]) + 7'(group_count[6]) + 7'(group_count[7]);
         end
 
-    // STEP LENGTHS
-    wire [STEP_BITS-1:0] settle_length = (stage == LOCK || stage == CENTRING)
-                                       ? STEP_BITS'(SETTLE + ERROR_DELAY) : STEP_BITS'(SETTLE + COUNT_DELAY);
-    wire [STEP_BITS-1:0] window_length = (stage == LOCK) ? STEP_BITS'(TRY_WORDS) : STEP_BITS'(WINDOW);
-
-    wire final_settle = (stage == CENTRING) && (part == FINAL);
 
     // BISECTION
     wire signed [8:0] span      = high_code - low_code;
@@ -237,10 +232,21 @@ module pam4rx_sequencer #(
     // Where only the far edge of an outer eye lies beyond the DAC, the threshold sits half the
     // middle eye's height, taken in this slicer's own codes, from the inner edge, kept within
     // the DAC range. A half code is rounded towards the inner edge, because the CTLE's
-    // compression leaves the outer eyes a little lower than the middle one.
-    wire signed [8:0]  middle_height = upper_code - lower_code;
-    wire signed [9:0]  outer_sum     = far_high ? 10'(2 * inner_code) + 10'(middle_height)
-                                                : 10'(2 * inner_code) - 10'(middle_height) + 10'sd1;
+    // compression leaves the outer eyes a little lower than the middle one. The inner edge and
+    // the middle eye's upper edge hold through the search for its lower edge, so their part of
+    // the sum is registered ahead.
+    logic signed [9:0] outer_base;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset)
+            outer_base <= '0;
+        else
+            outer_base <= far_high ? 10'(2 * inner_code) + 10'(upper_code)
+                                   : 10'(2 * inner_code) - 10'(upper_code) + 10'sd1;
+
+    // The middle eye's lower edge is taken as it is. It only reads -64 where that eye reaches
+    // past the DAC end, which leaves no height to use, and the result is then clipped.
+    wire signed [9:0]  outer_sum     = far_high ? outer_base - 10'(low_code) : outer_base + 10'(low_code);
     wire signed [8:0]  outer_half    = outer_sum[9:1];
     wire [6:0]         outer_code    = (outer_half > 9'sd63) ? 7'sd63 : (outer_half < -9'sd63) ? -7'sd63
                                      : outer_half[6:0];
@@ -250,15 +256,6 @@ module pam4rx_sequencer #(
     wire [6:0] trimmed = (SUM_BITS'(HALF) - high_count < low_count - SUM_BITS'(HALF)) ? high_code[6:0] : low_code[6:0];
 
     wire [2:0] partner = (role == LOW) ? slicer + 3'd2 : slicer - 3'd2;
-
-    logic coarse_below;
-
-    always_comb
-        case (role)
-            MID:     coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(MID_TOP))  : (sum < SUM_BITS'(MID_BOTTOM));
-            LOW:     coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(LOW_TOP))  : (sum < SUM_BITS'(LOW_BOTTOM));
-            default: coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
-        endcase
 
     // TIME-OUTS
     // The timer restarts one clock after a stage change, so it only counts once it follows
@@ -274,7 +271,6 @@ module pam4rx_sequencer #(
             default:  timer_limit = 1'b0;
         endcase
 
-    wire timed_out = timer_limit && (timer_stage == stage);
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
@@ -289,7 +285,91 @@ module pam4rx_sequencer #(
             end
         end
 
-    assign hunt = (stage == LOCK) && (step == COUNTING) && !freeze;
+    // REGISTERED DECODE
+    // A plan takes one clock to prepare, in which the stage and slicer decode, the bisection's
+    // tests and every candidate code are registered. The state does not change in that clock,
+    // so the plan works from registers alone. A time-out therefore stops the sequencer one
+    // clock after the limit.
+    logic       at_start, at_trim, at_coarse, at_lock, at_centring;
+    logic       low_role, mid_role, high_role;
+    logic       wide;               // bisection bounds more than one code apart
+    logic       high_open;          // upper bound still outside the range
+    logic       low_open;           // lower bound still outside the range
+    logic       band_reversed;      // coarse band empty
+    logic       last_place;
+    logic       middle_wanted;      // only the far edge of an outer eye lies beyond the DAC
+    logic       expired;
+    logic [2:0] partner_slicer;
+    logic [6:0] planned_midpoint, planned_trim, planned_coarse, planned_centre, planned_outer;
+    logic signed [7:0] planned_upper;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            at_start         <= 1'b1;
+            at_trim          <= 1'b0;
+            at_coarse        <= 1'b0;
+            at_lock          <= 1'b0;
+            at_centring      <= 1'b0;
+            low_role         <= 1'b1;
+            mid_role         <= 1'b0;
+            high_role        <= 1'b0;
+            wide             <= 1'b0;
+            high_open        <= 1'b0;
+            low_open         <= 1'b0;
+            band_reversed    <= 1'b0;
+            last_place       <= 1'b0;
+            middle_wanted    <= 1'b0;
+            expired          <= 1'b0;
+            partner_slicer   <= 3'd2;
+            planned_midpoint <= '0;
+            planned_trim     <= '0;
+            planned_coarse   <= '0;
+            planned_centre   <= '0;
+            planned_outer    <= '0;
+            planned_upper    <= '0;
+        end else begin
+            at_start         <= stage == START;
+            at_trim          <= stage == TRIM;
+            at_coarse        <= stage == COARSE;
+            at_lock          <= stage == LOCK;
+            at_centring      <= stage == CENTRING;
+            low_role         <= role == LOW;
+            mid_role         <= role == MID;
+            high_role        <= role == HIGH;
+            wide             <= span > 9'sd1;
+            high_open        <= high_code == 8'sd64;
+            low_open         <= lower_beyond;
+            band_reversed    <= last_code < first_code;
+            last_place       <= position == 3'd5;
+            middle_wanted    <= role != MID && upper_beyond != lower_beyond;
+            expired          <= timer_limit && (timer_stage == stage);
+            partner_slicer   <= partner;
+            planned_midpoint <= midpoint;
+            planned_trim     <= trimmed;
+            planned_coarse   <= coarse_sum[7:1];
+            planned_centre   <= centred_sum[7:1];
+            planned_outer    <= outer_code;
+            planned_upper    <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+        end
+
+    // STEP LENGTHS
+    wire [STEP_BITS-1:0] settle_length = (at_lock || at_centring)
+                                       ? STEP_BITS'(SETTLE + ERROR_DELAY) : STEP_BITS'(SETTLE + COUNT_DELAY);
+    wire [STEP_BITS-1:0] window_length = at_lock ? STEP_BITS'(TRY_WORDS) : STEP_BITS'(WINDOW);
+
+    wire final_settle = at_centring && (part == FINAL);
+    wire timed_out    = expired && (timer_stage == stage);
+
+    assign hunt = at_lock && (step == COUNTING) && !freeze;
+
+    logic coarse_below;
+
+    always_comb
+        case ({mid_role, low_role})
+            2'b10:   coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(MID_TOP))  : (sum < SUM_BITS'(MID_BOTTOM));
+            2'b01:   coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(LOW_TOP))  : (sum < SUM_BITS'(LOW_BOTTOM));
+            default: coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
+        endcase
 
     // SEQUENCE
     always_ff @(posedge clk or posedge reset)
@@ -298,7 +378,7 @@ module pam4rx_sequencer #(
             flags      <= '0;
             codes      <= '0;
             form       <= '0;
-            step       <= PLAN;
+            step       <= PREPARE;
             position   <= '0;
             slicer     <= '0;
             part       <= '0;
@@ -329,32 +409,33 @@ module pam4rx_sequencer #(
             case (step)
 
                 // NEXT MEASUREMENT
-                PLAN:
-                    case (stage)
-                        START: begin
+                PLAN: begin
+                    step <= PREPARE;
+                    case (1'b1)
+                        at_start: begin
                             stage    <= TRIM;
                             position <= '0;
                             slicer   <= search_order(1'b1, 3'd0);
                             part     <= '0;
                         end
 
-                        TRIM:
+                        at_trim:
                             if (part == 3'd0) begin
                                 probe <= -7'sd63;
                                 step  <= APPLY;
                             end else if (part == 3'd1) begin
                                 probe <= 7'sd63;
                                 step  <= APPLY;
-                            end else if (span > 9'sd1) begin
-                                probe <= midpoint;
+                            end else if (wide) begin
+                                probe <= planned_midpoint;
                                 step  <= APPLY;
                             end else begin
-                                trim_codes[slicer] <= trimmed;
-                                codes[slicer]      <= trimmed;
-                                if (role != MID)
-                                    codes[partner] <= trim_codes[partner];
+                                trim_codes[slicer] <= planned_trim;
+                                codes[slicer]      <= planned_trim;
+                                if (!mid_role)
+                                    codes[partner_slicer] <= trim_codes[partner_slicer];
                                 part <= '0;
-                                if (position == 3'd5) begin
+                                if (last_place) begin
                                     stage     <= COARSE;
                                     position  <= '0;
                                     slicer    <= search_order(1'b0, 3'd0);
@@ -369,12 +450,12 @@ module pam4rx_sequencer #(
                         // An outer level can lie beyond the DAC range, so a search that runs
                         // to an end code takes that end code as its first or last code. Only an
                         // empty band raises the coarse flag.
-                        COARSE:
-                            if (span > 9'sd1) begin
-                                probe <= midpoint;
+                        at_coarse:
+                            if (wide) begin
+                                probe <= planned_midpoint;
                                 step  <= APPLY;
                             end else if (part == 3'd0) begin
-                                if (high_code == 8'sd64) begin
+                                if (high_open) begin
                                     stage              <= FAILED;
                                     flags[COARSE_FLAG] <= 1'b1;
                                 end else begin
@@ -383,15 +464,15 @@ module pam4rx_sequencer #(
                                     low_code   <= -8'sd64;
                                     high_code  <= 8'sd64;
                                 end
-                            end else if (last_code < first_code) begin
+                            end else if (band_reversed) begin
                                 stage              <= FAILED;
                                 flags[COARSE_FLAG] <= 1'b1;
                             end else begin
-                                codes[slicer] <= coarse_sum[7:1];
+                                codes[slicer] <= planned_coarse;
                                 part          <= '0;
                                 low_code      <= -8'sd64;
                                 high_code     <= 8'sd64;
-                                if (position == 3'd5) begin
+                                if (last_place) begin
                                     stage    <= LOCK;
                                     position <= '0;
                                 end else begin
@@ -400,48 +481,48 @@ module pam4rx_sequencer #(
                                 end
                             end
 
-                        LOCK:
+                        at_lock:
                             step <= APPLY;
 
-                        CENTRING:
+                        at_centring:
                             if (part == 3'd0) begin
                                 centre    <= codes[slicer];
                                 low_code  <= $signed(codes[slicer]);
                                 high_code <= 8'sd64;
                                 part      <= UPPER_EDGE;
-                            end else if (span > 9'sd1) begin
-                                probe <= midpoint;
+                            end else if (wide) begin
+                                probe <= planned_midpoint;
                                 step  <= APPLY;
                             end else if (part == UPPER_EDGE) begin
                                 // An end code with no error stands in for the edge. The flag
                                 // is a warning and training goes on to done.
-                                upper_code   <= (high_code == 8'sd64) ? 8'sd63 : high_code;
-                                upper_beyond <= high_code == 8'sd64;
-                                if (high_code == 8'sd64)
+                                upper_code   <= planned_upper;
+                                upper_beyond <= high_open;
+                                if (high_open)
                                     flags[CENTRING_FLAG] <= 1'b1;
                                 low_code  <= -8'sd64;
                                 high_code <= $signed(centre);
                                 part      <= LOWER_EDGE;
-                            end else if (part == LOWER_EDGE && role != MID && upper_beyond != lower_beyond) begin
+                            end else if (part == LOWER_EDGE && middle_wanted) begin
                                 // The middle eye is searched from the trim code, where the
                                 // slicer sits at 0 V.
                                 inner_code <= upper_beyond ? low_code : upper_code;
                                 far_high   <= upper_beyond;
-                                if (lower_beyond)
+                                if (low_open)
                                     flags[CENTRING_FLAG] <= 1'b1;
                                 low_code   <= $signed(trim_codes[slicer]);
                                 high_code  <= 8'sd64;
                                 part       <= MIDDLE_UPPER;
                             end else if (part == MIDDLE_UPPER) begin
-                                upper_code <= (high_code == 8'sd64) ? 8'sd63 : high_code;
+                                upper_code <= planned_upper;
                                 low_code   <= -8'sd64;
                                 high_code  <= $signed(trim_codes[slicer]);
                                 part       <= MIDDLE_LOWER;
                             end else begin
-                                codes[slicer] <= (part == MIDDLE_LOWER) ? outer_code : centred_sum[7:1];
-                                if (part == LOWER_EDGE && lower_beyond)
+                                codes[slicer] <= (part == MIDDLE_LOWER) ? planned_outer : planned_centre;
+                                if (part == LOWER_EDGE && low_open)
                                     flags[CENTRING_FLAG] <= 1'b1;
-                                if (position == 3'd5) begin
+                                if (last_place) begin
                                     part <= FINAL;
                                     step <= APPLY;
                                 end else begin
@@ -453,17 +534,18 @@ module pam4rx_sequencer #(
 
                         default: ;
                     endcase
+                end
 
                 // SET CODES
                 APPLY: begin
-                    if (stage == LOCK) begin
+                    if (at_lock) begin
                         form <= position[1:0];
                     end else if (!final_settle) begin
                         codes[slicer] <= probe;
-                        if (stage == TRIM && role == LOW)
-                            codes[partner] <= 7'sd63;
-                        if (stage == TRIM && role == HIGH)
-                            codes[partner] <= -7'sd63;
+                        if (at_trim && low_role)
+                            codes[partner_slicer] <= 7'sd63;
+                        if (at_trim && high_role)
+                            codes[partner_slicer] <= -7'sd63;
                     end
                     step_count <= '0;
                     sum        <= '0;
@@ -478,7 +560,7 @@ module pam4rx_sequencer #(
                         step_count <= '0;
                         if (final_settle) begin
                             stage <= DONE;
-                            step  <= PLAN;
+                            step  <= PREPARE;
                         end else begin
                             step <= COUNTING;
                         end
@@ -489,17 +571,20 @@ module pam4rx_sequencer #(
                 // WINDOW
                 COUNTING: begin
                     sum <= sum + SUM_BITS'(word_count);
-                    if (step_count == window_length - 1'b1 || (stage == LOCK && locked))
+                    if (step_count == window_length - 1'b1 || (at_lock && locked))
                         step <= DECIDE;
                     else
                         step_count <= step_count + 1'b1;
                 end
 
                 // RESULT
-                DECIDE: begin
+                PREPARE:
                     step <= PLAN;
-                    case (stage)
-                        TRIM:
+
+                DECIDE: begin
+                    step <= PREPARE;
+                    case (1'b1)
+                        at_trim:
                             if (part == 3'd0) begin
                                 if (sum > SUM_BITS'(HALF)) begin
                                     low_count <= sum;
@@ -526,13 +611,13 @@ module pam4rx_sequencer #(
                                 high_count <= sum;
                             end
 
-                        COARSE:
+                        at_coarse:
                             if (coarse_below)
                                 high_code <= $signed(probe);
                             else
                                 low_code <= $signed(probe);
 
-                        LOCK:
+                        at_lock:
                             if (locked) begin
                                 stage    <= CENTRING;
                                 position <= '0;
@@ -545,7 +630,7 @@ module pam4rx_sequencer #(
                                 position <= position + 1'b1;
                             end
 
-                        CENTRING:
+                        at_centring:
                             if (part == UPPER_EDGE || part == MIDDLE_UPPER) begin
                                 // upper edge, lowest code with errors
                                 if (sum != '0)
@@ -565,7 +650,7 @@ module pam4rx_sequencer #(
                 end
 
                 default:
-                    step <= PLAN;
+                    step <= PREPARE;
             endcase
         end
 
