@@ -11,7 +11,7 @@ The training logic sets the thresholds of the six slicers from the received word
 | rtl/pam4rx_sequencer.sv | pam4rx_sequencer | training stages and their counts |
 | rtl/pam4rx_registers.sv | pam4rx_registers | register port |
 
-Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 8574 generic cells with no latch.
+Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 9597 generic cells with no latch.
 
 ## Clocks and gearbox
 
@@ -39,21 +39,23 @@ The sequencer's counts do not depend on the form, because the MSB and LSB of a s
 The checker works on the decoded stream with x^7 + x^6 + 1 (b[k] = b[k-7] XOR b[k-6], as model/sources.py generates it). It has two modes:
 
 - Hunting. Every bit is checked against the bits 7 and 6 before it, across the word boundary. A word is clean when no bit fails and it holds at least one 1, because the all-zero stream passes the recurrence. LOCK_WORDS = 4 consecutive clean words, while the sequencer asks for lock, raise `locked` and load the reference from the last seven bits of the fourth word.
-- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
+- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference, and the reference itself is registered beside it for the sequencer. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
 
 The errors of each word are counted in three registered stages (sixteen groups of 16 bits, four sums of four groups, one total), and the register block adds them to ERRORS.
 
 ## Sequencer
 
-Every search is made of steps. A step sets the codes, waits, and then sums one count over WINDOW = 16 word clocks, which is 1024 symbols of the phase. The wait is SETTLE = 8 word clocks plus the logic's own delay from a code register to the counter, 6 clocks for counts and 8 for errors. A new code reaches the slicers one clock after it is set, the first 256-bit word sampled wholly with it is paired two clocks later, and the count pipeline adds three more (five for errors, through the decoder and checker registers). SETTLE is therefore left whole for the DAC and the deserialiser latency. With one clock to plan and one to decide, a count step takes 33 word clocks and an error step 35.
+Every search is made of steps. A step sets the codes, waits, and then sums one count over WINDOW = 16 word clocks, which is 1024 symbols of the phase. The wait is SETTLE = 8 word clocks plus the logic's own delay from a code register to the counter, 6 clocks for counts and 8 for errors. A new code reaches the slicers one clock after it is set, the first 256-bit word sampled wholly with it is paired two clocks later, and the count pipeline adds three more (five for errors, through the decoder and checker registers). SETTLE is therefore left whole for the DAC and the deserialiser latency. With one clock to prepare, one to plan and one to decide, a count step takes 34 word clocks and an error step 36.
+
+In the prepare clock the stage and slicer decode, the bisection's tests (bounds more than one code apart, a bound still outside the range, an empty coarse band) and every candidate code (bisection midpoint, trim code, coarse midpoint, centred code, outer threshold) are registered. The state does not move in that clock, so the plan that follows works from registers alone and the code multiplexers see no arithmetic. The prepare clock comes before a code is set, so COUNT_DELAY and ERROR_DELAY are unchanged. A time-out is registered too, and stops the sequencer one clock after its limit.
 
 | Code | Stage | What it does | Window | Time-out | Flag |
 |---|---|---|---|---|---|
 | 0 | start | leaves reset | | | |
-| 1 | trim | trim asserted, each slicer to the code where it reads half ones | 16 | 3000 | trim |
+| 1 | trim | trim asserted, each slicer to the code where it reads half ones | 16 | 3200 | trim |
 | 2 | coarse | each slicer midway in its count band | 16 | 5000 | coarse |
 | 3 | lock | PRBS-7 lock on forms 0, 1, 2, 3 in turn | 16 words a form | 600 | lock |
-| 4 | centring | each slicer midway between its error edges | 16 | 5000 | centring |
+| 4 | centring | each slicer midway between its error edges, or from the middle eye's height | 16 | 8500 | centring |
 | 5 | done | training finished | | | |
 | 6 | failed | training stopped by a flag | | | |
 
@@ -68,6 +70,8 @@ Windows and time-outs are in word clocks. Each stage has its own timer, which st
 | symbols not at -3 | MSB OR LSB | coarse of a low slicer |
 | MSB errors | MSB error bit | centring of a mid slicer |
 | LSB errors | LSB error bit | centring of a low or high slicer |
+| middle errors, high | LSB error bit XOR reference at +1 | middle eye of a high slicer |
+| middle errors, low | LSB error bit XOR reference at -1 | middle eye of a low slicer |
 
 ### Trim
 
@@ -101,9 +105,17 @@ For each form f = 0, 1, 2, 3 in turn, the form is set and the sequencer waits 16
 
 ### Centring
 
-The order is as in coarse. From the slicer's coarse code c0, one bisection finds the upper edge, the lowest code in c0 to +63 with any error in a window, and a second one the lower edge, the highest code in -63 to c0 with any error. Only the errors of the slicer's own bits are counted (MSB errors of its phase for a mid slicer, LSB errors for low and high), so a neighbour near its own edge does not move the result. The code is set to floor((lower + upper) / 2) before the next slicer.
+The order is as in coarse, so the mid slicers are centred before the outer ones and the high slicers before the low ones. From the slicer's coarse code c0, one bisection finds the upper edge, the lowest code in c0 to +63 with any error in a window, and a second one the lower edge, the highest code in -63 to c0 with any error. Only the errors of the slicer's own bits are counted (MSB errors of its phase for a mid slicer, LSB errors for low and high), so a neighbour near its own edge does not move the result. The code is set to floor((lower + upper) / 2) before the next slicer.
 
-If +63 (or -63) shows no error, that end code is taken as the edge and the centring flag rises. The flag is a warning that the threshold sits midway between an error edge and the DAC end, and training goes on to done. Only a centring time-out stops training, with the centring flag set and done low.
+If +63 (or -63) shows no error, the far edge of that eye lies beyond the DAC and the centring flag rises as a warning. Training goes on to done. Only a centring time-out stops training, with the centring flag set and done low.
+
+A mid slicer, or an outer slicer with both or neither edge found, is set midway as above. An outer slicer with only its far edge beyond the DAC is set from its inner edge and the height of the middle eye, which that slicer measures itself in its own codes. The DAC step differs between slicers (4.31 to 4.82 mV over 16 samples), so a height taken in the mid slicer's codes would land up to 10 mV off. The midpoint towards the DAC end put a high slicer with 30 mV of offset 21 mV below its eye centre in the bench's slow_offset case.
+
+- The slicer is moved into the middle eye while its partner stays in its own eye. With the high slicer there, the LSB is wrong on every symbol at +1 (Gray 11) and right on the others, so its middle errors are the LSB errors XOR the reference symbol being +1. For a low slicer the symbol is -1 (Gray 01). Both read zero across the middle eye and rise at its two edges.
+- From the slicer's trim code, where it sits at 0 V, two bisections find the middle eye's upper edge u (the lowest code above it with middle errors) and lower edge l (the highest code below it with middle errors), as in centring.
+- With inner edge e and height h = u - l, the high slicer goes to floor((2e + h) / 2) and the low slicer to floor((2e - h + 1) / 2), clipped to ±63. A half code is rounded towards the inner edge.
+
+Measured this way the DAC step and the slicer's offset cancel, and so does the error-free band that noise cuts from each edge. What remains is the difference between the two eyes' heights. The CTLE compresses the outer levels, and PRBS-7 gives the eyes slightly different patterns, so on the slow pulse summary (tests/cases/logic_slow.json) the rule lies 1.3 mV above the high eye's centre and 2.9 mV below the low eye's (typical 1.2 and 2.0 mV, `training.outer_rule` against `training.eye_centres` on the model at commit df90db0). Without compression these are 0.0 and 1.6 mV. Rounding a half code towards the inner edge takes back part of that overshoot. Quantisation adds up to about a code either way.
 
 After the last slicer the codes settle for 16 clocks before done, so no error from the last search reaches ERRORS.
 
@@ -124,7 +136,7 @@ The model bench trains the same RTL at every corner, on that corner's link model
 | fast | 6,917 | -45, 0, 44 | none |
 | cold | 6,942 | -49, -1, 49 | centring |
 
-These figures come from the model, with the DAC step of about 4.7 mV. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md. At fast the far edge of the outer eyes now lies within the DAC's reach. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, with the earlier DAC step of about 4.25 mV (7,047 word clocks, codes -47, -1 and 47).
+These figures come from the model, with the DAC step of about 4.7 mV, and from the RTL before the outer-threshold rule and the prepare clock. They have not been run again since. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md. At fast the far edge of the outer eyes now lies within the DAC's reach. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, with the earlier DAC step of about 4.25 mV (7,047 word clocks, codes -47, -1 and 47).
 
 ## Ports
 
@@ -160,17 +172,17 @@ Other addresses read 0, and writes to read-only registers are ignored. A code wr
 
 ## Training time
 
-Counted from the algorithm, with the defaults above, 33 word clocks a count step and 35 an error step. The centring range holds for coarse codes between -45 and +45.
+Counted from the algorithm, with the defaults above, 34 word clocks a count step and 36 an error step, and two clocks for each plan that sets no code. The centring range holds for coarse codes between -45 and +45 and trim codes between -9 and +9.
 
 | Stage | Steps | Word clocks |
 |---|---|---|
-| trim | 6 slicers of 2 end steps and 6 or 7 bisection steps | 1,590 to 1,788 |
-| coarse | 6 slicers of 14 steps | 2,784 |
-| lock | 1 try of 35 clocks for each form that fails, then lock in about 25 | 25 to 130 |
-| centring | 6 slicers of 10 to 13 steps, final settling | 2,135 to 2,765 |
-| sum | | 6,534 to 7,467 |
+| trim | 6 slicers of 2 end steps and 6 or 7 bisection steps | 1,644 to 1,848 |
+| coarse | 6 slicers of 14 steps | 2,880 |
+| lock | 1 try of 36 clocks for each form that fails, then lock in about 26 | 26 to 134 |
+| centring | 6 slicers of 10 to 13 steps, up to 4 outer slicers with 12 to 14 middle-eye steps, final settling | 2,213 to 4,893 |
+| sum | | 6,763 to 9,755 |
 
-This is about a third of the specification's limit of 20,000 word clocks. Each time-out is 1.7 to 1.8 times the longest length of its stage (trim 1,788, coarse 2,784, centring 2,765), and lock stays far below 600 even when all four forms fail (140).
+This is under half of the specification's limit of 20,000 word clocks. Each time-out is 1.7 to 1.8 times the longest length of its stage (trim 3,200 against 1,848, coarse 5,000 against 2,880, centring 8,500 against 4,893), and lock stays far below 600 even when all four forms fail (144).
 
 ## Bench
 
@@ -182,11 +194,11 @@ model/training.py builds the link from a corner summary of the model bench (the 
 
 - The transmitter sends Gray PRBS-7 from seed 0x7F. The noise-free slicer input is the superposition of the cursors (link.sequence_samples), which repeats every 127 symbols.
 - Every sample gets Gaussian noise of 1.5 mV rms from a seeded generator, shared by the three slicers of its phase. In trim the input is zero and only the noise remains.
-- A slicer reads 1 when its sample is above offset + code × step. The step is taken with its measured sign. Each slicer has its own offset. The corner runs give all six the corner's measured slicer offset, and the bench's cases draw them from a uniform ±40 mV spread with a fixed seed per case.
+- A slicer reads 1 when its sample is above offset + code × step. The step is taken with its measured sign. Each slicer has its own offset and its own DAC step, which is the summary's step unless a case gives six. The corner runs give all six the corner's measured slicer offset, and the bench's cases draw them from a uniform ±40 mV spread with a fixed seed per case.
 - Symbol p of a word goes to the I slicers when p is odd and to the Q slicers when p is even. The words are packed by the map of doc/word_map.md in the form under test, with the Q symbols 4f later.
 - A word is decided by the codes and trim that the logic drove three clk250 words earlier (LATENCY_WORDS = 3).
 
-The eye of each slicer is taken from the noise-free samples. It runs from the largest sample of the level below to the smallest sample of the level above, over the symbols of its phase, and is then cut to the thresholds that the DAC reaches (offset ± 63 × |step|). A trained threshold must lie at least a quarter of that eye's height from each edge. At both corners h0 is about 300 mV, against 268 mV of DAC reach, so the far edge of every outer eye lies beyond the DAC. Centring then takes the end code as the edge and raises its flag as a warning, and training still ends in done. The bench therefore expects the centring flag exactly where the model puts an eye edge more than 2 codes beyond ±63, and no flag where every edge is more than 2 codes inside. Nearer the end code noise decides, and either is accepted.
+The eye of each slicer is taken from the noise-free samples. It runs from the largest sample of the level below to the smallest sample of the level above, over the symbols of its phase. A trained threshold must lie at least a quarter of that eye's height from each edge. The eye is not cut to the thresholds that the DAC reaches (offset ± 63 × |step|), since centring aims at the centre of the whole eye and stops at the end code where that centre is out of reach (dac_range). At both corners h0 is about 300 mV, against 295 to 302 mV of DAC reach, so the far edge of every outer eye of a slicer without offset lies beyond the DAC. Centring then raises its flag as a warning, and training still ends in done. The bench therefore expects the centring flag exactly where the model puts an eye edge more than 2 codes beyond ±63, and no flag where every edge is more than 2 codes inside. Nearer the end code noise decides, and either is accepted.
 
 ### Testbench
 
@@ -207,23 +219,29 @@ The typical and slow summaries are tests/cases/logic_typical.json and logic_slow
 | ctle_code | CONTROL reads 4 after reset, and each CTLE code written reads back and reaches ctle_code | exact |
 | reset | every bit of every output is 0 or 1 at every clk250 edge (so at every clk125 edge) for 2000 word clocks from the release | no X or Z |
 | dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, trains as typical |
+| slow_offset | slow pulse, form 1, i_high offset -30 mV, the others seeded | as typical, and each outer threshold within 5 mV of its whole eye's centre |
+| slow_steps | slow pulse, form 0, DAC step 4.31 mV on both mid slicers and 4.82 mV on both high slicers, offsets seeded so that every outer eye's far edge lies beyond the DAC | as slow_offset |
 
 tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail.
 
 ### Results
 
-The logic bench in the CI run of commit 496435c (`signoff run signoff/pam4rx.toml`) passed all nine cases (`failures = 0`, `cases = 9`), with the training clocks and flags of the table below. The CPU times in the table come from an earlier development run of the same cases. The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
+The logic bench on commit df90db0, run in two halves on two cores (`SIGNOFF_DIR=build/work/logic-A python3 -m model.logic_bench typical slow form2 form3 trim_range ctle_code`, and the other five cases the same way), passed all eleven cases (`failures = 0` in each half). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its whole eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus', on a shared machine.
 
-| Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
-|---|---|---|---|---|---|
-| typical | pass | 7,117 | centring | 0.49 | 42 |
-| slow | pass | 7,082 | centring | 0.48 | 40 |
-| form2 | pass | 7,117 | centring | 0.48 | 41 |
-| form3 | pass | 7,117 | centring | 0.47 | 47 |
-| trim_range | pass | stopped at 928 | trim | | 6 |
-| freeze | pass | 8,989 with 2,000 frozen | centring | 0.47 | 50 |
-| ctle_code | pass | | | | 2 |
-| reset | pass | 2,000 checked, 8,001 edges | | | 9 |
-| dac_range | pass | 6,977 | centring | 0.48 | 46 |
+| Case | Result | Training, word clocks | Flags | Smallest margin | Outer, mV | CPU, s |
+|---|---|---|---|---|---|---|
+| typical | pass | 7,292 | none | 0.47 | -1.1, -0.7, -4.4, -2.6 | 16 |
+| slow | pass | 8,092 | centring | 0.47 | +2.4, -1.5, -3.3, -3.0 | 19 |
+| form2 | pass | 7,800 | centring | 0.46 | -3.0, -2.6, -4.5, -1.1 | 19 |
+| form3 | pass | 8,600 | centring | 0.45 | -5.7, -1.9, +1.3, +4.4 | 21 |
+| trim_range | pass | stopped at 960 | trim | | | 2 |
+| freeze | pass | 10,917 with 2,000 frozen | centring | 0.47 | +1.9, +1.5, -1.6, +0.4 | 25 |
+| ctle_code | pass | | | | | 1 |
+| reset | pass | 2,000 checked, 8,001 edges | | | | 4 |
+| dac_range | pass | 9,000 | centring | 0.30 | +9.8, -32.8, -0.3, +2.8 | 24 |
+| slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 21 |
+| slow_steps | pass | 8,892 | centring | 0.49 | +1.1, -0.3, +0.6, -1.7 | 22 |
 
-The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
+In dac_range the centres of i_low, i_high and q_high lie beyond the DAC, and those slicers stop at their end codes. The 5 mV limit applies to slow_offset and slow_steps only. In the other cases the midpoint between two found edges lands up to 5.7 mV from the centre (form3, i_low).
+
+The two halves took 77 and 94 s of wall time. A training case takes about 20 s of CPU and the reset case 4 s, so the reset case also runs in pytest.

@@ -5,3 +5,5 @@ The first sequencer raised the coarse flag at typical and stopped after 3,087 wo
 Coarse search and centring now take the DAC end code as the edge that lies beyond it, and set the threshold midway as usual. Centring raises its flag as a warning in that case, and training goes on to done. Only the coarse flag for an empty band and the time-outs stop training. An outer threshold then sits midway between its inner error edge and the DAC end, about 18 mV below the eye's centre at typical in the model (200 against 218 mV), which leaves 65 mV to the inner edge.
 
 The logic bench's training cases expect the centring flag wherever the model puts an eye edge beyond the DAC, and its dac_range case scales the pulse by 1.3.
+
+The midpoint towards the DAC end did not hold once slicers differ. A high slicer with 30 mV of offset sat 21 mV below its eye centre at slow (logic bench case slow_offset with the old rule, run as a planted slip). Centring now places such an outer threshold from its inner edge and half the middle eye's height, which the same slicer measures in its own codes (doc/logic.md, Centring). In the slow_offset and slow_steps cases every outer threshold lies within 5 mV of its whole eye's centre.
