@@ -36,7 +36,6 @@ module pam4rx_logic #(
     logic [255:0] decoded;
     logic [63:0]  i_msb, i_lsb, q_msb, q_lsb;
     logic [255:0] error_bits;
-    logic [255:0] reference_bits;
     logic [8:0]   word_errors;
     logic [1:0]   form;
     logic         hunt;
@@ -64,14 +63,13 @@ module pam4rx_logic #(
     pam4rx_prbs_checker #(
         .LOCK_WORDS (LOCK_WORDS)
     ) prbs_checker (
-        .clk            (clk125),
-        .reset          (reset),
-        .decoded        (decoded),
-        .hunt           (hunt),
-        .locked         (locked),
-        .error_bits     (error_bits),
-        .reference_bits (reference_bits),
-        .word_errors    (word_errors)
+        .clk         (clk125),
+        .reset       (reset),
+        .decoded     (decoded),
+        .hunt        (hunt),
+        .locked      (locked),
+        .error_bits  (error_bits),
+        .word_errors (word_errors)
     );
 
     // SEQUENCER
@@ -105,7 +103,7 @@ module pam4rx_logic #(
         .q_msb            (q_msb),
         .q_lsb            (q_lsb),
         .error_bits       (error_bits),
-        .reference_bits   (reference_bits),
+        .decoded          (decoded),
         .locked           (locked),
         .code_write       (code_write),
         .code_write_index (code_write_index),

@@ -10,7 +10,6 @@ module pam4rx_prbs_checker #(
     input  wire logic         hunt,         // look for lock on the present form
     output logic              locked,
     output logic      [255:0] error_bits,   // decoded bits against the reference, zero until lock
-    output logic      [255:0] reference_bits,   // the reference of error_bits
     output logic      [8:0]   word_errors   // ones of error_bits, three words later
 );
 
@@ -73,13 +72,11 @@ module pam4rx_prbs_checker #(
             locked          <= 1'b0;
             reference_state <= '0;
             error_bits      <= '0;
-            reference_bits  <= '0;
         end else begin
             previous_tail <= decoded[255:249];
             if (locked) begin
                 reference_state <= reference[255:249];
                 error_bits      <= decoded ^ reference;
-                reference_bits  <= reference;
             end else if (hunt && clean) begin
                 clean_words <= clean_words + 1'b1;
                 if (clean_words == CLEAN_BITS'(LOCK_WORDS - 1)) begin

@@ -20,7 +20,7 @@ module pam4rx_sequencer #(
     input  wire logic [63:0]      q_msb,
     input  wire logic [63:0]      q_lsb,
     input  wire logic [255:0]     error_bits,
-    input  wire logic [255:0]     reference_bits,   // the checker's reference, aligned with error_bits
+    input  wire logic [255:0]     decoded,          // the checker's input, a clock ahead of error_bits
     input  wire logic             locked,
     input  wire logic             code_write,
     input  wire logic [2:0]       code_write_index,
@@ -154,16 +154,32 @@ module pam4rx_sequencer #(
 
     logic [63:0] error_msb;
     logic [63:0] error_lsb;
-    logic [63:0] reference_msb;
-    logic [63:0] reference_lsb;
 
     always_comb
         for (int k = 0; k < 64; k++) begin
-            error_msb[k]     = count_q ? error_bits[4 * k]         : error_bits[4 * k + 2];
-            error_lsb[k]     = count_q ? error_bits[4 * k + 1]     : error_bits[4 * k + 3];
-            reference_msb[k] = count_q ? reference_bits[4 * k]     : reference_bits[4 * k + 2];
-            reference_lsb[k] = count_q ? reference_bits[4 * k + 1] : reference_bits[4 * k + 3];
+            error_msb[k] = count_q ? error_bits[4 * k]     : error_bits[4 * k + 2];
+            error_lsb[k] = count_q ? error_bits[4 * k + 1] : error_bits[4 * k + 3];
         end
+
+    // REFERENCE
+    // The checker's errors are a clock behind its decoded input, so the decoded bits of the
+    // counted phase are held for a clock, and the reference is those bits XOR the errors.
+    logic [63:0] held_msb;
+    logic [63:0] held_lsb;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            held_msb <= '0;
+            held_lsb <= '0;
+        end else begin
+            for (int k = 0; k < 64; k++) begin
+                held_msb[k] <= count_q ? decoded[4 * k]     : decoded[4 * k + 2];
+                held_lsb[k] <= count_q ? decoded[4 * k + 1] : decoded[4 * k + 3];
+            end
+        end
+
+    wire [63:0] reference_msb = held_msb ^ error_msb;
+    wire [63:0] reference_lsb = held_lsb ^ error_lsb;
 
     // MIDDLE EYE ERRORS
     // With an outer slicer moved into the middle eye and its partner left in its own eye, the
@@ -216,7 +232,6 @@ module pam4rx_sequencer #(
             word_count <= 7'(group_count[0]) + 7'(group_count[1]) + 7'(group_count[2]) + 7'(group_count[3])
                         + 7'(group_count[4]) + 7'(group_count[5]) + 7'(group_count[6]) + 7'(group_count[7]);
         end
-
 
     // BISECTION
     wire signed [8:0] span      = high_code - low_code;
@@ -271,7 +286,6 @@ module pam4rx_sequencer #(
             default:  timer_limit = 1'b0;
         endcase
 
-
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
             timer       <= '0;
@@ -288,8 +302,8 @@ module pam4rx_sequencer #(
     // REGISTERED DECODE
     // A plan takes one clock to prepare, in which the stage and slicer decode, the bisection's
     // tests and every candidate code are registered. The state does not change in that clock,
-    // so the plan works from registers alone. A time-out therefore stops the sequencer one
-    // clock after the limit.
+    // so the plan works from registers alone. The time-out is registered as well, so it stops
+    // the sequencer one clock after the limit.
     logic       at_start, at_trim, at_coarse, at_lock, at_centring;
     logic       low_role, mid_role, high_role;
     logic       wide;               // bisection bounds more than one code apart
@@ -371,6 +385,25 @@ module pam4rx_sequencer #(
             default: coarse_below = (part == 3'd0) ? (sum <= SUM_BITS'(HIGH_TOP)) : (sum < SUM_BITS'(HIGH_BOTTOM));
         endcase
 
+    // CODE WRITES
+    // A code written through the register port is applied a clock later, which keeps the port's
+    // address decode out of the code multiplexers. Freeze is still set then, since the port
+    // takes one write a clock.
+    logic       write_pending;
+    logic [2:0] write_index;
+    logic [6:0] write_value;
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            write_pending <= 1'b0;
+            write_index   <= '0;
+            write_value   <= '0;
+        end else begin
+            write_pending <= code_write;
+            write_index   <= code_write_index;
+            write_value   <= code_write_value;
+        end
+
     // SEQUENCE
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
@@ -400,8 +433,8 @@ module pam4rx_sequencer #(
             // A stalled window restarts from its code, settling included.
             if (step == SETTLING || step == COUNTING)
                 step <= APPLY;
-            if (code_write)
-                codes[code_write_index] <= code_write_value;
+            if (write_pending)
+                codes[write_index] <= write_value;
         end else if (timed_out) begin
             stage                <= FAILED;
             flags[stage - 4'd1]  <= 1'b1;
