@@ -11,7 +11,7 @@ The training logic sets the thresholds of the six slicers from the received word
 | rtl/pam4rx_sequencer.sv | pam4rx_sequencer | training stages and their counts |
 | rtl/pam4rx_registers.sv | pam4rx_registers | register port |
 
-Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 9597 generic cells with no latch.
+Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 9605 generic cells with no latch.
 
 ## Clocks and gearbox
 
@@ -39,7 +39,7 @@ The sequencer's counts do not depend on the form, because the MSB and LSB of a s
 The checker works on the decoded stream with x^7 + x^6 + 1 (b[k] = b[k-7] XOR b[k-6], as model/sources.py generates it). It has two modes:
 
 - Hunting. Every bit is checked against the bits 7 and 6 before it, across the word boundary. A word is clean when no bit fails and it holds at least one 1, because the all-zero stream passes the recurrence. LOCK_WORDS = 4 consecutive clean words, while the sequencer asks for lock, raise `locked` and load the reference from the last seven bits of the fourth word.
-- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference, and the reference itself is registered beside it for the sequencer. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
+- Locked. The reference runs free at 256 bits a clock. Each reference bit is a fixed XOR of the seven state bits, which keeps the path short. The error vector is the decoded word XOR the reference. Errors do not disturb the reference, so the checker stays locked while centring moves a threshold through its error edges. Only reset clears `locked`.
 
 The errors of each word are counted in three registered stages (sixteen groups of 16 bits, four sums of four groups, one total), and the register block adds them to ERRORS.
 
@@ -47,7 +47,7 @@ The errors of each word are counted in three registered stages (sixteen groups o
 
 Every search is made of steps. A step sets the codes, waits, and then sums one count over WINDOW = 16 word clocks, which is 1024 symbols of the phase. The wait is SETTLE = 8 word clocks plus the logic's own delay from a code register to the counter, 6 clocks for counts and 8 for errors. A new code reaches the slicers one clock after it is set, the first 256-bit word sampled wholly with it is paired two clocks later, and the count pipeline adds three more (five for errors, through the decoder and checker registers). SETTLE is therefore left whole for the DAC and the deserialiser latency. With one clock to prepare, one to plan and one to decide, a count step takes 34 word clocks and an error step 36.
 
-In the prepare clock the stage and slicer decode, the bisection's tests (bounds more than one code apart, a bound still outside the range, an empty coarse band) and every candidate code (bisection midpoint, trim code, coarse midpoint, centred code, outer threshold) are registered. The state does not move in that clock, so the plan that follows works from registers alone and the code multiplexers see no arithmetic. The prepare clock comes before a code is set, so COUNT_DELAY and ERROR_DELAY are unchanged. A time-out is registered too, and stops the sequencer one clock after its limit.
+In the prepare clock the stage and slicer decode, the bisection's tests (bounds more than one code apart, a bound still outside the range, an empty coarse band) and every candidate code (bisection midpoint, trim code, coarse midpoint, centred code, outer threshold) are registered. The state does not move in that clock, so the plan that follows works from registers alone and the code multiplexers see no arithmetic. The prepare clock comes before a code is set, so COUNT_DELAY and ERROR_DELAY are unchanged. A time-out is registered too, and stops the sequencer one clock after its limit. A code written through the register port is applied one clock after the write, while freeze is still set.
 
 | Code | Stage | What it does | Window | Time-out | Flag |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ If +63 (or -63) shows no error, the far edge of that eye lies beyond the DAC and
 
 A mid slicer, or an outer slicer with both or neither edge found, is set midway as above. An outer slicer with only its far edge beyond the DAC is set from its inner edge and the height of the middle eye, which that slicer measures itself in its own codes. The DAC step differs between slicers (4.31 to 4.82 mV over 16 samples), so a height taken in the mid slicer's codes would land up to 10 mV off. The midpoint towards the DAC end put a high slicer with 30 mV of offset 21 mV below its eye centre in the bench's slow_offset case.
 
-- The slicer is moved into the middle eye while its partner stays in its own eye. With the high slicer there, the LSB is wrong on every symbol at +1 (Gray 11) and right on the others, so its middle errors are the LSB errors XOR the reference symbol being +1. For a low slicer the symbol is -1 (Gray 01). Both read zero across the middle eye and rise at its two edges.
+- The slicer is moved into the middle eye while its partner stays in its own eye. With the high slicer there, the LSB is wrong on every symbol at +1 (Gray 11) and right on the others, so its middle errors are the LSB errors XOR the reference symbol being +1. For a low slicer the symbol is -1 (Gray 01). Both read zero across the middle eye and rise at its two edges. The sequencer rebuilds the reference as the decoded bits of the phase, held for a clock, XOR the checker's error bits, which come a clock after them.
 - From the slicer's trim code, where it sits at 0 V, two bisections find the middle eye's upper edge u (the lowest code above it with middle errors) and lower edge l (the highest code below it with middle errors), as in centring.
 - With inner edge e and height h = u - l, the high slicer goes to floor((2e + h) / 2) and the low slicer to floor((2e - h + 1) / 2), clipped to ±63. A half code is rounded towards the inner edge.
 
@@ -226,22 +226,22 @@ tests/test_training.py holds the known answers of the model, and tests/test_logi
 
 ### Results
 
-The logic bench on commit df90db0, run in two halves on two cores (`SIGNOFF_DIR=build/work/logic-A python3 -m model.logic_bench typical slow form2 form3 trim_range ctle_code`, and the other five cases the same way), passed all eleven cases (`failures = 0` in each half). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its whole eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus', on a shared machine.
+The logic bench on commit dbe9dc7, run in three parts on two cores (`SIGNOFF_DIR=build/work/logic-A python3 -m model.logic_bench typical slow form2 form3 trim_range ctle_code`, then `freeze slow_steps` and `reset dac_range slow_offset` the same way), passed all eleven cases (`failures = 0` in each part). Commit df90db0, before the last timing changes, gave the same codes and clocks. The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its whole eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus', on a shared machine.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | Outer, mV | CPU, s |
 |---|---|---|---|---|---|---|
-| typical | pass | 7,292 | none | 0.47 | -1.1, -0.7, -4.4, -2.6 | 16 |
-| slow | pass | 8,092 | centring | 0.47 | +2.4, -1.5, -3.3, -3.0 | 19 |
-| form2 | pass | 7,800 | centring | 0.46 | -3.0, -2.6, -4.5, -1.1 | 19 |
-| form3 | pass | 8,600 | centring | 0.45 | -5.7, -1.9, +1.3, +4.4 | 21 |
+| typical | pass | 7,292 | none | 0.47 | -1.1, -0.7, -4.4, -2.6 | 17 |
+| slow | pass | 8,092 | centring | 0.47 | +2.4, -1.5, -3.3, -3.0 | 20 |
+| form2 | pass | 7,800 | centring | 0.46 | -3.0, -2.6, -4.5, -1.1 | 21 |
+| form3 | pass | 8,600 | centring | 0.45 | -5.7, -1.9, +1.3, +4.4 | 22 |
 | trim_range | pass | stopped at 960 | trim | | | 2 |
-| freeze | pass | 10,917 with 2,000 frozen | centring | 0.47 | +1.9, +1.5, -1.6, +0.4 | 25 |
+| freeze | pass | 10,917 with 2,000 frozen | centring | 0.47 | +1.9, +1.5, -1.6, +0.4 | 28 |
 | ctle_code | pass | | | | | 1 |
-| reset | pass | 2,000 checked, 8,001 edges | | | | 4 |
+| reset | pass | 2,000 checked, 8,001 edges | | | | 5 |
 | dac_range | pass | 9,000 | centring | 0.30 | +9.8, -32.8, -0.3, +2.8 | 24 |
-| slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 21 |
+| slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 22 |
 | slow_steps | pass | 8,892 | centring | 0.49 | +1.1, -0.3, +0.6, -1.7 | 22 |
 
 In dac_range the centres of i_low, i_high and q_high lie beyond the DAC, and those slicers stop at their end codes. The 5 mV limit applies to slow_offset and slow_steps only. In the other cases the midpoint between two found edges lands up to 5.7 mV from the centre (form3, i_low).
 
-The two halves took 77 and 94 s of wall time. A training case takes about 20 s of CPU and the reset case 4 s, so the reset case also runs in pytest.
+A training case takes about 20 s of CPU and the reset case 5 s, so the reset case also runs in pytest.
