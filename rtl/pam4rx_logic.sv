@@ -6,10 +6,10 @@ module pam4rx_logic #(
     parameter int SETTLE           = 8,
     parameter int LOCK_WORDS       = 4,
     parameter int TRY_WORDS        = 16,
-    parameter int TRIM_TIMEOUT     = 3000,
+    parameter int TRIM_TIMEOUT     = 3200,
     parameter int COARSE_TIMEOUT   = 5000,
     parameter int LOCK_TIMEOUT     = 600,
-    parameter int CENTRING_TIMEOUT = 5000
+    parameter int CENTRING_TIMEOUT = 8500
 ) (
     input  wire logic         clk250,
     input  wire logic         clk125,
@@ -125,6 +125,7 @@ module pam4rx_logic #(
         .q_msb            (q_msb),
         .q_lsb            (q_lsb),
         .error_bits       (error_bits),
+        .decoded          (decoded),
         .locked           (locked),
         .code_write       (code_write),
         .code_write_index (code_write_index),

@@ -21,6 +21,8 @@ SLIPS = {
     "timeout_flag_index.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
     "timer_limit_inverted.patch": ["trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout"],
     "timer_runs_in_freeze.patch": ["freeze"],
+    "outer_threshold_dac_end.patch": ["slow_offset"],
+    "middle_height_mid_codes.patch": ["slow_steps"],
 }
 
 
