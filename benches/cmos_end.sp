@@ -79,6 +79,9 @@ xcw_250 clk250_root 0 cparasitic c=5f
 xcw_125 clk125 0 cparasitic c=15f
 xlogic_n logic_clock clk125 0 0 sg13_lv_nmos w=1.5u l=0.13u $ a logic clock input, as deser8's word clock input
 xlogic_p logic_clock clk125 vdd_loads vdd_loads sg13_lv_pmos w=2.25u l=0.13u
+xcw_250_logic clk250_root 0 cparasitic c=15f $ the logic takes clk250 here as well, beside the tree
+xlogic_word_n logic_word_clock clk250_root 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xlogic_word_p logic_word_clock clk250_root vdd_loads vdd_loads sg13_lv_pmos w=2.25u l=0.13u
 
 * CLOCK TREES
 xtree2g clk2g_root clk2g_0 vdd_tree2g 0 clkbuf_cmos
@@ -123,18 +126,33 @@ xtap4 clk2g_far clk250_far vdd_loads 0 deser8_clock_inputs count=3
 
 * DESERIALISER
 xdeser d clk2g_far clk250_far q7 q6 q5 q4 q3 q2 q1 q0 vdd_deser 0 deser8
-xcq0 q0 0 cparasitic c=3f
-xcq1 q1 0 cparasitic c=3f
-xcq2 q2 0 cparasitic c=3f
-xcq3 q3 0 cparasitic c=3f
-xcq4 q4 0 cparasitic c=3f
-xcq5 q5 0 cparasitic c=3f
-xcq6 q6 0 cparasitic c=3f
-xcq7 q7 0 cparasitic c=3f
+
+* ROUTES TO THE LOGIC
+* Estimated as minimum-width Metal2 at 0.44 ohm/um and 0.2 fF/um, half the wire at each end. The even
+* bits get 0.1 mm, as from a deser8 beside the logic, and the odd bits 0.5 mm, as from one at the end
+* of the row, so that one deser8 shows both the shortest and the longest delay. Each route ends on a
+* logic input with the size of the D input of the kit's sg13g2_dfrbp_1.
+.subckt logic_input q pin vdd vss length=100
+xcnear q vss cparasitic c={length*1e-16}
+xroute q pin Rparasitic r={length*0.44}
+xcfar pin vss cparasitic c={length*1e-16}
+xn pinb pin vss vss sg13_lv_nmos w=0.42u l=0.13u
+xp pinb pin vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+.ends logic_input
+xlq0 q0 logic_q0 vdd_loads 0 logic_input length=100
+xlq1 q1 logic_q1 vdd_loads 0 logic_input length=500
+xlq2 q2 logic_q2 vdd_loads 0 logic_input length=100
+xlq3 q3 logic_q3 vdd_loads 0 logic_input length=500
+xlq4 q4 logic_q4 vdd_loads 0 logic_input length=100
+xlq5 q5 logic_q5 vdd_loads 0 logic_input length=500
+xlq6 q6 logic_q6 vdd_loads 0 logic_input length=100
+xlq7 q7 logic_q7 vdd_loads 0 logic_input length=500
 
 .control
 save v(vdd) v(c2p) v(c2n) v(dp) v(dn) v(d) v(clk2g_root) v(clk2g_far) v(clk250_root) v(clk250_far) v(clk125)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(logic_q0) v(logic_q1) v(logic_q2) v(logic_q3) v(logic_q4) v(logic_q5) v(logic_q6) v(logic_q7)
+save v(clk250_1)
 save v(xdeser.fa) v(xdeser.wa) v(xdeser.d12) v(xdeser.s0)
 save i(vi_clock_converter) i(vi_data_converter) i(vi_tree2g) i(vi_tree250) i(vi_deser) i(vi_div)
 tran 1p 72n 0 2p
@@ -429,6 +447,57 @@ echo word_mismatches_next_latency = $&next_best
 echo word_mismatches_reversed = $&reversed_best
 echo q7_launch_to_read_min_ns = $&read_after_min
 echo q7_launch_to_read_max_ns = $&read_after_max
+
+* OUTPUTS AT THE LOGIC
+* From each rising edge of clk250 at the divider's output, where the logic takes its clock, to every
+* change of an output at its logic pin in the next half period. A bit is searched for its crossing only
+* when its lowest and highest level in that half period lie on either side of vdd/2, because a search
+* that finds nothing would stop the run.
+let output_min = 1
+let output_max = 0
+let output_changes = 0
+let skew_max = 0
+meas tran clock_rise when v(clk250_root)=$&half rise=1 td=12n > /dev/null
+while clock_rise < 62n
+  let window_end = clock_rise + 2n
+  unlet near_rise far_rise
+  meas tran near_rise when v(clk250_1)=$&half rise=1 td=$&clock_rise > /dev/null
+  meas tran far_rise when v(clk250_far)=$&half rise=1 td=$&clock_rise > /dev/null
+  if far_rise - near_rise > skew_max
+    let skew_max = far_rise - near_rise
+  end
+  foreach bit 0 1 2 3 4 5 6 7
+    unlet top bottom
+    meas tran top max v(logic_q$bit) from=$&clock_rise to=$&window_end > /dev/null
+    meas tran bottom min v(logic_q$bit) from=$&clock_rise to=$&window_end > /dev/null
+    if top > half
+      if bottom < half
+        unlet change
+        meas tran change when v(logic_q$bit)=$&half cross=1 td=$&clock_rise > /dev/null
+        let delay = change - clock_rise
+        if delay < output_min
+          let output_min = delay
+        end
+        if delay > output_max
+          let output_max = delay
+        end
+        let output_changes = output_changes + 1
+      end
+    end
+  end
+  let after = clock_rise + 1n
+  unlet clock_rise
+  meas tran clock_rise when v(clk250_root)=$&half rise=1 td=$&after > /dev/null
+end
+let nearest_min = 1e12 * (output_min - skew_max)
+let output_min = 1e12 * output_min
+let output_max = 1e12 * output_max
+let skew_max = 1e12 * skew_max
+echo deser8_output_changes = $&output_changes
+echo deser8_output_delay_min_ps = $&output_min
+echo deser8_output_delay_max_ps = $&output_max
+echo clk250_route_skew_ps = $&skew_max
+echo deser8_output_delay_nearest_min_ps = $&nearest_min
 
 * CURRENTS
 * Mean over twelve word clock periods from a rising edge of clk250.
