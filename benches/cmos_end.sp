@@ -79,9 +79,6 @@ xcw_250 clk250_root 0 cparasitic c=5f
 xcw_125 clk125 0 cparasitic c=15f
 xlogic_n logic_clock clk125 0 0 sg13_lv_nmos w=1.5u l=0.13u $ a logic clock input, as deser8's word clock input
 xlogic_p logic_clock clk125 vdd_loads vdd_loads sg13_lv_pmos w=2.25u l=0.13u
-xcw_250_logic clk250_root 0 cparasitic c=15f $ the logic takes clk250 here as well, beside the tree
-xlogic_word_n logic_word_clock clk250_root 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xlogic_word_p logic_word_clock clk250_root vdd_loads vdd_loads sg13_lv_pmos w=2.25u l=0.13u
 
 * CLOCK TREES
 xtree2g clk2g_root clk2g_0 vdd_tree2g 0 clkbuf_cmos
@@ -453,8 +450,10 @@ echo q7_launch_to_read_max_ns = $&read_after_max
 * change of an output at its logic pin in the next half period. A bit is searched for its crossing only
 * when its lowest and highest level in that half period lie on either side of vdd/2, because a search
 * that finds nothing would stop the run.
-let output_min = 1
-let output_max = 0
+let short_min = 1
+let short_max = 0
+let long_min = 1
+let long_max = 0
 let output_changes = 0
 let skew_max = 0
 meas tran clock_rise when v(clk250_root)=$&half rise=1 td=12n > /dev/null
@@ -475,11 +474,21 @@ while clock_rise < 62n
         unlet change
         meas tran change when v(logic_q$bit)=$&half cross=1 td=$&clock_rise > /dev/null
         let delay = change - clock_rise
-        if delay < output_min
-          let output_min = delay
-        end
-        if delay > output_max
-          let output_max = delay
+        let odd = $bit % 2
+        if odd = 0
+          if delay < short_min
+            let short_min = delay
+          end
+          if delay > short_max
+            let short_max = delay
+          end
+        else
+          if delay < long_min
+            let long_min = delay
+          end
+          if delay > long_max
+            let long_max = delay
+          end
         end
         let output_changes = output_changes + 1
       end
@@ -489,13 +498,27 @@ while clock_rise < 62n
   unlet clock_rise
   meas tran clock_rise when v(clk250_root)=$&half rise=1 td=$&after > /dev/null
 end
-let nearest_min = 1e12 * (output_min - skew_max)
-let output_min = 1e12 * output_min
-let output_max = 1e12 * output_max
+let output_min = 1e12 * short_min
+if long_min < short_min
+  let output_min = 1e12 * long_min
+end
+let output_max = 1e12 * long_max
+if short_max > long_max
+  let output_max = 1e12 * short_max
+end
+let nearest_min = output_min - 1e12 * skew_max
+let short_min = 1e12 * short_min
+let short_max = 1e12 * short_max
+let long_min = 1e12 * long_min
+let long_max = 1e12 * long_max
 let skew_max = 1e12 * skew_max
 echo deser8_output_changes = $&output_changes
 echo deser8_output_delay_min_ps = $&output_min
 echo deser8_output_delay_max_ps = $&output_max
+echo deser8_output_short_route_min_ps = $&short_min
+echo deser8_output_short_route_max_ps = $&short_max
+echo deser8_output_long_route_min_ps = $&long_min
+echo deser8_output_long_route_max_ps = $&long_max
 echo clk250_route_skew_ps = $&skew_max
 echo deser8_output_delay_nearest_min_ps = $&nearest_min
 
