@@ -13,8 +13,8 @@ CLOCK = defaultdict(lambda: 0.3, delay=17e-12)
 
 def fake_front(*arguments):
     time = np.arange(0.0, bench.STEP_STOP, bench.GRID)
-    pulse = 0.07 * np.exp(-((time - 400e-12) / 25e-12) ** 2) + 0.004 * np.exp(-((time - 470e-12) / 25e-12) ** 2)
-    return {"time": time, "pulse": pulse, "h0": 0.07, "compression": 0.95, "pad_common_mode": 1.0}
+    pulse = 0.075 * np.exp(-((time - 400e-12) / 25e-12) ** 2) + 0.004 * np.exp(-((time - 470e-12) / 25e-12) ** 2)
+    return {"time": time, "pulse": pulse, "h0": 0.075, "compression": 0.95, "pad_common_mode": 1.0}
 
 
 def model_stage(monkeypatch, where):

@@ -49,7 +49,7 @@ Every figure names the run that made it and says whether it comes from the model
 | C_L at the centre tap | 254.8 fF | 262.7 fF | 249.4 fF | 258.0 fF | the T-coil is sized for 255 fF | extracted front end, frontend |
 | CTLE peaking at 8 GHz over DC, and DC gain | 7.98 dB, -2.29 dB | 7.74 dB, -2.54 dB | 7.53 dB, -2.15 dB | 8.41 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | extracted front end, frontend |
 
-The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 7.1 to 15.6 ps after the instant of the largest vertical eye (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its own instant keeps at least 9.2 ps of timing margin on either side at every corner. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges now lie beyond the DAC's reach at every corner and their centres within it (doc/model.md), so training raises the centring flag as a warning at every corner. The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only.
+The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 7.1 to 15.6 ps after the instant of the largest vertical eye (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its own instant keeps at least 9.2 ps of timing margin on either side at every corner. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges now lie beyond the DAC's reach at every corner and their centres within it (doc/model.md), so training raises the centring flag as a warning at every corner. The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only. The model's rows were made with the earlier budget of 6 mV of offset. With the present 7.5 mV, the model runs of commit 1a6535e at typical and slow keep the same instant and clock phase, narrow the opening to -13.1 / +13.0 and -9.0 / +9.0 ps and read -205.9 and -176.5 (doc/model.md). Fast and cold were not run again.
 
 ### Schematic and extracted front end
 
@@ -71,7 +71,7 @@ doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slic
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
-The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. A start run of the same deck, with the clock running and the PRBS sent, first gives each HBT its mean power over whole 2 GHz periods times its own thermal resistance, and the lane holds every thermal node there until the dividers start, so the compare runs at the temperatures of the chip in operation (doc/failures/lane-thermal-transient.md). It holds the CTLE's switched capacitor plates at 0 V over the same time, so the peaking has settled too. The compared window runs in two parts side by side, each a deck of its own with its own power-up and preamble, on one PRBS that runs on across them. Together they compare 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. Every 2 GHz output drives a converter and its route. The latencies of the three compares are tied to each other through the pipeline in each part, so a wrong stream cannot pass the branch compare at another latency. The model is fitted to runs of Gray PRBS-9 with the transmitter's held level, out of sample, and is compared with the lane eye by eye at the lane's own sampling instant (doc/model.md, doc/lane.md). A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (the front end's noise at the slicer inputs from a .noise run at the corner, 1 mV rms of slicer noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 6 mV of offset at the slicer input, doc/model.md).
+The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. A start run of the same deck, with the clock running and the PRBS sent, first gives each HBT its mean power over whole 2 GHz periods times its own thermal resistance, and the lane holds every thermal node there until the dividers start, so the compare runs at the temperatures of the chip in operation (doc/failures/lane-thermal-transient.md). It holds the CTLE's switched capacitor plates at 0 V over the same time, so the peaking has settled too. The compared window runs in two parts side by side, each a deck of its own with its own power-up and preamble, on one PRBS that runs on across them. Together they compare 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. Every 2 GHz output drives a converter and its route. The latencies of the three compares are tied to each other through the pipeline in each part, so a wrong stream cannot pass the branch compare at another latency. The model is fitted to runs of Gray PRBS-9 with the transmitter's held level, out of sample, and is compared with the lane eye by eye at the lane's own sampling instant (doc/model.md, doc/lane.md). A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (the front end's noise at the slicer inputs from a .noise run at the corner, 1 mV rms of slicer noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 7.5 mV of offset at the slicer input, the latch's worst trimmed offset of 2.5 mV measured by the latch bench in the CI run of 2692dc3 and 5 mV assumed for the trained threshold's distance from its eye centre, doc/model.md).
 
 The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in nine cases that include an offset beyond the trim range, the freeze bit, the CTLE code register and a reset test. The reset test checks the outputs only after reset is released, for unknown bits at every clk250 edge over 2,000 word clocks, and it does not check them while reset is held. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the centre of its timing opening at 1e-12, with the measured clock path delay and the slicer's own sampling instant, as a bang-bang CDR on the data edges would set it. The CTLE code is 2, the reset value of its register.
 

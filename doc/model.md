@@ -62,8 +62,11 @@ The estimate is made in the time domain, per eye, from a fixed budget and the me
 | total noise | 1.15 to 1.18 mV rms | root sum of squares of the two | Q(margin / noise) |
 | random jitter | 0.5 ps rms | assumed | Gaussian spread of the instant |
 | deterministic jitter | 5 ps peak to peak | assumed | the window of sampling instants |
-| residual offset | 6 mV | assumed | deterministic, on each edge |
+| trimmed latch offset | 2.5 mV | measured, the worst of 16 mismatch samples after trim at any corner (slow), latch bench in the CI run of 2692dc3 | deterministic, on each edge |
+| threshold placement | 5 mV | assumed, about one DAC step between a trained threshold and its eye centre | deterministic, on each edge |
 | supply noise at the slicer input | 3 mV peak | assumed | deterministic, on each edge |
+
+The two offset terms add to 7.5 mV (RESIDUAL_OFFSET in model/bench.py). The trimmed offset is the worst sample of all four corners rather than each corner's own, because the model carries one budget at every corner and 16 samples a corner say little about the worst of a lane's six slicers. After trim the worst sample lies at 1.5 (cold) to 2.5 mV (slow), against a spread of 5.5 to 12.4 mV at 1 sigma before trim, so the budget holds only for a trimmed slicer. The placement term is an allowance of about one DAC step (4.7 mV) for where centring leaves a threshold.
 
 The front end noise comes from benches/noise.sp, a .noise run at the corner of the transmitter's 50 ohm a side behind its coupling capacitors, the channel, both pads with their T-coils, the front end at the lane's CTLE code (2) and the six slicers as load with their clock held so that the masters track. The output is dp - dn. KLU gives wrong noise densities, so the deck runs on Sparse. The density is flat at about 3.6 nV/rtHz up to the CTLE's peaking near 8 GHz and falls to 1.6 nV/rtHz at 40 GHz and 0.6 nV/rtHz at 100 GHz (typical). It is integrated from 100 kHz to 100 GHz. A slicer folds every frequency that reaches its input into each decision, not only the band below the symbol rate, so the band runs well past the peaking. At typical the integral is 0.45 mV to 16 GHz, 0.60 mV to 64 GHz, 0.62 mV to 100 GHz and 0.64 mV to 200 GHz, so the cut costs about 3% of the rms. The slicer's own input noise is an allowance for its input pair and latch at the decision, since ngspice's devices are silent in transient and no noise run of the clocked slicer was made. The supply term is an allowance as well. The lane's rail bounce on the die was at most 6.9 mVpp at any corner in the CI run of commit dd4dc6e, and the data path is differential, so we allow about half of that at the slicer inputs.
 
@@ -128,6 +131,21 @@ The outer eyes' centres moved outward with the phase, to codes ±48.6 (fast) to 
 
 The logic bench's cases (tests/cases/logic_typical.json and logic_slow.json) are the model.json of the typical and slow runs above. On them `python3 -m model.logic_bench` passed all nine cases (failures = 0, cases = 9, 98 CPU seconds).
 
+### Offset budget
+
+The table above was made with the earlier budget of 6 mV of assumed offset. The runs below compare it with the 7.5 mV of the budget above on the extracted front end. Each is `signoff sim signoff/pam4rx.toml model --corner CORNER -j 1` with PAM4RX_WORKERS=1, at commit 86e5da6 for 6 mV and 1a6535e for 7.5 mV (model, fitted to the schematic and the extracted front end). The opening is given from the sampling instant.
+
+| Figure | typical, 6 mV | typical, 7.5 mV | slow, 6 mV | slow, 7.5 mV |
+|---|---|---|---|---|
+| sampling instant | 342.25 ps | 342.25 ps | 347.125 ps | 347.125 ps |
+| opening at 1e-12, from the instant | -13.25 to +13.25 ps | -13.125 to +13.0 ps | -9.25 to +9.25 ps | -9.0 to +9.0 ps |
+| opening width | 26.5 ps | 26.125 ps | 18.5 ps | 18.0 ps |
+| BER, lower, middle and upper eye, log10 | -223.2, -233.6, -223.2 | -205.9, -215.9, -205.9 | -192.2, -206.4, -192.2 | -176.5, -190.1, -176.5 |
+| clock_delay_ps | 101.36 | 101.36 | 96.75 | 96.75 |
+| train_word_clocks, codes low, mid and high (I and Q) | 6,942, -52, -1, +51 | 6,942, -52, -1, +51 | 6,942, -51, -1, +50 | 6,942, -51, -1, +50 |
+
+The larger offset takes 0.125 to 0.25 ps off each edge of the opening. The edges move by nearly the same amount, so the centre stays within one step of the 0.125 ps lattice and the sampling instant, and with it the lane's clock phase, does not move at either corner. The estimate rises by about 16 decades and stays far below 1e-12.
+
 ## Run time
 
 | Model stage, 3 workers | typical | slow |
@@ -147,6 +165,6 @@ The noise run adds about 5 CPU seconds to the stage. The runs of 5086da2 at four
 A rate from the model is an estimate, not a measurement. It holds only as far as the budget above and the fitted pulse do, and the lane run compares far too few symbols to confirm a low rate.
 
 - The model is linear and compresses both outer levels alike, so the lower and upper eyes always read the same.
-- The offset is taken at its full size on both edges of every eye, which is pessimistic for a trimmed slicer.
+- Both offset terms are taken at their full size on both edges of every eye, which is pessimistic, since a threshold off its centre loses margin on one edge only.
 - Every instant is charged with the worst-pattern eye there, which is pessimistic against random data.
-- Only the front end's noise is measured. The slicer's input noise, the jitter and the supply term are assumed, and the estimate is no better than they are.
+- Only the front end's noise and the trimmed offset are measured. The slicer's input noise, the threshold placement, the jitter and the supply term are assumed, and the estimate is no better than they are.
