@@ -64,7 +64,7 @@ div_cmos holds two Johnson rings of its own flip-flop (div_cmos_flop) on the sam
 
 While rst is high both rings hold zeros, and clk250 and clk125 are high. After rst falls, clk250 rises for the first time on the eighth clk rising edge and clk125 on the sixteenth. From then on every second rising edge of clk250 coincides with a rising edge of clk125. The first word after reset holds bits from before the release, and the logic sees the word boundary only as a shift in time.
 
-div_cmos takes its clock at the clock converter's output, before the clk2g tree. Clocked from the tree's output, the word clock would pass both trees and the shift clock only one, and the load would race the shift at the slow corner (doc/failures/div_cmos-after-tree.md). clk250 leaves div_cmos through its own clkbuf_cmos. clk125 goes to the logic alone.
+div_cmos takes its clock at the clock converter's output, before the clk2g tree. Clocked from the tree's output, the word clock would pass both trees and the shift clock only one, and the load would race the shift at the slow corner (doc/failures/div_cmos-after-tree.md). clk250 leaves div_cmos through its own clkbuf_cmos, and the logic takes it from div_cmos's output as well, before the tree. clk125 goes to the logic alone.
 
 | Port | Direction | Level |
 |---|---|---|
@@ -119,7 +119,8 @@ python3 -m model.spice benches/cmos_end.sp --corner slow --cells bias,cml2cmos,c
 
 - The clock is a 2 GHz pulse pair at the level of clkbuf_cml (slicer=0), 1.44 V common mode and 340 mV differential peak, with 20 ps edges behind 50 ohm a side. It drives cml2cmos_clock.
 - The data is PRBS-7 at 2 Gb/s at the level of a demultiplexer output, vcc - 0.15 V common mode and 300 mV differential peak, with 20 ps edges behind 50 ohm a side. It changes 50 ps after each falling clock crossing, as a demux_cml output on the same clock does (38 to 61 ps over the corners). It drives cml2cmos and, through 10 fF, the d input of one whole deser8.
-- The clock converter's output clocks div_cmos and the clk2g tree through 10 fF. clk250 goes through 5 fF to the second tree. clk125 carries 15 fF and an inverter like a deser8 word clock input, standing for the logic.
+- The clock converter's output clocks div_cmos and the clk2g tree through 10 fF. clk250 goes through 5 fF to the second tree. clk125 carries 15 fF and an inverter like a deser8 word clock input, standing for the logic. The logic's clk250 input is left off div_cmos's output (clk250_root), as in the lane deck (see Output delays at the logic).
+- Each q output of the whole deser8 drives a route to the logic and a logic input of 0.42u / 0.42u, the D input of the kit's sg13g2_dfrbp_1 (1.5 fF in its typical liberty). The route is our estimate, minimum-width Metal2 at 0.44 ohm/um and 0.2 fF/um with half the wire at each end. It is 0.1 mm long on the even bits, as from a deser8 beside the logic, and 0.5 mm on the odd bits, as from one at the end of the row.
 - Each tree drives a route of four sections of 22 ohm (Rparasitic) and 37.5 fF (cparasitic), about 1 mm of 1 um Metal3 at the 88 mohm/sq of the kit's extraction rules. The three near taps each carry the clock input stages of four deser8, and the far end those of three more and the whole deser8. A clock input stage is the first inverter of deser8's shift clock path and of its word clock path, each loaded by the next inverter, with the sizes of cells/deser8.sp scaled by w and ng.
 - div_cmos leaves reset at 3 ns, through 100 ohm, once the clock runs.
 - The rails are ideal, because the bench checks drive and timing, and each block draws through its own ammeter.
@@ -130,9 +131,10 @@ The deck prints the following, each as `name = number`.
 - The converter delays, from the zero crossing at the input pins to vdd/2 at the output.
 - Inside deser8: the least time from the last change of d at the first flip-flop (after the data delay) to a shift clock edge and from that edge to the next change, the time from a shift clock edge to the change of s0, the load point (the word clock's rise at the output register less the last rise of the shift clock) and its margins after s0 has settled and before s0 next changes.
 - Sixteen words from the first load after reset, each read at the next falling edge of clk250 at the far end and held against the bits sent. Word n must carry bits 8n + L to 8n + L + 7 in q0..q7, with one latency L, searched over 15 values that all keep the 128 bits inside the sequence. The deck also prints the mismatches at the next best latency and with q0..q7 reversed, which show that a one-bit slip or a swapped order would be seen.
+- The output delays at the logic, from each rising edge of clk250 at clk250_root to every vdd/2 crossing of q0..q7 at their logic pins within the next half period, for every rising edge from 12 to 62 ns. The deck prints the least and greatest over every bit and edge, and the same for each route. It also prints the clk250 skew from the nearest tap of the route to the far end, and the least delay less that skew, which stands for a deser8 at the nearest tap.
 - The mean current of each block over twelve word clock periods.
 
-A missing edge makes a measurement fail, and the run then stops with an error. The measurements were checked once on ideal sources with known delays, levels, words and currents, with the unequal values in both orders and with a clock held at mid-rail, which stopped the run. That check is not yet in tests/.
+A missing edge makes a measurement fail, and the run then stops with an error. The measurements were checked once on ideal sources with known delays, levels, words and currents, with the unequal values in both orders and with a clock held at mid-rail, which stopped the run. The output delays at the logic were checked the same way, on pulse sources with known delays on both routes and bits that change on different edges. Those checks are not yet in tests/.
 
 ### Results
 
@@ -172,6 +174,31 @@ At typical the clk2g tree uses 0.96 mW and the clk250 tree 0.14 mW, against 1.3 
 ### Word timing
 
 At every corner the words carry the bits sent in the order of the branch table in doc/word_map.md, with q0 the oldest and every bit one 2 GHz period after the one before. A word read at a falling edge of clk250 at the far end holds in q7 the bit that left the demultiplexer 2.67 ns (fast) to 3.12 ns (slow) before the read, and in q0 the bit seven 2 GHz periods older. q7 thus lags the read by about six 2 GHz periods.
+
+### Output delays at the logic
+
+The logic's gearbox captures rx_word on the falling edge of clk250, half a period after the rising edge on which deser8 loads. The flow's input constraints need the delay from that rising edge at the logic's clock input to the change of every deser8 output at the logic. The logic takes clk250 at div_cmos's output, so the bench measures from vdd/2 at clk250_root to vdd/2 at each q's logic pin, through the clk250 tree and its route, deser8's word clock buffer, the output flip-flop and the estimated route to the logic.
+
+Schematic figures from benches/cmos_end.sp at commit a10278c, run at each corner as
+
+```
+python3 -m model.spice benches/cmos_end.sp --corner CORNER --cells bias,cml2cmos,cml2cmos_clock,cml2cmos_receiver,clkbuf_cmos,deser8,div_cmos --dir build/work/cmos_end/CORNER
+```
+
+with one ngspice a corner. Every figure of the table above came out again to the printed digit, except deser8's current, which now includes the routes to the logic.
+
+| Figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| output changes seen at the logic | 47 | 47 | 47 | 47 |
+| delay over the 0.1 mm route, least and greatest (ps) | 513, 542 | 766, 802 | 356, 375 | 733, 771 |
+| delay over the 0.5 mm route, least and greatest (ps) | 960, 1093 | 1488, 1659 | 645, 719 | 1407, 1591 |
+| clk250 skew from the nearest tap to the far end (ps) | 8.0 | 10.7 | 6.5 | 6.7 |
+| least delay less that skew, for a deser8 at the nearest tap (ps) | 505 | 755 | 349 | 727 |
+| deser8 current with the routes (uA) | 315 | 299 | 330 | 300 |
+
+For the logic's input constraints we take 349 ps (fast, nearest tap, 0.1 mm) as the minimum delay and 1659 ps (slow, far end, 0.5 mm) as the maximum. Both hang on the route estimate. Over 0.5 mm the output is 0.7 ns later at slow than over 0.1 mm, because deser8's output inverter (0.3u / 0.45u) was sized for a few fF of wire. The latest output at slow then reaches the logic about 340 ps before the falling edge at its clock input, which the logic's own clock insertion delay lengthens and the setup time of its capture flip-flops shortens.
+
+The deck, like the lane deck, puts no logic clock input on clk250_root. A run of commit 37bd226 put 15 fF and an inverter like the clk125 stand-in there. At slow div_cmos's clk250 output then rose later, the clk250 tree delay grew from 291 to 339 ps, the load point moved from 346 to 471 ps after the shift clock edge and the load margin before s0 next changes fell from 243 to 107 ps. At fast the margins went from 104 and 375 ps to 158 and 321 ps. The output delays at the logic were 814 to 1704 ps at slow and 377 to 740 ps at fast.
 
 ### First cut, without the trees
 
