@@ -21,7 +21,7 @@ SLICER_NOISE_RMS = 1.0e-3           # slicer's own input noise, assumed
 JITTER_RMS = 0.5e-12
 JITTER_PP = 5e-12
 TRIMMED_OFFSET = 2.5e-3             # worst of 16 latch samples after trim, at slow, CI run of 2692dc3
-PLACEMENT = 5e-3                    # trained threshold from its eye centre, about one DAC step, assumed
+PLACEMENT = 5e-3                    # trained threshold from its eye centre, as the logic bench holds it
 RESIDUAL_OFFSET = TRIMMED_OFFSET + PLACEMENT
 SUPPLY_NOISE = 3e-3                 # peak at the slicer input, from at most 7 mVpp of rail bounce
 

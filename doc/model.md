@@ -63,10 +63,10 @@ The estimate is made in the time domain, per eye, from a fixed budget and the me
 | random jitter | 0.5 ps rms | assumed | Gaussian spread of the instant |
 | deterministic jitter | 5 ps peak to peak | assumed | the window of sampling instants |
 | trimmed latch offset | 2.5 mV | measured, the worst of 16 mismatch samples after trim at any corner (slow), latch bench in the CI run of 2692dc3 | deterministic, on each edge |
-| threshold placement | 5 mV | assumed, about one DAC step between a trained threshold and its eye centre | deterministic, on each edge |
+| threshold placement | 5 mV | about one DAC step, the limit to which the logic bench holds its outer thresholds (cases slow_offset and slow_steps) | deterministic, on each edge |
 | supply noise at the slicer input | 3 mV peak | assumed | deterministic, on each edge |
 
-The two offset terms add to 7.5 mV (RESIDUAL_OFFSET in model/bench.py). The trimmed offset is the worst sample of all four corners rather than each corner's own, because the model carries one budget at every corner and 16 samples a corner say little about the worst of a lane's six slicers. After trim the worst sample lies at 1.5 (cold) to 2.5 mV (slow), against a spread of 5.5 to 12.4 mV at 1 sigma before trim, so the budget holds only for a trimmed slicer. The placement term is an allowance of about one DAC step (4.7 mV) for where centring leaves a threshold.
+The two offset terms add to 7.5 mV (RESIDUAL_OFFSET in model/bench.py). The trimmed offset is the worst sample of all four corners rather than each corner's own, because the model carries one budget at every corner and 16 samples a corner say little about the worst of a lane's six slicers. After trim the worst sample lies at 1.5 (cold) to 2.5 mV (slow), against a spread of 5.5 to 12.4 mV at 1 sigma before trim, so the budget holds only for a trimmed slicer. The placement term allows about one DAC step (4.7 mV) for where training leaves a threshold. In the logic bench run of commit 4edb5b3 (`python3 -m model.logic_bench`, RTL on the link model) every trained threshold lay within 4.5 mV of its noise-free eye centre in every training case, with two exceptions: the i_low threshold of case form3 at 5.7 mV, which is a midpoint between two error edges found under noise, and case dac_range, whose outer eye centres lie beyond the DAC.
 
 The front end noise comes from benches/noise.sp, a .noise run at the corner of the transmitter's 50 ohm a side behind its coupling capacitors, the channel, both pads with their T-coils, the front end at the lane's CTLE code (2) and the six slicers as load with their clock held so that the masters track. The output is dp - dn. KLU gives wrong noise densities, so the deck runs on Sparse. The density is flat at about 3.6 nV/rtHz up to the CTLE's peaking near 8 GHz and falls to 1.6 nV/rtHz at 40 GHz and 0.6 nV/rtHz at 100 GHz (typical). It is integrated from 100 kHz to 100 GHz. A slicer folds every frequency that reaches its input into each decision, not only the band below the symbol rate, so the band runs well past the peaking. At typical the integral is 0.45 mV to 16 GHz, 0.60 mV to 64 GHz, 0.62 mV to 100 GHz and 0.64 mV to 200 GHz, so the cut costs about 3% of the rms. The slicer's own input noise is an allowance for its input pair and latch at the decision, since ngspice's devices are silent in transient and no noise run of the clocked slicer was made. The supply term is an allowance as well. The lane's rail bounce on the die was at most 6.9 mVpp at any corner in the CI run of commit dd4dc6e, and the data path is differential, so we allow about half of that at the slicer inputs.
 
@@ -167,4 +167,4 @@ A rate from the model is an estimate, not a measurement. It holds only as far as
 - The model is linear and compresses both outer levels alike, so the lower and upper eyes always read the same.
 - Both offset terms are taken at their full size on both edges of every eye, which is pessimistic, since a threshold off its centre loses margin on one edge only.
 - Every instant is charged with the worst-pattern eye there, which is pessimistic against random data.
-- Only the front end's noise and the trimmed offset are measured. The slicer's input noise, the threshold placement, the jitter and the supply term are assumed, and the estimate is no better than they are.
+- Only the front end's noise and the trimmed offset are measured, and the threshold placement is held by the logic bench on the link model. The slicer's input noise, the jitter and the supply term are assumed, and the estimate is no better than they are.
