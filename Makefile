@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/pam4rx.toml
 
-.PHONY: all setup generate test lane logic plots signoff sweep crossed latch-forced layout layout-picture clean
+.PHONY: all setup generate test lane logic plots signoff sweep crossed latch-forced layout layout-picture flow logic-picture clean
 
 all: build/generated/tcoil.sp build/generated/channel.sp
 
@@ -108,6 +108,19 @@ layout-picture: doc/frontend_layout.png
 
 doc/frontend_layout.png: build/layout/frontend.gds layout/picture.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+
+# LOGIC FLOW
+# The training logic through the OpenROAD flow; everything it writes stays under build/flow.
+LOGIC_GDS = build/flow/results/ihp-sg13g2/pam4rx_logic/base/6_final.gds
+
+flow:
+	flow/run
+
+logic-picture: $(LOGIC_GDS) layout/picture.py
+	GDS=$(LOGIC_GDS) PNG=doc/logic_layout.png SIZE=700 KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+
+$(LOGIC_GDS):
+	flow/run
 
 clean:
 	rm -rf build
