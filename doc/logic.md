@@ -227,3 +227,69 @@ The logic bench in the CI run of commit 496435c (`signoff run signoff/pam4rx.tom
 | dac_range | pass | 6,977 | centring | 0.48 | 46 |
 
 The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
+
+## Physical flow
+
+The logic is placed and routed by the stock OpenROAD-flow-scripts in $FLOW_HOME on the ihp-sg13g2 platform. `flow/run` (or `make flow`) runs the whole flow from the RTL, times the routed logic at the slow and fast corners and prints `setup_slack_ns`, `hold_slack_ns` and `drc_violations` as its last lines. It stops with no figures when a stage fails, a result is missing, or the constraints name an object that does not exist. Everything it writes stays under build/flow. `make logic-picture` draws doc/logic_layout.png from the final GDS with KLayout.
+
+Yosys reads rtl/*.sv with read_slang (SYNTH_HDL_FRONTEND = slang) and flattens the hierarchy, so registers keep flat names such as `gearbox.reset_stages[0]$_DFF_NP1_`. flow/config.mk holds the settings that differ from the platform's:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow (1.08 V, 125 C), fast (1.32 V, -40 C) | with one corner the flow repairs only that one |
+| HOLD_SLACK_MARGIN | 0.05 ns | hold is repaired with a little to spare at both corners |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.60 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | flow/tracks.tcl | tracks on the cells' grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
+| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| NUM_CORES | 2 | the flow runs beside the lane benches in CI |
+
+### Constraints
+
+flow/pam4rx_logic.sdc names only ports and leaf registers. Both clocks come from div_cmos, from one clock and one reset, so they are related and every path between them is timed. Every cell and net delay is derated by 5%, 0.95 early and 1.05 late.
+
+| Clock | Port | Period | Rising edge |
+|---|---|---|---|
+| clk250 | clk250 | 4 ns | 0 |
+| clk125 | clk125 | 8 ns | 0, with every other clk250 rising edge |
+
+Port budgets count from the clock edge at the logic's own port, since deser8 and the register host are clocked ahead of the logic's clock tree. Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF.
+
+| Ports | Clock | Max | Min | Note |
+|---|---|---|---|---|
+| rx_word | clk250 rising | 1.2 ns | 0.3 ns | placeholders for the deser8 output delays, captured on the falling edge |
+| reg_address, reg_write, reg_write_data | clk125 | 3.2 ns | 0.2 ns | 40% of the period |
+| reg_read_data, done, locked | clk125 | 3.2 ns | 0 | |
+| code_i_low to code_q_high, trim, ctle_code | clk125 | 4.0 ns | 0 | multicycle 8 for setup, 7 for hold |
+
+The exceptions are these:
+
+- The code, trim and CTLE outputs drive DACs and the CTLE, not registers. The sequencer counts nothing for SETTLE = 8 word clocks after it changes a code, so these paths get eight clk125 periods (multicycle 8 for setup, 7 for hold).
+- Reset is asserted asynchronously. Its paths carry only a bound of 4 ns (set_max_delay with -ignore_clock_latency), which covers recovery at every flop, and no removal check.
+- The first stage of each reset synchroniser is released at any time against its own clock, so the path from reset to it is false. Today that is only `gearbox.reset_stages[0]` on the falling edge of clk250. The clk125 flops still take reset directly and are held by the 4 ns bound alone.
+
+### Results
+
+The figures come from the routed logic, in the run of `signoff sim signoff/pam4rx.toml flow -j 2` on commit 6d6a7d9 (the same RTL as 86e5da6). After the flow, flow/timing.tcl opens 6_final.odb in one OpenROAD session for each corner, with that corner's Liberty, the flow's own RCX parasitics (6_final.spef, one extraction with the platform's rules for both corners), the committed SDC with its derate and propagated clocks. A slack is the worst over every path group, including recovery and the reset bound. The violations are the detailed router's last count, which must agree with its report. The flow's own final report, with both corners in one session, gave 0.918 ns of setup and 0.098 ns of hold slack, within 7 ps of these.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack | 1.008 ns | 0.925 ns |
+| Worst hold slack | 0.247 ns | 0.097 ns |
+| Worst setup slack between clk125 registers | 1.310 ns | 1.822 ns |
+| Reset bound, least slack | 1.834 ns | 3.080 ns |
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Cells, without fill | 10,137 (1,587 flip-flops) |
+| Cell area | 178,065 um2, 50% of the core |
+| Die | 637 x 637 um |
+| Wall time, CPU time | 1,412 s, 2,562 s |
+
+The worst setup path at both corners is an rx_word input to its falling-edge flop (`rx_word[49]` to `gearbox.newer_word[49]`). Its slack rests on the 1.2 ns placeholder and on the clock tree's latency at the capture flop (0.285 ns at fast), so it is least at fast. Between clk125 registers the worst path at slow runs from `decoder.decoded[207]` to `prbs_checker.reference_state[5]`. The least hold slack is in the clk250 shift register (`gearbox.newer_word[77]` to `gearbox.older_word[77]`) at fast.
+
+After placement and repair_design, with placement parasitics and ideal clocks at slow, the worst setup slack was 0.33 ns, on the same rx_word input, which gains the tree's latency only after clock tree synthesis. The worst path that starts at a clk125 register then had 1.74 ns (`prbs_checker.reference_state`), the sequencer's code registers 1.86 ns and the pairing from the falling-edge words to `gearbox.raw_word` 1.44 ns. The flow reported 0.93 ns of worst setup slack after clock tree synthesis and 0.94 ns after global routing.
+
+Two things are still open. The rx_word delays are placeholders until deser8's output delays are measured at slow and fast. Both corners use the same nominal parasitics, because the platform's RCX rules hold one corner.
