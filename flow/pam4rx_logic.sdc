@@ -9,8 +9,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # BUDGETS
-set rx_word_max 1.2       ;# deser8 output delay after the clk250 rising edge
-set rx_word_min 0.3
+set rx_word_max 1.659     ;# deser8 output delay after the clk250 rising edge, slow, far deser8
+set rx_word_min 0.349     ;# the same at fast, nearest deser8
 set register_in_max 3.2   ;# register port, 40% of clk125 either side
 set register_in_min 0.2
 set register_out_max 3.2
@@ -56,5 +56,5 @@ set_false_path -hold -from [get_ports reset]
 
 # The first stage of each reset synchroniser is released at any time against its clock and
 # settles in the second stage.
-set reset_first_stages [get_cells {gearbox.reset_stages[0]*}]
+set reset_first_stages [get_cells {gearbox.reset_stages[0]* clk125_reset_stages[0]*}]
 set_false_path -from [get_ports reset] -to [get_pins -of_objects $reset_first_stages -filter "direction == input && name == RESET_B"]
