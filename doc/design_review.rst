@@ -215,8 +215,8 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M4
      - Where the far edge of an outer eye lies beyond the DAC, centring sets the outer threshold from the DAC end, so a slicer with -29 mV of untrimmed offset at slow lands about 33 mV below the eye centre.
      - medium
-     - Still to be made in the RTL. The logic's OpenROAD flow does not bring it. Where the far edge lies beyond the DAC, training will place the outer threshold from the inner edge and the measured height of the middle eye.
-     - A logic bench case at slow with -30 mV on the high slicer, with the threshold within 5 mV of the eye centre. The case is not in the bench yet.
+     - Where centring finds no far edge, the outer slicer measures the middle eye's two edges in its own codes (its LSB errors against the checker's reference, with the symbols of the middle level counted as right) and its threshold is set half that height from the inner edge (rtl/pam4rx_sequencer.sv, doc/logic.md).
+     - Logic bench case slow_offset (slow pulse, -30 mV on i_high): every outer threshold within 5 mV of its uncut eye's centre, 1.9 mV at worst in the bench run of 4edb5b3 (RTL on the link model). Slip outer_threshold_dac_end.patch (the old rule, midway to the DAC end) fails it with i_high and q_high about 21 mV low. The model's offset budget now takes the latch bench's worst trimmed offset, 2.5 mV, plus 5 mV for placement (doc/model.md).
    * - M5
      - The latch bench's trim search went the wrong way at -32.7 mV of offset and found no operating point at code +63 in 4 of 16 samples at fast_hot_low.
      - medium
@@ -256,28 +256,28 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - M11
      - No stage of the sequencer ever reaches its time-out in the logic bench, so a flipped time-out compare, a wrong flag index and a timer that runs during freeze each passed.
      - high
-     - Still to be made in the RTL and the logic bench. The logic's OpenROAD flow does not bring it.
-     - A build with short time-outs in which each stage times out and raises its own flag, and the three slips failing those cases. The cases are not in the bench yet.
+     - Builds with one stage's time-out shortened (trim 800, coarse 1,400, lock 80, centring 1,000 word clocks), each of which must stop in that stage at its time-out with its own flag alone and done low. The freeze case holds freeze for 3,000 word clocks in coarse, longer than that stage's slack of 2,216.
+     - Cases trim_timeout, coarse_timeout, lock_timeout, centring_timeout and freeze. Slips timer_limit_inverted.patch and timeout_flag_index.patch each fail all four time-out cases, and timer_runs_in_freeze.patch fails freeze.
    * - M12
      - Every logic bench case expects the centring flag, so a flag that is always raised passes.
      - medium
-     - Still to be made in the logic bench. The logic's OpenROAD flow does not bring it.
-     - A logic bench case with the centring flag expected low. The case is not in the bench yet.
+     - A case on the typical pulse scaled by 0.85, whose eye edges all lie inside the DAC, expects done with no flag.
+     - Case inside_dac. Slip centring_flag_raised.patch fails it and trim_timeout.
    * - M13
      - The reset test checks outputs only after release with the clocks running through reset, so removing the reset of the output registers passed.
      - medium
-     - Still to be made in the logic bench. The logic's OpenROAD flow does not bring it.
-     - The reset case checked from time 0 with the clocks held high during reset, reading every register address, and the slip failing it. Today the case checks the outputs only after the release.
+     - The reset case holds both clocks high in reset, as div_cmos does, checks every output for unknown bits and its reset value from 0 ns, then at every clk250 edge for 2,000 word clocks, and reads all 16 register addresses.
+     - Case reset. Slip output_registers_without_reset.patch fails it.
    * - M14
      - Reset reaches 1,329 clk125 flip-flops with no synchroniser and clears CONTROL, so the CTLE code and the freeze bit are lost whenever the host retrains.
      - medium
-     - Still to be made in the RTL, which will get a clk125 reset synchroniser (asynchronous assert, synchronous release) and a retrain bit that leaves CONTROL alone. The logic's OpenROAD flow does not bring it.
-     - A case that retrains mid-centring and reaches done with CONTROL kept. The case is not in the bench yet.
+     - Each clock domain has a two-stage reset synchroniser, asserted at once and released on its own edge, and only the synchronisers take the pin. CONTROL[4] retrains through the clk125 synchroniser and resets the training part alone, so CONTROL and the read port keep their values.
+     - Case retrain (CTLE code 5 and freeze written, retrain 200 word clocks into centring, done with CONTROL kept). Slips retrain_clears_control.patch and retrain_keeps_counters.patch fail it. The flow's constraints make the first stage of each synchroniser a false path.
    * - M15
      - The logic meets 125 MHz at slow by only 0.056 ns after repair_timing, on placement parasitics alone.
      - medium
-     - Still to be made in the RTL, where the stage decode and the code multiplexers will be registered for at least 1 ns of slack before routing.
-     - Rows setup_slack and hold_slack, which stand in signoff/pending until the flow is built.
+     - A prepare clock before each plan of the sequencer registers the stage and slicer decode, the bisection tests and every candidate code, so the code multiplexers see only registers.
+     - Rows setup_slack, hold_slack and route_violations from the flow bench (doc/logic.md gives the slack of the clk125 paths after placement and repair_design).
    * - M16
      - The notes lagged the design, with doc/slicer.md on the 564 ohm cell, the logic bench's cases on the 4.25 mV step of an older slicer and rows L3, P1 and DR7 calling fixed what the figures contradict.
      - low
@@ -296,8 +296,8 @@ The design at commit d97611b was read as a designer reads it and run in short de
    * - Q3
      - The outer-threshold rule took the middle eye's height in the centre slicer's codes, so with the spread of the DAC step over 16 samples a threshold set on another slicer lands 9 mV off centre at typical and 10.5 mV at slow.
      - medium
-     - Still to be made in the RTL, where the outer slicer will measure the middle eye's height itself, in its own codes. The logic's OpenROAD flow does not bring it.
-     - A logic bench case with DAC steps of 4.31 and 4.82 mV on the two slicers. The case is not in the bench yet.
+     - The outer slicer measures the middle eye's height itself, in its own codes (M4).
+     - Logic bench case slow_steps (4.31 mV on the mid slicers, 4.82 mV on the high ones): every outer threshold within 5 mV of its eye centre. Slip middle_height_mid_codes.patch (the height in the mid slicer's codes) fails it by 8 to 9 mV.
 
 Review of the design at commit 1298609
 --------------------------------------
