@@ -11,8 +11,7 @@ The training logic sets the thresholds of the six slicers from the received word
 | rtl/pam4rx_sequencer.sv | pam4rx_sequencer | training stages and their counts |
 | rtl/pam4rx_registers.sv | pam4rx_registers | register port |
 
-Every flop has an asynchronous reset to a fixed value, taken from the reset synchroniser of its clock domain, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 8572 generic cells with no latch (commit 9061a19), with 1,332 flops on clk125 and 258 on the falling edge of clk250.
-Every flop has an asynchronous reset to a fixed value, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 9605 generic cells with no latch.
+Every flop has an asynchronous reset to a fixed value, taken from the reset synchroniser of its clock domain, and there are no latches and no initial blocks. Icarus (`iverilog -g2012`) and Yosys (`read_slang`) both read every file. `yosys -q -p "read_slang rtl/*.sv --top pam4rx_logic; synth -top pam4rx_logic; check -assert; stat"` maps the top to 9,585 generic cells with no latch (commit 4edb5b3), with 1,557 flops on clk125 and 258 on the falling edge of clk250.
 
 ## Clocks and gearbox
 
@@ -223,124 +222,87 @@ The eye of each slicer is taken from the noise-free samples. It runs from the la
 
 ### Testbench
 
-clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is unknown (X) from 0.5 ns before each clk250 rising edge to 1 ns after it, where the deserialisers' outputs change, and holds the next word otherwise, so it is settled only around the falling edge where the gearbox captures it. A gearbox that sampled on the rising edge takes X, and its typical case fails with the trim flag (a run on a copy with that change). Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A case stops at done, at stage 6 or after 24,000 word clocks. The model bench's run at each corner goes on past stage 6 to 24,000 word clocks, so where training does not finish the training time it prints is the simulated length, which is above the specification's limit of 20,000 word clocks.
-
-The reset case starts the clocks as div_cmos does. Reset rises at 0 ns with both clocks undriven, and both clocks go high at 0.5 ns, as div_cmos sets them once its rings are cleared. Every output is checked at 0 ns and every 2 ns from 1 ns to 31 ns, for X and Z and against its reset value (reg_read_data 0, trim 0, ctle_code 2, codes 0, done 0, locked 0). Reset falls at 33 ns, clk250 falls 2 ns later, and clk125 falls with the next clk250 rising edge and rises with the one after. From there every output bit is checked at every clk250 edge. Four word clocks after the release each address from 0 to 15 is read once, in order. CONTROL must read 4, STATUS a stage of start or trim and every other field 0, each code register the code on its port at that moment, ERRORS 0, TRAIN_CLOCKS between 1 and the word clocks since the release, and every other address 0.
+In every case but reset, clk250 (4 ns) and clk125 (8 ns) start together with aligned rising edges. Reset is released 1 ns after a clk125 falling edge, and word clocks are counted in clk125 cycles from the release. rx_word is unknown (X) from 0.5 ns before each clk250 rising edge to 1 ns after it, where the deserialisers' outputs change, and holds the next word otherwise, so it is settled only around the falling edge where the gearbox captures it. A gearbox that sampled on the rising edge takes X, and its typical case fails with the trim flag (a run on a copy with that change). Outputs are sampled on the falling edges of clk250, halfway between the edges where the logic changes them, and the register port is driven there too. The bench also checks on every falling edge that clk125 is in the half period it expects, because a swapped pair order would stop the checker from locking. A case stops at done, at stage 6 or after 24,000 word clocks. The model bench's run at each corner goes on past stage 6 to 24,000 word clocks, so where training does not finish the training time it prints is the simulated length, which is above the specification's limit of 20,000 word clocks.
 
 ### Cases
 
 The typical and slow summaries are tests/cases/logic_typical.json and logic_slow.json, copied from `python3 -m model.bench model` at each corner (schematic). A training case passes when done is high, no flag but the expected centring warning is set, the checker is locked on the form that was fed, the code registers agree with the ports, the training time is within 20,000 word clocks, and ERRORS reads 0 over the 64 word clocks after done.
 
-| Case | What it checks | Margin |
+| Case | What it checks | Pass when |
 |---|---|---|
-| typical | typical pulse, form 0, trains as above | a quarter of each eye from either edge |
-| slow | slow pulse, form 1, trains as above | as typical |
-| form2 | typical pulse, form 2, trains and finds form 2 | as typical |
-| form3 | typical pulse, form 3, trains and finds form 3 | as typical |
+| typical | typical pulse, form 0, trains as above | each threshold a quarter of its eye from either edge |
+| slow | slow pulse, form 1 | as typical |
+| form2 | typical pulse, form 2, finds form 2 | as typical |
+| form3 | typical pulse, form 3, finds form 3 | as typical |
 | trim_range | i_high offset 300 mV, beyond the trim range | trim flag only, done and locked low, stage 6 |
-| freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 3000 word clocks | no code moves and the stage stays coarse, then trains as typical |
-| ctle_code | CONTROL reads 4 after reset, and each CTLE code written reads back and reaches ctle_code | exact |
-| reset | clocks held high in reset as above, outputs from 0 ns, then 2000 word clocks from the release, registers 0 to 15 read | reset values in reset, no X or Z, each register as above |
-| dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, trains as typical |
-| retrain | typical pulse, form 0, CTLE code 5 written, 200 word clocks into centring freeze and then retrain written, held 64 word clocks, freeze cleared | see below, then trains as typical |
-| slow_offset | slow pulse, form 1, i_high offset -30 mV, the others seeded | as typical, and each outer threshold within 5 mV of its whole eye's centre |
-| slow_steps | slow pulse, form 0, DAC step 4.31 mV on both mid slicers and 4.82 mV on both high slicers, offsets seeded so that every outer eye's far edge lies beyond the DAC | as slow_offset |
+| freeze | freeze set 600 word clocks into coarse, offsets moved by 10 mV, held 3,000 word clocks | no code moves and the stage stays coarse, then as typical |
+| ctle_code | CONTROL reads 4 after reset, each CTLE code written reads back and reaches ctle_code | exact |
+| reset | clocks held high in reset, outputs from 0 ns, then 2,000 word clocks from the release, registers 0 to 15 read | reset values in reset, no X or Z, each register as below |
+| dac_range | typical pulse scaled by 1.3, outer eye edges far beyond the DAC | centring flag, done, as typical |
+| retrain | typical pulse, CTLE code 5 written, retrain 200 word clocks into centring | CONTROL kept, trains from the start to done, as typical |
+| trim_timeout | typical pulse, trim time-out 800 | trim flag only, stopped in trim at its time-out |
+| coarse_timeout | typical pulse, coarse time-out 1,400 | coarse flag only, stopped in coarse at its time-out |
+| lock_timeout | typical pulse, form 3, lock time-out 80 | lock flag only, stopped in lock at its time-out |
+| centring_timeout | typical pulse scaled by 0.85, centring time-out 1,000 | centring flag only, stopped in centring at its time-out |
+| inside_dac | typical pulse scaled by 0.85, every eye edge inside the DAC | done with no flag, as typical |
+| slow_offset | slow pulse, form 1, i_high offset -30 mV, the others seeded | as typical, and each outer threshold within 5 mV of its eye's centre |
+| slow_steps | slow pulse, DAC step 4.31 mV on both mid slicers and 4.82 mV on both high slicers, offsets seeded so that every outer eye's far edge lies beyond the DAC | as slow_offset |
 
-The retrain case requires ERRORS above 0 before the retrain, so that its clearing shows. While it is held after the retrain, CONTROL must read 11 (code 5 and freeze), ctle_code 5, the stage start, every code 0, locked and done low, ERRORS 0 and TRAIN_CLOCKS within 4 of the word clocks since the retrain. Once freeze is cleared STATUS must show trim, coarse, lock, centring and done in that order, ctle_code must stay 5, CONTROL must read 10 at done and TRAIN_CLOCKS must be within 4 word clocks of the bench's count from the retrain to done.
+The eye centre of slow_offset and slow_steps is the centre of the whole noise-free eye, from the largest sample of the level below to the smallest of the level above.
 
-tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail. tests/test_logic_slips.py applies each slip of tests/slips to a copy of model/, rtl/ and tests/cases and runs the cases it must fail:
+The reset case starts the clocks as div_cmos does. Reset rises at 0 ns with both clocks undriven, and both clocks go high at 0.5 ns, as div_cmos sets them once its rings are cleared. Every output is checked at 0 ns and every 2 ns from 1 ns to 31 ns, for X and Z and against its reset value (reg_read_data 0, trim 0, ctle_code 2, codes 0, done 0, locked 0). Reset falls at 33 ns, clk250 falls 2 ns later, and clk125 falls with the next clk250 rising edge and rises with the one after. From there every output bit is checked at every clk250 edge. Four word clocks after the release each address from 0 to 15 is read once, in order. CONTROL must read 4, STATUS a stage of start or trim and every other field 0, each code register the code on its port at that moment, ERRORS 0, TRAIN_CLOCKS between 1 and the word clocks since the release, and every other address 0.
 
-| Slip | Change | Case that fails it |
-|---|---|---|
-| output_registers_without_reset.patch | trim and the code outputs lose their reset | reset (trim and six codes X at 0 ns) |
-| retrain_clears_control.patch | CONTROL on training_reset | retrain (CONTROL reads 4 after the retrain, and training runs on with freeze cleared) |
-| retrain_keeps_counters.patch | ERRORS and TRAIN_CLOCKS on the register reset | retrain |
+The retrain case requires ERRORS above 0 before the retrain, so that its clearing shows. It writes freeze with the retrain and holds it for 64 word clocks. Meanwhile CONTROL must read 11 (code 5 and freeze), ctle_code 5, the stage start, every code 0, locked and done low, ERRORS 0 and TRAIN_CLOCKS within 4 of the word clocks since the retrain. Once freeze is cleared STATUS must show trim, coarse, lock, centring and done in that order, ctle_code must stay 5, CONTROL must read 10 at done and TRAIN_CLOCKS must be within 4 word clocks of the bench's count from the retrain to done.
 
-### Results
+No stage comes near its default time-out in training (see Training time), so each time-out case builds the RTL again with one of TRIM_TIMEOUT, COARSE_TIMEOUT, LOCK_TIMEOUT and CENTRING_TIMEOUT shortened and the other three at their defaults, each build in a folder of its own. The short values are about half the shortest length of their stage, so that stage surely times out and the stages before it run as in training. Lock is short whatever its time-out, so its case is fed form 3, and forms 0, 1 and 2 each fail a try of 36 word clocks first. The lock time-out of 80 falls in the try of form 2. The centring time-out case runs on a pulse whose eye edges all lie inside the DAC, so no centring warning can rise before the time-out. A time-out case passes when its own flag is the only one set, done is low, STATUS shows stage 6, and the stage that STATUS showed last before stage 6 is the shortened one. STATUS must first show stage 6 within 0 to 3 word clocks after the time-out has run from the word clock at which it first showed that stage. The time-out is registered and STATUS is read through the register port, so it takes exactly 3.
 
-The logic bench on the RTL at commit 385f40a (`SIGNOFF_DIR=build/work/logic-385f40a python3 -m model.logic_bench`, on one core) passed all ten cases (`failures = 0`, `cases = 10`). The figures come from the model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus'.
-| trim_timeout | typical pulse, trim time-out 800 | trim flag only, stopped at the time-out of trim |
-| coarse_timeout | typical pulse, coarse time-out 1,400 | coarse flag only, stopped at the time-out of coarse |
-| lock_timeout | typical pulse, form 3, lock time-out 80 | lock flag only, stopped at the time-out of lock |
-| centring_timeout | typical pulse scaled by 0.85, centring time-out 1,000 | centring flag only, stopped at the time-out of centring |
-| inside_dac | typical pulse scaled by 0.85, every eye edge inside the DAC | no flag, done, trains as typical |
+The freeze case holds freeze for 3,000 word clocks, longer than the coarse stage's slack of 2,120 (its time-out of 5,000 less its 2,880 word clocks), so a timer that ran during freeze would time coarse out. inside_dac is the case in which the model expects no centring flag. With its offsets the furthest eye edge lies at code 55.0, so a raised flag fails it. The other training cases expect the flag, except typical, whose furthest edge lies within 2 codes of the end code, so either is accepted there.
 
-No stage comes near its default time-out in training (see Training time), so the time-out cases build the RTL again with one of TRIM_TIMEOUT, COARSE_TIMEOUT, LOCK_TIMEOUT and CENTRING_TIMEOUT of pam4rx_logic shortened and the other three at their defaults, each build in a folder of its own. The short values are about half the shortest length of their stage, so that stage surely times out and the stages before it run as in training. Lock is short whatever the time-out, so its case is fed form 3, and forms 0, 1 and 2 each fail a try of 35 word clocks first. The lock time-out of 80 falls in the try of form 2. The centring time-out is a fifth of the default, and its case runs on a pulse whose eye edges all lie inside the DAC, so no centring warning can rise before the time-out.
-
-A time-out case passes when its own flag is the only one set, done is low and STATUS shows stage 6, and when the stage that STATUS showed last before stage 6 is the shortened one. STATUS must first show stage 6 within 0 to 3 word clocks after the time-out has run from the word clock at which it first showed that stage. In the run below it did so 2 word clocks after, in each of the four cases.
-
-The freeze case holds freeze for 3,000 word clocks, longer than the coarse stage's slack of 2,216 (its time-out of 5,000 less its 2,784 word clocks), so a timer that ran during freeze would time coarse out.
-
-inside_dac is the case in which the model expects no centring flag. With its offsets the furthest eye edge lies at code 55.0, so a raised flag fails it. The other training cases expect the flag, except typical, whose furthest edge lies within 2 codes of the end code, so either is accepted there.
-
-tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset case on the RTL and on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail, and the trim time-out case on the RTL.
+tests/test_training.py holds the known answers of the model, and tests/test_logic_bench.py the checks of the bench. The latter also runs the reset and trim time-out cases on the RTL, and the reset case on a top with an undriven output (tests/cases/logic_unknown_output.sv), which must fail.
 
 ### Planted slips
 
-tests/slips holds slips that the bench must catch, each a patch to a copy of the project. tests/test_logic_slips.py applies each to a copy of its own, runs the cases listed for it, the slips side by side, and fails unless every listed case fails. Its run on commit c7fe6bd (`python -m pytest -q tests/test_logic_bench.py tests/test_logic_slips.py`, held to 2 cores by taskset) passed, so each slip failed all its cases:
+tests/slips holds slips that the bench must catch, each a patch to a copy of the project. tests/test_logic_slips.py applies each to a copy of model/, rtl/ and tests/cases of its own, runs the cases listed for it, the slips side by side, and fails unless every listed case fails. Its run on commit 4edb5b3 (`python3 -m pytest -q tests/test_logic_slips.py`, on four cores) passed, so each slip failed every case listed for it:
 
-| Slip | Change | Cases failed, with the bench's reason |
+| Slip | Change | Cases it must fail |
 |---|---|---|
-| timer_limit_inverted | the timer counts only at its limit, so it stays at 0 and no stage times out | trim_timeout, coarse_timeout, lock_timeout and centring_timeout, each trained to done |
-| timeout_flag_index | a time-out raises flags[stage], the flag of the next stage, and a centring time-out none | trim_timeout (coarse flag), coarse_timeout (lock flag), lock_timeout (centring flag), centring_timeout (no flag) |
+| outer_threshold_dac_end | an outer threshold with no far edge midway to the DAC end, as before | slow_offset (i_high and q_high about 21 mV low) |
+| middle_height_mid_codes | the middle eye's height taken from the mid slicer's codes | slow_steps (8 to 9 mV off) |
+| timer_limit_inverted | the timer counts only at its limit, so it stays at 0 and no stage times out | trim_timeout, coarse_timeout, lock_timeout, centring_timeout |
+| timeout_flag_index | a time-out raises flags[stage], the flag of the next stage, and a centring time-out none | trim_timeout, coarse_timeout, lock_timeout, centring_timeout |
 | timer_runs_in_freeze | the stage timer runs on while freeze is set | freeze (coarse flag, stage 6) |
-| centring_flag_raised | STATUS reads the centring flag as raised at all times | inside_dac, trim_timeout (trim and centring flags) |
+| centring_flag_raised | STATUS reads the centring flag as raised at all times | inside_dac, trim_timeout |
+| output_registers_without_reset | trim and the code outputs lose their reset | reset (trim and six codes X at 0 ns) |
+| retrain_clears_control | CONTROL on training_reset | retrain (CONTROL reads 4 after the retrain) |
+| retrain_keeps_counters | ERRORS and TRAIN_CLOCKS on the register reset | retrain |
 
-The reasons come from bench runs of copies of that commit with the same patches (`python3 -m model.logic_bench` with the listed cases). In such runs timeout_flag_index and timer_limit_inverted each passed typical, and timer_runs_in_freeze passed freeze with its hold set to 2,000 word clocks.
+The reasons in parentheses come from bench runs of patched copies while the slips were made. In such runs timeout_flag_index and timer_limit_inverted each passed typical, and timer_runs_in_freeze passed freeze with its hold set to 2,000 word clocks, as the bench before these cases did.
 
 ### Results
 
-A development run of `python3 -m model.logic_bench` on commit c7fe6bd, with SIGNOFF_DIR set to a folder of its own, passed all fourteen cases (`failures = 0`, `cases = 14`). The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. CPU time is the bench's own plus Icarus', on a shared machine.
-
-| Case | Result | Training, word clocks | Flags | Smallest margin | CPU, s |
-|---|---|---|---|---|---|
-| typical | pass | 7,012 | none | 0.45 | 15 |
-| slow | pass | 6,977 | centring | 0.47 | 16 |
-| form2 | pass | 7,117 | centring | 0.47 | 16 |
-| form3 | pass | 7,047 | centring | 0.46 | 16 |
-| trim_range | pass | stopped at 928 | trim | | 2 |
-| freeze | pass | 8,954 with 2,000 frozen | centring | 0.47 | 21 |
-| ctle_code | pass | | | | 1 |
-| reset | pass | 17 checks in reset, 2,000 word clocks and 8,020 checks in all, 16 registers | | | 4 |
-| dac_range | pass | 6,977 | centring | 0.44 | 16 |
-| retrain | pass | 7,019 from the retrain (done at 11,794, retrain at 4,774) | centring | 0.46 | 25 |
-
-In the retrain case ERRORS read 515 before the retrain and 0 after it, and TRAIN_CLOCKS read 72 when read 74 word clocks after the retrain. The whole bench took 2 minutes 10 seconds. The reset case takes 4 s, so it also runs in pytest.
-| slow | pass | 6,977 | centring | 0.47 | 15 |
-| form2 | pass | 7,117 | centring | 0.47 | 15 |
-| form3 | pass | 7,047 | centring | 0.46 | 15 |
-| trim_range | pass | stopped at 928 | trim | | 2 |
-| freeze | pass | 9,954 with 3,000 frozen | centring | 0.47 | 19 |
-| ctle_code | pass | | | | 1 |
-| reset | pass | 2,000 checked, 8,001 edges | | | 4 |
-| dac_range | pass | 6,977 | centring | 0.44 | 16 |
-| trim_timeout | pass | stopped at 803, 801 into trim | trim | | 2 |
-| coarse_timeout | pass | stopped at 3,191, 1,401 into coarse | coarse | | 5 |
-| lock_timeout | pass | stopped at 4,622, 81 into lock, in form 2 | lock | | 6 |
-| centring_timeout | pass | stopped at 5,599, 1,001 into centring | centring | | 10 |
-| inside_dac | pass | 7,082 | none | 0.48 | 16 |
-
-Stopped runs give TRAIN_CLOCKS and the word clocks since STATUS first showed the stage. The whole bench took 2 minutes 17 seconds on one core. A training case takes 15 to 20 s, a time-out case 2 to 10 s and the reset case 4 s, so the reset and trim time-out cases also run in pytest.
-The logic bench on commit dbe9dc7, run in three parts on two cores (`SIGNOFF_DIR=build/work/logic-A python3 -m model.logic_bench typical slow form2 form3 trim_range ctle_code`, then `freeze slow_steps` and `reset dac_range slow_offset` the same way), passed all eleven cases (`failures = 0` in each part). Commit df90db0, before the last timing changes, gave the same codes and clocks. The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its whole eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus', on a shared machine.
+The logic bench on commit 4edb5b3 (`SIGNOFF_DIR=... python3 -m model.logic_bench`, on one core) passed all seventeen cases (`failures = 0`, `cases = 17`) in 267 s. The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus'.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | Outer, mV | CPU, s |
 |---|---|---|---|---|---|---|
-| typical | pass | 7,292 | none | 0.47 | -1.1, -0.7, -4.4, -2.6 | 17 |
-| slow | pass | 8,092 | centring | 0.47 | +2.4, -1.5, -3.3, -3.0 | 20 |
-| form2 | pass | 7,800 | centring | 0.46 | -3.0, -2.6, -4.5, -1.1 | 21 |
-| form3 | pass | 8,600 | centring | 0.45 | -5.7, -1.9, +1.3, +4.4 | 22 |
+| typical | pass | 7,292 | none | 0.47 | -1.1, -0.7, -4.4, -2.6 | 19 |
+| slow | pass | 8,092 | centring | 0.47 | -2.4, -1.5, -3.3, -3.0 | 20 |
+| form2 | pass | 7,800 | centring | 0.46 | -3.0, -2.6, -4.5, -1.1 | 19 |
+| form3 | pass | 8,600 | centring | 0.45 | -5.7, -1.9, +1.3, -0.2 | 25 |
 | trim_range | pass | stopped at 960 | trim | | | 2 |
-| freeze | pass | 10,917 with 2,000 frozen | centring | 0.47 | +1.9, +1.5, -1.6, +0.4 | 28 |
+| freeze | pass | 11,953 with 3,000 frozen | centring | 0.48 | +1.9, +1.5, -1.6, +0.4 | 29 |
 | ctle_code | pass | | | | | 1 |
-| reset | pass | 2,000 checked, 8,001 edges | | | | 5 |
+| reset | pass | 2,000 after the release | | | | 4 |
 | dac_range | pass | 9,000 | centring | 0.30 | +9.8, -32.8, -0.3, +2.8 | 24 |
-| slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 22 |
-| slow_steps | pass | 8,892 | centring | 0.49 | +1.1, -0.3, +0.6, -1.7 | 22 |
+| retrain | pass | 8,569 from the retrain | centring | 0.47 | -3.0, +3.1, -2.3, +3.7 | 29 |
+| trim_timeout | pass | stopped 803 into trim | trim | | | 2 |
+| coarse_timeout | pass | stopped 1,403 into coarse | coarse | | | 6 |
+| lock_timeout | pass | stopped 83 into lock, in form 2 | lock | | | 7 |
+| centring_timeout | pass | stopped 1,003 into centring | centring | | | 13 |
+| inside_dac | pass | 7,292 | none | 0.47 | -2.1, +0.1, -2.0, -0.3 | 19 |
+| slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 24 |
+| slow_steps | pass | 8,892 | centring | 0.48 | +1.1, -0.3, +0.6, +3.1 | 25 |
 
-In dac_range the centres of i_low, i_high and q_high lie beyond the DAC, and those slicers stop at their end codes. The 5 mV limit applies to slow_offset and slow_steps only. In the other cases the midpoint between two found edges lands up to 5.7 mV from the centre (form3, i_low).
-
-A training case takes about 20 s of CPU and the reset case 5 s, so the reset case also runs in pytest.
-The whole bench took 4 minutes 38 seconds. A training case takes 40 to 50 s and the reset case 9 s, so the reset case also runs in pytest.
+In dac_range the centres of i_low, i_high and q_high lie beyond the DAC, and those slicers stop at their end codes. The 5 mV limit applies to slow_offset and slow_steps only. In the other cases the midpoint between two found edges lands up to 5.7 mV from the centre (form3, i_low). A training case takes 20 to 30 s of CPU, and the reset and trim time-out cases a few seconds, so those two also run in pytest.
 
 ## Physical flow
 
