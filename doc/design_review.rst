@@ -277,7 +277,7 @@ The design at commit d97611b was read as a designer reads it and run in short de
      - The logic meets 125 MHz at slow by only 0.056 ns after repair_timing, on placement parasitics alone.
      - medium
      - A prepare clock before each plan of the sequencer registers the stage and slicer decode, the bisection tests and every candidate code, so the code multiplexers see only registers.
-     - Rows setup_slack, hold_slack and route_violations from the flow bench (doc/logic.md gives the slack of the clk125 paths after placement and repair_design).
+     - Rows setup_slack, hold_slack and route_violations from the flow bench. Before routing, on the placed logic of the flow run of d0702f7 at slow with placement parasitics, every path from a clk125 register kept at least 2.5 ns and every path from the sequencer's stage at least 2.8 ns (doc/logic.md).
    * - M16
      - The notes lagged the design, with doc/slicer.md on the 564 ohm cell, the logic bench's cases on the 4.25 mV step of an older slicer and rows L3, P1 and DR7 calling fixed what the figures contradict.
      - low

@@ -73,7 +73,7 @@ The table of every row, as a signoff run prints it, is in its report (build/sign
 
 The lane deck (benches/lane.sp, doc/lane.md) carries the bench transmitter's PRBS through the channel, both pads with their T-coils and every block of the data path in transistors, from a power-up ramp. A start run of the same deck, with the clock running and the PRBS sent, first gives each HBT its mean power over whole 2 GHz periods times its own thermal resistance, and the lane holds every thermal node there until the dividers start, so the compare runs at the temperatures of the chip in operation (doc/failures/lane-thermal-transient.md). It holds the CTLE's switched capacitor plates at 0 V over the same time, so the peaking has settled too. The compared window runs in two parts side by side, each a deck of its own with its own power-up and preamble, on one PRBS that runs on across them. Together they compare 256 symbols on the 4 GHz streams, 512 bits on the 2 GHz streams and three words of the branch carried through cml2cmos and deser8 to 250 MHz, all through the word map in doc/word_map.md. Every 2 GHz output drives a converter and its route. The latencies of the three compares are tied to each other through the pipeline in each part, so a wrong stream cannot pass the branch compare at another latency. The model is fitted to runs of Gray PRBS-9 with the transmitter's held level, out of sample, and is compared with the lane eye by eye at the lane's own sampling instant (doc/model.md, doc/lane.md). A short run proves no low error rate. A rate from the model is an estimate, per eye, with the budget that it assumes (the front end's noise at the slicer inputs from a .noise run at the corner, 1 mV rms of slicer noise, 0.5 ps rms and 5 ps peak to peak of jitter, 3 mV peak of supply noise and 7.5 mV of offset at the slicer input, the latch's worst trimmed offset of 2.5 mV measured by the latch bench in the CI run of 2692dc3 and 5 mV assumed for the trained threshold's distance from its eye centre, doc/model.md).
 
-The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in ten cases that include an offset beyond the trim range, the freeze bit, the CTLE code register, a reset test and a retrain in centring. The reset test holds both clocks high in reset as div_cmos does and checks every output from 0 ns for unknown bits and its reset value, then at every clk250 edge over 2,000 word clocks after the release, and it reads every register address. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the centre of its timing opening at 1e-12, with the measured clock path delay and the slicer's own sampling instant, as a bang-bang CDR on the data edges would set it. The CTLE code is 2, the reset value of its register. The logic is placed and routed by the stock OpenROAD flow at the slow and fast corners with a 5% derate (`make flow`, doc/logic.md).
+The training logic (rtl/, doc/logic.md) trims each slicer with the front end's inputs shorted, sets coarse thresholds by a quantile search, locks a PRBS-7 checker in one of four word-map forms and centres each threshold between its error edges. Where the far edge of an outer eye lies beyond the DAC, the outer slicer measures the middle eye's height in its own codes and sits half that height from the eye's inner edge. Reset is released through a synchroniser in each clock domain, and a retrain bit in CONTROL starts training again with the CTLE code and freeze kept. The logic bench (`python3 -m model.logic_bench`) closes its loop around the link model in Icarus under cocotb, in seventeen cases: training at typical and slow and in every word-map form, an offset beyond the trim range, freeze held past the coarse stage's slack, the CTLE code register, a pulse whose outer eyes reach beyond the DAC and one whose eyes all lie inside it, -30 mV on a high slicer and unequal DAC steps at slow (outer thresholds within 5 mV of their eye centres), a retrain in centring, a build for each stage with its time-out shortened, and the reset case. The reset case holds both clocks high in reset as div_cmos does, checks every output from 0 ns for unknown bits and its reset value, then at every clk250 edge over 2,000 word clocks, and reads every register address. Nine slips in tests/slips, each applied to a copy by tests/test_logic_slips.py, must each fail the cases listed for it. At every corner the model stage trains the same RTL on that corner's link model and prints the training time, and the lane runs on the codes that the logic found there. The clock phase comes from the model's sampling instant, the centre of its timing opening at 1e-12, with the measured clock path delay and the slicer's own sampling instant, as a bang-bang CDR on the data edges would set it. The CTLE code is 2, the reset value of its register. The logic is placed and routed by the stock OpenROAD flow at the slow and fast corners with a 5% derate (`make flow`, doc/logic.md, doc/logic_layout.png), with rx_word constrained by deser8's output delays measured at slow and fast. In the run of `flow/run` on d0702f7 the routed logic kept 0.480 ns of setup and 0.084 ns of hold slack, both at fast, with no violation left after detailed routing.
 
 The threshold DAC steps about 4.7 mV a code and reaches 285 to 301 mV from code 0 at the four corners (nominal, model stage), against an outer level h0 of 291 to 314 mV. The far edge of the outer eyes therefore still lies beyond the DAC's reach at typical, slow and cold (doc/failures/logic-outer-eye-beyond-dac.md). There training takes the DAC end code as that edge and raises the centring flag as a warning. At fast the edge lies within reach and the flag stays low.
 

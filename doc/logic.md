@@ -334,7 +334,7 @@ Port budgets count from the clock edge at the logic's own port, since deser8 and
 
 | Ports | Clock | Max | Min | Note |
 |---|---|---|---|---|
-| rx_word | clk250 rising | 1.2 ns | 0.3 ns | placeholders for the deser8 output delays, captured on the falling edge |
+| rx_word | clk250 rising | 1.659 ns | 0.349 ns | deser8 output delays at slow and fast (doc/cmos.md), captured on the falling edge |
 | reg_address, reg_write, reg_write_data | clk125 | 3.2 ns | 0.2 ns | 40% of the period |
 | reg_read_data, done, locked | clk125 | 3.2 ns | 0 | |
 | code_i_low to code_q_high, trim, ctle_code | clk125 | 4.0 ns | 0 | multicycle 8 for setup, 7 for hold |
@@ -343,29 +343,28 @@ The exceptions are these:
 
 - The code, trim and CTLE outputs drive DACs and the CTLE, not registers. The sequencer counts nothing for SETTLE = 8 word clocks after it changes a code, so these paths get eight clk125 periods (multicycle 8 for setup, 7 for hold).
 - Reset is asserted asynchronously. Its paths carry only a bound of 4 ns (set_max_delay with -ignore_clock_latency), which covers recovery at every flop, and no removal check.
-- The first stage of each reset synchroniser is released at any time against its own clock, so the path from reset to it is false. Today that is only `gearbox.reset_stages[0]` on the falling edge of clk250. The clk125 flops still take reset directly and are held by the 4 ns bound alone.
+- The first stage of each reset synchroniser (`gearbox.reset_stages[0]` on the falling edge of clk250 and `clk125_reset_stages[0]`) is released at any time against its own clock, so the path from reset to it is false. The other stages load their reset value at the release, and every other flop takes its reset from a second stage, so those releases are timed as ordinary recovery paths.
 
 ### Results
 
-The figures come from the routed logic, in the run of `signoff sim signoff/pam4rx.toml flow -j 2` on commit 6d6a7d9 (the same RTL as 86e5da6). After the flow, flow/timing.tcl opens 6_final.odb in one OpenROAD session for each corner, with that corner's Liberty, the flow's own RCX parasitics (6_final.spef, one extraction with the platform's rules for both corners), the committed SDC with its derate and propagated clocks. A slack is the worst over every path group, including recovery and the reset bound. The violations are the detailed router's last count, which must agree with its report. The flow's own final report, with both corners in one session, gave 0.918 ns of setup and 0.098 ns of hold slack, within 7 ps of these.
+The figures come from the routed logic, in the run of `flow/run` on commit d0702f7 (the RTL of 4edb5b3 with the constraints above). After the flow, flow/timing.tcl opens 6_final.odb in one OpenROAD session for each corner, with that corner's Liberty, the flow's own RCX parasitics (6_final.spef, one extraction with the platform's rules for both corners), the committed SDC with its derate and propagated clocks. A slack is the worst over every path group, including recovery and the reset bound. The violations are the detailed router's last count, which must agree with its report. The rx_word delays are the slow corner's greatest and the fast corner's least, and both corners are timed against both, which is pessimistic at each.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack | 1.008 ns | 0.925 ns |
-| Worst hold slack | 0.247 ns | 0.097 ns |
-| Worst setup slack between clk125 registers | 1.310 ns | 1.822 ns |
-| Reset bound, least slack | 1.834 ns | 3.080 ns |
+| Worst setup slack | 0.588 ns | 0.480 ns |
+| Worst hold slack | 0.210 ns | 0.084 ns |
+| Worst setup slack from a clk125 register | 1.625 ns | |
 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
-| Cells, without fill | 10,137 (1,587 flip-flops) |
-| Cell area | 178,065 um2, 50% of the core |
-| Die | 637 x 637 um |
-| Wall time, CPU time | 1,412 s, 2,562 s |
+| Cells, without fill | 11,524 (1,815 flip-flops, 496 clock buffers) |
+| Cell area | 206,887 um2, 50% of the core |
+| Die | 679 x 679 um |
+| Wall time, CPU time | 1,343 s, 2,501 s |
 
-The worst setup path at both corners is an rx_word input to its falling-edge flop (`rx_word[49]` to `gearbox.newer_word[49]`). Its slack rests on the 1.2 ns placeholder and on the clock tree's latency at the capture flop (0.285 ns at fast), so it is least at fast. Between clk125 registers the worst path at slow runs from `decoder.decoded[207]` to `prbs_checker.reference_state[5]`. The least hold slack is in the clk250 shift register (`gearbox.newer_word[77]` to `gearbox.older_word[77]`) at fast.
+The worst setup path at both corners is an rx_word input to its falling-edge flop (`rx_word[22]` to `gearbox.newer_word[22]`). It has half a clk250 period less the slow deser8 delay of 1.659 ns, and it gains the clock tree's latency at the capture flop. The least hold slack is in the pairing from `gearbox.raw_word` to the decoder at fast, 0.084 ns, with the flow's hold margin of 0.05 ns spent. From a clk125 register the worst setup path at slow is the pairing of the falling-edge words into `gearbox.raw_word`, which has half a period.
 
-After placement and repair_design, with placement parasitics and ideal clocks at slow, the worst setup slack was 0.33 ns, on the same rx_word input, which gains the tree's latency only after clock tree synthesis. The worst path that starts at a clk125 register then had 1.74 ns (`prbs_checker.reference_state`), the sequencer's code registers 1.86 ns and the pairing from the falling-edge words to `gearbox.raw_word` 1.44 ns. The flow reported 0.93 ns of worst setup slack after clock tree synthesis and 0.94 ns after global routing.
+Before routing, on 3_place.odb with placement parasitics (estimate_parasitics -placement with the platform's layer RC), ideal clocks and the committed SDC at slow, every path that starts at a clk125 register had at least 2.545 ns of setup slack (`prbs_checker.reference_state`), and every path from the sequencer's stage and step registers at least 2.816 ns. The worst path over all was then an rx_word input at -0.097 ns, which gains the tree's latency only once the tree is built (0.487 ns after clock tree synthesis, 0.485 ns after global routing, from the flow's metrics).
 
-Two things are still open. The rx_word delays are placeholders until deser8's output delays are measured at slow and fast. Both corners use the same nominal parasitics, because the platform's RCX rules hold one corner.
+Both corners use the same nominal parasitics, because the platform's RCX rules hold one corner. The rx_word delays hang on the route estimate of doc/cmos.md, and the lane does not yet load div_cmos's clk250 output with the logic's clock input (signoff/pending).
