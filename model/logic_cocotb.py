@@ -285,16 +285,21 @@ async def run(dut, body):
             json.dump(results, file, indent=1)
 
 
+async def errors_after_done(harness, word_clocks):
+    """ERRORS after word_clocks more clocks, or None where training is not done."""
+    if not harness.done:
+        return None
+    for _ in range(word_clocks):
+        await harness.cycle()
+    return await harness.read_register(ERRORS)
+
+
 async def train_case(harness, settings):
     await harness.start()
     trace, frozen = await harness.train(settings["max_word_clocks"], settings.get("freeze"),
                                         settings["run_out"])
     bench_word_clocks = harness.word_clock
-    errors = None
-    if harness.done:
-        for _ in range(settings["after_done"]):
-            await harness.cycle()
-        errors = await harness.read_register(ERRORS)
+    errors = await errors_after_done(harness, settings["after_done"])
     results = await harness.summary()
     results.update({"errors": errors, "after_done": settings["after_done"], "bench_word_clocks": bench_word_clocks,
                     "train_word_clocks": await harness.read_register(TRAIN_CLOCKS), "freeze": frozen,
@@ -454,11 +459,7 @@ async def retrain_case(harness, settings):
         if harness.done or harness.stage() == FAILED:
             break
     done_clock = harness.word_clock
-    errors = None
-    if harness.done:
-        for _ in range(settings["after_done"]):
-            await harness.cycle()
-        errors = await harness.read_register(ERRORS)
+    errors = await errors_after_done(harness, settings["after_done"])
     results = await harness.summary()
     results.update({"reached": True, "errors": errors, "after_done": settings["after_done"],
                     "bench_word_clocks": harness.word_clock, "done_word_clock": done_clock,

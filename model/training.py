@@ -445,10 +445,9 @@ def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, 
     """Train the RTL on the link model until done, a flag or max_word_clocks (clk125 cycles).
 
     With run_out, a run stopped by a flag goes on to max_word_clocks. Without done,
-    train_word_clocks is the simulated length, max_word_clocks with run_out, and
-    train_clocks_register keeps what TRAIN_CLOCKS read. freeze, if given, is a mapping of
-    coarse_word_clocks (into coarse), shift (volts added to every offset) and hold (word clocks
-    held frozen). rtl_parameters overrides parameters of the top, in a build folder of its own.
+    train_word_clocks is the simulated length, max_word_clocks with run_out. freeze, if given, is
+    a mapping of coarse_word_clocks (into coarse), shift (volts added to every offset) and hold
+    (word clocks held frozen). rtl_parameters overrides parameters of the top, in a build folder of its own.
     steps, if given, are the six slicers' DAC steps.
     """
     parameters = link_parameters(summary, offsets, form, seed, steps)
@@ -457,7 +456,6 @@ def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, 
     if freeze is not None:
         parameters["freeze"] = dict(freeze)
     results = simulate("training_run", parameters, folder, name, rtl, rtl_parameters)
-    results["train_clocks_register"] = results["train_word_clocks"]
     if not results["done"]:
         results["train_word_clocks"] = int(results["bench_word_clocks"])
     return results

@@ -157,7 +157,7 @@ def test_stop_on_the_expected_flag_only():
 
 
 def timed_out_result():
-    return {"flags": ["coarse"], "done": 0, "stage": "failed", "train_clocks_register": 3191,
+    return {"flags": ["coarse"], "done": 0, "stage": "failed",
             "stages": [[0, 0], [2, 1], [1790, 2], [3192, 6]]}
 
 
