@@ -319,7 +319,7 @@ Yosys reads rtl/*.sv with read_slang (SYNTH_HDL_FRONTEND = slang) and flattens t
 | MAKE_TRACKS | flow/tracks.tcl | tracks on the cells' grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
-| NUM_CORES | 2 | the flow runs beside the lane benches in CI |
+| NUM_CORES | 4 | half the machine, beside the lane benches in CI, where signoff starts the flow last |
 
 ### Constraints
 
