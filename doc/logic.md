@@ -361,7 +361,8 @@ The figures come from the routed logic, in the run of `flow/run` on commit d0702
 | Cells, without fill | 11,524 (1,815 flip-flops, 496 clock buffers) |
 | Cell area | 206,887 um2, 50% of the core |
 | Die | 679 x 679 um |
-| Wall time, CPU time | 1,343 s, 2,501 s |
+| Wall time, CPU time, two threads | 1,343 s, 2,501 s |
+| Wall time, CPU time, four threads (run of 2a4f613, the same figures) | 880 s, 2,705 s |
 
 The worst setup path at both corners is an rx_word input to its falling-edge flop (`rx_word[22]` to `gearbox.newer_word[22]`). It has half a clk250 period less the slow deser8 delay of 1.659 ns, and it gains the clock tree's latency at the capture flop. The least hold slack is in the pairing from `gearbox.raw_word` to the decoder at fast, 0.084 ns, with the flow's hold margin of 0.05 ns spent. From a clk125 register the worst setup path at slow is the pairing of the falling-edge words into `gearbox.raw_word`, which has half a period.
 
