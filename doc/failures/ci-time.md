@@ -53,3 +53,9 @@ Every figure a row reads moved by less than a tenth of its margin at both corner
 With every lever above, the whole .ci/run on a clean clone took 40 minutes (2414 s), with spec in 2020 s and faults in 345 s. The longest path was the lane bench at fast, 2020 s: the model stage (242 s of wall time), the start run (407 CPU s) and the longer part (1123 CPU s, 1311 s of wall time), with the shorter part beside it. The model benches took 329 to 363 s and started after the lanes' model stages, since signoff holds a core for each bench and corner. The parts took 59 and 60 CPU s a lane ns at fast, against 56 in a `signoff sim` of the lane at fast on commit 0f4ecf7 with the other three corners' lanes beside it (outside CI).
 
 A second CI run on a clean clone of fec4a11, with the same benches, took 43 minutes (2579 s; spec 2146 s, faults 391 s) with the same figures, which gives an idea of the spread from run to run on this machine.
+
+## The logic's flow queued last
+
+signoff starts a configuration's benches in the order of the locked rows, so in pam4rx.toml the flow bench comes after the lanes, the latch samples, the model, the logic and release benches. In the CI run of 6cd0e67 it started 29 minutes into the pam4rx run and took 24 minutes on two threads, 18 of them in detailed routing, while the last lane had ended at 34.5 minutes. The flow was then the longest path, and CI took about 63 minutes (pam4rx.toml 3614 s, with spec 3208 s and faults 405 s).
+
+The flow now runs on four threads. By the time signoff starts it the lanes are in their last minutes, and its detailed routing scales with threads. Run alone on 2a4f613 it took 880 s against 1,343 s on two threads, with the same slack and violations. A lower placement density (0.52 against 0.60) left about as many violations after the router's first pass (4,308 against 4,584), so it would not have shortened routing, and it was not kept.
