@@ -12,34 +12,34 @@ pam4rx is a 16 GBd PAM4 receiver slice (32 Gb/s) on IHP SG13G2 for the host-faci
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted front end. The front end is drawn (layout/frontend.py, doc/frontend.md), and every bench of pam4rx.toml simulates its extracted netlist (capacitance only), with every other block as its schematic. The figures below come from the CI run of commit 50ffe61 on this machine, and the CI run of 2692dc3 gave every one of them again to the printed digit (`signoff run` on signoff/pam4rx.toml and signoff/frontend.toml, every bench at every corner, a clean clone with an empty HOME). signoff labels pam4rx.toml's rows "on the schematic", since the T-coil model, the bias cell and the slicers in the same decks are schematics. The return loss of frontend.toml, whose only listed cell is the drawn front end, is "met" on its extraction with the same figures.
+Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted front end. The front end is drawn (layout/frontend.py, doc/frontend.md), and every bench of pam4rx.toml simulates its extracted netlist (capacitance only), with every other block as its schematic. The figures below come from the CI run of commit 7c3d4a8 on this machine (`signoff run` on signoff/pam4rx.toml and signoff/frontend.toml, every bench at every corner, a clean clone with an empty HOME), with the front end rows the same to the printed digit as in the CI runs of 50ffe61 and 2692dc3. signoff labels pam4rx.toml's rows "on the schematic", since the T-coil model, the bias cell and the slicers in the same decks are schematics. The return loss of frontend.toml, whose only listed cell is the drawn front end, is "met" on its extraction with the same figures.
 
 | Figure | typical | slow | fast | cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | Gray PRBS-7 bit errors, 4 GHz and 2 GHz compares | 0 | 0 | 0 | 0 | 0 | lane, extracted front end |
 | Bit errors at 250 MHz on the branch (24 bits) | 0 | 0 | 0 | 0 | 0 | lane, extracted front end |
 | Symbols compared on the eight 4 GHz streams, over both parts | 256 | 256 | 256 | 256 | at least 254 | lane, extracted front end |
-| Smallest eye at the slicer inputs, at the slicer's sampling instant | 108.4 mV | 117.0 mV | 112.2 mV | 102.4 mV | 50 mV at slow | lane, extracted front end |
-| Model's smallest eye at the lane's sampling instants | 114.3 mV | 129.2 mV | 115.0 mV | 115.2 mV |  | model |
-| Model against lane, smallest eye | 5.4% | 10.4% | 2.5% | 12.6% | 20% | model and lane |
-| Worst eye-by-eye difference | 8.4% | 12.8% | 3.6% | 16.0% |  | model and lane |
+| Smallest eye at the slicer inputs, at the slicer's sampling instant | 108.4 mV | 116.9 mV | 112.3 mV | 102.8 mV | 50 mV at slow | lane, extracted front end |
+| Model's smallest eye at the lane's sampling instants | 114.3 mV | 129.2 mV | 115.0 mV | 115.7 mV |  | model |
+| Model against lane, smallest eye | 5.5% | 10.4% | 2.4% | 12.5% | 20% | model and lane |
+| Worst eye-by-eye difference | 8.4% | 12.8% | 3.6% | 16.1% |  | model and lane |
 | Phase error, lane's instant less the model's | -0.16 ps | +0.08 ps | -0.23 ps | +0.02 ps |  | model and lane |
-| Model's instant, from its largest vertical eye | +12.3 ps | +7.1 ps | +15.6 ps | +9.5 ps |  | model |
-| Model's opening at 1e-12, from its instant | -13.3 / +13.3 ps | -9.3 / +9.3 ps | -16.1 / +16.1 ps | -10.4 / +10.4 ps |  | model |
-| Timing margin of the lane's instant, early / late | 13.1 / 13.4 ps | 9.3 / 9.2 ps | 15.9 / 16.4 ps | 10.4 / 10.4 ps | at least 6.25 ps (row timing_margin) | model and lane |
+| Model's instant, from its largest vertical eye | +12.3 ps | +7.1 ps | +15.6 ps | +9.4 ps |  | model |
+| Model's opening at 1e-12, from its instant | -13.1 / +13.0 ps | -9.0 / +9.0 ps | -16.0 / +16.0 ps | -10.1 / +10.1 ps |  | model |
+| Timing margin of the lane's instant, early / late | 13.0 / 13.2 ps | 9.1 / 8.9 ps | 15.8 / 16.2 ps | 10.1 / 10.1 ps | at least 6.25 ps (row timing_margin) | model and lane |
 | Front end noise at the slicer inputs, to 100 GHz | 0.58 mV | 0.58 mV | 0.58 mV | 0.54 mV |  | extracted front end, .noise |
-| Training on the link model by the RTL, to done, word clocks | 6,942 | 6,942 | 6,812 | 6,942 | 20,000 | model, RTL in Icarus |
-| Low, mid and high codes found (I phase) | -52, -1, +51 | -51, -1, +50 | -51, 0, +50 | -55, -1, +54 |  | model, RTL in Icarus |
-| BER estimate, worst eye, log10 | -223.2 | -192.2 | -284.6 | -157.6 | -12 at slow (stretch) | model |
-| Rail bounce, vcc on die | 6.4 mVpp | 5.2 mVpp | 5.7 mVpp | 5.7 mVpp | 25 mVpp | lane, extracted front end |
-| Energy a bit, block by block | 6.32 pJ | 5.29 pJ | 7.54 pJ | 5.21 pJ | 7.5 pJ at typical | lane, extracted front end |
+| Training on the link model by the RTL, to done, word clocks | 8,894 | 8,894 | 8,826 | 8,894 | 20,000 | model, RTL in Icarus |
+| Low, mid and high codes found (I phase) | -53, -1, +53 | -52, -1, +51 | -52, 0, +51 | -59, -1, +57 |  | model, RTL in Icarus |
+| BER estimate, worst eye, log10 | -205.9 | -176.5 | -264.6 | -143.9 | -12 at slow (stretch) | model |
+| Rail bounce, vcc on die | 6.4 mVpp | 5.2 mVpp | 5.5 mVpp | 5.6 mVpp | 25 mVpp | lane, extracted front end |
+| Energy a bit, block by block | 6.32 pJ | 5.29 pJ | 7.55 pJ | 5.21 pJ | 7.5 pJ at typical | lane, extracted front end |
 | Demultiplexer margin at 2 GHz, I / Q set | 101 / 101 ps | 114 / 114 ps | 91 / 91 ps | 107 / 107 ps | at least 90 ps (design target) | lane, extracted front end |
-| deser8 first flip-flop, I / Q set, form 0 | 196 / 190 ps | 162 / 197 ps | 228 / 186 ps | 166 / 201 ps | at least 100 ps (row deser_margin) | lane, extracted front end |
-| Word divider's release to its nearest clock edge | 117 ps | 146 ps | 191 ps | 227 ps |  | lane, extracted front end |
+| deser8 first flip-flop, I / Q set, form 0 | 196 / 190 ps | 162 / 197 ps | 228 / 184 ps | 166 / 201 ps | at least 100 ps (row deser_margin) | lane, extracted front end |
+| Word divider's release to its nearest clock edge | 117 ps | 146 ps | 190 ps | 227 ps |  | lane, extracted front end |
 | Word-map form, worst of 8 release phases | 0 | 0 | 0 | 0 | 0 (row release_form) | schematic, release |
 | First divider's release after the 2 GHz dividers', least | 489 ps | 670 ps | 359 ps | 677 ps | at least 200 ps (row release_delay) | schematic, release |
 | Largest thermal rise, and largest split of a pair | 16.3 K, 4.2 K | 13.9 K, 3.4 K | 18.7 K, 4.9 K | 15.2 K, 4.0 K |  | start run, extracted front end |
-| Least tail Vce of the slicer and the first divider on the slicer clock | 529 / 534 mV | 524 / 527 mV | 597 / 602 mV | 317 / 322 mV |  | schematic, model stage |
+| Least tail Vce of the slicer and the first divider on the slicer clock | 515 / 534 mV | 523 / 527 mV | 571 / 602 mV | 296 / 322 mV |  | schematic, model stage |
 | Latch offset after trim, worst of 16 mismatch samples | 2.0 mV | 2.5 mV | 2.0 mV | 1.5 mV | at most 6 mV | schematic, latch |
 | DAC range from code 0, smaller sign, least of 16 samples | 274 mV | 280 mV | 271 mV | 267 mV | at least 252 mV | schematic, latch |
 | DAC step over 16 samples | 4.37 to 4.87 mV | 4.46 to 5.05 mV | 4.30 to 4.74 mV | 4.25 to 4.70 mV |  | schematic, latch |
@@ -49,7 +49,9 @@ Every figure names the run that made it and says whether it comes from the model
 | C_L at the centre tap | 254.8 fF | 262.7 fF | 249.4 fF | 258.0 fF | the T-coil is sized for 255 fF | extracted front end, frontend |
 | CTLE peaking at 8 GHz over DC, and DC gain | 7.98 dB, -2.29 dB | 7.74 dB, -2.54 dB | 7.53 dB, -2.15 dB | 8.41 dB, -2.26 dB | at least 6 dB and -3 dB, at slow | extracted front end, frontend |
 
-The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 7.1 to 15.6 ps after the instant of the largest vertical eye (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its own instant keeps at least 9.2 ps of timing margin on either side at every corner. The estimate uses the front end's noise from a .noise run at each corner and an assumed 1 mV rms of slicer noise, and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges now lie beyond the DAC's reach at every corner and their centres within it (doc/model.md), so training raises the centring flag as a warning at every corner. The fast corner's energy (7.54 pJ) lies above 7.5 pJ, which the specification states at typical only. The model's rows were made with the earlier budget of 6 mV of offset. With the present 7.5 mV, the model runs of commit 1a6535e at typical and slow keep the same instant and clock phase, narrow the opening to -13.1 / +13.0 and -9.0 / +9.0 ps and read -205.9 and -176.5 (doc/model.md). Fast and cold were not run again.
+The lane samples at the centre of the model's timing opening at 1e-12, where a bang-bang detector on the data edges would settle, 7.1 to 15.6 ps after the instant of the largest vertical eye (doc/model.md, doc/failures/model-instant-on-steep-side.md). Its own instant keeps at least 8.9 ps of timing margin on either side at every corner. The estimate uses the front end's noise from a .noise run at each corner, an assumed 1 mV rms of slicer noise and 7.5 mV of offset (the latch bench's worst trimmed offset and 5 mV for the trained threshold's place), and at the centred instant it lies far below 1e-12 at every corner. The outer eyes' far error edges lie beyond the DAC's reach at every corner and their centres within it (doc/model.md), so training raises the centring flag as a warning at every corner and places each outer threshold from its inner edge and the middle eye's height. Against the CI run of 50ffe61 this moved the outer codes out by one to four codes (to -59 and +57 at cold), and the smallest eyes by 0.4 mV at most. The slicer tail's least Vce at cold fell from 317 to 296 mV with the larger codes. The 7.5 mV budget narrowed the opening by up to 0.25 ps on each side, with the same clock phase. The fast corner's energy (7.55 pJ) lies above 7.5 pJ, which the specification states at typical only.
+
+The logic bench passed its seventeen cases (row logic_failures), and the routed logic kept 0.588 ns of setup and 0.210 ns of hold slack at slow and 0.480 and 0.084 ns at fast, with no violation after detailed routing (rows setup_slack, hold_slack and route_violations), in the same CI run.
 
 ### Schematic and extracted front end
 
@@ -67,7 +69,7 @@ The lane samples at the centre of the model's timing opening at 1e-12, where a b
 
 The schematic figures come from the CI run of c4c9297, whose front end carried estimated wire loads and the pads' 25 fF and whose T-coil was sized for 250 fF. The extracted ones come from the CI run of 50ffe61, with the pads and the slicer-bank route estimated at the level above and the T-coil sized for the extracted 255 fF. Every lane row stays met. The drawn front end carries more capacitance on its emitters, switch nodes and outputs than the estimates did (doc/frontend.md), which raises the peaking by 0.2 to 0.5 dB and slows the CTLE's output. At typical the model stage's main cursor and ISI sum both grow, to 370 and 74 mV against 358 and 62 mV in a lane run of 0f4ecf7 (schematic, outside CI). The lane's smallest eye falls by 12 to 16 mV while the model's falls by 4 to 14 mV, so their agreement widens to 2.5 to 12.6% against the 20% allowed. The return loss with the T-coils falls by up to 3.8 dB. The extracted C_L rises a little with frequency where the schematic's fell, so the coil sized at 1 GHz leaves more of it uncancelled at 8 GHz, and at slow the row misses its -20 dB stretch by 0.7 dB while the binding -15 dB holds with 4.3 dB to spare.
 
-doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slicer inputs, and doc/bathtub_slow.png the model's estimate against the sampling phase at slow, all from the lane benches of the CI run of 50ffe61 (extracted front end and model). doc/training_typical.png is the training of its typical model stage. doc/frontend_layout.png is the drawn front end.
+doc/eye_typical.png and doc/eye_slow.png show both parts of the lane at the slicer inputs, and doc/bathtub_slow.png the model's estimate against the sampling phase at slow, all from the lane benches of the CI run of 7c3d4a8 (extracted front end and model). doc/training_typical.png is the training of its typical model stage. doc/frontend_layout.png is the drawn front end, and doc/logic_layout.png the routed logic of the flow run of d0702f7.
 
 The table of every row, as a signoff run prints it, is in its report (build/signoff/pam4rx/spec/table.md after a run).
 
@@ -117,33 +119,33 @@ The project needs these tools, which the machine provides: ngspice, KLayout (the
 
 ## Run time
 
-The CI run of commit 2692dc3 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 40 minutes (2428 s from its start to its last line) against CI's 120 and the 60 allowed with the drawn front end. The build, with the layout, its extraction and the T-coil sized on it, and pytest (411 tests passed) took about 75 s. The two configurations then ran side by side. frontend.toml ended SIGNOFF PASS and pam4rx.toml SIGNOFF OPEN, with only the rows of signoff/pending failed. Its faults check failed each of the T-coil, slicer DAC sign and PRBS tap faults on its row, and frontend.toml's failed the termination length fault on lvs. Every figure of the results table equalled that of the CI run of 50ffe61 to the printed digit, since only a plot title and the notes changed between them.
+The CI run of commit 7c3d4a8 on this machine (8 cores, a clean clone, with an environment that held only PATH of /usr/local/bin, /usr/bin and /bin, PDK_ROOT, an empty HOME and CI) took 53 minutes (about 3200 s from its start to its last line) against CI's 120 and the 60 allowed with the drawn front end. The build, with the layout, its extraction and the T-coil sized on it, and pytest (439 tests passed in 113 s) took about 135 s. The two configurations then ran side by side, and both ended SIGNOFF PASS. pam4rx.toml's faults check failed each of the T-coil, slicer DAC sign and PRBS tap faults on its row, and frontend.toml's failed the termination length fault on lvs.
 
-| Configuration, CI run of 2692dc3 | cores (-j) | wall time |
+| Configuration, CI run of 7c3d4a8 | cores (-j) | wall time |
 |---|---|---|
-| frontend.toml | 2 | 112 s (DRC 26 s, LVS 2 s, extraction 2 s, spec 102 s, faults 9 s) |
-| pam4rx.toml | 6 | 2355 s (spec 1987 s, faults 367 s) |
+| frontend.toml | 2 | 68 s (DRC 48 s, LVS 2 s, spec 60 s, faults 6 s) |
+| pam4rx.toml | 6 | 3065 s (spec 2633 s, faults 431 s) |
 
-The CI run of 50ffe61, an hour earlier, took 51 minutes (3042 s, pam4rx.toml 2967 s with spec 2587 s). Its lane parts cost 27 to 33% more CPU for the same decks and figures, so the machine was slower then. The CI run of c4c9297, before the layout, took 40 minutes (2414 s) with pam4rx.toml alone on all 8 cores. frontend.toml's own two cores stand idle after its first two minutes, but the machine stays full, since each lane bench runs its two parts side by side.
+signoff starts pam4rx.toml's benches in the order of the locked rows, so the logic's flow starts last, 30 minutes in, when the lanes are in their last minutes. On four threads it took 830 s (2581 CPU s) and ended about 10 minutes after the last lane, so it is now the longest path. The CI run of 6cd0e67, with the flow on two threads, took about 63 minutes (pam4rx.toml 3614 s, spec 3208 s), with the same figures (doc/failures/ci-time.md). The CI run of 2692dc3, before the logic's repairs and the flow, took 40 minutes.
 
-| Lane bench, CI run of 2692dc3 | typical | slow | fast | cold |
+| Lane bench, CI run of 7c3d4a8 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| bench wall time (s) | 1786 | 1666 | 1976 | 1985 |
-| model stage wall time, two decks at a time (s) | 264 | 305 | 262 | 263 |
-| model stage CPU time, training included (s) | 383 | 473 | 377 | 380 |
-| start run CPU time (s) | 293 | 259 | 347 | 329 |
-| part 1 (19.0 ns), CPU / wall (s) | 925 / 1228 | 842 / 1102 | 1117 / 1365 | 1112 / 1393 |
-| part 2 (16.5 ns), CPU / wall (s) | 783 / 1024 | 760 / 1037 | 975 / 1239 | 926 / 1208 |
-| CPU seconds a bit sent (608 bits over both parts) | 2.8 | 2.6 | 3.4 | 3.4 |
+| bench wall time (s) | 1802 | 1805 | 2055 | 1943 |
+| model stage wall time, two decks at a time (s) | 238 | 296 | 239 | 243 |
+| model stage CPU time, training included (s) | 343 | 457 | 345 | 347 |
+| start run CPU time (s) | 330 | 339 | 410 | 371 |
+| part 1 (19.0 ns), CPU / wall (s) | 952 / 1233 | 856 / 1170 | 1126 / 1402 | 1047 / 1329 |
+| part 2 (16.5 ns), CPU / wall (s) | 831 / 1057 | 767 / 1001 | 975 / 1227 | 958 / 1275 |
+| CPU seconds a bit sent (608 bits over both parts) | 2.9 | 2.7 | 3.5 | 3.3 |
 
-The lane bench is the longest path: the model stage, the start run and the longer part one after another, the two parts side by side. The bench at cold took 33 minutes, against 34 at fast in the CI run of c4c9297. The extracted front end did not make the lane deck measurably dearer: part 1 took 925 CPU s at typical against 960 on the schematic of c4c9297, although the extraction gives each MOS finger a device of its own (192 MOS devices against 17). The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's budget of 6 minutes is met (at most 305 s).
+The lane bench is the longest of the transistor benches: the model stage, the start run and the longer part one after another, the two parts side by side. The lane deck powers up under uic and runs on Sparse, since its operating point did not converge in any method tried (doc/failures/lane-operating-point.md, doc/failures/ci-time.md). The model stage's budget of 6 minutes is met (at most 296 s).
 
-| Other benches, CI run of 2692dc3 | typical | slow | fast | cold |
+| Other benches, CI run of 7c3d4a8 | typical | slow | fast | cold |
 |---|---|---|---|---|
-| frontend, wall (s) | 35 | 72 | 28 | 27 |
-| model, wall (s) | 299 | 374 | 233 | 220 |
-| release, wall (s) | 51 | 68 | 58 | 54 |
+| frontend, wall (s) | 25 | 36 | 15 | 19 |
+| model, wall (s) | 307 | 387 | 239 | 194 |
+| release, wall (s) | 52 | 78 | 63 | 55 |
 
-The logic bench took 107 s of wall time. The wall times of the frontend, model, release and logic benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
+The logic bench took 275 s and the flow 830 s of wall time, each run once. The wall times of the frontend, model, release, logic and flow benches are taken from their run folders' times, so they include waiting for the machine. Every ngspice run uses one thread, and the flow four. Each bench's time-out is at least 1.8 times its wall time here (lane 110 minutes, model 40, flow 45, logic 20, the deck benches signoff's 30). The front end's transients have a deck of their own (benches/frontend_transient.sp, bench frontend_transient). No row reads it, so neither `signoff run` nor the T-coil fault runs it, and `make crossed` and `signoff sim` do.
 
 The lane deck runs at a 4 ps step cap. We checked it against runs at 2 ps at typical and at fast (`signoff sim` of the lane on 1298609 with only the cap changed, schematic, outside CI). At typical the smallest eye read 167.8 against 171.2 mV and eye_error_pct 2.69 against 0.94%, at fast 170.7 against 172.3 mV and 1.47 against 0.32%, with bit errors 0, the same latencies and bounce, energy and deser_margin within a tenth of their margins at both corners (doc/failures/ci-time.md). The lane deck took 804 against 1119 CPU s at typical and 965 against 1379 at fast.

@@ -147,16 +147,16 @@ Freeze (CONTROL[0]) stalls the sequencer where it is. While it is set no code, s
 
 ## Training at the corners
 
-The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit acf2372 (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
+The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit 7c3d4a8 (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
 
-| Corner | Word clocks to done | Low, mid, high codes (I and Q) | Flags |
-|---|---|---|---|
-| typical | 7,082 | -46, 0, 46 | centring |
-| slow | 7,082 | -48, 0, 47 (q: -48, -1, 47) | centring |
-| fast | 6,917 | -45, 0, 44 | none |
-| cold | 6,942 | -49, -1, 49 | centring |
+| Corner | Word clocks to done | Low, mid, high codes, I phase | Q phase | Flags |
+|---|---|---|---|---|
+| typical | 8,894 | -53, -1, +53 | -53, -1, +52 | centring |
+| slow | 8,894 | -52, -1, +51 | -52, -1, +52 | centring |
+| fast | 8,826 | -52, 0, +51 | -51, 0, +52 | centring |
+| cold | 8,894 | -59, -1, +57 | -59, -1, +57 | centring |
 
-These figures come from the model, with the DAC step of about 4.7 mV, and from the RTL before the outer-threshold rule and the prepare clock. They have not been run again since. The centring flag is the warning of doc/failures/logic-outer-eye-beyond-dac.md. At fast the far edge of the outer eyes now lies within the DAC's reach. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the lane bench's run of `signoff sim signoff/pam4rx.toml lane --corner typical` on commit ac5f5d7, with the earlier DAC step of about 4.25 mV (7,047 word clocks, codes -47, -1 and 47).
+These figures come from the RTL on the model, with the DAC step of about 4.7 mV. At every corner the far edges of all four outer eyes lie beyond the DAC and their centres within it, so every outer threshold is placed from its inner edge and the middle eye's height, and the centring flag rises as the warning of doc/failures/logic-outer-eye-beyond-dac.md. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the same run. The middle-eye searches of the four outer slicers follow the centring of each.
 
 ## Ports
 
