@@ -29,6 +29,10 @@ CENTRE_LIMIT = 5e-3                 # volts from an outer threshold to its uncut
 HIGH_OFFSET = -30e-3                # volts on i_high, beyond the model's offset budget
 SLICER_STEPS = (4.31e-3, 4.82e-3)   # volts per code on the mid and high slicers of both phases
 OUTER = ("i_low", "i_high", "q_low", "q_high")
+# Common slicer input in trim beyond that of operation. It must stay at or above both the largest
+# difference and four sigma of the trim bench's mismatch samples, which rows trim_difference and
+# trim_difference_sigma hold.
+TRIM_OFFSET = 0.19                  # volts
 
 
 def folder():
@@ -400,6 +404,29 @@ def slow_steps(work):
     return training_failures(result, summary, 0) + centre_failures(result, summary)
 
 
+def trim_offset_run(name, work, pulse, seed, form, sign):
+    summary = case_summary(pulse)
+    result = training.train(summary, work, seeded_offsets(seed), form, seed=seed, after_done=AFTER_DONE, name=name,
+                            trim_offset=sign * TRIM_OFFSET)
+    return training_failures(result, summary, form)
+
+
+def trim_high(work):
+    return trim_offset_run("trim_high", work, "typical", 42, 0, +1)
+
+
+def trim_low(work):
+    return trim_offset_run("trim_low", work, "typical", 43, 0, -1)
+
+
+def slow_trim_high(work):
+    return trim_offset_run("slow_trim_high", work, "slow", 44, 1, +1)
+
+
+def slow_trim_low(work):
+    return trim_offset_run("slow_trim_low", work, "slow", 45, 1, -1)
+
+
 @dataclass
 class Case:
     name: str
@@ -430,6 +457,12 @@ CASE_LIST = [
          slow_offset),
     Case("slow_steps", "slow pulse, steps of 4.31 and 4.82 mV on the mid and high slicers: as slow_offset",
          slow_steps),
+    Case("trim_high", "typical pulse, every slicer input TRIM_OFFSET high in trim: as typical", trim_high),
+    Case("trim_low", "typical pulse, every slicer input TRIM_OFFSET low in trim: as typical", trim_low),
+    Case("slow_trim_high", "slow pulse, form 1, every slicer input TRIM_OFFSET high in trim: as typical",
+         slow_trim_high),
+    Case("slow_trim_low", "slow pulse, form 1, every slicer input TRIM_OFFSET low in trim: as typical",
+         slow_trim_low),
 ]
 
 

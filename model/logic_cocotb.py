@@ -77,7 +77,8 @@ class Harness:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.link = training.Link(parameters["summary"], parameters["offsets"], parameters["form"],
-                                  parameters["seed"], steps=parameters.get("steps"))
+                                  parameters["seed"], steps=parameters.get("steps"),
+                                  trim_offset=parameters.get("trim_offset", 0.0))
         self.codes = [0] * len(CODE_PORTS)
         self.trim = 0
         self.done = self.locked = self.ctle_code = 0

@@ -202,12 +202,13 @@ def prbs_errors(bits):
 class Link:
     """Words that the sixteen deserialisers deliver for the codes that the logic sets.
 
-    Symbol k of the stream is sampled at its noise-free value plus Gaussian noise, or at the
-    noise alone while the front end is in trim. Word n carries symbols 64 n + p, with the Q
-    symbols 4 form later.
+    Symbol k of the stream is sampled at its noise-free value plus Gaussian noise. While the front
+    end is in trim, every slicer input sits at trim_offset instead, the offset that the trim path
+    shows at the slicer inputs beyond that of operation, plus the noise. Word n carries symbols
+    64 n + p, with the Q symbols 4 form later.
     """
 
-    def __init__(self, summary, offsets=None, form=0, seed=1, noise=NOISE_RMS, steps=None):
+    def __init__(self, summary, offsets=None, form=0, seed=1, noise=NOISE_RMS, steps=None, trim_offset=0.0):
         self.summary = check_summary(summary)
         self.step = self.summary["step"]
         self.steps = slicer_steps(self.summary, steps)
@@ -217,6 +218,7 @@ class Link:
         if offsets.shape != (len(SLICERS),) or not np.all(np.isfinite(offsets)):
             raise SummaryError(f"six finite slicer offsets are needed, got {offsets.tolist()!r}")
         self.offsets = offsets
+        self.trim_offset = checked_trim_offset(trim_offset)
         self.clean, self.symbols = clean_period(self.summary)
         word_map(form)
         self.form = form
@@ -231,7 +233,7 @@ class Link:
 
     def samples(self, first, trim):
         index = (first + self.positions) % PERIOD
-        signal = np.zeros(WORD_SYMBOLS) if trim else self.clean[index]
+        signal = np.full(WORD_SYMBOLS, self.trim_offset) if trim else self.clean[index]
         return signal + self.noise * self.random.standard_normal(WORD_SYMBOLS)
 
     def decide(self, samples, codes):
@@ -256,6 +258,12 @@ class Link:
         """Bits sent for symbols first .. first + count - 1, MSB first."""
         index = np.arange(first, first + count) % PERIOD
         return np.array(sources.gray_bits(self.symbols[index].tolist()), dtype=np.uint8)
+
+
+def checked_trim_offset(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SummaryError(f"the trim offset must be a finite number of volts, got {value!r}")
+    return float(value)
 
 
 # EYES
@@ -428,7 +436,7 @@ def simulate(test, parameters, folder, name, rtl=None, rtl_parameters=None):
     return outcome
 
 
-def link_parameters(summary, offsets=None, form=0, seed=1, steps=None):
+def link_parameters(summary, offsets=None, form=0, seed=1, steps=None, trim_offset=0.0):
     summary = check_summary(summary)
     if offsets is None:
         offsets = [summary["offset"]] * len(SLICERS)
@@ -437,20 +445,22 @@ def link_parameters(summary, offsets=None, form=0, seed=1, steps=None):
                   "offsets": [float(value) for value in offsets], "form": form, "seed": seed}
     if steps is not None:
         parameters["steps"] = slicer_steps(summary, steps).tolist()
+    if trim_offset:
+        parameters["trim_offset"] = checked_trim_offset(trim_offset)
     return parameters
 
 
 def train(summary, folder, offsets=None, form=0, seed=1, max_word_clocks=24000, after_done=64, name="train",
-          freeze=None, rtl=None, run_out=False, rtl_parameters=None, steps=None):
+          freeze=None, rtl=None, run_out=False, rtl_parameters=None, steps=None, trim_offset=0.0):
     """Train the RTL on the link model until done, a flag or max_word_clocks (clk125 cycles).
 
     With run_out, a run stopped by a flag goes on to max_word_clocks. Without done,
     train_word_clocks is the simulated length, max_word_clocks with run_out. freeze, if given, is
     a mapping of coarse_word_clocks (into coarse), shift (volts added to every offset) and hold
     (word clocks held frozen). rtl_parameters overrides parameters of the top, in a build folder of its own.
-    steps, if given, are the six slicers' DAC steps.
+    steps, if given, are the six slicers' DAC steps, and trim_offset is the common slicer input in trim.
     """
-    parameters = link_parameters(summary, offsets, form, seed, steps)
+    parameters = link_parameters(summary, offsets, form, seed, steps, trim_offset)
     parameters.update({"max_word_clocks": int(max_word_clocks), "after_done": int(after_done),
                        "run_out": bool(run_out)})
     if freeze is not None:

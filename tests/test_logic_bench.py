@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import pytest
 
@@ -8,7 +9,7 @@ from model.spice import ROOT
 WORK = ROOT / "build" / "work" / "logic" / "tests"
 NAMES = {"typical", "slow", "form2", "form3", "trim_range", "freeze", "ctle_code", "reset", "dac_range", "retrain",
          "trim_timeout", "coarse_timeout", "lock_timeout", "centring_timeout", "inside_dac", "slow_offset",
-         "slow_steps"}
+         "slow_steps", "trim_high", "trim_low", "slow_trim_high", "slow_trim_low"}
 
 
 def summary():
@@ -29,6 +30,13 @@ def test_case_list_holds_every_case():
     names = [case.name for case in logic_bench.CASE_LIST]
     assert len(names) >= 9 and len(set(names)) == len(names)
     assert NAMES <= set(names)
+
+
+def test_trim_rows_hold_the_samples_to_the_trim_offset_cases():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "pam4rx.toml").read_text())["spec"]}
+    assert rows["trim_difference"]["max"] * 1e-3 == pytest.approx(logic_bench.TRIM_OFFSET)
+    assert rows["trim_difference_sigma"]["max"] * 1e-3 == pytest.approx(logic_bench.TRIM_OFFSET / 4)
+    assert rows["trim_difference_sigma"]["statistic"] == "sigma"
 
 
 def test_summary_lines_are_name_equals_number():

@@ -104,6 +104,31 @@ def test_noise_is_gaussian_with_its_rms():
     assert msb_ones(words[3:]).mean() == pytest.approx(0.5 * math.erfc(1 / math.sqrt(2)), abs=0.01)
 
 
+def test_trim_offset_sits_at_every_slicer_input_in_trim_only():
+    # 60 mV in trim: mid slicers at 42 mV read ones, at 84 mV zeros, so a factor of 2 either way fails
+    def ones(code, offset, trim=True):
+        link = training.Link(summary(), noise=0.0, trim_offset=offset)
+        return msb_ones([link.word([0, code, 0, 0, code, 0], trim) for _ in range(8)][3:])
+
+    assert ones(10, 0.06).all()
+    assert ones(20, 0.06).sum() == 0
+    assert ones(-10, -0.06).sum() == 0
+    assert ones(-20, -0.06).all()
+    link = training.Link(summary(), noise=0.0, trim_offset=0.2)
+    words = [link.word(ideal_codes(), False) for _ in range(8)][3:]
+    assert training.prbs_errors(training.unpack(words, 0)) == 0
+
+
+def test_trim_offset_refuses_garbled_values():
+    for garbled in (math.nan, math.inf, "0.1", None, True, [0.1]):
+        with pytest.raises(training.SummaryError):
+            training.Link(summary(), trim_offset=garbled)
+    assert "trim_offset" not in training.link_parameters(summary())
+    assert training.link_parameters(summary(), trim_offset=-0.03)["trim_offset"] == -0.03
+    with pytest.raises(training.SummaryError):
+        training.link_parameters(summary(), trim_offset=math.nan)
+
+
 def test_seeded_noise_repeats():
     assert trim_words(STEP, [0] * 6, count=5) == trim_words(STEP, [0] * 6, count=5)
 
