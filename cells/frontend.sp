@@ -64,39 +64,30 @@ xrbleed2p switch2_p vss vss rhigh w=0.5u l=7.4u $ as xrbleed0p
 xrbleed2n switch2_n vss vss rhigh w=0.5u l=7.4u $ as xrbleed0p
 
 * CTLE TAILS
-xqtailp1 emitter_p main_tail_base tail_emitter_p1 vss npn13G2 Nx=8 $ 2 mA, eight bias units
+* The tails and the degeneration carry the current in both modes, so trim sees their mismatch as
+* operation does.
+xqtailp1 emitter_p vbt tail_emitter_p1 vss npn13G2 Nx=8 $ 2 mA, eight bias units
 xrtailp1 tail_emitter_p1 vss vss rppd w=2u l=2.9u m=8 $ eight units of the bias cell's 400 ohm
-xqtailp2 emitter_p main_tail_base tail_emitter_p2 vss npn13G2 Nx=8 $ as xqtailp1
+xqtailp2 emitter_p vbt tail_emitter_p2 vss npn13G2 Nx=8 $ as xqtailp1
 xrtailp2 tail_emitter_p2 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
-xqtailn1 emitter_n main_tail_base tail_emitter_n1 vss npn13G2 Nx=8 $ as xqtailp1
+xqtailn1 emitter_n vbt tail_emitter_n1 vss npn13G2 Nx=8 $ as xqtailp1
 xrtailn1 tail_emitter_n1 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
-xqtailn2 emitter_n main_tail_base tail_emitter_n2 vss npn13G2 Nx=8 $ as xqtailp1
+xqtailn2 emitter_n vbt tail_emitter_n2 vss npn13G2 Nx=8 $ as xqtailp1
 xrtailn2 tail_emitter_n2 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
+xcvbt vbt vss cap_cmim w=18u l=18u $ 0.5 pF, local decoupling of the tail bases
 
-* TRIM DUMMY PAIR
-xqdummyp outn cm dummy_emitter vss npn13G2 Nx=6 $ as xqp, at the same current density
-xqdummyn outp cm dummy_emitter vss npn13G2 Nx=6 $ as xqdummyp
-xqdtail1 dummy_emitter dummy_tail_base dummy_tail_emitter1 vss npn13G2 Nx=8 $ four as xqtailp1 carry all 8 mA, so the loads stay at the operating level
-xrdtail1 dummy_tail_emitter1 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
-xqdtail2 dummy_emitter dummy_tail_base dummy_tail_emitter2 vss npn13G2 Nx=8 $ as xqdtail1
-xrdtail2 dummy_tail_emitter2 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
-xqdtail3 dummy_emitter dummy_tail_base dummy_tail_emitter3 vss npn13G2 Nx=8 $ as xqdtail1
-xrdtail3 dummy_tail_emitter3 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
-xqdtail4 dummy_emitter dummy_tail_base dummy_tail_emitter4 vss npn13G2 Nx=8 $ as xqdtail1
-xrdtail4 dummy_tail_emitter4 vss vss rppd w=2u l=2.9u m=8 $ as xrtailp1
+* TRIM PAIR
+* A copy of the CTLE pair on the same emitters, with both bases on one node. In trim that node sits
+* about 0.45 V above cm, so the copy takes the tail current and the main pair is cut off even at
+* the peaks of a transmitter that keeps sending. The loads then see the pair with its inputs shorted.
+xqdummyp outn dummy_base emitter_p vss npn13G2 Nx=6 $ as xqp, at the same current density
+xqdummyn outp dummy_base emitter_n vss npn13G2 Nx=6 $ as xqdummyp
 
-* TRIM STEERING
-xminvp operate trim vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum inverter, drives static gates only
+* TRIM BASE
+xrdummytop vcc dummy_base vss rhigh w=1u l=3u $ 4 kohm, with xrdummybottom 0.9 of vcc
+xrdummybottom dummy_base vss vss rhigh w=0.5u l=13.3u $ 36 kohm, the base current drops 50 to 110 mV
+xminvp operate trim vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum inverter, drives a static gate only
 xminvn operate trim vss vss sg13_lv_nmos w=1u l=0.13u $ as xminvp
-xmmainpass main_tail_base trim vbt vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ wide, the 20 uA of tail base current drops under 1 mV
-xmmainoff main_tail_base trim vss vss sg13_lv_nmos w=1u l=0.13u $ small, only holds an idle base at vss
-xmdummypass dummy_tail_base operate vbt vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ as xmmainpass
-xmdummyoff dummy_tail_base operate vss vss sg13_lv_nmos w=1u l=0.13u $ as xmmainoff
-xcmainbase main_tail_base vss cap_cmim w=18u l=18u $ 0.5 pF, local decoupling of the switched tail bases
-xcdummybase dummy_tail_base vss cap_cmim w=18u l=18u $ as xcmainbase
-* The main emitters are held at cm in trim. Left floating, they charge to each new signal peak and
-* the main pair puts that charge on the loads.
-xmholdp emitter_p operate cm vcc sg13_hv_pmos w=4u l=0.45u $ small, the node it holds carries no DC current
-xmholdn emitter_n operate cm vcc sg13_hv_pmos w=4u l=0.45u $ as xmholdp
+xmdummyoff dummy_base operate vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ about 400 ohm, holds the copy 0.5 V off in operation
 
 .ends frontend
