@@ -102,21 +102,28 @@ def stack(box, bottom, top_metal):
 # DC WIRING
 # Every wire and via array on a DC path is drawn through wire() and via(), which record what
 # was drawn against what the current needs. The currents are the fast corner's, where the cell
-# draws the most (9.18 mA from vcc), from an operating point of the schematic with the bias cell.
-# They are the same in operation and in trim, and density.MARGIN is added to each.
+# draws the most (9.85 mA from vcc in operation), from an operating point of the schematic with
+# the bias cell and the slicers, and density.MARGIN is added to each.
+# In trim the loads and tails carry 1.9% more than in operation (4.301 and 2.151 mA), since the
+# trim pair lifts the emitters by 0.67 V and the tails' Early effect follows. FAST holds the trim
+# figures.
 
 FAST = {
-    "load": 4.294,      # each load, into the CTLE device in operation and the dummy device in trim
-    "tail": 2.148,      # each Nx=8 tail, main or dummy
+    "load": 4.381,         # each load, into the dummy device in trim
+    "tail": 2.191,         # each Nx=8 tail in trim
     "divider": 0.597,
-    "base": 0.002,      # CTLE base, through the termination
+    "trim top": 0.649,     # xrdummytop, into the trim switch in operation
+    "trim bottom": 0.065,  # xrdummybottom in trim
+    "base": 0.002,         # CTLE or dummy base
 }
 LOAD = density.rated(FAST["load"])
 TAIL = density.rated(FAST["tail"])
 DIVIDER = density.rated(FAST["divider"])
+TRIM_TOP = density.rated(FAST["trim top"])
+TRIM_BOTTOM = density.rated(FAST["trim bottom"])
 BASE = density.rated(FAST["base"])
-VCC_SIDE = LOAD + DIVIDER     # the divider joins the p half of the rail
-VSS_SIDE = 2 * TAIL + DIVIDER  # and the n half of the ground rail
+VCC_SIDE = LOAD + DIVIDER + TRIM_TOP  # both dividers join the p half of the rail
+VSS_SIDE = 2 * TAIL + max(DIVIDER, TRIM_TOP)  # the cm divider returns on the n half, trim's on the p half
 SPINE = density.width("M4", 2 * TAIL)
 RAIL = density.width("M3", VSS_SIDE)
 DC = []
@@ -260,13 +267,12 @@ VSS_RAIL = YS - 18.3    # bottom of the Metal3 ground rail under row 1
 VCC_RAIL = YS - 16.5
 Y2 = YS - 21.5          # top of row 2, the peaking network and the tails
 CHANNEL = {"vss": 0.5}
-for k, name in enumerate(("main", "dummy", "operate", "vbt", "vdd")):
+for k, name in enumerate(("operate", "vbt", "vdd")):
     CHANNEL[name] = round(0.5 + RAIL + 0.7 + 1.4 * k, 2)
 EMITTER_BOTTOM = Y2 - 48.0
-CM_BOTTOM = Y2 - 62.0
-DUMMY_JOIN = Y2 - 53.2  # Metal3 that joins the dummy emitter lines
 EMITTER_X = 54.2        # outer edge of the CTLE emitter line
-DUMMY_X = 66.5          # inner edge of the dummy emitter line
+JOIN_X = 62.2           # inner edge of the dummy emitter's join, clear of the vcc stack
+JOIN_Y = Y2 + 0.8       # lower edge of the join, clear of the bit 2 plate
 
 
 def row1(s):
@@ -345,8 +351,9 @@ def row1(s):
     # On Metal5 it was twice as wide and added capacitance at x and at the outputs.
     end = local(s, load["a"])
     wire("load end to vcc", "M1", LOAD, s.box(end.left, VCC_RAIL, end.right, end.top), "y", s)
-    via("vcc rail to load", LOAD, s.box(end.left + 0.3, VCC_RAIL, end.right - 0.3, VCC_RAIL + 1.0),
-        "M1", "TM1", s)
+    # The p side's stack also passes the trim divider's current to the Metal3 rail.
+    via("vcc rail to load", LOAD + TRIM_TOP,
+        s.box(end.left + 0.3, VCC_RAIL, end.right - 0.3, VCC_RAIL + 1.0), "M1", "TM1", s)
     wire("vcc rail", "TM1", VCC_SIDE,
          s.box(end.left, VCC_RAIL, C, VCC_RAIL + density.width("TM1", VCC_SIDE)), "x", s)
 
@@ -378,24 +385,32 @@ def row1(s):
     count = cuts("Via1", s.box(c.left, c.bottom, c.right, c.top), 0.19, 0.29, 0.05)
     record("dummy collector bar", s, LOAD, "Via1", count, density.cut_count("Via1", LOAD))
     stack(s.box(57.4, YS - 11.4, 59.0, YS - 10.6), "M2", "M3")
+    # base on dummy_base, which meets the other side's at the centre line
     rect("M1", s.box(77.0, b.bottom, 80.6, b.top))
-    stack(s.box(79.4, b.center().y - 0.3, 80.6, b.center().y + 0.3), "M1", "M3")
-    rect("M3", s.box(79.4, b.center().y - 0.3, C, b.center().y + 0.3))
+    via("dummy base", BASE, s.box(79.4, b.center().y - 0.3, 80.6, b.center().y + 0.3), "M1", "M3", s)
+    wire("dummy base", "M3", BASE, s.box(79.4, b.center().y - 0.3, C, b.center().y + 0.3), "x", s)
     if s.name == "p":
-        stack(pya.DBox(94.6, b.center().y - 0.3, 95.4, b.center().y + 0.3), "M3", "M4")
-    # Trim current down to the dummy tails. The emitter bar gets a Metal4 strap along its length,
-    # which is free here because the dummy's base sits on cm.
+        via("dummy base line", 2 * BASE,
+            pya.DBox(C - 0.4, b.center().y - 0.3, C + 0.4, b.center().y + 0.3), "M3", "M4")
+
+    # Trim current into the CTLE emitter line. A Metal4 strap runs along the emitter bar, and the
+    # join passes below the load, away from the collector's Metal2 run above the bar. Over that run
+    # it added 0.9 fF from the emitter to the output.
     via("dummy emitter bar", LOAD, s.box(e.left + 0.1, e.bottom + 0.1, e.right - 0.1, e.top - 0.1),
         "M2", "M4", s)
-    line = DUMMY_X + density.width("M4", LOAD)
-    wire("dummy emitter strap", "M4", LOAD,
-         s.box(DUMMY_X, e.top - 0.1 - density.width("M4", LOAD), e.right - 0.1, e.top - 0.1), "x", s)
-    wire("dummy emitter line, row 1", "M4", LOAD, s.box(DUMMY_X, Y2, line, e.top - 0.1), "y", s)
+    width = density.width("M4", LOAD)
+    strap = e.top - 0.1
+    wire("dummy emitter strap", "M4", LOAD, s.box(JOIN_X, strap - width, e.right - 0.1, strap), "x", s)
+    wire("dummy emitter to CTLE emitter line", "M4", LOAD,
+         s.box(JOIN_X, JOIN_Y, JOIN_X + width, strap), "y", s)
+    wire("dummy emitter to CTLE emitter line", "M4", LOAD,
+         s.box(EMITTER_X - width, JOIN_Y, JOIN_X + width, JOIN_Y + width), "x", s)
 
     # substrate ties by the HBTs, and the ground rail
     tie = tap("ptap1", s.box(50.0, VSS_RAIL + 0.1, 63.0, VSS_RAIL + 0.9))
     stack(tie, "M1", "M3")
     rect("M3", s.box(0.5, VSS_RAIL, C, VSS_RAIL + 1.0))
+    return b.center().y + 0.3
 
 
 # TERMINATION AND COMMON MODE, BETWEEN THE SPIRALS
@@ -445,9 +460,6 @@ def common_mode_cap():
     rect("M2", pya.DBox(79.6, YS + 6.2, 80.4, YS + 24.0))
     stack(pya.DBox(79.2, YS + 22.2, 81.2, YS + 24.0), "M2", "TM1")
     rect("TM1", pya.DBox(78.88, YS + 21.88, 81.52, YS + 27.0))
-    # cm line down the centre, to the dummy bases and the hold devices
-    stack(pya.DBox(94.6, YS + 6.2, 95.4, YS + 7.0), "M2", "M4")
-    rect("M4", pya.DBox(94.6, CM_BOTTOM, 95.4, YS + 7.0))
 
 
 # TAILS
@@ -516,7 +528,8 @@ def row2(s):
     wire("CTLE emitter line, to the lower tail", "M4", TAIL,
          s.box(inner, lower.bottom, EMITTER_X, upper.bottom), "y", s)
     rect("M4", s.box(EMITTER_X - 1.0, EMITTER_BOTTOM, EMITTER_X, lower.bottom))
-    rect("M4", s.box(27.2, CHANNEL["main"], 28.0, Y2 - 5.5))
+    rect("M4", s.box(27.2, CHANNEL["vbt"], 28.0, Y2 - 5.5))
+    stack(s.box(27.2, CHANNEL["vbt"], 28.0, CHANNEL["vbt"] + 0.8), "M3", "M4")
 
     # emitter line to the degeneration
     stack(s.box(53.2, Y2 - 1.2, 54.2, Y2 - 0.4), "M3", "M4")
@@ -647,57 +660,11 @@ def shelf_and_fixed_peaking(shelf_p, shelf_n):
     rect("M5", pya.DBox(110.0, Y2 - 50.6, W - 77.6, EMITTER_BOTTOM + 0.8))
 
 
-# HOLD DEVICES
+# TAIL BASE CAPACITOR AND TRIM INVERTER
 
-def hold(s):
-    """sg13_hv_pmos from the emitter line to cm, gate on operate, in a well on vcc."""
-    m = mos("pmosHV", "4u", "0.45u", 1, 57.38, Y2 - 60.62, s)
-    drain, source, gate = m["drain"], m["source"], m["gate"]
-    rect("NWell", s.box(57.38, Y2 - 60.62, 62.62, Y2 - 55.38))
-    tie = tap("ntap1", s.box(61.0, Y2 - 60.0, 62.0, Y2 - 56.0))
-    stack(tie, "M1", "M4")
-    rect("M4", s.box(61.1, Y2 - 59.0, 61.9, VCC_RAIL + 1.0))
-
-    rect("M2", s.box(58.6, drain.top - 0.3, 59.4, EMITTER_BOTTOM + 0.8))
-    stack(s.box(58.6, EMITTER_BOTTOM, 59.4, EMITTER_BOTTOM + 0.8), "M2", "M3")
-
-    stack(source, "M2", "M3")
-    rect("M3", s.box(57.9, source.bottom, C, source.top))
-    stack(pya.DBox(94.6, source.bottom, 95.4, source.top), "M3", "M4")
-
-    near = gate.left + 0.2 if s.name == "p" else gate.right - 0.2
-    rect("M1", pya.DBox(min(s.x(55.8), near), gate.bottom, max(s.x(55.8), near), gate.top))
-    stack(s.box(55.8, gate.center().y - 0.4, 56.6, gate.center().y + 0.4), "M1", "M4")
-    rect("M4", s.box(55.8, CHANNEL["operate"], 56.6, gate.center().y + 0.4))
-    stack(s.box(55.8, CHANNEL["operate"], 56.6, CHANNEL["operate"] + 0.8), "M3", "M4")
-
-
-# DUMMY TAILS, UNDER THE MAIN TAILS
-
-def dummy_tails(s):
-    inner = DUMMY_X + density.width("M4", TAIL)
-    upper = tail(s, Y2 - 40.0, 28.8, DUMMY_X, inner, "dummy upper")
-    lower = tail(s, Y2 - 56.0, 28.8, DUMMY_X, inner, "dummy lower")
-    wire("dummy emitter line, to the upper tail", "M4", LOAD,
-         s.box(DUMMY_X, upper.bottom, DUMMY_X + density.width("M4", LOAD), Y2), "y", s)
-    wire("dummy emitter line, to the lower tail", "M4", TAIL,
-         s.box(DUMMY_X, DUMMY_JOIN, inner, upper.bottom), "y", s)
-    rect("M4", s.box(28.4, CHANNEL["dummy"], 29.2, Y2 - 37.5))
-    stack(s.box(28.4, CHANNEL["dummy"], 29.2, CHANNEL["dummy"] + 0.8), "M3", "M4")
-    stack(s.box(27.2, CHANNEL["main"], 28.0, CHANNEL["main"] + 0.8), "M3", "M4")
-
-    # The two dummy emitter lines meet across the centre. The join carries only what the two
-    # dummy devices do not share evenly, and is drawn for a whole tail.
-    join = density.width("M3", TAIL)
-    wire("dummy emitter join", "M3", TAIL, s.box(DUMMY_X, DUMMY_JOIN, C, DUMMY_JOIN + join), "x", s)
-    via("dummy emitter join", TAIL, s.box(DUMMY_X, DUMMY_JOIN, inner, DUMMY_JOIN + join), "M3", "M4", s)
-
-
-# TRIM STEERING
-
-def steering(s, base_x, inverter):
-    """Pass device and hold-off device of one tail base, and its 0.5 pF cap; on the p side the
-    inverter that makes operate too. The gates of one side share a Metal1 bar."""
+def steering(s, base_x):
+    """The 0.5 pF cap from vbt to vss beside the tail base line, and the inverter that makes
+    operate from trim. The gate bar carries trim from its port."""
     cap(18, 4.0, Y2 - 18.0, s)
     rect("M5", s.box(0.5, Y2 - 10.0, 3.6, Y2 - 9.0))
     stack(s.box(0.5, Y2 - 10.0, 1.5, Y2 - 9.0), "M4", "M5")
@@ -707,63 +674,106 @@ def steering(s, base_x, inverter):
     stack(s.box(base_x - 0.4, Y2 - 9.5, base_x + 0.4, Y2 - 8.5), "M3", "M4")
 
     bottom = Y2 - 27.0
-    passing = mos("pmos", "40u", "0.13u", 8, 3.69, bottom - 0.31, s, hv=False)
-    off = mos("nmos", "1u", "0.13u", 1, 16.5, bottom - 0.18, s, hv=False)
-    rect("NWell", s.box(3.6, bottom - 0.4, 12.2 if inverter else 10.6, Y2 - 21.6))
+    up = mos("pmos", "2u", "0.13u", 1, 11.0 - 0.31, bottom - 0.31, s, hv=False)
+    down = mos("nmos", "1u", "0.13u", 1, 14.0, bottom - 0.18, s, hv=False)
+    rect("NWell", s.box(8.6, bottom - 0.4, 12.2, Y2 - 21.6))
     well = tap("ntap1", s.box(9.0, bottom, 10.0, Y2 - 22.0))
-    if inverter:
-        up = mos("pmos", "2u", "0.13u", 1, 11.0 - 0.31, bottom - 0.31, s, hv=False)
-        down = mos("nmos", "1u", "0.13u", 1, 14.0, bottom - 0.18, s, hv=False)
-    gate = rect("M1", s.box(3.6, bottom - 0.48, 17.6, bottom - 0.22))
+    gate = rect("M1", s.box(3.6, bottom - 0.48, local(s, down["gate"]).right, bottom - 0.22))
 
-    # tail base: both drains up to a Metal3 line to the base line
-    stack(passing["drain"], "M2", "M3")
-    rect("M3", s.box(4.0, Y2 - 21.0, base_x + 0.4, Y2 - 20.2))
-    drain = off["drain"]
-    rect("M2", pya.DBox(drain.left, drain.bottom, drain.right, Y2 - 20.2))
-    stack(pya.DBox(drain.left - 0.27, Y2 - 21.0, drain.right + 0.27, Y2 - 20.2), "M2", "M3")
-    stack(s.box(base_x - 0.4, Y2 - 21.0, base_x + 0.4, Y2 - 20.2), "M3", "M4")
-    rect("M4", s.box(base_x - 0.4, Y2 - 38.0, base_x + 0.4, Y2 - 8.5))
-
-    # vbt
-    source = passing["source"]
-    stack(s.box(5.0, source.bottom, 6.0, source.top), "M2", "M4")
-    rect("M4", s.box(5.0, CHANNEL["vbt"], 6.0, source.top))
-    stack(s.box(5.0, CHANNEL["vbt"], 6.0, CHANNEL["vbt"] + 0.8), "M3", "M4")
-
-    # vdd: the well tie, and on the p side the inverter's source
+    # vdd: the well tie and the inverter's source
     rect("M2", s.box(9.0, bottom - 1.6, 10.0, Y2 - 22.0))
     cuts("Via1", well, 0.19, 0.29, 0.05)
-    if inverter:
-        rect("M2", pya.DBox(min(well.left, up["source"].left), up["source"].bottom,
-                            max(well.right, up["source"].right), up["source"].top))
+    rect("M2", pya.DBox(min(well.left, up["source"].left), up["source"].bottom,
+                        max(well.right, up["source"].right), up["source"].top))
     stack(s.box(9.0, bottom - 1.6, 10.0, bottom - 1.0), "M2", "M4")
     rect("M4", s.box(9.0, CHANNEL["vdd"], 10.0, bottom - 1.0))
     stack(s.box(9.0, CHANNEL["vdd"], 10.0, CHANNEL["vdd"] + 0.8), "M3", "M4")
 
-    # vss: the sources of the n devices, a tie under them, down to the tail ground line
-    grounded = [off] + ([down] if inverter else [])
-    left = min(m["source"].left for m in grounded)
-    right = max(m["source"].right for m in grounded)
-    rect("M2", pya.DBox(left, Y2 - 30.4 - 0.8, right, bottom - 1.0))
-    tie = tap("ptap1", pya.DBox(left, Y2 - 29.9, right, Y2 - 29.2))
+    # vss: the n source, a tie under it, down to the tail ground line
+    source = down["source"]
+    rect("M2", pya.DBox(source.left, Y2 - 30.4 - 0.8, source.right, bottom - 1.0))
+    tie = tap("ptap1", pya.DBox(source.left, Y2 - 29.9, source.right, Y2 - 29.2))
     cuts("Via1", tie, 0.19, 0.29, 0.02)
-    cuts("Via2", pya.DBox(left, Y2 - 31.2, right, Y2 - 30.4), 0.19, 0.29, 0.05)
+    cuts("Via2", pya.DBox(source.left, Y2 - 31.2, source.right, Y2 - 30.4), 0.19, 0.29, 0.05)
 
-    # operate: on the p side the inverter output, on the n side the gates
-    if inverter:
-        a, b = up["drain"], down["drain"]
-        rect("M2", pya.DBox(min(a.left, b.left), a.bottom, max(a.right, b.right), a.top))
-        rect("M2", pya.DBox(b.left, b.bottom, b.right, a.top))
-        stack(s.box(12.8, a.bottom, 13.6, a.top), "M2", "M4")
-        top_y = a.top
-    else:
-        rect("M1", s.box(12.8, bottom - 0.9, 13.6, bottom - 0.22))
-        stack(s.box(12.8, bottom - 1.7, 13.6, bottom - 0.9), "M1", "M4")
-        top_y = bottom - 0.9
-    rect("M4", s.box(12.8, CHANNEL["operate"], 13.6, top_y))
+    # operate: the inverter output down to its channel
+    a, b = up["drain"], down["drain"]
+    rect("M2", pya.DBox(min(a.left, b.left), a.bottom, max(a.right, b.right), a.top))
+    rect("M2", pya.DBox(b.left, b.bottom, b.right, a.top))
+    stack(s.box(12.8, a.bottom, 13.6, a.top), "M2", "M4")
+    rect("M4", s.box(12.8, CHANNEL["operate"], 13.6, a.top))
     stack(s.box(12.8, CHANNEL["operate"], 13.6, CHANNEL["operate"] + 0.8), "M3", "M4")
     return gate
+
+
+# TRIM BASE, UNDER THE INVERTER
+
+DUMMY_BASE_Y = CHANNEL["vdd"] + 1.5   # Metal3 line of dummy_base from the centre line
+
+
+def trim_base(top_of_line):
+    """The divider that sets dummy_base in trim and the hv switch that holds it at vss in
+    operation, drawn once, left of the p side's tails."""
+    y = DUMMY_BASE_Y
+    wire("dummy base line", "M4", 2 * BASE, pya.DBox(C - 0.4, y, C + 0.4, top_of_line), "y")
+    via("dummy base line", 2 * BASE, pya.DBox(C - 0.4, y, C + 0.4, y + 0.8), "M3", "M4")
+    wire("dummy base line", "M3", 2 * BASE, pya.DBox(29.0, y, C, y + 0.8), "x")
+
+    # top resistor, with vcc from the Metal3 rail of row 1 beside the tail base line
+    wire("trim divider to vcc", "M3", TRIM_TOP, pya.DBox(26.0, VCC_RAIL, 55.0, VCC_RAIL + 1.0), "x")
+    via("trim divider to vcc", TRIM_TOP, pya.DBox(26.0, VCC_RAIL, 26.8, VCC_RAIL + 1.0), "M3", "M4")
+    top = resistor("rhigh", "1u", "3u", 25.0, y + 1.5)
+    end = top["b"]
+    tab = pya.DBox(end.left, end.top, end.right, end.top + 0.8)
+    wire("trim divider to vcc", "M4", TRIM_TOP, pya.DBox(26.0, tab.bottom, 26.8, VCC_RAIL + 1.0), "y")
+    wire("trim divider top, vcc end", "M1", TRIM_TOP, pya.DBox(end.left, end.bottom, end.right, tab.top), "y")
+    via("trim divider top, vcc end", TRIM_TOP, tab, "M1", "M4")
+    rect("M4", pya.DBox(tab.left, tab.bottom, 26.8, tab.top))
+    end = top["a"]
+    wire("trim divider top, base end", "M1", TRIM_TOP, pya.DBox(end.left, y, end.right, end.top), "y")
+    via("trim divider top, base end", TRIM_TOP, pya.DBox(end.left, y, end.right, y + 0.8), "M1", "M3")
+
+    # switch drain up to dummy_base
+    m = mos("nmosHV", "20u", "0.45u", 4, 16.73, y + 3.56)
+    act, drain, source, gate = m["act"], m["drain"], m["source"], m["gate"]
+    record("trim switch drain bus", None, TRIM_TOP, "M2", round(drain.height(), 3),
+           density.width("M2", TRIM_TOP))
+    riser = pya.DBox(drain.right - 0.8, y, drain.right, drain.top)
+    via("trim switch drain", TRIM_TOP, pya.DBox(riser.left, drain.bottom, riser.right, drain.top), "M2", "M4")
+    wire("trim switch drain", "M4", TRIM_TOP, riser, "y")
+    via("trim switch drain to the divider", TRIM_TOP, pya.DBox(riser.left, y, riser.right, y + 0.8),
+        "M3", "M4")
+    wire("trim switch drain to the divider", "M3", TRIM_TOP, pya.DBox(riser.left, y, 29.0, y + 0.8), "x")
+
+    # switch source and tie down to the ground rail
+    tie = tap("ptap1", pya.DBox(act.left, act.bottom - 2.9, act.right, act.bottom - 2.1))
+    cuts("Via1", tie, 0.19, 0.29, 0.05)
+    rect("M2", pya.DBox(tie.left, tie.bottom, tie.right, source.top))
+    record("trim switch source bus", None, TRIM_TOP, "M2", round(source.height(), 3),
+           density.width("M2", TRIM_TOP))
+    ground = pya.DBox(source.left + 0.1, tie.bottom + 0.1, source.left + 1.1, source.top - 0.1)
+    via("trim switch source to vss", TRIM_TOP, ground, "M2", "M4")
+    wire("trim switch source to vss", "M4", TRIM_TOP, pya.DBox(ground.left, 0.5, ground.right, ground.top), "y")
+    via("trim switch source to vss", TRIM_TOP, pya.DBox(ground.left, 0.5, ground.right, 0.5 + RAIL),
+        "M3", "M4")
+
+    # switch gate down to the operate channel
+    rect("M1", pya.DBox(14.6, gate.bottom, gate.left + 0.2, gate.top))
+    pad = pya.DBox(14.6, gate.center().y - 0.4, 15.4, gate.center().y + 0.4)
+    stack(pad, "M1", "M4")
+    rect("M4", pya.DBox(14.6, CHANNEL["operate"], 15.4, pad.top))
+    stack(pya.DBox(14.6, CHANNEL["operate"], 15.4, CHANNEL["operate"] + 0.8), "M3", "M4")
+
+    # bottom resistor along the dummy_base line, far end down to the ground rail
+    bottom = resistor("rhigh", "0.5u", "13.3u", 29.0, y + 1.3, rot=1)
+    near, far = sorted((bottom["a"], bottom["b"]), key=lambda b: b.left)
+    tab = pya.DBox(near.right - 0.8, y, near.right, near.top)
+    wire("trim divider bottom, base end", "M1", TRIM_BOTTOM, tab, "y")
+    via("trim divider bottom, base end", TRIM_BOTTOM, pya.DBox(tab.left, y, tab.right, y + 0.8), "M1", "M3")
+    tab = pya.DBox(far.left, far.bottom, far.left + 0.8, far.bottom + 0.8)
+    via("trim divider bottom to vss", TRIM_BOTTOM, tab, "M1", "M4")
+    wire("trim divider bottom to vss", "M4", TRIM_BOTTOM, pya.DBox(tab.left, 0.5, tab.right, tab.top), "y")
+    via("trim divider bottom to vss", TRIM_BOTTOM, pya.DBox(tab.left, 0.5, tab.right, 0.5 + RAIL), "M3", "M4")
 
 
 # BUILD
@@ -771,15 +781,12 @@ def steering(s, base_x, inverter):
 GROUND = divider()
 shelf = {}
 for side in (Side("p"), Side("n")):
-    row1(side)
+    dummy_base_top = row1(side)
     termination(side)
     shelf[side.name] = row2(side)
     bleeders(side)
-    hold(side)
-    dummy_tails(side)
-    gate = steering(side, 27.6 if side.name == "p" else 28.8, side.name == "p")
-    if side.name == "p":
-        trim_gate = gate
+trim_gate = steering(Side("p"), 27.6)
+trim_base(dummy_base_top)
 common_mode_cap()
 centre_column()
 shelf_and_fixed_peaking(shelf["p"], shelf["n"])

@@ -118,8 +118,8 @@ def test_layout_draws_every_dc_path_to_the_kit_density(tmp_path):
     assert len(rows) == end - start - 1 > 50
     paths = {row[0] for row in rows}
     for expected in ("vcc rail", "vss rail", "vss spine", "CTLE emitter line, to the upper tail",
-                     "load to dummy collector", "dummy emitter join", "main lower tail ground line",
-                     "divider to vcc", "termination to cm"):
+                     "load to dummy collector", "dummy emitter to CTLE emitter line",
+                     "main lower tail ground line", "divider to vcc", "termination to cm"):
         assert expected in paths
     for path, current, layer, drawn, unit, needed in rows:
         size = density.width if unit == "um" else density.cut_count
@@ -131,6 +131,6 @@ def test_a_short_wire_fails_the_layout(tmp_path):
     narrow = ('    line = density.width("M3", TAIL)\n', "    line = 0.8\n")
     result = draw(tmp_path, narrow)
     assert result.returncode != 0
-    assert re.search(r"^main upper tail ground line .* 0.8 um\s+1.29 um\s+short$", result.stdout, re.M)
+    assert re.search(r"^main upper tail ground line .* 0.8 um\s+1.32 um\s+short$", result.stdout, re.M)
     assert "DC check failed" in result.stdout
     assert not (tmp_path / "build" / "layout" / "frontend.gds").exists()
