@@ -97,8 +97,8 @@ tran 1p 3.4n
 let residual = vecmax(abs(v(outp)-v(outn)))*1e3
 let trim_cm = (v(outp)[0]+v(outn)[0])/2
 * Printed once for operation and once for trim
-let vbc = vecmax(v(xfrontend.cm)-v(outn))
-foreach junction vecmax(v(xfrontend.cm)-v(outn)) vecmax(v(xfrontend.cm)-v(outp)) vecmax(v(xp)-v(outn)) vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn))
+let vbc = vecmax(v(xfrontend.dummy_base)-v(outn))
+foreach junction vecmax(v(xfrontend.dummy_base)-v(outn)) vecmax(v(xfrontend.dummy_base)-v(outp)) vecmax(v(xp)-v(outn)) vecmax(v(xn)-v(outp)) vecmax(v(xp)-v(outp)) vecmax(v(xn)-v(outn))
   let next = $junction
   if next > vbc
     let vbc = next

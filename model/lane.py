@@ -379,7 +379,7 @@ BALANCED = {
 
 # The extraction names the front end's tails anew, since the two on each emitter can be swapped.
 # They are found by their base net instead, and all four, balanced in operation, take their mean.
-BALANCED_BASES = {"frontend": ["main_tail_base"]}
+BALANCED_BASES = {"frontend": ["vbt"]}
 
 
 def balance(targets, cells, bases):

@@ -32,7 +32,7 @@ OUTER = ("i_low", "i_high", "q_low", "q_high")
 # Common slicer input in trim beyond that of operation. It must stay at or above both the largest
 # difference and four sigma of the trim bench's mismatch samples, which rows trim_difference and
 # trim_difference_sigma hold.
-TRIM_OFFSET = 0.19                  # volts
+TRIM_OFFSET = 0.035                 # volts
 
 
 def folder():

@@ -126,7 +126,7 @@ xb a vss buffer units=1
 def test_lane_deck_devices_and_sizes():
     devices = lane.thermal_devices(spice.netlist())
     sizes = {node: nx for node, _, _, nx, _ in devices}
-    assert len(sizes) == len(devices) == 966
+    assert len(sizes) == len(devices) == 962
     assert sizes["xck8.xq7.t"] == 10 and sizes["xcb4q.xq7.t"] == 3
     assert sizes["xd4.xqa8.t"] == 2 and sizes["xd2q.xqa8.t"] == 1
     assert sizes["xm4_i_msb.xmaster0.xqt.t"] == 2 and sizes["xm2_q_lsb_1.xretime1.xqt.t"] == 1
@@ -159,19 +159,19 @@ def test_balance_sets_the_front_end_tails_to_their_mean_by_base():
     # Extracted names, as signoff writes them for the interchangeable tails.
     cells = {"xfe": "frontend"}
     targets = {"xfe.xqp.t": 3.0, "xfe.xqn.t": 1.0, "xfe.xqneutralp.t": 0.2, "xfe.xqneutraln.t": 0.4,
-               "xfe.x282.t": 2.0, "xfe.x285.t": 1.0, "xfe.x288.t": 2.5, "xfe.x295.t": 0.5, "xfe.x283.t": 0.1}
+               "xfe.x282.t": 2.0, "xfe.x285.t": 1.0, "xfe.x288.t": 2.5, "xfe.x295.t": 0.5, "xfe.xqdummyp.t": 0.1}
     bases = {"xfe.xqp.t": "xp", "xfe.xqn.t": "xn", "xfe.xqneutralp.t": "xp", "xfe.xqneutraln.t": "xn",
-             "xfe.x282.t": "main_tail_base", "xfe.x285.t": "main_tail_base", "xfe.x288.t": "main_tail_base",
-             "xfe.x295.t": "main_tail_base", "xfe.x283.t": "dummy_tail_base"}
+             "xfe.x282.t": "vbt", "xfe.x285.t": "vbt", "xfe.x288.t": "vbt",
+             "xfe.x295.t": "vbt", "xfe.xqdummyp.t": "dummy_base"}
     result, kept = lane.balance(targets, cells, bases)
     for node in ("xfe.x282.t", "xfe.x285.t", "xfe.x288.t", "xfe.x295.t"):
         assert result[node] == pytest.approx(1.5)
     assert kept["xfe.x288.t"] == (2.5, pytest.approx(1.5))
     assert result["xfe.xqp.t"] == result["xfe.xqn.t"] == pytest.approx(2.0)
-    assert result["xfe.x283.t"] == 0.1 and "xfe.x283.t" not in kept
+    assert result["xfe.xqdummyp.t"] == 0.1 and "xfe.xqdummyp.t" not in kept
     for node in ("xfe.x285.t", "xfe.x288.t", "xfe.x295.t"):
-        bases[node] = "dummy_tail_base"
-    with pytest.raises(ValueError, match="xfe.main_tail_base"):
+        bases[node] = "dummy_base"
+    with pytest.raises(ValueError, match="xfe.vbt"):
         lane.balance(targets, cells, bases)
 
 
