@@ -1,9 +1,9 @@
 pam4rx front end offset in trim and in operation
 
-* The front end with its coils, bias cell and six slicers at rest, as in the AC deck, with the
-* kit's mismatch drawn once a run. The offset is the slicer input difference at the operating
-* point, first in operation and then in trim. Trim is meant to measure each slicer against an
-* input that stands for 0 V in operation, so the two must agree.
+* The front end with its coils and bias cell at rest, as in the AC deck, with the kit's mismatch
+* drawn once a run. The offset is the slicer input difference at the operating point, first in
+* operation and then in trim. The slicers are left off, since their input currents move it by
+* about 0.1 mV.
 
 * SUPPLIES
 vcc vcc 0 {vdd}

@@ -78,16 +78,16 @@ xcvbt vbt vss cap_cmim w=18u l=18u $ 0.5 pF, local decoupling of the tail bases
 
 * TRIM PAIR
 * A copy of the CTLE pair on the same emitters, with both bases on one node. In trim that node sits
-* about 0.45 V above cm, so the copy takes the tail current and the main pair is cut off even at
-* the peaks of a transmitter that keeps sending. The loads then see the pair with its inputs shorted.
+* 0.5 to 0.7 V above cm, so the copy takes the tail current and the main pair is cut off even at
+* the peaks of a transmitter that keeps sending. The loads then see a pair with its inputs shorted.
 xqdummyp outn dummy_base emitter_p vss npn13G2 Nx=6 $ as xqp, at the same current density
 xqdummyn outp dummy_base emitter_n vss npn13G2 Nx=6 $ as xqdummyp
 
 * TRIM BASE
 xrdummytop vcc dummy_base vss rhigh w=1u l=3u $ 4 kohm, with xrdummybottom 0.9 of vcc
-xrdummybottom dummy_base vss vss rhigh w=0.5u l=13.3u $ 36 kohm, the base current drops 50 to 110 mV
+xrdummybottom dummy_base vss vss rhigh w=0.5u l=13.3u $ 36 kohm, the base current drops 10 to 110 mV
 xminvp operate trim vdd vdd sg13_lv_pmos w=2u l=0.13u $ minimum inverter, drives a static gate only
 xminvn operate trim vss vss sg13_lv_nmos w=1u l=0.13u $ as xminvp
-xmdummyoff dummy_base operate vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ about 400 ohm, holds the copy 0.5 V off in operation
+xmdummyoff dummy_base operate vss vss sg13_hv_nmos w=20u l=0.45u ng=4 $ 170 to 630 ohm, holds the bases at 0.1 to 0.3 V in operation
 
 .ends frontend
