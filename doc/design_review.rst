@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR6
      - A switch across the CTLE outputs cannot short them in trim.
      - medium
-     - In trim the CTLE tail moves to a dummy pair at the input common mode that shares the loads.
-     - The frontend_transient bench (benches/frontend_transient.sp) prints trim_residual_mv with a PRBS applied (0.11 mV at typical on the schematic, in the run of the single front end deck that doc/frontend.md records). No row reads it, so it runs under `signoff sim` and not in CI.
+     - In trim a copy of the CTLE pair with its bases on one node carries the tail current into the same loads (N15).
+     - The trim bench's rows trim_difference and trim_difference_sigma (N15).
    * - DR7
      - Centring near the outer eye's upper edge runs off the DAC.
      - medium
@@ -383,6 +383,11 @@ The design at commit 1298609 was read as a designer reads it and run in short de
      - medium
      - A step cap is checked at typical and at fast against a 2 ps run, with both runs recorded, and levers are judged by CI's wall time.
      - The recorded step-cap runs (README).
+   * - N15
+     - Trim read an undegenerated dummy pair (47 mV at 1 sigma), so +190 mV in trim stopped training.
+     - high
+     - A copy of the CTLE pair on its emitters carries trim (doc/failures/frontend-trim-dummy-offset.md).
+     - Bench trim's rows and the 35 mV trim cases.
 
 Planted faults
 --------------

@@ -1,6 +1,6 @@
 # Front end
 
-The front end cell holds the clamps at the centre taps, the termination with its common-mode bias, and the CTLE with its trim dummy pair. It is drawn (layout/frontend.py), and every bench simulates its extracted netlist. The pads and the T-coils (cells/tcoil.sp) sit at the level above, from padp to xp to bp and from padn to xn to bn. The CTLE collectors drive the six slicer data inputs directly.
+The front end cell holds the clamps at the centre taps, the termination with its common-mode bias, and the CTLE with its trim pair. It is drawn (layout/frontend.py), and every bench simulates its extracted netlist. The pads and the T-coils (cells/tcoil.sp) sit at the level above, from padp to xp to bp and from padn to xn to bn. The CTLE collectors drive the six slicer data inputs directly.
 
 | Port | Level | Function |
 |---|---|---|
@@ -40,13 +40,28 @@ The DC gain is a ratio of rppd resistors. The emitter resistance of the pair (ab
 
 ## Trim
 
-With trim high the tail current moves to a dummy pair (Nx=6, four Nx=8 tails for the full 8 mA) whose bases sit on cm and whose collectors share the loads. The slicer inputs are then equal and at the operating common mode, whatever the transmitter sends.
+With trim high a copy of the CTLE pair (xqdummyp, xqdummyn, Nx=6) takes the tail current. The copy sits on the main pair's emitters, so it shares the tails, the degeneration and the loads, and both its bases sit on one node (dummy_base). The loads then see a CTLE pair with its inputs shorted, and each slicer is trimmed against the offset that the tails, the degeneration, the loads and the slicer itself give in operation. Only the two pairs' own mismatch differs between the modes.
 
-- The tails are switched at their bases. A wide lv PMOS passes vbt to the main or the dummy tail bases, and a small lv NMOS holds the other bases at vss. A minimum inverter on vdd makes the opposite phase (net operate).
-- In trim an sg13_hv PMOS holds each main emitter at cm. Left floating, the emitters would charge to every new peak of the input and put that charge on the loads.
-- The main pair's collector-base capacitance still carries every input edge to the loads. A device with base and emitter shorted, from each centre tap to the other load (xqneutralp, xqneutraln), cancels it. Without them the first runs showed 13 mV spikes at every edge.
+- In trim an rhigh divider sets dummy_base to 0.9 of vcc, less the copy's base current (2.21 V at typical). That is 0.50 V above cm at the slow corner and 0.56 to 0.67 V at the others, so the emitters rise to 1.18 to 1.47 V and the main pair sits at 0.21 to 0.34 V of Vbe, cut off even at the peaks of a transmitter that keeps sending. At rest the copy's collector-base junction lies within 80 mV of zero.
+- In operation an sg13_hv NMOS (xmdummyoff, gate on operate) holds dummy_base at 0.10 to 0.32 V, so the copy's base-emitter junction is reverse biased by at least 0.38 V. A minimum inverter on vdd makes operate from trim.
+- These levels are operating points of the schematic at each corner, from a scratch deck on commit 16d4d92.
+- The tails run in both modes, with their bases straight on vbt and one 0.5 pF cap_cmim beside them.
+- The main pair's collector-base capacitance carries every input edge to the loads. A device with base and emitter shorted, from each centre tap to the other load (xqneutralp, xqneutraln), cancels it.
 
-The cell draws 8.2 mA from vcc at typical in both modes. The current follows the bias cell, from 7.2 mA at the slow corner to 9.2 mA at the fast one (frontend_transient on the extracted front end, Results).
+The trim bench (benches/trim.sp) gives the offset at the slicer inputs in operation and in trim over the kit's mismatch, with the front end at rest behind its coils and bias cell. Its rows hold every sample's difference to 35 mV and its spread at typical to 8.75 mV at 1 sigma, which are the logic bench's trim offset and a quarter of it (doc/logic.md). In the runs of `signoff sim signoff/pam4rx.toml trim` on commit 16d4d92 (extracted front end, 200 samples at typical and 16 at the other corners), the figures were:
+
+| Offset at the slicer inputs (mV) | typical | slow | fast | cold |
+|---|---|---|---|---|
+| in operation, 1 sigma | 10.1 | 8.1 | 6.4 | 6.8 |
+| in trim, 1 sigma | 9.9 | 8.3 | 6.3 | 6.8 |
+| trim less operation, 1 sigma | 7.18 | 6.78 | 4.59 | 5.50 |
+| trim less operation, range | -17.8 to +20.5 | -12.7 to +11.9 | -8.1 to +8.5 | -10.1 to +9.8 |
+
+A trim code therefore stands for 0 V at the CTLE input within 7.2 mV at 1 sigma, and training's centring removes what remains.
+
+A transmitter that sends during trim still reaches the loads. The main pair's base-emitter capacitance carries each input edge into its emitter, and the copy passes that current to the opposite load. The frontend_transient deck shows spikes of 17.6 to 22.6 mV at the edges (trim_residual_mv, extracted, Results). On the schematic at typical they average -0.3 mV over the 32 symbols and are 8 mV rms (a scratch copy of the deck that wrote the waveform, on 16d4d92). They are edge feedthrough and not an offset, but no trim search has been simulated with the transmitter sending.
+
+The cell draws 8.7 mA from vcc at typical in operation and 8.4 mA in trim. In operation about 0.6 mA of that runs through the divider's top resistor into the switch. The current follows the bias cell, from 7.8 mA at the slow corner to 9.8 mA at the fast one (frontend_transient on the extracted front end, Results).
 
 ## CTLE code
 
@@ -76,7 +91,8 @@ layout/frontend.py draws the cell with klayout.db from the kit's PCells (SG13_de
 - The two spirals stay a model, but their footprints (68.5 um square, from the sizing code for the committed cell) are outlined along the top edge on the kit's annotation layer. xp and xn are labelled where each spiral's centre tap lands, in the middle of its lower edge. The clamps, the inverted gate, the CTLE base and the neutralising device sit right below on a short Metal3 bus.
 - bp and bn sit at the inner lower corner of each spiral. The terminations, the divider and the 2.4 pF capacitor on cm sit between the spirals.
 - The p and n halves are mirror images about the vertical centre line. Only the centre column (switches, degeneration, shelf and fixed peaking capacitor) and the neutralisation crossing are drawn once.
-- outp and outn run on Metal4 down the centre line to the middle of the bottom edge, where the slicer bank connects, about 86 um. The trim dummy pair sits beside the loads, so no DC flows on the output lines in either mode (doc/failures/frontend-layout-trim-current.md).
+- outp and outn run on Metal4 down the centre line to the middle of the bottom edge, where the slicer bank connects, about 86 um. The trim pair sits beside the loads, so no DC flows on the output lines in either mode (doc/failures/frontend-layout-trim-current.md). Its emitter joins the CTLE emitter line through a Metal4 strap sized for the trim current.
+- The trim pair's bases meet at the centre and run down the centre line on Metal4 to a Metal3 line near the bottom edge. The two rhigh resistors of the trim divider and the switch sit under the inverter at the left edge, and the switch's gate is on the operate channel. The one 0.5 pF capacitor on vbt sits on the p side beside the tail base lines.
 
 The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the footprints of the two T-coils along its top edge. Every wire and via array on a DC path is sized for the fast corner's current plus 20% at the kit's DC current density (DCCURRENTDENSITY AVERAGE of the technology LEF). The script prints each path with the width or cut count drawn and needed, and writes no GDS when one falls short. The widths and the capacitance they add are in doc/failures/frontend-layout-current-density.md. Wires that carry no DC (the centre taps, the outputs, the code lines and the switch nodes) stay narrow.
 
@@ -86,10 +102,11 @@ The block is drawn 190 x 166 um (31,540 um²) by layout/frontend.py, with the fo
 |---|---|---|
 | xp, xn | 51 fF, mostly to vss and vcc | 15 fF |
 | outp, outn | 30 and 31 fF | 30 fF, which also held the route to the slicers |
-| emitter_p, emitter_n | 48 fF | 8 fF |
-| cm | 50 fF | 10 fF |
+| emitter_p, emitter_n | 55 fF | 8 fF |
+| cm | 24 fF | 10 fF |
+| dummy_base | 31 fF | |
 
-These are the sums of the extracted capacitors on each net of build/extracted/frontend.spice, made by `make all` on commit f754263. In all, signoff's pex check counts 912.8 fF of wiring. The outputs gained 6 fF when the DC wiring was sized for current density, mostly from the 2.58 um Metal2 path that carries the trim current from each load to its dummy collector and belongs to the output net.
+These are the sums of the extracted capacitors on each net of build/extracted/frontend.spice, made by `make all` on commit 16d4d92. In all, signoff's pex check counts 681 fF of wiring. Each emitter couples 6.3 to 6.4 fF to the output that its devices drive (emitter_p to outn), 3.7 fF of it between the trim pair's emitter and collector bars. The outputs gained 6 fF when the DC wiring was sized for current density, mostly from the 2.63 um Metal2 path that carries the trim current from each load to the trim pair's collector and belongs to the output net. In trim the tails run at a higher collector voltage and their Early effect raises the current by 1.9%, so the load and tail paths are sized for trim's currents.
 
 tests/faults/termination_length.patch draws both termination resistors 4.43 um long instead of 3.43 um, a slip of one digit in the layout script. The faults check of frontend.toml rebuilds the GDS in a copy with the patch and expects lvs to fail on it, since LVS compares the resistors' lengths within 1%.
 
@@ -101,10 +118,11 @@ Two decks drive the front end with its two coils and six slicers from a 100 ohm 
 |---|---|---|---|
 | frontend | benches/frontend.sp | two AC analyses | yes |
 | frontend_transient | benches/frontend_transient.sp | two transients, in operation and in trim | no |
+| trim | benches/trim.sp | two operating points, in operation and in trim, with the kit's mismatch | yes |
 
 The AC deck also carries a second copy of the front end with its pads wired straight to the centre taps and the terminations, and no coils. It carries no slicers, since with them its return loss changed by 0.002 dB. The transient deck has the same circuit as the AC deck less this copy, with the transmitter's pattern, the trim source and the vcc sense source added.
 
-We keep the transients apart so that the T-coil fault reruns only the AC deck. `signoff run` runs only the benches that a row reads, so CI leaves out the transient deck. We run it by hand with `signoff sim signoff/pam4rx.toml frontend_transient --corner C`.
+The trim deck has the AC deck's front end, coils and bias cell with the transmitter at rest and no slicers. With the six slicers on the outputs two samples moved by 0.1 mV. A sample takes about 2 s of CPU, so CI runs 16 samples at each corner and 200 at typical. We keep the transients apart so that the T-coil fault reruns only the AC deck. `signoff run` runs only the benches that a row reads, so CI leaves out the transient deck. We run it by hand with `signoff sim signoff/pam4rx.toml frontend_transient --corner C`.
 
 | Figure | Deck | How it is taken |
 |---|---|---|
@@ -115,44 +133,50 @@ We keep the transients apart so that the T-coil fault reruns only the AC deck. `
 | cl_ff | frontend.sp | imaginary part of the admittance at x, from the coil's centre-tap current and the voltage at x, at 1 GHz |
 | h0_mv | frontend_transient.sp | settled slicer input for the outer level (0.4 V open circuit a side), after 1.3 ns |
 | trim_residual_mv | frontend_transient.sp | largest slicer input difference in trim, over the outer-level step and 32 Gray PRBS-7 symbols |
-| ctle_vbc_fwd_mv | frontend_transient.sp | largest collector-base voltage (positive is forward) of the main, neutralising and dummy devices, printed once for each transient |
+| ctle_vbc_fwd_mv | frontend_transient.sp | largest collector-base voltage (positive is forward) of the main, neutralising and trim devices, printed once for each transient |
 | cell_current_ma, out_cm_v, trim_out_cm_v | frontend_transient.sp | vcc current and slicer input common mode, in operation and in trim |
+| operate_offset_mv, trim_offset_mv | trim.sp | slicer input difference at the operating point, in operation and in trim |
+| difference_mv, difference_abs_mv | trim.sp | trim less operation, and its magnitude |
 
 The transients send the pattern straight into the pads, with 20 ps edges and no channel, which is a harder case than the lane. The steps drive the slicer inputs to 0.53 V differential at the cold corner.
 
 The first version of the deck, with both analyses, took about 70 s at each corner on one thread, most of it in the two transients with the six slicers. Run apart at typical (`signoff sim` of each bench on 333d249 with the decks split in the working tree, on a machine that other ngspice runs shared), the AC deck took 14 s of wall time and the transient deck 222 s.
 
-Each deck prints "The temperature limiting function received NaN" once during its first operating point. A small tail bench shows it with some finger counts of the PMOS pass device and not with others, and both give the same tail current within 0.05%.
+Each deck prints "The temperature limiting function received NaN" once during its first operating point. With the old trim steering a small tail bench showed it with some finger counts of the tail bases' PMOS pass device and not with others, with the same tail current within 0.05%. The pass device is gone and the message remains, and we have not traced it further.
 
 ## Results
 
 ### Schematic and extracted
 
-The schematic column of each corner comes from the CI run of commit c4c9297, the last before the layout, whose front end carried its estimated wire loads and pad capacitance and whose T-coil was sized for 250 fF. The extracted column comes from the CI run of commit 50ffe61, with the drawn front end's extracted netlist (capacitance only), the pads and the slicer-bank route estimated at the level above, and the T-coil sized for the extracted 255 fF. The frontend rows come from the frontend bench and the last four from the lane bench of pam4rx.toml.
+The schematic column of each corner comes from the CI run of commit c4c9297, the last before the layout, whose front end carried its estimated wire loads and pad capacitance, trimmed on a dummy pair with tails of its own and had its T-coil sized for 250 fF. The extracted column comes from the CI run of commit edc7d52, with the drawn front end's extracted netlist (capacitance only) and its trim pair on the CTLE emitters, the pads and the slicer-bank route estimated at the level above, and the T-coil sized for the extracted 255 fF. The frontend rows come from the frontend bench and the last four from the lane bench of pam4rx.toml.
 
 | Figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted | cold, schematic | cold, extracted |
 |---|---|---|---|---|---|---|---|---|
-| Return loss with the T-coils (dB) | -29.6 | -25.8 | -21.6 | -19.3 | -26.2 | -26.3 | -22.8 | -20.3 |
+| Return loss with the T-coils (dB) | -29.6 | -25.7 | -21.6 | -19.2 | -26.2 | -26.3 | -22.8 | -20.3 |
 | Return loss without the T-coils (dB) | -10.1 | -9.4 | -9.4 | -8.7 | -10.4 | -9.9 | -9.6 | -8.9 |
-| C_L at the centre tap (fF) | 248.9 | 254.8 | 257.2 | 262.7 | 243.1 | 249.4 | 252.9 | 258.0 |
-| CTLE peaking at 8 GHz (dB) | 7.66 | 7.98 | 7.59 | 7.74 | 7.05 | 7.53 | 8.20 | 8.41 |
-| CTLE DC gain (dB) | -2.29 | -2.29 | -2.54 | -2.54 | -2.15 | -2.15 | -2.26 | -2.26 |
-| Smallest eye in the lane (mV) | 124.2 | 108.4 | 128.8 | 117.0 | 127.6 | 112.2 | 117.9 | 102.4 |
-| model_agreement (%) | 1.3 | 5.4 | 3.4 | 10.4 | 1.0 | 2.5 | 2.6 | 12.6 |
-| Timing margin early (ps) | 14.7 | 13.1 | 11.2 | 9.3 | 16.9 | 15.9 | 12.5 | 10.4 |
-| Timing margin late (ps) | 15.1 | 13.4 | 11.0 | 9.2 | 17.5 | 16.4 | 12.4 | 10.4 |
+| C_L at the centre tap (fF) | 248.9 | 254.8 | 257.2 | 262.8 | 243.1 | 249.5 | 252.9 | 258.1 |
+| CTLE peaking at 8 GHz (dB) | 7.66 | 8.16 | 7.59 | 7.95 | 7.05 | 7.70 | 8.20 | 8.61 |
+| CTLE DC gain (dB) | -2.29 | -2.29 | -2.54 | -2.52 | -2.15 | -2.15 | -2.26 | -2.25 |
+| Smallest eye in the lane (mV) | 124.2 | 102.0 | 128.8 | 110.7 | 127.6 | 106.6 | 117.9 | 95.9 |
+| model_agreement (%) | 1.3 | 6.1 | 3.4 | 11.9 | 1.0 | 2.5 | 2.6 | 14.2 |
+| Timing margin early (ps) | 14.7 | 12.9 | 11.2 | 8.8 | 16.9 | 15.8 | 12.5 | 9.8 |
+| Timing margin late (ps) | 15.1 | 13.0 | 11.0 | 8.7 | 17.5 | 16.2 | 12.4 | 9.7 |
 
-Every row stays met on the extracted front end. The drawn wiring raises the peaking by 0.2 to 0.5 dB, through the capacitance of the emitters and of the far plates of the switched bits that are off, and with the route across the slicer bank estimated apart it doubles the wiring load on the outputs (60 against 30 fF a side). The lane's smallest eye falls by 12 to 16 mV and the model's agreement widens to at most 12.6%. The return loss with the T-coils falls by up to 3.8 dB and misses the -20 dB stretch row at slow by 0.7 dB. The frontend_transient deck, which CI does not run, was run on the extracted front end at every corner (`signoff sim signoff/pam4rx.toml frontend_transient --corner C` on commit 50ffe61).
+Every row stays met on the extracted front end. The drawn wiring and the trim pair raise the peaking by 0.4 to 0.7 dB, through the capacitance of the emitters and of the far plates of the switched bits that are off, and with the route across the slicer bank estimated apart the wiring load on the outputs doubles (60 against 30 fF a side). The trim pair's share is about 0.2 dB (frontend bench on the extracted front ends of 9899678 and 16d4d92). The lane's smallest eye falls by 18 to 22 mV and the model's agreement widens to at most 14.2%. The return loss with the T-coils falls by up to 3.9 dB and misses the -20 dB stretch row at slow by 0.8 dB.
+
+The frontend_transient deck, which CI does not run, was run on the extracted front end at every corner (`signoff sim signoff/pam4rx.toml frontend_transient --corner C` on commit 16d4d92).
 
 | Figure | typical | slow | fast | cold |
 |---|---|---|---|---|
-| h0_mv | 315 | 320 | 306 | 330 |
-| trim_residual_mv | 1.49 | 1.49 | 1.49 | 1.50 |
-| ctle_vbc_fwd_mv, in operation | 12 | 15 | -20 | 58 |
-| cell_current_ma | 8.18 | 7.18 | 9.18 | 7.35 |
-| out_cm_v, in operation and in trim | 2.166 | 2.052 | 2.284 | 2.048 |
+| h0_mv | 315 | 321 | 306 | 331 |
+| trim_residual_mv | 19.6 | 20.9 | 17.6 | 22.6 |
+| ctle_vbc_fwd_mv, in operation | 19 | 27 | -12 | 65 |
+| ctle_vbc_fwd_mv, in trim | 65 | -2 | 87 | 51 |
+| cell_current_ma, in operation | 8.74 | 7.77 | 9.85 | 7.75 |
+| out_cm_v, in operation | 2.164 | 2.045 | 2.284 | 2.046 |
+| trim_out_cm_v | 2.159 | 2.041 | 2.278 | 2.041 |
 
-The trim residual grew from 0.06 to 0.18 mV on the schematic to about 1.5 mV. It is edge feedthrough, not an offset: over the trim transient at typical the slicer input difference averages -0.0007 mV and settles to -0.0003 mV between edges, with 0.44 mV rms and 1.49 mV at its peak (the same deck in a scratch copy with three more measures). The extracted wiring couples each centre tap by 1.06 fF to the output on its own side and by 0.23 fF to the other output, so the neutralisation is 0.83 fF over its mark a side and each input edge reaches the outputs while the main pair is off. The latch bench's trim search decides on the level between edges, so we expect no change in its result, but no trim has been simulated on the extracted front end.
+The trim residual is the edge feedthrough of the Trim section, through the main pair's base-emitter capacitance and the trim pair. In trim the slicer input common mode lies 4 to 6 mV below the operating one, because the tails' Early effect raises their current as the emitters rise.
 
 ### Schematic runs before the layout
 
@@ -186,14 +210,16 @@ The split decks give the schematic figures of the single deck at typical to ever
 | out_cm_v, trim_out_cm_v | frontend_transient.sp | 2.16568, 2.16568 | 2.16568, 2.16568 |
 | trim_residual_mv | frontend_transient.sp | 0.103922 | 0.103922 |
 
-In trim the slicer input common mode equals the operating one to the millivolt at every corner. At the cold corner the tails keep 0.55 V across them at rest and 0.38 V at the largest signal.
+In these runs the slicer input common mode in trim equalled the operating one to the millivolt at every corner. At the cold corner the tails keep 0.55 V across them at rest and 0.38 V at the largest signal.
 
 ## Weak points
 
 - h0 is 307 to 323 mV for the ±400 mV outer level at a matched pad, well above the 200 to 250 mV that the slicer DAC is planned for. The specification's DC gain of -3 dB or better alone puts it at 283 mV or more. Both hold only if the channel loses about 2 dB at DC. The lane must check the outer thresholds against the DAC range.
-- On the extracted front end the return loss at the slow corner is -19.3 dB, which misses the -20 dB stretch row by 0.7 dB (-21.6 dB on the schematic), and -20.3 dB at cold. C_L is 263 fF at slow against the 255 fF that the coil is sized for, and the termination with the coil's resistance is about 55 ohm there. The extracted C_L also rises from 254.7 to 257.6 fF between 1 and 8 GHz at typical, where that of the schematic without its wire loads fell from 234 to 228 fF, so the coil sized at 1 GHz leaves more of it uncancelled at 8 GHz (.ac of the frontend deck at typical on commit 24eb9ae, in a scratch copy that printed the admittance at x).
+- On the extracted front end the return loss at the slow corner is -19.2 dB, which misses the -20 dB stretch row by 0.8 dB (-21.6 dB on the schematic), and -20.3 dB at cold. C_L is 263 fF at slow against the 255 fF that the coil is sized for, and the termination with the coil's resistance is about 55 ohm there. The extracted C_L also rises from 254.7 to 257.6 fF between 1 and 8 GHz at typical, where that of the schematic without its wire loads fell from 234 to 228 fF, so the coil sized at 1 GHz leaves more of it uncancelled at 8 GHz (.ac of the frontend deck at typical on commit 24eb9ae, in a scratch copy that printed the admittance at x).
 - C_L stays within 3% of its typical value over corners only with the inverted gate. The pad capacitance and the route across the slicer bank are still estimates, placed in the decks at the level above.
 - The switched bits lose effect at the slow corner, where the last code steps add only 0.3 to 0.4 dB at 8 GHz.
 - The default code has not been checked against the channel's pulse response.
-- The tail current follows the bias cell and falls to 7.2 mA at the slow corner (7.3 mA at cold, on the extracted front end). DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
+- The tail current follows the bias cell and falls to about 7.2 mA at the slow corner. DC gain and peaking hold, but the CTLE's large-signal range shrinks with it.
+- Trim cannot see the two pairs' own mismatch, 7.2 mV at 1 sigma at the slicer inputs at typical and at most 20.5 mV over 200 samples. Training still trains at 35 mV of offset in trim either way (doc/logic.md).
+- A transmitter that sends during trim puts edge spikes of about 20 mV on the slicer inputs, and no trim search has been simulated with it sending.
 - The first deck cost about 70 s a corner, which is more than the plan allowed for it. The transient deck alone took 222 s at typical in the run above. CI no longer runs it, so no CI run prints h0, the trim residual or the forward bias of the CTLE.

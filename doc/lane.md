@@ -32,7 +32,7 @@ The release time is set by where the divider's clock edges fall. We ran the firs
 
 The lane runs at the temperatures of the chip in operation. Every npn13G2 heats itself with a time constant of 5 to 11 ns (11.4 ns at Nx=1, doc/failures/hbt-thermal-capacitance-floor.md), so a lane that started at ambient was still warming through its compare (doc/failures/lane-thermal-transient.md). Before the lane run the same deck runs once with start_run=1, as the lane runs: the same power-up, resets and pad and plate holds, the clock running and the transmitter sending the lane's PRBS from symbol 0 through the channel. It has no thermal hold, leaves out the CMOS blocks that carry no HBT (deser8, div_cmos, both clkbuf_cmos, the deser8 input stages on the converters and the clock inputs of the other fifteen deser8), and stops at 10 ns at a 5 ps step cap. model/lane.py takes each of the 966 thermal nodes over the window from 6 to 10 ns, eight whole 2 GHz periods once every clock runs, and gives each device its mean power over the window times its thermal resistance. A thermal node is Rth parallel Cth driven by the device's power, so this is mean(T) + tau (T(10 ns) - T(6 ns)) / 4 ns, with tau from the device's Nx. Static devices (tails, DAC sources, the bias cell, the off trim pair) come out at their static rise by the same rule.
 
-The window holds only about 32 symbols of each phase, and their decisions are not balanced: the Q middle slicer decides high in 34% of them. The halves of each pair whose data is balanced in operation (front end, middle slicers, MSB XORs, every demultiplexer data pair and converter) therefore take the mean of the two. The front end's four main tails, which the extraction renames because the two on each emitter can be swapped, are found by their base net (main_tail_base) and all take their mean. The outer slicers and the LSB XORs keep the window's decisions (72 to 82% one way against about 75% in operation), so their halves differ by up to 4.2 K, as the running chip's do. In the start run at typical on commit 7d2ce6a (schematic, outside CI, with the codes of `signoff sim` of the model bench) clock pairs and followers on clocks come out equal within 0.05 K, and the slicers' clock pairs within 0.11 K, since their track and hold devices sit at different collector voltages. The dividers' force devices and the MSB XORs' xq1 and xq3, which are off in operation, stay at 0 K. The lane run then holds each thermal node at its target through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start, and from then on each device's own dissipation holds its temperature. The start run prints start_cpu_s, thermal_nodes, thermal_rise_max_k, thermal_split_max_k (the largest split between the halves of any pair), thermal_balanced_nodes and thermal_balanced_shift_max_k (the nodes set to their pair's mean and the largest move that made), and writes every node's window value and target to targets.json in its folder. tests/test_lane_start.py checks the targets of a start run at typical (tests/cases/lane_start_typical.json).
+The window holds only about 32 symbols of each phase, and their decisions are not balanced: the Q middle slicer decides high in 34% of them. The halves of each pair whose data is balanced in operation (front end, middle slicers, MSB XORs, every demultiplexer data pair and converter) therefore take the mean of the two. The front end's four main tails, which the extraction renames because the two on each emitter can be swapped, are found by their base net (vbt) and all take their mean. The outer slicers and the LSB XORs keep the window's decisions (72 to 82% one way against about 75% in operation), so their halves differ by up to 4.2 K, as the running chip's do. In the start run at typical on commit 7d2ce6a (schematic, outside CI, with the codes of `signoff sim` of the model bench) clock pairs and followers on clocks come out equal within 0.05 K, and the slicers' clock pairs within 0.11 K, since their track and hold devices sit at different collector voltages. The dividers' force devices and the MSB XORs' xq1 and xq3, which are off in operation, stay at 0 K. The lane run then holds each thermal node at its target through a behavioural source of 1 W/K (thermal.sp) until 4.5 ns, when the dividers start, and from then on each device's own dissipation holds its temperature. The start run prints start_cpu_s, thermal_nodes, thermal_rise_max_k, thermal_split_max_k (the largest split between the halves of any pair), thermal_balanced_nodes and thermal_balanced_shift_max_k (the nodes set to their pair's mean and the largest move that made), and writes every node's window value and target to targets.json in its folder. tests/test_lane_start.py checks the targets of a start run at typical (tests/cases/lane_start_typical.json).
 
 The lane also starts with the CTLE's switched peaking capacitors at their operating charge. Their far plates bleed to vss through 20 kohm, about 10 ns for the largest, and the power-up lifts them with the CTLE's emitters. The deck holds the six plates at vss until 4.5 ns (doc/failures/lane-peaking-switch-start.md). Without this the peaking was low through the first half of the compare, and the lane's eye at cold was 30 mV smaller there than in the second half.
 
@@ -115,22 +115,22 @@ Each ammeter's current is multiplied by the count of its cells in the slice over
 
 ## Energy by block
 
-Energy a bit at typical, each block group from its own ammeter times its count in the slice, from the lane bench in the CI run of commit acf2372 (schematic). The groups add up to the row energy, 6.38 pJ/bit against the specification's 7.5 pJ/bit.
+Energy a bit at typical, each block group from its own ammeter times its count in the slice, from the lane bench in the CI run of commit edc7d52 (extracted front end). The groups add up to the row energy, 6.37 pJ/bit against the specification's 7.5 pJ/bit.
 
 | Block group | pJ/bit |
 |---|---|
-| front end (CTLE with its dummy pair and clamps) | 0.645 |
-| bias cell | 0.066 |
-| 8 GHz clock buffer | 0.464 |
-| six slicers | 1.366 |
-| four XORs | 0.356 |
-| three CML dividers | 0.380 |
-| four clock buffers at 4 and 2 GHz | 0.641 |
-| four demultiplexers at 4 GHz | 0.755 |
-| eight demultiplexers at 2 GHz | 0.755 |
-| sixteen CML-to-CMOS converters | 0.731 |
+| front end (CTLE with its trim pair and clamps) | 0.681 |
+| bias cell | 0.065 |
+| 8 GHz clock buffer | 0.460 |
+| six slicers | 1.352 |
+| four XORs | 0.353 |
+| three CML dividers | 0.378 |
+| four clock buffers at 4 and 2 GHz | 0.636 |
+| four demultiplexers at 4 GHz | 0.747 |
+| eight demultiplexers at 2 GHz | 0.749 |
+| sixteen CML-to-CMOS converters | 0.730 |
 | clock converter | 0.019 |
-| two CMOS clock trees | 0.034 |
+| two CMOS clock trees | 0.033 |
 | div_cmos | 0.007 |
-| sixteen deser8 | 0.161 |
-| total | 6.378 |
+| sixteen deser8 | 0.156 |
+| total | 6.366 |

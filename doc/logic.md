@@ -1,6 +1,6 @@
 # Training logic
 
-The training logic sets the thresholds of the six slicers from the received words alone. It runs on clk125 with 256-bit words of 128 symbols. It first trims each slicer's offset with the front end's inputs shorted, then finds a coarse threshold from the share of symbols above each slicer, locks a PRBS-7 checker on the decoded stream and finally centres each threshold between its two error edges. The RTL is synthesisable SystemVerilog, one module a file:
+The training logic sets the thresholds of the six slicers from the received words alone. It runs on clk125 with 256-bit words of 128 symbols. It first trims each slicer's offset while the front end's trim pair, a copy of the CTLE pair with its inputs shorted, carries the current. It then finds a coarse threshold from the share of symbols above each slicer, locks a PRBS-7 checker on the decoded stream and finally centres each threshold between its two error edges. The RTL is synthesisable SystemVerilog, one module a file:
 
 | File | Module | Contents |
 |---|---|---|
@@ -100,7 +100,7 @@ The order is i_mid, q_mid, i_low, i_high, q_low, q_high, with `trim` asserted fo
 - Both end codes are measured first. At -63 the slicer must read more than half ones (above 512) and at +63 fewer than half. If not, its offset is beyond the trim range, the trim flag rises and training stops.
 - A bisection then finds the adjacent pair (c, c + 1) with more than 512 ones at c and at most 512 at c + 1, in up to 7 steps. The code whose count is closer to 512 is kept, the lower one on a tie.
 
-The trim code is the slicer's offset code. A slicer not yet searched in coarse sits at it.
+The trim code is the slicer's offset code, with the CTLE's tails, degeneration and loads included. It stands for 0 V at the CTLE input within the mismatch of the two CTLE pairs, 7.2 mV at 1 sigma at typical (doc/frontend.md). A slicer not yet searched in coarse sits at it.
 
 ### Coarse
 
@@ -132,7 +132,7 @@ If +63 (or -63) shows no error, the far edge of that eye lies beyond the DAC and
 A mid slicer, or an outer slicer with both or neither edge found, is set midway as above. An outer slicer with only its far edge beyond the DAC is set from its inner edge and the height of the middle eye, which that slicer measures itself in its own codes. The DAC step differs between slicers (4.31 to 4.82 mV over 16 samples), so a height taken in the mid slicer's codes would land up to 10 mV off. The midpoint towards the DAC end put a high slicer with 30 mV of offset 21 mV below its eye centre in the bench's slow_offset case.
 
 - The slicer is moved into the middle eye while its partner stays in its own eye. With the high slicer there, the LSB is wrong on every symbol at +1 (Gray 11) and right on the others, so its middle errors are the LSB errors XOR the reference symbol being +1. For a low slicer the symbol is -1 (Gray 01). Both read zero across the middle eye and rise at its two edges. The sequencer rebuilds the reference as the decoded bits of the phase, held for a clock, XOR the checker's error bits, which come a clock after them.
-- From the slicer's trim code, where it sits at 0 V, two bisections find the middle eye's upper edge u (the lowest code above it with middle errors) and lower edge l (the highest code below it with middle errors), as in centring.
+- From the slicer's trim code, which stands for 0 V within that mismatch, two bisections find the middle eye's upper edge u (the lowest code above it with middle errors) and lower edge l (the highest code below it with middle errors), as in centring.
 - With inner edge e and height h = u - l, the high slicer goes to floor((2e + h) / 2) and the low slicer to floor((2e - h + 1) / 2), clipped to ±63. A half code is rounded towards the inner edge.
 
 Measured this way the DAC step and the slicer's offset cancel, and so does the error-free band that noise cuts from each edge. What remains is the difference between the two eyes' heights. The CTLE compresses the outer levels, and PRBS-7 gives the eyes slightly different patterns, so on the slow pulse summary (tests/cases/logic_slow.json) the rule lies 1.3 mV above the high eye's centre and 2.9 mV below the low eye's (typical 1.2 and 2.0 mV, `training.outer_rule` against `training.eye_centres` on the model at commit df90db0). Without compression these are 0.0 and 1.6 mV. Rounding a half code towards the inner edge takes back part of that overshoot. Quantisation adds up to about a code either way.
@@ -147,14 +147,14 @@ Freeze (CONTROL[0]) stalls the sequencer where it is. While it is set no code, s
 
 ## Training at the corners
 
-The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit 7c3d4a8 (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
+The model bench trains the same RTL at every corner, on that corner's link model with each slicer at the corner's measured offset (doc/lane.md), and the lane runs on the codes it finds. In the CI run of commit edc7d52 (`signoff run signoff/pam4rx.toml`, model stage of the lane bench) it gave:
 
 | Corner | Word clocks to done | Low, mid, high codes, I phase | Q phase | Flags |
 |---|---|---|---|---|
-| typical | 8,894 | -53, -1, +53 | -53, -1, +52 | centring |
-| slow | 8,894 | -52, -1, +51 | -52, -1, +52 | centring |
-| fast | 8,826 | -52, 0, +51 | -51, 0, +52 | centring |
-| cold | 8,894 | -59, -1, +57 | -59, -1, +57 | centring |
+| typical | 8,894 | -54, 0, +53 | -54, 0, +53 | centring |
+| slow | 8,894 | -53, -1, +51 | -52, -1, +52 | centring |
+| fast | 8,826 | -52, 0, +52 | -52, 0, +52 | centring |
+| cold | 8,894 | -60, -2, +57 | -59, -1, +58 | centring |
 
 These figures come from the RTL on the model, with the DAC step of about 4.7 mV. At every corner the far edges of all four outer eyes lie beyond the DAC and their centres within it, so every outer threshold is placed from its inner edge and the middle eye's height, and the centring flag rises as the warning of doc/failures/logic-outer-eye-beyond-dac.md. doc/training_typical.png shows the six codes and the stages against word clocks at typical, from the same run. The middle-eye searches of the four outer slicers follow the centring of each.
 
@@ -170,7 +170,7 @@ These figures come from the RTL on the model, with the DAC step of about 4.7 mV.
 | reg_write | in | 1 | write strobe |
 | reg_write_data | in | 16 | write data |
 | reg_read_data | out | 16 | the register at reg_address on the previous rising edge |
-| trim | out | 1 | front end in trim (inputs shorted) |
+| trim | out | 1 | front end in trim, its trim pair with inputs shorted carrying the current |
 | ctle_code | out | 3 | CTLE code from CONTROL |
 | code_i_low, code_i_mid, code_i_high, code_q_low, code_q_mid, code_q_high | out | 7 each | slicer codes in sign and magnitude |
 | done | out | 1 | training finished (stage 5) |
@@ -213,7 +213,7 @@ The logic bench closes the training loop around a model of the link. The RTL run
 model/training.py builds the link from a corner summary of the model bench (the cursors, the CTLE compression, h0, and the slicer's DAC step and offset):
 
 - The transmitter sends Gray PRBS-7 from seed 0x7F. The noise-free slicer input is the superposition of the cursors (link.sequence_samples), which repeats every 127 symbols.
-- Every sample gets Gaussian noise of 1.5 mV rms from a seeded generator, shared by the three slicers of its phase. In trim the input is zero and only the noise remains.
+- Every sample gets Gaussian noise of 1.5 mV rms from a seeded generator, shared by the three slicers of its phase. In trim every slicer input sits at the case's trim offset, which is zero unless the case sets one, plus the noise.
 - A slicer reads 1 when its sample is above offset + code × step. The step is taken with its measured sign. Each slicer has its own offset and its own DAC step, which is the summary's step unless a case gives six. The corner runs give all six the corner's measured slicer offset, and the bench's cases draw them from a uniform ±40 mV spread with a fixed seed per case.
 - Symbol p of a word goes to the I slicers when p is odd and to the Q slicers when p is even. The words are packed by the map of doc/word_map.md in the form under test, with the Q symbols 4f later.
 - A word is decided by the codes and trim that the logic drove three clk250 words earlier (LATENCY_WORDS = 3).
@@ -247,8 +247,14 @@ The typical and slow summaries are tests/cases/logic_typical.json and logic_slow
 | inside_dac | typical pulse scaled by 0.85, every eye edge inside the DAC | done with no flag, as typical |
 | slow_offset | slow pulse, form 1, i_high offset -30 mV, the others seeded | as typical, and each outer threshold within 5 mV of its eye's centre |
 | slow_steps | slow pulse, DAC step 4.31 mV on both mid slicers and 4.82 mV on both high slicers, offsets seeded so that every outer eye's far edge lies beyond the DAC | as slow_offset |
+| trim_high | typical pulse, form 0, every slicer input 35 mV high in trim | as typical |
+| trim_low | typical pulse, form 0, every slicer input 35 mV low in trim | as typical |
+| slow_trim_high | slow pulse, form 1, every slicer input 35 mV high in trim | as typical |
+| slow_trim_low | slow pulse, form 1, every slicer input 35 mV low in trim | as typical |
 
 The eye centre of slow_offset and slow_steps is the centre of the whole noise-free eye, from the largest sample of the level below to the smallest of the level above.
+
+The trim offset of the last four cases (TRIM_OFFSET in model/logic_bench.py) is the front end's slicer input offset in trim less that in operation, common to the six slicers. It stands above both the largest difference of the trim bench's mismatch samples and four times their spread at every corner. Rows trim_difference and trim_difference_sigma of signoff/pam4rx.toml hold the samples to 35 mV each and to 8.75 mV at 1 sigma at typical, and tests/test_logic_bench.py holds those two limits to TRIM_OFFSET.
 
 The reset case starts the clocks as div_cmos does. Reset rises at 0 ns with both clocks undriven, and both clocks go high at 0.5 ns, as div_cmos sets them once its rings are cleared. Every output is checked at 0 ns and every 2 ns from 1 ns to 31 ns, for X and Z and against its reset value (reg_read_data 0, trim 0, ctle_code 2, codes 0, done 0, locked 0). Reset falls at 33 ns, clk250 falls 2 ns later, and clk125 falls with the next clk250 rising edge and rises with the one after. From there every output bit is checked at every clk250 edge. Four word clocks after the release each address from 0 to 15 is read once, in order. CONTROL must read 4, STATUS a stage of start or trim and every other field 0, each code register the code on its port at that moment, ERRORS 0, TRAIN_CLOCKS between 1 and the word clocks since the release, and every other address 0.
 
@@ -280,7 +286,7 @@ The reasons in parentheses come from bench runs of patched copies while the slip
 
 ### Results
 
-The logic bench on commit 4edb5b3 (`SIGNOFF_DIR=... python3 -m model.logic_bench`, on one core) passed all seventeen cases (`failures = 0`, `cases = 17`) in 267 s. The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus'.
+The logic bench in the CI run of commit edc7d52 passed all twenty-one cases (`failures = 0`, `cases = 21`) in 394 s of wall time. The seventeen cases that it shares with the run of 4edb5b3 (`SIGNOFF_DIR=... python3 -m model.logic_bench`, on one core, 267 s) gave the same training figures there, and the CPU times of those cases come from that run. The figures come from the RTL on the link model, with the pulse summaries of the schematic model-bench runs. The margin is the smallest over the six slicers, in parts of the whole eye. The outer column gives each outer threshold's distance from its eye's centre (i_low, i_high, q_low, q_high). CPU time is the bench's own plus Icarus'.
 
 | Case | Result | Training, word clocks | Flags | Smallest margin | Outer, mV | CPU, s |
 |---|---|---|---|---|---|---|
@@ -301,6 +307,10 @@ The logic bench on commit 4edb5b3 (`SIGNOFF_DIR=... python3 -m model.logic_bench
 | inside_dac | pass | 7,292 | none | 0.47 | -2.1, +0.1, -2.0, -0.3 | 19 |
 | slow_offset | pass | 8,494 | centring | 0.47 | -0.1, -1.9, +0.2, -1.3 | 24 |
 | slow_steps | pass | 8,892 | centring | 0.48 | +1.1, -0.3, +0.6, +3.1 | 25 |
+| trim_high | pass | 8,056 | centring | 0.47 | -0.9, +1.2, -2.3, -3.5 | 25 |
+| trim_low | pass | 8,824 | centring | 0.46 | +3.4, +4.3, -5.0, +1.9 | 26 |
+| slow_trim_high | pass | 8,128 | centring | 0.47 | +1.7, -3.4, +2.3, -0.8 | 23 |
+| slow_trim_low | pass | 7,984 | centring | 0.47 | -0.6, -3.5, -0.7, -2.2 | 21 |
 
 In dac_range the centres of i_low, i_high and q_high lie beyond the DAC, and those slicers stop at their end codes. The 5 mV limit applies to slow_offset and slow_steps only. In the other cases the midpoint between two found edges lands up to 5.7 mV from the centre (form3, i_low). A training case takes 20 to 30 s of CPU, and the reset and trim time-out cases a few seconds, so those two also run in pytest.
 
