@@ -130,7 +130,7 @@ The CI run of commit edc7d52 on this machine (8 cores, a clean clone, with an en
 | frontend.toml | 2 | 69 s (DRC 37 s, LVS 2 s, spec 61 s, faults 7 s) |
 | pam4rx.toml | 6 | 2832 s (spec 2478 s, faults 353 s) |
 
-signoff starts pam4rx.toml's benches in the order of the locked rows, so the logic's flow starts late, here 27 minutes in, as the first lane ended. On four threads it took 873 s (2612 CPU s) and ended about 7 minutes after the last lane, so it is the longest path. The trim bench's 248 runs of about 2 s each fill cores that the lanes leave free. The CI run of 6cd0e67, with the flow on two threads, took about 63 minutes (pam4rx.toml 3614 s, spec 3208 s), with the same figures (doc/failures/ci-time.md). The CI run of 2692dc3, before the logic's repairs and the flow, took 40 minutes.
+signoff starts pam4rx.toml's benches in the order of the locked rows, so the logic's flow starts late, here 27 minutes in, as the first lane ended. On four threads it took 873 s (2612 CPU s) and ended about 7 minutes after the last lane, so it is the longest path. The trim bench's 248 runs of about 2 s each fill cores that the lanes leave free. A second CI run, of 77b57ac (the same circuits, with comments and notes changed), gave every figure the same and took 58 minutes (3506 s, pam4rx.toml 3375 s with spec 2880 s and faults 484 s) on the same machine with nothing else running. Its lanes took 13 to 24% more CPU time (1922 to 2448 s against 1547 to 2088 s) and its flow 1107 s, so the margin to the 60 minutes is small on a slow day. The CI run of 6cd0e67, with the flow on two threads, took about 63 minutes (pam4rx.toml 3614 s, spec 3208 s), with the same figures (doc/failures/ci-time.md). The CI run of 2692dc3, before the logic's repairs and the flow, took 40 minutes.
 
 | Lane bench, CI run of edc7d52 | typical | slow | fast | cold |
 |---|---|---|---|---|
